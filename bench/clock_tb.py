@@ -1,0 +1,280 @@
+"""Clock path bench: the clocks level at one corner, bench clock duty, code and reset."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import kit
+
+ROOT = kit.ROOT
+PERIOD = 800e-12
+EDGE = 60e-12
+CODE_EDGE = 50e-12
+BITS = 7
+TT_CODE = 68
+DIVIDED = ["ck625", "ck312", "ck156", "ck78"]
+CELLS = ["ck_rx", "dcc_adj", "ck_split", "lat", "div2", "clocks"]
+
+LOADS = """
+.subckt gate_load a vdd vss wn=1
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*wn} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+cy y vss 2f
+.ends gate_load
+"""
+
+# gate width per polarity (um of nmos, pmos twice) and wire of each clock net
+NET_LOADS = {
+    "clk": (9, 20e-15), "clkb": (9, 20e-15),
+    "ck625": (4, 8e-15), "ck625b": (4, 8e-15),
+    "ck312": (8, 8e-15), "ck312b": (8, 8e-15),
+    "ck156": (24, 8e-15), "ck156b": (24, 8e-15),
+    "ck78": (2, 20e-15), "ck78b": (2, 20e-15),
+}
+
+
+def code_bits(code):
+    if not 0 <= int(code) < 2 ** BITS:
+        raise ValueError(f"code {code} outside 0..{2 ** BITS - 1}")
+    return [(int(code) >> k) & 1 for k in range(BITS)]
+
+
+def code_sources(schedule, vdd):
+    """PWL sources on the code lines from a list of (time, code), first entry at time 0."""
+    if not schedule or schedule[0][0] != 0:
+        raise ValueError("code schedule must start at time 0")
+    lines = []
+    for k in range(BITS):
+        points = [(0.0, code_bits(schedule[0][1])[k])]
+        for time, code in schedule[1:]:
+            level = code_bits(code)[k]
+            if level != points[-1][1]:
+                points.append((time, points[-1][1]))
+                points.append((time + CODE_EDGE, level))
+        pwl = " ".join(f"{t:.4e} {v * vdd:.3f}" for t, v in points)
+        lines.append(f"vdcc{k} dcc{k}_src 0 pwl({pwl})")
+        lines.append(f"rdcc{k} dcc{k}_src dcc{k} 200")
+    return lines
+
+
+def deck(corner, duty, schedule, stop, release=4e-9, signals=None, start=None, max_step=2e-12):
+    """Deck text of the clocks level with loads; the bench clock starts low and first rises at 1 ns."""
+    if not 0.3 <= duty <= 0.7:
+        raise ValueError(f"duty {duty} out of bench range")
+    header, c = kit.header(corner)
+    vdd = c["vdd"]
+    width = duty * PERIOD - EDGE
+    signals = signals or ["ckr", "clk", "clkb"] + DIVIDED
+    start = 0 if start is None else start
+    lines = [f"* clock path bench {corner}", header]
+    lines += [f".include {ROOT}/spice/{cell}.spice" for cell in CELLS]
+    lines.append(LOADS)
+    lines += [f"vclk vclk 0 {vdd}", f"vdcc vdcc 0 {vdd}", f"vdiv vdiv 0 {vdd}", f"vload vload 0 {vdd}"]
+    lines.append(f"vck ck_src 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {width:.4e} {PERIOD})")
+    lines.append("rck ck_src ck_in 50")
+    lines.append(f"vrst rst_src 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 100e-12:.4e} 0)")
+    lines.append("rrst rst_src rst 1k")
+    lines += code_sources(schedule, vdd)
+    lines.append("xclocks ck_in dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 rst clk clkb ckr ck625 ck625b "
+                 "ck312 ck312b ck156 ck156b ck78 ck78b vclk vdcc vdiv 0 clocks")
+    for net, (wn, wire) in NET_LOADS.items():
+        lines.append(f"xload_{net} {net} vload 0 gate_load wn={wn}")
+        lines.append(f"cwire_{net} {net} 0 {wire:.3e}")
+    vectors = " ".join(f"v({s})" for s in signals)
+    lines += [f".tran 1p {stop:.4e} {start:.4e} {max_step:.1e}",
+              ".control", "set num_threads=1", "run",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"wrdata waves.txt {vectors}",
+              "meas tran i_vclk avg i(vclk) from=10n",
+              "meas tran i_vdcc avg i(vdcc) from=10n",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", c
+
+
+def read_waves(path, signals):
+    """Columns of a wrdata file by signal name; fails on a missing or short file."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no waveform file {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle)
+    if data.ndim != 2 or data.shape[0] < 10:
+        raise ValueError(f"{path}: too few samples")
+    columns = {name.lower(): data[:, i] for i, name in enumerate(names)}
+    waves = {"time": data[:, 0]}
+    for s in signals:
+        key = f"v({s})"
+        if key not in columns:
+            raise KeyError(f"{path}: no column {key}")
+        waves[s] = columns[key]
+    return waves
+
+
+def crossings(time, values, level, rising):
+    """Times where the waveform crosses level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise ValueError("time and values must be equal vectors of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("waveform is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    above = values > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+
+
+def duty_cycles(rises, falls):
+    """Duty of each whole period from a rising edge to the next; each period needs exactly one fall."""
+    rises, falls = np.asarray(rises, float), np.asarray(falls, float)
+    if rises.size < 2:
+        raise ValueError("need two rising edges for a period")
+    out = []
+    for r0, r1 in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > r0) & (falls < r1)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling edges in the period at {r0:.4g} s")
+        out.append((inside[0] - r0) / (r1 - r0))
+    return np.array(out)
+
+
+def edge_delays(reference, edges):
+    """Delay of each edge after the latest reference edge before it, and that reference's index."""
+    reference, edges = np.asarray(reference, float), np.asarray(edges, float)
+    index = np.searchsorted(reference, edges) - 1
+    if np.any(index < 0):
+        raise ValueError("an edge comes before the first reference edge")
+    return edges - reference[index], index
+
+
+def divider_chain(ckr_rises, edges, start):
+    """Check the divided clocks after start and return each one's delay spread.
+
+    edges maps each divided clock, fastest first, to its (rises, falls). Each divided
+    clock must change exactly once on every rising edge of the clock that drives it
+    (ckr for the first), rises and falls alternating, each direction always the same delay later.
+    """
+    reference = np.asarray(ckr_rises, float)
+    reference = reference[reference >= start]
+    spread = {}
+    for name, (rises, falls) in edges.items():
+        if reference.size < 3:
+            raise ValueError(f"{name}: too few driving edges after start")
+        rises, falls = np.asarray(rises, float), np.asarray(falls, float)
+        changes = np.sort(np.concatenate([rises, falls]))
+        changes = changes[changes > reference[0]]
+        delay, index = edge_delays(reference, changes)
+        if index.size < reference.size - 1 or not np.array_equal(index, np.arange(index.size)):
+            raise ValueError(f"{name}: {changes.size} changes on {reference.size} driving edges, "
+                             "an edge is lost or extra")
+        rising = np.isin(changes, rises)
+        if np.any(rising[1:] == rising[:-1]):
+            raise ValueError(f"{name}: two changes of the same direction in a row")
+        spread[name] = max(float(np.ptp(delay[rising])), float(np.ptp(delay[~rising])))
+        reference = changes[rising]
+    return spread
+
+
+def first_rise_after(rises, time):
+    later = rises[rises > time]
+    if later.size == 0:
+        raise ValueError(f"no rising edge after {time:.4g} s")
+    return later[0]
+
+
+def clock_figures(waves, vdd, window):
+    """Duty of clk and clkb, ckr-to-clk delay, ckr-to-ck625 delay and divided periods in a window."""
+    start, stop = window
+    half = vdd / 2
+    edges = {}
+    for s in ["ckr", "clk", "clkb"] + DIVIDED:
+        if s in waves:
+            edges[s] = (crossings(waves["time"], waves[s], half, True),
+                        crossings(waves["time"], waves[s], half, False))
+    inside = lambda t: t[(t >= start) & (t <= stop)]
+    out = {}
+    for s in ["clk", "clkb"]:
+        rises, falls = edges[s]
+        out[f"duty_{s}"] = float(np.mean(duty_cycles(inside(rises), falls)))
+
+    # clk rising lags its own ckr rising edge by more than a period, so edges are
+    # paired by count from the first clk fall, which follows the first ckr fall
+    ckr_rises, ckr_falls = edges["ckr"]
+    clk_rises, clk_falls = edges["clk"]
+    first_fall = clk_falls[clk_falls > ckr_falls[0]][0]
+    paired = clk_rises[clk_rises > first_fall]
+    count = min(paired.size, ckr_rises.size - 1)
+    delays = paired[:count] - ckr_rises[1:count + 1]
+    keep = (paired[:count] >= start) & (paired[:count] <= stop)
+    if not keep.any():
+        raise ValueError("no clk rising edge in the window")
+    out["delay_ckr_clk"] = float(np.mean(delays[keep]))
+
+    # crossing skew of the pair, clk rising against clkb falling and the reverse
+    clkb_rises, clkb_falls = edges["clkb"]
+    for key, first, second in [("skew_rise", clk_rises, clkb_falls), ("skew_fall", clk_falls, clkb_rises)]:
+        first = inside(first)
+        nearest = second[np.abs(second[None, :] - first[:, None]).argmin(axis=1)]
+        out[key] = float(np.mean(first - nearest))
+
+    rises625 = inside(edges["ck625"][0])
+    if rises625.size:
+        delay, _ = edge_delays(ckr_rises, rises625)
+        out["delay_ckr_ck625"] = float(np.mean(delay))
+    for s in DIVIDED:
+        rises = inside(edges[s][0])
+        if rises.size >= 2:
+            out[f"period_{s}"] = float(np.mean(np.diff(rises)))
+    return out
+
+
+def simulate(corner, duty, schedule, stop, folder, name="clocks", release=4e-9,
+             signals=None, start=None, max_step=2e-12):
+    text, c = deck(corner, duty, schedule, stop, release, signals, start, max_step)
+    folder = Path(folder)
+    (folder / "waves.txt").unlink(missing_ok=True)
+    log = kit.run(text, folder, name)
+    signals = signals or ["ckr", "clk", "clkb"] + DIVIDED
+    return read_waves(folder / "waves.txt", signals), kit.figures(log), c
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    parser.add_argument("--duty", type=float, default=50, help="bench clock duty in percent")
+    parser.add_argument("--code", type=int, default=TT_CODE)
+    parser.add_argument("--release", type=float, default=4, help="reset release in ns")
+    parser.add_argument("--stop", type=float, default=40, help="simulated time in ns")
+    args = parser.parse_args(argv)
+    folder = ROOT / "build" / "clk" / f"tb_{args.corner}_{args.duty:g}_{args.code}"
+    waves, logged, c = simulate(args.corner, args.duty / 100, [(0, args.code)], args.stop * 1e-9,
+                                folder, release=args.release * 1e-9)
+    figures = clock_figures(waves, c["vdd"], (8e-9, args.stop * 1e-9))
+    print(f"corner = {args.corner}")
+    print(f"duty_in = {args.duty:g}")
+    print(f"code = {args.code}")
+    for key in ["duty_clk", "duty_clkb"]:
+        print(f"{key} = {100 * figures[key]:.2f}")
+    for key in ["delay_ckr_clk", "delay_ckr_ck625", "skew_rise", "skew_fall"]:
+        print(f"{key} = {figures[key] * 1e12:.1f}")
+    for s in DIVIDED:
+        print(f"period_{s} = {figures[f'period_{s}'] * 1e9:.4f}")
+    for key in ["i_vclk", "i_vdcc"]:
+        if key not in logged:
+            raise RuntimeError(f"measure {key} failed")
+        print(f"power_{key[2:]}_mw = {-logged[key] * c['vdd'] * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,273 @@
+"""Eye, PRBS and energy measurements of the lane from ngspice waveforms."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+TIE_VOLTS = 1e-6
+
+
+@dataclass
+class Eye:
+    errors: int
+    bits: int
+    height_mv: float
+    width_ui: float
+    phase_ui: float
+    rotation: int
+    ui: float
+    start: float
+    left_ui: float
+    right_ui: float
+    lowest_one: float
+    highest_zero: float
+    phases: np.ndarray = field(repr=False)
+    heights: np.ndarray = field(repr=False)
+    phase_errors: np.ndarray = field(repr=False)
+    trace_phase: np.ndarray = field(repr=False)
+    traces: np.ndarray = field(repr=False)
+
+    @property
+    def sample_time(self):
+        """Time of the first compared sample (slot 1 at the best phase)."""
+        return self.start + (1 + self.phase_ui) * self.ui
+
+
+@dataclass
+class Energy:
+    total_pj: float
+    supply_pj: dict
+    total_mw: float
+    supply_mw: dict
+
+
+def _checked_axis(time, values, window, what):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise ValueError(f"{what}: time axis needs at least two points")
+    if values.shape != time.shape:
+        raise ValueError(f"{what}: {values.shape} values against {time.shape} times")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError(f"{what}: data is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{what}: time does not increase")
+    start, stop = window
+    if not stop > start:
+        raise ValueError(f"{what}: empty window {window}")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"{what}: window {window} outside data "
+                         f"{time[0]:.4g} to {time[-1]:.4g}")
+    return time, values
+
+
+def _longest_run(flags):
+    count = flags.size
+    if flags.all():
+        return (count - 1) // 2
+    first = int(np.argmin(flags))
+    best_start, best_length = 0, 0
+    length = 0
+    for step in range(1, count + 1):
+        index = (first + step) % count
+        if flags[index]:
+            length += 1
+            if length > best_length:
+                best_start, best_length = (index - length + 1) % count, length
+        else:
+            length = 0
+    return (best_start + (best_length - 1) // 2) % count
+
+
+def measure_eye(time, diff, ui, window, sent, phases_per_ui=64):
+    """Eye and PRBS check of v(rxp)-v(rxn) over a window against a periodic sent sequence.
+
+    Slot k is sampled at start + (k + phase)*ui. Slots 1 to n-2 of the n whole
+    UIs in the window are compared, so that the width search can move one UI
+    either way and stay inside the window. Slot k is compared with
+    sent[(k + rotation) % period], with the fewest mismatches deciding (the
+    lowest rotation on a tie), and no polarity flip is tried.
+
+    Heights within 1 uV of the largest count as tied. The best phase is then the
+    middle of the longest circular run of tied phases (the earlier of two
+    middles), and among runs of equal length the first one met going up from
+    the lowest untied phase. The width ends, left_ui and right_ui in UI from the
+    window start, are interpolated linearly between grid phases.
+    """
+    time, diff = _checked_axis(time, diff, window, "eye")
+    sent = np.asarray(sent, dtype=int)
+    if sent.ndim != 1 or np.any((sent != 0) & (sent != 1)):
+        raise ValueError("sent bits must be a 0/1 sequence")
+    if not 0 < sent.sum() < sent.size:
+        raise ValueError("sent bits need both ones and zeros")
+    if not ui > 0 or phases_per_ui < 4:
+        raise ValueError("bad unit interval or phase grid")
+    start, stop = window
+    slots = int(np.floor((stop - start) / ui + 1e-9))
+    if slots < 18:
+        raise ValueError(f"window holds {slots} UI, too few to align")
+    period = sent.size
+    count = slots - 2
+    grid = phases_per_ui
+
+    # samples on a phase grid from -1 to 2 UI
+    slot = np.arange(1, slots - 1)
+    phase = np.arange(-grid, 2 * grid) / grid
+    times = start + (slot[None, :] + phase[:, None]) * ui
+    samples = np.interp(times, time, diff)
+
+    # alignment and height at each phase of the central UI
+    expected = sent[(slot[None, :] + np.arange(period)[:, None]) % period]
+    central = samples[grid:2 * grid]
+    expected_ones = expected == 1
+    rotations = np.empty(grid, dtype=int)
+    phase_errors = np.empty(grid, dtype=int)
+    heights = np.empty(grid)
+    for j in range(grid):
+        mismatches = ((central[j] > 0)[None, :] != expected_ones).sum(axis=1)
+        rotations[j] = np.argmin(mismatches)
+        phase_errors[j] = mismatches[rotations[j]]
+        ones = expected_ones[rotations[j]]
+        heights[j] = central[j][ones].min() - central[j][~ones].max()
+
+    # best phase and its alignment
+    best = _longest_run(heights >= heights.max() - TIE_VOLTS)
+    rotation = int(rotations[best])
+    reference = expected_ones[rotation]
+    at_best = central[best]
+
+    # zero-threshold margin on the extended grid at the best alignment
+    margin = np.minimum(np.where(reference, samples, np.inf).min(axis=1),
+                        -np.where(reference, -np.inf, samples).max(axis=1))
+    centre = grid + best
+    if margin[centre] > 0:
+        closed = np.flatnonzero(margin <= 0)
+        left = closed[closed < centre].max()
+        right = closed[closed > centre].min()
+        left_ui = phase[left] + (phase[left + 1] - phase[left]) * (
+            -margin[left] / (margin[left + 1] - margin[left]))
+        right_ui = phase[right - 1] + (phase[right] - phase[right - 1]) * (
+            margin[right - 1] / (margin[right - 1] - margin[right]))
+    else:
+        left_ui = right_ui = phase[centre]
+
+    # folded traces, two UI centred on the best phase
+    best_ui = best / grid
+    trace_phase = np.linspace(-1.0, 1.0, 2 * grid + 1)
+    trace_times = start + (slot[:, None] + best_ui + trace_phase[None, :]) * ui
+    traces = np.interp(trace_times, time, diff)
+
+    return Eye(errors=int(phase_errors[best]), bits=count,
+               height_mv=float(heights[best]) * 1e3,
+               width_ui=float(right_ui - left_ui), phase_ui=best_ui,
+               rotation=rotation, ui=ui, start=start,
+               left_ui=float(left_ui), right_ui=float(right_ui),
+               lowest_one=float(at_best[reference].min()),
+               highest_zero=float(at_best[~reference].max()),
+               phases=phase[grid:2 * grid], heights=heights,
+               phase_errors=phase_errors, trace_phase=trace_phase, traces=traces)
+
+
+def energy_pj_per_bit(time, currents, voltages, window, bit_rate):
+    """Average power of each supply over the window, as pJ per bit.
+
+    ngspice gives a source's current as negative while it delivers power, so
+    the power of a supply is -v*i. A supply that absorbs power on average is
+    refused, since that is a sign or wiring error.
+    """
+    if set(currents) != set(voltages) or not currents:
+        raise ValueError(f"currents {sorted(currents)} and voltages "
+                         f"{sorted(voltages)} name different supplies")
+    if not bit_rate > 0:
+        raise ValueError("bit rate must be positive")
+    start, stop = window
+    supply_mw, supply_pj = {}, {}
+    for name, current in currents.items():
+        t, i = _checked_axis(time, current, window, f"supply {name}")
+        v = np.broadcast_to(np.asarray(voltages[name], dtype=float), t.shape)
+        if not np.all(np.isfinite(v)):
+            raise ValueError(f"supply {name}: voltage is not finite")
+
+        # clip to the window, ends by interpolation
+        tw = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+        pw = -np.interp(tw, t, v * i)
+        power = float(np.sum((pw[1:] + pw[:-1]) * np.diff(tw)) / 2 / (stop - start))
+        if power < 0:
+            raise ValueError(f"supply {name} absorbs {-power * 1e3:.3g} mW on average")
+        supply_mw[name] = power * 1e3
+        supply_pj[name] = power / bit_rate * 1e12
+    return Energy(total_pj=sum(supply_pj.values()), supply_pj=supply_pj,
+                  total_mw=sum(supply_mw.values()), supply_mw=supply_mw)
+
+
+def read_wrdata(path, names, window=None):
+    """Read an ngspice wrdata file of (time, value) column pairs, one pair per name.
+
+    The file must be written without wr_vecnames and wr_singlescale.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no wrdata file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not numeric: {line.strip()[:60]!r}") from None
+        if len(row) != 2 * len(names):
+            raise ValueError(f"{path}:{number}: {len(row)} columns, expected "
+                             f"{2 * len(names)} for {len(names)} vectors")
+        rows.append(row)
+    if not rows:
+        raise ValueError(f"{path}: no data")
+
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(data[:, 0::2] != time[:, None]):
+        raise ValueError(f"{path}: vectors are on different time axes")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: data is not finite")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: time does not increase")
+    if window is not None and (window[0] < time[0] or window[1] > time[-1]):
+        raise ValueError(f"{path}: window {window} outside data "
+                         f"{time[0]:.4g} to {time[-1]:.4g}")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def plot_eye(eye, path, title=None):
+    """Folded eye as a small PNG with the best phase, height and width marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=90)
+    axes.plot(eye.trace_phase, 1e3 * eye.traces.T, color="tab:blue", lw=0.5, alpha=0.25)
+
+    # best phase, height and width marks
+    axes.axvline(0.0, color="tab:red", lw=0.8)
+    axes.annotate("", xy=(0.0, 1e3 * eye.lowest_one), xytext=(0.0, 1e3 * eye.highest_zero),
+                  arrowprops=dict(arrowstyle="<->", color="tab:red", lw=1.2))
+    left = eye.left_ui - eye.phase_ui
+    right = eye.right_ui - eye.phase_ui
+    axes.annotate("", xy=(left, 0.0), xytext=(right, 0.0),
+                  arrowprops=dict(arrowstyle="<->", color="tab:green", lw=1.2))
+    axes.text(0.02, 0.97, f"height {eye.height_mv:.1f} mV\nwidth {eye.width_ui:.3f} UI\n"
+              f"errors {eye.errors} of {eye.bits}", transform=axes.transAxes,
+              va="top", fontsize=8, bbox=dict(facecolor="white", edgecolor="none", alpha=0.8))
+
+    axes.set_xlim(-1.0, 1.0)
+    axes.set_xlabel("UI from best phase")
+    axes.set_ylabel("v(rxp)-v(rxn) (mV)")
+    if title:
+        axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    size = Path(path).stat().st_size
+    if size > 100_000:
+        raise RuntimeError(f"eye plot {path} is {size} bytes")
+    return path

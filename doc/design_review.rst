@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. Each finding below was worked as a concrete case at
+the worst corner. The table keeps the case, its severity, the fix carried by
+the plan or the design, and the test or run that covers it. A finding whose
+part is not built yet says so and stays open.
+
+Findings R1 to R8 come from the first review. R9 and R10 come from a second
+reading of the plan and the specification, in which nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - R1
+     - The DCC step and range cannot both hold at every corner with a 6-bit
+       edge-strength trim. At ff its range stops short of the 10% that a 40 or
+       60% bench clock needs, and a wider step at ss breaks the duty budget.
+     - serious
+     - 7-bit code with uniform steps, at most 0.45% at ss and at least
+       +/-14% at ff. The duty budget carries a full step.
+     - ``make trims`` (dcc_adj range and step per corner, recorded below).
+       The dcc bench rows duty and duty_mismatch are not built yet and stay
+       open in signoff/pending.
+   * - R2
+     - A series trim of static transistors covers neither the corner spread
+       of res_high_po nor the step, so the pull-down, which inherits the
+       pull-up's error, can land 11% high or time out at ff.
+     - serious
+     - 6-bit trim per branch with poly in every trim leg, covering the whole
+       corner spread with 20% margin and steps of at most 1.25%.
+     - ``make trims`` (sst_seg range and step per corner, recorded below).
+       The zcal rows are not built yet and stay open.
+   * - R3
+     - If the pull-down step weighs the zq node, the bench resistor stays in
+       parallel with the pull-down replica and no code balances it.
+     - serious
+     - The pull-down step compares an internal node between a second
+       pull-up replica and the pull-down replica.
+     - Not built yet: the zcal bench and its replicas stay open in
+       signoff/pending.
+   * - R4
+     - A runaway DCC code at ss and 60% duty shortens the low phase until
+       the dividers lose pulses, which stops ck78 and the sequencer with it.
+     - serious
+     - The divider chain runs from ck_rx on rising edges, ahead of
+       dcc_adj, and dcc_adj moves only the falling edge.
+     - tests/test_clocks.py walks the code across its MSB and to both ends
+       at ss with a 60% clock and checks every divided clock. The logic case
+       with a stuck comparator is not built yet.
+   * - R5
+     - A retimer that delays each half-rate stream by one latch sends the
+       same bit in the same slot on every tap, so the FFE only scales the
+       swing.
+     - serious
+     - Each retimer step crosses the pair, and the post-cursor step crosses
+       back.
+     - tests/test_retimer.py: pre, main and post carry one pattern exactly
+       one UI apart, pre first.
+   * - R6
+     - The CPU budget of a whole signoff run is about 120 CPU minutes, not
+       90.
+     - moderate
+     - Budget restated. The plain circuit fault goes on a short bench.
+     - The CPU time of one lane run is printed by the lane bench
+       (lane_cpu_s) and recorded in the README.
+   * - R7
+     - A time-out to mid-scale turns a near miss at a range end into a large
+       error.
+     - moderate
+     - Ranges carry 20% margin, so a time-out means a fault, for which
+       mid-scale is the safer code.
+     - Not built yet: the logic bench cases stay open.
+   * - R8
+     - A compact loss ladder misses the 0.3 dB S21 check by up to 2.2 dB.
+     - moderate
+     - The loss is spread along the whole cable in sections of at most
+       25 ps.
+     - tests/test_channel.py: loss at 1.25 GHz, S21 against the
+       per-unit-length equations to 5 GHz, and the pulse against an FFT of
+       S21.
+   * - R9
+     - When final_mux's extracted netlist goes into the lane, removing "its"
+       wire loads would also drop the estimates of undrawn wires around it
+       (mux outputs to 40 selects per pad, clk and clkb to three muxes), so
+       eye width, duty and energy would be read on a lighter circuit.
+     - serious
+     - Every cw_* load sits in a level above the leaves, none inside
+       final_mux, so swapping the leaf for its extraction removes nothing
+       outside the drawn cell. Only estimates of wires inside a drawn cell
+       may go.
+     - tests/test_netlist.py keeps every leaf device-only and every cw_* in
+       a level. The layout is not built yet and stays open.
+   * - R10
+     - The preset table is not fixed, so a table with Npre = 0, 2, 4, 6
+       against Npost = 0, 4, 8, 12 gives at most 7.96 dB in steps up to
+       3.5 dB with Npre = 0, while a driver bench that drives Npost = 0 to 13
+       straight onto the selects passes.
+     - serious
+     - The driver bench must use only settings that the registers can
+       select, and the preset table (or an Npre and Npost override) must
+       offer Npre = 0 with every Npost from 0 to 13.
+     - Not built yet: the driver bench and the logic stay open in
+       signoff/pending with this rule.

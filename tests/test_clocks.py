@@ -1,0 +1,210 @@
+import resource
+
+import numpy as np
+import pytest
+
+from bench import clock_tb, kit, trim_dcc
+
+BUILD = kit.ROOT / "build" / "clk"
+PERIOD = clock_tb.PERIOD
+
+
+def square(duty, cycles=6, period=1e-9, edge=20e-12, step=1e-12):
+    """A trapezoid clock of known duty at the half level, rising edges at 0.25 period."""
+    time = np.arange(0, cycles * period, step) + step / 3
+    phase = (time % period) / period
+    ramp = edge / period
+    wave = np.minimum((phase - 0.25) / ramp + 0.5, (0.25 + duty - phase) / ramp + 0.5)
+    return time, np.clip(wave, 0, 1)
+
+
+# measurement known answers
+
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_duty_of_a_known_clock(duty):
+    t, v = square(duty)
+    rises = clock_tb.crossings(t, v, 0.5, True)
+    falls = clock_tb.crossings(t, v, 0.5, False)
+    assert rises.size == 6 and falls.size == 6
+    assert np.allclose(np.diff(rises), 1e-9, atol=1e-13)
+    assert np.allclose(clock_tb.duty_cycles(rises, falls), duty, atol=1e-4)
+
+
+def test_swapped_edges_give_the_complement():
+    t, v = square(0.4)
+    rises = clock_tb.crossings(t, v, 0.5, True)
+    falls = clock_tb.crossings(t, v, 0.5, False)
+    assert np.allclose(clock_tb.duty_cycles(falls, rises), 0.6, atol=1e-4)
+
+
+def test_duty_fails_on_a_lost_or_extra_edge():
+    t, v = square(0.5)
+    rises = clock_tb.crossings(t, v, 0.5, True)
+    falls = clock_tb.crossings(t, v, 0.5, False)
+    with pytest.raises(ValueError):
+        clock_tb.duty_cycles(rises, np.delete(falls, 2))
+    with pytest.raises(ValueError):
+        clock_tb.duty_cycles(rises, np.sort(np.append(falls, rises[2] + 1e-10)))
+    with pytest.raises(ValueError):
+        clock_tb.duty_cycles(rises[:1], falls)
+
+
+def test_crossings_fail_on_garbled_waveforms():
+    t, v = square(0.5)
+    with pytest.raises(ValueError):
+        clock_tb.crossings(t[::-1], v, 0.5, True)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        clock_tb.crossings(t, bad, 0.5, True)
+    with pytest.raises(ValueError):
+        clock_tb.crossings(t, v[:-1], 0.5, True)
+
+
+def test_edge_delays_pick_the_latest_reference():
+    delay, index = clock_tb.edge_delays([0, 1e-9, 2e-9], [0.3e-9, 2.1e-9])
+    assert np.allclose(delay, [0.3e-9, 0.1e-9])
+    assert list(index) == [0, 2]
+    with pytest.raises(ValueError):
+        clock_tb.edge_delays([1e-9], [0.5e-9])
+
+
+def divided(reference_rises, delay, count):
+    """Rises and falls of a clock that changes on every reference rise, a fixed delay later."""
+    changes = np.asarray(reference_rises[:count]) + delay
+    return changes[0::2], changes[1::2]
+
+
+def test_divider_chain_accepts_a_clean_chain():
+    ckr = np.arange(40) * PERIOD
+    edges = {}
+    reference = ckr
+    for name, delay in [("ck625", 150e-12), ("ck312", 160e-12), ("ck156", 170e-12)]:
+        edges[name] = divided(reference, delay, reference.size)
+        reference = edges[name][0]
+    spread = clock_tb.divider_chain(ckr, edges, 0)
+    assert max(spread.values()) < 1e-15
+
+
+def test_divider_chain_fails_on_a_lost_edge_or_drift():
+    ckr = np.arange(40) * PERIOD
+    rises, falls = divided(ckr, 150e-12, 40)
+    with pytest.raises(ValueError):
+        clock_tb.divider_chain(ckr, {"ck625": (rises, np.delete(falls, 5))}, 0)
+    with pytest.raises(ValueError):
+        clock_tb.divider_chain(ckr, {"ck625": (np.delete(rises, 5), np.delete(falls, 5))}, 0)
+    late = falls.copy()
+    late[3] += 60e-12
+    spread = clock_tb.divider_chain(ckr, {"ck625": (rises, late)}, 0)
+    assert spread["ck625"] == pytest.approx(60e-12, rel=1e-6)
+
+
+def started(time, duty, period, delay, edge=20e-12):
+    """A clock that is low until delay and then runs, first rising edge at delay + 0.25 period."""
+    phase = ((time - delay) % period) / period
+    wave = np.minimum((phase - 0.25) * period / edge + 0.5, (0.25 + duty - phase) * period / edge + 0.5)
+    return np.where(time < delay, 0.0, np.clip(wave, 0, 1))
+
+
+@pytest.mark.parametrize("lag", [0.3, 1.3])
+def test_clock_figures_known_answer(lag):
+    time = np.arange(0, 30 * PERIOD, 1e-12) + 0.3e-12
+    ckr = started(time, 0.5, PERIOD, 0)
+    clk = started(time, 0.45, PERIOD, lag * PERIOD)
+    waves = {"time": time, "ckr": ckr, "clk": clk, "clkb": 1 - clk}
+    for n, name in enumerate(clock_tb.DIVIDED):
+        period = PERIOD * 2 ** (n + 1)
+        waves[name] = started(time, 0.5, period, 0.25 * PERIOD + 0.1e-9 - 0.25 * period)
+    figures = clock_tb.clock_figures(waves, 1.0, (10 * PERIOD, 29 * PERIOD))
+    assert figures["duty_clk"] == pytest.approx(0.45, abs=1e-4)
+    assert figures["duty_clkb"] == pytest.approx(0.55, abs=1e-4)
+    assert figures["delay_ckr_clk"] == pytest.approx(lag * PERIOD, abs=0.5e-12)
+    assert figures["delay_ckr_ck625"] == pytest.approx(0.1e-9, abs=0.5e-12)
+    assert abs(figures["skew_rise"]) < 0.5e-12
+    assert figures["period_ck625"] == pytest.approx(2 * PERIOD, rel=1e-6)
+
+
+def test_trim_summary_finds_the_largest_step_either_way():
+    codes = np.arange(128)
+    duty = 30 + 0.3 * codes
+    up = duty.copy()
+    up[64:] += 0.5
+    down = duty.copy()
+    down[20:] -= 0.5
+    s_up, s_down = trim_dcc.summary(up, codes), trim_dcc.summary(down, codes)
+    assert s_up["step_max"] == pytest.approx(0.8) and s_up["step_max_code"] == 64
+    assert s_down["step_max"] == pytest.approx(0.3) and s_down["step_min"] == pytest.approx(-0.2)
+    assert trim_dcc.summary(duty, codes)["code_50"] == 67
+    with pytest.raises(ValueError):
+        trim_dcc.summary(duty[::-1], codes[::-1])
+
+
+def test_code_sources_and_waves_fail_on_bad_input(tmp_path):
+    with pytest.raises(ValueError):
+        clock_tb.code_sources([(1e-9, 3)], 1.8)
+    with pytest.raises(ValueError):
+        clock_tb.code_sources([(0, 128)], 1.8)
+    with pytest.raises(FileNotFoundError):
+        clock_tb.read_waves(tmp_path / "none.txt", ["clk"])
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(clk)\n" + "".join(f"{i}e-12 0.9\n" for i in range(20)))
+    with pytest.raises(KeyError):
+        clock_tb.read_waves(path, ["clkb"])
+
+
+# transistor runs
+
+def walk_schedule():
+    """Code 63, across the MSB to 64, up to 127, down to 0 and back across the MSB."""
+    step = 0.83e-9
+    points = [(0, 63), (10e-9, 64)]
+    t = 13e-9
+    for code in list(range(67, 128, 3)) + [127]:
+        points.append((t, code))
+        t += step
+    t += 2e-9
+    for code in list(range(124, -1, -3)) + [0]:
+        points.append((t, code))
+        t += step
+    t += 2e-9
+    points += [(t, 63), (t + 3e-9, 64)]
+    return points, t + 6e-9
+
+
+def test_dividers_run_through_a_code_walk_at_ss_60():
+    schedule, stop = walk_schedule()
+    signals = ["ckr", "clk", "clkb", "xclocks.rst_div"] + clock_tb.DIVIDED
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    waves, _, c = clock_tb.simulate("ss", 0.6, schedule, stop, BUILD / "r4_ss_60",
+                                    signals=signals, max_step=4e-12)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    half = c["vdd"] / 2
+    edge = lambda s, up: clock_tb.crossings(waves["time"], waves[s], half, up)
+    ckr_rises, ckr_falls = edge("ckr", True), edge("ckr", False)
+
+    # reset released clear of the ckr rising edges that clock the first divider
+    release = edge("xclocks.rst_div", False)
+    assert release.size == 1
+    before = ckr_rises[ckr_rises < release[0]][-1]
+    after = ckr_rises[ckr_rises > release[0]][0]
+    fall = ckr_falls[ckr_falls < release[0]][-1]
+    print(f"reset release {1e12 * (release[0] - fall):.0f} ps after a ckr fall, "
+          f"{1e12 * (release[0] - before):.0f} ps after and {1e12 * (after - release[0]):.0f} ps "
+          f"before ckr rising edges")
+    assert min(release[0] - before, after - release[0]) > 0.15 * PERIOD
+
+    # every divided clock keeps toggling in phase from the first code change on
+    edges = {s: (edge(s, True), edge(s, False)) for s in clock_tb.DIVIDED}
+    spread = clock_tb.divider_chain(ckr_rises, edges, schedule[1][0] - PERIOD)
+    print(f"divided clock delay spread (ps): "
+          + ", ".join(f"{k} {1e12 * v:.1f}" for k, v in spread.items()) + f"; cpu {cpu:.0f} s")
+    assert all(v < 10e-12 for v in spread.values()), spread
+    assert edges["ck78"][0].size >= (stop - schedule[1][0]) / (16 * PERIOD) - 1
+
+
+def test_duty_at_the_fixed_code_at_tt():
+    waves, _, c = clock_tb.simulate("tt", 0.5, [(0, clock_tb.TT_CODE)], 24e-9,
+                                    BUILD / "duty_tt_50")
+    figures = clock_tb.clock_figures(waves, c["vdd"], (10e-9, 24e-9))
+    assert 0.47 <= figures["duty_clk"] <= 0.53, figures["duty_clk"]
+    assert 0.47 <= figures["duty_clkb"] <= 0.53, figures["duty_clkb"]

@@ -1,0 +1,262 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bench import driver_tb, gen_driver, trim_sst  # noqa: E402
+
+UI = driver_tb.UI
+
+
+# trim figures
+
+def ladder(high=1.3, low=0.8, codes=64, target=2000.0):
+    """Branch resistance with equal conductance steps from code 0 to 63."""
+    g = np.linspace(1 / high, 1 / low, codes)
+    return list(target / g)
+
+
+def test_trim_figures_known_answer():
+    f = trim_sst.trim_figures(ladder())
+    assert f["high"] == pytest.approx(1.3)
+    assert f["low"] == pytest.approx(0.8)
+    assert f["monotonic"]
+    # equal conductance steps are largest at code 0
+    g0, g1 = 1 / 1.3, 1 / 1.3 + (1 / 0.8 - 1 / 1.3) / 63
+    assert f["step"] == pytest.approx((1 - g0 / g1) * 100, rel=1e-6)
+    assert abs(ladder()[f["code"]] - 2000) <= min(abs(r - 2000) for r in ladder()) + 1e-9
+
+
+def test_trim_figures_catch_a_reversed_code_and_a_large_step():
+    reversed_code = trim_sst.trim_figures(ladder()[::-1])
+    assert not reversed_code["monotonic"]
+    coarse = trim_sst.trim_figures(ladder(high=2.0, low=0.5))
+    assert coarse["step"] > trim_sst.STEP_LIMIT
+
+
+@pytest.mark.parametrize("bad", [ladder()[:63], ladder()[:-1] + [float("nan")],
+                                 [-r for r in ladder()], ladder()[:-1] + ["x"]])
+def test_trim_figures_refuse_garbled_input(bad):
+    with pytest.raises(ValueError):
+        trim_sst.trim_figures(bad)
+
+
+def test_trim_judge_in_both_orders():
+    good = {"tt": {"pd": ladder(1.3, 0.8), "pu": ladder(1.3, 0.8)},
+            "ss": {"pd": [r * 1.19 for r in ladder(1.3, 0.8)], "pu": [r * 1.19 for r in ladder(1.3, 0.8)]},
+            "ff": {"pd": [r * 0.83 for r in ladder(1.3, 0.8)], "pu": [r * 0.83 for r in ladder(1.3, 0.8)]}}
+    assert all(f["covers"] for f in trim_sst.judge(good))
+
+    # range too short at the low end, on one branch only, each way round
+    for short, fine in (("pd", "pu"), ("pu", "pd")):
+        data = {c: dict(v) for c, v in good.items()}
+        for corner, scale in (("tt", 1.0), ("ss", 1.19), ("ff", 0.83)):
+            data[corner][short] = [r * scale for r in ladder(1.3, 0.85)]
+        rows = trim_sst.judge(data)
+        assert not all(f["covers"] for f in rows if f["branch"] == short)
+        assert all(f["covers"] for f in rows if f["branch"] == fine)
+
+
+def test_trim_required_range_grows_with_spread():
+    small = trim_sst.required("tt", {"ss": 0.19, "ff": -0.17})
+    large = trim_sst.required("tt", {"ss": 0.25, "ff": -0.17})
+    assert small[0] == pytest.approx(1 / (1 + 1.2 * 0.19))
+    assert small[1] == pytest.approx(1 / (1 - 1.2 * 0.17))
+    assert large[0] < small[0]
+
+
+# waveform measurements
+
+def synthetic(levels, delay, gain, rise, fall=None, ui=UI, start=driver_tb.START, step=1e-12):
+    """Linear edges (0-100% in `rise` or `fall` seconds) between per-bit levels."""
+    fall = fall or rise
+    t = np.arange(0, start + (len(levels) + 2) * ui, step)
+    v = np.full_like(t, gain * levels[0])
+    for k in range(1, len(levels)):
+        step_size = gain * (levels[k] - levels[k - 1])
+        edge = rise if step_size > 0 else fall
+        ramp = np.clip((t - (start + k * ui + delay - edge / 2)) / edge, 0, 1)
+        v += step_size * ramp
+    return t, v
+
+
+def pattern(count=40, seed=0x21):
+    from bench import prbs
+    return prbs.prbs7(count, seed)
+
+
+def test_ideal_levels_known_answer():
+    levels = driver_tb.ideal_levels([0, 0, 1, 1, 1, 0, 0], 2, 6, 1.8)
+    assert levels[3] == pytest.approx(0.9 * 24 / 40)
+    assert levels[2] == pytest.approx(0.9 * (32 - 2 + 6) / 40)
+    assert levels[4] == pytest.approx(0.9 * (32 + 2 - 6) / 40)
+    assert driver_tb.ideal_levels([1, 0], 0, 0, 1.8).tolist() == [0.9, -0.9]
+
+
+def test_bit_fit_recovers_delay_and_gain():
+    data = pattern()
+    levels = driver_tb.ideal_levels(data, 2, 6, 1.8)
+    t, v = synthetic(levels, 180e-12, 0.93, 40e-12)
+    fit = driver_tb.bit_fit(t, v, levels, 4, 30)
+    assert fit["gain"] == pytest.approx(0.93, rel=0.01)
+    assert fit["residual"] < 5e-3
+    t, v = synthetic(levels, 180e-12, -0.93, 40e-12)
+    assert driver_tb.bit_fit(t, v, levels, 4, 30)["gain"] == pytest.approx(-0.93, rel=0.01)
+
+
+def test_bit_fit_refuses_a_window_past_the_data():
+    levels = driver_tb.ideal_levels(pattern(), 0, 0, 1.8)
+    t, v = synthetic(levels, 100e-12, 1.0, 40e-12)
+    with pytest.raises(ValueError):
+        driver_tb.bit_fit(t[: len(t) // 2], v[: len(t) // 2], levels, 4, 30)
+
+
+def test_edge_times_known_answer_in_both_orders():
+    data = pattern()
+    levels = driver_tb.ideal_levels(data, 0, 0, 1.8)
+    t, v = synthetic(levels, 150e-12, 1.0, 50e-12)
+    rise, fall = driver_tb.edge_times(t, v, data, 4, 30, 150e-12, 0.9)
+    assert rise == pytest.approx(30e-12, abs=1.5e-12)
+    assert fall == pytest.approx(30e-12, abs=1.5e-12)
+
+    # slower rising than falling edges, and the other way round
+    for rise_edge, fall_edge in ((80e-12, 40e-12), (40e-12, 80e-12)):
+        t, v = synthetic(levels, 150e-12, 1.0, rise_edge, fall_edge)
+        rise, fall = driver_tb.edge_times(t, v, data, 4, 30, 150e-12, 0.9)
+        assert rise == pytest.approx(0.6 * rise_edge, rel=0.05)
+        assert fall == pytest.approx(0.6 * fall_edge, rel=0.05)
+
+
+@pytest.mark.parametrize("offset", [4e-12, -7e-12])
+def test_pn_skew_sign_and_size(offset):
+    data = pattern()
+    levels = driver_tb.ideal_levels(data, 0, 0, 1.8) / 2
+    t, vp = synthetic(levels, 150e-12 + offset, 1.0, 40e-12)
+    _, vn = synthetic(-levels, 150e-12, 1.0, 40e-12)
+    mean, worst = driver_tb.pn_skew(t, vp + 0.9, vn + 0.9, (2e-9, 14e-9))
+    assert mean == pytest.approx(offset, abs=0.5e-12)
+    assert worst == pytest.approx(offset, abs=0.5e-12)
+
+
+def test_pn_skew_refuses_a_flat_window():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError):
+        driver_tb.pn_skew(t, np.full_like(t, 1.2), np.full_like(t, 0.6), (1e-9, 9e-9))
+
+
+def test_pad_figures_known_answer_and_refusals():
+    # 50 ohm to 1.8 V into 50 ohm to 0.9 V, probed with 0.5 mA
+    f = driver_tb.pad_figures("pu", 1.8, 1.35, 9e-3, 1.35 + 25 * 0.5e-3)
+    assert f["z"] == pytest.approx(50)
+    assert f["zsmall"] == pytest.approx(50)
+    f = driver_tb.pad_figures("pd", 1.8, 0.6, -12e-3, 0.6 + 0.5e-3 * 100 / 3)
+    assert f["z"] == pytest.approx(50)
+    assert f["zsmall"] == pytest.approx(100)
+    with pytest.raises(ValueError):
+        driver_tb.pad_figures("pu", 1.8, 0.45, -9e-3, 0.46)
+    with pytest.raises(ValueError):
+        driver_tb.pad_figures("pd", 1.8, 0.45, -9e-3, 0.40)
+
+
+def test_tap_map_refuses_too_many_side_taps():
+    assert driver_tb.tap_map(2, 6).count("main") == 32
+    with pytest.raises(ValueError):
+        driver_tb.tap_map(20, 21)
+
+
+# netlist
+
+def test_driver_netlist_is_generated_and_current():
+    assert (ROOT / "spice/driver.spice").read_text() == gen_driver.text()
+    text = gen_driver.text(3)
+    assert text.count("seg_sel") == 6 and text.count("sst_seg") == 6
+    assert text.count(" tap_split") == 3 and text.count(" pad_esd") == 2
+    assert "sel5 " in text and "sel6" not in text
+
+
+# simulations at tt
+
+def test_select_truth_table():
+    table = driver_tb.select_table("tt")
+    for (sel0, sel1, combo), y in table.items():
+        tap = driver_tb.SELECT_STATES[(sel0, sel1)]
+        expected = 0 if tap is None else combo >> ("pre", "main", "post").index(tap) & 1
+        assert y == expected, f"sel1 sel0 = {sel1}{sel0}, inputs {combo:03b}"
+
+
+@pytest.fixture(scope="module")
+def trim():
+    by_corner = {corner: trim_sst.sweep(corner) for corner in ("tt", "ss", "ff")}
+    rows = trim_sst.judge(by_corner)
+    for f in rows:
+        print(f"{f['corner']} {f['branch']}: {f['low']:.3f} to {f['high']:.3f} of 2 kohm "
+              f"(needs {f['low_need']:.3f} to {f['high_need']:.3f}), step {f['step']:.2f}%, "
+              f"code {f['code']}")
+    return rows
+
+
+def test_trim_range_covers_corners_with_margin(trim):
+    short = [f"{f['corner']} {f['branch']}" for f in trim if not f["covers"]]
+    assert not short, f"trim range short at {short}"
+
+
+def test_trim_steps_fine_and_monotonic(trim):
+    coarse = [f"{f['corner']} {f['branch']} {f['step']:.2f}%" for f in trim if not f["fine"]]
+    assert not coarse, f"trim steps too large or not monotonic at {coarse}"
+
+
+def test_tt_codes_are_the_trim_codes(trim):
+    tt = {f["branch"]: f["code"] for f in trim if f["corner"] == "tt"}
+    assert abs(tt["pu"] - driver_tb.ZPU_CODE) <= 1
+    assert abs(tt["pd"] - driver_tb.ZPD_CODE) <= 1
+
+
+def test_tt_pad_impedance_within_ten_percent():
+    z = driver_tb.pad_impedance("tt")
+    for side in ("pu", "pd"):
+        print(f"{side}: {z[side]['z']:.2f} ohm, incremental {z[side]['zsmall']:.2f} ohm")
+        assert 45 <= z[side]["z"] <= 55
+        assert 45 <= z[side]["zsmall"] <= 55
+
+
+@pytest.fixture(scope="module")
+def tran():
+    return driver_tb.transient("tt", 2, 6)
+
+
+def test_tt_swing_near_ideal(tran):
+    for part in ("ffe", "plain"):
+        assert 0.93 <= tran[part]["gain"] <= 1.05, part
+    assert tran["plain"]["pp"] == pytest.approx(1.8, rel=0.1)
+
+
+def test_tt_pn_skew_small(tran):
+    assert abs(tran["plain"]["skew_worst"]) < 5e-12
+
+
+def test_tt_taps_aligned(tran):
+    delays = tran["tap_delay"].values()
+    assert max(delays) - min(delays) < 0.03 * UI
+    assert all(abs(s) < 5e-12 for s in tran["split_skew"].values())
+
+
+def test_tt_edges_and_power(tran):
+    assert tran["plain"]["rise"] < 80e-12 and tran["plain"]["fall"] < 80e-12
+    assert math.isfinite(tran["ffe"]["mw"]) and tran["ffe"]["mw"] > tran["hold_mw"]
+
+
+@pytest.mark.parametrize("delay", [120e-12, 520e-12])
+def test_path_delay_longer_and_shorter_than_a_bit(delay):
+    data = pattern()
+    levels = 2 * np.asarray(data, dtype=float) - 1
+    t, vin = synthetic(levels, 0, 0.9, 30e-12)
+    _, vout = synthetic(levels, delay, 0.9, 30e-12)
+    window = (2e-9, 14e-9)
+    assert driver_tb.path_delay(t, vin + 0.9, vout + 0.9, 1.8, window) == pytest.approx(delay, abs=1e-12)
+    with pytest.raises(ValueError):
+        driver_tb.path_delay(t, vin + 0.9, np.full_like(t, 0.2), 1.8, window)

@@ -1,0 +1,115 @@
+"""FFE retimer and final muxes: the three taps one UI apart, pre first, without runts."""
+
+import numpy as np
+import pytest
+
+from bench import kit
+from bench import tree_tb as tb
+
+UI = tb.UI
+
+
+def test_prbs7_sequence():
+    bits = tb.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert bits[:16] == [1] * 7 + [0] * 6 + [1, 0, 0]
+
+
+def test_crossings_known_answer():
+    t = np.linspace(0, 4e-9, 4001)
+    v = np.sin(np.pi * t / 1e-9 + 0.3)
+    shift = 0.3 / np.pi * 1e-9
+    assert np.allclose(tb.crossings(t, v, 0.0, "fall"), [1e-9 - shift, 3e-9 - shift], atol=2e-12)
+    assert np.allclose(tb.crossings(t, v, 0.0, "rise"), [2e-9 - shift, 4e-9 - shift], atol=2e-12)
+    assert np.allclose(tb.crossings(t, v, 0.5, "rise"), [1e-9 / 6 - shift, 2e-9 + 1e-9 / 6 - shift],
+                       atol=2e-12)
+    with pytest.raises(ValueError):
+        tb.crossings(t, v[:-1], 0.0)
+
+
+def test_sampling_margin_picks_the_nearer_side():
+    assert tb.sampling_margin([100e-12, 900e-12], [300e-12], 800e-12) == pytest.approx((0.25, "setup"))
+    assert tb.sampling_margin([250e-12, 900e-12], [300e-12], 800e-12) == pytest.approx((0.0625, "setup"))
+    assert tb.sampling_margin([100e-12, 350e-12], [300e-12], 800e-12) == pytest.approx((0.0625, "hold"))
+    assert tb.sampling_margin([100e-12], [300e-12, 60e-12], 800e-12) == pytest.approx((0.05, "hold"))
+    with pytest.raises(ValueError):
+        tb.sampling_margin([], [300e-12], 800e-12)
+
+
+def test_delays_take_the_last_edge_before_each_output():
+    opened = [0.0, 1000e-12]
+    assert np.allclose(tb.clock_to_output(opened, [150e-12, 1120e-12], 400e-12), [150e-12, 120e-12])
+    assert np.allclose(tb.clock_to_output(opened[::-1], [1120e-12, 150e-12], 400e-12), [150e-12, 120e-12])
+    assert len(tb.clock_to_output(opened, [600e-12], 400e-12)) == 0
+    assert np.allclose(tb.select_to_output([0.0, 400e-12], [90e-12, 530e-12], 400e-12), [90e-12, 130e-12])
+
+
+def test_align_and_errors():
+    sent = np.array(tb.prbs7(127))
+    received = np.resize(np.roll(sent, -5), 200)
+    assert tb.align(received, sent) == (5, 0)
+    received[50] ^= 1
+    assert tb.align(received, sent) == (5, 1)
+    with pytest.raises(ValueError):
+        tb.align(received[:100], sent)
+
+
+def synthetic(bits, vdd=1.8, runt_at=None):
+    t = np.arange(0, (len(bits) + 1) * UI, 2e-12)
+    edges = np.arange(len(bits)) * UI
+    v = np.zeros_like(t)
+    for k, b in enumerate(bits):
+        v[t >= edges[k]] = vdd * b
+    v = np.convolve(v, np.ones(10) / 10, mode="same")
+    if runt_at is not None:
+        mid = (t > runt_at * UI) & (t < runt_at * UI + 30e-12)
+        v[mid] = vdd - v[mid]
+    return t, v, edges
+
+
+def test_slot_check_finds_a_runt():
+    bits = tb.prbs7(40)
+    t, v, edges = synthetic(bits)
+    bad, values = tb.slot_check(t, v, edges[1:-1], 0.9, 1.8)
+    assert bad == 0 and values == bits[1:len(values) + 1]
+    keep = next(k for k in range(2, 38) if bits[k] == bits[k - 1])
+    t, v, edges = synthetic(bits, runt_at=keep)
+    assert tb.slot_check(t, v, edges[1:-1], 0.9, 1.8)[0] == 1
+
+
+def test_load_waves_rejects_garbled_files(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time v(a)\n0 1 2\n1 1 2\n")
+    with pytest.raises(RuntimeError):
+        tb.load_waves(path, ["a"])
+    path.write_text("time v(a)\n0 1\n1 1\n")
+    with pytest.raises(RuntimeError):
+        tb.load_waves(path, ["b"])
+
+
+def test_retimer_taps_one_ui_apart():
+    """About 10 CPU seconds at tt."""
+    folder = kit.ROOT / "build" / "tree" / "retimer_tt"
+    bits = tb.prbs7(60)
+    deck, info = tb.retimer_deck("tt", folder, bits)
+    kit.run(deck, folder, "retimer")
+    w = tb.load_waves(folder / "waves.txt", info["nodes"])
+    t, vdd = w["time"], info["vdd"]
+    clk = tb.crossings(t, w["clk"], vdd / 2)
+    delay = np.median(tb.select_to_output(clk, tb.crossings(t, w["main"], vdd / 2), UI))
+    # skip the start-up and the held end of the streams
+    starts = clk[(clk > info["offset"] + 4 * tb.PERIOD) & (clk < info["stop"] - 3 * tb.PERIOD)] + delay
+    sent = np.array(tb.prbs7(127))
+    shifts = {}
+    for tap in ("pre", "main", "post"):
+        bad, values = tb.slot_check(t, w[tap], starts, vdd / 2, vdd)
+        assert len(values) >= 45
+        assert bad == 0, f"{tap}: {bad} slots with a runt or a double crossing"
+        shift, errors = tb.align(values, sent, minimum=45)
+        assert errors == 0, f"{tap}: {errors} errors"
+        shifts[tap] = shift
+    print(f"shifts pre {shifts['pre']} main {shifts['main']} post {shifts['post']}")
+    assert shifts["pre"] - shifts["main"] == 1
+    assert shifts["main"] - shifts["post"] == 1
+
