@@ -217,9 +217,10 @@ def transient_deck(corner, npre, npost, stop, driver_file=None):
     probes += [f"v(xdrv.{tap}_{p})" for tap in ("pre", "main", "post") for p in "tc"]
     probes += [f"v(xdrv.yp{tap_map(npre, npost).index(t)})" for t in ("pre", "post", "main")
                if t in tap_map(npre, npost)]
-    lines += ["", ".control", "set num_threads=1", "option klu",
+    lines += ["", ".options klu method=gear",
+              ".control", "set num_threads=1",
               "save " + " ".join(probes),
-              f"tran 2p {stop} 0 5p",
+              f"tran 2p {stop} 0 20p",
               "wrdata wave.txt " + " ".join(probes),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", probes, data

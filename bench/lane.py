@@ -16,17 +16,17 @@ UI = 400e-12
 CLOCK_PERIOD = 2 * UI
 WORD_PERIOD = 16 * UI
 
-# hand-set at tt until the calibration logic finds them
-DCC_CODE = 64
-ZPU_CODE = 32
-ZPD_CODE = 32
+# hand-set at tt until the calibration logic finds them; zpu lines are active low
+DCC_CODE = 68
+ZPU_CODE = 26
+ZPD_CODE = 26
 NPRE = 2
 NPOST = 6
 PRBS_SEED = 0x7F
 
 RESET_RELEASE = 4.0e-9
 WORDS = 16
-SETTLE = 30e-9
+SETTLE = 28e-9
 WINDOW_UI = 131
 
 LEVELS = ["clocks", "tree16", "ffe", "driver", "lane", "twinax", "rx_term"]
@@ -95,7 +95,7 @@ def deck(env, words, stop):
         low, high = SELECT_CODE[tap]
         select += [rail(low), rail(high)]
     dcc = " ".join(rail(b) for b in code_bits(DCC_CODE, 7))
-    zpu = " ".join(rail(b) for b in code_bits(ZPU_CODE, 6))
+    zpu = " ".join(rail(1 - b) for b in code_bits(ZPU_CODE, 6))
     zpd = " ".join(rail(b) for b in code_bits(ZPD_CODE, 6))
     lines += ["", "* lane"]
     lines.append(f"xlane ck_in rst {dcc}")
@@ -112,9 +112,13 @@ def deck(env, words, stop):
               "xrx rxp rxn rx_term"]
 
     saved = " ".join(f"i(v{s})" for s in SUPPLIES)
-    lines += ["", ".control", "set num_threads=1", "option klu",
+    # trapezoidal integration took about 19 Newton iterations a point on the
+    # whole lane and gear takes 4; the step limit, not the error control, set
+    # the step at 5 ps, so it is raised to 20 ps
+    lines += ["", ".options klu method=gear",
+              ".control", "set num_threads=1",
               f"save v(rxp) v(rxn) v(txp) v(txn) {saved}",
-              f"tran 2p {stop} 0 5p",
+              f"tran 2p {stop} 0 20p",
               "wrdata eye.txt v(rxp)-v(rxn)",
               f"wrdata supply.txt {saved}",
               ".endc", ".end"]

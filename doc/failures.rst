@@ -29,3 +29,97 @@ Pulse peak time wandered
    Taking the peak time from the largest sample moved it by 10 to 16 ps on
    the flat top of the dispersed pulse. The peak time is now the middle of
    the span above 90% of the peak.
+
+Serialiser tree and retimer
+---------------------------
+
+Slow, distorted first divider
+   The first div2 had 310 ps from clock to output and 50 ps of duty error,
+   from two inverters ahead of the slave pass gate and undersized PMOS. The
+   slave now opens on ck itself, the PMOS are wider, and q and qb come from
+   the slave node through chains sized to land together.
+
+Data near a quarter bit from the sampling edge
+   With every stage closing on the falling edge, the 4:2 stage and the
+   retimer saw data only 20% and 17% of a bit from the edge at tt, because
+   divider and mux delay came to about a quarter bit. The 4:2 stage and the
+   retimer now close on the rising edge, and long-channel stages in div2 put
+   the data near mid-bit (bench/tree_tb.py at tt: 28% and 39%).
+
+Duty error on ck625
+   Unequal rising and falling delays in div2 (180 against 229 ps) spread the
+   even and odd transitions by about 100 ps. Skewed P/N ratios in the q chain
+   fixed it.
+
+Deselected input glitching through a mux
+   With two inverters after the latch pass gate, the latch clock-to-output
+   delay equalled the mux select delay (-36 ps at the 16:8 stage). lat now
+   has three output stages, mux2 wider PMOS, and the last retimer stage is
+   kept small (bench/tree_tb.py at tt: 28 ps or more at every stage).
+
+Clock path
+----------
+
+Varactor trim loaded the line
+   The first dcc_adj units had source and drain driven by the code and tied
+   to vdd when off, so off units still loaded the line and ckr to clk took
+   1.24 ns. Units are now a switch and a gate capacitor, on four loaded nodes.
+
+Latch too weak for ck_split
+   A 110 ps set pulse could not lift 40 fF of ck_split input, so no clock
+   came out. A two-inverter buffer now follows the latch.
+
+Uneven MSB step
+   With bit 6 on the first nodes and lower bits on later ones, the step from
+   63 to 64 was 1.38% at tt. Every bit is now spread evenly over the four
+   nodes (bench/trim_dcc.py at tt: largest step 0.32%).
+
+Mid-code off 50%
+   The set and reset paths are not symmetric, so code 64 missed 50%. The
+   replica line is tied at code 79.
+
+Driver
+------
+
+Slow tap lines
+   With 40 select inputs and 100 fF of wire, the first tap_split gave about
+   160 ps edges and 75 to 90 ps of true to complement skew. Larger output
+   stages and smaller select data devices brought it to 42 to 53 ps and
+   under 3.5 ps on its own bench.
+
+Select output rise and fall mismatch
+   Three series PMOS groups in seg_sel gave about 50 ps between rising and
+   falling delay. Wider static PMOS and a skewed output inverter bring it
+   within 5 ps.
+
+Slow pad edges (open)
+   When a branch turns off, the node between its data switch and its poly
+   stays at the old rail. It carries about 90 fF of trim-switch junction and
+   poly end capacitance and discharges through 2 kohm into the pad, a time
+   constant of 150 to 180 ps, so the pad edges take 168 ps from 20 to 80%
+   (bench/driver_tb.py at tt). Smaller trim switches, sized to each leg's
+   share, are the next step. Listed as a miss in tests/test_driver.py.
+
+Tap misalignment (open)
+   The three select inputs sit at different places in the seg_sel PMOS
+   chain, so pre, main and post reach the segments 88 ps apart. A symmetric
+   select is the next step. Listed as a miss in tests/test_driver.py.
+
+Lane simulation
+---------------
+
+Quadratic netlist expansion
+   Without the kit's ngspice compatibility mode every transistor instance
+   copied the whole set of binned models. 1,000 transistors took 27 s to
+   expand and the lane, with about 5,000, did not finish expanding in ten
+   minutes. Every run folder now gets the kit's own ngspice init
+   (bench/kit.py), which expands the lane in under a minute with equal
+   results on an inverter chain.
+
+Slow trapezoidal steps
+   With trapezoidal integration the lane needed about 19 Newton iterations a
+   time point, and the first 0.3 ns took 108 s, while the driver alone or the
+   rest alone needed 3 to 4. The cause was not found. Gear integration with
+   KLU takes about 4 a point, and the same stretch 15 s. The lane's step
+   limit was then raised from 5 to 20 ps, which halved the time points,
+   since the step was set by the limit and not by the error control.
