@@ -300,17 +300,19 @@ def pulse_source(t):
     return PULSE_VOLTS * (rise - fall)
 
 
-def tran_deck(stop, step, load="rx_term", save=True):
+def tran_deck(stop, step, load="rx_term", save=True, options="", max_step=None):
     half = PULSE_VOLTS / 2
     top = PULSE_WIDTH - PULSE_EDGE
     timing = f"{PULSE_DELAY:g} {PULSE_EDGE:g} {PULSE_EDGE:g} {top:g} 1"
     lines = ["* twinax pulse"] + bench_top(load)
     lines += [f"vp sp 0 pulse(0 {half:g} {timing})",
-              f"vn sn 0 pulse(0 {-half:g} {timing})",
-              ".control",
+              f"vn sn 0 pulse(0 {-half:g} {timing})"]
+    if options:
+        lines.append(f".options {options}")
+    lines += [".control",
               "set num_threads=1",
               "save v(p2) v(n2)",
-              f"tran {step:g} {stop:g} 0 {step:g}"]
+              f"tran {step:g} {stop:g} 0 {max_step or step:g}"]
     if save:
         lines += ["let vd = v(p2)-v(n2)",
                   "set wr_singlescale",
@@ -346,13 +348,13 @@ def read_tran(path):
     return data[:, 0], data[:, 1]
 
 
-def ladder_pulse(folder, stop=12e-9, step=1e-12):
+def ladder_pulse(folder, stop=12e-9, step=1e-12, options="", max_step=None):
     """Far-end differential voltage of the pulse through the ladder into rx_term."""
     folder = Path(folder)
     out = folder / "pulse.txt"
     if out.exists():
         out.unlink()
-    kit.run(tran_deck(stop, step), folder, "pulse")
+    kit.run(tran_deck(stop, step, options=options, max_step=max_step), folder, "pulse")
     t, v = read_tran(out)
     if t[-1] < stop * (1 - 1e-6):
         raise ValueError(f"{out}: ends at {t[-1]:g} s, before {stop:g} s")

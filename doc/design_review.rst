@@ -26,9 +26,10 @@ reading of the plan and the specification, in which nothing was simulated.
      - serious
      - 7-bit code with uniform steps, at most 0.45% at ss and at least
        +/-14% at ff. The duty budget carries a full step.
-     - ``make trims`` (dcc_adj range and step per corner, recorded below).
-       The dcc bench rows duty and duty_mismatch are not built yet and stay
-       open in signoff/pending.
+     - ``make trims`` on the schematic: range -17.4/+18.3% with a largest
+       step of 0.32% at tt, -21.2/+19.7% and 0.435% at ss, -14.0/+15.9% and
+       0.27% at ff, all within the plan's figures. The dcc bench rows duty and
+       duty_mismatch are not built yet and stay open in signoff/pending.
    * - R2
      - A series trim of static transistors covers neither the corner spread
        of res_high_po nor the step, so the pull-down, which inherits the
@@ -36,8 +37,11 @@ reading of the plan and the specification, in which nothing was simulated.
      - serious
      - 6-bit trim per branch with poly in every trim leg, covering the whole
        corner spread with 20% margin and steps of at most 1.25%.
-     - ``make trims`` (sst_seg range and step per corner, recorded below).
-       The zcal rows are not built yet and stay open.
+     - ``make trims`` on the schematic: pull-down 0.776 to 1.284 of 2 kohm
+       with a largest step of 1.10%, pull-up 0.792 to 1.282 and 1.18% at tt,
+       against a measured spread of +19.9/-17.5% (switch included) with 20%
+       margin. The codes nearest 2 kohm are 26 at tt, 49 and 52 at ss, 6 and 7
+       at ff. The zcal rows are not built yet and stay open.
    * - R3
      - If the pull-down step weighs the zq node, the bench resistor stays in
        parallel with the pull-down replica and no code balances it.

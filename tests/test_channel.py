@@ -72,6 +72,19 @@ def test_pulse_matches_fft(reference, ladder):
         f"waveform off by {errors['waveform']:.1%} of the peak"
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: under the lane's Gear integration and 20 ps step "
+                   "limit the ladder alone damps the pulse beyond the 3% tolerances")
+def test_pulse_under_lane_integration(reference):
+    t, expected = reference
+    t_gear, v_gear = channel.ladder_pulse(channel.BUILD / "test_pulse_gear", stop=PULSE_STOP,
+                                          step=PULSE_STEP, options="klu method=gear",
+                                          max_step=20e-12)
+    errors = channel.compare_pulses(t, expected, np.interp(t, t_gear, v_gear))
+    print(f"gear pulse: peak off {errors['peak']:.1%}, waveform off {errors['waveform']:.1%}")
+    assert errors["peak"] <= PEAK_TOLERANCE
+    assert errors["waveform"] <= WAVEFORM_TOLERANCE
+
+
 @pytest.mark.parametrize("scale, shift", [(2.0, 0.0), (0.5, 0.0), (1.0, 100e-12), (1.0, -100e-12)])
 def test_pulse_check_catches_gross_errors(reference, scale, shift):
     t, expected = reference

@@ -34,6 +34,29 @@ signoff/pending.
 
 The lane results at tt are being measured.
 
+### Block figures
+
+These come from the block benches on the schematic, at the corner named.
+
+| Block | Figure | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| twinax | differential loss at 1.25 GHz | 14.00 dB | | | tests/test_channel.py |
+| twinax | largest S21 error against the RLGC equations to 5 GHz | 0.022 dB | | | tests/test_channel.py |
+| dcc_adj | duty at code 0 and 127 (50% clock) | 32.6 / 68.3% | 28.9 / 69.7% | 36.0 / 65.9% | `make trims` |
+| dcc_adj | largest step | 0.32% | 0.435% | 0.27% | `make trims` |
+| sst_seg | pull-down range, share of 2 kohm | 0.776 to 1.284 | 0.935 to 1.537 | 0.638 to 1.061 | `make trims` |
+| sst_seg | largest step, pull-down and pull-up | 1.10, 1.18% | 1.09, 1.19% | 1.10, 1.15% | `make trims` |
+| clocks | ckr rising to clk rising | 831 ps | 1053 ps | 658 ps | bench/clock_tb.py |
+| tree16, ffe | errors over 180 PRBS7 bits | 0 | 0 | 0 | bench/tree_tb.py |
+| tree16, ffe | smallest sampling margin, share of a bit | 0.283 | 0.256 | 0.217 | bench/tree_tb.py |
+| tree16, ffe | smallest latch-over-select margin | 28 ps | 56 ps | 11.5 ps | bench/tree_tb.py |
+| driver | pad impedance, pull-up and pull-down, codes 26 and 26 | 49.1, 49.9 ohm | | | bench/driver_tb.py |
+| driver | pad edges, 20 to 80% | 168 ps | | | bench/driver_tb.py |
+
+The ff tree margins miss the plan's 25% and 20 ps, and the driver's pad edges,
+P/N skew and tap alignment miss their bench targets. These are listed in
+signoff/pending and as listed misses in the tests.
+
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the project's
