@@ -91,10 +91,15 @@ def run(deck_text, folder, name="deck", timeout=3600):
     spiceinit(folder)
     deck = folder / f"{name}.spice"
     deck.write_text(deck_text)
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                          text=True, timeout=timeout)
-    log = proc.stdout + proc.stderr
-    (folder / f"{name}.log").write_text(log)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log_file:
+        try:
+            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
+                                  stderr=subprocess.STDOUT, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"ngspice did not finish {deck} in {timeout} s; "
+                               f"its progress is in {log_path}") from None
+    log = log_path.read_text()
     if proc.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", log, re.M):
         raise RuntimeError(f"ngspice failed on {deck}: see {folder / (name + '.log')}")
     return log

@@ -74,7 +74,9 @@ reading of the plan and the specification, in which nothing was simulated.
      - moderate
      - Budget restated. The plain circuit fault goes on a short bench.
      - The CPU time of one lane run is printed by the lane bench
-       (lane_cpu_s) and recorded in the README.
+       (lane_cpu_s). The schematic lane at tt did not finish in 50 CPU
+       minutes against the plan's 6, so this finding is still open (README,
+       Results).
    * - R7
      - A time-out to mid-scale turns a near miss at a range end into a large
        error.

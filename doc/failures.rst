@@ -123,3 +123,12 @@ Slow trapezoidal steps
    KLU takes about 4 a point, and the same stretch 15 s. The lane's step
    limit was then raised from 5 to 20 ps, which halved the time points,
    since the step was set by the limit and not by the error control.
+
+Lane run too slow (open)
+   The schematic lane holds about 5,000 kit transistors, 3,400 of them in
+   the driver's 80 segments, and each costs a full model evaluation at every
+   Newton iteration. With KLU, Gear and a 20 ps step limit the lane at tt
+   still had not finished 81 ns of simulated time after 50 CPU minutes, when
+   the bench's 3000 s limit stopped it (signoff sim at tt). The plan budgets
+   6 minutes. A lighter seg_sel and predriver (24 and 4 transistors a
+   segment now) and a shorter start-up are the next steps.

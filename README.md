@@ -32,7 +32,23 @@ the run named beside it. The specification's limits are in
 signoff/lane.limits.toml; what is not met or not built yet is in
 signoff/pending.
 
-The lane results at tt are being measured.
+The transistor lane has not yet produced a figure. Its run at tt (81 ns of
+simulated time, about 5,000 kit transistors, `signoff sim signoff/lane.toml
+lane --corner tt`) was stopped by the bench's 3000 s limit on ngspice after
+50 CPU minutes without finishing, so doc/plots/eye_tt.png does not exist yet.
+
+| Row | Figure | Run |
+|---|---|---|
+| prbs_errors_tt, prbs_errors, prbs_bits | not measured | lane bench at tt, stopped after 3000 s of ngspice |
+| eye_height, eye_width | not measured | lane bench at tt, stopped after 3000 s of ngspice |
+| energy | not measured | lane bench at tt, stopped after 3000 s of ngspice |
+| CPU time of one lane run | over 50 minutes at tt, not finished | lane bench at tt |
+
+The driver carries 3,400 of the lane's transistors, and every kit transistor
+is costly to evaluate, so the next step is a lighter select and predriver and
+a shorter start-up. A whole `.ci/run` therefore takes about 85 minutes
+(31 for the block tests, 50 for the lane runs, which time out), well over the
+30 minutes aimed at.
 
 ### Block figures
 
