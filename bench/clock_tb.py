@@ -17,7 +17,7 @@ CODE_EDGE = 50e-12
 BITS = 7
 TT_CODE = 68
 DIVIDED = ["ck625", "ck312", "ck156", "ck78"]
-CELLS = ["ck_rx", "dcc_adj", "ck_split", "lat", "div2", "clocks"]
+CLOCKS_INCLUDES = ["ck_rx", "dcc_adj", "ck_split", "lat", "div2", "clocks"]
 
 LOADS = """
 .subckt gate_load a vdd vss wn=1
@@ -71,7 +71,7 @@ def deck(corner, duty, schedule, stop, release=4e-9, signals=None, start=None, m
     signals = signals or ["ckr", "clk", "clkb"] + DIVIDED
     start = 0 if start is None else start
     lines = [f"* clock path bench {corner}", header]
-    lines += [f".include {ROOT}/spice/{cell}.spice" for cell in CELLS]
+    lines += [f".include {ROOT}/spice/{cell}.spice" for cell in CLOCKS_INCLUDES]
     lines.append(LOADS)
     lines += [f"vclk vclk 0 {vdd}", f"vdcc vdcc 0 {vdd}", f"vdiv vdiv 0 {vdd}", f"vload vload 0 {vdd}"]
     lines.append(f"vck ck_src 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {width:.4e} {PERIOD})")

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Driver at one corner: pad impedance at fixed codes, and a PRBS transient into 100 ohm.
+"""Driver at one corner: pad impedance, PRBS transient into 100 ohm, return loss.
 
-python3 bench/driver_tb.py [tt|ss|ff] [--impedance-only]
+python3 bench/driver_tb.py [tt|ss|ff] [--npre N] [--npost N] [--impedance-only]
+python3 bench/driver_tb.py --signoff      (as the signoff command bench)
 """
 
 import argparse
+import itertools
+import os
 import resource
 import sys
 from pathlib import Path
@@ -12,18 +15,19 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import kit, measure, prbs  # noqa: E402
+from bench import gen_driver, kit, measure, prbs, trim_sst  # noqa: E402
 
 ROOT = kit.ROOT
 BUILD = ROOT / "build" / "driver"
 UI = 400e-12
-SEGMENTS = 40
-BITS = 6
+UNITS = sum(gen_driver.WEIGHTS)
+BITS = gen_driver.BITS
+TAPS = gen_driver.TAPS
+LEAVES = ("tap_split", "slice_sel", "slice_drv", "slice_sst", "pad_esd")
 
-# fixed codes from bench/trim_sst.py at tt; the zpu lines are active low
-ZPU_CODE = 26
-ZPD_CODE = 26
-SELECT_CODE = {"main": (0, 0), "pre": (1, 0), "post": (0, 1)}
+# codes nearest 2 kohm a unit at tt, from bench/trim_sst.py
+ZPU_CODE = 28
+ZPD_CODE = 28
 
 LOAD_OHMS = 50
 PROBE_AMPS = 0.5e-3
@@ -35,16 +39,28 @@ PLAIN_BITS = 40
 HOLD_BITS = 10
 SETTLE_BITS = 4
 PRBS_SEED = 0x5A
+RL_BAND = (10e6, 1.25e9)
 
 
 def code_bits(code):
     return [(code >> bit) & 1 for bit in range(BITS)]
 
 
-def tap_map(npre, npost, segments=SEGMENTS):
-    if npre < 0 or npost < 0 or npre + npost > segments:
-        raise ValueError(f"no tap map for Npre={npre}, Npost={npost}")
-    return ["pre"] * npre + ["post"] * npost + ["main"] * (segments - npre - npost)
+def slice_map(npre, npost, weights=gen_driver.WEIGHTS):
+    """Tap of each slice for a preset: the first slice stays on main, and the side taps
+    take the first assignment, in a fixed search order, whose weights add up exactly."""
+    if npre < 0 or npost < 0 or npre + npost > UNITS - weights[0]:
+        raise ValueError(f"no slice map for Npre={npre}, Npost={npost}")
+    for choice in itertools.product(("main", "post", "pre"), repeat=len(weights) - 1):
+        taps = ("main",) + choice
+        if (sum(w for w, t in zip(weights, taps) if t == "pre") == npre
+                and sum(w for w, t in zip(weights, taps) if t == "post") == npost):
+            return list(taps)
+    raise ValueError(f"no slice map for Npre={npre}, Npost={npost}")
+
+
+def tap_weights(taps, weights=gen_driver.WEIGHTS):
+    return {tap: sum(w for w, t in zip(weights, taps) if t == tap) for tap in TAPS}
 
 
 def set_codes(zpu, zpd):
@@ -54,40 +70,71 @@ def set_codes(zpu, zpd):
     ZPU_CODE, ZPD_CODE = zpu, zpd
 
 
-def code_lines(vdd):
-    """Rail voltages for zpu0..5 (active low) and zpd0..5."""
-    zpu = [0.0 if b else vdd for b in code_bits(ZPU_CODE)]
-    zpd = [vdd if b else 0.0 for b in code_bits(ZPD_CODE)]
-    return zpu, zpd
+def code_levels(zpu, zpd, vdd):
+    """Level of every code line: zpu and zpd active high, zpub and zpdb their complements."""
+    levels = {}
+    for group, code in (("zpu", zpu), ("zpd", zpd)):
+        for k, bit in enumerate(code_bits(code)):
+            levels[f"{group}{k}"] = vdd if bit else 0.0
+            levels[f"{group}b{k}"] = 0.0 if bit else vdd
+    return levels
+
+
+def code_sources(vdd, zpu=None, zpd=None):
+    levels = code_levels(ZPU_CODE if zpu is None else zpu, ZPD_CODE if zpd is None else zpd, vdd)
+    return [f"v{name} {name} 0 {levels[name]}" for name in gen_driver.code_lines()]
+
+
+def select_sources(taps, vdd, name="sel", rail=None):
+    """One-hot select lines and their complements for a slice map, tied to rails."""
+    high = rail or f"{name}_hi"
+    lines = [] if rail else [f"v{name}_hi {high} 0 {vdd}"]
+    for s, tap in enumerate(taps):
+        for b, candidate in enumerate(TAPS):
+            on = tap == candidate
+            lines.append(f"r{name}{s}_{b} sel{s}_{b} {high if on else 'vss'} 1")
+            lines.append(f"r{name}b{s}_{b} selb{s}_{b} {'vss' if on else high} 1")
+    return lines
+
+
+def driver_instance(pre="pre", main="main", post="post", txp="txp", txn="txn", vdd="vdrv"):
+    words = [pre, main, post] + gen_driver.select_lines() + gen_driver.code_lines() + [txp, txn, vdd, "vss", "driver"]
+    return gen_driver.wrap(words, "xdrv", 14)
+
+
+def models(corner=None, env=None):
+    """Model and cell lines: the signoff header and netlist, or the kit at a corner."""
+    if env is not None:
+        lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+        vdd = float(env["SIGNOFF_VDD"])
+    else:
+        header, c = kit.header(corner)
+        lines = [header] + [f".include {ROOT}/spice/{cell}.spice" for cell in LEAVES]
+        vdd = c["vdd"]
+    return lines + [f".include {ROOT}/spice/driver.spice"], vdd
 
 
 # pad impedance
 
-def impedance_deck(corner, side):
-    """40 segments on one pad, all driving `side` ("pu" or "pd"), into 50 ohm to vdd/2.
-
-    A second operating point adds a probe current into the pad for the incremental impedance.
-    """
-    header, c = kit.header(corner)
-    vdd = c["vdd"]
-    gate = 0.0 if side == "pu" else vdd
-    zpu, zpd = code_lines(vdd)
-    lines = [f"* pad impedance, {side}", header,
-             f".include {ROOT}/spice/sst_seg.spice", f".include {ROOT}/spice/pad_esd.spice", "",
-             f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vgate gate 0 {gate}", f"vmid mid 0 {vdd / 2}"]
-    lines += [f"vzpu{k} zpu{k} 0 {zpu[k]}" for k in range(BITS)]
-    lines += [f"vzpd{k} zpd{k} 0 {zpd[k]}" for k in range(BITS)]
-    codes = " ".join(f"zpu{k}" for k in range(BITS)) + " " + " ".join(f"zpd{k}" for k in range(BITS))
-    lines.append("")
-    for i in range(SEGMENTS):
-        lines.append(f"xseg{i} gate gate {codes} pad vdd vss sst_seg")
-    lines += ["xesd pad vdd vss pad_esd", f"rload pad load {LOAD_OHMS}", "vload load mid 0",
-              "iprobe 0 pad dc 0", "",
+def impedance_deck(corner, env=None):
+    """Every slice on main with main held high: txp pulls up and txn pulls down, each into
+    50 ohm to vdd/2. A second operating point adds a probe current into both pads."""
+    lines, vdd = models(corner, env)
+    lines = ["* pad impedance"] + lines
+    lines += ["", f"vdrv vdrv 0 {vdd}", "vss vss 0 0", f"vmid mid 0 {vdd / 2}",
+              f"vpre pre 0 0", f"vmain main 0 {vdd}", "vpost post 0 0"]
+    lines += select_sources(["main"] * len(gen_driver.WEIGHTS), vdd)
+    lines += code_sources(vdd)
+    lines += driver_instance()
+    lines += [f"rloadp txp loadp {LOAD_OHMS}", "vloadp loadp mid 0",
+              f"rloadn txn loadn {LOAD_OHMS}", "vloadn loadn mid 0",
+              "iprobep 0 txp dc 0", "iproben 0 txn dc 0", "",
               ".control", "set num_threads=1", "op",
-              "let vpad0 = v(pad)", "let iload0 = i(vload)", "print vpad0 iload0",
-              f"alter iprobe dc = {PROBE_AMPS}", "op",
-              "let vpad1 = v(pad)", "print vpad1", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+              "let vpu0 = v(txp)", "let ipu0 = i(vloadp)", "let vpd0 = v(txn)", "let ipd0 = i(vloadn)",
+              "print vpu0 ipu0 vpd0 ipd0",
+              f"alter iprobep dc = {PROBE_AMPS}", f"alter iproben dc = {PROBE_AMPS}", "op",
+              "let vpu1 = v(txp)", "let vpd1 = v(txn)", "print vpu1 vpd1", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vdd
 
 
 def pad_figures(side, vdd, vpad, iload, vpad_probed, probe=PROBE_AMPS, load=LOAD_OHMS):
@@ -107,54 +154,99 @@ def pad_figures(side, vdd, vpad, iload, vpad_probed, probe=PROBE_AMPS, load=LOAD
     return dict(vpad=vpad, z=z, zsmall=1 / (1 / parallel - 1 / load))
 
 
-def pad_impedance(corner):
-    """Large-signal and incremental impedance of the pad, pulling up and pulling down."""
-    vdd = kit.CORNERS[corner]["vdd"]
-    out = {}
-    for side in ("pu", "pd"):
-        log = kit.run(impedance_deck(corner, side), BUILD / f"zout_{corner}", side)
-        found = kit.figures(log)
-        for name in ("vpad0", "iload0", "vpad1"):
-            if name not in found:
-                raise RuntimeError(f"{corner} {side}: no {name} in the impedance log")
-        out[side] = pad_figures(side, vdd, found["vpad0"], found["iload0"], found["vpad1"])
-    return out
+def pad_impedance(corner, env=None, folder=None):
+    """Large-signal and incremental impedance of the pads, pulling up and pulling down."""
+    text, vdd = impedance_deck(corner, env)
+    found = kit.figures(kit.run(text, folder or BUILD / f"zout_{corner}", "zout"))
+    for name in ("vpu0", "ipu0", "vpd0", "ipd0", "vpu1", "vpd1"):
+        if name not in found:
+            raise RuntimeError(f"{corner}: no {name} in the impedance log")
+    return {side: pad_figures(side, vdd, found[f"v{side}0"], found[f"i{side}0"], found[f"v{side}1"])
+            for side in ("pu", "pd")}
+
+
+# return loss
+
+def return_loss_deck(corner, env=None, points=40):
+    """Data held with txp high, a differential ac current into the pads."""
+    lines, vdd = models(corner, env)
+    lines = ["* driver differential return loss"] + lines
+    lines += ["", f"vdrv vdrv 0 {vdd}", "vss vss 0 0",
+              "vpre pre 0 0", f"vmain main 0 {vdd}", "vpost post 0 0"]
+    lines += select_sources(["main"] * len(gen_driver.WEIGHTS), vdd)
+    lines += code_sources(vdd)
+    lines += driver_instance()
+    lines += ["iac txn txp dc 0 ac 1", "",
+              ".control", "set num_threads=1",
+              f"ac dec {points} {RL_BAND[0]} {RL_BAND[1]}",
+              "wrdata rl.txt v(txp)-v(txn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_ac(path):
+    """Frequency and complex value of a one-vector ac wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RuntimeError(f"unreadable ac data in {path}: {error}") from None
+    if data.shape[1] != 3 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise RuntimeError(f"{path} is not one complex ac vector")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def return_loss_db(z_diff, reference=100.0):
+    """Differential return loss against the reference, from the pads' impedance."""
+    z = np.asarray(z_diff, dtype=complex)
+    if z.size == 0 or not np.all(np.isfinite(z)):
+        raise ValueError("no finite impedance")
+    gamma = (z - reference) / (z + reference)
+    return -20 * np.log10(np.abs(gamma))
+
+
+def return_loss(corner, env=None, folder=None):
+    """Smallest return loss in the band and the frequency where it falls."""
+    folder = folder or BUILD / f"rl_{corner}"
+    kit.run(return_loss_deck(corner, env), folder, "rl")
+    f, z = read_ac(Path(folder) / "rl.txt")
+    if f[0] > RL_BAND[0] * 1.01 or f[-1] < RL_BAND[1] * 0.99:
+        raise RuntimeError(f"ac sweep covers {f[0]:.3g} to {f[-1]:.3g} Hz, not the band")
+    rl = return_loss_db(z)
+    worst = int(np.argmin(rl))
+    return float(rl[worst]), float(f[worst]), z
 
 
 # select truth table
 
-SELECT_STATES = {(0, 0): "main", (1, 0): "pre", (0, 1): "post", (1, 1): None}
-
-
 def select_table(corner="tt"):
-    """Output of seg_sel for every select code and input combination, as logic levels."""
+    """Output of slice_sel for each one-hot select and every input combination, as logic levels."""
     header, c = kit.header(corner)
     vdd = c["vdd"]
-    lines = ["* seg_sel truth table", header, f".include {ROOT}/spice/seg_sel.spice", "",
-             f"vdd vdd 0 {vdd}", "vss vss 0 0", "vpre pre 0 0", "vmain main 0 0", "vpost post 0 0"]
-    for sel0, sel1 in SELECT_STATES:
-        lines.append(f"xsel{sel0}{sel1} pre main post {'vdd' if sel0 else 'vss'} "
-                     f"{'vdd' if sel1 else 'vss'} y{sel0}{sel1} vdd vss seg_sel")
+    lines = ["* slice_sel truth table", header, f".include {ROOT}/spice/slice_sel.spice", "",
+             f"vdd vdd 0 {vdd}", "vss vss 0 0"] + [f"v{tap} {tap} 0 0" for tap in TAPS]
+    for selected in range(3):
+        sel = " ".join("vdd" if b == selected else "vss" for b in range(3))
+        selb = " ".join("vss" if b == selected else "vdd" for b in range(3))
+        lines.append(f"xsel{selected} pre main post {sel} {selb} y{selected} vdd vss slice_sel n=2")
     lines += ["", ".control", "set num_threads=1"]
     for combo in range(8):
-        for k, name in enumerate(("pre", "main", "post")):
+        for k, name in enumerate(TAPS):
             lines.append(f"alter v{name} dc = {vdd if combo >> k & 1 else 0}")
         lines.append("op")
-        for sel0, sel1 in SELECT_STATES:
-            lines.append(f"let y{sel0}{sel1}_{combo} = v(y{sel0}{sel1})")
-            lines.append(f"print y{sel0}{sel1}_{combo}")
+        for selected in range(3):
+            lines.append(f"let y{selected}_{combo} = v(y{selected})")
+            lines.append(f"print y{selected}_{combo}")
     lines += [".endc", ".end"]
     found = kit.figures(kit.run("\n".join(lines) + "\n", BUILD / f"select_{corner}", "select"))
     table = {}
-    for (sel0, sel1) in SELECT_STATES:
+    for selected in range(3):
         for combo in range(8):
-            name = f"y{sel0}{sel1}_{combo}"
+            name = f"y{selected}_{combo}"
             if name not in found:
                 raise RuntimeError(f"no {name} in the select log")
             level = found[name] / vdd
             if 0.1 < level < 0.9:
                 raise RuntimeError(f"{name} sits at {found[name]:.3f} V, not a logic level")
-            table[(sel0, sel1, combo)] = int(level > 0.5)
+            table[(selected, combo)] = int(level > 0.5)
     return table
 
 
@@ -168,56 +260,54 @@ def streams(bits_count, seed=PRBS_SEED):
     return data, pre, post
 
 
-def ideal_levels(data, npre, npost, vdd, segments=SEGMENTS):
+def ideal_levels(data, npre, npost, vdd, units=UNITS):
     """Differential level of each bit from an ideal 50 ohm SST into 100 ohm."""
     s = 2 * np.asarray(data, dtype=float) - 1
     nxt = np.concatenate((s[1:], s[-1:]))
     prv = np.concatenate((s[:1], s[:-1]))
-    nmain = segments - npre - npost
-    return vdd / 2 * (nmain * s - npre * nxt - npost * prv) / segments
+    nmain = units - npre - npost
+    return vdd / 2 * (nmain * s - npre * nxt - npost * prv) / units
 
 
-def transient_deck(corner, npre, npost, stop, driver_file=None):
-    header, c = kit.header(corner)
-    vdd = c["vdd"]
+def transient_deck(corner, npre, npost, stop, env=None):
+    lines, vdd = models(corner, env)
     total = FFE_BITS + PLAIN_BITS + HOLD_BITS
     data, pre, post = streams(total)
-    driver_file = driver_file or ROOT / "spice" / "driver.spice"
-    lines = ["* driver transient, PRBS into 100 ohm", header]
-    lines += [f".include {ROOT}/spice/{cell}.spice"
-              for cell in ("tap_split", "seg_sel", "predrv", "sst_seg", "pad_esd")]
-    lines += [f".include {driver_file}", "",
-              f"vdrv vdrv 0 {vdd}", "vss vss 0 0", ""]
+    taps = slice_map(npre, npost)
+    lines = ["* driver transient, PRBS into 100 ohm"] + lines
+    lines += ["", f"vdrv vdrv 0 {vdd}", "vss vss 0 0", ""]
 
     lines.append("* tap streams through the final mux output resistance")
     for name, values in (("pre", pre), ("main", data), ("post", post)):
         lines.append(f"v{name} {name}_src 0 " + prbs.pwl(values, UI, START, DATA_EDGE, vdd))
         lines.append(f"r{name} {name}_src {name} {SOURCE_OHMS}")
 
-    # side taps drop to main once the ffe part is over
+    # side-tap slices return to main once the ffe part is over
     switch = START + FFE_BITS * UI
-    lines += ["", "* selects: ffe preset, then every segment on main",
-              f"vsel_ffe sel_ffe_src 0 pwl(0 {vdd} {switch} {vdd} {switch + 100e-12} 0)",
-              "rsel_ffe sel_ffe_src sel_ffe 1k"]
-    select = []
-    for tap in tap_map(npre, npost):
-        low, high = SELECT_CODE[tap]
-        select += ["sel_ffe" if low else "vss", "sel_ffe" if high else "vss"]
-    zpu, zpd = code_lines(vdd)
-    lines += [f"vzpu{k} zpu{k} 0 {zpu[k]}" for k in range(BITS)]
-    lines += [f"vzpd{k} zpd{k} 0 {zpd[k]}" for k in range(BITS)]
+    lines += ["", "* selects: ffe preset, then every slice on main",
+              f"vffe ffe 0 pwl(0 {vdd} {switch} {vdd} {switch + 100e-12} 0)",
+              f"vplain plain 0 pwl(0 0 {switch} 0 {switch + 100e-12} {vdd})"]
+    for s, tap in enumerate(taps):
+        for b, candidate in enumerate(TAPS):
+            if tap == "main":
+                on = "vss" if candidate != "main" else "vdrv"
+            elif candidate == tap:
+                on = "ffe"
+            elif candidate == "main":
+                on = "plain"
+            else:
+                on = "vss"
+            off = {"vss": "vdrv", "vdrv": "vss", "ffe": "plain", "plain": "ffe"}[on]
+            lines.append(f"rsel{s}_{b} sel{s}_{b} {on} 1")
+            lines.append(f"rselb{s}_{b} selb{s}_{b} {off} 1")
+    lines += code_sources(vdd)
 
-    lines += ["", "* driver and far-side load", "xdrv pre main post"]
-    lines += ["+ " + " ".join(select[i:i + 20]) for i in range(0, len(select), 20)]
-    lines += ["+ " + " ".join(f"zpu{k}" for k in range(BITS)) + " "
-              + " ".join(f"zpd{k}" for k in range(BITS)) + " txp txn vdrv vss driver",
-              "rload txp txn 100"]
+    lines += ["", "* driver and far-side load"] + driver_instance() + ["rload txp txn 100"]
 
     probes = ["v(txp)", "v(txn)", "i(vdrv)", "v(pre)", "v(main)", "v(post)"]
-    probes += [f"v(xdrv.{tap}_{p})" for tap in ("pre", "main", "post") for p in "tc"]
-    probes += [f"v(xdrv.yp{tap_map(npre, npost).index(t)})" for t in ("pre", "post", "main")
-               if t in tap_map(npre, npost)]
-    lines += ["", ".options klu method=gear",
+    probes += [f"v(xdrv.{tap}_{p})" for tap in TAPS for p in "tc"]
+    probes += [f"v(xdrv.gm{side}{s})" for side in "pn" for s in range(len(taps))]
+    lines += ["", kit.TRAN_OPTIONS,
               ".control", "set num_threads=1",
               "save " + " ".join(probes),
               f"tran 2p {stop} 0 20p",
@@ -317,30 +407,38 @@ def split_skew(t, vt, vc, vdd, window):
 
 
 def path_delay(t, vin, vout, vdd, window):
-    """Mean delay from input to output crossings at vdd/2, paired in order.
+    """Mean delay from input to output crossings at vdd/2.
 
-    The k-th output crossing after the first input crossing answers the k-th
-    input crossing, so a delay longer than one bit is still paired right.
+    The output crossings are paired in order with the input crossings of the window,
+    starting from whichever of the first few output crossings after the first input
+    crossing gives the most even delays, so that a path longer than a bit, whose
+    output still answers an earlier input edge, is paired right.
     """
-    inside = (t >= window[0]) & (t <= window[1] + 2 * UI)
+    inside = (t >= window[0]) & (t <= window[1] + 4 * UI)
     tin, _ = crossings(t[inside], vin[inside], vdd / 2)
     tin = tin[tin <= window[1]]
     tout, _ = crossings(t[inside], vout[inside], vdd / 2)
     if tin.size == 0:
         raise ValueError("no input edge in the window")
     tout = tout[tout > tin[0]]
-    if tout.size < tin.size:
+    best = None
+    for start in range(3):
+        if tout.size < start + tin.size:
+            break
+        delays = tout[start:start + tin.size] - tin
+        if best is None or np.ptp(delays) < np.ptp(best):
+            best = delays
+    if best is None:
         raise ValueError(f"{tin.size} input edges but {tout.size} output edges")
-    delays = tout[:tin.size] - tin
-    if np.ptp(delays) > UI / 4:
-        raise ValueError(f"delays spread over {np.ptp(delays) * 1e12:.0f} ps: edges missing or extra")
-    return float(np.mean(delays))
+    if np.ptp(best) > UI / 4:
+        raise ValueError(f"delays spread over {np.ptp(best) * 1e12:.0f} ps: edges missing or extra")
+    return float(np.mean(best))
 
 
-def transient(corner, npre, npost, driver_file=None, folder=None):
+def transient(corner, npre, npost, folder=None):
     total = FFE_BITS + PLAIN_BITS + HOLD_BITS
     stop = START + total * UI + 0.4e-9
-    text = transient_deck(corner, npre, npost, stop, driver_file)[0]
+    text = transient_deck(corner, npre, npost, stop)[0]
     folder = folder or BUILD / f"tran_{corner}"
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     kit.run(text, folder, "tran")
@@ -388,11 +486,37 @@ def analyze(folder, corner, npre, npost, cpu=None):
     result["split_skew"] = {tap: split_skew(time, waves[f"v(xdrv.{tap}_t)"],
                                             waves[f"v(xdrv.{tap}_c)"], vdd, ffe_window)
                             for tap in ("pre", "main", "post")}
-    taps = tap_map(npre, npost)
-    result["tap_delay"] = {tap: path_delay(time, waves[f"v({tap})"],
-                                           waves[f"v(xdrv.yp{taps.index(tap)})"], vdd, ffe_window)
-                           for tap in ("pre", "main", "post") if tap in taps}
+    taps = slice_map(npre, npost)
+    result["arrival"] = {f"{side}{s}": (tap, path_delay(time, waves[f"v({tap})"],
+                                                        waves[f"v(xdrv.gm{side}{s})"], vdd, ffe_window))
+                         for side in "pn" for s, tap in enumerate(taps)}
+    delays = [d for _, d in result["arrival"].values()]
+    result["arrival_spread"] = max(delays) - min(delays)
     return result
+
+
+def nearest_codes(corner=None, env=None, folder=None):
+    """Codes nearest 2 kohm a unit at a corner, or at the signoff run's corner and sample,
+    from a trim sweep of one unit slice; they stand in for the calibration's codes."""
+    by_branch = trim_sst.sweep(corner, env=env, folder=folder)
+    return (trim_sst.trim_figures(by_branch["pu"])["code"],
+            trim_sst.trim_figures(by_branch["pd"])["code"])
+
+
+def signoff_bench():
+    env = os.environ
+    missing = [n for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not env.get(n)]
+    if missing:
+        sys.exit(f"driver bench: not run by signoff, missing {' '.join(missing)}")
+    folder = Path(env["SIGNOFF_DIR"])
+    zpu, zpd = nearest_codes(env=env, folder=folder / "trim")
+    set_codes(zpu, zpd)
+    rl, f, _ = return_loss(None, env, folder / "rl")
+    print(f"zpu_code = {zpu}")
+    print(f"zpd_code = {zpd}")
+    print(f"return_loss_db = {rl:.3f}")
+    print(f"return_loss_ghz = {f / 1e9:.3f}")
+    return 0
 
 
 def main():
@@ -400,20 +524,27 @@ def main():
     parser.add_argument("corner", nargs="?", default="tt", choices=sorted(kit.CORNERS))
     parser.add_argument("--npre", type=int, default=2)
     parser.add_argument("--npost", type=int, default=6)
-    parser.add_argument("--zpu", type=int, default=ZPU_CODE, help="pull-up code, tt's by default")
-    parser.add_argument("--zpd", type=int, default=ZPD_CODE, help="pull-down code, tt's by default")
+    parser.add_argument("--zpu", type=int, default=None, help="pull-up code, the corner's nearest by default")
+    parser.add_argument("--zpd", type=int, default=None, help="pull-down code, the corner's nearest by default")
     parser.add_argument("--impedance-only", action="store_true")
+    parser.add_argument("--signoff", action="store_true", help="run as the signoff command bench")
     args = parser.parse_args()
+    if args.signoff:
+        return signoff_bench()
     corner = args.corner
-    set_codes(args.zpu, args.zpd)
+    nearest = nearest_codes(corner) if args.zpu is None or args.zpd is None else (None, None)
+    set_codes(nearest[0] if args.zpu is None else args.zpu, nearest[1] if args.zpd is None else args.zpd)
 
-    print(f"codes zpu {ZPU_CODE} (lines active low) zpd {ZPD_CODE}")
+    print(f"codes zpu {ZPU_CODE} zpd {ZPD_CODE}")
     z = pad_impedance(corner)
     for side, name in (("pu", "pull-up"), ("pd", "pull-down")):
         print(f"{name}: pad {z[side]['vpad']:.3f} V into 50 ohm to vdd/2, "
               f"{z[side]['z']:.2f} ohm, incremental {z[side]['zsmall']:.2f} ohm")
     print(f"zout_pu_{corner} = {z['pu']['z']:.3f}")
     print(f"zout_pd_{corner} = {z['pd']['z']:.3f}")
+    rl, f, _ = return_loss(corner)
+    print(f"return loss: {rl:.2f} dB at {f / 1e9:.3f} GHz, worst from 10 MHz to 1.25 GHz")
+    print(f"return_loss_db_{corner} = {rl:.3f}")
     if args.impedance_only:
         return 0
 
@@ -429,14 +560,15 @@ def main():
     print(f"data held: {r['hold_mw']:.2f} mW (static output current alone)")
     print("splitter true-complement skew: " + ", ".join(
         f"{tap} {v * 1e12:.2f} ps" for tap, v in r["split_skew"].items()))
-    print("tap input to select output: " + ", ".join(
-        f"{tap} {v * 1e12:.1f} ps" for tap, v in r["tap_delay"].items()))
+    print("tap input to main switch gate: " + ", ".join(
+        f"{name} ({tap}) {d * 1e12:.1f} ps" for name, (tap, d) in r["arrival"].items()))
     print(f"gain_ffe_{corner} = {ffe['gain']:.4f}")
     print(f"gain_plain_{corner} = {plain['gain']:.4f}")
     print(f"swing_plain_{corner} = {plain['pp']:.4f}")
     print(f"edge_rise_ps_{corner} = {plain['rise'] * 1e12:.2f}")
     print(f"edge_fall_ps_{corner} = {plain['fall'] * 1e12:.2f}")
     print(f"pn_skew_ps_{corner} = {plain['skew_worst'] * 1e12:.3f}")
+    print(f"arrival_spread_ps_{corner} = {r['arrival_spread'] * 1e12:.2f}")
     print(f"power_ffe_mw_{corner} = {ffe['mw']:.3f}")
     print(f"power_plain_mw_{corner} = {plain['mw']:.3f}")
     print(f"transient ngspice cpu {r['cpu']:.0f} s")

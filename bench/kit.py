@@ -3,15 +3,58 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "lane.toml"
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
 
-CORNERS = {
-    "tt": dict(process="tt", vdd=1.8, temp=25, res="nom", cap="nom"),
-    "ss": dict(process="ss", vdd=1.71, temp=105, res="high", cap="high"),
-    "ff": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low"),
-}
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"no file {path}")
+    with path.open("rb") as handle:
+        return tomllib.load(handle)
+
+
+def load_corners(path=LIMITS):
+    """Corners of a limits file by name. A corner without res and cap is nominal."""
+    entries = read_toml(path).get("corner")
+    if not entries:
+        raise RuntimeError(f"{path}: no [[corner]] entries")
+    corners = {}
+    for entry in entries:
+        name = entry.get("name")
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in entry:
+                raise RuntimeError(f"{path}: corner {name or '?'} has no {key}")
+        if name in corners:
+            raise RuntimeError(f"{path}: corner {name} is given twice")
+        if ("res" in entry) != ("cap" in entry):
+            raise RuntimeError(f"{path}: corner {name} sets only one of res and cap")
+        corners[name] = dict(process=entry["process"], vdd=entry["vdd"], temp=entry["temp"],
+                             res=entry.get("res", "nom"), cap=entry.get("cap", "nom"))
+    return corners
+
+
+def library_cells(path=CONFIG):
+    """Leaf cells of the lane, from the [library] cells of the sign-off configuration."""
+    cells = read_toml(path).get("library", {}).get("cells")
+    if not cells:
+        raise RuntimeError(f"{path}: no [library] cells")
+    return list(cells)
+
+
+CORNERS = load_corners()
+
+# devices that carry almost no current against a large conductance (the xhigh_po
+# leg clamps, the pad diodes, the channel's branches) fail the current test at
+# the default abstol of 1 pA, and each failed time point costs about 100 Newton
+# iterations; node voltages still converge to reltol and vntol. bypass skips the
+# model of a device whose terminals have not moved, which most of the lane's are
+TRAN_OPTIONS = ".options klu method=gear abstol=1e-6 bypass=1"
 
 MODEL_FILES = ["models_global", "models_fet", "models_bjt", "models_diodes",
                "models_resistors", "models_capacitors"]
@@ -71,6 +114,22 @@ def figures(text):
     return out
 
 
+RUSAGE = {"time_points": "Transient timepoints", "accepted": "Accepted timepoints",
+          "rejected": "Rejected timepoints", "iterations": "Transient iterations",
+          "analysis_s": "Total analysis time (seconds)"}
+
+
+def transient_profile(text):
+    """Time points, Newton iterations and analysis time of a run that ended with 'rusage all'."""
+    out = {}
+    for key, label in RUSAGE.items():
+        found = re.findall(rf"^{re.escape(label)}\s*=\s*([0-9.eE+-]+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise RuntimeError(f"the log holds {len(found)} lines '{label} = number', not one")
+        out[key] = float(found[0])
+    return out
+
+
 def spiceinit(folder):
     """Put the kit's ngspice init in a run folder.
 
@@ -84,8 +143,12 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(source.read_text())
 
 
-def run(deck_text, folder, name="deck", timeout=3600):
-    """Run one deck in batch mode in its own folder, one thread; return the log text."""
+def run(deck_text, folder, name="deck"):
+    """Run one deck in batch mode in its own folder, one thread; return the log text.
+
+    No wall-clock limit is set here: a sign-off bench is held to its own minutes,
+    and every deck's length is fixed by its simulated time.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -93,12 +156,8 @@ def run(deck_text, folder, name="deck", timeout=3600):
     deck.write_text(deck_text)
     log_path = folder / f"{name}.log"
     with open(log_path, "w") as log_file:
-        try:
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
-                                  stderr=subprocess.STDOUT, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise RuntimeError(f"ngspice did not finish {deck} in {timeout} s; "
-                               f"its progress is in {log_path}") from None
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
+                              stderr=subprocess.STDOUT, text=True)
     log = log_path.read_text()
     if proc.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", log, re.M):
         raise RuntimeError(f"ngspice failed on {deck}: see {folder / (name + '.log')}")

@@ -9,66 +9,64 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bench import kit, measure, prbs  # noqa: E402
+from bench import driver_tb, gen_driver, kit, measure, prbs  # noqa: E402
 
 ROOT = kit.ROOT
 UI = 400e-12
 CLOCK_PERIOD = 2 * UI
 WORD_PERIOD = 16 * UI
 
-# hand-set at tt until the calibration logic finds them; zpu lines are active low
+# DCC code hand-set at tt and the impedance codes nearest 2 kohm a unit at the run's
+# corner, until the calibration logic finds them; Npre 1 and Npost 12 give the widest
+# eye of the offered presets through this channel with an ideal driver
 DCC_CODE = 68
-ZPU_CODE = 26
-ZPD_CODE = 26
-NPRE = 2
-NPOST = 6
+NPRE = 1
+NPOST = 12
 PRBS_SEED = 0x7F
 
-RESET_RELEASE = 4.0e-9
-WORDS = 16
-SETTLE = 28e-9
+RESET_RELEASE = 2.0e-9
+# words change about a divider chain's delay after the nominal ck156 rising
+# edge, close to the real edge; the 16:8 latches close on the falling edge, so
+# a change within a quarter word of the rising edge is safe at every corner
+WORD_LAG = 0.8e-9
+WORDS = 11
+SETTLE = 17.2e-9
 WINDOW_UI = 131
 
 LEVELS = ["clocks", "tree16", "ffe", "driver", "lane", "twinax", "rx_term"]
 SUPPLIES = ["vdrv", "vtree", "vclk", "vdiv", "vdcc"]
-SELECT_CODE = {"main": (0, 0), "pre": (1, 0), "post": (0, 1)}
-
-
-def tap_map(npre, npost, segments=40):
-    taps = ["pre"] * npre + ["post"] * npost
-    return taps + ["main"] * (segments - len(taps))
 
 
 def code_bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def kit_cell(name):
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    text = library.read_text()
-    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
-    if not match:
-        raise RuntimeError(f"{name} not found in {library}")
-    return match.group(0) + "\n"
+def static_lines(npre, npost, zpu, zpd):
+    """Rail of every select and code line of the driver for a preset and codes."""
+    taps = driver_tb.slice_map(npre, npost)
+    rails = {}
+    for s, tap in enumerate(taps):
+        for b, candidate in enumerate(driver_tb.TAPS):
+            rails[f"sel{s}_{b}"] = "vdrv" if tap == candidate else "vss"
+            rails[f"selb{s}_{b}"] = "vss" if tap == candidate else "vdrv"
+    for name, level in driver_tb.code_levels(zpu, zpd, 1.0).items():
+        rails[name] = "vdrv" if level else "vss"
+    return rails
 
 
-def rail(bit):
-    return "vhi" if bit else "vss"
-
-
-def deck(env, words, stop):
+def deck(env, words, stop, zpu, zpd):
     vdd = float(env["SIGNOFF_VDD"])
     lines = ["* transmitter lane, PRBS7 through pads and channel",
              f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}",
-             ".include dfxtp.spice"]
+             f".include {env['SIGNOFF_NETLIST']}"]
     lines += [f".include {ROOT}/spice/{level}.spice" for level in LEVELS]
 
     lines += ["", "* supplies, one source for each energy group"]
     for supply in SUPPLIES:
         lines.append(f"v{supply} {supply} 0 {vdd}")
-    lines += [f"vbench vbench 0 {vdd}", f"vfar vfar 0 {vdd}", "vss vss 0 0",
-              f"vhi vhi 0 {vdd}"]
+    # a source that carries no current stalls Newton on its own branch current,
+    # so the far-end pads' supply carries a load, standing for the receiver's own
+    lines += [f"vfar vfar 0 {vdd}", "rfar vfar 0 1k", "vss vss 0 0"]
 
     lines += ["", "* bench clock, 50 ohm, 60 ps edges",
               f"vck ck_src 0 pulse(0 {vdd} 0 60p 60p {CLOCK_PERIOD / 2 - 60e-12} {CLOCK_PERIOD})",
@@ -78,31 +76,24 @@ def deck(env, words, stop):
               f"vrst rst_src 0 pwl(0 {vdd} {RESET_RELEASE} {vdd} {RESET_RELEASE + 60e-12} 0)",
               "rrst rst_src rst 200"]
 
-    # the dividers start on the first ckr rising edge after the synchroniser lets the
-    # reset go on a falling edge; words change half a word away from ck156's rising edges
+    # the synchroniser lets the reset go on a ckr falling edge, and every divider
+    # rises on the next ckr rising edge
     first_edge = (int(RESET_RELEASE / CLOCK_PERIOD) + 1.5) * CLOCK_PERIOD
-    change = first_edge - WORD_PERIOD / 2
-    lines += ["", "* prbs words into the output register flops"]
+    change = first_edge + WORD_LAG
+    lines += ["", "* prbs words as the logic's output register sends them, 100 ohm and 60 ps edges"]
     for bit in range(16):
         values = prbs.word_bits(words, bit)
         lines.append(f"vd{bit} dsrc{bit} 0 " + prbs.pwl(values, WORD_PERIOD, change, 60e-12, vdd))
-        lines.append(f"rd{bit} dsrc{bit} dreg{bit} 100")
-        lines.append(f"xreg{bit} ck156 dreg{bit} vss vss vbench vbench d{bit} sky130_fd_sc_hd__dfxtp_1")
+        lines.append(f"rd{bit} dsrc{bit} d{bit} 100")
 
-    taps = tap_map(NPRE, NPOST)
-    select = []
-    for tap in taps:
-        low, high = SELECT_CODE[tap]
-        select += [rail(low), rail(high)]
-    dcc = " ".join(rail(b) for b in code_bits(DCC_CODE, 7))
-    zpu = " ".join(rail(1 - b) for b in code_bits(ZPU_CODE, 6))
-    zpd = " ".join(rail(b) for b in code_bits(ZPD_CODE, 6))
+    # static code and select lines sit on their block's rail, as the logic sends them
+    rails = static_lines(NPRE, NPOST, zpu, zpd)
+    dcc = " ".join("vdcc" if b else "vss" for b in code_bits(DCC_CODE, 7))
+    words_out = [rails[name] for name in gen_driver.select_lines() + gen_driver.code_lines()]
     lines += ["", "* lane"]
     lines.append(f"xlane ck_in rst {dcc}")
     lines.append("+ " + " ".join(f"d{bit}" for bit in range(16)))
-    for start in range(0, 80, 20):
-        lines.append("+ " + " ".join(select[start:start + 20]))
-    lines.append(f"+ {zpu} {zpd}")
+    lines += gen_driver.wrap(words_out, "", 14)[1:]
     lines.append("+ txp txn ck156 ck78 vdrv vtree vclk vdiv vdcc vss lane")
 
     lines += ["", "* channel, far-end pads and receiver",
@@ -115,10 +106,11 @@ def deck(env, words, stop):
     # trapezoidal integration took about 19 Newton iterations a point on the
     # whole lane and gear takes 4; the step limit, not the error control, set
     # the step at 5 ps, so it is raised to 20 ps
-    lines += ["", ".options klu method=gear",
+    lines += ["", kit.TRAN_OPTIONS,
               ".control", "set num_threads=1",
               f"save v(rxp) v(rxn) v(txp) v(txn) {saved}",
               f"tran 2p {stop} 0 20p",
+              "rusage all",
               "wrdata eye.txt v(rxp)-v(rxn)",
               f"wrdata supply.txt {saved}",
               ".endc", ".end"]
@@ -133,15 +125,16 @@ def main():
         sys.exit(f"lane bench: not run by signoff, missing {' '.join(missing)}")
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "dfxtp.spice").write_text(kit_cell("sky130_fd_sc_hd__dfxtp_1"))
 
     words = prbs.words16(prbs.prbs7(16 * WORDS, PRBS_SEED))
     window = (SETTLE, SETTLE + WINDOW_UI * UI)
     stop = window[1] + 2 * UI
 
+    zpu, zpd = driver_tb.nearest_codes(env=env, folder=folder / "trim")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    kit.run(deck(env, words, stop), folder, "lane", timeout=3000)
+    log = kit.run(deck(env, words, stop, zpu, zpd), folder, "lane")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    profile = kit.transient_profile(log)
 
     time_axis, columns = measure.read_wrdata(folder / "eye.txt", ["diff"], window)
     eye = measure.measure_eye(time_axis, columns["diff"], UI, window, prbs.prbs7(prbs.PERIOD, PRBS_SEED))
@@ -152,6 +145,8 @@ def main():
     measure.plot_eye(eye, folder / "eye.png",
                      title=f"far-end eye, {env.get('SIGNOFF_CORNER', '')}, schematic")
 
+    print(f"zpu_code = {zpu}")
+    print(f"zpd_code = {zpd}")
     print(f"prbs_errors = {eye.errors}")
     print(f"prbs_bits = {eye.bits}")
     print(f"eye_height_mv = {eye.height_mv:.1f}")
@@ -160,6 +155,9 @@ def main():
     for supply in SUPPLIES:
         print(f"power_{supply}_mw = {energy.supply_mw[supply]:.2f}")
     print(f"lane_cpu_s = {cpu:.0f}")
+    print(f"lane_time_points = {profile['accepted']:.0f}")
+    print(f"lane_rejected_points = {profile['rejected']:.0f}")
+    print(f"lane_newton_iterations = {profile['iterations']:.0f}")
 
 
 if __name__ == "__main__":

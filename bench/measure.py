@@ -245,7 +245,8 @@ def plot_eye(eye, path, title=None):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=90)
-    axes.plot(eye.trace_phase, 1e3 * eye.traces.T, color="tab:blue", lw=0.5, alpha=0.25)
+    # opaque traces without antialiasing keep the PNG's palette, and so its size, small
+    axes.plot(eye.trace_phase, 1e3 * eye.traces.T, color="#7aa6d6", lw=0.6, antialiased=False)
 
     # best phase, height and width marks
     axes.axvline(0.0, color="tab:red", lw=0.8)

@@ -13,10 +13,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import kit  # noqa: E402
+from bench import kit, prbs  # noqa: E402
 
 ROOT = kit.ROOT
-CELLS = ROOT / "spice"
+SPICE = ROOT / "spice"
+TREE_INCLUDES = ("lat", "mux2", "div2", "ffe_retimer", "final_mux", "tree16", "ffe")
+RETIMER_INCLUDES = ("ffe_retimer", "final_mux", "ffe")
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 UI = 400e-12
@@ -45,16 +47,6 @@ MUXES = [
 
 
 HALF_PERIOD = {"16:8": 8 * UI, "8:4": 4 * UI, "4:2": 2 * UI, "final": UI}
-
-
-def prbs7(count, state=0x7F):
-    """PRBS7, x^7 + x^6 + 1, first bit first."""
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) | new) & 0x7F
-    return bits
 
 
 def stdcell(name, folder):
@@ -117,19 +109,13 @@ def tap_loads():
     return "\n".join(out) + "\n"
 
 
-def word_sources(vdd, bits, first_rise, words):
+def word_sources(vdd, words, first_rise):
     """PWL data for the 16 flops; each word is held from half a ck156 period before its edge."""
     period = 16 * UI
-    edge = 50e-12
     out = []
     for i in range(16):
-        pts = [(0.0, bits[i])]
-        for k in range(1, words):
-            t = first_rise + (k - 0.5) * period
-            pts.append((t, bits[16 * (k - 1) + i]))
-            pts.append((t + edge, bits[16 * k + i]))
-        pwl = " ".join(f"{t:.4e} {vdd if b else 0}" for t, b in pts)
-        out.append(f"vd{i} din{i}_src 0 pwl({pwl})")
+        values = prbs.word_bits(words, i)
+        out.append(f"vd{i} din{i}_src 0 " + prbs.pwl(values, period, first_rise - period / 2, 50e-12, vdd))
         out.append(f"rd{i} din{i}_src din{i} 1k")
         out.append(f"xff{i} ck156 din{i} vss vss vdd vdd d{i} sky130_fd_sc_hd__dfxtp_1")
     return "\n".join(out) + "\n"
@@ -154,7 +140,7 @@ def retimer_deck(corner, folder, bits, data_delay=240e-12, offset=200e-12):
         pwl = " ".join(f"{t:.4e} {vdd if b else 0}" for t, b in pts)
         streams.append(f"v{name} {name}_src 0 pwl({pwl})")
         streams.append(f"r{name} {name}_src {name} 500")
-    includes = "\n".join(f".include {CELLS / n}.spice" for n in ("ffe_retimer", "final_mux", "ffe"))
+    includes = "\n".join(f".include {SPICE / n}.spice" for n in RETIMER_INCLUDES)
     nodes = ["clk", "clkb", "even", "odd", "pre", "main", "post",
              "xffe.pre_a", "xffe.pre_b", "xffe.main_a", "xffe.main_b", "xffe.post_a", "xffe.post_b"]
     half = PERIOD / 2 - edge
@@ -243,15 +229,14 @@ def build_deck(corner, folder, words, offset=None, release=3.0e-9):
     if offset is None:
         offset = CLK_OFFSET[corner]
     flop = stdcell("sky130_fd_sc_hd__dfxtp_1", folder)
-    bits = prbs7(16 * words)
+    bits = prbs.prbs7(16 * words)
     # the first ckr rising edge after the reset release starts every divided clock;
     # ck156 follows about three divider delays later
     first_ckr = (np.floor(release / PERIOD) + 1) * PERIOD
     first_rise = first_ckr + 0.6e-9
     stop = first_rise + words * 16 * UI + 2e-9
     nodes = probe_nodes()
-    includes = "\n".join(f".include {CELLS / n}.spice" for n in
-                         ("lat", "mux2", "div2", "ffe_retimer", "final_mux", "tree16", "ffe"))
+    includes = "\n".join(f".include {SPICE / n}.spice" for n in TREE_INCLUDES)
     deck = f"""tree16 and ffe, {corner}
 {header}
 {includes}
@@ -262,7 +247,7 @@ vvss vss 0 0
 
 {clock_sources(vdd, offset, release)}
 {divider_chain()}
-{word_sources(vdd, bits, first_rise, words)}
+{word_sources(vdd, prbs.words16(bits), first_rise)}
 xtree d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ck156 ck156b ck312 ck312b ck625 ck625b even odd vdd vss tree16
 cw_even even vss 6f
@@ -428,7 +413,7 @@ def analyse(waves, info, settle):
     tsq_main = select_to_output(clk_edges, edges("main"), UI)
     delay = float(np.median(tsq_main))
     received, at = decide(tk, waves["main"][keep], clk_edges, delay, half)
-    sent = np.array(info["bits"][:127])
+    sent = np.array(info["bits"][:prbs.PERIOD])
     shift, errors = align(received, sent)
     out["bits"] = len(received)
     out["errors"] = errors
@@ -438,7 +423,7 @@ def analyse(waves, info, settle):
     for tap, lag in (("pre", -1), ("post", 1)):
         rx, _ = decide(tk, waves[tap][keep], clk_edges, delay, half)
         s2, e2 = align(rx, sent)
-        out[f"{tap}_lag"] = (shift - s2) % 127
+        out[f"{tap}_lag"] = (shift - s2) % prbs.PERIOD
         out[f"{tap}_errors"] = e2
 
     # ckr rising to the main transition that follows the next clk rising edge
@@ -469,7 +454,7 @@ def report(corner, res, cpu):
         lines.append(f"glitch_margin_{name.replace(':', '_')} = {(tcq - tsq) * 1e12:.1f}  (ps)")
     lines.append(f"ckr_to_main = {res['ckr_to_main'] * 1e12:.1f}  (ps)")
     lines.append(f"tap_skew = {res['tap_skew'] / UI:.4f}  (UI)")
-    lines.append(f"pre_lead = {(-res['pre_lag']) % 127}  (UI)")
+    lines.append(f"pre_lead = {(-res['pre_lag']) % prbs.PERIOD}  (UI)")
     lines.append(f"post_lag = {res['post_lag']}  (UI)")
     lines.append(f"pre_errors = {res['pre_errors']}")
     lines.append(f"post_errors = {res['post_errors']}")
@@ -505,7 +490,7 @@ def main():
     offset = a.offset * 1e-12 if a.offset is not None else None
     res, cpu = run(a.corner, a.words, offset)
     report(a.corner, res, cpu)
-    return 0 if res["errors"] == 0 and res["bits"] >= 127 else 1
+    return 0 if res["errors"] == 0 and res["bits"] >= prbs.PERIOD else 1
 
 
 if __name__ == "__main__":

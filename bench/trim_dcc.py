@@ -16,6 +16,7 @@ HOLD = 5
 FIRST_CHANGE = 4.3e-9
 STEP_LIMIT = 0.45
 RANGE_LIMIT = 14.0
+DCC_INCLUDES = ["ck_rx", "dcc_adj", "ck_split"]
 
 
 def schedule(codes):
@@ -28,7 +29,7 @@ def deck(corner, codes, duty=0.5):
     vdd = c["vdd"]
     stop = FIRST_CHANGE + (len(codes) - 1) * HOLD * PERIOD + 0.2e-9
     lines = [f"* dcc_adj code walk {corner}", header]
-    lines += [f".include {ROOT}/spice/{cell}.spice" for cell in ["ck_rx", "dcc_adj", "ck_split"]]
+    lines += [f".include {ROOT}/spice/{cell}.spice" for cell in DCC_INCLUDES]
     lines.append(clock_tb.LOADS)
     lines += [f"vclk vclk 0 {vdd}", f"vdcc vdcc 0 {vdd}",
               f"vck ck_src 0 pulse(0 {vdd} 1n {clock_tb.EDGE} {clock_tb.EDGE} "

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim range and step of the sst_seg branches at tt, ss and ff.
+"""Trim range and step of the slice_sst branches at tt, ss and ff.
 
 python3 bench/trim_sst.py [corner ...]
 """
@@ -26,40 +26,38 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(BITS)]
 
 
-def deck(corner, drop_fraction=0.5):
-    """Both branches of one segment, each with drop_fraction*vdd across it, at every code.
-
-    The pull-up code is active low, so its lines get the inverted bits.
+def deck(corner, drop_fraction=0.5, env=None):
+    """One unit slice pulling down and another pulling up, each with drop_fraction*vdd
+    across it, at every code. Pull-up code lines are active low, pull-down lines active high.
+    Under signoff, env gives its header, netlist and supply in place of the corner.
     """
-    header, c = kit.header(corner)
-    vdd = c["vdd"]
+    if env is not None:
+        vdd = float(env["SIGNOFF_VDD"])
+        models = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    else:
+        header, c = kit.header(corner)
+        vdd = c["vdd"]
+        models = [header, f".include {ROOT}/spice/slice_drv.spice", f".include {ROOT}/spice/slice_sst.spice"]
     drop = drop_fraction * vdd
-    lines = ["* sst_seg branch resistance against trim code", header,
-             f".include {ROOT}/spice/sst_seg.spice", "",
+    lines = ["* slice_sst branch resistance against trim code"] + models + ["",
              f"vdd vdd 0 {vdd}", "vss vss 0 0", ""]
-
-    lines.append("* pull-down on, pull-up off")
-    lines.append("xdown vdd vdd " + " ".join(f"uoff{k}" for k in range(BITS)) + " "
-                 + " ".join(f"zd{k}" for k in range(BITS)) + " pad_down vdd vss sst_seg")
-    lines.append(f"vpad_down pad_down 0 {drop}")
-    lines.append("")
-    lines.append("* pull-up on, pull-down off")
-    lines.append("xup vss vss " + " ".join(f"zu{k}" for k in range(BITS)) + " "
-                 + " ".join(f"doff{k}" for k in range(BITS)) + " pad_up vdd vss sst_seg")
-    lines.append(f"vpad_up pad_up 0 {vdd - drop}")
-    lines.append("")
-    lines.append("* code lines")
+    codes = " ".join(f"{group}{k}" for group in ("zpub", "zpd") for k in range(BITS))
+    for side, y, pad in (("down", "vss", drop), ("up", "vdd", vdd - drop)):
+        lines.append(f"* pulling {side}")
+        lines.append(f"xdrv_{side} {y} gm_{side} vdd vss slice_drv")
+        lines.append(f"xsst_{side} gm_{side} {codes} pad_{side} vdd vss slice_sst")
+        lines.append(f"vpad_{side} pad_{side} 0 {pad}")
+        lines.append("")
+    lines.append("* code lines, pull-up active low")
     for k in range(BITS):
-        lines.append(f"vuoff{k} uoff{k} 0 {vdd}")
-        lines.append(f"vdoff{k} doff{k} 0 0")
-        lines.append(f"vzd{k} zd{k} 0 0")
-        lines.append(f"vzu{k} zu{k} 0 {vdd}")
+        lines.append(f"vzpub{k} zpub{k} 0 {vdd}")
+        lines.append(f"vzpd{k} zpd{k} 0 0")
 
     lines += ["", ".control", "set num_threads=1"]
     for code in range(CODES):
         for k, bit in enumerate(code_bits(code)):
-            lines.append(f"alter vzd{k} dc = {vdd if bit else 0}")
-            lines.append(f"alter vzu{k} dc = {0 if bit else vdd}")
+            lines.append(f"alter vzpub{k} dc = {0 if bit else vdd}")
+            lines.append(f"alter vzpd{k} dc = {vdd if bit else 0}")
         lines.append("op")
         lines.append(f"let rpd_{code} = {drop}/abs(i(vpad_down))")
         lines.append(f"let rpu_{code} = {drop}/abs(i(vpad_up))")
@@ -68,10 +66,10 @@ def deck(corner, drop_fraction=0.5):
     return "\n".join(lines) + "\n"
 
 
-def sweep(corner, drop_fraction=0.5, folder=None):
+def sweep(corner, drop_fraction=0.5, folder=None, env=None):
     """Branch resistance at every code: {"pd": [...], "pu": [...]}, raising on a missing point."""
     folder = folder or BUILD / f"{corner}_{round(drop_fraction * 100)}"
-    log = kit.run(deck(corner, drop_fraction), folder, "trim")
+    log = kit.run(deck(corner, drop_fraction, env), folder, "trim")
     found = kit.figures(log)
     result = {}
     for branch in BRANCHES:

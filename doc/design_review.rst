@@ -9,6 +9,8 @@ part is not built yet says so and stays open.
 
 Findings R1 to R8 come from the first review. R9 and R10 come from a second
 reading of the plan and the specification, in which nothing was simulated.
+R11 to R21 come from a review of the first cut's netlists, its driver bench
+and a short tree bench at tt, and of the revised plan with small decks.
 
 .. list-table::
    :header-rows: 1
@@ -74,9 +76,8 @@ reading of the plan and the specification, in which nothing was simulated.
      - moderate
      - Budget restated. The plain circuit fault goes on a short bench.
      - The CPU time of one lane run is printed by the lane bench
-       (lane_cpu_s). The schematic lane at tt did not finish in 50 CPU
-       minutes against the plan's 6, so this finding is still open (README,
-       Results).
+       (lane_cpu_s): 426 s at tt for 70.2 ns. The CI log's time of a whole
+       signoff run is recorded in the README.
    * - R7
      - A time-out to mid-scale turns a near miss at a range end into a large
        error.
@@ -89,9 +90,10 @@ reading of the plan and the specification, in which nothing was simulated.
      - moderate
      - The loss is spread along the whole cable in sections of at most
        25 ps.
-     - tests/test_channel.py: loss at 1.25 GHz, S21 against the
-       per-unit-length equations to 5 GHz, and the pulse against an FFT of
-       S21.
+     - tests/test_channel.py on the form the lane carries, a cascade of 100
+       lossless coupled T-line sections with the loss lumped between them:
+       loss at 1.25 GHz, S21 against the per-unit-length equations to 5 GHz
+       (0.27 dB), and the pulse against an FFT of S21.
    * - R9
      - When final_mux's extracted netlist goes into the lane, removing "its"
        wire loads would also drop the estimates of undrawn wires around it
@@ -115,3 +117,89 @@ reading of the plan and the specification, in which nothing was simulated.
        offer Npre = 0 with every Npost from 0 to 13.
      - Not built yet: the driver bench and the logic stay open in
        signoff/pending with this rule.
+   * - R11
+     - Each off branch's node carries 63 minimum trim switches, about 64 fF
+       behind 2.1 kohm, so pad edges take 168 ps (20 to 80%) and the
+       de-emphasis at Npost 6 is 1.95 dB against 3.52 dB.
+     - serious
+     - Every trim leg has its own data switch at the rail, gated by its
+       code bit in the slice predriver.
+     - ``make driver`` (tests/test_driver.py, schematic): pad edges 51 and
+       52 ps at tt against 80 ps. The de-emphasis per setting waits for the
+       preset table and stays open in signoff/pending.
+   * - R12
+     - Return loss fails on the driver alone: 2.8 pF a pad gives 7.2 dB at
+       1.22 GHz.
+     - serious
+     - Rail-end switches sized to their legs, xhigh_po in the long trim
+       legs, a 1.15 pF pad budget.
+     - Row return_loss of ``signoff run`` at tt, ss and ff (driver bench),
+       and tests/test_driver.py at tt: 15.1, 14.3 and 15.7 dB at tt, ss and
+       ff (``make driver``).
+   * - R13
+     - Each tap input sits at another place in the select's series PMOS
+       chain, so the taps arrive up to 114 ps apart.
+     - serious
+     - One 3:1 select cell in every slice, with the same path for each tap.
+     - ``make driver``: tap arrival spread at the main switch gates 5.1 ps
+       at tt, 9.4 ps at ss and 1.1 ps at ff, against 12 ps.
+   * - R14
+     - The driver holds 3,408 of the lane's 5,000 transistors, and 12 ns of
+       the lane cost 498 CPU s.
+     - serious
+     - Seven weighted slices a pad, with the weight on the kit device lines.
+     - 1,984 transistors in the lane, 692 of them in the driver
+       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 426 s at tt
+       for 70.2 ns, and its profile is in doc/failures.rst.
+   * - R15
+     - The channel's form sets the lane's Newton iterations.
+     - moderate
+     - The form is chosen by the lane's measured CPU and checked against
+       the RLGC equations.
+     - tests/test_channel.py on the form spice/twinax.spice carries. A
+       fitted form was cheaper but gave the lane a false operating point, and
+       the ladder cost four to five times the lane's plain-load time, so the
+       lane carries the T-line cascade (doc/failures.rst, Channel).
+   * - R16
+     - CI takes 79 minutes, 33 of them in the project's three-corner block
+       sweeps.
+     - moderate
+     - CI holds the sign-off run and short tests. The sweeps are make
+       targets (tree, clocks, driver, trims) with their output kept in
+       doc/runs.
+     - The CI time of the landing, recorded in the README.
+   * - R17
+     - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
+       seed, and the cell list and corners are written more than once.
+     - minor
+     - One generator (bench/prbs.py). Corners come from the locked limits
+       and leaf cells from the sign-off configuration.
+     - tests/test_retimer.py and tests/test_netlist.py.
+   * - R18
+     - A data switch at the pad end of its leg works as a source follower,
+       so a unit trimmed at vdd/2 gives 38 to 43 ohm at the output level.
+     - serious
+     - Data switches stay at the rail end.
+     - tests/test_driver.py: pad impedance at the output levels (0.75 and
+       0.25 of vdd into 50 ohm to vdd/2) at tt, 49.5 and 49.9 ohm.
+       ``make trims``: a unit branch moves by at most 1% between vdd/4 and
+       3vdd/4 across it.
+   * - R19
+     - A 2:1 select in the tap slices loads main with 40 units, post with 15
+       and pre with 3, so equal splitters differ by 26 to 55 ps.
+     - serious
+     - Every slice carries the same 3:1 select, so each stream loads 40
+       units.
+     - ``make driver`` at ss and ff, as R13.
+   * - R20
+     - The lane's CPU budget was set without the measured rate of 3.7 to
+       8.3 ms per transistor per simulated ns.
+     - serious
+     - Budgets restated from the measured rate, with the transistor count
+       of each block in the README.
+     - lane_cpu_s (426 s at tt) and the CI time, both in the README.
+   * - R21
+     - A 1.3 pF pad budget leaves no return-loss margin at ss with cap high.
+     - serious
+     - 1.15 pF at ss with cap high, 12.5 dB at 55 ohm.
+     - Row return_loss at ss.

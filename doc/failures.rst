@@ -30,6 +30,29 @@ Pulse peak time wandered
    the flat top of the dispersed pulse. The peak time is now the middle of
    the span above 90% of the peak.
 
+Ladder too costly in the lane
+   The 800-cell ladder made the lane four to five times slower than plain
+   50 ohm loads on the pads over its first 12 ns. On a 340-transistor proxy of
+   a driver, pads and channel, nearly all the extra Newton iterations were
+   failed time points of about 100 iterations each, failing the current test
+   at the default abstol of 1 pA on elements that carry almost no current
+   against a large conductance (the ladder's inductors, the far pads' diodes,
+   the far pads' supply). With abstol at 1 uA, bypass and a load on that
+   supply the ladder, a cascade of 100 T-line sections and a fitted
+   method-of-characteristics model cost 6,060, 6,670 and 5,757 iterations
+   against 4,906 for plain loads.
+
+Fitted channel gave a false operating point
+   The fitted model, whose controlled sources make it active, passed both
+   channel checks alone, but the whole lane's operating point settled with
+   txn at -0.99 V, internal channel nodes near 35 V and the driver's
+   junctions forward biased, with or without bypass and noopiter. The lane
+   carries the passive cascade of 100 lossless coupled T-line sections with
+   lumped loss instead, whose operating point is sound. Its S21 error is
+   0.27 dB at 5 GHz against the 0.3 dB check, and under Gear at the lane's
+   20 ps step limit its pulse is 2.3% low and 3.2% off in waveform, a listed
+   miss in tests/test_channel.py.
+
 Serialiser tree and retimer
 ---------------------------
 
@@ -92,18 +115,56 @@ Select output rise and fall mismatch
    falling delay. Wider static PMOS and a skewed output inverter bring it
    within 5 ps.
 
-Slow pad edges (open)
-   When a branch turns off, the node between its data switch and its poly
-   stays at the old rail. It carries about 90 fF of trim-switch junction and
-   poly end capacitance and discharges through 2 kohm into the pad, a time
-   constant of 150 to 180 ps, so the pad edges take 168 ps from 20 to 80%
-   (bench/driver_tb.py at tt). Smaller trim switches, sized to each leg's
-   share, are the next step. Listed as a miss in tests/test_driver.py.
+Slow pad edges
+   When a branch turned off, the node between its data switch and its poly
+   stayed at the old rail. It carried about 90 fF of trim-switch junction
+   and poly end capacitance behind 2 kohm, so the pad edges took 168 ps from
+   20 to 80%. Every trim leg now has its own data switch at the rail, sized
+   to its leg, and the long trim legs are xhigh_po, so an off branch leaves
+   only small nodes behind its poly. The pad edges take 51 and 52 ps at tt
+   (``make driver``, schematic).
 
-Tap misalignment (open)
-   The three select inputs sit at different places in the seg_sel PMOS
-   chain, so pre, main and post reach the segments 88 ps apart. A symmetric
-   select is the next step. Listed as a miss in tests/test_driver.py.
+Tap misalignment
+   The three select inputs sat at different places in the seg_sel PMOS
+   chain, so pre, main and post reached the segments 88 ps apart. Every
+   slice now has one select cell with the same path for each tap, and every
+   stream loads exactly 40 units of select input. The taps reach the main
+   switch gates within 5.1 ps at tt, 9.4 ps at ss and 1.1 ps at ff
+   (``make driver``, schematic).
+
+Select and main gate rise against fall
+   The first slice select had its PMOS at twice the NMOS width and the main
+   gate inverter likewise. At about four times weaker per width, the PMOS
+   made the slice 75 to 87 ps slower on one edge than the other, and the
+   p and n pads, which see opposite edges, switched that far apart. The
+   PMOS are now 3.8 and 4 times the NMOS.
+
+Trim gating loaded the select
+   A NAND or NOR for every trim leg put twelve gates on the select output,
+   three times the load of the main gate inverter. The trim gates are now
+   pass gates from the main gate, on while their code bit is set and held
+   at the off rail otherwise, and the select drives one inverter.
+
+False operating point on the trim legs
+   An off trim leg leaves a node whose only DC path is its poly to the pad.
+   The xhigh_po model's voltage coefficient turns its resistance negative
+   at some hundreds of volts, and the lane's operating point settled with
+   such nodes near -268 V and the pads at -0.98 and 1.86 V, after which the
+   first time step failed. Every xhigh_po leg now has an off transistor of
+   the opposite type on its node, whose junction holds it within a diode
+   drop of the rails. A kit diode in that place stopped the transient at its
+   first step (timestep too small at the diode), and the transistor clamps
+   doubled the Newton iterations at the default abstol of 1 pA, from their
+   picoampere currents behind up to 250 kohm (30,685 against 15,074 without
+   clamps over 30 ns of the driver bench at tt). At 100 pA they took 14,441.
+
+Simulator tolerances
+   Every transient that holds the driver now runs at abstol of 1 uA with
+   bypass (bench/kit.py). On the driver bench at tt the pad edges, tap
+   arrival spread, P/N skew and power moved by at most 0.8 ps and 0.1%
+   against abstol of 100 pA without bypass, and the transient took 61 CPU s
+   against 129. With bypass and abstol still at 100 pA, the same run had not
+   finished after 3.5 CPU minutes.
 
 Lane simulation
 ---------------
@@ -124,11 +185,29 @@ Slow trapezoidal steps
    limit was then raised from 5 to 20 ps, which halved the time points,
    since the step was set by the limit and not by the error control.
 
-Lane run too slow (open)
-   The schematic lane holds about 5,000 kit transistors, 3,400 of them in
-   the driver's 80 segments, and each costs a full model evaluation at every
-   Newton iteration. With KLU, Gear and a 20 ps step limit the lane at tt
-   still had not finished 81 ns of simulated time after 50 CPU minutes, when
-   the bench's 3000 s limit stopped it (signoff sim at tt). The plan budgets
-   6 minutes. A lighter seg_sel and predriver (24 and 4 transistors a
-   segment now) and a shorter start-up are the next steps.
+Lane run too slow
+   The first-cut lane held about 5,000 kit transistors, 3,400 of them in
+   the driver's 80 segments, and had not finished 81 ns after 50 CPU minutes
+   at tt. The driver is now 14 weighted slices of 46 transistors with a
+   weight parameter on the device lines, the bench's input flops are PWL
+   sources through 100 ohm, and the lane holds 1,984 transistors. Transient
+   decks that hold the driver use abstol of 1 uA and bypass (bench/kit.py),
+   the channel is the T-line cascade, and the far-end pads' supply carries a
+   1 kohm load.
+
+Lane profile
+   70.2 ns of the lane at tt, against the first cut's 12 ns with the ladder
+   (signoff sim at tt, schematic).
+
+   ============================ ========== ========== ===========
+   Run                          Simulated  Time       Newton
+                                time       points     iterations
+   ============================ ========== ========== ===========
+   first cut, ladder            12 ns      1,320      10,383
+   first cut, 50 ohm loads      12 ns      1,192      6,277
+   slices, cascade, tt          70.2 ns    4,755      26,751
+   ============================ ========== ========== ===========
+
+   The first cut took 498 and 267 CPU s for its 12 ns. The present lane took
+   426 CPU s for 70.2 ns with four other ngspice runs on the machine, 6.1 s
+   a simulated ns against 41.5 and 22.3.

@@ -1,10 +1,10 @@
 .subckt lane ck_in rst dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19
-+ sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39
-+ sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59
-+ sel60 sel61 sel62 sel63 sel64 sel65 sel66 sel67 sel68 sel69 sel70 sel71 sel72 sel73 sel74 sel75 sel76 sel77 sel78 sel79
-+ zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5
++ sel0_0 sel0_1 sel0_2 sel1_0 sel1_1 sel1_2 sel2_0 sel2_1 sel2_2 sel3_0 sel3_1 sel3_2
++ sel4_0 sel4_1 sel4_2 sel5_0 sel5_1 sel5_2 sel6_0 sel6_1 sel6_2 selb0_0 selb0_1 selb0_2
++ selb1_0 selb1_1 selb1_2 selb2_0 selb2_1 selb2_2 selb3_0 selb3_1 selb3_2 selb4_0 selb4_1 selb4_2
++ selb5_0 selb5_1 selb5_2 selb6_0 selb6_1 selb6_2 zpub0 zpub1 zpub2 zpub3 zpub4 zpub5
++ zpd0 zpd1 zpd2 zpd3 zpd4 zpd5
 + txp txn ck156 ck78 vdrv vtree vclk vdiv vdcc vss
 
 * clock path
@@ -18,11 +18,12 @@ xffe even odd clk clkb pre main post vtree vss ffe
 
 * driver
 xdriver pre main post
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19
-+ sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39
-+ sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59
-+ sel60 sel61 sel62 sel63 sel64 sel65 sel66 sel67 sel68 sel69 sel70 sel71 sel72 sel73 sel74 sel75 sel76 sel77 sel78 sel79
-+ zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 txp txn vdrv vss driver
++ sel0_0 sel0_1 sel0_2 sel1_0 sel1_1 sel1_2 sel2_0 sel2_1 sel2_2 sel3_0 sel3_1 sel3_2
++ sel4_0 sel4_1 sel4_2 sel5_0 sel5_1 sel5_2 sel6_0 sel6_1 sel6_2 selb0_0 selb0_1 selb0_2
++ selb1_0 selb1_1 selb1_2 selb2_0 selb2_1 selb2_2 selb3_0 selb3_1 selb3_2 selb4_0 selb4_1 selb4_2
++ selb5_0 selb5_1 selb5_2 selb6_0 selb6_1 selb6_2 zpub0 zpub1 zpub2 zpub3 zpub4 zpub5
++ zpd0 zpd1 zpd2 zpd3 zpd4 zpd5
++ txp txn vdrv vss driver
 
 * wire loads between levels
 cw_even even vss 6f $ 4:2 mux to retimer, about 40 um

@@ -15,7 +15,7 @@ PULSE_STEP = 2e-12
 
 @pytest.fixture(scope="module")
 def ac():
-    return channel.ladder_sdd21(channel.BUILD / "test_ac")
+    return channel.cable_sdd21(channel.BUILD / "test_ac")
 
 
 @pytest.fixture(scope="module")
@@ -26,8 +26,8 @@ def reference():
 
 
 @pytest.fixture(scope="module")
-def ladder(reference):
-    t, v = channel.ladder_pulse(channel.BUILD / "test_pulse", stop=PULSE_STOP, step=PULSE_STEP)
+def cable(reference):
+    t, v = channel.cable_pulse(channel.BUILD / "test_pulse", stop=PULSE_STOP, step=PULSE_STEP)
     return np.interp(reference[0], t, v)
 
 
@@ -53,7 +53,16 @@ def test_loss_at_nyquist(ac):
     assert abs(loss - LOSS_TARGET) <= LOSS_TOLERANCE, f"loss {loss:.3f} dB at 1.25 GHz"
 
 
-def test_ladder_matches_rlgc(ac):
+def test_netlist_is_passive():
+    kinds = {line.split()[0][0].lower() for line in channel.netlist().splitlines()
+             if line.strip() and not line.startswith(("*", "."))}
+    assert kinds <= set("rclt"), f"element kinds {sorted(kinds)}"
+    values = [float(line.split()[3]) for line in channel.netlist().splitlines()
+              if line[:1] in "rcl"]
+    assert min(values) > 0
+
+
+def test_cable_matches_rlgc(ac):
     f, s21 = ac
     assert f[0] <= 10e6 and f[-1] >= 5e9
     error = np.abs(channel.loss_db(s21) - channel.loss_db(channel.rlgc_sdd21(f)))
@@ -61,10 +70,10 @@ def test_ladder_matches_rlgc(ac):
     assert error[worst] <= S21_TOLERANCE, f"{error[worst]:.3f} dB at {f[worst] / 1e9:.2f} GHz"
 
 
-def test_pulse_matches_fft(reference, ladder):
+def test_pulse_matches_fft(reference, cable):
     t, expected = reference
     assert 0.05 < expected.max() < 0.5
-    errors = channel.compare_pulses(t, expected, ladder)
+    errors = channel.compare_pulses(t, expected, cable)
     assert errors["peak"] <= PEAK_TOLERANCE, f"peak off by {errors['peak']:.1%}"
     assert errors["peak_time"] <= PEAK_TIME_TOLERANCE, \
         f"peak time off by {errors['peak_time'] * 1e12:.1f} ps"
@@ -72,15 +81,17 @@ def test_pulse_matches_fft(reference, ladder):
         f"waveform off by {errors['waveform']:.1%} of the peak"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: under the lane's Gear integration and 20 ps step "
-                   "limit the ladder alone damps the pulse beyond the 3% tolerances")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: under Gear at the lane's 20 ps step limit the cascade alone is "
+                          "2.3% low in pulse peak and 3.2% off in waveform against 3%")
 def test_pulse_under_lane_integration(reference):
     t, expected = reference
-    t_gear, v_gear = channel.ladder_pulse(channel.BUILD / "test_pulse_gear", stop=PULSE_STOP,
-                                          step=PULSE_STEP, options="klu method=gear",
-                                          max_step=20e-12)
+    t_gear, v_gear = channel.cable_pulse(channel.BUILD / "test_pulse_gear", stop=PULSE_STOP,
+                                         step=PULSE_STEP, options="klu method=gear",
+                                         max_step=20e-12)
     errors = channel.compare_pulses(t, expected, np.interp(t, t_gear, v_gear))
     print(f"gear pulse: peak off {errors['peak']:.1%}, waveform off {errors['waveform']:.1%}")
+    assert errors["peak_time"] <= PEAK_TIME_TOLERANCE
     assert errors["peak"] <= PEAK_TOLERANCE
     assert errors["waveform"] <= WAVEFORM_TOLERANCE
 

@@ -171,6 +171,7 @@ def walk_schedule():
     return points, t + 6e-9
 
 
+@pytest.mark.long
 def test_dividers_run_through_a_code_walk_at_ss_60():
     schedule, stop = walk_schedule()
     signals = ["ckr", "clk", "clkb", "xclocks.rst_div"] + clock_tb.DIVIDED
@@ -202,9 +203,12 @@ def test_dividers_run_through_a_code_walk_at_ss_60():
     assert edges["ck78"][0].size >= (stop - schedule[1][0]) / (16 * PERIOD) - 1
 
 
+@pytest.mark.long
 def test_duty_at_the_fixed_code_at_tt():
     waves, _, c = clock_tb.simulate("tt", 0.5, [(0, clock_tb.TT_CODE)], 24e-9,
                                     BUILD / "duty_tt_50")
     figures = clock_tb.clock_figures(waves, c["vdd"], (10e-9, 24e-9))
+    print(f"code {clock_tb.TT_CODE}: duty clk {100 * figures['duty_clk']:.2f}%, "
+          f"clkb {100 * figures['duty_clkb']:.2f}%, ckr to clk {1e12 * figures['delay_ckr_clk']:.0f} ps")
     assert 0.47 <= figures["duty_clk"] <= 0.53, figures["duty_clk"]
     assert 0.47 <= figures["duty_clkb"] <= 0.53, figures["duty_clkb"]

@@ -4,17 +4,14 @@ from pathlib import Path
 
 import pytest
 
+from bench import clock_tb, kit, trim_dcc, tree_tb
+
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
 LEVELS = ["tree16", "ffe", "driver", "clocks", "lane"]
 BENCH_PARTS = ["twinax", "rx_term"]
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+$")
-
-
-def library_cells():
-    config = tomllib.loads((ROOT / "signoff/lane.toml").read_text())
-    return config["library"]["cells"]
 
 
 def logical_lines(path):
@@ -53,7 +50,7 @@ def instance_model(words):
     return names[-1]
 
 
-@pytest.mark.parametrize("cell", library_cells())
+@pytest.mark.parametrize("cell", kit.library_cells())
 def test_leaf_holds_kit_devices_only(cell):
     path = SPICE / f"{cell}.spice"
     assert path.is_file(), f"no spice/{cell}.spice"
@@ -79,7 +76,7 @@ def test_levels_hold_instances_and_wire_loads_only(level):
     assert path.is_file(), f"no spice/{level}.spice"
     found = subckts(path)
     assert list(found) == [level]
-    known = set(library_cells()) | set(LEVELS)
+    known = set(kit.library_cells()) | set(LEVELS)
     for words in found[level]:
         name = words[0].lower()
         if name.startswith("x"):
@@ -94,14 +91,14 @@ def test_every_library_cell_is_used():
         for words in subckts(SPICE / f"{level}.spice")[level]:
             if words[0].lower().startswith("x"):
                 used.add(instance_model(words))
-    assert set(library_cells()) == used - set(LEVELS)
+    assert set(kit.library_cells()) == used - set(LEVELS)
 
 
 def test_lane_deck_has_no_behavioural_element(tmp_path):
     from bench import lane
     env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "header.spice",
            "SIGNOFF_NETLIST": "cells.spice"}
-    text = lane.deck(env, [0] * 15, 60e-9)
+    text = lane.deck(env, [0] * 15, 60e-9, 28, 28)
     circuit = text.split(".control")[0]
     for line in circuit.splitlines():
         word = line.split()[0].lower() if line.split() else ""
@@ -114,4 +111,117 @@ def test_lane_deck_has_no_behavioural_element(tmp_path):
 
 
 def test_bench_parts_are_not_cells():
-    assert not set(BENCH_PARTS) & set(library_cells())
+    assert not set(BENCH_PARTS) & set(kit.library_cells())
+
+
+# cell lists of the benches
+
+def test_lane_bench_holds_the_library_cells():
+    config = tomllib.loads((ROOT / "signoff/lane.toml").read_text())
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    assert benches["lane"]["cell"] == kit.library_cells()
+
+
+@pytest.mark.parametrize("includes", [clock_tb.CLOCKS_INCLUDES, trim_dcc.DCC_INCLUDES,
+                                      tree_tb.TREE_INCLUDES, tree_tb.RETIMER_INCLUDES])
+def test_bench_includes_hold_every_leaf_of_their_levels(includes):
+    cells = set(kit.library_cells())
+    assert set(includes) <= cells | set(LEVELS), f"{includes}: not a cell or level of the lane"
+    for level in set(includes) & set(LEVELS):
+        used = {instance_model(words) for words in subckts(SPICE / f"{level}.spice")[level]
+                if words[0].lower().startswith("x")}
+        assert used <= set(includes), f"{level} uses {sorted(used - set(includes))}, not included"
+
+
+def test_library_cells_fail_without_the_list(tmp_path):
+    with pytest.raises(RuntimeError):
+        kit.library_cells(tmp_path / "none.toml")
+    path = tmp_path / "lane.toml"
+    path.write_text('[library]\nschematic = "spice/{cell}.spice"\n')
+    with pytest.raises(RuntimeError):
+        kit.library_cells(path)
+
+
+# corners
+
+CORNER_TEXT = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 25
+
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 1.62
+temp = 125
+res = "high"
+cap = "high"
+"""
+
+
+def test_corners_known_answer(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(CORNER_TEXT)
+    assert kit.load_corners(path) == {
+        "tt": dict(process="tt", vdd=1.8, temp=25, res="nom", cap="nom"),
+        "slow": dict(process="ss", vdd=1.62, temp=125, res="high", cap="high"),
+    }
+
+
+def test_kit_corners_come_from_the_limits():
+    assert kit.CORNERS == kit.load_corners(ROOT / "signoff/lane.limits.toml")
+    assert list(kit.CORNERS) == ["tt", "ss", "ff"]
+    assert kit.CORNERS["tt"] == dict(process="tt", vdd=1.8, temp=25, res="nom", cap="nom")
+    assert kit.CORNERS["ss"]["vdd"] == 1.71 and kit.CORNERS["ff"]["temp"] == -40
+    text, corner = kit.header("ss")
+    assert corner == kit.CORNERS["ss"]
+    assert ".temp 105\n" in text and ".param vdd=1.71\n" in text
+    assert "parameters_fet_ss.spice" in text and "res_high__cap_high.spice" in text
+    assert "res_typical__cap_typical.spice" in kit.header("tt")[0]
+
+
+@pytest.mark.parametrize("key", ["name", "process", "vdd", "temp", "cap"])
+def test_corners_fail_on_a_missing_key(tmp_path, key):
+    lines = CORNER_TEXT.splitlines()
+    first = next(i for i, line in enumerate(lines) if line.startswith(f"{key} = "))
+    path = tmp_path / "limits.toml"
+    path.write_text("\n".join(lines[:first] + lines[first + 1:]))
+    with pytest.raises(RuntimeError):
+        kit.load_corners(path)
+
+
+def test_corners_fail_without_a_file_or_a_corner(tmp_path):
+    with pytest.raises(RuntimeError):
+        kit.load_corners(tmp_path / "none.toml")
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "models"\n')
+    with pytest.raises(RuntimeError):
+        kit.load_corners(path)
+    path.write_text(CORNER_TEXT + CORNER_TEXT)
+    with pytest.raises(RuntimeError):
+        kit.load_corners(path)
+
+
+def transistors(cell, found=None):
+    """Kit transistors of a block, through every level below it."""
+    if found is None:
+        found = {}
+        for path in SPICE.glob("*.spice"):
+            if path.stem not in BENCH_PARTS:
+                found.update(subckts(path))
+    count = 0
+    for words in found[cell]:
+        model = instance_model(words)
+        if MOS.match(model):
+            count += 1
+        elif model in found:
+            count += transistors(model, found)
+    return count
+
+
+def test_transistor_counts_of_the_readme():
+    counts = {level: transistors(level) for level in ("tree16", "ffe", "clocks", "driver", "lane")}
+    print(counts)
+    assert counts == {"tree16": 728, "ffe": 140, "clocks": 424, "driver": 692, "lane": 1984}

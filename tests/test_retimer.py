@@ -3,17 +3,40 @@
 import numpy as np
 import pytest
 
-from bench import kit
+from bench import kit, prbs
 from bench import tree_tb as tb
 
 UI = tb.UI
 
 
-def test_prbs7_sequence():
-    bits = tb.prbs7(254)
-    assert bits[:127] == bits[127:]
-    assert sum(bits[:127]) == 64
-    assert bits[:16] == [1] * 7 + [0] * 6 + [1, 0, 0]
+def test_word_sources_carry_the_prbs_words():
+    first_rise = 3.8e-9
+    period = 16 * UI
+    words = prbs.words16(prbs.prbs7(48))
+    text = tb.word_sources(1.8, words, first_rise)
+    sources = {}
+    for line in text.splitlines():
+        if line.startswith("vd"):
+            name = line.split()[0]
+            sources[name] = line.split("pwl(")[1]
+        elif line.startswith("+"):
+            sources[name] += " " + line[1:]
+    assert sorted(sources) == sorted(f"vd{i}" for i in range(16))
+    for i in range(16):
+        numbers = [float(x) for x in sources[f"vd{i}"].rstrip(")").split()]
+        t, v = np.array(numbers[0::2]), np.array(numbers[1::2])
+        # word k is held at the flop's k-th edge
+        held = np.interp(first_rise + period * np.arange(3), t, v) > 0.9
+        assert list(held.astype(int)) == prbs.word_bits(words, i), f"line {i}"
+    # the first bits of PRBS7 from the all-ones seed are six zeros and a one
+    assert text.splitlines()[0].startswith("vd0 din0_src 0 pwl(0 0")
+    assert sources["vd6"].startswith("0 1.8")
+
+
+def test_tree_deck_sends_prbs7_words(tmp_path):
+    deck, info = tb.build_deck("tt", tmp_path, 4)
+    assert info["bits"] == prbs.prbs7(64)
+    assert tb.word_sources(info["vdd"], prbs.words16(info["bits"]), info["first_rise"]) in deck
 
 
 def test_crossings_known_answer():
@@ -46,7 +69,7 @@ def test_delays_take_the_last_edge_before_each_output():
 
 
 def test_align_and_errors():
-    sent = np.array(tb.prbs7(127))
+    sent = np.array(prbs.prbs7(prbs.PERIOD))
     received = np.resize(np.roll(sent, -5), 200)
     assert tb.align(received, sent) == (5, 0)
     received[50] ^= 1
@@ -69,7 +92,7 @@ def synthetic(bits, vdd=1.8, runt_at=None):
 
 
 def test_slot_check_finds_a_runt():
-    bits = tb.prbs7(40)
+    bits = prbs.prbs7(40)
     t, v, edges = synthetic(bits)
     bad, values = tb.slot_check(t, v, edges[1:-1], 0.9, 1.8)
     assert bad == 0 and values == bits[1:len(values) + 1]
@@ -91,7 +114,7 @@ def test_load_waves_rejects_garbled_files(tmp_path):
 def test_retimer_taps_one_ui_apart():
     """About 10 CPU seconds at tt."""
     folder = kit.ROOT / "build" / "tree" / "retimer_tt"
-    bits = tb.prbs7(60)
+    bits = prbs.prbs7(60)
     deck, info = tb.retimer_deck("tt", folder, bits)
     kit.run(deck, folder, "retimer")
     w = tb.load_waves(folder / "waves.txt", info["nodes"])
@@ -100,7 +123,7 @@ def test_retimer_taps_one_ui_apart():
     delay = np.median(tb.select_to_output(clk, tb.crossings(t, w["main"], vdd / 2), UI))
     # skip the start-up and the held end of the streams
     starts = clk[(clk > info["offset"] + 4 * tb.PERIOD) & (clk < info["stop"] - 3 * tb.PERIOD)] + delay
-    sent = np.array(tb.prbs7(127))
+    sent = np.array(prbs.prbs7(prbs.PERIOD))
     shifts = {}
     for tap in ("pre", "main", "post"):
         bad, values = tb.slot_check(t, w[tap], starts, vdd / 2, vdd)
@@ -110,6 +133,6 @@ def test_retimer_taps_one_ui_apart():
         assert errors == 0, f"{tap}: {errors} errors"
         shifts[tap] = shift
     print(f"shifts pre {shifts['pre']} main {shifts['main']} post {shifts['post']}")
-    assert shifts["pre"] - shifts["main"] == 1
-    assert shifts["main"] - shifts["post"] == 1
+    assert (shifts["pre"] - shifts["main"]) % prbs.PERIOD == 1
+    assert (shifts["main"] - shifts["post"]) % prbs.PERIOD == 1
 

@@ -1,16 +1,20 @@
 """tree16 and ffe at tt: PRBS7 from the word flops to the main tap without errors."""
 
+import pytest
+
+from bench import prbs
 from bench import tree_tb as tb
 
 
+@pytest.mark.long
 def test_tree_prbs_at_tt():
     """About 11 CPU minutes at tt (14 words, about 95 ns)."""
     res, cpu = tb.run("tt", words=14)
     tb.report("tt", res, cpu)
-    assert res["bits"] >= 127
+    assert res["bits"] >= prbs.PERIOD
     assert res["errors"] == 0
     assert res["pre_errors"] == 0 and res["post_errors"] == 0
-    assert (-res["pre_lag"]) % 127 == 1 and res["post_lag"] == 1
+    assert (-res["pre_lag"]) % prbs.PERIOD == 1 and res["post_lag"] == 1
     for name, _, _, _, _ in tb.STAGES:
         margin, side = res[f"sample_{name}"]
         assert margin >= 0.25, f"{name}: sampled {margin:.3f} of a bit from a transition ({side})"

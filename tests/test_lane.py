@@ -1,0 +1,46 @@
+import pytest
+
+from bench import driver_tb, gen_driver, kit, lane
+
+PROFILE = """Total analysis time (seconds) = 365.8
+Transient timepoints = 4589
+Accepted timepoints = 4476
+Rejected timepoints = 113
+Transient iterations = 24906
+"""
+
+
+def test_profile_known_answer():
+    p = kit.transient_profile(PROFILE)
+    assert p == {"time_points": 4589, "accepted": 4476, "rejected": 113,
+                 "iterations": 24906, "analysis_s": 365.8}
+
+
+@pytest.mark.parametrize("text", [PROFILE.replace("Rejected timepoints = 113\n", ""),
+                                  PROFILE + "Transient iterations = 5\n",
+                                  PROFILE.replace("24906", "many")])
+def test_profile_refuses_a_missing_doubled_or_garbled_line(text):
+    with pytest.raises(RuntimeError):
+        kit.transient_profile(text)
+
+
+def test_code_levels_polarity():
+    levels = driver_tb.code_levels(0b000001, 0b100000, 1.8)
+    assert levels["zpu0"] == 1.8 and levels["zpub0"] == 0.0
+    assert levels["zpu1"] == 0.0 and levels["zpub1"] == 1.8
+    assert levels["zpd5"] == 1.8 and levels["zpdb5"] == 0.0
+    assert levels["zpd0"] == 0.0 and levels["zpdb0"] == 1.8
+
+
+def test_static_lines_select_one_tap_a_slice():
+    rails = lane.static_lines(1, 12, 28, 28)
+    assert set(gen_driver.select_lines() + gen_driver.code_lines()) <= set(rails)
+    taps = driver_tb.slice_map(1, 12)
+    for s, tap in enumerate(taps):
+        high = [b for b in range(3) if rails[f"sel{s}_{b}"] == "vdrv"]
+        assert high == [driver_tb.TAPS.index(tap)]
+        assert all(rails[f"selb{s}_{b}"] != rails[f"sel{s}_{b}"] for b in range(3))
+    assert driver_tb.tap_weights(taps) == {"pre": 1, "main": 27, "post": 12}
+    # code 28: legs 2, 3 and 4 on; pull-up lines active low
+    assert [rails[f"zpub{k}"] for k in range(6)] == ["vdrv", "vdrv", "vss", "vss", "vss", "vdrv"]
+    assert [rails[f"zpd{k}"] for k in range(6)] == ["vss", "vss", "vdrv", "vdrv", "vdrv", "vss"]

@@ -11,9 +11,12 @@ uses both edges of that clock, so a duty-cycle corrector (dcc_adj) sits ahead
 of it. The divider chain runs from the clock receiver on rising edges, ahead of
 the corrector, so no corrector code can stop the word clock. An FFE retimer
 gives three half-rate pairs one UI apart, and three final muxes send the
-pre-cursor, main and post-cursor streams to a segmented source-series
-terminated driver of 40 segments a pad, each 2 kohm a branch with a 6-bit poly
-trim and a static 2-bit tap select.
+pre-cursor, main and post-cursor streams to a source-series terminated driver.
+Each pad has seven slices of 22, 8, 4, 2, 2, 1 and 1 units, a unit being
+1/40 of the pad's conductance. Every slice is the same three leaves scaled by
+its weight: a static 3:1 tap select, the main gate inverter, and the SST
+branches with a 6-bit poly trim whose legs each have their own data switch at
+the rail.
 
 ```
  d[15:0] (ck156) ─► tree16: 16:8 ─► 8:4 ─► 4:2 ─► ffe: retimer ─► pre/main/post final_mux
@@ -22,56 +25,73 @@ trim and a static 2-bit tap select.
  ck_in ─► ck_rx ─┬─► dcc_adj ─► ck_split ─► clk, clkb
                  └─► div2 ─► div2 ─► div2 ─► div2 ─► ck625, ck312, ck156, ck78
 
- pre/main/post ─► tap_split x3 ─► seg_sel, predrv, sst_seg x40 per pad ─► txp, txn ─► twinax ─► pad_esd ─► 100 ohm
+ pre/main/post ─► tap_split x3 ─► 7 slices a pad (22 8 4 2 2 1 1 units):
+                  slice_sel (3:1) ─► slice_drv ─► slice_sst ─► txp, txn ─► twinax ─► pad_esd ─► 100 ohm
 ```
 
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from
 the run named beside it. The specification's limits are in
-signoff/lane.limits.toml; what is not met or not built yet is in
-signoff/pending.
+signoff/lane.limits.toml, and what is not met or not built yet is in
+signoff/pending. The lane runs on the DCC code set by hand at tt and on the
+impedance codes nearest 2 kohm a unit at its corner, found by a trim sweep of
+one unit slice, because the calibration logic is not built yet.
 
-The transistor lane has not yet produced a figure. Its run at tt (81 ns of
-simulated time, about 5,000 kit transistors, `signoff sim signoff/lane.toml
-lane --corner tt`) was stopped by the bench's 3000 s limit on ngspice after
-50 CPU minutes without finishing, so doc/plots/eye_tt.png does not exist yet.
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 errors at the far end | 0 | 0 | «FF_ERR» | 0 |
+| bits compared | 129 | 129 | 129 | at least 127 |
+| eye height | 331.1 mV | 266.8 mV | «FF_H» | at least 80 mV |
+| eye width | 0.798 UI | 0.689 UI | «FF_W» | at least 0.6 UI |
+| energy | 18.43 pJ/bit | | | at most 28 pJ/bit at tt |
+| lane CPU time | 426 s | 357 s | «FF_CPU» | the plan's 600 s at tt |
 
-| Row | Figure | Run |
-|---|---|---|
-| prbs_errors_tt, prbs_errors, prbs_bits | not measured | lane bench at tt, stopped after 3000 s of ngspice |
-| eye_height, eye_width | not measured | lane bench at tt, stopped after 3000 s of ngspice |
-| energy | not measured | lane bench at tt, stopped after 3000 s of ngspice |
-| CPU time of one lane run | over 50 minutes at tt, not finished | lane bench at tt |
+The tt column comes from `signoff sim signoff/lane.toml lane --corner tt`,
+and the ss and ff columns from the same bench command run at those corners.
+The CPU times were taken with four other ngspice runs on the machine. At tt
+the 70 ns transient took 4,755 time points and 26,751 Newton iterations. Of
+the 46 mW, the driver with its selects and predrivers draws 40.3 mW, the
+tree and retimer 0.9, the clock buffers 0.9, the dividers 1.1 and dcc_adj
+2.8. doc/plots/eye_tt.png shows the far-end eye of that run.
 
-The driver carries 3,400 of the lane's transistors, and every kit transistor
-is costly to evaluate, so the next step is a lighter select and predriver and
-a shorter start-up. A whole `.ci/run` therefore takes about 85 minutes
-(31 for the block tests, 50 for the lane runs, which time out), well over the
-30 minutes aimed at.
+| Block | Kit transistors |
+|---|---|
+| tree16 | 728 |
+| ffe (retimer and three final muxes) | 140 |
+| clocks (receiver, dcc_adj, splitters, dividers) | 424 |
+| driver (tap splitters, 14 slices) | 692 |
+| lane | 1,984 |
 
 ### Block figures
 
 These come from the block benches on the schematic, at the corner named.
+Files in doc/runs hold the last output of each make target named.
 
 | Block | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| twinax | differential loss at 1.25 GHz | 14.00 dB | | | tests/test_channel.py |
-| twinax | largest S21 error against the RLGC equations to 5 GHz | 0.022 dB | | | tests/test_channel.py |
+| twinax | differential loss at 1.25 GHz | 14.02 dB | | | tests/test_channel.py |
+| twinax | largest S21 error against the RLGC equations to 5 GHz | 0.27 dB | | | tests/test_channel.py |
 | dcc_adj | duty at code 0 and 127 (50% clock) | 32.6 / 68.3% | 28.9 / 69.7% | 36.0 / 65.9% | `make trims` |
 | dcc_adj | largest step | 0.32% | 0.435% | 0.27% | `make trims` |
-| sst_seg | pull-down range, share of 2 kohm | 0.776 to 1.284 | 0.935 to 1.537 | 0.638 to 1.061 | `make trims` |
-| sst_seg | largest step, pull-down and pull-up | 1.10, 1.18% | 1.09, 1.19% | 1.10, 1.15% | `make trims` |
-| clocks | ckr rising to clk rising | 831 ps | 1053 ps | 658 ps | bench/clock_tb.py |
-| tree16, ffe | errors over 180 PRBS7 bits | 0 | 0 | 0 | bench/tree_tb.py |
-| tree16, ffe | smallest sampling margin, share of a bit | 0.283 | 0.256 | 0.217 | bench/tree_tb.py |
-| tree16, ffe | smallest latch-over-select margin | 28 ps | 56 ps | 11.5 ps | bench/tree_tb.py |
-| driver | pad impedance, pull-up and pull-down, codes 26 and 26 | 49.1, 49.9 ohm | | | bench/driver_tb.py |
-| driver | pad edges, 20 to 80% | 168 ps | | | bench/driver_tb.py |
+| slice_sst | pull-down range, share of 2 kohm | 0.775 to 1.299 | 0.932 to 1.555 | 0.642 to 1.073 | `make trims` |
+| slice_sst | largest step, pull-down and pull-up | 1.06, 1.06% | 1.10, 1.08% | 1.09, 1.06% | `make trims` |
+| slice_sst | code nearest 2 kohm, pull-up and pull-down | 28, 28 | 48, 52 | 9, 7 | `make trims` |
+| clocks | ckr rising to clk rising, code 68 | 831 ps | | | `make clocks` |
+| clocks | duty at clk and clkb, code 68, 50% clock | 50.01, 49.52% | | | `make clocks` |
+| tree16, ffe | errors over 180 PRBS7 bits | 0 | 0 | 0 | `make tree`, bench/tree_tb.py ss and ff (doc/runs) |
+| tree16, ffe | smallest sampling margin, share of a bit | 0.284 | 0.256 | 0.216 | `make tree`, bench/tree_tb.py |
+| tree16, ffe | smallest latch-over-select margin | 25.4 ps | 51.2 ps | 12.4 ps | `make tree`, bench/tree_tb.py |
+| driver | pad impedance at the output levels, pull-up and pull-down | 49.0, 50.0 ohm | 49.7, 49.8 ohm | 49.5, 49.9 ohm | `make driver` |
+| driver | differential return loss, worst to 1.25 GHz | 15.1 dB | 14.3 dB | 15.7 dB | `make driver` |
+| driver | pad edges into 100 ohm, 20 to 80%, rise and fall | 56.7, 56.9 ps | 85.8, 77.1 ps | 47.8, 46.4 ps | `make driver` |
+| driver | tap arrival spread at the main switch gates | 4.9 ps | 9.2 ps | 2.1 ps | `make driver` |
+| driver | P/N skew, worst edge | 20.7 ps | 76.0 ps | 3.7 ps | `make driver` |
+| driver | power on PRBS7, Npre 2 and Npost 6 | 40.7 mW | 37.6 mW | 44.6 mW | `make driver` |
 
-The ff tree margins miss the plan's 25% and 20 ps, and the driver's pad edges,
-P/N skew and tap alignment miss their bench targets. These are listed in
-signoff/pending and as listed misses in the tests.
+The ff tree margins miss the plan's 25% and 20 ps, and the driver's P/N skew
+misses its 5 ps bench target. Both are listed in signoff/pending and as
+listed misses in the tests.
 
 ## Using it
 
@@ -84,36 +104,50 @@ On a fresh machine:
 
 | Command | What it does |
 |---|---|
+| `make test` | runs the short tests, then `signoff run signoff/lane.toml` (this is what CI runs) |
 | `make lane` | simulates the transistor lane at tt with PRBS7 through pads and channel, prints its figures and writes doc/plots/eye_tt.png |
-| `make test` | runs the block tests, then `signoff run signoff/lane.toml` |
-| `make trims` | prints the range and step of the dcc_adj and sst_seg trims at tt, ss and ff |
+| `make tree` | the tree and retimer PRBS bench at tt, output in doc/runs/tree.txt |
+| `make clocks` | the clock-path code walk at ss with a 60% clock and the duty at tt, output in doc/runs/clocks.txt |
+| `make driver` | the driver transient at tt, then the whole driver bench at ss and ff, output in doc/runs/driver.txt |
+| `make trims` | prints the range and step of the dcc_adj and slice_sst trims at tt, ss and ff |
 | `make channel` | writes spice/twinax.spice again from bench/channel.py |
 
-Each installs the Python packages it needs first.
+Each installs the Python packages it needs first. The long block benches are
+pytest cases marked `long`, which `make test` leaves out and the make targets
+above run. A whole `.ci/run` on a clean clone with 8 cores took «CI_MIN»
+minutes, of which the short tests took under one.
 
 ## Fixed settings
 
-The calibration logic is not built yet, so the lane runs at codes set by hand
-at tt.
-
 | Setting | Value | Source |
 |---|---|---|
-| DCC code | 68 | 50.0% at clk for a 50% bench clock (bench/clock_tb.py, tt) |
-| ZCAL pull-up code | 26, lines active low | trim code nearest 2 kohm (bench/trim_sst.py, tt) |
-| ZCAL pull-down code | 26 | trim code nearest 2 kohm (bench/trim_sst.py, tt) |
-| FFE preset | Npre = 2, Npost = 6 | segments 0 and 1 on pre, 2 to 7 on post, the rest on main |
-| Tap select (sel1 sel0) | 00 main, 01 pre, 10 post, 11 idle (low) | spice/seg_sel.spice |
+| DCC code | 68 | 50.0% at clk for a 50% bench clock at tt (`make clocks`) |
+| ZCAL codes | nearest 2 kohm a unit at the run's corner | trim sweep of one unit slice in the lane and driver benches |
+| FFE preset | Npre = 1, Npost = 12 | widest eye of the offered presets through the channel with an ideal driver |
+| Slice select | one-hot lines sel{slice}_{bit} with complements selb{slice}_{bit}, bit 0 pre, 1 main, 2 post | spice/slice_sel.spice |
+| Code lines | zpub0 to zpub5 active low, zpd0 to zpd5 active high | spice/slice_sst.spice |
+
+Slices are numbered 0 to 6 in the order of their weights, 22, 8, 4, 2, 2, 1
+and 1, and both pads share one map. A preset puts the first slice on main and
+gives the side taps the first assignment of the other six that adds up to
+Npre and Npost (bench/driver_tb.py, slice_map). Npre = 1 and Npost = 12 puts
+slice 5 on pre and slices 1 and 2 on post.
 
 ## Simulation
 
 Each bench runs ngspice in its own folder with one thread. Every run folder
 gets the kit's ngspice init, because without its compatibility mode ngspice
-copies every binned transistor model for each instance and the lane does not
-finish expanding. The lane deck uses KLU and Gear integration with a 20 ps
-step limit (doc/failures.rst, Lane simulation). The bench clock comes from a
-50 ohm source with 60 ps edges. The 16 tree inputs come from seeded PWL PRBS7
-sources through 100 ohm into kit dfxtp flops clocked by the lane's own ck156,
-which stand for the logic's output register.
+copies every binned transistor model for each instance. Transient decks that
+hold the driver use Gear integration, KLU, a 20 ps step limit, abstol of
+1 uA and bypass (bench/kit.py, doc/failures.rst). The bench clock comes from
+a 50 ohm source with 60 ps edges. The 16 tree inputs come from PWL PRBS7
+sources through 100 ohm with 60 ps edges, changing near each ck156 rising
+edge as the logic's output register would. The dividers' reset is released at
+2 ns, and the far-end comparison starts at 17.2 ns, once the first word has
+crossed the tree, the driver and the 5 ns channel. The channel in the lane is
+a cascade of 100 sections of lossless coupled T lines with lumped skin and
+dielectric loss, generated by bench/channel.py and checked against the
+per-unit-length equations by tests/test_channel.py.
 
 ## Layout of the repository
 
@@ -123,4 +157,4 @@ which stand for the logic's output register.
 | bench/ | benches, the eye and PRBS measurement, the channel generator |
 | tests/ | block tests run by `make test` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, design failures and plots |
+| doc/ | the design review table, design failures, plots, and in doc/runs the recorded output of the long block benches |
