@@ -71,35 +71,34 @@ def set_codes(zpu, zpd):
 
 
 def code_levels(zpu, zpd, vdd):
-    """Level of every code line: zpu and zpd active high, zpub and zpdb their complements."""
+    """Level of every code line: zpub active low, zpd active high."""
     levels = {}
-    for group, code in (("zpu", zpu), ("zpd", zpd)):
-        for k, bit in enumerate(code_bits(code)):
-            levels[f"{group}{k}"] = vdd if bit else 0.0
-            levels[f"{group}b{k}"] = 0.0 if bit else vdd
+    for k, bit in enumerate(code_bits(zpu)):
+        levels[f"zpub{k}"] = 0.0 if bit else vdd
+    for k, bit in enumerate(code_bits(zpd)):
+        levels[f"zpd{k}"] = vdd if bit else 0.0
     return levels
 
 
 def code_sources(vdd, zpu=None, zpd=None):
     levels = code_levels(ZPU_CODE if zpu is None else zpu, ZPD_CODE if zpd is None else zpd, vdd)
-    return [f"v{name} {name} 0 {levels[name]}" for name in gen_driver.code_lines()]
+    return [f"v{name} {name} 0 {level}" for name, level in levels.items()]
 
 
-def select_sources(taps, vdd, name="sel", rail=None):
-    """One-hot select lines and their complements for a slice map, tied to rails."""
-    high = rail or f"{name}_hi"
-    lines = [] if rail else [f"v{name}_hi {high} 0 {vdd}"]
+def select_sources(taps):
+    """One-hot select lines and their complements for a slice map, tied to the rails."""
+    lines = []
     for s, tap in enumerate(taps):
         for b, candidate in enumerate(TAPS):
             on = tap == candidate
-            lines.append(f"r{name}{s}_{b} sel{s}_{b} {high if on else 'vss'} 1")
-            lines.append(f"r{name}b{s}_{b} selb{s}_{b} {'vss' if on else high} 1")
+            lines.append(f"rsel{s}_{b} sel{s}_{b} {'vdrv' if on else 'vss'} 1")
+            lines.append(f"rselb{s}_{b} selb{s}_{b} {'vss' if on else 'vdrv'} 1")
     return lines
 
 
-def driver_instance(pre="pre", main="main", post="post", txp="txp", txn="txn", vdd="vdrv"):
-    words = [pre, main, post] + gen_driver.select_lines() + gen_driver.code_lines() + [txp, txn, vdd, "vss", "driver"]
-    return gen_driver.wrap(words, "xdrv", 14)
+def driver_instance():
+    words = ["pre", "main", "post"] + gen_driver.select_lines() + gen_driver.code_lines()
+    return gen_driver.wrap(words + ["txp", "txn", "vdrv", "vss", "driver"], "xdrv", 14)
 
 
 def models(corner=None, env=None):
@@ -122,8 +121,8 @@ def impedance_deck(corner, env=None):
     lines, vdd = models(corner, env)
     lines = ["* pad impedance"] + lines
     lines += ["", f"vdrv vdrv 0 {vdd}", "vss vss 0 0", f"vmid mid 0 {vdd / 2}",
-              f"vpre pre 0 0", f"vmain main 0 {vdd}", "vpost post 0 0"]
-    lines += select_sources(["main"] * len(gen_driver.WEIGHTS), vdd)
+              "vpre pre 0 0", f"vmain main 0 {vdd}", "vpost post 0 0"]
+    lines += select_sources(["main"] * len(gen_driver.WEIGHTS))
     lines += code_sources(vdd)
     lines += driver_instance()
     lines += [f"rloadp txp loadp {LOAD_OHMS}", "vloadp loadp mid 0",
@@ -173,7 +172,7 @@ def return_loss_deck(corner, env=None, points=40):
     lines = ["* driver differential return loss"] + lines
     lines += ["", f"vdrv vdrv 0 {vdd}", "vss vss 0 0",
               "vpre pre 0 0", f"vmain main 0 {vdd}", "vpost post 0 0"]
-    lines += select_sources(["main"] * len(gen_driver.WEIGHTS), vdd)
+    lines += select_sources(["main"] * len(gen_driver.WEIGHTS))
     lines += code_sources(vdd)
     lines += driver_instance()
     lines += ["iac txn txp dc 0 ac 1", "",

@@ -2,7 +2,6 @@
 """Transistor lane with PRBS7 through pads and channel, as a signoff command bench."""
 
 import os
-import re
 import resource
 import sys
 from pathlib import Path

@@ -39,11 +39,13 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - serious
      - 6-bit trim per branch with poly in every trim leg, covering the whole
        corner spread with 20% margin and steps of at most 1.25%.
-     - ``make trims`` on the schematic: pull-down 0.776 to 1.284 of 2 kohm
-       with a largest step of 1.10%, pull-up 0.792 to 1.282 and 1.18% at tt,
-       against a measured spread of +19.9/-17.5% (switch included) with 20%
-       margin. The codes nearest 2 kohm are 26 at tt, 49 and 52 at ss, 6 and 7
-       at ff. The zcal rows are not built yet and stay open.
+     - ``make trims`` on the schematic (doc/runs/trims.txt): a unit slice's
+       pull-down covers 0.775 to 1.299 of 2 kohm and its pull-up 0.775 to
+       1.299 at tt, against a measured spread of +20.2/-17.3% (switches
+       included) with 20% margin, and the largest step at any corner is
+       1.10%. The codes nearest 2 kohm are 28 and 28 at tt, 48 and 52 at ss,
+       9 and 7 at ff (pull-up, pull-down). The zcal rows are not built yet
+       and stay open.
    * - R3
      - If the pull-down step weighs the zq node, the bench resistor stays in
        parallel with the pull-down replica and no code balances it.
@@ -76,8 +78,8 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - moderate
      - Budget restated. The plain circuit fault goes on a short bench.
      - The CPU time of one lane run is printed by the lane bench
-       (lane_cpu_s): 426 s at tt for 70.2 ns. The CI log's time of a whole
-       signoff run is recorded in the README.
+       (lane_cpu_s): 364 s at tt for 70.2 ns. A whole clean-clone CI run
+       took 10.3 minutes on 8 cores (README).
    * - R7
      - A time-out to mid-scale turns a near miss at a range end into a large
        error.
@@ -122,10 +124,12 @@ and a short tree bench at tt, and of the revised plan with small decks.
        behind 2.1 kohm, so pad edges take 168 ps (20 to 80%) and the
        de-emphasis at Npost 6 is 1.95 dB against 3.52 dB.
      - serious
-     - Every trim leg has its own data switch at the rail, gated by its
-       code bit in the slice predriver.
-     - ``make driver`` (tests/test_driver.py, schematic): pad edges 51 and
-       52 ps at tt against 80 ps. The de-emphasis per setting waits for the
+     - Every trim leg has its own data switch at the rail, driven with the
+       main switches, and a static code switch in series next to its poly,
+       in place of the plan's gating in the predriver, which cost 36
+       transistors a slice.
+     - ``make driver`` (tests/test_driver.py, schematic): pad edges 56.4 and
+       56.9 ps at tt against 80 ps. The de-emphasis per setting waits for the
        preset table and stays open in signoff/pending.
    * - R12
      - Return loss fails on the driver alone: 2.8 pF a pad gives 7.2 dB at
@@ -141,15 +145,15 @@ and a short tree bench at tt, and of the revised plan with small decks.
        chain, so the taps arrive up to 114 ps apart.
      - serious
      - One 3:1 select cell in every slice, with the same path for each tap.
-     - ``make driver``: tap arrival spread at the main switch gates 5.1 ps
-       at tt, 9.4 ps at ss and 1.1 ps at ff, against 12 ps.
+     - ``make driver``: tap arrival spread at the main switch gates 0.9 ps
+       at tt, 3.8 ps at ss and 5.1 ps at ff, against 12 ps.
    * - R14
      - The driver holds 3,408 of the lane's 5,000 transistors, and 12 ns of
        the lane cost 498 CPU s.
      - serious
      - Seven weighted slices a pad, with the weight on the kit device lines.
      - 1,984 transistors in the lane, 692 of them in the driver
-       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 426 s at tt
+       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 364 s at tt
        for 70.2 ns, and its profile is in doc/failures.rst.
    * - R15
      - The channel's form sets the lane's Newton iterations.
@@ -167,7 +171,8 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - CI holds the sign-off run and short tests. The sweeps are make
        targets (tree, clocks, driver, trims) with their output kept in
        doc/runs.
-     - The CI time of the landing, recorded in the README.
+     - A clean-clone CI run took 10.3 minutes on 8 cores, under a minute of
+       it in the project's own tests (README).
    * - R17
      - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
        seed, and the cell list and corners are written more than once.
@@ -197,7 +202,7 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - serious
      - Budgets restated from the measured rate, with the transistor count
        of each block in the README.
-     - lane_cpu_s (426 s at tt) and the CI time, both in the README.
+     - lane_cpu_s (364 s at tt) and the CI time, both in the README.
    * - R21
      - A 1.3 pF pad budget leaves no return-loss margin at ss with cap high.
      - serious

@@ -121,7 +121,7 @@ Slow pad edges
    and poly end capacitance behind 2 kohm, so the pad edges took 168 ps from
    20 to 80%. Every trim leg now has its own data switch at the rail, sized
    to its leg, and the long trim legs are xhigh_po, so an off branch leaves
-   only small nodes behind its poly. The pad edges take 51 and 52 ps at tt
+   only small nodes behind its poly. The pad edges take 56.4 and 56.9 ps at tt
    (``make driver``, schematic).
 
 Tap misalignment
@@ -129,7 +129,7 @@ Tap misalignment
    chain, so pre, main and post reached the segments 88 ps apart. Every
    slice now has one select cell with the same path for each tap, and every
    stream loads exactly 40 units of select input. The taps reach the main
-   switch gates within 5.1 ps at tt, 9.4 ps at ss and 1.1 ps at ff
+   switch gates within 0.9 ps at tt, 3.8 ps at ss and 5.1 ps at ff
    (``make driver``, schematic).
 
 Select and main gate rise against fall
@@ -139,11 +139,23 @@ Select and main gate rise against fall
    p and n pads, which see opposite edges, switched that far apart. The
    PMOS are now 3.8 and 4 times the NMOS.
 
-Trim gating loaded the select
+Tap splitter true against complement (partly open)
+   The true output of tap_split crossed 14 ps after the complement at tt,
+   and the p pad switched 20.7 ps before the n pad. A narrower middle
+   inverter on the complement side brings the mean P/N skew to 1.0 ps at
+   tt, but rising and falling edges still differ, so the worst edge is
+   11.5 ps at tt and 68 ps at ss against the bench's 5 ps, where each pad
+   rises early and falls late (``make driver``). Listed as a miss in
+   tests/test_driver.py.
+
+Trim gating loaded the select and the lane
    A NAND or NOR for every trim leg put twelve gates on the select output,
-   three times the load of the main gate inverter. The trim gates are now
-   pass gates from the main gate, on while their code bit is set and held
-   at the off rail otherwise, and the select drives one inverter.
+   three times the load of the main gate inverter. Pass gates from the main
+   gate, held off by their code bit, removed that load but still cost 36
+   transistors a slice, 504 in the lane. Each trim leg now has its data
+   switch at the rail, driven by the main gate with the main switches, and a
+   static code switch in series next to its poly, both 1.4 times the width
+   of a lone switch. The driver went from 1,028 to 692 transistors.
 
 False operating point on the trim legs
    An off trim leg leaves a node whose only DC path is its poly to the pad.
@@ -196,8 +208,7 @@ Lane run too slow
    1 kohm load.
 
 Lane profile
-   70.2 ns of the lane at tt, against the first cut's 12 ns with the ladder
-   (signoff sim at tt, schematic).
+   70.2 ns of the lane at tt, against the first cut's 12 ns (schematic).
 
    ============================ ========== ========== ===========
    Run                          Simulated  Time       Newton
@@ -209,5 +220,6 @@ Lane profile
    ============================ ========== ========== ===========
 
    The first cut took 498 and 267 CPU s for its 12 ns. The present lane took
-   426 CPU s for 70.2 ns with four other ngspice runs on the machine, 6.1 s
-   a simulated ns against 41.5 and 22.3.
+   364 CPU s for 70.2 ns in the sign-off run of a clean-clone CI run, 5.2 s a
+   simulated ns against 41.5 and 22.3. At ff it took 572 s, with 45,011
+   iterations and 767 rejected points against 126 at tt.

@@ -7,12 +7,12 @@ xnm dm gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 xrdm dm pad vss sky130_fd_pr__res_high_po w=1.41 l=9.22 m={n} mult={n} $ 2.6 kohm with its switch, the branch at code 0
 
 * pull-up trim legs, binary, each with its own data switch at the rail and a
-* static code switch next to its poly, together about a sixth of the leg
+* static code switch next to its poly, together at most a quarter of the leg
 * the node behind an off xhigh_po leg has no other path, and the operating point
 * can settle with it at hundreds of volts, where the model's voltage coefficient
 * turns the resistance negative; an off transistor of the other type adds a
 * junction to the far rail and holds the node within a diode drop
-xpu5 su5 gm vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 m={n} mult={n} $ twice the width of a lone switch
+xpu5 su5 gm vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 m={n} mult={n} $ 1.4 times a lone switch, as a code switch is in series
 xeu5 u5 zpub5 su5 vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 m={n} mult={n}
 xru5 u5 pad vss sky130_fd_pr__res_high_po w=0.35 l=4.33 m={n} mult={n} $ weight 32, 7.7 kohm a leg
 xpu4 su4 gm vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 m={n} mult={n}
@@ -24,7 +24,7 @@ xru3 u3 pad vss sky130_fd_pr__res_high_po w=0.35 l=19.38 m={n} mult={n}
 xpu2 su2 gm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={n} mult={n}
 xeu2 u2 zpub2 su2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={n} mult={n}
 xru2 u2 pad vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.98 m={n} mult={n} $ xhigh_po from weight 4 down keeps the long legs small on the pad
-xcu2 u2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={n} mult={n}
+xcu2 u2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={n} mult={n} $ clamp, minimum
 xpu1 su1 gm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={n} mult={n} $ minimum
 xeu1 u1 zpub1 su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={n} mult={n}
 xru1 u1 pad vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.82 m={n} mult={n}
@@ -47,7 +47,7 @@ xrd3 d3 pad vss sky130_fd_pr__res_high_po w=0.35 l=24.45 m={n} mult={n}
 xnd2 sd2 gm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={n} mult={n}
 xed2 d2 zpd2 sd2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={n} mult={n}
 xrd2 d2 pad vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.59 m={n} mult={n}
-xcd2 d2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={n} mult={n}
+xcd2 d2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={n} mult={n} $ clamp, minimum
 xnd1 sd1 gm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={n} mult={n}
 xed1 d1 zpd1 sd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={n} mult={n}
 xrd1 d1 pad vss sky130_fd_pr__res_xhigh_po w=0.35 l=15.8 m={n} mult={n}

@@ -197,7 +197,7 @@ def test_dividers_run_through_a_code_walk_at_ss_60():
     # every divided clock keeps toggling in phase from the first code change on
     edges = {s: (edge(s, True), edge(s, False)) for s in clock_tb.DIVIDED}
     spread = clock_tb.divider_chain(ckr_rises, edges, schedule[1][0] - PERIOD)
-    print(f"divided clock delay spread (ps): "
+    print("divided clock delay spread (ps): "
           + ", ".join(f"{k} {1e12 * v:.1f}" for k, v in spread.items()) + f"; cpu {cpu:.0f} s")
     assert all(v < 10e-12 for v in spread.values()), spread
     assert edges["ck78"][0].size >= (stop - schedule[1][0]) / (16 * PERIOD) - 1

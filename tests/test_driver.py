@@ -296,8 +296,8 @@ def test_tt_swing_near_ideal(tran):
 
 @pytest.mark.long
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the P/N skew reaches 20 ps against 5 ps at tt, from the "
-                          "tap splitters' 14 ps between true and complement")
+                   reason="listed miss: the worst P/N skew is 11.5 ps against 5 ps at tt, "
+                          "from unequal rising and falling edges of the two pads")
 def test_tt_pn_skew_small(tran):
     assert abs(tran["plain"]["skew_worst"]) < 5e-12
 

@@ -26,10 +26,9 @@ def test_profile_refuses_a_missing_doubled_or_garbled_line(text):
 
 def test_code_levels_polarity():
     levels = driver_tb.code_levels(0b000001, 0b100000, 1.8)
-    assert levels["zpu0"] == 1.8 and levels["zpub0"] == 0.0
-    assert levels["zpu1"] == 0.0 and levels["zpub1"] == 1.8
-    assert levels["zpd5"] == 1.8 and levels["zpdb5"] == 0.0
-    assert levels["zpd0"] == 0.0 and levels["zpdb0"] == 1.8
+    assert set(levels) == set(gen_driver.code_lines())
+    assert levels["zpub0"] == 0.0 and levels["zpub1"] == 1.8
+    assert levels["zpd5"] == 1.8 and levels["zpd0"] == 0.0
 
 
 def test_static_lines_select_one_tap_a_slice():

@@ -40,20 +40,21 @@ one unit slice, because the calibration logic is not built yet.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| PRBS7 errors at the far end | 0 | 0 | «FF_ERR» | 0 |
+| PRBS7 errors at the far end | 0 | 0 | 0 | 0 |
 | bits compared | 129 | 129 | 129 | at least 127 |
-| eye height | 331.1 mV | 266.8 mV | «FF_H» | at least 80 mV |
-| eye width | 0.798 UI | 0.689 UI | «FF_W» | at least 0.6 UI |
+| eye height | 331.1 mV | 266.8 mV | 364.0 mV | at least 80 mV |
+| eye width | 0.798 UI | 0.689 UI | 0.800 UI | at least 0.6 UI |
 | energy | 18.43 pJ/bit | | | at most 28 pJ/bit at tt |
-| lane CPU time | 426 s | 357 s | «FF_CPU» | the plan's 600 s at tt |
+| lane CPU time | 364 s | 367 s | 572 s | the plan's 600 s at tt |
 
-The tt column comes from `signoff sim signoff/lane.toml lane --corner tt`,
-and the ss and ff columns from the same bench command run at those corners.
-The CPU times were taken with four other ngspice runs on the machine. At tt
-the 70 ns transient took 4,755 time points and 26,751 Newton iterations. Of
+Every column comes from the lane bench in the sign-off run of a clean-clone
+`.ci/run` (`signoff run signoff/lane.toml`), which ran the three corners side
+by side with the driver bench on 8 cores. At tt the 70.2 ns transient took
+4,755 time points and 26,751 Newton iterations, and at ff 5,647 and 45,011. Of
 the 46 mW, the driver with its selects and predrivers draws 40.3 mW, the
 tree and retimer 0.9, the clock buffers 0.9, the dividers 1.1 and dcc_adj
-2.8. doc/plots/eye_tt.png shows the far-end eye of that run.
+2.8. doc/plots/eye_tt.png shows the far-end eye of that run. The devices are
+noiseless in these transients, and 129 compared bits prove no low error rate.
 
 | Block | Kit transistors |
 |---|---|
@@ -84,10 +85,10 @@ Files in doc/runs hold the last output of each make target named.
 | tree16, ffe | smallest latch-over-select margin | 25.4 ps | 51.2 ps | 12.4 ps | `make tree`, bench/tree_tb.py |
 | driver | pad impedance at the output levels, pull-up and pull-down | 49.0, 50.0 ohm | 49.7, 49.8 ohm | 49.5, 49.9 ohm | `make driver` |
 | driver | differential return loss, worst to 1.25 GHz | 15.1 dB | 14.3 dB | 15.7 dB | `make driver` |
-| driver | pad edges into 100 ohm, 20 to 80%, rise and fall | 56.7, 56.9 ps | 85.8, 77.1 ps | 47.8, 46.4 ps | `make driver` |
-| driver | tap arrival spread at the main switch gates | 4.9 ps | 9.2 ps | 2.1 ps | `make driver` |
-| driver | P/N skew, worst edge | 20.7 ps | 76.0 ps | 3.7 ps | `make driver` |
-| driver | power on PRBS7, Npre 2 and Npost 6 | 40.7 mW | 37.6 mW | 44.6 mW | `make driver` |
+| driver | pad edges into 100 ohm, 20 to 80%, rise and fall | 56.4, 56.9 ps | 81.1, 77.9 ps | 48.1, 46.8 ps | `make driver` |
+| driver | tap arrival spread at the main switch gates | 0.9 ps | 3.8 ps | 5.1 ps | `make driver` |
+| driver | P/N skew, worst edge and mean | 11.5, 1.0 ps | 68.4, 3.5 ps | 9.5, 6.3 ps | `make driver` |
+| driver | power on PRBS7, Npre 2 and Npost 6 | 40.7 mW | 37.5 mW | 44.5 mW | `make driver` |
 
 The ff tree margins miss the plan's 25% and 20 ps, and the driver's P/N skew
 misses its 5 ps bench target. Both are listed in signoff/pending and as
@@ -114,7 +115,7 @@ On a fresh machine:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. A whole `.ci/run` on a clean clone with 8 cores took «CI_MIN»
+above run. A whole `.ci/run` on a clean clone with 8 cores took 10.3
 minutes, of which the short tests took under one.
 
 ## Fixed settings
@@ -131,7 +132,7 @@ Slices are numbered 0 to 6 in the order of their weights, 22, 8, 4, 2, 2, 1
 and 1, and both pads share one map. A preset puts the first slice on main and
 gives the side taps the first assignment of the other six that adds up to
 Npre and Npost (bench/driver_tb.py, slice_map). Npre = 1 and Npost = 12 puts
-slice 5 on pre and slices 1 and 2 on post.
+slice 6 on pre and slices 1, 3 and 4 on post.
 
 ## Simulation
 
