@@ -78,8 +78,8 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - moderate
      - Budget restated. The plain circuit fault goes on a short bench.
      - The CPU time of one lane run is printed by the lane bench
-       (lane_cpu_s): 364 s at tt for 70.2 ns. A whole clean-clone CI run
-       took 10.3 minutes on 8 cores (README).
+       (lane_cpu_s): 339 s at tt for 70.2 ns. A whole clean-clone CI run
+       took 10.1 minutes on 8 cores (README).
    * - R7
      - A time-out to mid-scale turns a near miss at a range end into a large
        error.
@@ -153,7 +153,7 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - serious
      - Seven weighted slices a pad, with the weight on the kit device lines.
      - 1,984 transistors in the lane, 692 of them in the driver
-       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 364 s at tt
+       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 339 s at tt
        for 70.2 ns, and its profile is in doc/failures.rst.
    * - R15
      - The channel's form sets the lane's Newton iterations.
@@ -171,7 +171,7 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - CI holds the sign-off run and short tests. The sweeps are make
        targets (tree, clocks, driver, trims) with their output kept in
        doc/runs.
-     - A clean-clone CI run took 10.3 minutes on 8 cores, under a minute of
+     - A clean-clone CI run took 10.1 minutes on 8 cores, under a minute of
        it in the project's own tests (README).
    * - R17
      - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
@@ -202,7 +202,7 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - serious
      - Budgets restated from the measured rate, with the transistor count
        of each block in the README.
-     - lane_cpu_s (364 s at tt) and the CI time, both in the README.
+     - lane_cpu_s (339 s at tt) and the CI time, both in the README.
    * - R21
      - A 1.3 pF pad budget leaves no return-loss margin at ss with cap high.
      - serious

@@ -216,10 +216,10 @@ Lane profile
    ============================ ========== ========== ===========
    first cut, ladder            12 ns      1,320      10,383
    first cut, 50 ohm loads      12 ns      1,192      6,277
-   slices, cascade, tt          70.2 ns    4,755      26,751
+   slices, cascade, tt          70.2 ns    4,749      26,811
    ============================ ========== ========== ===========
 
    The first cut took 498 and 267 CPU s for its 12 ns. The present lane took
-   364 CPU s for 70.2 ns in the sign-off run of a clean-clone CI run, 5.2 s a
-   simulated ns against 41.5 and 22.3. At ff it took 572 s, with 45,011
-   iterations and 767 rejected points against 126 at tt.
+   339 CPU s for 70.2 ns in the sign-off run of a clean-clone CI run, 4.8 s a
+   simulated ns against 41.5 and 22.3. At ff it took 551 s, with 46,341
+   iterations and 765 rejected points against 123 at tt.

@@ -42,15 +42,15 @@ one unit slice, because the calibration logic is not built yet.
 |---|---|---|---|---|
 | PRBS7 errors at the far end | 0 | 0 | 0 | 0 |
 | bits compared | 129 | 129 | 129 | at least 127 |
-| eye height | 331.1 mV | 266.8 mV | 364.0 mV | at least 80 mV |
-| eye width | 0.798 UI | 0.689 UI | 0.800 UI | at least 0.6 UI |
-| energy | 18.43 pJ/bit | | | at most 28 pJ/bit at tt |
-| lane CPU time | 364 s | 367 s | 572 s | the plan's 600 s at tt |
+| eye height | 332.5 mV | 266.0 mV | 369.0 mV | at least 80 mV |
+| eye width | 0.789 UI | 0.679 UI | 0.806 UI | at least 0.6 UI |
+| energy | 18.42 pJ/bit | | | at most 28 pJ/bit at tt |
+| lane CPU time | 339 s | 352 s | 551 s | the plan's 600 s at tt |
 
 Every column comes from the lane bench in the sign-off run of a clean-clone
 `.ci/run` (`signoff run signoff/lane.toml`), which ran the three corners side
 by side with the driver bench on 8 cores. At tt the 70.2 ns transient took
-4,755 time points and 26,751 Newton iterations, and at ff 5,647 and 45,011. Of
+4,749 time points and 26,811 Newton iterations, and at ff 5,700 and 46,341. Of
 the 46 mW, the driver with its selects and predrivers draws 40.3 mW, the
 tree and retimer 0.9, the clock buffers 0.9, the dividers 1.1 and dcc_adj
 2.8. doc/plots/eye_tt.png shows the far-end eye of that run. The devices are
@@ -115,7 +115,7 @@ On a fresh machine:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. A whole `.ci/run` on a clean clone with 8 cores took 10.3
+above run. A whole `.ci/run` on a clean clone with 8 cores took 10.1
 minutes, of which the short tests took under one.
 
 ## Fixed settings
