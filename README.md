@@ -49,7 +49,8 @@ one unit slice, because the calibration logic is not built yet.
 
 Every column comes from the lane bench in the sign-off run of a clean-clone
 `.ci/run` (`signoff run signoff/lane.toml`), which ran the three corners side
-by side with the driver bench on 8 cores. At tt the 70.2 ns transient took
+by side with the driver bench on 8 cores. CPU times vary by up to 10% between
+such runs, and the other figures repeat exactly. At tt the 70.2 ns transient took
 4,749 time points and 26,811 Newton iterations, and at ff 5,700 and 46,341. Of
 the 46 mW, the driver with its selects and predrivers draws 40.3 mW, the
 tree and retimer 0.9, the clock buffers 0.9, the dividers 1.1 and dcc_adj
@@ -115,8 +116,8 @@ On a fresh machine:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. A whole `.ci/run` on a clean clone with 8 cores took 10.1
-minutes, of which the short tests took under one.
+above run. A whole `.ci/run` on a clean clone with 8 cores took 10.1 and 10.7
+minutes in two runs, of which the short tests took under one.
 
 ## Fixed settings
 
