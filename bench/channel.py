@@ -63,12 +63,6 @@ def resistance(f):
     return skin_impedance(f).real
 
 
-def inductance(f):
-    """Self inductance per metre: external plus the skin ladder's internal part."""
-    w = omega(f)
-    return L_SELF + skin_impedance(f).imag / w
-
-
 def dielectric_admittance(c_loss, f):
     w = omega(f)
     return 1j * w * c_loss / (1 + 1j * w * LOSS_TAU)
@@ -78,13 +72,6 @@ def conductance(f):
     """Shunt conductance per metre, each conductor to ground and between the two."""
     return (dielectric_admittance(C_LOSS_GROUND, f).real,
             dielectric_admittance(C_LOSS_MUTUAL, f).real)
-
-
-def capacitance(f):
-    """Shunt capacitance per metre (ground, mutual), the R-C branches included."""
-    w = omega(f)
-    return (C_GROUND + dielectric_admittance(C_LOSS_GROUND, f).imag / w,
-            C_MUTUAL + dielectric_admittance(C_LOSS_MUTUAL, f).imag / w)
 
 
 def mode_zy(f, mode="odd"):

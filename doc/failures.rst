@@ -33,8 +33,9 @@ Pulse peak time wandered
 Ladder too costly in the lane
    The 800-cell ladder made the lane four to five times slower than plain
    50 ohm loads on the pads over its first 12 ns. On a 340-transistor proxy of
-   a driver, pads and channel, nearly all the extra Newton iterations were
-   failed time points of about 100 iterations each, failing the current test
+   a driver, pads and channel (scratch decks, not kept in the project), nearly
+   all the extra Newton iterations were failed time points of about 100
+   iterations each, failing the current test
    at the default abstol of 1 pA on elements that carry almost no current
    against a large conductance (the ladder's inductors, the far pads' diodes,
    the far pads' supply). With abstol at 1 uA, bypass and a load on that
