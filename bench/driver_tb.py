@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Driver at one corner: pad impedance, PRBS transient into 100 ohm, return loss.
+"""Driver at one corner: pad impedance, return loss, de-emphasis, PRBS transient into 100 ohm.
 
-python3 bench/driver_tb.py [tt|ss|ff] [--npre N] [--npost N] [--impedance-only]
+python3 bench/driver_tb.py [tt|ss|ff] [--npre N] [--npost N] [--impedance-only] [--deemphasis-only]
 python3 bench/driver_tb.py --signoff      (as the signoff command bench)
 """
 
 import argparse
 import itertools
+import math
 import os
 import resource
+import shutil
 import sys
 from pathlib import Path
 
@@ -212,6 +214,170 @@ def return_loss(corner, env=None, folder=None):
     rl = return_loss_db(z)
     worst = int(np.argmin(rl))
     return float(rl[worst]), float(f[worst]), z
+
+
+# de-emphasis
+
+# the preset table: Npre 0 with every Npost to 13, then two settings with a pre-cursor
+PRESETS = [(0, npost) for npost in range(14)] + [(1, 12), (2, 10)]
+
+# tap inputs (pre, main, post) of main 1 after a run of 0, and of main 1 in a run of 1
+BIT_STATES = {"transition": (1, 1, 0), "steady": (1, 1, 1)}
+
+# no node of a true operating point sits further than this beyond a rail
+RAIL_MARGIN = 0.5
+
+
+def preset_maps(presets=PRESETS):
+    """Slice maps of the preset table, formed by slice_map."""
+    return [slice_map(npre, npost) for npre, npost in presets]
+
+
+def map_weights(taps, weights=gen_driver.WEIGHTS):
+    """Npre and Npost of a slice map, refusing a map of the wrong length or an unknown tap."""
+    taps = list(taps)
+    if len(taps) != len(weights) or any(tap not in TAPS for tap in taps):
+        raise ValueError(f"not a slice map: {taps}")
+    units = tap_weights(taps, weights)
+    return units["pre"], units["post"]
+
+
+def deemphasis_db(transition, steady):
+    """20 log10 of the transition swing over the steady swing, negative when the
+    transition bit is the smaller."""
+    transition, steady = float(transition), float(steady)
+    if not (math.isfinite(transition) and math.isfinite(steady)) or transition <= 0 or steady <= 0:
+        raise ValueError(f"swings {transition} and {steady} V are not both positive")
+    return 20 * math.log10(transition / steady)
+
+
+def ideal_deemphasis_db(npre, npost, units=UNITS):
+    """Figure of ideal SST slices, from their weights alone."""
+    return 20 * math.log10((units - 2 * npre) / (units - 2 * npre - 2 * npost))
+
+
+def point_file(index, state):
+    return f"points/map{index}_{state}.txt"
+
+
+def deemphasis_deck(corner, maps, env=None, zpu=None, zpd=None):
+    """Operating points of the driver into 100 ohm across the pads, the transition and the
+    steady bit of every slice map, each point's node voltages written to its own file."""
+    lines, vdd = models(corner, env)
+    lines = ["* driver de-emphasis levels"] + lines
+    lines += ["", f"vdrv vdrv 0 {vdd}", "vss vss 0 0"]
+    for tap in TAPS:
+        lines += [f"v{tap} {tap}_src 0 0", f"r{tap} {tap}_src {tap} {SOURCE_OHMS}"]
+    for s in range(len(gen_driver.WEIGHTS)):
+        for b in range(len(TAPS)):
+            lines += [f"vsel{s}_{b} sel{s}_{b} 0 0", f"vselb{s}_{b} selb{s}_{b} 0 {vdd}"]
+    lines += code_sources(vdd, zpu, zpd)
+    lines += driver_instance()
+    lines += ["rload txp txn 100", ""]
+
+    # plain Newton can settle with an off trim leg's node near -90 V, where the poly
+    # model's voltage coefficient turns the leg negative (seen at ss). Gmin stepping
+    # from the start of every point found the true solution at every corner, and the
+    # rail check of every node stands behind it
+    lines += [".options noopiter", "", ".control", "set num_threads=1"]
+
+    for index, taps in enumerate(maps):
+        map_weights(taps)
+        for s, tap in enumerate(taps):
+            for b, candidate in enumerate(TAPS):
+                on = tap == candidate
+                lines.append(f"alter vsel{s}_{b} dc = {vdd if on else 0}")
+                lines.append(f"alter vselb{s}_{b} dc = {0 if on else vdd}")
+        for state, inputs in BIT_STATES.items():
+            for tap, bit in zip(TAPS, inputs):
+                lines.append(f"alter v{tap} dc = {vdd if bit else 0}")
+            # each plot goes once written, so a point that makes no plot writes no pads
+            # rather than those of the point before
+            lines += ["op", f"print all > {point_file(index, state)}", "destroy"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", vdd
+
+
+def point_level(path, vdd, margin=RAIL_MARGIN):
+    """Differential pad level of one operating point file, refusing a point off the true
+    solution: a node beyond a rail by more than the margin, a garbled line, no pads."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"no operating point file {path}")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not equals or not math.isfinite(number):
+            raise RuntimeError(f"{path}: unreadable line {line!r}")
+        if not name.endswith("#branch"):
+            nodes[name.strip()] = number
+    for pad in ("txp", "txn"):
+        if pad not in nodes:
+            raise RuntimeError(f"{path}: no {pad}")
+    outside = [name for name, v in nodes.items() if not -margin <= v <= vdd + margin]
+    if outside:
+        worst = max(outside, key=lambda name: abs(nodes[name] - vdd / 2))
+        raise RuntimeError(f"{path}: {len(outside)} nodes beyond the rails, {worst} at "
+                           f"{nodes[worst]:.4g} V, no true operating point")
+    return nodes["txp"] - nodes["txn"]
+
+
+def deemphasis_entries(folder, maps, vdd):
+    """Npre, Npost, figure and the transition and steady levels of every slice map, from the
+    point files of a de-emphasis run. The complement bits sit at minus these levels, since
+    both pads carry the same slices, and are not run."""
+    entries = []
+    for index, taps in enumerate(maps):
+        npre, npost = map_weights(taps)
+        level = {state: point_level(Path(folder) / point_file(index, state), vdd)
+                 for state in BIT_STATES}
+        entries.append(dict(npre=npre, npost=npost, taps=list(taps),
+                            db=deemphasis_db(level["transition"], level["steady"]),
+                            transition=level["transition"], steady=level["steady"]))
+    return entries
+
+
+def deemphasis(corner, maps, env=None, folder=None, zpu=None, zpd=None):
+    """De-emphasis of every slice map at the given codes (the set codes by default).
+
+    The figure is a ratio of settled levels, so operating points give it; the pad edges
+    and the taps' timing are the transient's.
+    """
+    folder = Path(folder or BUILD / f"deemph_{corner}")
+    points = folder / "points"
+    shutil.rmtree(points, ignore_errors=True)
+    points.mkdir(parents=True)
+    text, vdd = deemphasis_deck(corner, maps, env, zpu, zpd)
+    kit.run(text, folder, "deemph")
+    return deemphasis_entries(folder, maps, vdd)
+
+
+def deemphasis_rows(entries):
+    """Row figures from the entries with Npre 0: the largest figure, the size of the Npost 0
+    figure, and the largest change between neighbouring Npost."""
+    plain = sorted((e for e in entries if e["npre"] == 0), key=lambda e: e["npost"])
+    npost = [e["npost"] for e in plain]
+    if len(set(npost)) != len(npost):
+        raise ValueError(f"Npost {npost} with Npre 0 holds a setting twice")
+    if len(plain) < 2 or npost[0] != 0:
+        raise ValueError(f"Npre 0 entries at Npost {npost} start at no Npost 0 or hold no step")
+    db = [e["db"] for e in plain]
+    # a negative figure with the post-cursor off is as wrong as a positive one
+    return dict(deemph_max_db=max(db), deemph_min_db=abs(db[0]),
+                deemph_step_db=max(abs(b - a) for a, b in zip(db, db[1:])))
+
+
+def print_deemphasis(entries, suffix=""):
+    for e in entries:
+        print(f"deemph_db_p{e['npre']}_n{e['npost']}{suffix} = {e['db']:.3f}")
+    for name, value in deemphasis_rows(entries).items():
+        print(f"{name}{suffix} = {value:.3f}")
 
 
 # select truth table
@@ -507,15 +673,35 @@ def signoff_bench():
     missing = [n for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not env.get(n)]
     if missing:
         sys.exit(f"driver bench: not run by signoff, missing {' '.join(missing)}")
+    # the calibration model reads this module, so it is imported here
+    from bench import logic_run
+    from model import calibration
     folder = Path(env["SIGNOFF_DIR"])
-    zpu, zpd = nearest_codes(env=env, folder=folder / "trim")
-    set_codes(zpu, zpd)
+    codes = calibration.find_codes(folder / "calibration", env=env, loops=("zpu", "zpd"))
+    set_codes(codes["zpu"], codes["zpd"])
     rl, f, _ = return_loss(None, env, folder / "rl")
-    print(f"zpu_code = {zpu}")
-    print(f"zpd_code = {zpd}")
+    maps = logic_run.preset_selects(folder / "presets")
+    entries = deemphasis(None, maps, env, folder / "deemph")
+    print(f"zpu_code = {codes['zpu']}")
+    print(f"zpd_code = {codes['zpd']}")
+    print(f"calibration_timeouts = {codes['timeouts']}")
     print(f"return_loss_db = {rl:.3f}")
     print(f"return_loss_ghz = {f / 1e9:.3f}")
+    print_deemphasis(entries)
     return 0
+
+
+def report_deemphasis(corner):
+    folder = BUILD / f"deemph_{corner}"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    entries = deemphasis(corner, preset_maps(), folder=folder)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    for e in entries:
+        print(f"Npre {e['npre']} Npost {e['npost']:2d}: transition {e['transition']:.4f} V, "
+              f"steady {e['steady']:.4f} V, {e['db']:.3f} dB "
+              f"(ideal {ideal_deemphasis_db(e['npre'], e['npost']):.3f})")
+    print(f"de-emphasis: {len(entries)} slice maps in {folder}, ngspice cpu {cpu:.1f} s")
+    print_deemphasis(entries, f"_{corner}")
 
 
 def main():
@@ -526,6 +712,7 @@ def main():
     parser.add_argument("--zpu", type=int, default=None, help="pull-up code, the corner's nearest by default")
     parser.add_argument("--zpd", type=int, default=None, help="pull-down code, the corner's nearest by default")
     parser.add_argument("--impedance-only", action="store_true")
+    parser.add_argument("--deemphasis-only", action="store_true")
     parser.add_argument("--signoff", action="store_true", help="run as the signoff command bench")
     args = parser.parse_args()
     if args.signoff:
@@ -535,6 +722,9 @@ def main():
     set_codes(nearest[0] if args.zpu is None else args.zpu, nearest[1] if args.zpd is None else args.zpd)
 
     print(f"codes zpu {ZPU_CODE} zpd {ZPD_CODE}")
+    if args.deemphasis_only:
+        report_deemphasis(corner)
+        return 0
     z = pad_impedance(corner)
     for side, name in (("pu", "pull-up"), ("pd", "pull-down")):
         print(f"{name}: pad {z[side]['vpad']:.3f} V into 50 ohm to vdd/2, "
@@ -544,6 +734,7 @@ def main():
     rl, f, _ = return_loss(corner)
     print(f"return loss: {rl:.2f} dB at {f / 1e9:.3f} GHz, worst from 10 MHz to 1.25 GHz")
     print(f"return_loss_db_{corner} = {rl:.3f}")
+    report_deemphasis(corner)
     if args.impedance_only:
         return 0
 

@@ -70,8 +70,9 @@ def pdk_root():
     return base
 
 
-def header(corner, process=None, vdd=None, temp=None):
-    """Model includes for one corner, as the continuous models are loaded by signoff."""
+def header(corner, process=None, vdd=None, temp=None, seed=None):
+    """Model includes for one corner, as the continuous models are loaded by signoff.
+    A seed (1 or more) switches mismatch on and draws that sample."""
     c = dict(CORNERS[corner])
     if process:
         c["process"] = process
@@ -84,7 +85,7 @@ def header(corner, process=None, vdd=None, temp=None):
     rescap = ("res_typical__cap_typical" if c["res"] == "nom"
               else f"res_{c['res']}__cap_{c['cap']}")
     lines = [f"* {corner}",
-             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+             f".param MC_MM_SWITCH={0 if seed is None else 1}", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1",
              ".param mismatch_factor=1",
              f".include {cont}/parameters_fet_{c['process']}.spice",
@@ -95,7 +96,7 @@ def header(corner, process=None, vdd=None, temp=None):
               f".include {base}/corners/{c['process']}/specialized_cells.spice",
               f".include {base}/rescap/{rescap}.spice",
               f".include {base}/rescap/{rescap}__lin.spice",
-              ".option seed=1",
+              f".option seed={seed or 1}",
               f".temp {c['temp']}",
               f".param vdd={c['vdd']}"]
     return "\n".join(lines) + "\n", c

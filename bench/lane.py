@@ -8,19 +8,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bench import driver_tb, gen_driver, kit, measure, prbs  # noqa: E402
+from bench import driver_tb, gen_driver, kit, logic_run, measure, prbs  # noqa: E402
+from model import calibration  # noqa: E402
 
 ROOT = kit.ROOT
 UI = 400e-12
 CLOCK_PERIOD = 2 * UI
 WORD_PERIOD = 16 * UI
 
-# DCC code hand-set at tt and the impedance codes nearest 2 kohm a unit at the run's
-# corner, until the calibration logic finds them; Npre 1 and Npost 12 give the widest
-# eye of the offered presets through this channel with an ideal driver
-DCC_CODE = 68
-NPRE = 1
-NPOST = 12
+# preset 14, Npre 1 and Npost 12, gives the widest eye of the offered presets
+# through this channel with an ideal driver
+PRESET = 14
 PRBS_SEED = 0x7F
 
 RESET_RELEASE = 2.0e-9
@@ -40,9 +38,8 @@ def code_bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def static_lines(npre, npost, zpu, zpd):
-    """Rail of every select and code line of the driver for a preset and codes."""
-    taps = driver_tb.slice_map(npre, npost)
+def static_lines(taps, zpu, zpd):
+    """Rail of every select and code line of the driver for the slices' taps and codes."""
     rails = {}
     for s, tap in enumerate(taps):
         for b, candidate in enumerate(driver_tb.TAPS):
@@ -53,7 +50,7 @@ def static_lines(npre, npost, zpu, zpd):
     return rails
 
 
-def deck(env, words, stop, zpu, zpd):
+def deck(env, words, stop, codes, taps):
     vdd = float(env["SIGNOFF_VDD"])
     lines = ["* transmitter lane, PRBS7 through pads and channel",
              f".include {env['SIGNOFF_HEADER']}",
@@ -86,8 +83,8 @@ def deck(env, words, stop, zpu, zpd):
         lines.append(f"rd{bit} dsrc{bit} d{bit} 100")
 
     # static code and select lines sit on their block's rail, as the logic sends them
-    rails = static_lines(NPRE, NPOST, zpu, zpd)
-    dcc = " ".join("vdcc" if b else "vss" for b in code_bits(DCC_CODE, 7))
+    rails = static_lines(taps, codes["zpu"], codes["zpd"])
+    dcc = " ".join("vdcc" if b else "vss" for b in code_bits(codes["dcc"], 7))
     words_out = [rails[name] for name in gen_driver.select_lines() + gen_driver.code_lines()]
     lines += ["", "* lane"]
     lines.append(f"xlane ck_in rst {dcc}")
@@ -129,9 +126,10 @@ def main():
     window = (SETTLE, SETTLE + WINDOW_UI * UI)
     stop = window[1] + 2 * UI
 
-    zpu, zpd = driver_tb.nearest_codes(env=env, folder=folder / "trim")
+    codes = calibration.find_codes(folder / "calibration", env=env)
+    taps = logic_run.preset_selects(folder / "presets")[PRESET]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = kit.run(deck(env, words, stop, zpu, zpd), folder, "lane")
+    log = kit.run(deck(env, words, stop, codes, taps), folder, "lane")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     profile = kit.transient_profile(log)
 
@@ -141,11 +139,17 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     energy = measure.energy_pj_per_bit(supply_time, currents, {s: vdd for s in SUPPLIES},
                                        window, 1 / UI)
+    calibration.plot_trace(codes, folder / "training.png",
+                           title=f"calibration on the model, {env.get('SIGNOFF_CORNER', '')}")
     measure.plot_eye(eye, folder / "eye.png",
                      title=f"far-end eye, {env.get('SIGNOFF_CORNER', '')}, schematic")
 
-    print(f"zpu_code = {zpu}")
-    print(f"zpd_code = {zpd}")
+    print(f"dcc_code = {codes['dcc']}")
+    print(f"zpu_code = {codes['zpu']}")
+    print(f"zpd_code = {codes['zpd']}")
+    print(f"calibration_cycles = {codes['cycles']}")
+    print(f"calibration_timeouts = {codes['timeouts']}")
+    print("preset = " + str(PRESET))
     print(f"prbs_errors = {eye.errors}")
     print(f"prbs_bits = {eye.bits}")
     print(f"eye_height_mv = {eye.height_mv:.1f}")

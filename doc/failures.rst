@@ -224,3 +224,102 @@ Lane profile
    339 CPU s for 70.2 ns in the sign-off run of a clean-clone CI run, 4.8 s a
    simulated ns against 41.5 and 22.3. At ff it took 551 s, with 46,341
    iterations and 765 rejected points against 123 at tt.
+
+Calibration
+-----------
+
+Comparator kickback
+   The input pair draws about 22 fC from each gate at every rising strobe
+   and returns it at the falling one. Behind the 12 kohm select the gate
+   dipped 225 mV, and with the select on one input and ref_div on the other
+   the trip point moved by 61 mV, since unequal source networks turn the
+   common kick into a difference. A 1 pF MIM on each input inside cmp cuts
+   the dip to 20 mV and the same setup to 0.05, 0.1 and 1.35 mV of offset at
+   tt, ss and ff (bench/cmp_tb.py scratch runs).
+
+Comparator output glitch near balance
+   With a weak cross-coupled pmos pair both output nodes sagged to 0.73 V
+   before resolving, both buffers tripped, and the NOR latch was set and
+   reset at once, a 1 ns glitch at out. A stronger pmos pair (2/0.15) and
+   buffers that switch near 0.8 V fixed it at every corner.
+
+Offset staircase chatter
+   At the default reltol, decisions within 0.2 mV of the trip alternated,
+   and the first decisions after the operating point were wrong until the
+   kick settled behind the 1 kohm sources. The offset bench runs at
+   reltol 1e-4 and drops two warm-up decisions.
+
+Pad diode on zq shifted the replica node
+   With pad_esd on zq the node moved by 20 mV (27 mV under KLU) while the
+   diode leaks about 1e-14 A. The kit's pd2nw diode carries 600e-12 ohm in
+   series, and a rounding step of the node voltage across it is worth about
+   20 uA. That would have biased the pull-up by 2.5%, so the replica deck
+   leaves the pad off zq and says why beside the bench resistor. The same
+   effect moves the driver bench's pad impedance by up to 0.37 ohm (0.75%)
+   at tt against a copy without pad_esd; the driver bench keeps the pads.
+
+False operating points in the de-emphasis points
+   Under plain Newton, 3 of the 64 de-emphasis operating points at ss settled
+   with an off trim leg's node near -89 V, both pads above the supply and
+   11.6 A from it, because the poly model's voltage coefficient turns the
+   resistance negative there and the clamp junction sits behind its body
+   resistance. Every point now starts with gmin stepping (noopiter), and
+   every node of every point is checked against the rails, so a false point
+   raises. One ff trial with gmin stepping and bypass still landed on a false
+   point, so the rail check stays.
+
+Decision interval below four cycles
+   A decision needs one comparator strobe after the code change and two
+   synchroniser flops, so an interval under 4 ck78 cycles decided on the old
+   code. The sequencer raises a smaller TIMING value to 4.
+
+Decision interval changed mid-search
+   The interval counter compared for equality, so a smaller TIMING value
+   written during a search let it run past and wrap, about 256 cycles. It
+   compares with greater-or-equal now.
+
+Duty-cycle loop
+---------------
+
+dcc_adj lost the clock at ss with a 40% bench clock
+   The first dcc_adj passed both edges of ckr through its trimmed line, whose
+   nodes carry up to 64 switched load units. At ss a heavy node could not
+   finish a transition within the 320 ps high phase of a 40% clock, so the
+   duty at clk peaked at 42.3% at code 94, fell to 35% by code 112 and
+   stopped from code 113. The search saw its first flip at code 113 and ended
+   there with no clock. dcc_adj now divides by two inside itself, so each of
+   its four lines (two trimmed on the master latch, two fixed on the slave)
+   sees one timed edge per period whatever the bench duty, and an
+   exclusive-NOR of the pairs rebuilds the clock. Rising edges pass through
+   the fixed lines only, so the code still cannot move them.
+
+Odd and even periods differed
+   With both edges of one toggled line detected, odd and even periods
+   differed by 110 ps, from unequal rising and falling delays in the
+   divider, the line and the splitter. Each latch output now has its own
+   line, and each line times a single edge direction.
+
+Divider latches too slow and metastable
+   The weak latch pmos took 222 ps to raise a loaded node at ss, so a
+   separate copy flip-flop missed the 320 ps phase. Stronger latches let the
+   master itself change on falling edges, and the copy went. The symmetric
+   latches then found a metastable operating point and resolved 2 to 3 ns
+   late, so one master transistor is 0.52 um against 0.42 um, which leaves
+   0.05% of duty between odd and even periods at tt. The walks measure over
+   two periods.
+
+Code on the rising edge and a short MSB step
+   The output gate took its input straight from a slow loaded node, which
+   moved the rising edge by 7 ps over the codes at ss, so a sharpening
+   inverter follows every loaded node. The 63 to 64 step was two thirds of a
+   code step because the weak bit 6 buffer let its control line bounce with
+   the line swing. Every code buffer is now sized to the switches it drives.
+
+Averager start-up kick
+   clk stands still for about 1 ns after the operating point, which moved
+   avp - avn by about 200 mV within 3 ns and left the first walk codes 2 to
+   4 mV off the model. The bench clock now rises at t = 0, the divider and
+   the averagers start from .ic, each code is held four periods and read
+   over the last two, and the fine walk runs from both ends toward the flip.
+   The transistor run at the found code then agrees with the model within
+   1.3 mV in all 19 dcc runs.

@@ -25,6 +25,10 @@ xdriver pre main post
 + zpd0 zpd1 zpd2 zpd3 zpd4 zpd5
 + txp txn vdrv vss driver
 
+* duty detector and its comparator at the final mux clock pins
+xdet clk clkb avp avn vss dcc_det
+xcmp_dcc avp avn ck78 dcc_cmp vdcc vss cmp
+
 * wire loads between levels
 cw_even even vss 6f $ 4:2 mux to retimer, about 40 um
 cw_odd odd vss 6f
@@ -39,4 +43,5 @@ cw_ck312 ck312 vss 8f
 cw_ck312b ck312b vss 8f
 cw_ck156 ck156 vss 8f
 cw_ck156b ck156b vss 8f
+cw_dcc_cmp dcc_cmp vss 40f $ comparator to the logic's synchroniser, about 200 um
 .ends lane

@@ -135,8 +135,92 @@ def test_trim_summary_finds_the_largest_step_either_way():
     assert s_up["step_max"] == pytest.approx(0.8) and s_up["step_max_code"] == 64
     assert s_down["step_max"] == pytest.approx(0.3) and s_down["step_min"] == pytest.approx(-0.2)
     assert trim_dcc.summary(duty, codes)["code_50"] == 67
+    assert s_up["monotonic"] and not s_down["monotonic"]
     with pytest.raises(ValueError):
         trim_dcc.summary(duty[::-1], codes[::-1])
+
+
+def test_trim_summary_leaves_out_stopped_codes():
+    codes = np.arange(128)
+    duty = 20 + 0.5 * codes
+    duty[120:] = 100.0
+    stopped = codes >= 120
+    s = trim_dcc.summary(duty, codes, stopped)
+    assert s["stopped"] == list(range(120, 128))
+    assert s["step_max"] == pytest.approx(0.5) and s["monotonic"]
+    assert s["high"] == 100.0 and s["code_50"] == 60
+    with pytest.raises(ValueError):
+        trim_dcc.summary(duty, codes, stopped[:-1])
+    with pytest.raises(ValueError):
+        trim_dcc.summary(duty, codes, np.ones(128, bool))
+    with pytest.raises(ValueError):
+        trim_dcc.summary(np.where(codes == 5, np.nan, duty), codes)
+
+
+@pytest.mark.parametrize("bench, expected", [(40, 97), (60, 30)])
+def test_search_span_follows_the_search_either_way(bench, expected):
+    codes = np.arange(128)
+    duty = bench - 19 + 0.3 * codes
+    span = trim_dcc.search_span(duty, np.zeros(128, bool))
+    assert span["balance"] == expected
+    assert span["span"] == tuple(sorted((64, expected)))
+    assert span["monotonic"] and span["running"]
+
+
+def test_search_span_flags_a_fold_a_stop_and_no_balance():
+    codes = np.arange(128)
+    still = np.zeros(128, bool)
+    falling = 80 - 0.3 * codes
+    span = trim_dcc.search_span(falling, still)
+    assert span["balance"] is None and span["span"] == (0, 64) and not span["monotonic"]
+    folded = 30 + 0.3 * codes
+    folded[65:68] -= 3
+    assert not trim_dcc.search_span(folded, still)["monotonic"]
+    stopped = still.copy()
+    stopped[66] = True
+    assert not trim_dcc.search_span(30 + 0.3 * codes, stopped)["running"]
+    with pytest.raises(ValueError):
+        trim_dcc.search_span(folded[:100], still[:100])
+
+
+def walk_waves(duties, vdd=1.8, step=2e-12):
+    """ckr and clk of a code walk whose clk takes each duty half a period after its code
+    comes in, None for a clock that stands high; clk rises 0.3 period after ckr."""
+    ends = trim_dcc.change_times(len(duties))
+    time = np.arange(0, ends[-1] + 0.3e-9, step) + step / 3
+    index = np.minimum(np.searchsorted(ends + PERIOD / 2, time), len(duties) - 1)
+    start = trim_dcc.CLOCK_START
+    ckr = started(time, 0.5, PERIOD, start - 0.25 * PERIOD)
+    clk = np.empty_like(time)
+    for i, duty in enumerate(duties):
+        hold = index == i
+        clk[hold] = 1.0 if duty is None else started(time[hold], duty, PERIOD, start + 0.05 * PERIOD)
+    return {"time": time, "ckr": vdd * ckr, "clk": vdd * clk}
+
+
+def test_window_figures_of_a_known_walk():
+    waves = walk_waves([0.3, 0.52, None, 0.7])
+    duty, stopped, delay = trim_dcc.window_figures(waves, 1.8, [0, 1, 2, 3])
+    assert duty == pytest.approx([30, 52, 100, 70], abs=0.05)
+    assert list(stopped) == [False, False, True, False]
+    assert np.isnan(delay[2])
+    assert delay[[0, 1, 3]] == pytest.approx(0.3 * PERIOD, abs=0.5e-12)
+    with pytest.raises(ValueError):
+        trim_dcc.window_figures(waves, 1.8, [0, 1, 2, 3, 4])
+
+
+def test_trim_report_names_its_misses():
+    codes = np.arange(128)
+    still = np.zeros(128, bool)
+    delay = np.full(128, 30e-12)
+    good = 30 + 0.3 * codes
+    assert trim_dcc.report("tt", 50, good, still, delay, 300)[1] == []
+    lines, misses = trim_dcc.report("ss", 50, 20 + 0.5 * codes, still, delay, 300)
+    assert any("largest step" in miss for miss in misses)
+    lines, misses = trim_dcc.report("ff", 50, 40 + 0.15 * codes, still, delay, 300)
+    assert any("range inside" in miss for miss in misses)
+    assert any("no clean balance" in miss for miss in trim_dcc.report("tt", 40, 80 - 0.3 * codes,
+                                                                      still, delay, 300)[1])
 
 
 def test_code_sources_and_waves_fail_on_bad_input(tmp_path):

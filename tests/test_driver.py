@@ -1,4 +1,5 @@
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import driver_tb, gen_driver, trim_sst  # noqa: E402
+from bench import driver_tb, gen_driver, kit, trim_sst  # noqa: E402
 
 UI = driver_tb.UI
 
@@ -205,6 +206,158 @@ def test_ac_reader_refuses_garbled_files(tmp_path):
         driver_tb.read_ac(tmp_path / "missing.txt")
 
 
+# de-emphasis arithmetic
+
+def entry(npost, db, npre=0):
+    return dict(npre=npre, npost=npost, db=db)
+
+
+def test_deemphasis_db_known_answer():
+    assert driver_tb.deemphasis_db(0.9, 0.45) == pytest.approx(6.0206, abs=1e-4)
+    assert driver_tb.deemphasis_db(0.9, 0.9) == 0
+    assert driver_tb.deemphasis_db(0.9, 0.3175) == pytest.approx(9.05, abs=0.01)
+
+
+def test_deemphasis_db_swapped_is_negative():
+    assert driver_tb.deemphasis_db(0.45, 0.9) == pytest.approx(-6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("transition, steady", [(0.9, 0), (0, 0.45), (-0.9, -0.45),
+                                                (0.9, float("nan")), (float("inf"), 0.45)])
+def test_deemphasis_db_refuses_levels_without_a_swing(transition, steady):
+    with pytest.raises(ValueError):
+        driver_tb.deemphasis_db(transition, steady)
+
+
+def test_ideal_deemphasis_of_the_plan():
+    figures = [driver_tb.ideal_deemphasis_db(0, npost) for npost in range(14)]
+    assert figures[0] == 0
+    assert figures[1] == pytest.approx(0.45, abs=0.005)
+    assert figures[12] == pytest.approx(7.96, abs=0.005)
+    assert figures[13] == pytest.approx(9.12, abs=0.005)
+    assert max(np.diff(figures)) == pytest.approx(1.16, abs=0.005)
+
+
+def test_rows_known_answer():
+    entries = [entry(n, driver_tb.ideal_deemphasis_db(0, n)) for n in range(14)]
+    entries += [entry(12, 8.67, npre=1), entry(10, 12.0, npre=2)]
+    rows = driver_tb.deemphasis_rows(entries)
+    assert rows["deemph_max_db"] == pytest.approx(9.119, abs=1e-3)
+    assert rows["deemph_min_db"] == 0
+    assert rows["deemph_step_db"] == pytest.approx(1.160, abs=1e-3)
+
+
+def test_rows_of_swapped_levels_fail_the_range():
+    entries = [entry(n, driver_tb.deemphasis_db(1 - n / 20, 1)) for n in range(14)]
+    rows = driver_tb.deemphasis_rows(entries)
+    assert rows["deemph_max_db"] == 0
+    assert rows["deemph_max_db"] < 8
+
+
+@pytest.mark.parametrize("db", [[0, 0.5, 1.8, 2.3, 2.8], [0, 1.3, 1.8, 2.3, 2.8], [0, 0.5, 1.0, 1.5, 2.8]])
+def test_rows_pick_the_largest_step_wherever_it_falls(db):
+    entries = [entry(n, value) for n, value in enumerate(db)]
+    expected = max(np.diff(db))
+    assert driver_tb.deemphasis_rows(entries)["deemph_step_db"] == pytest.approx(expected)
+    assert driver_tb.deemphasis_rows(entries[::-1])["deemph_step_db"] == pytest.approx(expected)
+
+
+def test_rows_count_a_step_back_and_a_gap():
+    back = [entry(0, 0), entry(1, 2.0), entry(2, 0.6), entry(3, 1.0)]
+    assert driver_tb.deemphasis_rows(back)["deemph_step_db"] == pytest.approx(2.0)
+    gap = [entry(0, 0), entry(1, 0.45), entry(3, 1.41)]
+    assert driver_tb.deemphasis_rows(gap)["deemph_step_db"] == pytest.approx(0.96)
+
+
+def test_rows_hold_a_negative_zero_setting_to_its_size():
+    entries = [entry(0, -0.5), entry(1, 0.45)]
+    assert driver_tb.deemphasis_rows(entries)["deemph_min_db"] == pytest.approx(0.5)
+
+
+def test_rows_leave_out_the_pre_cursor_settings():
+    entries = [entry(0, 0.0), entry(1, 0.45), entry(0, 3.0, npre=2), entry(10, 14.0, npre=2)]
+    rows = driver_tb.deemphasis_rows(entries)
+    assert rows["deemph_max_db"] == pytest.approx(0.45)
+    assert rows["deemph_min_db"] == 0
+
+
+@pytest.mark.parametrize("entries", [[], [entry(0, 0)], [entry(1, 0.45), entry(2, 0.9)],
+                                     [entry(0, 0), entry(1, 0.45), entry(1, 0.46)]])
+def test_rows_refuse_a_table_without_the_zero_setting_or_a_step(entries):
+    with pytest.raises(ValueError):
+        driver_tb.deemphasis_rows(entries)
+
+
+def test_preset_maps_carry_the_table():
+    maps = driver_tb.preset_maps()
+    assert [driver_tb.map_weights(taps) for taps in maps] == driver_tb.PRESETS
+    assert len(maps) == 16
+
+
+@pytest.mark.parametrize("taps", [["main"] * 6, ["main"] * 8, ["main"] * 6 + ["Post"]])
+def test_map_weights_refuse_a_garbled_map(taps):
+    with pytest.raises(ValueError):
+        driver_tb.map_weights(taps)
+    with pytest.raises(ValueError):
+        driver_tb.deemphasis_deck("tt", [taps])
+
+
+# operating point files
+
+def write_point(folder, index, state, txp, txn, extra=None):
+    path = Path(folder) / driver_tb.point_file(index, state)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    nodes = {"xdrv.gmp0": 1.8, "vdrv#branch": -8.9e-3, "txp": txp, "txn": txn, **(extra or {})}
+    path.write_text("".join(f"{name} = {value:.6e}\n" for name, value in nodes.items()))
+    return path
+
+
+def test_point_level_known_answer(tmp_path):
+    assert driver_tb.point_level(write_point(tmp_path, 0, "steady", 1.35, 0.45), 1.8) == pytest.approx(0.9)
+    assert driver_tb.point_level(write_point(tmp_path, 0, "steady", 0.45, 1.35), 1.8) == pytest.approx(-0.9)
+
+
+@pytest.mark.parametrize("extra", [{"xdrv.xsst_p0.u1": -89.26}, {"xdrv.xsst_p0.su1": 2.4},
+                                   {"txp": 2.806}])
+def test_point_level_refuses_a_node_beyond_the_rails(tmp_path, extra):
+    path = write_point(tmp_path, 0, "steady", 1.35, 0.45, extra)
+    with pytest.raises(RuntimeError, match="beyond the rails"):
+        driver_tb.point_level(path, 1.8)
+
+
+def test_point_level_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(RuntimeError):
+        driver_tb.point_level(tmp_path / "none.txt", 1.8)
+    path = write_point(tmp_path, 0, "steady", 1.35, 0.45)
+    path.write_text(path.read_text() + "txq = 1.2x\n")
+    with pytest.raises(RuntimeError):
+        driver_tb.point_level(path, 1.8)
+    path.write_text("pi = 3.141593e+00\ne = 2.718282e+00\n")
+    with pytest.raises(RuntimeError):
+        driver_tb.point_level(path, 1.8)
+
+
+def test_entries_known_answer_and_swapped_levels(tmp_path):
+    maps = [driver_tb.slice_map(0, 0), driver_tb.slice_map(0, 10), driver_tb.slice_map(0, 6)]
+    for index, (transition, steady) in enumerate([(0.9, 0.9), (0.9, 0.45), (0.45, 0.9)]):
+        write_point(tmp_path, index, "transition", 0.9 + transition / 2, 0.9 - transition / 2)
+        write_point(tmp_path, index, "steady", 0.9 + steady / 2, 0.9 - steady / 2)
+    entries = driver_tb.deemphasis_entries(tmp_path, maps, 1.8)
+    assert [(e["npre"], e["npost"]) for e in entries] == [(0, 0), (0, 10), (0, 6)]
+    assert [e["db"] for e in entries] == pytest.approx([0, 6.0206, -6.0206], abs=1e-4)
+    assert entries[1]["transition"] == pytest.approx(0.9) and entries[1]["steady"] == pytest.approx(0.45)
+
+
+def test_entries_refuse_a_missing_point(tmp_path):
+    maps = [driver_tb.slice_map(0, 0), driver_tb.slice_map(0, 6)]
+    for index in range(2):
+        write_point(tmp_path, index, "transition", 1.35, 0.45)
+        write_point(tmp_path, index, "steady", 1.2, 0.6)
+    (tmp_path / driver_tb.point_file(1, "steady")).unlink()
+    with pytest.raises(RuntimeError, match="no operating point file"):
+        driver_tb.deemphasis_entries(tmp_path, maps, 1.8)
+
+
 # netlist
 
 def test_driver_netlist_is_generated_and_current():
@@ -272,6 +425,43 @@ def test_tt_return_loss():
     rl, f, _ = driver_tb.return_loss("tt")
     print(f"return loss {rl:.2f} dB at {f / 1e9:.3f} GHz")
     assert rl >= 12
+
+
+# de-emphasis on transistors
+
+def test_tt_deemphasis_near_the_weights():
+    maps = [driver_tb.slice_map(0, npost) for npost in (0, 6, 13)]
+    entries = driver_tb.deemphasis("tt", maps, folder=driver_tb.BUILD / "deemph_tt_short")
+    for e in entries:
+        print(f"Npost {e['npost']}: {e['transition']:.4f} V, {e['steady']:.4f} V, {e['db']:.3f} dB")
+        assert e["db"] == pytest.approx(driver_tb.ideal_deemphasis_db(0, e["npost"]), abs=0.1)
+        assert e["transition"] == pytest.approx(0.9, rel=0.05)
+
+
+def test_ss_plain_newton_lands_off_the_true_point():
+    """Without gmin stepping the ss operating point at Npre 1, Npost 12 and the ss codes
+    settles with trim nodes far beyond the rails, which the rail check must refuse."""
+    maps = [driver_tb.slice_map(1, 12)]
+    folder = driver_tb.BUILD / "deemph_ss_plain_newton"
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "points").mkdir(parents=True)
+    text, vdd = driver_tb.deemphasis_deck("ss", maps, zpu=48, zpd=52)
+    assert ".options noopiter\n" in text
+    kit.run(text.replace(".options noopiter\n", ""), folder, "deemph")
+    with pytest.raises(RuntimeError, match="beyond the rails"):
+        driver_tb.deemphasis_entries(folder, maps, vdd)
+
+
+@pytest.mark.long
+def test_tt_deemphasis_rows_over_the_preset_table():
+    entries = driver_tb.deemphasis("tt", driver_tb.preset_maps())
+    driver_tb.print_deemphasis(entries, "_tt")
+    rows = driver_tb.deemphasis_rows(entries)
+    assert rows["deemph_max_db"] >= 8
+    assert rows["deemph_min_db"] <= 0.2
+    assert rows["deemph_step_db"] <= 1.5
+    for e in entries:
+        assert e["db"] == pytest.approx(driver_tb.ideal_deemphasis_db(e["npre"], e["npost"]), abs=0.1)
 
 
 # transient at tt, about 150 CPU seconds

@@ -32,9 +32,9 @@ def test_code_levels_polarity():
 
 
 def test_static_lines_select_one_tap_a_slice():
-    rails = lane.static_lines(1, 12, 28, 28)
-    assert set(gen_driver.select_lines() + gen_driver.code_lines()) <= set(rails)
     taps = driver_tb.slice_map(1, 12)
+    rails = lane.static_lines(taps, 28, 28)
+    assert set(gen_driver.select_lines() + gen_driver.code_lines()) <= set(rails)
     for s, tap in enumerate(taps):
         high = [b for b in range(3) if rails[f"sel{s}_{b}"] == "vdrv"]
         assert high == [driver_tb.TAPS.index(tap)]

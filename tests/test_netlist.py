@@ -8,8 +8,10 @@ from bench import clock_tb, kit, trim_dcc, tree_tb
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
-LEVELS = ["tree16", "ffe", "driver", "clocks", "lane"]
+LANE_LEVELS = ["tree16", "ffe", "driver", "clocks", "lane"]
+LEVELS = LANE_LEVELS + ["zcal"]
 BENCH_PARTS = ["twinax", "rx_term"]
+PASSIVE_LEAVES = ["pad_esd", "ref_div", "dcc_det"]
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+$")
 
@@ -58,7 +60,7 @@ def test_leaf_holds_kit_devices_only(cell):
     assert list(found) == [cell], f"{path.name} must hold exactly the subckt {cell}"
     elements = found[cell]
     assert elements, f"{cell} is empty"
-    if cell != "pad_esd":
+    if cell not in PASSIVE_LEAVES:
         assert any(MOS.match(instance_model(w)) for w in elements), f"{cell} holds no transistor"
     for words in elements:
         assert words[0][0].lower() == "x", f"{cell}: {words[0]} is not a kit device instance"
@@ -95,10 +97,11 @@ def test_every_library_cell_is_used():
 
 
 def test_lane_deck_has_no_behavioural_element(tmp_path):
-    from bench import lane
+    from bench import driver_tb, lane
     env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "header.spice",
            "SIGNOFF_NETLIST": "cells.spice"}
-    text = lane.deck(env, [0] * 15, 60e-9, 28, 28)
+    text = lane.deck(env, [0] * 15, 60e-9, {"dcc": 64, "zpu": 28, "zpd": 28},
+                     driver_tb.slice_map(1, 12))
     circuit = text.split(".control")[0]
     for line in circuit.splitlines():
         word = line.split()[0].lower() if line.split() else ""
@@ -106,7 +109,7 @@ def test_lane_deck_has_no_behavioural_element(tmp_path):
             continue
         assert word[0] not in "abefghsw", f"behavioural or ideal element in the lane deck: {line}"
     includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
-    for level in LEVELS:
+    for level in LANE_LEVELS:
         assert f"{ROOT}/spice/{level}.spice" in includes
 
 
@@ -224,4 +227,4 @@ def transistors(cell, found=None):
 def test_transistor_counts_of_the_readme():
     counts = {level: transistors(level) for level in ("tree16", "ffe", "clocks", "driver", "lane")}
     print(counts)
-    assert counts == {"tree16": 728, "ffe": 140, "clocks": 424, "driver": 692, "lane": 1984}
+    assert counts == {"tree16": 728, "ffe": 140, "clocks": 440, "driver": 692, "lane": 2025}

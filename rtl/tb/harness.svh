@@ -1,0 +1,56 @@
+logic        ck156 = 1'b0;
+logic        ck78 = 1'b0;
+logic        rst_n = 1'b1;
+logic [3:0]  bus_addr = 4'h4;
+logic [31:0] bus_wdata = '0;
+logic        bus_we = 1'b0;
+logic [31:0] bus_rdata;
+logic [31:0] word = '0;
+logic [15:0] d;
+logic        cmp_zcal = 1'b0;
+logic        cmp_dcc = 1'b0;
+logic        zsel;
+logic [5:0]  zpub;
+logic [5:0]  zpd;
+logic [6:0]  dcc;
+logic [20:0] sel;
+logic [20:0] selb;
+logic        drv_en;
+logic        busy;
+int          cycle = 0;
+
+localparam logic [3:0] CTRL = 4'h0;
+localparam logic [3:0] STATUS = 4'h4;
+localparam logic [3:0] CODES = 4'h8;
+localparam logic [3:0] TIMING = 4'hC;
+
+// ck78 follows ck156 by a divider's clock-to-output delay
+always #3.2 ck156 = !ck156;
+always @(posedge ck156) ck78 <= #0.3 !ck78;
+always @(posedge ck78) if (rst_n) cycle <= cycle + 1;
+
+tx_logic dut (.*);
+
+task automatic reset_logic();
+    #1 rst_n = 1'b0;
+    repeat (3) @(negedge ck78);
+    rst_n = 1'b1;
+endtask
+
+task automatic bus_write(input logic [3:0] addr, input logic [31:0] data);
+    @(negedge ck78);
+    bus_addr = addr;
+    bus_wdata = data;
+    bus_we = 1'b1;
+    @(negedge ck78);
+    bus_we = 1'b0;
+    bus_addr = STATUS;
+endtask
+
+task automatic bus_read(input logic [3:0] addr, output logic [31:0] data);
+    @(negedge ck78);
+    bus_addr = addr;
+    @(negedge ck78);
+    data = bus_rdata;
+    bus_addr = STATUS;
+endtask
