@@ -208,18 +208,18 @@ def clock_figures(waves, vdd, window):
         rises, falls = edges[s]
         out[f"duty_{s}"] = float(np.mean(duty_cycles(inside(rises), falls)))
 
-    # clk rising lags its own ckr rising edge by more than a period, so edges are
-    # paired by count from the first clk fall, which follows the first ckr fall
-    ckr_rises, ckr_falls = edges["ckr"]
+    # the path from ckr to clk takes between half a period and one and a half
+    # (648 to 1084 ps over the corners in make trims), and a running clock cannot
+    # tell whole periods apart, so each clk rise is paired with the ckr rise that
+    # leads it by at least half a period and less than one and a half
+    ckr_rises, _ = edges["ckr"]
     clk_rises, clk_falls = edges["clk"]
-    first_fall = clk_falls[clk_falls > ckr_falls[0]][0]
-    paired = clk_rises[clk_rises > first_fall]
-    count = min(paired.size, ckr_rises.size - 1)
-    delays = paired[:count] - ckr_rises[1:count + 1]
-    keep = (paired[:count] >= start) & (paired[:count] <= stop)
-    if not keep.any():
+    period = float(np.median(np.diff(ckr_rises)))
+    rises = inside(clk_rises)
+    if rises.size == 0:
         raise ValueError("no clk rising edge in the window")
-    out["delay_ckr_clk"] = float(np.mean(delays[keep]))
+    delays, _ = edge_delays(ckr_rises, rises - period / 2)
+    out["delay_ckr_clk"] = float(np.mean(delays)) + period / 2
 
     # crossing skew of the pair, clk rising against clkb falling and the reverse
     clkb_rises, clkb_falls = edges["clkb"]

@@ -27,11 +27,16 @@ and a short tree bench at tt, and of the revised plan with small decks.
        60% bench clock needs, and a wider step at ss breaks the duty budget.
      - serious
      - 7-bit code with uniform steps, at most 0.45% at ss and at least
-       +/-14% at ff. The duty budget carries a full step.
-     - ``make trims`` on the schematic: range -17.4/+18.3% with a largest
-       step of 0.32% at tt, -21.2/+19.7% and 0.435% at ss, -14.0/+15.9% and
-       0.27% at ff, all within the plan's figures. The dcc bench rows duty and
-       duty_mismatch are not built yet and stay open in signoff/pending.
+       +/-14% at ff. The duty budget carries a full step. dcc_adj divides
+       by two inside itself, so its lines see one timed edge a period
+       whatever the bench duty (doc/failures.rst, Duty-cycle loop).
+     - ``make trims`` on the schematic (doc/runs/trims.txt), 50% clock:
+       range -19.3/+17.7% with a largest step of 0.30% at tt, -25.8/+20.0%
+       and 0.434% at ss, -15.4/+15.4% and 0.26% at ff. At 40 and 60% the
+       duty rises monotonically from code 64 to the balance at every
+       corner. Rows duty (40, 50 and 60% at tt, ss and ff) and
+       duty_mismatch (40 and 60% over five samples at tt) of the dcc bench in
+       ``signoff run``.
    * - R2
      - A series trim of static transistors covers neither the corner spread
        of res_high_po nor the step, so the pull-down, which inherits the
@@ -44,25 +49,31 @@ and a short tree bench at tt, and of the revised plan with small decks.
        1.299 at tt, against a measured spread of +20.2/-17.3% (switches
        included) with 20% margin, and the largest step at any corner is
        1.10%. The codes nearest 2 kohm are 28 and 28 at tt, 48 and 52 at ss,
-       9 and 7 at ff (pull-up, pull-down). The zcal rows are not built yet
-       and stay open.
+       9 and 7 at ff (pull-up, pull-down). Rows zout_pu, zout_pd and their
+       mismatch rows of the zcal bench, which also prints the replica's
+       range and largest step. Over mismatch the replica's step into code 32
+       reaches 1.68%, listed in signoff/pending.
    * - R3
      - If the pull-down step weighs the zq node, the bench resistor stays in
        parallel with the pull-down replica and no code balances it.
      - serious
      - The pull-down step compares an internal node between a second
        pull-up replica and the pull-down replica.
-     - Not built yet: the zcal bench and its replicas stay open in
-       signoff/pending.
+     - spice/zcal.spice and rows zout_pd and zout_pd_mismatch of the zcal
+       bench. The logic bench's zq_open case converges the pull-down step
+       with the pull-up step timed out, which it could not if the pull-down
+       step weighed zq.
    * - R4
      - A runaway DCC code at ss and 60% duty shortens the low phase until
        the dividers lose pulses, which stops ck78 and the sequencer with it.
      - serious
      - The divider chain runs from ck_rx on rising edges, ahead of
        dcc_adj, and dcc_adj moves only the falling edge.
-     - tests/test_clocks.py walks the code across its MSB and to both ends
-       at ss with a 60% clock and checks every divided clock. The logic case
-       with a stuck comparator is not built yet.
+     - tests/test_clocks.py (``make clocks``) walks the code across its
+       MSB and to both ends at ss with a 60% clock on the reworked dcc_adj
+       and checks every divided clock. The logic bench's stuck_low and
+       stuck_high cases time every loop out to mid-scale with ck78 running
+       and the sequence completed.
    * - R5
      - A retimer that delays each half-rate stream by one latch sends the
        same bit in the same slot on every tap, so the FFE only scales the
@@ -78,15 +89,18 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - moderate
      - Budget restated. The plain circuit fault goes on a short bench.
      - The CPU time of one lane run is printed by the lane bench
-       (lane_cpu_s): 339 s at tt for 70.2 ns. A whole clean-clone CI run
-       took 10.1 minutes on 8 cores (README).
+       (lane_cpu_s): 331 s at tt for 70.2 ns. A whole clean-clone CI run
+       took 12.2 minutes on 8 cores (README).
    * - R7
      - A time-out to mid-scale turns a near miss at a range end into a large
        error.
      - moderate
      - Ranges carry 20% margin, so a time-out means a fault, for which
        mid-scale is the safer code.
-     - Not built yet: the logic bench cases stay open.
+     - The logic bench (rows logic_failures and logic_cases): low_end and
+       high_end converge every loop within one code of a balance two codes
+       from each range end, and the stuck, zq_open and zq_short cases time
+       out to mid-scale with their status bits set.
    * - R8
      - A compact loss ladder misses the 0.3 dB S21 check by up to 2.2 dB.
      - moderate
@@ -117,8 +131,11 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - The driver bench must use only settings that the registers can
        select, and the preset table (or an Npre and Npost override) must
        offer Npre = 0 with every Npost from 0 to 13.
-     - Not built yet: the driver bench and the logic stay open in
-       signoff/pending with this rule.
+     - The preset table offers Npre 0 with Npost 0 to 13, Npre 1 with
+       Npost 12 and Npre 2 with Npost 10. The driver bench reads the slice
+       selects of all 16 entries from the logic in Icarus
+       (bench/logic_run.py, preset_selects) and measures every one (rows
+       deemphasis_range, deemphasis_zero, deemphasis_step).
    * - R11
      - Each off branch's node carries 63 minimum trim switches, about 64 fF
        behind 2.1 kohm, so pad edges take 168 ps (20 to 80%) and the
@@ -152,8 +169,8 @@ and a short tree bench at tt, and of the revised plan with small decks.
        the lane cost 498 CPU s.
      - serious
      - Seven weighted slices a pad, with the weight on the kit device lines.
-     - 1,984 transistors in the lane, 692 of them in the driver
-       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 339 s at tt
+     - 2,025 transistors in the lane, 692 of them in the driver
+       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 331 s at tt
        for 70.2 ns, and its profile is in doc/failures.rst.
    * - R15
      - The channel's form sets the lane's Newton iterations.
@@ -171,7 +188,7 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - CI holds the sign-off run and short tests. The sweeps are make
        targets (tree, clocks, driver, trims) with their output kept in
        doc/runs.
-     - A clean-clone CI run took 10.1 minutes on 8 cores, under a minute of
+     - A clean-clone CI run took 12.2 minutes on 8 cores, under two minutes of
        it in the project's own tests (README).
    * - R17
      - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
@@ -202,7 +219,7 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - serious
      - Budgets restated from the measured rate, with the transistor count
        of each block in the README.
-     - lane_cpu_s (339 s at tt) and the CI time, both in the README.
+     - lane_cpu_s (331 s at tt) and the CI time, both in the README.
    * - R21
      - A 1.3 pF pad budget leaves no return-loss margin at ss with cap high.
      - serious

@@ -106,7 +106,7 @@ def started(time, duty, period, delay, edge=20e-12):
     return np.where(time < delay, 0.0, np.clip(wave, 0, 1))
 
 
-@pytest.mark.parametrize("lag", [0.3, 1.3])
+@pytest.mark.parametrize("lag", [0.7, 1.3])
 def test_clock_figures_known_answer(lag):
     time = np.arange(0, 30 * PERIOD, 1e-12) + 0.3e-12
     ckr = started(time, 0.5, PERIOD, 0)

@@ -34,36 +34,52 @@ the rail.
 Every figure below comes from the schematic (no layout is drawn yet), from
 the run named beside it. The specification's limits are in
 signoff/lane.limits.toml, and what is not met or not built yet is in
-signoff/pending. The lane runs on the DCC code set by hand at tt and on the
-impedance codes nearest 2 kohm a unit at its corner, found by a trim sweep of
-one unit slice, because the calibration logic is not built yet.
+signoff/pending. Every bench takes its codes from the logic, run in Icarus
+on the calibration model of its own corner and sample.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 errors at the far end | 0 | 0 | 0 | 0 |
 | bits compared | 129 | 129 | 129 | at least 127 |
-| eye height | 332.5 mV | 266.0 mV | 369.0 mV | at least 80 mV |
-| eye width | 0.789 UI | 0.679 UI | 0.806 UI | at least 0.6 UI |
-| energy | 18.42 pJ/bit | | | at most 28 pJ/bit at tt |
-| lane CPU time | 339 s | 352 s | 551 s | the plan's 600 s at tt |
+| eye height | 332.8 mV | 299.8 mV | 376.6 mV | at least 80 mV |
+| eye width | 0.820 UI | 0.763 UI | 0.814 UI | at least 0.6 UI |
+| energy | 18.46 pJ/bit | | | at most 28 pJ/bit at tt |
+| codes found (DCC, pull-up, pull-down) | 67, 27, 27 | 73, 49, 53 | 61, 8, 6 | |
+| lane CPU time | 331 s | 404 s | 517 s | the plan's 600 s at tt |
+| output impedance after calibration, pull-up and pull-down | 49.41, 50.38 ohm | 49.32, 49.45 ohm | 50.00, 50.38 ohm | 45 to 55 ohm |
+| the same over five mismatch samples | 49.28 to 49.85, 49.36 to 50.78 ohm | | | 45 to 55 ohm |
+| differential return loss, worst to 1.25 GHz | 15.08 dB | 14.36 dB | 15.55 dB | at least 12 dB |
+| de-emphasis at Npost 13, at Npost 0, largest step | 9.09, 0.00, 1.16 dB | 9.07, 0.00, 1.16 dB | 9.09, 0.00, 1.16 dB | at least 8, at most 0.2, at most 1.5 dB |
+| duty at clk after correction, 40, 50 and 60% bench clock | 50.18, 50.07, 49.75% | 50.20, 50.39, 50.09% | 49.66, 49.49, 49.55% | 47 to 53% |
+| the same over five mismatch samples, 40 and 60% | 49.95 to 50.28, 49.73 to 49.90% | | | 47 to 53% |
+| logic bench failures, cases, unknown outputs after reset | 0, 8, 0 | | | 0, at least 4, 0 |
 
-Every column comes from the lane bench in the sign-off run of a clean-clone
-`.ci/run` (`signoff run signoff/lane.toml`), which ran the three corners side
-by side with the driver bench on 8 cores. CPU times vary by up to 10% between
-such runs, and the other figures repeat exactly. At tt the 70.2 ns transient took
-4,749 time points and 26,811 Newton iterations, and at ff 5,700 and 46,341. Of
-the 46 mW, the driver with its selects and predrivers draws 40.3 mW, the
-tree and retimer 0.9, the clock buffers 0.9, the dividers 1.1 and dcc_adj
-2.8. doc/plots/eye_tt.png shows the far-end eye of that run. The devices are
-noiseless in these transients, and 129 compared bits prove no low error rate.
+Every figure comes from the sign-off run of a clean-clone `.ci/run`
+(`signoff run signoff/lane.toml`), which ran the lane, zcal, driver, dcc and
+logic benches side by side on 8 cores. CPU times vary by up to 10% between
+such runs. At tt the lane's 70.2 ns transient took 4,763 time points and
+26,648 Newton iterations, and at ff 5,657 and 44,517. Of the 46 mW at tt, the
+driver with its selects and predrivers draws 40.2 mW, the tree and retimer
+0.9, the clock buffers 1.1, the dividers 1.1 and dcc_adj with the duty
+detector's comparator 2.8. doc/plots/eye_tt.png shows the far-end eye of that
+run and doc/plots/training_tt.png the codes of its calibration on the model.
+The devices are noiseless in these transients, and 129 compared bits prove no
+low error rate.
+
+The dcc bench's duty is that of clk. clkb reads 49.64 to 50.49% over the same
+runs, since the loop balances the averages of clk and clkb rather than
+setting clk alone to 50%. At the found code the averagers' difference on
+transistors agrees with the model within 1.3 mV. One dcc run takes 61 to 93 s
+of CPU, against the plan's 90 s, because each code is held four periods.
 
 | Block | Kit transistors |
 |---|---|
 | tree16 | 728 |
 | ffe (retimer and three final muxes) | 140 |
-| clocks (receiver, dcc_adj, splitters, dividers) | 424 |
+| clocks (receiver, dcc_adj, splitters, dividers) | 440 |
 | driver (tap splitters, 14 slices) | 692 |
-| lane | 1,984 |
+| lane (with the duty detector's comparator) | 2,025 |
+| zcal (three unit replicas, select, reference, comparator) | 125 |
 
 ### Block figures
 
@@ -74,13 +90,17 @@ Files in doc/runs hold the last output of each make target named.
 |---|---|---|---|---|---|
 | twinax | differential loss at 1.25 GHz | 14.02 dB | | | tests/test_channel.py |
 | twinax | largest S21 error against the RLGC equations to 5 GHz | 0.27 dB | | | tests/test_channel.py |
-| dcc_adj | duty at code 0 and 127 (50% clock) | 32.6 / 68.3% | 28.9 / 69.7% | 36.0 / 65.9% | `make trims` |
-| dcc_adj | largest step | 0.32% | 0.435% | 0.27% | `make trims` |
+| dcc_adj | duty at code 0 and 127 (50% clock) | 30.7 / 67.7% | 24.2 / 70.0% | 34.6 / 65.4% | `make trims` |
+| dcc_adj | largest step (50% clock) | 0.30% | 0.434% | 0.26% | `make trims` |
+| dcc_adj | balance code at 40, 50 and 60% bench duty | 101, 67, 32 | 101, 72, 42 | 105, 63, 23 | `make trims` |
+| dcc_adj | ckr rising to clk rising, code 64, 50% clock, modulo 800 ps | 34.0 ps | 284.2 ps | 648.1 ps | `make trims` |
+| cmp | input offset, nominal and worst of five mismatch samples | 0.00, -3.35 mV | 0.00, -3.45 mV | 0.00, -3.35 mV | `make cmp` |
+| ref_div | worst error of vdd/2 over five mismatch samples | 0.12% | 0.12% | 0.12% | `make cmp` |
 | slice_sst | pull-down range, share of 2 kohm | 0.775 to 1.299 | 0.932 to 1.555 | 0.642 to 1.073 | `make trims` |
 | slice_sst | largest step, pull-down and pull-up | 1.06, 1.06% | 1.10, 1.08% | 1.09, 1.06% | `make trims` |
 | slice_sst | code nearest 2 kohm, pull-up and pull-down | 28, 28 | 48, 52 | 9, 7 | `make trims` |
-| clocks | ckr rising to clk rising, code 68 | 831 ps | | | `make clocks` |
-| clocks | duty at clk and clkb, code 68, 50% clock | 50.01, 49.52% | | | `make clocks` |
+| clocks | ckr rising to clk rising, code 68 | 847 ps | | | `make clocks` |
+| clocks | duty at clk and clkb, code 68, 50% clock, gate loads | 49.07, 50.45% | | | `make clocks` |
 | tree16, ffe | errors over 180 PRBS7 bits | 0 | 0 | 0 | `make tree`, bench/tree_tb.py ss and ff (doc/runs) |
 | tree16, ffe | smallest sampling margin, share of a bit | 0.284 | 0.256 | 0.216 | `make tree`, bench/tree_tb.py |
 | tree16, ffe | smallest latch-over-select margin | 25.4 ps | 51.2 ps | 12.4 ps | `make tree`, bench/tree_tb.py |
@@ -111,13 +131,15 @@ On a fresh machine:
 | `make tree` | the tree and retimer PRBS bench at tt, output in doc/runs/tree.txt |
 | `make clocks` | the clock-path code walk at ss with a 60% clock and the duty at tt, output in doc/runs/clocks.txt |
 | `make driver` | the driver transient at tt, then the whole driver bench at ss and ff, output in doc/runs/driver.txt |
-| `make trims` | prints the range and step of the dcc_adj and slice_sst trims at tt, ss and ff |
+| `make trims` | walks every dcc_adj code at tt, ss and ff with 40, 50 and 60% bench clocks, then the slice_sst trims, output in doc/runs/trims.txt |
+| `make cmp` | the comparator's offset and the reference's error at tt, ss and ff, nominal and five mismatch samples, output in doc/runs/cmp.txt |
+| `make cases` | writes the logic bench's cases in tests/cases/logic from block runs at tt (`python3 -m model.cases`) |
 | `make channel` | writes spice/twinax.spice again from bench/channel.py |
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. A whole `.ci/run` on a clean clone with 8 cores took 10.1 and 10.7
-minutes in two runs, of which the short tests took under one.
+above run. A whole `.ci/run` on a clean clone with 8 cores took 12.2 minutes,
+of which the short tests took 1.3.
 
 ## Calibration and logic
 
@@ -134,15 +156,22 @@ ZCAL weighs the zq pad, where a unit pull-up replica meets the 2.00 kohm bench
 resistor to vss, against vdd/2 from ref_div. The pull-down step weighs an
 internal node between a second pull-up replica at the found code and a
 pull-down replica, selected by cal_sel. DCC averages clk and clkb at the final
-mux clock pins in dcc_det and compares the two averages. Both loops use the
-same StrongARM comparator (cmp) strobed by ck78.
+mux clock pins in dcc_det and compares the two averages. Each loop has its
+own StrongARM comparator (cmp), strobed by ck78.
 
 The benches close these loops on the calibration model (model/zcal.py,
 model/dcc.py), which turns block runs at the bench's own corner and sample
-into the comparator's decision against code. The logic then runs in Icarus
+into the comparator's decision against code. Its replica deck leaves the
+pad's diodes off zq, because their tiny series resistance lets rounding move
+the node by about 20 mV (doc/failures.rst). The logic then runs in Icarus
 around those curves (bench/logic_run.py), and the codes it finds go back into
 the transistor benches. The lane, driver, zcal and dcc benches all take their
-codes this way.
+codes this way. The logic bench closes the three loops around the curves of
+eight cases in tests/cases/logic, written by `make cases` from block runs at
+tt: nominal, balances two codes from each range end, an open and a shorted zq
+resistor, both comparators stuck low and stuck high, and preset writes after
+calibration. It checks each outcome against the curve, then checks every
+output for unknown values after reset.
 
 | Register | Address | Fields (bits) | Reset |
 |---|---|---|---|
@@ -184,8 +213,10 @@ per-unit-length equations by tests/test_channel.py.
 
 | Folder | Holds |
 |---|---|
-| spice/ | one block a file; tree16, ffe, driver, clocks and lane are the levels above the leaves |
-| bench/ | benches, the eye and PRBS measurement, the channel generator |
-| tests/ | block tests run by `make test` |
+| spice/ | one block a file; tree16, ffe, driver, clocks, zcal and lane are the levels above the leaves |
+| rtl/ | the SystemVerilog logic; rtl/tb holds its Icarus testbenches |
+| model/ | the calibration model and the logic bench's case generator |
+| bench/ | benches, the eye and PRBS measurement, the Icarus runner, the channel and preset generators |
+| tests/ | block tests run by `make test`; tests/cases holds the logic bench's cases and tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table, design failures, plots, and in doc/runs the recorded output of the long block benches |
