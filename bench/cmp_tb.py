@@ -51,14 +51,7 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} p
 
 
 def models(corner=None, env=None, seed=None):
-    """Model and cell lines with the supply: the signoff header and netlist, or the kit at a corner."""
-    if env is not None:
-        lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-        return lines, float(env["SIGNOFF_VDD"])
-    if corner is None:
-        raise ValueError("give a corner or a signoff environment")
-    header, c = kit.header(corner, seed=seed)
-    return [header] + [f".include {ROOT}/spice/{cell}.spice" for cell in LEAVES], c["vdd"]
+    return kit.model_lines(LEAVES, corner, env, seed)
 
 
 def staircase(low_mv, high_mv, step_mv):

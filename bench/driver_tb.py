@@ -104,14 +104,8 @@ def driver_instance():
 
 
 def models(corner=None, env=None):
-    """Model and cell lines: the signoff header and netlist, or the kit at a corner."""
-    if env is not None:
-        lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-        vdd = float(env["SIGNOFF_VDD"])
-    else:
-        header, c = kit.header(corner)
-        lines = [header] + [f".include {ROOT}/spice/{cell}.spice" for cell in LEAVES]
-        vdd = c["vdd"]
+    """Model and cell lines with the driver level: the signoff header and netlist, or the kit."""
+    lines, vdd = kit.model_lines(LEAVES, corner, env)
     return lines + [f".include {ROOT}/spice/driver.spice"], vdd
 
 

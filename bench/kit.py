@@ -102,6 +102,18 @@ def header(corner, process=None, vdd=None, temp=None, seed=None):
     return "\n".join(lines) + "\n", c
 
 
+def model_lines(cells, corner=None, env=None, seed=None):
+    """Model and cell lines with the supply: the signoff run's header and netlist, or the
+    kit at a corner and sample with the leaf cells named."""
+    if env is not None:
+        return ([f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"],
+                float(env["SIGNOFF_VDD"]))
+    if corner is None:
+        raise ValueError("give a corner or a signoff environment")
+    text, c = header(corner, seed=seed)
+    return [text] + [f".include {ROOT}/spice/{cell}.spice" for cell in cells], c["vdd"]
+
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 
 

@@ -184,14 +184,8 @@ def outside_in(codes):
 # measurement
 
 def models(corner=None, env=None, seed=None, extra=()):
-    """Model and cell lines with the supply: the signoff header and netlist, or the kit."""
-    if env is not None:
-        lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-        vdd = float(env["SIGNOFF_VDD"])
-    else:
-        header, c = kit.header(corner, seed=seed)
-        lines = [header] + [f".include {ROOT}/spice/{cell}.spice" for cell in LEAVES + tuple(extra)]
-        vdd = c["vdd"]
+    """Model and cell lines with the supply, and the ffe level that loads clk and clkb."""
+    lines, vdd = kit.model_lines(LEAVES + tuple(extra), corner, env, seed)
     return lines + [f".include {ROOT}/spice/ffe.spice"], vdd
 
 

@@ -138,13 +138,7 @@ def trim(blocks):
 # measurement
 
 def models(corner=None, env=None, seed=None):
-    if env is not None:
-        return [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"], \
-            float(env["SIGNOFF_VDD"])
-    if corner is None:
-        raise ValueError("give a corner or a signoff environment")
-    header, c = kit.header(corner, seed=seed)
-    return [header] + [f".include {ROOT}/spice/{cell}.spice" for cell in LEAVES], c["vdd"]
+    return kit.model_lines(LEAVES, corner, env, seed)
 
 
 def code_alters(vdd, zpu=None, zpd=None):
