@@ -138,8 +138,8 @@ On a fresh machine:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. A whole `.ci/run` on a clean clone with 8 cores took 12.2 minutes,
-of which the short tests took 1.3.
+above run. A whole `.ci/run` on a clean clone with 8 cores took 12.2 and 11.9
+minutes in two runs of this release, of which the short tests took 1.3 and 1.1.
 
 ## Calibration and logic
 
