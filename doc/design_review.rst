@@ -90,7 +90,7 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - Budget restated. The plain circuit fault goes on a short bench.
      - The CPU time of one lane run is printed by the lane bench
        (lane_cpu_s): 331 s at tt for 70.2 ns. A whole clean-clone CI run
-       took about 12 minutes on 8 cores (README).
+       took 12 to 16 minutes on 8 cores (README).
    * - R7
      - A time-out to mid-scale turns a near miss at a range end into a large
        error.
@@ -188,7 +188,7 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - CI holds the sign-off run and short tests. The sweeps are make
        targets (tree, clocks, driver, trims) with their output kept in
        doc/runs.
-     - A clean-clone CI run took about 12 minutes on 8 cores, under two minutes of
+     - A clean-clone CI run took 12 to 16 minutes on 8 cores, under two minutes of
        it in the project's own tests (README).
    * - R17
      - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
