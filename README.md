@@ -56,8 +56,8 @@ on the calibration model of its own corner and sample.
 
 Every figure comes from the sign-off run of a clean-clone `.ci/run`
 (`signoff run signoff/lane.toml`), which ran the lane, zcal, driver, dcc and
-logic benches side by side on 8 cores. CPU times varied by up to a third
-between such runs (lane at tt 331 to 452 s), and the other figures repeat
+logic benches side by side on 8 cores. CPU times varied by up to a half
+between such runs (lane at tt 302 to 452 s), and the other figures repeat
 exactly. At tt the lane's 70.2 ns transient took 4,763 time points and
 26,648 Newton iterations, and at ff 5,657 and 44,517. Of the 46 mW at tt, the
 driver with its selects and predrivers draws 40.2 mW, the tree and retimer
@@ -139,9 +139,10 @@ On a fresh machine:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. A whole `.ci/run` on a clean clone with 8 cores took 12.2, 11.9 and
-15.5 minutes in three runs of this release, of which the short tests took 1.1
-to 1.8. The slowest run's benches took about a third more CPU time throughout.
+above run. A whole `.ci/run` on a clean clone with 8 cores took 12.2, 11.9,
+15.5 and 12.3 minutes in four runs of this release, of which the short tests
+took 1.1 to 1.8. The slowest run's benches took about a third more CPU time
+throughout.
 
 ## Calibration and logic
 
