@@ -49,6 +49,25 @@ def library_cells(path=CONFIG):
 
 CORNERS = load_corners()
 
+# crossings inside the specification's ranges (1.71 to 1.89 V, -40 to 105 C) that the
+# locked corners do not reach: slow and cold, fast and hot at low supply, and the
+# passives moving against the transistors
+CROSSINGS = {
+    "ss_cold": dict(process="ss", vdd=1.71, temp=-40, res="high", cap="high"),
+    "ff_hot_low": dict(process="ff", vdd=1.71, temp=105, res="low", cap="low"),
+    "ss_passives_low": dict(process="ss", vdd=1.71, temp=105, res="low", cap="low"),
+    "ff_passives_high": dict(process="ff", vdd=1.89, temp=-40, res="high", cap="high"),
+}
+
+
+def corner_settings(corner):
+    """Process, supply, temperature, res and cap of a locked corner or a crossing."""
+    if corner in CORNERS:
+        return dict(CORNERS[corner])
+    if corner in CROSSINGS:
+        return dict(CROSSINGS[corner])
+    raise KeyError(f"no corner or crossing named {corner!r}")
+
 # devices that carry almost no current against a large conductance (the xhigh_po
 # leg clamps, the pad diodes, the channel's branches) fail the current test at
 # the default abstol of 1 pA, and each failed time point costs about 100 Newton
@@ -73,7 +92,7 @@ def pdk_root():
 def header(corner, process=None, vdd=None, temp=None, seed=None):
     """Model includes for one corner, as the continuous models are loaded by signoff.
     A seed (1 or more) switches mismatch on and draws that sample."""
-    c = dict(CORNERS[corner])
+    c = corner_settings(corner)
     if process:
         c["process"] = process
     if vdd is not None:

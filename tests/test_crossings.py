@@ -1,0 +1,244 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+from bench import cmp_tb, crossings, kit, trim_dcc, trim_sst
+
+ROWS = [
+    {"name": "floor", "figure": "blk.gain_db", "min": 12, "unit": "dB"},
+    {"name": "ceiling", "figure": "blk.step_db", "max": 1.5, "unit": "dB"},
+    {"name": "window", "figure": "blk.z_ohm", "min": 45, "max": 55, "unit": "ohm"},
+    {"name": "window_samples", "figure": "blk.z_ohm", "min": 46, "max": 54, "samples": 5},
+    {"name": "typical_only", "figure": "blk.energy", "max": 28, "corners": ["tt"], "reason": "r"},
+    {"name": "duty", "figure": "blk.duty_pct", "min": 47, "max": 53, "at": {"duty_in": [40, 60]}},
+    {"name": "wish", "figure": "blk.ber", "min": 12, "stretch": True},
+    {"name": "other", "figure": "elsewhere.z_ohm", "min": 1},
+]
+
+
+def judged(figures, params=None, health=None):
+    limits = crossings.limits_for("blk", params or {"duty_in": 40}, ROWS)
+    return crossings.judge("blk", figures, limits, health={} if health is None else health)
+
+
+GOOD = {"gain_db": 13.0, "step_db": 1.2, "z_ohm": 50.0, "duty_pct": 50.0, "ber": 14.0}
+
+
+# limit lookup
+
+def test_lookup_keeps_rows_that_hold_at_a_crossing():
+    limits = crossings.limits_for("blk", {"duty_in": 40}, ROWS)
+    assert sorted(limits) == ["ber", "duty_pct", "gain_db", "step_db", "z_ohm"]
+    z = limits["z_ohm"]
+    assert len(z) == 1 and (z[0].row, z[0].low, z[0].high) == ("window", 45, 55)
+    assert (limits["gain_db"][0].low, limits["gain_db"][0].high) == (12, None)
+    assert (limits["step_db"][0].low, limits["step_db"][0].high) == (None, 1.5)
+
+
+@pytest.mark.parametrize("params", [{"duty_in": 50}, {}])
+def test_an_at_row_needs_the_run_to_take_one_of_its_values(params):
+    assert "duty_pct" not in crossings.limits_for("blk", params, ROWS)
+
+
+def test_lookup_of_the_locked_rows():
+    zcal = crossings.limits_for("zcal")
+    assert [(l.low, l.high) for l in zcal["zout_pu_ohm"]] == [(45, 55)]
+    assert [(l.low, l.high) for l in zcal["zout_pd_ohm"]] == [(45, 55)]
+    driver = crossings.limits_for("driver")
+    assert driver["return_loss_db"][0].low == 12 and driver["deemph_max_db"][0].low == 8
+    assert driver["deemph_step_db"][0].high == 1.5 and driver["deemph_min_db"][0].high == 0.2
+    assert [(l.low, l.high) for l in crossings.limits_for("dcc", {"duty_in": 60})["duty_pct"]] \
+        == [(47, 53)]
+    assert "energy_pj_per_bit" not in crossings.limits_for("lane")
+    offset = crossings.limits_for("cmp")["offset_mv"][0]
+    assert (offset.low, offset.high) == (-cmp_tb.OFFSET_LIMIT_MV, cmp_tb.OFFSET_LIMIT_MV)
+    assert offset.source == "plan budget"
+    step = crossings.limits_for("zcal")["replica_pd_step_pct"][0]
+    assert (step.low, step.high) == (None, trim_sst.STEP_LIMIT)
+    assert crossings.limits_for("dcc", {"duty_in": 40})["dcc_step_max_pct"][0].high \
+        == trim_dcc.STEP_LIMIT
+
+
+def test_a_broken_row_raises():
+    with pytest.raises(RuntimeError):
+        crossings.limits_for("blk", {}, [{"name": "bare", "figure": "blk.x"}])
+    with pytest.raises(RuntimeError):
+        crossings.limits_for("blk", {}, [{"name": "flat", "figure": "x", "min": 1}])
+    with pytest.raises(RuntimeError):
+        crossings.limits_for("blk", {}, [{"figure": "blk.x", "min": 1}])
+
+
+# misses
+
+def test_figures_inside_every_bound_miss_nothing():
+    lines, misses = judged(GOOD)
+    assert misses == []
+    assert len(lines) == len(GOOD)
+
+
+@pytest.mark.parametrize("name, inside, outside", [
+    ("gain_db", 12.001, 11.999),
+    ("step_db", 1.499, 1.501),
+    ("z_ohm", 45.01, 44.99),
+    ("z_ohm", 54.99, 55.01),
+    ("duty_pct", 47.0, 46.9),
+    ("duty_pct", 53.0, 53.1),
+])
+def test_a_figure_just_outside_its_bound_is_a_miss(name, inside, outside):
+    assert judged({**GOOD, name: inside})[1] == []
+    misses = judged({**GOOD, name: outside})[1]
+    assert len(misses) == 1 and misses[0].startswith(f"{name} = ")
+
+
+def test_a_stretch_row_is_printed_and_never_a_miss():
+    lines, misses = judged({**GOOD, "ber": 3.0})
+    assert misses == []
+    assert any("stretch" in line and "MISSED" in line for line in lines)
+
+
+def test_a_missing_figure_is_a_miss():
+    figures = dict(GOOD)
+    del figures["z_ohm"]
+    assert judged(figures)[1] == ["no z_ohm figure"]
+    assert judged(GOOD, health={"timeout": 0})[1] == ["no timeout figure"]
+
+
+def test_a_health_state_must_hold_exactly():
+    assert judged({**GOOD, "timeout": 0}, health={"timeout": 0})[1] == []
+    assert judged({**GOOD, "timeout": 1}, health={"timeout": 0})[1] == ["timeout = 1, not 0"]
+
+
+# bench output
+
+def test_figures_are_read_with_their_units_after_them():
+    text = "* ss\nzout_pu_ohm = 49.277\ntsq_16_8 = 228.9  (ps)\nnote: done\nZPU_CODE = 28\n"
+    assert crossings.parse_figures(text) == {"zout_pu_ohm": 49.277, "tsq_16_8": 228.9,
+                                             "zpu_code": 28}
+
+
+@pytest.mark.parametrize("text", [
+    "zout_pu_ohm = nan\n",
+    "zout_pu_ohm = 49.3.2\n",
+    "zout_pu_ohm = fifty\n",
+    "zout_pu_ohm =\n",
+    "zout_pu_ohm = inf\n",
+    "zout_pu_ohm = 49\nzout_pu_ohm = 51\n",
+])
+def test_a_garbled_output_raises(text):
+    with pytest.raises(ValueError):
+        crossings.parse_figures(text)
+
+
+def job(block="blk", minutes=None):
+    return crossings.Job("ss_cold", block, block, kit.ROOT / "build" / "x", ["true"],
+                         params={"duty_in": 40}, minutes=minutes)
+
+
+def outcome(stdout, returncode=0, stderr="", cpu=1.0, minutes=None):
+    figures = "".join(f"{k} = {v}\n" for k, v in stdout.items()) if isinstance(stdout, dict) else stdout
+    return crossings.assess(job(minutes=minutes), returncode, cpu, figures, stderr, ROWS)
+
+
+def test_a_clean_run_has_no_miss():
+    assert outcome(GOOD).misses == []
+
+
+def test_a_crash_a_garble_and_silence_are_misses():
+    crashed = outcome(GOOD, 1, "Traceback\nRuntimeError: ngspice failed\n")
+    assert crashed.misses == ["exit 1: RuntimeError: ngspice failed"]
+    assert outcome("zout_pu_ohm = nan\n").misses[0].startswith("garbled output")
+    assert outcome("").misses == ["printed no figure"]
+    assert outcome(GOOD, None, "could not start").misses == ["crashed: could not start"]
+
+
+def test_a_bench_that_prints_its_own_misses_keeps_them():
+    result = outcome("prbs_bits = 180\nmiss: 4:2 sampling margin 0.21 against 0.25\n", 1)
+    assert result.misses[:2] == ["4:2 sampling margin 0.21 against 0.25", "exit 1: no message"]
+
+
+def test_cpu_over_the_bench_minutes_is_a_miss():
+    assert outcome(GOOD, cpu=590, minutes=10).misses == []
+    assert len(outcome(GOOD, cpu=610, minutes=10).misses) == 1
+
+
+# runs
+
+BURN = "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.3: pass\n"
+
+
+def test_a_job_counts_the_cpu_of_what_it_waited_for(tmp_path):
+    # the bench's ngspice runs are its children, so the burn runs one level down
+    script = (f"import subprocess, sys\nsubprocess.run([sys.executable, '-c', {BURN!r}])\n"
+              "print('x = 1')")
+    run = crossings.Job("ss_cold", "cmp", "cmp", tmp_path / "run", [sys.executable, "-c", script])
+    returncode, cpu, stdout, stderr = crossings.run_job(run)
+    assert returncode == 0 and stdout == "x = 1\n"
+    assert 0.3 < cpu < 0.55
+
+
+def test_a_command_bench_sees_the_crossing(tmp_path):
+    env = crossings.crossing_environment("ff_hot_low", ["cmp", "ref_div"], tmp_path, {"duty_in": 60})
+    settings = kit.CROSSINGS["ff_hot_low"]
+    assert env["SIGNOFF_CORNER"] == "ff_hot_low" and env["SIGNOFF_SEED"] == ""
+    assert env["SIGNOFF_PROCESS"] == "ff" and float(env["SIGNOFF_VDD"]) == settings["vdd"]
+    assert float(env["SIGNOFF_TEMP"]) == settings["temp"] and env["SIGNOFF_RES"] == "low"
+    assert env["SIGNOFF_DUTY_IN"] == "60"
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    assert ".temp 105" in header and ".param vdd=1.71" in header
+    assert "parameters_fet_ff" in header and "res_low__cap_low" in header
+    assert "MC_MM_SWITCH=0" in header
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    assert ".subckt cmp " in netlist and ".subckt ref_div " in netlist
+    with pytest.raises(RuntimeError):
+        crossings.crossing_environment("ss_cold", ["no_such_cell"], tmp_path)
+
+
+def test_the_plan_runs_each_duty_and_names_each_folder_once():
+    jobs = crossings.plan(list(kit.CROSSINGS), crossings.BLOCKS)
+    folders = [j.folder for j in jobs]
+    assert len(set(folders)) == len(folders)
+    dcc = [j for j in jobs if j.block == "dcc" and j.crossing == "ss_cold"]
+    assert sorted(j.params["duty_in"] for j in dcc) == [40, 60]
+    assert len(jobs) == len(kit.CROSSINGS) * (len(crossings.BLOCKS) + 1)
+    tree = [j for j in jobs if j.block == "tree"]
+    assert all(j.folder.is_relative_to(crossings.BUILD) for j in jobs)
+    assert all(j.run_folder != j.folder and j.command[-1] == j.crossing for j in tree)
+    with pytest.raises(KeyError):
+        crossings.plan(["tt_cold"], ["cmp"])
+
+
+def test_a_sweep_writes_its_record_then_fails_on_a_miss(tmp_path, monkeypatch):
+    outputs = {"cmp": "offset_mv = 0.5\nref_error_pct = 0.01\n", "zcal": "zout_pu_ohm = 56\n"}
+
+    def fake(run):
+        return 0, 2.0, outputs[run.block], ""
+
+    monkeypatch.setattr(crossings, "run_job", fake)
+    record = tmp_path / "record.txt"
+    assert crossings.sweep(["ss_cold"], ["cmp"], 1, record, tmp_path) == 0
+    assert record.read_text().splitlines()[0] == crossings.FIRST_LINE
+    assert record.read_text().rstrip().endswith("none")
+    assert crossings.sweep(["ss_cold", "ff_hot_low"], ["cmp", "zcal"], 2, record, tmp_path) == 1
+    text = record.read_text()
+    misses = text[text.index("Misses and crashes"):]
+    for crossing in ("ss_cold", "ff_hot_low"):
+        assert f"{crossing} zcal: zout_pu_ohm = 56 against the specification 45 to 55 ohm" in misses
+        assert f"{crossing} zcal: no zout_pd_ohm figure" in misses
+        assert f"{crossing} zcal: no zpu_timeout figure" in misses
+    assert "cmp:" not in misses
+
+
+# crossings
+
+def test_every_crossing_lies_inside_the_specification_ranges():
+    vdds = [c["vdd"] for c in kit.CORNERS.values()]
+    temps = [c["temp"] for c in kit.CORNERS.values()]
+    assert (min(vdds), max(vdds)) == (pytest.approx(1.8 * 0.95), pytest.approx(1.8 * 1.05))
+    assert (min(temps), max(temps)) == (-40, 105)
+    for name, c in kit.CROSSINGS.items():
+        assert min(vdds) <= c["vdd"] <= max(vdds), name
+        assert min(temps) <= c["temp"] <= max(temps), name
+        assert c["process"] in ("ss", "ff") and c["res"] == c["cap"] in ("high", "low"), name
+        assert c not in kit.CORNERS.values(), name
+        assert name not in kit.CORNERS
