@@ -1,6 +1,6 @@
 """Serialiser tree and FFE retimer at one corner: PRBS7 through tree16 and ffe, with stage margins.
 
-python3 bench/tree_tb.py [tt|ss|ff] [--offset PS] [--words N]
+python3 bench/tree_tb.py [CORNER] [--words N]
 """
 
 import argparse
@@ -17,27 +17,30 @@ from bench import kit, prbs  # noqa: E402
 
 ROOT = kit.ROOT
 SPICE = ROOT / "spice"
-TREE_INCLUDES = ("lat", "mux2", "div2", "ffe_retimer", "final_mux", "tree16", "ffe")
+TREE_INCLUDES = ("ck_rx", "dcc_adj", "ck_split", "lat", "div2", "dcc_det", "mux2", "ffe_retimer",
+                 "final_mux", "clocks", "tree16", "ffe")
 RETIMER_INCLUDES = ("ffe_retimer", "final_mux", "ffe")
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 UI = 400e-12
 PERIOD = 2 * UI
-# ckr rising to clk rising; the clock path scales with gate delay, so ss and ff
-# take the tt figure times the inverter delay ratio of the kit at those corners
-CLK_OFFSET = {"tt": 120e-12, "ss": 158e-12, "ff": 100e-12}
+# the rising edges into the final stage do not depend on the duty code
+DCC_CODE = 64
+RESET_RELEASE = 3.0e-9
 
-# the 16:8 and 8:4 input latches close on the falling edge of their stage clock,
-# the 4:2 and retimer input latches on the rising edge
+# input latches sample on the falling edge of their local clock, which is the falling
+# edge of the stage clock at 16:8 and 8:4 and the rising edge at 4:2 and the retimer
 STAGES = [
-    # name, clock net, closing edge, bit of the data it samples, data nets
-    ("16:8", "ck156", "fall", 16 * UI, ["d0", "d8"]),
-    ("8:4", "ck312", "fall", 8 * UI, ["xtree.ya0", "xtree.ya1"]),
-    ("4:2", "ck625", "rise", 4 * UI, ["xtree.yb0", "xtree.yb1"]),
-    ("retimer", "clk", "rise", 2 * UI, ["even", "odd"]),
+    # name, latch clock net, closing edge, bit of the data it samples, data nets
+    ("16:8", "xtree.ck156_latch", "fall", 16 * UI, ["d0", "d8"]),
+    ("8:4", "xtree.ck312_latch", "fall", 8 * UI, ["xtree.ya0", "xtree.ya1"]),
+    ("4:2", "xtree.ck625b_latch", "fall", 4 * UI, ["xtree.yb0", "xtree.yb1"]),
+    ("retimer", "xffe.xretimer.clkb_latch", "fall", 2 * UI, ["even", "odd"]),
 ]
 
-# select pin, mux output, and the clock pin and output of each latch feeding it
+# stage clock pin that selects, mux output, and the stage clock pin and output of
+# each latch feeding it. Both delays run from the pins of tree16 and ffe, so the local
+# clock buffers between a pin and its cells count in them.
 MUXES = [
     ("16:8", "ck156b", "xtree.ya0", [("ck156", "xtree.a0_a"), ("ck156b", "xtree.a0_b")]),
     ("8:4", "ck312b", "xtree.yb0", [("ck312", "xtree.b0_a"), ("ck312b", "xtree.b0_b")]),
@@ -60,31 +63,20 @@ def stdcell(name, folder):
     return path.name
 
 
-def clock_sources(vdd, offset, release):
-    """Bench ckr and its complement, clk and clkb, and the reset request."""
-    edge = 30e-12
-    high = PERIOD / 2 - edge
-    return f"""vckr ckr_src 0 pulse(0 {vdd} 0 {edge} {edge} {high} {PERIOD})
-rckr ckr_src ckr 50
-vckrb ckrb_src 0 pulse({vdd} 0 0 {edge} {edge} {high} {PERIOD})
-rckrb ckrb_src ckrb 50
-vclk clk_src 0 pulse(0 {vdd} {offset} {edge} {edge} {high} {PERIOD})
-rclk clk_src clk 25
-vclkb clkb_src 0 pulse({vdd} 0 {offset} {edge} {edge} {high} {PERIOD})
-rclkb clkb_src clkb 25
-vrst rst_src 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)
-rrst rst_src rst_req 1k
-"""
-
-
-def divider_chain():
-    """Reset latches and the div2 chain on ckr rising edges, with the lane's wire loads."""
-    return """xrst1 rst_req ckr ckrb rst_mid vdd vss lat
-xrst2 rst_mid ckrb ckr rst vdd vss lat
-xdiv625 ckr rst ck625 ck625b vdd vss div2
-xdiv312 ck625 rst ck312 ck312b vdd vss div2
-xdiv156 ck312 rst ck156 ck156b vdd vss div2
-xdiv78 ck156 rst ck78 ck78b vdd vss div2
+def clock_inputs(vdd, release):
+    """Bench clock and divider reset into the clocks level, with the lane's loads on its outputs."""
+    code = " ".join("vdd" if (DCC_CODE >> bit) & 1 else "vss" for bit in range(7))
+    return f"""vck ck_src 0 pulse(0 {vdd} 0 60p 60p {PERIOD / 2 - 60e-12:.4e} {PERIOD})
+rck ck_src ck_in 50
+vrst rst_src 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 60e-12:.4e} 0)
+rrst rst_src rst 200
+xclocks ck_in {code} rst clk clkb ckr ck625 ck625b ck312 ck312b
++ ck156 ck156b ck78 ck78b vdd vdd vdd vss clocks
+xdet clk clkb avp avn vss dcc_det
+cl_avp avp vss 1p
+cl_avn avn vss 1p
+cw_clk clk vss 15f
+cw_clkb clkb vss 15f
 cw_ck625 ck625 vss 8f
 cw_ck625b ck625b vss 8f
 cw_ck312 ck312 vss 8f
@@ -94,6 +86,18 @@ cw_ck156b ck156b vss 8f
 cl_ck78 ck78 vss 20f
 cl_ck78b ck78b vss 20f
 """
+
+
+def first_divider_edge(release):
+    """ckr rising edge that starts the dividers after a reset release while ckr is low.
+
+    The synchroniser passes the release on the next ckr rising edge, hands it to the
+    dividers on the falling edge after that, and the dividers rise on the next rising edge.
+    """
+    phase = (release % PERIOD) / PERIOD
+    if not 0.6 <= phase <= 0.9:
+        raise ValueError(f"reset release at {phase:.2f} of a period, not while ckr is low")
+    return (np.floor(release / PERIOD) + 2) * PERIOD
 
 
 def tap_loads():
@@ -210,8 +214,8 @@ def slot_check(t, v, starts, level, swing):
 def probe_nodes():
     nodes = ["ckr", "clk", "clkb", "ck625", "ck625b", "ck312", "ck312b", "ck156", "ck156b",
              "rst", "pre", "main", "post", "even", "odd"]
-    for _, _, _, _, data in STAGES:
-        nodes += data
+    for _, clock, _, _, data in STAGES:
+        nodes += [clock] + data
     for _, sel, out, latches in MUXES:
         nodes += [sel, out]
         for ck, q in latches:
@@ -223,17 +227,14 @@ def probe_nodes():
     return seen
 
 
-def build_deck(corner, folder, words, offset=None, release=3.0e-9):
+def build_deck(corner, folder, words, release=RESET_RELEASE):
     header, c = kit.header(corner)
     vdd = c["vdd"]
-    if offset is None:
-        offset = CLK_OFFSET[corner]
     flop = stdcell("sky130_fd_sc_hd__dfxtp_1", folder)
     bits = prbs.prbs7(16 * words)
-    # the first ckr rising edge after the reset release starts every divided clock;
-    # ck156 follows about three divider delays later
-    first_ckr = (np.floor(release / PERIOD) + 1) * PERIOD
-    first_rise = first_ckr + 0.6e-9
+    # ck156 rises about three divider delays after the first ckr edge; the words are
+    # held half a word either side of this estimate, so it need not be exact
+    first_rise = first_divider_edge(release) + 0.8e-9
     stop = first_rise + words * 16 * UI + 2e-9
     nodes = probe_nodes()
     includes = "\n".join(f".include {SPICE / n}.spice" for n in TREE_INCLUDES)
@@ -245,16 +246,13 @@ def build_deck(corner, folder, words, offset=None, release=3.0e-9):
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
-{clock_sources(vdd, offset, release)}
-{divider_chain()}
+{clock_inputs(vdd, release)}
 {word_sources(vdd, prbs.words16(bits), first_rise)}
 xtree d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ck156 ck156b ck312 ck312b ck625 ck625b even odd vdd vss tree16
 cw_even even vss 6f
 cw_odd odd vss 6f
 xffe even odd clk clkb pre main post vdd vss ffe
-cw_clk clk vss 15f
-cw_clkb clkb vss 15f
 {tap_loads()}
 .control
 set num_threads=1
@@ -267,8 +265,8 @@ wrdata waves.txt {" ".join(f"v({n})" for n in nodes)}
 .endc
 .end
 """
-    return deck, dict(vdd=vdd, offset=offset, bits=bits, nodes=nodes, release=release,
-                      stop=stop, first_rise=first_rise)
+    return deck, dict(vdd=vdd, bits=bits, nodes=nodes, release=release, stop=stop,
+                      first_rise=first_rise)
 
 
 def load_waves(path, nodes):
@@ -382,22 +380,33 @@ def align(received, sent, minimum=None):
     return best
 
 
-def analyse(waves, info, settle):
-    """Margins, delays and error count from one run; settle is the start of the checked span."""
-    vdd = info["vdd"]
-    half = vdd / 2
+def clock_phase(reference_rises, clock_rises, period):
+    """Median delay from each reference rising edge to the next clock rising edge, in [0, period)."""
+    reference_rises = np.sort(np.asarray(reference_rises, float))
+    clock_rises = np.sort(np.asarray(clock_rises, float))
+    delays = []
+    for r in reference_rises:
+        later = clock_rises[(clock_rises >= r) & (clock_rises < r + period)]
+        if len(later):
+            delays.append(later[0] - r)
+    if not delays:
+        raise ValueError("no clock edge within a period of any reference edge")
+    return float(np.median(delays))
+
+
+def analyse_timing(waves, info, settle):
+    """Sampling margins, mux and latch delays and the ckr to clk phase after settle."""
+    half = info["vdd"] / 2
     t = waves["time"]
     keep = t >= settle
-    tk = t[keep]
 
     def edges(node, kind="both"):
-        return crossings(tk, waves[node][keep], half, kind)
+        return crossings(t[keep], waves[node][keep], half, kind)
 
     out = {}
     for name, clock, edge, bit, data in STAGES:
         trans = np.concatenate([edges(n) for n in data])
-        margin, side = sampling_margin(trans, edges(clock, edge), bit)
-        out[f"sample_{name}"] = (margin, side)
+        out[f"sample_{name}"] = sampling_margin(trans, edges(clock, edge), bit)
 
     for name, sel, y, latches in MUXES:
         window = HALF_PERIOD[name]
@@ -408,11 +417,26 @@ def analyse(waves, info, settle):
             raise RuntimeError(f"{name}: no select or clock-to-output events")
         out[f"mux_{name}"] = (tsq.max(), tcq.min())
 
+    out["ckr_to_clk"] = clock_phase(edges("ckr", "rise"), edges("clk", "rise"), PERIOD)
+    return out
+
+
+def analyse(waves, info, settle):
+    """Margins, delays and error count from one run; settle is the start of the checked span."""
+    half = info["vdd"] / 2
+    t = waves["time"]
+    keep = t >= settle
+    tk = t[keep]
+
+    def edges(node, kind="both"):
+        return crossings(tk, waves[node][keep], half, kind)
+
+    out = analyse_timing(waves, info, settle)
+
     # main bits, read at mid-UI from every clk edge
     clk_edges = edges("clk")
-    tsq_main = select_to_output(clk_edges, edges("main"), UI)
-    delay = float(np.median(tsq_main))
-    received, at = decide(tk, waves["main"][keep], clk_edges, delay, half)
+    delay = float(np.median(select_to_output(clk_edges, edges("main"), UI)))
+    received, _ = decide(tk, waves["main"][keep], clk_edges, delay, half)
     sent = np.array(info["bits"][:prbs.PERIOD])
     shift, errors = align(received, sent)
     out["bits"] = len(received)
@@ -420,26 +444,43 @@ def analyse(waves, info, settle):
     out["shift"] = shift
 
     # pre leads main by one UI and post trails it
-    for tap, lag in (("pre", -1), ("post", 1)):
+    for tap in ("pre", "post"):
         rx, _ = decide(tk, waves[tap][keep], clk_edges, delay, half)
-        s2, e2 = align(rx, sent)
-        out[f"{tap}_lag"] = (shift - s2) % prbs.PERIOD
-        out[f"{tap}_errors"] = e2
+        tap_shift, tap_errors = align(rx, sent)
+        out[f"{tap}_lag"] = (shift - tap_shift) % prbs.PERIOD
+        out[f"{tap}_errors"] = tap_errors
 
-    # ckr rising to the main transition that follows the next clk rising edge
-    ckr_rise = edges("ckr", "rise")
-    main_edges = edges("main")
-    lags = []
-    for r in ckr_rise:
-        later = main_edges[(main_edges > r + info["offset"]) & (main_edges < r + info["offset"] + UI)]
-        if len(later):
-            lags.append(later[0] - r)
-    if not lags:
-        raise RuntimeError("no main transition after a ckr rising edge")
-    out["ckr_to_main"] = float(np.median(lags))
     out["tap_skew"] = max(abs(np.median(select_to_output(clk_edges, edges(tap), UI)) - delay)
                           for tap in ("pre", "post"))
     return out
+
+
+SAMPLE_LIMIT = 0.25
+GLITCH_LIMIT = 20e-12
+SKEW_LIMIT = 0.03 * UI
+
+
+def misses(res):
+    """Figures of one run that miss the plan's limits, as readable lines; empty when all meet."""
+    found = []
+    for name, _, _, _, _ in STAGES:
+        margin, side = res[f"sample_{name}"]
+        if not margin >= SAMPLE_LIMIT:
+            found.append(f"{name}: sampled {margin:.3f} of a bit from a transition ({side})")
+    for name, _, _, _ in MUXES:
+        tsq, tcq = res[f"mux_{name}"]
+        if not tcq - tsq >= GLITCH_LIMIT:
+            found.append(f"{name}: latch {tcq * 1e12:.1f} ps against select {tsq * 1e12:.1f} ps")
+    if not res["tap_skew"] <= SKEW_LIMIT:
+        found.append(f"tap skew {res['tap_skew'] * 1e12:.1f} ps")
+    if res["bits"] < prbs.PERIOD:
+        found.append(f"only {res['bits']} bits compared")
+    for key in ("errors", "pre_errors", "post_errors"):
+        if res[key] != 0:
+            found.append(f"{key.replace('_', ' ')}: {res[key]}")
+    if (-res["pre_lag"]) % prbs.PERIOD != 1 or res["post_lag"] != 1:
+        found.append("taps not one UI apart")
+    return found
 
 
 def report(corner, res, cpu):
@@ -452,7 +493,7 @@ def report(corner, res, cpu):
         lines.append(f"tsq_{name.replace(':', '_')} = {tsq * 1e12:.1f}  (ps)")
         lines.append(f"tcq_{name.replace(':', '_')} = {tcq * 1e12:.1f}  (ps)")
         lines.append(f"glitch_margin_{name.replace(':', '_')} = {(tcq - tsq) * 1e12:.1f}  (ps)")
-    lines.append(f"ckr_to_main = {res['ckr_to_main'] * 1e12:.1f}  (ps)")
+    lines.append(f"ckr_to_clk = {res['ckr_to_clk'] * 1e12:.1f}  (ps, modulo the clock period)")
     lines.append(f"tap_skew = {res['tap_skew'] / UI:.4f}  (UI)")
     lines.append(f"pre_lead = {(-res['pre_lag']) % prbs.PERIOD}  (UI)")
     lines.append(f"post_lag = {res['post_lag']}  (UI)")
@@ -463,34 +504,39 @@ def report(corner, res, cpu):
     lines.append(f"cpu_seconds = {cpu:.0f}")
     print(f"* {corner}")
     print("\n".join(lines))
+    for line in misses(res):
+        print(f"miss: {line}")
 
 
-def run(corner="tt", words=14, offset=None, folder=None):
-    folder = Path(folder or ROOT / "build" / "tree" / f"tb_{corner}")
+def simulate(corner, words, folder):
+    """Run the tree deck in a fresh folder; returns (waves, info, CPU seconds)."""
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    deck, info = build_deck(corner, folder, words, offset)
+    deck, info = build_deck(corner, folder, words)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     kit.run(deck, folder, "tree_tb")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    waves = load_waves(folder / "waves.txt", info["nodes"])
-    settle = info["first_rise"] + 3 * 16 * UI
-    res = analyse(waves, info, settle)
+    return load_waves(folder / "waves.txt", info["nodes"]), info, cpu
+
+
+def run(corner="tt", words=14, folder=None):
+    folder = folder or ROOT / "build" / "tree" / f"tb_{corner}"
+    waves, info, cpu = simulate(corner, words, folder)
+    res = analyse(waves, info, info["first_rise"] + 3 * 16 * UI)
     return res, cpu
 
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("corner", nargs="?", default="tt", choices=sorted(kit.CORNERS))
-    ap.add_argument("--offset", type=float, help="ckr rising to clk rising, ps")
+    ap.add_argument("corner", nargs="?", default="tt", choices=sorted(kit.CORNERS) + sorted(kit.CROSSINGS))
     ap.add_argument("--words", type=int, default=14)
     a = ap.parse_args()
-    offset = a.offset * 1e-12 if a.offset is not None else None
-    res, cpu = run(a.corner, a.words, offset)
+    res, cpu = run(a.corner, a.words)
     report(a.corner, res, cpu)
-    return 0 if res["errors"] == 0 and res["bits"] >= prbs.PERIOD else 1
+    return 1 if misses(res) else 0
 
 
 if __name__ == "__main__":

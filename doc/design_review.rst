@@ -9,7 +9,7 @@ part is not built yet says so and stays open.
 
 Findings R1 to R8 come from the first review. R9 and R10 come from a second
 reading of the plan and the specification, in which nothing was simulated.
-R11 to R21 come from a review of the first cut's netlists, its driver bench
+R11 to R22 come from a review of the first cut's netlists, its driver bench
 and a short tree bench at tt, and of the revised plan with small decks.
 
 .. list-table::
@@ -225,3 +225,21 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - serious
      - 1.15 pF at ss with cap high, 12.5 dB at 55 ohm.
      - Row return_loss at ss.
+   * - R22
+     - Every tree latch carries three output inverters so that its
+       clock-to-output delay beats its mux's select, 168 transistors in
+       all, and the margin shrinks to 12.4 ps at the 16:8 stage at ff
+       against 20 ps.
+     - serious
+     - Every latch of the tree and retimer has one output inverter. Each
+       stage's latches take their clock one ck_rx buffer behind the mux
+       select, the 8:4 selects sit four buffers behind ck312 and the 4:2
+       selects one behind ck625, and the retimer's latches run from a
+       two-inverter copy of clk and clkb while final_mux selects one
+       inverter from the pin.
+     - The tree bench on the real clocks level (``make tree`` at tt,
+       bench/tree_tb.py ss and ff, doc/runs, schematic): smallest sampling
+       margin 35.4, 36.7 and 26.2% of a bit, smallest latch-over-select
+       margin 58.2, 83.6 and 32.7 ps at tt, ss and ff, and 26.2% and
+       32.7 ps or more at the four crossings of ``make crossings``. The
+       lane's rows at every corner in ``signoff run``.

@@ -227,4 +227,4 @@ def transistors(cell, found=None):
 def test_transistor_counts_of_the_readme():
     counts = {level: transistors(level) for level in ("tree16", "ffe", "clocks", "driver", "lane", "zcal")}
     print(counts)
-    assert counts == {"tree16": 728, "ffe": 140, "clocks": 440, "driver": 692, "lane": 2025, "zcal": 125}
+    assert counts == {"tree16": 624, "ffe": 120, "clocks": 432, "driver": 692, "lane": 1893, "zcal": 125}

@@ -39,6 +39,62 @@ def test_tree_deck_sends_prbs7_words(tmp_path):
     assert tb.word_sources(info["vdd"], prbs.words16(info["bits"]), info["first_rise"]) in deck
 
 
+def test_tree_deck_runs_the_clocks_level(tmp_path):
+    deck, info = tb.build_deck("tt", tmp_path, 4)
+    circuit = deck.split(".control")[0]
+    # code 64 on the rails, the bench clock through 50 ohm with 60 ps edges
+    assert "xclocks ck_in vss vss vss vss vss vss vdd rst clk clkb ckr" in circuit
+    assert "rck ck_src ck_in 50" in circuit
+    assert "pulse(0 1.8 0 60p 60p 3.4000e-10 8e-10)" in circuit
+    # no source reaches a clock net
+    driven = {line.split()[1] for line in circuit.splitlines() if line.startswith(("v", "V"))}
+    assert driven == {"vdd", "vss", "ck_src", "rst_src"} | {f"din{i}_src" for i in range(16)}
+    assert info["first_rise"] == pytest.approx(4.8e-9)
+
+
+def test_first_divider_edge_follows_the_synchroniser():
+    assert tb.first_divider_edge(3.0e-9) == pytest.approx(4.0e-9)
+    assert tb.first_divider_edge(2.1e-9) == pytest.approx(3.2e-9)
+    with pytest.raises(ValueError):
+        tb.first_divider_edge(2.5e-9)
+    with pytest.raises(ValueError):
+        tb.first_divider_edge(3.2e-9)
+
+
+def test_clock_phase_known_answer():
+    ckr = np.arange(10) * tb.PERIOD
+    assert tb.clock_phase(ckr, ckr + 34e-12, tb.PERIOD) == pytest.approx(34e-12)
+    # a clock that leads by 100 ps is 700 ps behind the previous edge
+    assert tb.clock_phase(ckr, ckr - 100e-12, tb.PERIOD) == pytest.approx(700e-12)
+    assert tb.clock_phase(ckr[::-1], (ckr + 648e-12)[::-1], tb.PERIOD) == pytest.approx(648e-12)
+    with pytest.raises(ValueError):
+        tb.clock_phase(ckr, [], tb.PERIOD)
+
+
+def passing_result():
+    res = {f"sample_{name}": (0.3, "setup") for name, _, _, _, _ in tb.STAGES}
+    res.update({f"mux_{name}": (100e-12, 125e-12) for name, _, _, _ in tb.MUXES})
+    res.update(tap_skew=5e-12, bits=180, errors=0, pre_errors=0, post_errors=0,
+               pre_lag=prbs.PERIOD - 1, post_lag=1)
+    return res
+
+
+def test_misses_flags_each_limit():
+    assert tb.misses(passing_result()) == []
+    cases = [("sample_4:2", (0.24, "hold")), ("mux_16:8", (100e-12, 119e-12)),
+             ("mux_final", (125e-12, 100e-12)), ("tap_skew", 13e-12), ("bits", 100),
+             ("errors", 1), ("post_errors", 2), ("pre_lag", 1), ("post_lag", 0)]
+    for key, value in cases:
+        res = passing_result()
+        res[key] = value
+        assert len(tb.misses(res)) == 1, key
+    res = passing_result()
+    res["sample_retimer"] = (float("nan"), None)
+    assert tb.misses(res)
+    with pytest.raises(KeyError):
+        tb.misses({"bits": 180})
+
+
 def test_crossings_known_answer():
     t = np.linspace(0, 4e-9, 4001)
     v = np.sin(np.pi * t / 1e-9 + 0.3)

@@ -1,4 +1,4 @@
-"""tree16 and ffe at tt: PRBS7 from the word flops to the main tap without errors."""
+"""tree16 and ffe behind the clocks level at tt: PRBS7 from the word flops to the taps, with stage margins."""
 
 import pytest
 
@@ -8,7 +8,7 @@ from bench import tree_tb as tb
 
 @pytest.mark.long
 def test_tree_prbs_at_tt():
-    """About 11 CPU minutes at tt (14 words, about 95 ns)."""
+    """About 8 CPU minutes at tt (14 words, about 96 ns)."""
     res, cpu = tb.run("tt", words=14)
     tb.report("tt", res, cpu)
     assert res["bits"] >= prbs.PERIOD
@@ -22,3 +22,4 @@ def test_tree_prbs_at_tt():
         tsq, tcq = res[f"mux_{name}"]
         assert tcq - tsq >= 20e-12, f"{name}: select {tsq * 1e12:.0f} ps, latch {tcq * 1e12:.0f} ps"
     assert res["tap_skew"] <= 0.03 * tb.UI
+    assert tb.misses(res) == []
