@@ -1,34 +1,35 @@
 #!/usr/bin/env python3
-"""Transistor lane with PRBS7 through pads and channel, as a signoff command bench."""
+"""The model and lane sign-off benches: block runs, calibration and the link model at one
+corner, then (lane) the transistor lane with PRBS7 through pads and channel."""
 
+import argparse
 import os
 import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bench import driver_tb, gen_driver, kit, logic_run, measure, prbs  # noqa: E402
-from model import calibration  # noqa: E402
+from bench import gen_driver, kit, link_tb, logic_run, measure, prbs  # noqa: E402
+from model import calibration, link  # noqa: E402
 
 ROOT = kit.ROOT
 UI = 400e-12
-CLOCK_PERIOD = 2 * UI
-WORD_PERIOD = 16 * UI
 
 # preset 14, Npre 1 and Npost 12, gives the widest eye of the offered presets
 # through this channel with an ideal driver
 PRESET = 14
-PRBS_SEED = 0x7F
 
-RESET_RELEASE = 2.0e-9
-# words change about a divider chain's delay after the nominal ck156 rising
-# edge, close to the real edge; the 16:8 latches close on the falling edge, so
-# a change within a quarter word of the rising edge is safe at every corner
-WORD_LAG = 0.8e-9
-WORDS = 11
-SETTLE = 17.2e-9
+PRBS_SEED = link_tb.PRBS_SEED
+WORDS = 13
+# the far end stands at the all-zero level until about 14 ns; the channel's step
+# is some 150 mV short of its settled value 8 UI after an edge and 30 mV short
+# after 28 UI, so the window opens after about 28 UI of data
+SETTLE = 25.2e-9
 WINDOW_UI = 131
+FIRST_DATA_VOLTS = 0.05
 
 LEVELS = ["clocks", "tree16", "ffe", "driver", "lane", "twinax", "rx_term"]
 SUPPLIES = ["vdrv", "vtree", "vclk", "vdiv", "vdcc"]
@@ -36,18 +37,6 @@ SUPPLIES = ["vdrv", "vtree", "vclk", "vdiv", "vdcc"]
 
 def code_bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
-
-
-def static_lines(taps, zpu, zpd):
-    """Rail of every select and code line of the driver for the slices' taps and codes."""
-    rails = {}
-    for s, tap in enumerate(taps):
-        for b, candidate in enumerate(driver_tb.TAPS):
-            rails[f"sel{s}_{b}"] = "vdrv" if tap == candidate else "vss"
-            rails[f"selb{s}_{b}"] = "vss" if tap == candidate else "vdrv"
-    for name, level in driver_tb.code_levels(zpu, zpd, 1.0).items():
-        rails[name] = "vdrv" if level else "vss"
-    return rails
 
 
 def deck(env, words, stop, codes, taps):
@@ -64,26 +53,10 @@ def deck(env, words, stop, codes, taps):
     # so the far-end pads' supply carries a load, standing for the receiver's own
     lines += [f"vfar vfar 0 {vdd}", "rfar vfar 0 1k", "vss vss 0 0"]
 
-    lines += ["", "* bench clock, 50 ohm, 60 ps edges",
-              f"vck ck_src 0 pulse(0 {vdd} 0 60p 60p {CLOCK_PERIOD / 2 - 60e-12} {CLOCK_PERIOD})",
-              "rck ck_src ck_in 50"]
-
-    lines += ["", "* divider reset",
-              f"vrst rst_src 0 pwl(0 {vdd} {RESET_RELEASE} {vdd} {RESET_RELEASE + 60e-12} 0)",
-              "rrst rst_src rst 200"]
-
-    # the synchroniser lets the reset go on a ckr falling edge, and every divider
-    # rises on the next ckr rising edge
-    first_edge = (int(RESET_RELEASE / CLOCK_PERIOD) + 1.5) * CLOCK_PERIOD
-    change = first_edge + WORD_LAG
-    lines += ["", "* prbs words as the logic's output register sends them, 100 ohm and 60 ps edges"]
-    for bit in range(16):
-        values = prbs.word_bits(words, bit)
-        lines.append(f"vd{bit} dsrc{bit} 0 " + prbs.pwl(values, WORD_PERIOD, change, 60e-12, vdd))
-        lines.append(f"rd{bit} dsrc{bit} d{bit} 100")
+    lines += [""] + link_tb.serialiser_sources(vdd, words) + [""]
 
     # static code and select lines sit on their block's rail, as the logic sends them
-    rails = static_lines(taps, codes["zpu"], codes["zpd"])
+    rails = link_tb.static_lines(taps, codes["zpu"], codes["zpd"])
     dcc = " ".join("vdcc" if b else "vss" for b in code_bits(codes["dcc"], 7))
     words_out = [rails[name] for name in gen_driver.select_lines() + gen_driver.code_lines()]
     lines += ["", "* lane"]
@@ -113,7 +86,50 @@ def deck(env, words, stop, codes, taps):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def first_data_ui(time, diff, start):
+    """UI from the far end's first move off its starting level to the window start."""
+    moved = np.flatnonzero(np.abs(diff - diff[0]) > FIRST_DATA_VOLTS)
+    if moved.size == 0:
+        raise ValueError("the far end never leaves its starting level")
+    return (start - time[moved[0]]) / UI
+
+
+def link_model(folder, env, codes, taps):
+    """Link model at the signoff run's corner: its PRBS7 eye and statistical eye."""
+    lines, vdd = kit.model_lines(None, env=env)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    blocks = link_tb.measure_link(folder / "link", lines, vdd, taps, codes)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    eye = link.prbs_eye(blocks, PRBS_SEED, WINDOW_UI)
+    phases, log_ber = link.statistical_eye(blocks)
+    corner = env.get("SIGNOFF_CORNER", "")
+    link.plot_bathtub(phases, log_ber, folder / "bathtub.png",
+                      title=f"model bathtub, {corner}, schematic blocks: 2 ps rms jitter, "
+                            "5 mV rms noise, 10 mV sensitivity")
+    measure.plot_eye(eye, folder / "model_eye.png", title=f"model PRBS7 eye, {corner}")
+    timing = link_tb.timing_figures(blocks.offsets)
+
+    print(f"model_eye_height_mv = {eye.height_mv:.1f}")
+    print(f"model_eye_width_ui = {eye.width_ui:.3f}")
+    print(f"model_prbs_errors = {eye.errors}")
+    # an estimate from Gaussian tails, with 2 ps rms random jitter, 5 mV rms noise and
+    # 10 mV sensitivity; no run of the lane can show a rate this low
+    print(f"ber_decades = {link.ber_decades(log_ber):.1f}")
+    print(f"width_1e12_ui = {link.open_width(phases, log_ber):.3f}")
+    print(f"even_slot_ui = {timing['even_slot_ui']:.4f}")
+    print(f"tap_skew_ps = {timing['tap_skew_ps']:.1f}")
+    print(f"changed_input_ps = {timing['changed_input_ps']:.1f}")
+    for tap in link.TAPS:
+        print(f"step_{tap}_mv = {1e3 * blocks.steps[tap]['rise'][-1]:.1f}")
+    print(f"model_block_cpu_s = {cpu:.0f}")
+    return eye
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model", action="store_true",
+                        help="stop after the link model, as the model bench")
+    args = parser.parse_args(argv)
     env = os.environ
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                if not env.get(name)]
@@ -128,6 +144,16 @@ def main():
 
     codes = calibration.find_codes(folder / "calibration", env=env)
     taps = logic_run.preset_selects(folder / "presets")[PRESET]
+    print(f"dcc_code = {codes['dcc']}")
+    print(f"zpu_code = {codes['zpu']}")
+    print(f"zpd_code = {codes['zpd']}")
+    print(f"calibration_cycles = {codes['cycles']}")
+    print(f"calibration_timeouts = {codes['timeouts']}")
+    print("preset = " + str(PRESET))
+    model_eye = link_model(folder, env, codes, taps)
+    if args.model:
+        return
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = kit.run(deck(env, words, stop, codes, taps), folder, "lane")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -144,16 +170,13 @@ def main():
     measure.plot_eye(eye, folder / "eye.png",
                      title=f"far-end eye, {env.get('SIGNOFF_CORNER', '')}, schematic")
 
-    print(f"dcc_code = {codes['dcc']}")
-    print(f"zpu_code = {codes['zpu']}")
-    print(f"zpd_code = {codes['zpd']}")
-    print(f"calibration_cycles = {codes['cycles']}")
-    print(f"calibration_timeouts = {codes['timeouts']}")
-    print("preset = " + str(PRESET))
     print(f"prbs_errors = {eye.errors}")
     print(f"prbs_bits = {eye.bits}")
     print(f"eye_height_mv = {eye.height_mv:.1f}")
     print(f"eye_width_ui = {eye.width_ui:.3f}")
+    print(f"model_height_error_pct = {link.error_pct(model_eye.height_mv, eye.height_mv):.1f}")
+    print(f"model_width_error_pct = {link.error_pct(model_eye.width_ui, eye.width_ui):.1f}")
+    print(f"data_history_ui = {first_data_ui(time_axis, columns['diff'], window[0]):.1f}")
     print(f"energy_pj_per_bit = {energy.total_pj:.2f}")
     for supply in SUPPLIES:
         print(f"power_{supply}_mw = {energy.supply_mw[supply]:.2f}")

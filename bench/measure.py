@@ -204,7 +204,9 @@ def energy_pj_per_bit(time, currents, voltages, window, bit_rate):
 def read_wrdata(path, names, window=None):
     """Read an ngspice wrdata file of (time, value) column pairs, one pair per name.
 
-    The file must be written without wr_vecnames and wr_singlescale.
+    The file must be written without wr_vecnames and wr_singlescale. ngspice can write
+    the stop time twice, so a last row at the time of the row before it is dropped;
+    any other time that does not increase is refused.
     """
     path = Path(path)
     if not path.is_file():
@@ -225,6 +227,8 @@ def read_wrdata(path, names, window=None):
         raise ValueError(f"{path}: no data")
 
     data = np.array(rows)
+    if data.shape[0] > 2 and data[-1, 0] == data[-2, 0]:
+        data = data[:-1]
     time = data[:, 0]
     if np.any(data[:, 0::2] != time[:, None]):
         raise ValueError(f"{path}: vectors are on different time axes")

@@ -77,9 +77,28 @@ Duty error on ck625
 
 Deselected input glitching through a mux
    With two inverters after the latch pass gate, the latch clock-to-output
-   delay equalled the mux select delay (-36 ps at the 16:8 stage). lat now
-   has three output stages, mux2 wider PMOS, and the last retimer stage is
-   kept small (bench/tree_tb.py at tt: 28 ps or more at every stage).
+   delay equalled the mux select delay (-36 ps at the 16:8 stage). lat was
+   then given three output stages, mux2 wider PMOS, and the last retimer
+   stage was kept small (bench/tree_tb.py at tt: 28 ps or more at every
+   stage). That padding left 12.4 ps at the 16:8 stage at ff, and it was
+   taken out again (next note).
+
+Latch padded against its mux select
+   The three output stages gave 62 to 64 ps of latch-over-select margin at
+   tt but 12.4 ps at the 16:8 stage at ff, and the 4:2 stage sampled 21.6%
+   of a bit from a transition there, with a tree bench whose clk stood a
+   fixed 100 ps after ckr. Every latch now has one output inverter, and each
+   stage's latches take their clock one ck_rx buffer behind the stage's mux
+   select, the retimer's from a two-inverter copy of clk and clkb, so a
+   latch opens only after its mux has switched away. The tree bench now
+   runs the real clocks level. A first cut with one buffer on each side of
+   the 8:4 stage sampled the 4:2 stage at 21.5% at ff, since the two
+   buffers cancel, and its retimer sampled at 25.8% at ss, since the local
+   clock moves sampling later. Four buffers ahead of the 8:4 selects and one
+   ahead of the 4:2 selects gave 26.2% and 36.7%. A fifth 8:4 buffer raised
+   the ff 4:2 figure to 29.2% but cut the 8:4 glitch margin to 21.6 ps,
+   because each ck_rx rises 11 ps faster than it falls at ff, which builds
+   up as skew between a mux's two select lines.
 
 Clock path
 ----------
@@ -323,3 +342,65 @@ Averager start-up kick
    over the last two, and the fine walk runs from both ends toward the flip.
    The transistor run at the found code then agrees with the model within
    1.3 mV in all 19 dcc runs.
+
+Link model
+----------
+
+Lane eye read during the channel's settling
+   The far end stands at the all-zero level until about 14 ns, and the lane's
+   window opened at 17.2 ns, 8 UI after the first data. The channel's step is
+   still some 150 mV short of its settled value 8 UI after an edge, so the
+   ones of the first 30 UI of the window sat 40 to 60 mV low, and the tt
+   eye read 332.9 mV against 370 mV from the model's steady PRBS7. The
+   window now opens at 25.2 ns, after about 28 UI of data (the lane bench
+   prints data_history_ui), and the lane sends 13 words. At tt the eye then
+   read 349 mV and the model's height error fell from 11% to 6% (lane bench,
+   schematic, before the tree's clocking was reworked).
+
+False operating point of the step runs
+   At ff, with KLU and bypass, the operating point of the driver, channel and
+   tap lines settled with each final mux's local select inverters at 1.08 and
+   0.64 V while their inputs stood at the rails, so the tap lines sat at
+   0.89 V and the far end at 7 mV instead of -307 mV. Bypass then kept that
+   state through the transient until the stepped line moved. The lane's
+   abstol of 1 uA alone gave the same point, and the sparse solver without
+   KLU, at its default tolerances, found the true point with every line at 0
+   but not with a line at 1, and took 3.5 times the CPU. The step runs now
+   find the all-zero point once under KLU without bypass and impose it as
+   .ic on the driver's and tap lines' nodes in each step run, which then runs
+   under the lane's options. A first try put .ic on every node, and the
+   channel's inductors and T lines, shorts at DC, drew hundreds of amperes
+   from the nine-digit differences, so the run stalled at 1.95 ns.
+
+Fall responses from a rise-and-fall run
+   Operating points with a line at 1 could not be trusted, so each tap was
+   stepped up and, 21.5 ns later, back down, and the fall was taken as the
+   far end less the rise's extrapolated remainder. The remainder's error
+   differed from fall to fall, the tails no longer cancelled, and the
+   model's PRBS7 waveform drifted 70 mV below zero at ss. Against the lane's
+   own tap line edges, the rise alone with its mirror as the fall predicted
+   the ss lane eye within 2.6% in height, so each run now steps up only,
+   and the settled value comes from Aitken's extrapolation of the last 8 ns.
+
+Tap line edges that depend on the data
+   At ss the model's eye height was 19.2% above the lane's (338 against
+   284 mV). Run on the lane's own tap line edges, the model came within 2.6%,
+   so the difference lay in the edge times, which the timing run then took
+   with the retimer's inputs held static. In the lane the odd-slot edges came
+   at 576 and at 603 ps after clk rising, the later ones where the retimer's
+   data reached the final mux after its select. After the clocking of the
+   tree and retimer was reworked the error was 12.3%, and every edge still
+   came at one of two times about 15 ps apart at ss: late when the mux input
+   that the edge passes had changed since the mux last passed it, two slots
+   before, since the input's stack node then still holds the old level. The
+   timing run now carries PRBS7 through the clock path, tree, retimer and
+   final muxes, and keeps each edge's offset by slot, direction and that
+   history. The ss model then read 325.7 mV and 0.818 UI against the lane's
+   301.9 mV and 0.794 UI, 7.9% and 3.0% (lane bench folder, schematic). The
+   timing run costs 131 CPU s at ss against 26 s with static inputs.
+
+Stop time written twice
+   ngspice wrote the last time point of a step run twice, with values 0.6 uV
+   apart, and the reader refused the file. bench/measure.py now drops a last
+   row at the time of the row before it and still refuses any other time
+   that does not increase.

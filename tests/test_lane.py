@@ -1,6 +1,8 @@
 import pytest
 
-from bench import driver_tb, gen_driver, kit, lane
+import numpy as np
+
+from bench import driver_tb, gen_driver, kit, lane, link_tb
 
 PROFILE = """Total analysis time (seconds) = 365.8
 Transient timepoints = 4589
@@ -33,7 +35,7 @@ def test_code_levels_polarity():
 
 def test_static_lines_select_one_tap_a_slice():
     taps = driver_tb.slice_map(1, 12)
-    rails = lane.static_lines(taps, 28, 28)
+    rails = link_tb.static_lines(taps, 28, 28)
     assert set(gen_driver.select_lines() + gen_driver.code_lines()) <= set(rails)
     for s, tap in enumerate(taps):
         high = [b for b in range(3) if rails[f"sel{s}_{b}"] == "vdrv"]
@@ -43,3 +45,13 @@ def test_static_lines_select_one_tap_a_slice():
     # code 28: legs 2, 3 and 4 on; pull-up lines active low
     assert [rails[f"zpub{k}"] for k in range(6)] == ["vdrv", "vdrv", "vss", "vss", "vss", "vdrv"]
     assert [rails[f"zpd{k}"] for k in range(6)] == ["vss", "vss", "vdrv", "vdrv", "vdrv", "vss"]
+
+
+def test_first_data_counts_back_from_the_window():
+    time = np.arange(0, 30e-9, 2e-12)
+    diff = np.where(time < 14e-9, -0.3, 0.2)
+    assert lane.first_data_ui(time, diff, 25.2e-9) == pytest.approx(28.0, abs=0.01)
+    late = np.where(time < 20e-9, -0.3, -0.2)
+    assert lane.first_data_ui(time, late, 25.2e-9) == pytest.approx(13.0, abs=0.01)
+    with pytest.raises(ValueError):
+        lane.first_data_ui(time, np.full(time.size, -0.3), 25.2e-9)

@@ -327,3 +327,13 @@ def test_read_wrdata_rejects_bad_files():
     with pytest.raises(ValueError):
         skewed = " 0.0 0.0 0.0 0.0\n 1.0e-10 0.0 1.5e-10 0.0\n"
         measure.read_wrdata(write("skewed.txt", skewed), ["v(rxp)", "v(rxn)"])
+
+
+def test_read_wrdata_drops_a_repeated_stop_time_only():
+    times = list(np.arange(5) * 1e-10) + [4e-10]
+    path = write("stop_twice.txt", wrdata_text(times, [0.0, 0.1, 0.2, 0.3, 0.4, 0.41]))
+    time, vectors = measure.read_wrdata(path, ["v(rxp)"])
+    assert time.size == 5 and vectors["v(rxp)"][-1] == pytest.approx(0.4)
+    inside = [0.0, 1e-10, 1e-10, 2e-10, 3e-10]
+    with pytest.raises(ValueError):
+        measure.read_wrdata(write("repeat_inside.txt", wrdata_text(inside, [0.0] * 5)), ["v(rxp)"])

@@ -1,0 +1,372 @@
+"""Block runs for the link model: tap step responses through pads and channel, and the
+edge times of the three tap lines from the clock path and tree."""
+
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from bench import clock_tb, driver_tb, gen_driver, kit, measure, prbs
+
+ROOT = kit.ROOT
+UI = 400e-12
+PERIOD = 2 * UI
+TAPS = gen_driver.TAPS
+
+# step runs: the stepped tap rises and holds while the far end settles; the far end
+# answers CHANNEL_DELAY after a tap line edge at the earliest
+STEP_START = 1.0e-9
+STEP_EDGE = 50e-12
+STEP_LENGTH = 25e-9
+CHANNEL_DELAY = 4.5e-9
+BASELINE = 0.5e-9
+BASELINE_DRIFT = 2e-3
+ZERO_OPTIONS = ".options klu method=gear"
+IC_PREFIXES = ("xdrv.", "xpre.", "xmain.", "xpost.")
+IC_NODES = ("pre", "main", "post", "txp", "txn")
+STEP_LEVELS = ["driver", "twinax", "rx_term"]
+SYMMETRY = 0.05
+SETTLED = 0.005
+
+# serialiser sources, as the lane's
+WORD_PERIOD = 16 * UI
+RESET_RELEASE = 2.0e-9
+# words change about a divider chain's delay after the nominal ck156 rising
+# edge, close to the real edge; the 16:8 latches close on the falling edge, so
+# a change within a quarter word of the rising edge is safe at every corner
+WORD_LAG = 0.8e-9
+PRBS_SEED = 0x7F
+
+# timing run: PRBS7 through the clock path, tree, retimer and final muxes; the tap
+# lines carry data from about 8.5 ns
+TIMING_WORDS = 7
+TIMING_STOP = 40.0e-9
+TIMING_WINDOWS = ((10.0e-9, 40.0e-9),)
+HISTORIES = ("held", "changed")
+TIMING_LEVELS = ["clocks", "tree16", "ffe"]
+EDGE_SPREAD = 8e-12
+
+# lane-level wire estimates that the block runs carry at the same nets
+TAP_WIRE = "15f"
+CLOCK_WIRES = {"clk": "15f", "clkb": "15f", "ck625": "8f", "ck625b": "8f", "ck312": "8f",
+               "ck312b": "8f", "ck156": "8f", "ck156b": "8f", "even": "6f", "odd": "6f",
+               "dcc_cmp": "40f"}
+
+
+@dataclass
+class Step:
+    """Far-end differential response of one tap line going 0 to 1, from the line's 50%
+    crossing, less the level with every line at 0, and its settled value."""
+    tap: str
+    tau: np.ndarray
+    volts: np.ndarray
+    baseline: float
+    final: float
+
+
+def supplies(vdd):
+    return [f"vdrv vdrv 0 {vdd}", "vss vss 0 0", f"vfar vfar 0 {vdd}", "rfar vfar 0 1k"]
+
+
+def static_lines(taps, zpu, zpd):
+    """Rail of every select and code line for the slices' taps and the found codes."""
+    rails = {}
+    for s, tap in enumerate(taps):
+        for b, candidate in enumerate(TAPS):
+            rails[f"sel{s}_{b}"] = "vdrv" if tap == candidate else "vss"
+            rails[f"selb{s}_{b}"] = "vss" if tap == candidate else "vdrv"
+    for name, level in driver_tb.code_levels(zpu, zpd, 1.0).items():
+        rails[name] = "vdrv" if level else "vss"
+    return rails
+
+
+def step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial=None):
+    """One tap line rises through its final mux; the others stay at 0. With no tap the
+    lines stay at 0 and the deck finds the operating point, whose node voltages
+    (initial, .ic lines) then start each step run."""
+    stop = STEP_START + STEP_LENGTH
+    title = f"steps of the {tap} tap" if tap else "every tap line at 0"
+    lines = [f"* {title} through pads and channel"] + list(model_lines)
+    lines += [f".include {ROOT}/spice/{level}.spice" for level in STEP_LEVELS]
+    lines += [""] + supplies(vdd)
+
+    # a clock held high makes each final mux pass its a input
+    lines += ["", "* tap lines", f"vclk clk 0 {vdd}", "vclkb clkb 0 0"]
+    for name in TAPS:
+        if name == tap:
+            lines.append(f"v{name} {name}_src 0 pwl(0 0 {STEP_START} 0 "
+                         f"{STEP_START + STEP_EDGE} {vdd})")
+        else:
+            lines.append(f"v{name} {name}_src 0 0")
+        lines += [f"r{name} {name}_src {name}_a 1k",
+                  f"x{name} {name}_a {name}_a clk clkb {name} vdrv vss final_mux",
+                  f"cw_{name} {name} vss {TAP_WIRE}"]
+
+    rails = static_lines(taps, zpu, zpd)
+    words = ["pre", "main", "post"]
+    words += [rails[n] for n in gen_driver.select_lines() + gen_driver.code_lines()]
+    lines += ["", "* driver, channel, far-end pads and receiver"]
+    lines += gen_driver.wrap(words + ["txp", "txn", "vdrv", "vss", "driver"], "xdrv", 14)
+    lines += ["xchannel txp txn rxp rxn twinax",
+              "xpadp rxp vfar 0 pad_esd",
+              "xpadn rxn vfar 0 pad_esd",
+              "xrx rxp rxn rx_term"]
+
+    # under KLU with bypass the operating point at ff settled with each final mux's
+    # local select inverters near mid-rail and the far end near 0 V, and bypass held
+    # that state through the transient. Without bypass the point is true, so it is
+    # found once that way and imposed on each step run as initial conditions
+    if not tap:
+        lines += ["", ZERO_OPTIONS, ".control", "set num_threads=1", "op",
+                  "print all > nodes.txt", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    lines += ["", kit.TRAN_OPTIONS] + list(initial or [])
+    lines += [".control", "set num_threads=1",
+              f"save v(rxp) v(rxn) v({tap})", f"tran 2p {stop} 0 20p",
+              f"wrdata step.txt v(rxp)-v(rxn) v({tap})", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def initial_conditions(path, vdd):
+    """.ic lines of the driver's and tap lines' nodes from an operating point printed
+    with 'print all', refusing a point with a node beyond the rails.
+
+    The channel's nodes are left free: its inductors and T lines are shorts at DC, and
+    nine digits of two node voltages across one drive amperes through it.
+    """
+    driver_tb.point_level(path, vdd)
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        name = name.strip()
+        if name in IC_NODES or name.startswith(IC_PREFIXES):
+            lines.append(f".ic v({name})={float(value):.9g}")
+    if not lines:
+        raise RuntimeError(f"{path}: no node voltages")
+    return lines
+
+
+def settle(tau, volts, span=4e-9):
+    """Settled value of a decaying step from three points span apart at its end
+    (Aitken's extrapolation of an exponential approach)."""
+    end = tau[-1]
+    if end < 2 * span + tau[0]:
+        raise ValueError("a step too short to extrapolate")
+    late = volts[-1] - np.interp(end - span, tau, volts)
+    early = np.interp(end - span, tau, volts) - np.interp(end - 2 * span, tau, volts)
+    scale = max(np.max(np.abs(volts)), 1e-3)
+    if abs(late) <= SETTLED * scale:
+        return float(volts[-1])
+    if late * early <= 0 or abs(late) >= abs(early):
+        raise ValueError(f"a step that does not settle: {early * 1e3:.2f} then "
+                         f"{late * 1e3:.2f} mV over the last {2 * span * 1e9:g} ns")
+    return float(volts[-1] + late * late / (early - late))
+
+
+def step_response(time, far, line, vdd, tap="main"):
+    """The far end's response from the tap line's one rising crossing of vdd/2, less the
+    level held over BASELINE before it, and its settled value by settle()."""
+    rises = clock_tb.crossings(time, line, vdd / 2, True)
+    falls = clock_tb.crossings(time, line, vdd / 2, False)
+    if rises.size != 1 or falls.size != 0:
+        raise ValueError(f"{tap} tap line: {rises.size} rising and {falls.size} falling "
+                         "crossings, expected one rising")
+    start = rises[0]
+    if start - BASELINE < time[0]:
+        raise ValueError(f"{tap} tap line crosses before {BASELINE * 1e9:g} ns of baseline")
+    held = (time >= start - BASELINE) & (time <= start)
+    if np.count_nonzero(held) < 3:
+        raise ValueError(f"{tap}: too few samples before the step")
+    if np.ptp(far[held]) > BASELINE_DRIFT:
+        raise ValueError(f"{tap}: the far end moves {np.ptp(far[held]) * 1e3:.1f} mV before the "
+                         "step, so the run did not start from an operating point")
+    baseline = float(np.mean(far[held]))
+    after = time > start
+    tau = np.concatenate(([0.0], time[after] - start))
+    volts = np.concatenate(([np.interp(start, time, far)], far[after])) - baseline
+    if tau[-1] < 3 * CHANNEL_DELAY:
+        raise ValueError(f"{tap}: the run ends {tau[-1] * 1e9:.2f} ns after the step")
+    final = settle(tau, volts)
+    if abs(final) < 1e-3:
+        raise ValueError(f"{tap}: no step reached the far end")
+    return Step(tap=tap, tau=tau, volts=volts, baseline=baseline, final=final)
+
+
+def steps(folder, model_lines, vdd, taps, zpu, zpd):
+    """Step responses of each tap at the slice map and codes."""
+    folder = Path(folder)
+    kit.run(step_deck(model_lines, vdd, None, taps, zpu, zpd), folder / "zero", "zero")
+    initial = initial_conditions(folder / "zero" / "nodes.txt", vdd)
+    out = {}
+    for tap in TAPS:
+        run = folder / tap
+        kit.run(step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial), run, "step")
+        time, columns = measure.read_wrdata(run / "step.txt", ["far", "line"])
+        out[tap] = step_response(time, columns["far"], columns["line"], vdd, tap)
+    return out
+
+
+def serialiser_sources(vdd, words):
+    """Bench clock, divider reset and the 16 word lines, as the logic would drive them."""
+    lines = ["* bench clock, 50 ohm, 60 ps edges",
+             f"vck ck_src 0 pulse(0 {vdd} 0 60p 60p {PERIOD / 2 - 60e-12} {PERIOD})",
+             "rck ck_src ck_in 50"]
+    lines += ["", "* divider reset",
+              f"vrst rst_src 0 pwl(0 {vdd} {RESET_RELEASE} {vdd} {RESET_RELEASE + 60e-12} 0)",
+              "rrst rst_src rst 200"]
+
+    # the synchroniser lets the reset go on a ckr falling edge, and every divider
+    # rises on the next ckr rising edge
+    first_edge = (int(RESET_RELEASE / PERIOD) + 1.5) * PERIOD
+    change = first_edge + WORD_LAG
+    lines += ["", "* prbs words as the logic's output register sends them, 100 ohm and 60 ps edges"]
+    for bit in range(16):
+        values = prbs.word_bits(words, bit)
+        lines.append(f"vd{bit} dsrc{bit} 0 " + prbs.pwl(values, WORD_PERIOD, change, 60e-12, vdd))
+        lines.append(f"rd{bit} dsrc{bit} d{bit} 100")
+    return lines
+
+
+def timing_deck(model_lines, vdd, dcc):
+    """Clock path, tree, retimer and final muxes on the lane's loads, with PRBS7 words."""
+    lines = ["* tap line edges from the clock path, tree and final muxes"] + list(model_lines)
+    lines += [f".include {ROOT}/spice/{level}.spice" for level in TIMING_LEVELS]
+    lines += ["", f"vclk vclk 0 {vdd}", f"vdiv vdiv 0 {vdd}", f"vdcc vdcc 0 {vdd}",
+              f"vtree vtree 0 {vdd}", f"vdrv vdrv 0 {vdd}", "vss vss 0 0", ""]
+    words = prbs.words16(prbs.prbs7(16 * TIMING_WORDS, PRBS_SEED))
+    lines += serialiser_sources(vdd, words)
+
+    bits = " ".join("vdcc" if (dcc >> b) & 1 else "vss" for b in range(7))
+    lines += ["", "* clock path, tree, retimer, final muxes and the duty detector on clk",
+              f"xclocks ck_in {bits} rst clk clkb ckr ck625 ck625b ck312 ck312b",
+              "+ ck156 ck156b ck78 ck78b vclk vdcc vdiv vss clocks",
+              "xtree " + " ".join(f"d{bit}" for bit in range(16)),
+              "+ ck156 ck156b ck312 ck312b ck625 ck625b even odd vtree vss tree16",
+              "xffe even odd clk clkb pre main post vtree vss ffe",
+              "xdet clk clkb avp avn vss dcc_det",
+              "xcmp_dcc avp avn ck78 dcc_cmp vdcc vss cmp"]
+    lines += [f"cw_{net} {net} vss {value}" for net, value in CLOCK_WIRES.items()]
+
+    # the driver's tap splitters with their wire are the tap lines' load
+    lines += ["", "* tap line loads"]
+    for tap in TAPS:
+        lines += [f"xsplit_{tap} {tap} {tap}_t {tap}_c vdrv vss tap_split",
+                  f"cw_{tap} {tap} vss {TAP_WIRE}",
+                  f"cw_{tap}_t {tap}_t vss 100f", f"cw_{tap}_c {tap}_c vss 100f"]
+
+    probes = ["clk"] + list(TAPS)
+    lines += ["", kit.TRAN_OPTIONS, ".control", "set num_threads=1",
+              "save " + " ".join(f"v({p})" for p in probes),
+              f"tran 2p {TIMING_STOP} 0 5p",
+              "wrdata timing.txt " + " ".join(f"v({p})" for p in probes),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def edge_offsets(time, clk, lines, vdd, windows=TIMING_WINDOWS, spread=EDGE_SPREAD):
+    """Each tap line's crossing of vdd/2 after the latest clk rising edge, by slot, edge
+    and history.
+
+    A crossing that follows a clk rising edge more closely than a falling one starts an
+    even slot (the one passed while clk is high), else an odd slot. Its history is
+    'held' when the line stood at its new level two slots before (the mux input it
+    now passes kept its level since it was last passed), read 1.5 UI before the
+    crossing, else 'changed'. The result maps tap to {(slot, edge, history): seconds},
+    each the mean over the windows, of crossings spread over no more than `spread`.
+
+    A short PRBS7 run can leave a class of a line without a crossing. Both inputs of a
+    final mux are the same branch, so such a class takes its slot's offset at the
+    other history plus the difference that history makes to the same edge in the
+    other slot; with that missing too it fails.
+    """
+    rises = clock_tb.crossings(time, clk, vdd / 2, True)
+    falls = clock_tb.crossings(time, clk, vdd / 2, False)
+    out = {}
+    for tap, values in lines.items():
+        found = {key: [] for key in itertools.product(("even", "odd"), ("rise", "fall"), HISTORIES)}
+        for edge, rising in (("rise", True), ("fall", False)):
+            for t in clock_tb.crossings(time, values, vdd / 2, rising):
+                if not any(a <= t <= b for a, b in windows):
+                    continue
+                last_rise = rises[rises < t]
+                last_fall = falls[falls < t]
+                if last_rise.size == 0 or last_fall.size == 0:
+                    raise ValueError(f"{tap}: a crossing at {t:.4g} s before the clock runs")
+                if t - 1.5 * UI < time[0]:
+                    raise ValueError(f"{tap}: a crossing at {t:.4g} s without two slots before it")
+                slot = "even" if last_rise[-1] > last_fall[-1] else "odd"
+                before = np.interp(t - 1.5 * UI, time, values) > vdd / 2
+                history = "held" if before == rising else "changed"
+                found[(slot, edge, history)].append(t - last_rise[-1])
+        out[tap] = {}
+        for key, offsets in found.items():
+            if not offsets:
+                continue
+            if np.ptp(offsets) > spread:
+                raise ValueError(f"{tap}: {' '.join(key)} offsets spread over "
+                                 f"{np.ptp(offsets) * 1e12:.1f} ps")
+            out[tap][key] = float(np.mean(offsets))
+        for slot, edge, history in found:
+            if (slot, edge, history) in out[tap]:
+                continue
+            other = "odd" if slot == "even" else "even"
+            flipped = "changed" if history == "held" else "held"
+            needed = [(slot, edge, flipped), (other, edge, history), (other, edge, flipped)]
+            if not all(key in out[tap] for key in needed):
+                raise ValueError(f"{tap}: no {edge} crossing in {slot} slots with the input "
+                                 f"{history}, and nothing to take it from")
+            out[tap][(slot, edge, history)] = (out[tap][needed[0]] + out[tap][needed[1]]
+                                               - out[tap][needed[2]])
+    return out
+
+
+def timing(folder, model_lines, vdd, dcc):
+    """Edge offsets of the three tap lines at a DCC code."""
+    folder = Path(folder)
+    kit.run(timing_deck(model_lines, vdd, dcc), folder, "timing")
+    time, columns = measure.read_wrdata(folder / "timing.txt", ["clk"] + list(TAPS))
+    return edge_offsets(time, columns["clk"], {tap: columns[tap] for tap in TAPS}, vdd)
+
+
+def measure_link(folder, model_lines, vdd, taps, codes):
+    """The link model's transistor figures at one corner: each tap's far-end step at the
+    slice map and ZCAL codes, and the tap lines' edge offsets at the DCC code.
+
+    A falling line is taken to answer with the mirror of its rise. Both pads carry the
+    same slices with opposite data, so the differential rise and fall differ only
+    through the pads' P/N skew: in a rise-and-fall run of the main tap at ss the
+    mirrored fall was within 8.6 mV of the rise.
+    """
+    from model import link
+
+    folder = Path(folder)
+    responses = steps(folder / "steps", model_lines, vdd, taps, codes["zpu"], codes["zpd"])
+    baselines = [responses[tap].baseline for tap in TAPS]
+    if np.ptp(baselines) > 1e-3:
+        raise RuntimeError(f"the all-zero level differs between the step runs: {baselines}")
+    shapes = {}
+    for tap in TAPS:
+        step = responses[tap]
+        rise = link.extended_step(step.tau, step.volts, step.final)
+        shapes[tap] = {"rise": rise, "fall": -rise}
+
+    # every line at 1 mirrors every line at 0
+    swing = sum(responses[tap].final for tap in TAPS)
+    if abs(swing + 2 * np.mean(baselines)) > SYMMETRY * abs(swing):
+        raise RuntimeError(f"every line at 0 gives {np.mean(baselines):.4f} V and a swing of "
+                           f"{swing:.4f} V to every line at 1, not its mirror image")
+    offsets = timing(folder / "timing", model_lines, vdd, codes["dcc"])
+    return link.Link(steps=shapes, baseline=float(np.mean(baselines)), offsets=offsets)
+
+
+def timing_figures(offsets, ui=UI):
+    """Length of the even slot in UI, the spread of the three taps at one class, and the
+    delay that a changed mux input adds, from edge offsets."""
+    even = np.mean([offsets[tap][("odd", edge, history)] - offsets[tap][("even", edge, history)]
+                    for tap in TAPS for edge in ("rise", "fall") for history in HISTORIES])
+    late = np.mean([offsets[tap][(slot, edge, "changed")] - offsets[tap][(slot, edge, "held")]
+                    for tap in TAPS for slot in ("even", "odd") for edge in ("rise", "fall")])
+    skew = max(np.ptp([offsets[tap][key] for tap in TAPS]) for key in offsets["main"])
+    return {"even_slot_ui": float(even / ui), "tap_skew_ps": float(skew * 1e12),
+            "changed_input_ps": float(late * 1e12)}

@@ -1,0 +1,339 @@
+"""Link model: the far-end waveform by superposition of transistor tap steps, its PRBS7
+eye, and the statistical eye with random jitter, noise and receiver sensitivity."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.special import log_ndtr, logsumexp
+
+from bench import measure, prbs
+
+UI = 400e-12
+DT = 1e-12
+TAPS = ("pre", "main", "post")
+SLOTS = ("even", "odd")
+EDGES = ("rise", "fall")
+HISTORIES = ("held", "changed")
+CLASSES = [(slot, edge, history) for slot in SLOTS for edge in EDGES for history in HISTORIES]
+
+# tail of a measured step: an exponential fitted over its last FIT_SPAN, out to
+# TAIL_CONSTANTS time constants, then the settled value
+FIT_SPAN = 4e-9
+TAIL_CONSTANTS = 6
+FLAT_TAIL = 0.005
+
+# statistical eye
+RJ_RMS = 2e-12
+NOISE_RMS = 5e-3
+SENSITIVITY = 10e-3
+BIN = 0.1e-3
+PHASES_PER_UI = 200
+RJ_SPAN = 5
+
+
+@dataclass
+class Link:
+    """Transistor figures of one corner: each tap's far-end responses to its line rising
+    and falling ({"rise": volts, "fall": volts} on a uniform grid from the line's
+    crossing, each ending at its settled value), the differential level with every tap
+    line at 0, and each tap line's edge offsets within the 2 UI clock period by slot,
+    edge and history ('held' when the line stood at its new level two slots before,
+    the last time its final mux passed the same input)."""
+    steps: dict
+    baseline: float
+    offsets: dict
+    dt: float = DT
+    ui: float = UI
+
+
+def extended_step(tau, volts, final, dt=DT, fit_span=FIT_SPAN):
+    """A measured step on a uniform grid, carried on to its settled value.
+
+    Beyond the run the deficit to the settled value decays as the exponential through
+    its values at the run's end and fit_span before it. A deficit under FLAT_TAIL of
+    the settled value is closed over fit_span instead; a larger one that does not
+    decay is refused.
+    """
+    tau = np.asarray(tau, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if tau.ndim != 1 or tau.shape != volts.shape or tau.size < 3:
+        raise ValueError("a step needs matching time and value vectors")
+    if not (np.all(np.isfinite(tau)) and np.all(np.isfinite(volts)) and math.isfinite(final)):
+        raise ValueError("step data is not finite")
+    if tau[0] != 0 or np.any(np.diff(tau) <= 0):
+        raise ValueError("step time must start at 0 and increase")
+    if not final != 0:
+        raise ValueError("a step must settle away from its start")
+    end = tau[-1]
+    if end <= fit_span:
+        raise ValueError(f"step of {end * 1e9:.2f} ns is too short for the tail fit")
+
+    grid = np.arange(0.0, end, dt)
+    measured = np.interp(grid, tau, volts)
+    late = final - volts[-1]
+    early = final - float(np.interp(end - fit_span, tau, volts))
+    if abs(late) <= FLAT_TAIL * abs(final):
+        tail_grid = np.arange(end, end + fit_span, dt)
+        tail = final - late * (1 - (tail_grid - end) / fit_span)
+    elif early * late > 0 and abs(early) > abs(late):
+        constant = fit_span / math.log(early / late)
+        tail_grid = np.arange(end, end + TAIL_CONSTANTS * constant, dt)
+        tail = final - late * np.exp(-(tail_grid - end) / constant)
+    else:
+        raise ValueError(f"step tail does not settle: {early * 1e3:.2f} mV short "
+                         f"{fit_span * 1e9:g} ns before the end, {late * 1e3:.2f} mV at it")
+    return np.concatenate((measured, tail, [final]))
+
+
+def tap_streams(bits):
+    """Bits of the pre, main and post lines in each slot: pre carries the next bit and
+    post the last one. Before slot 0 every line holds 0."""
+    bits = np.asarray(bits, dtype=int)
+    if bits.ndim != 1 or bits.size < 2 or np.any((bits != 0) & (bits != 1)):
+        raise ValueError("bits must be a 0/1 sequence of two or more")
+    return {"pre": np.concatenate((bits[1:], bits[-1:])),
+            "main": bits,
+            "post": np.concatenate(([0], bits[:-1]))}
+
+
+def check(link):
+    if set(link.steps) != set(TAPS) or set(link.offsets) != set(TAPS):
+        raise ValueError(f"the link needs steps and offsets of {TAPS}")
+    for tap in TAPS:
+        if set(link.steps[tap]) != set(EDGES):
+            raise ValueError(f"{tap}: steps need {EDGES}")
+        for edge in EDGES:
+            step = np.asarray(link.steps[tap][edge], dtype=float)
+            if step.ndim != 1 or step.size < 10 or not np.all(np.isfinite(step)):
+                raise ValueError(f"{tap} {edge}: step is not a finite vector")
+        if set(link.offsets[tap]) != set(CLASSES):
+            raise ValueError(f"{tap}: offsets need {CLASSES}")
+        for key, value in link.offsets[tap].items():
+            if not 0 <= value < 2 * link.ui:
+                raise ValueError(f"{tap} {key}: offset {value} s outside one clock period")
+    if not math.isfinite(link.baseline):
+        raise ValueError("baseline is not finite")
+
+
+def waveform(link, bits):
+    """Far-end differential volts on a dt grid from slot 0, for a bit sequence.
+
+    Each tap line's edge at slot n lands at (n // 2) clock periods plus that tap's
+    offset for the slot's parity, the edge and the line's level at slot n - 2, and
+    adds that tap's response to the edge. Edges of one class share a sub-grid shift,
+    so each class is one convolution.
+    """
+    check(link)
+    dt = link.dt
+    period = int(round(2 * link.ui / dt))
+    if abs(period * dt - 2 * link.ui) > 1e-3 * dt:
+        raise ValueError("the clock period must be a whole number of grid steps")
+    streams = tap_streams(bits)
+    count = len(bits)
+    length = (count // 2 + 2) * period
+    total = np.full(length, float(link.baseline))
+    for tap in TAPS:
+        level = streams[tap]
+        change = np.diff(np.concatenate(([0], level)))
+        held = level == np.concatenate(([0, 0], level[:-2]))
+        for slot, edge, history in CLASSES:
+            offset = link.offsets[tap][(slot, edge, history)] / dt
+            whole = int(math.floor(offset))
+            fraction = offset - whole
+            step = np.asarray(link.steps[tap][edge], dtype=float)
+            parity = 0 if slot == "even" else 1
+            sign = 1 if edge == "rise" else -1
+            slots = np.arange(parity, count, 2)
+            wanted = held[slots] if history == "held" else ~held[slots]
+            weights = np.where((change[slots] == sign) & wanted, 1.0, 0.0)
+            if not np.any(weights):
+                continue
+            impulses = np.zeros(length)
+            impulses[(slots // 2) * period + whole] = weights
+            # the step sampled a fraction of a grid step late
+            shifted = np.interp(np.arange(step.size) - fraction, np.arange(step.size), step,
+                                left=0.0)
+            total += _convolve(impulses, shifted)
+    return np.arange(length) * dt, total
+
+
+def _convolve(impulses, step):
+    """Sum of the step started at every impulse, each holding its last value for ever."""
+    slope = np.diff(step, prepend=0.0)
+    n = 1 << (impulses.size + slope.size - 2).bit_length()
+    out = np.fft.irfft(np.fft.rfft(impulses, n) * np.fft.rfft(slope, n), n)[:impulses.size]
+    return np.cumsum(out)
+
+
+def prbs_eye(link, seed=0x7F, window_ui=131, history_periods=3):
+    """PRBS7 eye of the model in the lane's definitions (bench.measure.measure_eye),
+    over window_ui after history_periods whole periods of the sequence."""
+    period = prbs.PERIOD
+    count = (history_periods + 2) * period + window_ui
+    bits = prbs.prbs7(count, seed)
+    time, volts = waveform(link, bits)
+    start = history_periods * period * link.ui
+    window = (start, start + window_ui * link.ui)
+    return measure.measure_eye(time, volts, link.ui, window, prbs.prbs7(period, seed))
+
+
+def bit_pulses(link, lead=8, span=None):
+    """Response to a lone 1 in an even and in an odd slot, less the all-zero level, each
+    from its nominal slot start. Returns (time from slot start, even pulse, odd pulse)."""
+    check(link)
+    length = max(np.asarray(link.steps[tap][edge]).size for tap in TAPS for edge in EDGES)
+    span = span or int(math.ceil(length * link.dt / link.ui)) + 4
+    pulses = []
+    for first in (lead, lead + 1):
+        bits = np.zeros(lead + 2 + span, dtype=int)
+        bits[first] = 1
+        time, volts = waveform(link, bits)
+        start = first * link.ui
+        pulses.append((time - start, volts - link.baseline))
+    time = pulses[0][0]
+    odd = np.interp(time, pulses[1][0], pulses[1][1], left=0.0, right=pulses[1][1][-1])
+    return time, pulses[0][1], odd
+
+
+def settled_swing(link):
+    """Far-end level with every line at 1, less the all-zero level."""
+    return float(sum(np.asarray(link.steps[tap]["rise"])[-1] for tap in TAPS))
+
+
+def cursors(time, even, odd, phase, ui=UI, parity=0):
+    """Half of the target bit's response and of every other bit's, at the target's sample.
+
+    The target sits in slot 0 (parity 0) or slot 1 (parity 1) and is sampled phase UI
+    after its nominal slot start; the bit k slots later answers with the pulse of its
+    own parity delayed by k UI. Bits whose pulse is not yet there or is past the
+    pulse's end are left out.
+    """
+    span = time[-1] / ui
+    first = -int(math.floor(span - phase))
+    last = int(math.ceil(phase - time[0] / ui))
+    values = []
+    for k in range(first, last + 1):
+        if k == 0:
+            continue
+        pulse = even if (parity + k) % 2 == 0 else odd
+        values.append(np.interp((phase - k) * ui, time, pulse, left=0.0, right=0.0) / 2)
+    pulse = even if parity == 0 else odd
+    main = float(np.interp(phase * ui, time, pulse)) / 2
+    return main, np.array(values)
+
+
+def isi_density(values, bin_volts=BIN):
+    """Probability of each sum of +/- values, equally likely and independent, on a grid
+    of bin_volts. Returns (volts, probabilities)."""
+    values = np.asarray(values, dtype=float)
+    steps = np.round(np.abs(values) / bin_volts).astype(int)
+    steps = steps[steps > 0]
+    reach = int(steps.sum())
+    density = np.zeros(2 * reach + 1)
+    density[reach] = 1.0
+    for step in steps:
+        density = 0.5 * (np.roll(density, step) + np.roll(density, -step))
+    return (np.arange(density.size) - reach) * bin_volts, density
+
+
+def log_error(main, isi, mid, noise=NOISE_RMS, sensitivity=SENSITIVITY):
+    """Natural log of the error probability of a 1 and of a 0 with cursor `main`, the ISI
+    density `isi` (volts, probabilities) and the midlevel `mid`. A 1 is missed below
+    +sensitivity/2 and a 0 above -sensitivity/2, with Gaussian noise of rms `noise`."""
+    volts, probability = isi
+    keep = probability > 0
+    volts, logp = volts[keep], np.log(probability[keep])
+    one = logsumexp(logp + log_ndtr((sensitivity / 2 - (mid + main + volts)) / noise))
+    zero = logsumexp(logp + log_ndtr(((mid - main + volts) + sensitivity / 2) / noise))
+    return one, zero
+
+
+def statistical_eye(link, rj=RJ_RMS, noise=NOISE_RMS, sensitivity=SENSITIVITY,
+                    phases_per_ui=PHASES_PER_UI):
+    """log10 of the bit error rate over one UI of sampling phase centred on the pulses'
+    peak (equally likely random bits, half of them in each slot parity), with Gaussian
+    random jitter of rms rj on the sampling phase. Returns (phase in UI from the
+    peak, log10 BER)."""
+    time, even, odd = bit_pulses(link)
+    mid = link.baseline + settled_swing(link) / 2
+    centre = time[int(np.argmax(np.abs(even + odd)))] / link.ui
+    phases = np.arange(phases_per_ui) / phases_per_ui - 0.5
+    log_ber = np.empty(phases.size)
+    for j, phase in enumerate(phases):
+        parts = []
+        for parity in (0, 1):
+            main, others = cursors(time, even, odd, centre + phase, link.ui, parity)
+            parts += list(log_error(main, isi_density(others), mid, noise, sensitivity))
+        log_ber[j] = logsumexp(parts) - math.log(4)
+
+    # random jitter spreads the sampling phase; the grid wraps at the UI's ends, where
+    # the rate is that of the crossing either way
+    if rj > 0:
+        step = link.ui / phases_per_ui
+        reach = int(math.ceil(RJ_SPAN * rj / step))
+        shifts = np.arange(-reach, reach + 1)
+        weights = np.exp(-0.5 * (shifts * step / rj) ** 2)
+        log_weights = np.log(weights / weights.sum())
+        spread = np.array([np.roll(log_ber, -shift) for shift in shifts])
+        log_ber = logsumexp(spread + log_weights[:, None], axis=0)
+    return phases, log_ber / math.log(10)
+
+
+def ber_decades(log10_ber):
+    """Decades below 1 of the best phase's error rate."""
+    log10_ber = np.asarray(log10_ber, dtype=float)
+    if log10_ber.size == 0 or not np.all(np.isfinite(log10_ber)):
+        raise ValueError("error rates are missing or not finite")
+    return float(-log10_ber.min())
+
+
+def open_width(phases, log10_ber, target=-12.0):
+    """Circular span of phases, in UI, whose error rate is below 10**target."""
+    below = np.asarray(log10_ber) < target
+    if not below.any():
+        return 0.0
+    if below.all():
+        return 1.0
+    first = int(np.argmin(below))
+    best = run = 0
+    for step in range(1, below.size + 1):
+        if below[(first + step) % below.size]:
+            run += 1
+            best = max(best, run)
+        else:
+            run = 0
+    return best / below.size
+
+
+def error_pct(model, lane):
+    """Model error against the transistor lane, in percent of the size of the lane's
+    figure. A closed lane eye can read zero or below; against zero the error is taken
+    in percent of the model's figure."""
+    if not (math.isfinite(model) and math.isfinite(lane)):
+        raise ValueError(f"cannot compare model {model} with lane {lane}")
+    if lane == 0:
+        return 0.0 if model == 0 else 100.0
+    return 100 * abs(model - lane) / abs(lane)
+
+
+def plot_bathtub(phases, log10_ber, path, title=None):
+    """Bathtub of log10 BER against sampling phase as a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=90)
+    shown = np.maximum(log10_ber, -40)
+    axes.plot(phases, shown, color="tab:blue", lw=1.2)
+    axes.axhline(-12, color="tab:red", lw=0.8, ls="--")
+    axes.set_ylim(-40, 0.5)
+    axes.set_xlim(-0.5, 0.5)
+    axes.set_xlabel("sampling phase (UI from the pulse peak)")
+    axes.set_ylabel("log10 BER (floor at -40)")
+    if title:
+        axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    return path
