@@ -75,11 +75,11 @@ of CPU, against the plan's 90 s, because each code is held four periods.
 
 | Block | Kit transistors |
 |---|---|
-| tree16 | 728 |
-| ffe (retimer and three final muxes) | 140 |
-| clocks (receiver, dcc_adj, splitters, dividers) | 440 |
+| tree16 (with 16 ck_rx cells as stage clock buffers) | 624 |
+| ffe (retimer and three final muxes) | 120 |
+| clocks (receiver, dcc_adj, splitters, dividers) | 432 |
 | driver (tap splitters, 14 slices) | 692 |
-| lane (with the duty detector's comparator) | 2,025 |
+| lane (with the duty detector's comparator) | 1,893 |
 | zcal (three unit replicas, select, reference, comparator) | 125 |
 
 ### Block figures
@@ -103,8 +103,8 @@ Files in doc/runs hold the last output of each make target named.
 | clocks | ckr rising to clk rising, code 68 | 847 ps | | | `make clocks` |
 | clocks | duty at clk and clkb, code 68, 50% clock, gate loads | 49.07, 50.45% | | | `make clocks` |
 | tree16, ffe | errors over 180 PRBS7 bits | 0 | 0 | 0 | `make tree`, bench/tree_tb.py ss and ff (doc/runs) |
-| tree16, ffe | smallest sampling margin, share of a bit | 0.284 | 0.256 | 0.216 | `make tree`, bench/tree_tb.py |
-| tree16, ffe | smallest latch-over-select margin | 25.4 ps | 51.2 ps | 12.4 ps | `make tree`, bench/tree_tb.py |
+| tree16, ffe | smallest sampling margin, share of a bit | 0.354 | 0.367 | 0.262 | `make tree`, bench/tree_tb.py |
+| tree16, ffe | smallest latch-over-select margin | 58.2 ps | 83.6 ps | 32.7 ps | `make tree`, bench/tree_tb.py |
 | driver | pad impedance at the output levels, pull-up and pull-down | 49.0, 50.0 ohm | 49.7, 49.8 ohm | 49.5, 49.9 ohm | `make driver` |
 | driver | differential return loss, worst to 1.25 GHz | 15.1 dB | 14.3 dB | 15.7 dB | `make driver` |
 | driver | pad edges into 100 ohm, 20 to 80%, rise and fall | 56.4, 56.9 ps | 81.1, 77.9 ps | 48.1, 46.8 ps | `make driver` |
@@ -112,9 +112,10 @@ Files in doc/runs hold the last output of each make target named.
 | driver | P/N skew, worst edge and mean | 11.5, 1.0 ps | 68.4, 3.5 ps | 9.5, 6.3 ps | `make driver` |
 | driver | power on PRBS7, Npre 2 and Npost 6 | 40.7 mW | 37.5 mW | 44.5 mW | `make driver` |
 
-The ff tree margins miss the plan's 25% and 20 ps, and the driver's P/N skew
-misses its 5 ps bench target. Both are listed in signoff/pending and as
-listed misses in the tests.
+The driver's P/N skew misses its 5 ps bench target, listed in
+signoff/pending and as a listed miss in the tests. The tree bench runs the
+real clocks level from a 50 ohm bench clock, so the retimer sees the clk
+phase of the lane.
 
 ## Using it
 
@@ -128,7 +129,7 @@ On a fresh machine:
 | Command | What it does |
 |---|---|
 | `make test` | runs the short tests, then `signoff run signoff/lane.toml` (this is what CI runs) |
-| `make lane` | simulates the transistor lane at tt with PRBS7 through pads and channel, prints its figures and writes doc/plots/eye_tt.png |
+| `make lane` | runs the lane bench at tt (block runs, calibration and link model, then the transistor lane with PRBS7 through pads and channel), prints its figures and writes doc/plots/eye_tt.png, training_tt.png and bathtub_tt.png |
 | `make tree` | the tree and retimer PRBS bench at tt, output in doc/runs/tree.txt |
 | `make clocks` | the clock-path code walk at ss with a 60% clock and the duty at tt, output in doc/runs/clocks.txt |
 | `make driver` | the driver transient at tt, then the whole driver bench at ss and ff, output in doc/runs/driver.txt |
@@ -136,6 +137,7 @@ On a fresh machine:
 | `make cmp` | the comparator's offset and the reference's error at tt, ss and ff, nominal and five mismatch samples, output in doc/runs/cmp.txt |
 | `make cases` | writes the logic bench's cases in tests/cases/logic from block runs at tt (`python3 -m model.cases`) |
 | `make channel` | writes spice/twinax.spice again from bench/channel.py |
+| `make crossings` | each block's shortest bench at the four crossings of the supply and temperature ranges that the locked corners do not reach, record in doc/runs/crossings.txt |
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
@@ -143,6 +145,40 @@ above run. A whole `.ci/run` on a clean clone with 8 cores took 12.2, 11.9,
 15.5 and 12.3 minutes in four runs of this release, of which the short tests
 took 1.1 to 1.8. The slowest run's benches took about a third more CPU time
 throughout.
+
+## Link model
+
+The model (model/link.py) forms the far-end waveform from transistor block runs
+at the bench's own corner, made in the same bench run (bench/link_tb.py). Each
+tap line in turn steps from 0 to 1 through its own final mux, with the driver
+at the codes and preset that the logic found, through the pads, the channel
+and the 100 ohm receiver. The far end's response is kept from the tap line's
+crossing of vdd/2, and its settled value is extrapolated from the last 8 ns of
+the 25 ns run. A falling line is taken as the mirror of its rise, since both
+pads carry the same slices with opposite data. A second run times the tap
+lines: PRBS7 words through the clock path at the found DCC code, the tree, the
+retimer and the three final muxes, with the duty detector on clk. It gives
+each line's edge time after clk rising by slot parity, edge direction and
+history, which carries the duty error and tap skew of the clock path and tree.
+An edge comes about 10 ps later at tt, 15 ps at ss, when the mux input that
+it passes has changed since the mux last passed it, two slots before.
+
+Every edge of every tap line then adds that tap's step at its own time. The
+PRBS7 eye of this waveform is measured by the lane's own eye measurement
+(bench/measure.py) over 131 UI after three periods of the sequence. The
+statistical eye takes the response to a lone one in an even and in an odd
+slot, sums every other bit's half-response as equally likely and independent
+signs into an ISI distribution, and counts a one below +5 mV or a zero above
+-5 mV (10 mV sensitivity) under 5 mV rms Gaussian noise. Random jitter of 2 ps
+rms spreads the sampling phase. The lowest rate over the phases gives
+model.ber_decades, and the span below 1e-12 gives width_1e12_ui. These are
+estimates under those assumptions. The transistor runs are noiseless and 129
+compared bits prove no low error rate. doc/plots/bathtub_tt.png is the tt
+bathtub.
+
+The model bench stops there. The lane bench goes on to the transistor lane
+and prints the model's eye height and width error against the lane's own eye,
+in percent of the lane's figure.
 
 ## Calibration and logic
 
@@ -206,8 +242,9 @@ hold the driver use Gear integration, KLU, a 20 ps step limit, abstol of
 a 50 ohm source with 60 ps edges. The 16 tree inputs come from PWL PRBS7
 sources through 100 ohm with 60 ps edges, changing near each ck156 rising
 edge as the logic's output register would. The dividers' reset is released at
-2 ns, and the far-end comparison starts at 17.2 ns, once the first word has
-crossed the tree, the driver and the 5 ns channel. The channel in the lane is
+2 ns, and the far-end comparison starts at 25.2 ns, about 28 UI after the
+first word has crossed the tree, the driver and the 5 ns channel, so that the
+channel's slow tail has mostly settled. The channel in the lane is
 a cascade of 100 sections of lossless coupled T lines with lumped skin and
 dielectric loss, generated by bench/channel.py and checked against the
 per-unit-length equations by tests/test_channel.py.
@@ -218,7 +255,7 @@ per-unit-length equations by tests/test_channel.py.
 |---|---|
 | spice/ | one block a file; tree16, ffe, driver, clocks, zcal and lane are the levels above the leaves |
 | rtl/ | the SystemVerilog logic; rtl/tb holds its Icarus testbenches |
-| model/ | the calibration model and the logic bench's case generator |
+| model/ | the calibration model, the link model and the logic bench's case generator |
 | bench/ | benches, the eye and PRBS measurement, the Icarus runner, the channel and preset generators |
 | tests/ | block tests run by `make test`; tests/cases holds the logic bench's cases and tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
