@@ -104,8 +104,8 @@ def link_model(folder, env, codes, taps):
     phases, log_ber = link.statistical_eye(blocks)
     corner = env.get("SIGNOFF_CORNER", "")
     link.plot_bathtub(phases, log_ber, folder / "bathtub.png",
-                      title=f"model bathtub, {corner}, schematic blocks: 2 ps rms jitter, "
-                            "5 mV rms noise, 10 mV sensitivity")
+                      title=f"model bathtub, {corner}, from schematic block runs\n"
+                            "2 ps rms jitter, 5 mV rms noise, 10 mV sensitivity")
     measure.plot_eye(eye, folder / "model_eye.png", title=f"model PRBS7 eye, {corner}")
     timing = link_tb.timing_figures(blocks.offsets)
 

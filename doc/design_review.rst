@@ -89,8 +89,9 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - moderate
      - Budget restated. The plain circuit fault goes on a short bench.
      - The CPU time of one lane run is printed by the lane bench
-       (lane_cpu_s): 331 s at tt for 70.2 ns. A whole clean-clone CI run
-       took 12 to 16 minutes on 8 cores (README).
+       (lane_cpu_s): 415 s at tt for 78.4 ns. A whole clean-clone CI run
+       took 43.1 minutes on 8 cores, 26.3 of them in the planted faults, of
+       which the lane fault reruns the lane bench at every corner (README).
    * - R7
      - A time-out to mid-scale turns a near miss at a range end into a large
        error.
@@ -169,9 +170,9 @@ and a short tree bench at tt, and of the revised plan with small decks.
        the lane cost 498 CPU s.
      - serious
      - Seven weighted slices a pad, with the weight on the kit device lines.
-     - 2,025 transistors in the lane, 692 of them in the driver
-       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 331 s at tt
-       for 70.2 ns, and its profile is in doc/failures.rst.
+     - 1,893 transistors in the lane, 692 of them in the driver
+       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 415 s at tt
+       for 78.4 ns, and its profile is in doc/failures.rst.
    * - R15
      - The channel's form sets the lane's Newton iterations.
      - moderate
@@ -188,8 +189,9 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - CI holds the sign-off run and short tests. The sweeps are make
        targets (tree, clocks, driver, trims) with their output kept in
        doc/runs.
-     - A clean-clone CI run took 12 to 16 minutes on 8 cores, under two minutes of
-       it in the project's own tests (README).
+     - A clean-clone CI run took 43.1 minutes on 8 cores, 1.3 minutes of it
+       in the project's own tests (README). The sign-off benches took 15.4
+       and the planted faults 26.3, against the aim of 30 minutes.
    * - R17
      - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
        seed, and the cell list and corners are written more than once.
@@ -219,7 +221,7 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - serious
      - Budgets restated from the measured rate, with the transistor count
        of each block in the README.
-     - lane_cpu_s (331 s at tt) and the CI time, both in the README.
+     - lane_cpu_s (415 s at tt) and the CI time, both in the README.
    * - R21
      - A 1.3 pF pad budget leaves no return-loss margin at ss with cap high.
      - serious

@@ -228,7 +228,7 @@ Lane run too slow
    1 kohm load.
 
 Lane profile
-   70.2 ns of the lane at tt, against the first cut's 12 ns (schematic).
+   The lane at tt against the first cut's 12 ns (schematic).
 
    ============================ ========== ========== ===========
    Run                          Simulated  Time       Newton
@@ -237,12 +237,13 @@ Lane profile
    first cut, ladder            12 ns      1,320      10,383
    first cut, 50 ohm loads      12 ns      1,192      6,277
    slices, cascade, tt          70.2 ns    4,749      26,811
+   one-inverter latches, tt     78.4 ns    5,391      32,241
    ============================ ========== ========== ===========
 
    The first cut took 498 and 267 CPU s for its 12 ns. The present lane took
-   339 CPU s for 70.2 ns in the sign-off run of a clean-clone CI run, 4.8 s a
-   simulated ns against 41.5 and 22.3. At ff it took 551 s, with 46,341
-   iterations and 765 rejected points against 123 at tt.
+   415 CPU s for 78.4 ns in the sign-off run of a clean-clone CI run, 5.3 s a
+   simulated ns against 41.5 and 22.3. At ff it took 605 s, with 50,822
+   iterations and 1,028 rejected points against 239 at tt.
 
 Calibration
 -----------

@@ -323,7 +323,7 @@ def plot_bathtub(phases, log10_ber, path, title=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=90)
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=90)
     shown = np.maximum(log10_ber, -40)
     axes.plot(phases, shown, color="tab:blue", lw=1.2)
     axes.axhline(-12, color="tab:red", lw=0.8, ls="--")
@@ -332,7 +332,7 @@ def plot_bathtub(phases, log10_ber, path, title=None):
     axes.set_xlabel("sampling phase (UI from the pulse peak)")
     axes.set_ylabel("log10 BER (floor at -40)")
     if title:
-        axes.set_title(title, fontsize=9)
+        axes.set_title(title, fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)

@@ -39,38 +39,55 @@ on the calibration model of its own corner and sample.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| PRBS7 errors at the far end | 0 | 0 | 0 | 0 |
+| PRBS7 errors at the far end, transistors | 0 | 0 | 0 | 0 |
 | bits compared | 129 | 129 | 129 | at least 127 |
-| eye height | 332.8 mV | 299.8 mV | 376.6 mV | at least 80 mV |
-| eye width | 0.820 UI | 0.763 UI | 0.814 UI | at least 0.6 UI |
-| energy | 18.46 pJ/bit | | | at most 28 pJ/bit at tt |
+| eye height, transistors and model | 354.7, 365.8 mV | 301.9, 325.7 mV | 393.6, 394.0 mV | at least 80 mV |
+| eye width, transistors and model | 0.835, 0.852 UI | 0.794, 0.818 UI | 0.825, 0.862 UI | at least 0.6 UI |
+| model error against the transistors, height and width | 3.1, 2.1% | 7.9, 3.0% | 0.1, 4.5% | at most 20% |
+| model BER estimate (decades below 1) and width at 1e-12 | 153.2, 0.635 UI | 120.2, 0.615 UI | 154.1, 0.600 UI | stretch: at least 12 decades |
+| energy, transistors | 18.76 pJ/bit | | | at most 28 pJ/bit at tt |
 | codes found (DCC, pull-up, pull-down) | 67, 27, 27 | 73, 49, 53 | 61, 8, 6 | |
-| lane CPU time | 331 s | 404 s | 517 s | the plan's 600 s at tt |
+| even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 0.976 UI, 1.0 ps, 9.6 ps | 0.973 UI, 1.3 ps, 14.8 ps | 0.980 UI, 1.3 ps, 6.5 ps | |
+| lane CPU time, transient and model block runs | 415 s, 224 s | 396 s, 302 s | 605 s, 228 s | the plan's 600 s at tt |
 | output impedance after calibration, pull-up and pull-down | 49.41, 50.38 ohm | 49.32, 49.45 ohm | 50.00, 50.38 ohm | 45 to 55 ohm |
 | the same over five mismatch samples | 49.28 to 49.85, 49.36 to 50.78 ohm | | | 45 to 55 ohm |
 | differential return loss, worst to 1.25 GHz | 15.08 dB | 14.36 dB | 15.55 dB | at least 12 dB |
 | de-emphasis at Npost 13, at Npost 0, largest step | 9.09, 0.00, 1.16 dB | 9.07, 0.00, 1.16 dB | 9.09, 0.00, 1.16 dB | at least 8, at most 0.2, at most 1.5 dB |
-| duty at clk after correction, 40, 50 and 60% bench clock | 50.18, 50.07, 49.75% | 50.20, 50.39, 50.09% | 49.66, 49.49, 49.55% | 47 to 53% |
-| the same over five mismatch samples, 40 and 60% | 49.95 to 50.28, 49.73 to 49.90% | | | 47 to 53% |
+| duty at clk after correction, 40, 50 and 60% bench clock | 50.20, 50.09, 49.77% | 50.21, 50.40, 50.09% | 49.69, 49.52, 49.60% | 47 to 53% |
+| the same over five mismatch samples, 40 and 60% | 49.97 to 50.30, 49.75 to 49.91% | | | 47 to 53% |
 | logic bench failures, cases, unknown outputs after reset | 0, 8, 0 | | | 0, at least 4, 0 |
 
-Every figure comes from the sign-off run of a clean-clone `.ci/run`
-(`signoff run signoff/lane.toml`), which ran the lane, zcal, driver, dcc and
-logic benches side by side on 8 cores. CPU times varied by up to a half
-between such runs (lane at tt 302 to 452 s), and the other figures repeat
-exactly. At tt the lane's 70.2 ns transient took 4,763 time points and
-26,648 Newton iterations, and at ff 5,657 and 44,517. Of the 46 mW at tt, the
-driver with its selects and predrivers draws 40.2 mW, the tree and retimer
-0.9, the clock buffers 1.1, the dividers 1.1 and dcc_adj with the duty
-detector's comparator 2.8. doc/plots/eye_tt.png shows the far-end eye of that
-run and doc/plots/training_tt.png the codes of its calibration on the model.
-The devices are noiseless in these transients, and 129 compared bits prove no
-low error rate.
+Every figure comes from the sign-off run of the clean-clone `.ci/run` of this
+release (`signoff run signoff/lane.toml`), which ran the lane, model, zcal,
+driver, dcc and logic benches side by side on 8 cores. Transistor figures are
+the schematic lane's and model figures the link model's, both from the lane
+bench at each corner. The model bench printed the same model figures. CPU
+times varied by up to a half between earlier such runs, and the other figures
+repeat exactly. At tt the lane's 78.4 ns transient took 5,391 time points and
+32,241 Newton iterations, and at ff 6,549 and 50,822. Of the 46.9 mW at tt,
+the driver with its selects and predrivers draws 40.5 mW, the tree and
+retimer 1.6, the clock buffers 1.0, the dividers 1.0 and dcc_adj with the
+duty detector's comparator 2.8. doc/plots/eye_tt.png shows the far-end eye of
+that run, doc/plots/training_tt.png the codes of its calibration on the model
+and doc/plots/bathtub_tt.png the model's bathtub. The devices are noiseless in
+these transients, and 129 compared bits prove no low error rate. The BER
+figures are the model's estimate with 2 ps rms random jitter, 5 mV rms noise
+and 10 mV sensitivity, Gaussian tails taken far beyond anything a run could
+count.
 
-The dcc bench's duty is that of clk. clkb reads 49.64 to 50.49% over the same
+The model reads the ss eye 7.9% high in height. Part of it is the lane's
+start: the far end stands at the all-zero level until the first data, and
+the channel's slow tail still pulls the first tens of UI of the window about
+20 mV low, where the model's PRBS7 has run for three periods. The planted
+fault tests/faults/lane_main_wire.patch, a main tap wire estimate ten times
+too large in the lane level only, closes the transistor eye (errors at tt and
+ss, 139.5 mV at ff) while the model's block runs do not see it, and the
+agreement rows fail at every corner.
+
+The dcc bench's duty is that of clk. clkb reads 49.67 to 50.50% over the same
 runs, since the loop balances the averages of clk and clkb rather than
 setting clk alone to 50%. At the found code the averagers' difference on
-transistors agrees with the model within 1.3 mV. One dcc run takes 61 to 93 s
+transistors agrees with the model within 1.3 mV. One dcc run takes 66 to 103 s
 of CPU, against the plan's 90 s, because each code is held four periods.
 
 | Block | Kit transistors |
@@ -141,10 +158,21 @@ On a fresh machine:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. A whole `.ci/run` on a clean clone with 8 cores took 12.2, 11.9,
-15.5 and 12.3 minutes in four runs of this release, of which the short tests
-took 1.1 to 1.8. The slowest run's benches took about a third more CPU time
-throughout.
+above run. A whole `.ci/run` on a clean clone with 8 cores and an empty HOME
+took 43.1 minutes for this release, against an aim of 30: 1.3 minutes of
+short tests, 15.4 of sign-off benches and 26.3 of planted faults. The lane
+fault reruns the whole lane bench, with its calibration and model block runs,
+at each corner after the benches, and the lane bench takes up to 17 minutes
+at ff.
+
+The crossings of the supply and temperature ranges that the locked corners do
+not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
+opposite corner from the transistors) are run outside CI by `make crossings`,
+and doc/runs/crossings.txt holds its record. No block stopped working and no
+row of the specification was missed there. Two of the plan's own budgets
+were: the zcal replica's trim step reaches 1.56% at ss_cold and 1.40% at
+ff_passives_high against 1.25%, and the dcc_adj step 0.49% at ss against
+0.45%. Both are in signoff/pending.
 
 ## Link model
 
