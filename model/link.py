@@ -289,8 +289,11 @@ def ber_decades(log10_ber):
 
 
 def open_width(phases, log10_ber, target=-12.0):
-    """Circular span of phases, in UI, whose error rate is below 10**target."""
+    """Circular span of phases, in UI, whose error rate is below 10**target. The phases
+    cover one UI evenly."""
     below = np.asarray(log10_ber) < target
+    if np.asarray(phases).shape != below.shape or below.size < 2:
+        raise ValueError("phases and error rates must be equal vectors over one UI")
     if not below.any():
         return 0.0
     if below.all():
