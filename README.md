@@ -159,11 +159,12 @@ On a fresh machine:
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
 above run. A whole `.ci/run` on a clean clone with 8 cores and an empty HOME
-took 43.1 minutes for this release, against an aim of 30: 1.3 minutes of
-short tests, 15.4 of sign-off benches and 26.3 of planted faults. The lane
-fault reruns the whole lane bench, with its calibration and model block runs,
-at each corner after the benches, and the lane bench takes up to 17 minutes
-at ff.
+took 43.1 and 41.0 minutes in two runs of this release, against an aim of 30:
+1.1 to 1.3 minutes of short tests, 15.4 of sign-off benches and 24.5 to 26.3
+of planted faults. The lane fault reruns the whole lane bench, with its
+calibration and model block runs, at each corner after the benches, and the
+lane bench takes up to 17 minutes at ff. Every figure of the two runs was the
+same, apart from CPU times.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
