@@ -90,8 +90,9 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - Budget restated. The plain circuit fault goes on a short bench.
      - The CPU time of one lane run is printed by the lane bench
        (lane_cpu_s): 415 s at tt for 78.4 ns. A whole clean-clone CI run
-       took 43.1 minutes on 8 cores, 26.3 of them in the planted faults, of
-       which the lane fault reruns the lane bench at every corner (README).
+       took 41.0 to 43.1 minutes on 8 cores, 24.5 to 26.3 of them in the
+       planted faults, of which the lane fault reruns the lane bench at
+       every corner (README).
    * - R7
      - A time-out to mid-scale turns a near miss at a range end into a large
        error.
@@ -189,9 +190,10 @@ and a short tree bench at tt, and of the revised plan with small decks.
      - CI holds the sign-off run and short tests. The sweeps are make
        targets (tree, clocks, driver, trims) with their output kept in
        doc/runs.
-     - A clean-clone CI run took 43.1 minutes on 8 cores, 1.3 minutes of it
-       in the project's own tests (README). The sign-off benches took 15.4
-       and the planted faults 26.3, against the aim of 30 minutes.
+     - A clean-clone CI run took 41.0 to 43.1 minutes on 8 cores, 1.1 to
+       1.3 minutes of it in the project's own tests (README). The sign-off
+       benches took 15.4 and the planted faults 24.5 to 26.3, against the
+       aim of 30 minutes.
    * - R17
      - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
        seed, and the cell list and corners are written more than once.
