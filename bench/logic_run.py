@@ -14,7 +14,6 @@ LOOPS = ("dcc", "zpu", "zpd")
 WIDTHS = {"dcc": 7, "zpu": 6, "zpd": 6}
 MID = {"dcc": 64, "zpu": 32, "zpd": 32}
 LIMITS = {"dcc": 128, "zpu": 64, "zpd": 64}
-INTERVALS = {"zcal": 4, "dcc": 16}
 TAPS = ("pre", "main", "post")
 SLICES = 7
 PRESETS = 16
@@ -23,6 +22,39 @@ STATUS_BITS = ("busy", "dcc_done", "dcc_timeout", "zpu_done", "zpu_timeout",
                "zpd_done", "zpd_timeout", "drv_en")
 
 FINISH_LINE = re.compile(r"\S+:\d+: \$finish(\(\d+\))? called at \d+ \(\S+\)")
+
+# reset values of the TIMING register, set once in the RTL
+TIMING_HEADER = RTL / "calibration.svh"
+INTERVAL_LINE = re.compile(r"localparam logic \[7:0\] (ZCAL|DCC)_INTERVAL = 8'd(\d+);")
+
+
+def read_intervals(path=TIMING_HEADER):
+    """ZCAL and DCC decision intervals at reset, from their localparam lines in the header.
+    A missing, repeated or garbled line, or a value outside 1 to 255, raises ValueError."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no timing header {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if "_INTERVAL" not in line:
+            continue
+        match = INTERVAL_LINE.fullmatch(line.strip())
+        if not match:
+            raise ValueError(f"{path}:{number}: {line.strip()!r} is not an interval line")
+        key = match[1].lower()
+        value = int(match[2])
+        if key in found:
+            raise ValueError(f"{path}:{number}: {key} interval given twice")
+        if not 1 <= value <= 255:
+            raise ValueError(f"{path}:{number}: {key} interval {value} is outside 1 to 255")
+        found[key] = value
+    missing = {"zcal", "dcc"} - set(found)
+    if missing:
+        raise ValueError(f"{path}: no {' or '.join(sorted(missing))} interval")
+    return found
+
+
+INTERVALS = read_intervals()
 
 
 def tool(name):

@@ -23,7 +23,7 @@ CASES = ROOT / "tests" / "cases" / "logic"
 
 REASONS_PRINTED = 20
 MAX_PRESETS = 64
-CASE_KEYS = {"about", "presets", "timing"}
+CASE_KEYS = {"about", "presets", "timing", "curves", "restart", "override"}
 CASE_LINE = re.compile(r"case_(cycles|failures) = (\d+)")
 FAIL_LINE = re.compile(r"fail \S+: .+")
 RESET_LINE = re.compile(r"reset_(outputs|unknowns) = (\d+)")
@@ -55,13 +55,44 @@ def read_case(folder):
             isinstance(p, int) and not isinstance(p, bool) and 0 <= p < logic_run.PRESETS
             for p in presets) or len(presets) > MAX_PRESETS:
         raise CaseError(f"{folder.name}: presets {presets!r} are not up to {MAX_PRESETS} indices 0 to 15")
+    restart = settings.get("restart", False)
+    if not isinstance(restart, bool):
+        raise CaseError(f"{folder.name}: restart {restart!r} is not true or false")
+    override = read_override(folder.name, settings.get("override"))
+    curve_folder = read_curve_folder(folder, settings.get("curves"))
     try:
         timing = logic_run.check_intervals(settings.get("timing", {}))
-        curves = logic_run.read_curves(folder)
+        curves = logic_run.read_curves(curve_folder)
     except ValueError as error:
         raise CaseError(f"{folder.name}: {error}") from error
-    return {"name": folder.name, "folder": folder.resolve(), "about": about,
-            "presets": presets, "timing": timing, "curves": curves}
+    return {"name": folder.name, "folder": curve_folder.resolve(), "about": about,
+            "presets": presets, "timing": timing, "curves": curves, "restart": restart,
+            "override": override}
+
+
+def read_override(name, override):
+    """An override written during one loop's search: {loop = "zpu", code = 20}."""
+    if override is None:
+        return None
+    if not isinstance(override, dict) or set(override) != {"loop", "code"}:
+        raise CaseError(f"{name}: override {override!r} is not {{loop, code}}")
+    try:
+        logic_run.check_code(override["loop"], override["code"])
+    except (ValueError, TypeError) as error:
+        raise CaseError(f"{name}: override: {error}") from error
+    return dict(override)
+
+
+def read_curve_folder(folder, other):
+    """The folder that holds a case's curves: its own, or a sibling case's named by curves."""
+    if other is None:
+        return folder
+    if not isinstance(other, str) or not other or "/" in other or other in (".", "..", folder.name):
+        raise CaseError(f"{folder.name}: curves {other!r} is not another case's name")
+    own = sorted(path.name for path in folder.glob("*.mem"))
+    if own:
+        raise CaseError(f"{folder.name}: curves names {other}, but the folder holds {own}")
+    return folder.parent / other
 
 
 def case_folders(cases):
@@ -101,6 +132,11 @@ def run_case(image, case, folder):
     arguments = [f"+case={case['name']}", f"+curves={case['folder']}", f"+reasons={REASONS_PRINTED}",
                  f"+max_cycles={logic_run.max_cycles(case['timing'])}"]
     arguments += [f"+{key}_interval={value}" for key, value in case["timing"].items()]
+    if case["restart"]:
+        arguments.append("+restart=1")
+    if case["override"]:
+        loop = logic_run.LOOPS.index(case["override"]["loop"])
+        arguments += [f"+override={loop}", f"+forced={case['override']['code']}"]
     if case["presets"]:
         presets = folder / "presets.mem"
         presets.write_text("".join(f"{index:x}\n" for index in case["presets"]))
@@ -126,10 +162,10 @@ def reset_test(folder, rtl=logic_run.RTL):
     return parse_reset(logic_run.simulate(image))
 
 
-def run(cases=CASES, folder=None):
+def run(cases=CASES, folder=None, rtl=logic_run.RTL):
     """Every case folder, then the reset test. Returns failures, cases and reset_unknowns."""
     folder = Path(folder or ROOT / "build" / "logic" / "bench").resolve()
-    image = logic_run.compile_bench(folder, "logic_bench")
+    image = logic_run.compile_bench(folder, "logic_bench", rtl)
     failures = 0
     count = 0
     for case_folder in case_folders(cases):
@@ -145,7 +181,7 @@ def run(cases=CASES, folder=None):
         for reason in reasons:
             print(reason, file=sys.stderr)
         print(f"case {case['name']}: {case_failures} failed checks in {cycles} cycles ({case['about']})")
-    unknowns = reset_test(folder / "reset")
+    unknowns = reset_test(folder / "reset", rtl)
     return {"failures": failures, "cases": count, "reset_unknowns": unknowns}
 
 

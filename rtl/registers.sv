@@ -6,6 +6,7 @@ module registers (
     input  logic        we,
     output logic [31:0] rdata,
     output logic        start,
+    output logic        start_write,
     output logic        drv_enable,
     output logic        prbs_enable,
     output logic [3:0]  preset,
@@ -21,6 +22,8 @@ module registers (
     input  logic [5:0]  zpd_code
 );
 
+    `include "calibration.svh"
+
     localparam logic [1:0] CTRL = 2'd0;
     localparam logic [1:0] STATUS = 2'd1;
     localparam logic [1:0] CODES = 2'd2;
@@ -29,6 +32,7 @@ module registers (
     // word registers, addr[1:0] ignored
     logic [1:0] index;
     assign index = addr[3:2];
+    assign start_write = we && index == CTRL && wdata[0];
 
     always_ff @(posedge ck or negedge rst_n) begin
         if (!rst_n) begin
@@ -40,10 +44,10 @@ module registers (
             dcc_forced <= 7'd64;
             zpu_forced <= 6'd32;
             zpd_forced <= 6'd32;
-            zcal_interval <= 8'd4;
-            dcc_interval <= 8'd16;
+            zcal_interval <= ZCAL_INTERVAL;
+            dcc_interval <= DCC_INTERVAL;
         end else begin
-            start <= we && index == CTRL && wdata[0];
+            start <= start_write;
             if (we) begin
                 case (index)
                     CTRL: begin

@@ -6,6 +6,7 @@ module search #(
     input  logic             rst_n,
     input  logic             clear,
     input  logic             start,
+    input  logic             stop,
     input  logic             decide,
     input  logic             step_down,
     output logic [WIDTH-1:0] code,
@@ -37,6 +38,9 @@ module search #(
             timeout <= 1'b0;
             count <= '0;
             stepped <= 1'b0;
+        end else if (busy && stop) begin
+            busy <= 1'b0;
+            code <= MID;
         end else if (busy && decide) begin
             if (stepped && step_down != last_down) begin
                 busy <= 1'b0;

@@ -18,6 +18,8 @@ module sequencer (
     output logic [5:0] status
 );
 
+    `include "calibration.svh"
+
     // step values index the override bits of CTRL
     typedef enum logic [1:0] {
         STEP_DCC,
@@ -33,6 +35,8 @@ module sequencer (
     logic       decide;
     logic       skip;
     logic       finished;
+    logic       restart;
+    logic [RESTART_HOLD-1:0] pending;
 
     logic [6:0] dcc_found;
     logic [5:0] zpu_found;
@@ -54,7 +58,18 @@ module sequencer (
                       || (step == STEP_ZPD && !zpd_busy);
 
     assign decide = !launch && step != STEP_DONE && waited >= interval - 8'd1;
-    assign busy = step != STEP_DONE;
+    assign busy = step != STEP_DONE || start || pending != '0;
+
+    // drv_en falls as start is written, and the codes stay put for RESTART_HOLD
+    // cycles more, so the last word does not leave on mid-scale codes
+    always_ff @(posedge ck or negedge rst_n) begin
+        if (!rst_n)
+            pending <= '0;
+        else
+            pending <= (pending << 1) | RESTART_HOLD'(start);
+    end
+
+    assign restart = pending[RESTART_HOLD-1];
 
     always_ff @(posedge ck or negedge rst_n) begin
         if (!rst_n) begin
@@ -64,7 +79,7 @@ module sequencer (
             zsel <= 1'b0;
         end else begin
             zsel <= step == STEP_ZPD;
-            if (start) begin
+            if (restart) begin
                 step <= STEP_DCC;
                 launch <= 1'b1;
                 waited <= '0;
@@ -78,7 +93,7 @@ module sequencer (
                 end
             end else if (step != STEP_DONE) begin
                 waited <= decide ? 8'd0 : waited + 8'd1;
-                if (finished) begin
+                if (finished || skip) begin
                     step <= step_t'(step + 2'd1);
                     launch <= step != STEP_ZPD;
                 end
@@ -86,25 +101,25 @@ module sequencer (
         end
     end
 
-    // searches
+    // searches; an override set during a search ends it
     search #(.WIDTH(7), .LIMIT(128)) dcc_search (
-        .ck(ck), .rst_n(rst_n), .clear(start),
-        .start(launch && step == STEP_DCC && !skip),
+        .ck(ck), .rst_n(rst_n), .clear(restart),
+        .start(launch && step == STEP_DCC && !skip), .stop(!launch && skip && step == STEP_DCC),
         .decide(decide && step == STEP_DCC), .step_down(cmp_dcc),
         .code(dcc_found), .busy(dcc_busy), .done(dcc_done), .timeout(dcc_timeout)
     );
 
     search #(.WIDTH(6), .LIMIT(64)) zpu_search (
-        .ck(ck), .rst_n(rst_n), .clear(start),
-        .start(launch && step == STEP_ZPU && !skip),
+        .ck(ck), .rst_n(rst_n), .clear(restart),
+        .start(launch && step == STEP_ZPU && !skip), .stop(!launch && skip && step == STEP_ZPU),
         .decide(decide && step == STEP_ZPU), .step_down(cmp_zcal),
         .code(zpu_found), .busy(zpu_busy), .done(zpu_done), .timeout(zpu_timeout)
     );
 
     // a high comparator in the pull-down step asks for a higher code
     search #(.WIDTH(6), .LIMIT(64)) zpd_search (
-        .ck(ck), .rst_n(rst_n), .clear(start),
-        .start(launch && step == STEP_ZPD && !skip),
+        .ck(ck), .rst_n(rst_n), .clear(restart),
+        .start(launch && step == STEP_ZPD && !skip), .stop(!launch && skip && step == STEP_ZPD),
         .decide(decide && step == STEP_ZPD), .step_down(!cmp_zcal),
         .code(zpd_found), .busy(zpd_busy), .done(zpd_done), .timeout(zpd_timeout)
     );

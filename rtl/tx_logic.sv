@@ -21,6 +21,7 @@ module tx_logic (
 );
 
     logic        start;
+    logic        start_write;
     logic        drv_enable;
     logic        prbs_enable;
     logic [3:0]  preset;
@@ -42,8 +43,8 @@ module tx_logic (
     registers regs (
         .ck(ck78), .rst_n(rst_n),
         .addr(bus_addr), .wdata(bus_wdata), .we(bus_we), .rdata(bus_rdata),
-        .start(start), .drv_enable(drv_enable), .prbs_enable(prbs_enable),
-        .preset(preset), .override(override),
+        .start(start), .start_write(start_write),
+        .drv_enable(drv_enable), .prbs_enable(prbs_enable), .preset(preset), .override(override),
         .dcc_forced(dcc_forced), .zpu_forced(zpu_forced), .zpd_forced(zpd_forced),
         .zcal_interval(zcal_interval), .dcc_interval(dcc_interval),
         .status({drv_en, loop_status, busy}),
@@ -72,7 +73,7 @@ module tx_logic (
         if (!rst_n)
             drv_en <= 1'b0;
         else
-            drv_en <= drv_enable && !busy;
+            drv_en <= drv_enable && !busy && !start_write;
     end
 
     // data path

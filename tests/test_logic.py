@@ -8,6 +8,7 @@ import sys
 import pytest
 
 from bench import driver_tb, gen_presets, logic_run, logic_tb, prbs
+from model import cases as model_cases
 
 ROOT = logic_run.ROOT
 BUILD = ROOT / "build" / "logic"
@@ -95,7 +96,7 @@ def test_calibrate_converges_on_step_curves():
 
     trace = found["trace"]
     assert [entry for entry in trace if entry[0] == 0] == [(0, "dcc", 64), (0, "zpu", 32), (0, "zpd", 32)]
-    for loop, interval in (("dcc", 16), ("zpu", 4), ("zpd", 4)):
+    for loop, interval in (("dcc", 16), ("zpu", 10), ("zpd", 10)):
         steps = moves(trace, loop)
         assert all(b[0] - a[0] == interval for a, b in zip(steps, steps[1:])), loop
         assert all(abs(b[1] - a[1]) == 1 for a, b in zip(steps, steps[1:])), loop
@@ -124,7 +125,7 @@ def test_stuck_comparator_times_out_to_mid_scale(loop, level):
     assert found[loop] == logic_run.MID[loop]
     assert found[f"{loop}_timeout"] == 1 and found[f"{loop}_done"] == 0
     steps = moves(found["trace"], loop)
-    interval = 16 if loop == "dcc" else 4
+    interval = logic_run.INTERVALS["dcc" if loop == "dcc" else "zcal"]
     assert steps[-1][0] - steps[0][0] == (logic_run.LIMITS[loop] - 1) * interval
     others = [name for name in logic_run.LOOPS if name != loop]
     assert all(found[f"{name}_done"] for name in others)
@@ -147,6 +148,45 @@ def test_decision_interval_from_timing():
     assert {b[0] - a[0] for a, b in zip(dcc_steps, dcc_steps[1:])} == {4}
     assert {b[0] - a[0] for a, b in zip(zpu_steps, zpu_steps[1:])} == {6}
     assert found["dcc"] == 49
+
+
+# a decision uses the strobe three cycles before it, and five time constants of the
+# zcal comparator input (17 ns each at ss) need 7 cycles of 12.8 ns before that strobe
+def test_intervals_come_from_the_rtl_header():
+    assert logic_run.INTERVALS == {"zcal": 10, "dcc": 16}
+    assert logic_run.max_cycles() == 128 * 16 + 128 * 10 + 100
+    assert logic_run.max_cycles({"zcal": 2}) == 128 * 16 + 128 * 4 + 100
+    for source in ("registers.sv", "tb/logic_bench.sv", "tb/calibrate_tb.sv"):
+        text = (ROOT / "rtl" / source).read_text()
+        assert '`include "calibration.svh"' in text, source
+        assert not re.search(r"8'd4\b|: 4\)|: 16\)", text), source
+
+
+INTERVAL_HEADER = ("// reset values\n"
+                   "localparam logic [7:0] ZCAL_INTERVAL = 8'd10;\n"
+                   "localparam logic [7:0] DCC_INTERVAL = 8'd16;\n"
+                   "localparam int RESTART_HOLD = 2;\n")
+
+
+@pytest.mark.parametrize("text, message", [
+    (INTERVAL_HEADER.replace("localparam logic [7:0] ZCAL_INTERVAL = 8'd10;\n", ""), "no zcal interval"),
+    (INTERVAL_HEADER.replace("DCC_INTERVAL = 8'd16", "DCC_INTERVAL = 8'd1G"), "not an interval line"),
+    (INTERVAL_HEADER.replace("8'd10;", "8'd10"), "not an interval line"),
+    (INTERVAL_HEADER + "localparam logic [7:0] ZCAL_INTERVAL = 8'd12;\n", "given twice"),
+    (INTERVAL_HEADER.replace("8'd16", "8'd0"), "outside 1 to 255"),
+    (INTERVAL_HEADER.replace("8'd10", "8'd300"), "outside 1 to 255"),
+])
+def test_interval_parser_is_strict(tmp_path, text, message):
+    header = tmp_path / "calibration.svh"
+    header.write_text(INTERVAL_HEADER)
+    assert logic_run.read_intervals(header) == {"zcal": 10, "dcc": 16}
+    header.write_text(INTERVAL_HEADER.replace("8'd10", "8'd7").replace("8'd16", "8'd9"))
+    assert logic_run.read_intervals(header) == {"zcal": 7, "dcc": 9}
+    header.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        logic_run.read_intervals(header)
+    with pytest.raises(ValueError, match="no timing header"):
+        logic_run.read_intervals(tmp_path / "none.svh")
 
 
 @pytest.mark.parametrize("curves, message", [
@@ -254,20 +294,113 @@ def write_case(root, name, pu, pd, dcc, settings=""):
     return folder
 
 
-def synthetic_cases(root):
+def shared_case(root, name, settings):
+    folder = root / name
+    folder.mkdir(parents=True)
+    (folder / "case.toml").write_text(f'about = "{name.replace("_", " ")}"\ncurves = "nominal"\n{settings}')
+    return folder
+
+
+def synthetic_cases(root, bus_cases=False):
     shutil.rmtree(root, ignore_errors=True)
     write_case(root, "nominal", PU, PD, DCC, "presets = [0, 6, 13, 14, 15]\n")
     write_case(root, "near_ends", step(64, 1), pd_curve(lambda row: 63), step(128, 127),
                "timing = {zcal = 6, dcc = 9}\n")
     write_case(root, "stuck_high", [1] * 64, [1] * 4096, [1] * 128)
     write_case(root, "stuck_low", [0] * 64, [0] * 4096, [0] * 128, "timing = {zcal = 2, dcc = 5}\n")
+    if bus_cases:
+        shared_case(root, "restart", "restart = true\n")
+        for loop, code in (("dcc", 100), ("zpu", 10), ("zpd", 50)):
+            shared_case(root, f"override_{loop}", f'override = {{loop = "{loop}", code = {code}}}\n')
     return root
 
 
 def test_logic_bench_passes_synthetic_cases():
-    cases = synthetic_cases(BUILD / "cases")
+    cases = synthetic_cases(BUILD / "cases", bus_cases=True)
     figures = logic_tb.run(cases, BUILD / "bench")
-    assert figures == {"failures": 0, "cases": 4, "reset_unknowns": 0}
+    assert figures == {"failures": 0, "cases": 8, "reset_unknowns": 0}
+
+
+def bench_on_changed_rtl(name, source, changes):
+    """Failure reasons by case of the logic bench, on the synthetic cases with their bus
+    writes, of a copy of the RTL with (old, new) text changes in one source."""
+    rtl = BUILD / name / "rtl"
+    shutil.rmtree(rtl.parent, ignore_errors=True)
+    shutil.copytree(ROOT / "rtl", rtl)
+    text = (rtl / source).read_text()
+    for old, new in changes:
+        assert old in text, old
+        text = text.replace(old, new)
+    (rtl / source).write_text(text)
+    cases = synthetic_cases(BUILD / name / "cases", bus_cases=True)
+    folder = BUILD / name / "run"
+    image = logic_run.compile_bench(folder, "logic_bench", rtl)
+    failed = {}
+    for case_folder in logic_tb.case_folders(cases):
+        case = logic_tb.read_case(case_folder)
+        failures, _, reasons = logic_tb.run_case(image, case, folder / case["name"])
+        if failures:
+            failed[case["name"]] = reasons
+    return failed
+
+
+OVERRIDES = {"override_dcc", "override_zpu", "override_zpd"}
+NO_STOP = (".stop(!launch && skip && step ==", ".stop(1'b0 && step ==")
+NO_SKIP = ("if (finished || skip)", "if (finished)")
+
+
+# each change undoes one part of the restart and override fixes
+@pytest.mark.parametrize("name, source, changes, cases, reason", [
+    ("late_drv_en", "tx_logic.sv", [(" && !start_write;", ";")], {"restart"},
+     r"drv_en high at cycle \d+, as start was written"),
+    ("short_hold", "calibration.svh", [("RESTART_HOLD = 2", "RESTART_HOLD = 1")], {"restart"},
+     r"codes moved at the restart 6\.7 ns after the last data"),
+    ("no_stop", "sequencer.sv", [NO_STOP], OVERRIDES, r"once its override is cleared, not mid-scale"),
+    ("no_skip", "sequencer.sv", [NO_SKIP], OVERRIDES,
+     r"code first moved at cycle \d+, \w+ override|zsel high at cycle \d+ outside"),
+    ("running", "sequencer.sv", [NO_STOP, NO_SKIP], OVERRIDES,
+     r"overridden during its search, but done \d time-out 1|zsel high at cycle \d+ outside"),
+])
+def test_logic_bench_sees_each_restart_and_override_fix_undone(name, source, changes, cases, reason):
+    failed = bench_on_changed_rtl(f"undone_{name}", source, changes)
+    assert set(failed) == cases
+    for case in cases:
+        assert any(re.search(reason, line) for line in failed[case]), failed[case]
+
+
+@pytest.mark.parametrize("settings, message", [
+    ('curves = "restart"\n', "holds"),
+    ('curves = "none"\n', "no curve file"),
+    ('curves = "override_dcc"\nrestart = 1\n', "not true or false"),
+    ('curves = "nominal"\noverride = {loop = "ffe", code = 1}\n', "unknown loop"),
+    ('curves = "nominal"\noverride = {loop = "zpu", code = 64}\n', "outside 0 to 63"),
+    ('curves = "nominal"\noverride = {loop = "zpu"}\n', "is not"),
+    ('curves = "../nominal"\n', "not another case"),
+])
+def test_case_reader_checks_bus_settings(tmp_path, settings, message):
+    cases = synthetic_cases(tmp_path / "cases", bus_cases=True)
+    case = logic_tb.read_case(cases / "override_zpu")
+    assert case["override"] == {"loop": "zpu", "code": 10} and case["folder"] == (cases / "nominal").resolve()
+    assert logic_tb.read_case(cases / "restart")["restart"] is True
+    folder = cases / "odd"
+    if message == "holds":
+        logic_run.write_curves(folder, PU, PD, DCC)
+    else:
+        folder.mkdir()
+    (folder / "case.toml").write_text(f'about = "odd"\n{settings}')
+    with pytest.raises(logic_tb.CaseError, match=message):
+        logic_tb.read_case(folder)
+
+
+def test_bus_cases_are_as_model_cases_writes_them():
+    shared = model_cases.shared_cases()
+    assert set(shared) == {"recalibration", "override_dcc", "override_zpu", "override_zpd"}
+    for name, (about, curves, settings) in shared.items():
+        folder = model_cases.CASES / name
+        assert curves is None and not list(folder.glob("*.mem")), name
+        assert (folder / "case.toml").read_text() == model_cases.case_text(about, settings), name
+        case = logic_tb.read_case(folder)
+        assert case["folder"] == (model_cases.CASES / "nominal").resolve()
 
 
 @pytest.mark.parametrize("damage", ["missing", "short", "character", "toml"])

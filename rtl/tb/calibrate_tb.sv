@@ -3,6 +3,7 @@
 module calibrate_tb;
 
     `include "harness.svh"
+    `include "calibration.svh"
 
     logic       pu_curve [0:63];
     logic       pd_curve [0:4095];
@@ -60,10 +61,10 @@ module calibrate_tb;
         if (override != 0 || zcal_interval != 0 || dcc_interval != 0) begin
             bus_write(CODES, {9'd0, 7'(forced_dcc), 2'd0, 6'(forced_zpd), 2'd0, 6'(forced_zpu)});
             if (zcal_interval != 0 || dcc_interval != 0)
-                bus_write(TIMING, {16'd0, 8'(dcc_interval != 0 ? dcc_interval : 16),
-                                   8'(zcal_interval != 0 ? zcal_interval : 4)});
+                bus_write(TIMING, {16'd0, dcc_interval != 0 ? 8'(dcc_interval) : DCC_INTERVAL,
+                                   zcal_interval != 0 ? 8'(zcal_interval) : ZCAL_INTERVAL});
             bus_write(CTRL, {21'd0, 3'(override), 4'd0, 4'b0011});
-            repeat (2) @(negedge ck78);
+            repeat (RESTART_HOLD + 2) @(negedge ck78);
         end
         origin = cycle;
         last_dcc = dcc;

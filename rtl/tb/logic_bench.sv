@@ -3,6 +3,7 @@
 module logic_bench;
 
     `include "harness.svh"
+    `include "calibration.svh"
 
     // preset table, typed in rather than read from the generated file
     int    npre_table [0:15] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 2};
@@ -13,6 +14,11 @@ module logic_bench;
     int    size [0:2] = '{128, 64, 64};
     int    limit [0:2] = '{128, 64, 64};
     string name [0:2] = '{"dcc", "zpu", "zpd"};
+    int    mid [0:2] = '{64, 32, 32};
+
+    // the last word still crosses the tree and driver after it leaves d, so a
+    // restart may move the codes only a ck78 cycle after d last carried data
+    real   drain_ns = 12.8;
 
     logic  pu_curve [0:63];
     logic  pd_curve [0:4095];
@@ -28,6 +34,9 @@ module logic_bench;
     int    interval [0:2];
     int    failures = 0;
     int    reasons = 0;
+    bit    restart = 0;
+    int    override_loop = -1;
+    int    forced = 0;
 
     // events seen by the monitors, cycle numbers, -1 until seen
     int    ended [0:2] = '{-1, -1, -1};
@@ -40,6 +49,12 @@ module logic_bench;
     int    code_now [0:2];
     int    code_before [0:2];
     int    stalls = 0;
+    int    restart_cycle = -1;
+    int    override_cycle = -1;
+    int    release_cycle = -1;
+    bit    clearing = 0;
+    bit    moved;
+    real   data_until = 0.0;
     logic [3:0] read_addr = '0;
     logic [5:0] zpu_code;
     real   last_edge = 0.0;
@@ -100,6 +115,54 @@ module logic_bench;
     // codes, sequence order and decision interval
     always @(negedge ck78) if (rst_n) begin
         code_now = '{int'(dcc), int'(zpu_code), int'(zpd)};
+        moved = code_now[0] != code_before[0] || code_now[1] != code_before[1]
+                || code_now[2] != code_before[2];
+
+        // start written at the last edge: the driver stops before any code moves,
+        // and the monitors begin the second calibration
+        if (cycle == restart_cycle) begin
+            if (drv_en)
+                fail($sformatf("drv_en high at cycle %0d, as start was written", cycle));
+            if (moved)
+                fail($sformatf("codes moved at cycle %0d, as start was written", cycle));
+            ended = '{-1, -1, -1};
+            first_change = '{-1, -1, -1};
+            last_change = '{-1, -1, -1};
+            changes = '{0, 0, 0};
+            idle_at = -1;
+            enabled_at = -1;
+            clearing = 1;
+        end
+        if (clearing && moved) begin
+            if (code_now[0] != mid[0] || code_now[1] != mid[1] || code_now[2] != mid[2])
+                fail($sformatf("codes %0d %0d %0d at the restart, not mid-scale",
+                               code_now[0], code_now[1], code_now[2]));
+            if (last_edge - data_until < drain_ns)
+                fail($sformatf("codes moved at the restart %.1f ns after the last data at d",
+                               last_edge - data_until));
+            clearing = 0;
+            restarted_at = cycle;
+        end
+
+        // override written at the last edge: its step ends on the forced code
+        if (cycle == override_cycle) begin
+            if (ended[override_loop] >= 0)
+                fail($sformatf("%s step ended before its override", name[override_loop]));
+            if (code_now[override_loop] != forced)
+                fail($sformatf("%s code %0d after its override, not %0d", name[override_loop],
+                               code_now[override_loop], forced));
+            ended[override_loop] = cycle;
+            code_before[override_loop] = code_now[override_loop];
+        end
+
+        // override cleared at the last edge: the ended search left mid-scale behind it
+        if (cycle == release_cycle) begin
+            if (code_now[override_loop] != mid[override_loop])
+                fail($sformatf("%s code %0d once its override is cleared, not mid-scale",
+                               name[override_loop], code_now[override_loop]));
+            code_before[override_loop] = code_now[override_loop];
+        end
+
         for (int loop = 0; loop < 3; loop++) begin
             if (code_now[loop] != code_before[loop] && cycle > restarted_at) begin
                 if (loop > 0 && (ended[loop - 1] < 0 || cycle <= ended[loop - 1]))
@@ -121,7 +184,7 @@ module logic_bench;
             code_before[loop] = code_now[loop];
         end
 
-        if (read_addr == STATUS && cycle > restarted_at + 2) begin
+        if (read_addr == STATUS && cycle > restarted_at + 2 && !clearing) begin
             for (int loop = 0; loop < 3; loop++)
                 if (ended[loop] < 0 && (bus_rdata[1 + 2 * loop] || bus_rdata[2 + 2 * loop]))
                     ended[loop] = cycle;
@@ -136,9 +199,13 @@ module logic_bench;
             fail($sformatf("drv_en high at cycle %0d during calibration", cycle));
     end
 
-    // the serialiser input stays static until the driver is enabled
-    always @(negedge ck156) if (rst_n && enabled_at < 0 && d !== 16'd0)
-        fail($sformatf("d %h before drv_en", d));
+    // the serialiser input stays static until the driver is enabled, but for the
+    // last word before a restart; d holds until the next rising edge of ck156
+    always @(negedge ck156) if (rst_n && d !== 16'd0) begin
+        data_until = $realtime + 3.2;
+        if (enabled_at < 0 && !clearing)
+            fail($sformatf("d %h before drv_en", d));
+    end
 
     task automatic check_loop(input int loop, input int pu_code, input logic [31:0] status,
                               input int code);
@@ -164,6 +231,41 @@ module logic_bench;
                 fail($sformatf("%s timed out %0d cycles after its first step, not %0d decisions",
                                name[loop], last_change[loop] - first_change[loop], limit[loop]));
         end
+    endtask
+
+    task automatic check_forced(input int loop, input logic [31:0] status, input int code);
+        if (status[1 + 2 * loop] || status[2 + 2 * loop])
+            fail($sformatf("%s overridden during its search, but done %b time-out %b", name[loop],
+                           status[1 + 2 * loop], status[2 + 2 * loop]));
+        if (code != forced)
+            fail($sformatf("%s code %0d, forced %0d", name[loop], code, forced));
+        if (loop < 2) begin
+            if (first_change[loop + 1] < 0
+                || first_change[loop + 1] - override_cycle > interval[loop + 1] + 2)
+                fail($sformatf("%s code first moved at cycle %0d, %s override at cycle %0d",
+                               name[loop + 1], first_change[loop + 1], name[loop], override_cycle));
+        end else if (idle_at - override_cycle > 4) begin
+            fail($sformatf("sequence ended at cycle %0d, zpd override at cycle %0d",
+                           idle_at, override_cycle));
+        end
+    endtask
+
+    // a CTRL write whose edge the monitors know of ahead of it
+    typedef enum {OVERRIDE, RELEASE, RESTART} mark_t;
+
+    task automatic write_marked(input logic [31:0] data, input mark_t mark);
+        @(negedge ck78);
+        case (mark)
+            OVERRIDE: override_cycle = cycle + 1;
+            RELEASE: release_cycle = cycle + 1;
+            default: restart_cycle = cycle + 1;
+        endcase
+        bus_addr = CTRL;
+        bus_wdata = data;
+        bus_we = 1'b1;
+        @(negedge ck78);
+        bus_we = 1'b0;
+        bus_addr = STATUS;
     endtask
 
     task automatic check_preset(input int index);
@@ -193,41 +295,16 @@ module logic_bench;
             fail($sformatf("drv_en low after writing preset %0d", index));
     endtask
 
-    initial begin
+    // one calibration sequence from cycle since: its outcome, then user words at d
+    task automatic check_sequence(input int since, output bit complete);
         logic [31:0] status;
         logic [31:0] codes;
         int          low_seen;
         logic [15:0] low;
 
-        if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case name");
-        if (!$value$plusargs("curves=%s", folder)) $fatal(1, "no +curves folder");
-        if (!$value$plusargs("max_cycles=%d", max_cycles)) $fatal(1, "no +max_cycles");
-        if (!$value$plusargs("reasons=%d", reasons)) $fatal(1, "no +reasons");
-        void'($value$plusargs("zcal_interval=%d", zcal_interval));
-        void'($value$plusargs("dcc_interval=%d", dcc_interval));
-        if ($value$plusargs("presets=%s", preset_file)) begin
-            if (!$value$plusargs("preset_count=%d", preset_count)) $fatal(1, "no +preset_count");
-            $readmemh(preset_file, presets, 0, preset_count - 1);
-        end
-        $readmemb({folder, "/pu.mem"}, pu_curve);
-        $readmemb({folder, "/pd.mem"}, pd_curve);
-        $readmemb({folder, "/dcc.mem"}, dcc_curve);
-        interval[0] = dcc_interval != 0 ? dcc_interval : 16;
-        interval[1] = zcal_interval != 0 ? zcal_interval : 4;
-        if (interval[0] < 4) interval[0] = 4;
-        if (interval[1] < 4) interval[1] = 4;
-        interval[2] = interval[1];
-
-        reset_logic();
-        code_before = '{int'(dcc), int'(zpu_code), int'(zpd)};
-        if (dcc_interval != 0 || zcal_interval != 0) begin
-            bus_write(TIMING, {16'd0, 8'(interval[0]), 8'(interval[1])});
-            bus_write(CTRL, 32'b0011);
-            restarted_at = cycle;
-        end
-
-        while (idle_at < 0 && cycle < max_cycles) @(negedge ck78);
-        if (idle_at < 0) begin
+        while (idle_at < 0 && cycle < since + max_cycles) @(negedge ck78);
+        complete = idle_at >= 0;
+        if (!complete) begin
             fail($sformatf("sequence did not complete within %0d cycles", max_cycles));
         end else begin
             repeat (4) @(negedge ck78);
@@ -243,9 +320,12 @@ module logic_bench;
                                ended[0], ended[1], ended[2], idle_at, enabled_at));
             if (codes[22:16] !== dcc || codes[5:0] !== zpu_code || codes[13:8] !== zpd)
                 fail($sformatf("CODES %h disagrees with the code lines", codes));
-            check_loop(0, 0, status, dcc);
-            check_loop(1, 0, status, zpu_code);
-            check_loop(2, zpu_code, status, zpd);
+            code_now = '{int'(dcc), int'(zpu_code), int'(zpd)};
+            for (int loop = 0; loop < 3; loop++)
+                if (loop == override_loop)
+                    check_forced(loop, status, code_now[loop]);
+                else
+                    check_loop(loop, loop == 2 ? code_now[1] : 0, status, code_now[loop]);
 
             // user word, low half first
             low_seen = 0;
@@ -259,10 +339,86 @@ module logic_bench;
             end
             if (!low_seen)
                 fail("user words never reached d");
+        end
+    endtask
 
+    initial begin
+        bit          complete;
+        int          found [0:2];
+        logic [31:0] status;
+
+        if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case name");
+        if (!$value$plusargs("curves=%s", folder)) $fatal(1, "no +curves folder");
+        if (!$value$plusargs("max_cycles=%d", max_cycles)) $fatal(1, "no +max_cycles");
+        if (!$value$plusargs("reasons=%d", reasons)) $fatal(1, "no +reasons");
+        void'($value$plusargs("zcal_interval=%d", zcal_interval));
+        void'($value$plusargs("dcc_interval=%d", dcc_interval));
+        void'($value$plusargs("restart=%d", restart));
+        if ($value$plusargs("override=%d", override_loop)) begin
+            if (override_loop < 0 || override_loop > 2) $fatal(1, "+override is not a loop");
+            if (!$value$plusargs("forced=%d", forced)) $fatal(1, "no +forced code");
+        end
+        if ($value$plusargs("presets=%s", preset_file)) begin
+            if (!$value$plusargs("preset_count=%d", preset_count)) $fatal(1, "no +preset_count");
+            $readmemh(preset_file, presets, 0, preset_count - 1);
+        end
+        $readmemb({folder, "/pu.mem"}, pu_curve);
+        $readmemb({folder, "/pd.mem"}, pd_curve);
+        $readmemb({folder, "/dcc.mem"}, dcc_curve);
+        interval[0] = dcc_interval != 0 ? dcc_interval : DCC_INTERVAL;
+        interval[1] = zcal_interval != 0 ? zcal_interval : ZCAL_INTERVAL;
+        if (interval[0] < 4) interval[0] = 4;
+        if (interval[1] < 4) interval[1] = 4;
+        interval[2] = interval[1];
+
+        reset_logic();
+        code_before = '{int'(dcc), int'(zpu_code), int'(zpd)};
+        if (dcc_interval != 0 || zcal_interval != 0) begin
+            bus_write(TIMING, {16'd0, 8'(interval[0]), 8'(interval[1])});
+            bus_write(CTRL, 32'b0011);
+            restarted_at = cycle + RESTART_HOLD + 1;
+        end
+
+        // override written once the loop's search has taken its first step
+        if (override_loop >= 0) begin
+            bus_write(CODES, {9'd0, override_loop == 0 ? 7'(forced) : 7'd64,
+                              2'd0, override_loop == 2 ? 6'(forced) : 6'd32,
+                              2'd0, override_loop == 1 ? 6'(forced) : 6'd32});
+            while (changes[override_loop] == 0 && idle_at < 0 && cycle < max_cycles)
+                @(negedge ck78);
+            write_marked({21'd0, 3'(1 << override_loop), 4'd0, 4'b0010}, OVERRIDE);
+        end
+
+        check_sequence(0, complete);
+
+        // clearing the override starts no search
+        if (complete && override_loop >= 0) begin
+            write_marked(32'b0010, RELEASE);
+            repeat (2 * interval[override_loop]) @(negedge ck78);
+            bus_read(STATUS, status);
+            if (status[0] || status[1 + 2 * override_loop] || status[2 + 2 * override_loop])
+                fail($sformatf("STATUS %b once the %s override is cleared", status[7:0],
+                               name[override_loop]));
+        end
+
+        // recalibration on the same curves finds the same codes
+        if (complete && restart) begin
+            found = '{int'(dcc), int'(zpu_code), int'(zpd)};
+            write_marked(32'b0011, RESTART);
+            @(negedge ck78);
+            check_sequence(restart_cycle, complete);
+            if (clearing)
+                fail("codes never returned to mid-scale after the restart");
+            code_now = '{int'(dcc), int'(zpu_code), int'(zpd)};
+            if (complete && (code_now[0] != found[0] || code_now[1] != found[1]
+                             || code_now[2] != found[2]))
+                fail($sformatf("recalibration found %0d %0d %0d, first %0d %0d %0d", code_now[0],
+                               code_now[1], code_now[2], found[0], found[1], found[2]));
+        end
+
+        if (complete)
             for (int k = 0; k < preset_count; k++)
                 check_preset(presets[k]);
-        end
         if (stalls != 0)
             fail($sformatf("ck78 stalled %0d times", stalls));
         $display("case_cycles = %0d", cycle);
