@@ -47,6 +47,65 @@ def library_cells(path=CONFIG):
     return list(cells)
 
 
+def instances(path):
+    """Subcircuit names that the x lines of a netlist file instance, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"no netlist {path}")
+    logical = []
+    for raw in path.read_text().splitlines():
+        line = raw.split(" $ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+    names = []
+    for line in logical:
+        words = line.split()
+        if words[0][0].lower() == "x":
+            model = [w for w in words[1:] if "=" not in w][-1]
+            if model not in names:
+                names.append(model)
+    return names
+
+
+def level_parts(level, cells=None):
+    """Levels of spice/ below and including a level, each after the levels it uses, and the
+    leaf cells that they use; a leaf is a cell of the sign-off configuration's library."""
+    cells = set(library_cells() if cells is None else cells)
+    levels, leaves = [], []
+
+    def visit(name, trail):
+        if name in trail:
+            raise RuntimeError(f"spice/{name}.spice instances itself through {' '.join(trail)}")
+        for model in instances(ROOT / "spice" / f"{name}.spice"):
+            if model in cells:
+                if model not in leaves:
+                    leaves.append(model)
+            elif model.startswith("sky130_"):
+                raise RuntimeError(f"spice/{name}.spice is a level with a kit device in it")
+            elif model not in levels:
+                visit(model, trail + [name])
+        levels.append(name)
+
+    if level in cells:
+        raise RuntimeError(f"{level} is a leaf cell, not a level")
+    visit(level, [])
+    return levels, leaves
+
+
+def level_includes(*levels):
+    """.include lines of the levels named and every level below them, lowest first."""
+    ordered = []
+    for level in levels:
+        for name in level_parts(level)[0]:
+            if name not in ordered:
+                ordered.append(name)
+    return [f".include {ROOT}/spice/{name}.spice" for name in ordered]
+
+
 CORNERS = load_corners()
 
 # crossings inside the specification's ranges (1.71 to 1.89 V, -40 to 105 C) that the

@@ -12,17 +12,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bench import gen_driver, kit, link_tb, logic_run, measure, prbs  # noqa: E402
+from bench import gen_driver, kit, link_tb, logic_run, measure, prbs, sources  # noqa: E402
 from model import calibration, link  # noqa: E402
 
 ROOT = kit.ROOT
 UI = 400e-12
 
-# preset 14, Npre 1 and Npost 12, gives the widest eye of the offered presets
-# through this channel with an ideal driver
-PRESET = 14
+PRESET = gen_driver.LANE_PRESET
 
-PRBS_SEED = link_tb.PRBS_SEED
+PRBS_SEED = sources.PRBS_SEED
 WORDS = 13
 # the far end stands at the all-zero level until about 14 ns; the channel's step
 # is some 150 mV short of its settled value 8 UI after an edge and 30 mV short
@@ -31,7 +29,10 @@ SETTLE = 25.2e-9
 WINDOW_UI = 131
 FIRST_DATA_VOLTS = 0.05
 
-LEVELS = ["clocks", "tree16", "ffe", "driver", "lane", "twinax", "rx_term"]
+BENCH_PARTS = ["twinax", "rx_term"]
+PERIOD = 2 * UI
+# the final mux clock pins, inside the lane's clock_ffe level
+CLOCK_PINS = {"clk": "xlane.xcore.clk", "clkb": "xlane.xcore.clkb"}
 SUPPLIES = ["vdrv", "vtree", "vclk", "vdiv", "vdcc"]
 
 
@@ -44,7 +45,8 @@ def deck(env, words, stop, codes, taps):
     lines = ["* transmitter lane, PRBS7 through pads and channel",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}"]
-    lines += [f".include {ROOT}/spice/{level}.spice" for level in LEVELS]
+    lines += kit.level_includes("lane")
+    lines += [f".include {ROOT}/spice/{part}.spice" for part in BENCH_PARTS]
 
     lines += ["", "* supplies, one source for each energy group"]
     for supply in SUPPLIES:
@@ -53,7 +55,7 @@ def deck(env, words, stop, codes, taps):
     # so the far-end pads' supply carries a load, standing for the receiver's own
     lines += [f"vfar vfar 0 {vdd}", "rfar vfar 0 1k", "vss vss 0 0"]
 
-    lines += [""] + link_tb.serialiser_sources(vdd, words) + [""]
+    lines += [""] + sources.serialiser_sources(vdd, words) + [""]
 
     # static code and select lines sit on their block's rail, as the logic sends them
     rails = link_tb.static_lines(taps, codes["zpu"], codes["zpd"])
@@ -72,16 +74,18 @@ def deck(env, words, stop, codes, taps):
               "xrx rxp rxn rx_term"]
 
     saved = " ".join(f"i(v{s})" for s in SUPPLIES)
+    clocks = " ".join(f"v({node})" for node in CLOCK_PINS.values())
     # trapezoidal integration took about 19 Newton iterations a point on the
     # whole lane and gear takes 4; the step limit, not the error control, set
     # the step at 5 ps, so it is raised to 20 ps
     lines += ["", kit.TRAN_OPTIONS,
               ".control", "set num_threads=1",
-              f"save v(rxp) v(rxn) v(txp) v(txn) {saved}",
+              f"save v(rxp) v(rxn) v(txp) v(txn) {saved} {clocks}",
               f"tran 2p {stop} 0 20p",
               "rusage all",
               "wrdata eye.txt v(rxp)-v(rxn)",
               f"wrdata supply.txt {saved}",
+              f"wrdata clocks.txt {clocks}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -165,6 +169,9 @@ def main(argv=None):
     vdd = float(env["SIGNOFF_VDD"])
     energy = measure.energy_pj_per_bit(supply_time, currents, {s: vdd for s in SUPPLIES},
                                        window, 1 / UI)
+    clock_time, clock_waves = measure.read_wrdata(folder / "clocks.txt", list(CLOCK_PINS), window)
+    duties, worst = measure.clock_duties(clock_time, clock_waves, vdd / 2, window[0], PERIOD,
+                                         int((window[1] - window[0]) / PERIOD))
     calibration.plot_trace(codes, folder / "training.png",
                            title=f"calibration on the model, {env.get('SIGNOFF_CORNER', '')}")
     measure.plot_eye(eye, folder / "eye.png",
@@ -176,6 +183,9 @@ def main(argv=None):
     print(f"eye_width_ui = {eye.width_ui:.3f}")
     print(f"model_height_error_pct = {link.error_pct(model_eye.height_mv, eye.height_mv):.1f}")
     print(f"model_width_error_pct = {link.error_pct(model_eye.width_ui, eye.width_ui):.1f}")
+    print(f"duty_pct = {100 * duties[worst]:.2f}")
+    for name, duty in duties.items():
+        print(f"duty_{name}_pct = {100 * duty:.2f}")
     print(f"data_history_ui = {first_data_ui(time_axis, columns['diff'], window[0]):.1f}")
     print(f"energy_pj_per_bit = {energy.total_pj:.2f}")
     for supply in SUPPLIES:

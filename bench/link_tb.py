@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import clock_tb, driver_tb, gen_driver, kit, measure, prbs
+from bench import clock_tb, driver_tb, gen_driver, kit, measure, prbs, sources
 
 ROOT = kit.ROOT
 UI = 400e-12
@@ -23,20 +23,13 @@ CHANNEL_DELAY = 4.5e-9
 BASELINE = 0.5e-9
 BASELINE_DRIFT = 2e-3
 ZERO_OPTIONS = ".options klu method=gear"
-IC_PREFIXES = ("xdrv.", "xpre.", "xmain.", "xpost.")
+IC_PREFIXES = ("xdrv.", "xtaps.")
 IC_NODES = ("pre", "main", "post", "txp", "txn")
-STEP_LEVELS = ["driver", "twinax", "rx_term"]
+BENCH_PARTS = ["twinax", "rx_term"]
 SYMMETRY = 0.05
 SETTLED = 0.005
 
-# serialiser sources, as the lane's
-WORD_PERIOD = 16 * UI
-RESET_RELEASE = 2.0e-9
-# words change about a divider chain's delay after the nominal ck156 rising
-# edge, close to the real edge; the 16:8 latches close on the falling edge, so
-# a change within a quarter word of the rising edge is safe at every corner
-WORD_LAG = 0.8e-9
-PRBS_SEED = 0x7F
+PRBS_SEED = sources.PRBS_SEED
 
 # timing run: PRBS7 through the clock path, tree, retimer and final muxes; the tap
 # lines carry data from about 8.5 ns
@@ -44,14 +37,9 @@ TIMING_WORDS = 7
 TIMING_STOP = 40.0e-9
 TIMING_WINDOWS = ((10.0e-9, 40.0e-9),)
 HISTORIES = ("held", "changed")
-TIMING_LEVELS = ["clocks", "tree16", "ffe"]
 EDGE_SPREAD = 8e-12
-
-# lane-level wire estimates that the block runs carry at the same nets
-TAP_WIRE = "15f"
-CLOCK_WIRES = {"clk": "15f", "clkb": "15f", "ck625": "8f", "ck625b": "8f", "ck312": "8f",
-               "ck312b": "8f", "ck156": "8f", "ck156b": "8f", "even": "6f", "odd": "6f",
-               "dcc_cmp": "40f"}
+# the final mux clock pins, inside the clock_ffe level
+CLOCK_PIN = "xcore.clk"
 
 
 @dataclass
@@ -76,7 +64,7 @@ def static_lines(taps, zpu, zpd):
         for b, candidate in enumerate(TAPS):
             rails[f"sel{s}_{b}"] = "vdrv" if tap == candidate else "vss"
             rails[f"selb{s}_{b}"] = "vss" if tap == candidate else "vdrv"
-    for name, level in driver_tb.code_levels(zpu, zpd, 1.0).items():
+    for name, level in gen_driver.code_levels(zpu, zpd, 1.0).items():
         rails[name] = "vdrv" if level else "vss"
     return rails
 
@@ -88,20 +76,23 @@ def step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial=None):
     stop = STEP_START + STEP_LENGTH
     title = f"steps of the {tap} tap" if tap else "every tap line at 0"
     lines = [f"* {title} through pads and channel"] + list(model_lines)
-    lines += [f".include {ROOT}/spice/{level}.spice" for level in STEP_LEVELS]
+    lines += kit.level_includes("taps", "driver")
+    lines += [f".include {ROOT}/spice/{part}.spice" for part in BENCH_PARTS]
     lines += [""] + supplies(vdd)
 
-    # a clock held high makes each final mux pass its a input
-    lines += ["", "* tap lines", f"vclk clk 0 {vdd}", "vclkb clkb 0 0"]
+    # a clock held high makes each final mux pass its a input; both inputs of a mux
+    # are tied, so the line follows its source whatever the clock
+    lines += ["", "* tap lines through the lane's final muxes and their wires",
+              f"vclk clk 0 {vdd}", "vclkb clkb 0 0"]
     for name in TAPS:
         if name == tap:
             lines.append(f"v{name} {name}_src 0 pwl(0 0 {STEP_START} 0 "
                          f"{STEP_START + STEP_EDGE} {vdd})")
         else:
             lines.append(f"v{name} {name}_src 0 0")
-        lines += [f"r{name} {name}_src {name}_a 1k",
-                  f"x{name} {name}_a {name}_a clk clkb {name} vdrv vss final_mux",
-                  f"cw_{name} {name} vss {TAP_WIRE}"]
+        lines.append(f"r{name} {name}_src {name}_in 1k")
+    inputs = " ".join(f"{name}_in {name}_in" for name in TAPS)
+    lines.append(f"xtaps {inputs} clk clkb pre main post vdrv vss taps")
 
     rails = static_lines(taps, zpu, zpd)
     words = ["pre", "main", "post"]
@@ -207,55 +198,28 @@ def steps(folder, model_lines, vdd, taps, zpu, zpd):
     return out
 
 
-def serialiser_sources(vdd, words):
-    """Bench clock, divider reset and the 16 word lines, as the logic would drive them."""
-    lines = ["* bench clock, 50 ohm, 60 ps edges",
-             f"vck ck_src 0 pulse(0 {vdd} 0 60p 60p {PERIOD / 2 - 60e-12} {PERIOD})",
-             "rck ck_src ck_in 50"]
-    lines += ["", "* divider reset",
-              f"vrst rst_src 0 pwl(0 {vdd} {RESET_RELEASE} {vdd} {RESET_RELEASE + 60e-12} 0)",
-              "rrst rst_src rst 200"]
-
-    # the synchroniser lets the reset go on a ckr falling edge, and every divider
-    # rises on the next ckr rising edge
-    first_edge = (int(RESET_RELEASE / PERIOD) + 1.5) * PERIOD
-    change = first_edge + WORD_LAG
-    lines += ["", "* prbs words as the logic's output register sends them, 100 ohm and 60 ps edges"]
-    for bit in range(16):
-        values = prbs.word_bits(words, bit)
-        lines.append(f"vd{bit} dsrc{bit} 0 " + prbs.pwl(values, WORD_PERIOD, change, 60e-12, vdd))
-        lines.append(f"rd{bit} dsrc{bit} d{bit} 100")
-    return lines
-
-
 def timing_deck(model_lines, vdd, dcc):
-    """Clock path, tree, retimer and final muxes on the lane's loads, with PRBS7 words."""
+    """Clock path, tree, retimer and final muxes of the lane, with PRBS7 words, and the
+    driver's tap buffers as the tap lines' load."""
     lines = ["* tap line edges from the clock path, tree and final muxes"] + list(model_lines)
-    lines += [f".include {ROOT}/spice/{level}.spice" for level in TIMING_LEVELS]
+    lines += kit.level_includes("clock_ffe", "tree16", "tap_buffers")
     lines += ["", f"vclk vclk 0 {vdd}", f"vdiv vdiv 0 {vdd}", f"vdcc vdcc 0 {vdd}",
               f"vtree vtree 0 {vdd}", f"vdrv vdrv 0 {vdd}", "vss vss 0 0", ""]
     words = prbs.words16(prbs.prbs7(16 * TIMING_WORDS, PRBS_SEED))
-    lines += serialiser_sources(vdd, words)
+    lines += sources.serialiser_sources(vdd, words)
 
     bits = " ".join("vdcc" if (dcc >> b) & 1 else "vss" for b in range(7))
-    lines += ["", "* clock path, tree, retimer, final muxes and the duty detector on clk",
-              f"xclocks ck_in {bits} rst clk clkb ckr ck625 ck625b ck312 ck312b",
-              "+ ck156 ck156b ck78 ck78b vclk vdcc vdiv vss clocks",
+    lines += ["", "* clock path, retimer, final muxes and duty detector, and the tree",
+              f"xcore ck_in rst {bits} even odd pre main post",
+              "+ ck625 ck625b ck312 ck312b ck156 ck156b ck78 dcc_cmp vtree vclk vdiv vdcc vss clock_ffe",
               "xtree " + " ".join(f"d{bit}" for bit in range(16)),
-              "+ ck156 ck156b ck312 ck312b ck625 ck625b even odd vtree vss tree16",
-              "xffe even odd clk clkb pre main post vtree vss ffe",
-              "xdet clk clkb avp avn vss dcc_det",
-              "xcmp_dcc avp avn ck78 dcc_cmp vdcc vss cmp"]
-    lines += [f"cw_{net} {net} vss {value}" for net, value in CLOCK_WIRES.items()]
+              "+ ck156 ck156b ck312 ck312b ck625 ck625b even odd vtree vss tree16"]
 
-    # the driver's tap splitters with their wire are the tap lines' load
-    lines += ["", "* tap line loads"]
-    for tap in TAPS:
-        lines += [f"xsplit_{tap} {tap} {tap}_t {tap}_c vdrv vss tap_split",
-                  f"cw_{tap} {tap} vss {TAP_WIRE}",
-                  f"cw_{tap}_t {tap}_t vss 100f", f"cw_{tap}_c {tap}_c vss 100f"]
+    # the slices' select inputs behind the tap buffers are left off
+    buffered = " ".join(f"{tap}_{polarity}" for tap in TAPS for polarity in "tc")
+    lines += ["", "* tap line loads", f"xtaps pre main post {buffered} vdrv vss tap_buffers"]
 
-    probes = ["clk"] + list(TAPS)
+    probes = [CLOCK_PIN] + list(TAPS)
     lines += ["", kit.TRAN_OPTIONS, ".control", "set num_threads=1",
               "save " + " ".join(f"v({p})" for p in probes),
               f"tran 2p {TIMING_STOP} 0 5p",

@@ -201,6 +201,47 @@ def energy_pj_per_bit(time, currents, voltages, window, bit_rate):
                   total_mw=sum(supply_mw.values()), supply_mw=supply_mw)
 
 
+def high_fraction(time, values, level, start, stop):
+    """Share of start to stop that a piecewise-linear waveform spends above level.
+
+    Over one whole period this is the duty at that level, and it stays defined, at 0 or
+    1, when the clock has stopped.
+    """
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if time.size < 2 or time.shape != values.shape:
+        raise ValueError("time and values must be equal vectors of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))) or np.any(np.diff(time) <= 0):
+        raise ValueError("the waveform is not finite or its time does not increase")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    above = np.interp(points, time, values) - level
+    a, b = above[:-1], above[1:]
+    share = np.where(a > 0, 1.0, 0.0)
+    crossing = (a > 0) != (b > 0)
+    part = a[crossing] / (a[crossing] - b[crossing])
+    share[crossing] = np.where(a[crossing] > 0, part, 1 - part)
+    return float(np.sum(share * np.diff(points)) / (stop - start))
+
+
+def clock_duties(time, waves, level, start, period, periods):
+    """Duty of each clock at level over whole periods from start, and the name of the one
+    furthest from 50%; waves maps names to waveforms on one time axis."""
+    if not waves:
+        raise ValueError("no clock to measure")
+    if int(periods) != periods or periods < 1 or not period > 0:
+        raise ValueError(f"{periods} periods of {period} s is no window")
+    stop = start + periods * period
+    duties = {name: high_fraction(time, wave, level, start, stop) for name, wave in waves.items()}
+    for name, duty in duties.items():
+        if not 0 < duty < 1:
+            raise ValueError(f"{name} stood still from {start:.4g} to {stop:.4g} s")
+    worst = max(duties, key=lambda name: abs(duties[name] - 0.5))
+    return duties, worst
+
+
 def read_wrdata(path, names, window=None):
     """Read an ngspice wrdata file of (time, value) column pairs, one pair per name.
 

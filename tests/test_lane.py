@@ -27,7 +27,7 @@ def test_profile_refuses_a_missing_doubled_or_garbled_line(text):
 
 
 def test_code_levels_polarity():
-    levels = driver_tb.code_levels(0b000001, 0b100000, 1.8)
+    levels = gen_driver.code_levels(0b000001, 0b100000, 1.8)
     assert set(levels) == set(gen_driver.code_lines())
     assert levels["zpub0"] == 0.0 and levels["zpub1"] == 1.8
     assert levels["zpd5"] == 1.8 and levels["zpd0"] == 0.0
@@ -55,3 +55,62 @@ def test_first_data_counts_back_from_the_window():
     assert lane.first_data_ui(time, late, 25.2e-9) == pytest.approx(13.0, abs=0.01)
     with pytest.raises(ValueError):
         lane.first_data_ui(time, np.full(time.size, -0.3), 25.2e-9)
+
+
+# one netlist: the lane, the model's block runs and their wire estimates
+
+ENV = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+CODES = {"dcc": 64, "zpu": 28, "zpd": 28}
+
+
+def circuit_lines(text):
+    return [line for line in text.split(".control")[0].splitlines() if line.strip()]
+
+
+def model_decks():
+    lines = [".include header.spice", ".include cells.spice"]
+    taps = driver_tb.slice_map(1, 12)
+    return {"zero": link_tb.step_deck(lines, 1.8, None, taps, 28, 28),
+            "step": link_tb.step_deck(lines, 1.8, "main", taps, 28, 28, [".ic v(txp)=0.9"]),
+            "timing": link_tb.timing_deck(lines, 1.8, 64)}
+
+
+@pytest.mark.parametrize("name", ["zero", "step", "timing"])
+def test_model_block_runs_keep_no_wire_of_their_own(name):
+    text = model_decks()[name]
+    for line in circuit_lines(text):
+        word = line.split()[0].lower()
+        assert not word.startswith("c"), f"{name} deck keeps a capacitor of its own: {line}"
+        assert word[0] not in "abefghsw", f"behavioural or ideal element in the {name} deck: {line}"
+        if word.startswith("x"):
+            model = [w for w in line.split() if "=" not in w][-1]
+            # the far-end pads belong to the bench's receiver, as in the lane deck
+            if model == "pad_esd":
+                assert line.split()[1] in ("rxp", "rxn"), line
+                continue
+            assert model not in kit.library_cells(), f"{name} deck instances a leaf directly: {line}"
+
+
+def test_model_block_runs_include_the_lane_levels():
+    decks = model_decks()
+    includes = {name: [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+                for name, text in decks.items()}
+    for level in ("taps", "tap_buffers", "driver"):
+        assert f"{kit.ROOT}/spice/{level}.spice" in includes["step"]
+    for level in ("clocks", "taps", "ffe", "clock_ffe", "tree16", "tap_buffers"):
+        assert f"{kit.ROOT}/spice/{level}.spice" in includes["timing"]
+    assert "v(xcore.clk)" in decks["timing"].split(".control")[1]
+
+
+def test_lane_deck_saves_the_final_mux_clock_pins():
+    text = lane.deck(ENV, [0] * 15, 60e-9, CODES, driver_tb.slice_map(1, 12))
+    control = text.split(".control")[1]
+    for node in lane.CLOCK_PINS.values():
+        assert f"v({node})" in control
+    # the lane instances clock_ffe as xcore, whose clk net feeds the final muxes
+    assert any(line.startswith("xlane ") for line in text.splitlines())
+    core = [line for line in (kit.ROOT / "spice/lane.spice").read_text().splitlines()
+            if line.startswith("xcore ")]
+    assert core and (kit.ROOT / "spice/lane.spice").read_text().count("clock_ffe") == 1
+    ffe = (kit.ROOT / "spice/clock_ffe.spice").read_text()
+    assert "xffe even odd clk clkb pre main post" in ffe and "xdet clk clkb" in ffe

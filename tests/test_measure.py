@@ -337,3 +337,62 @@ def test_read_wrdata_drops_a_repeated_stop_time_only():
     inside = [0.0, 1e-10, 1e-10, 2e-10, 3e-10]
     with pytest.raises(ValueError):
         measure.read_wrdata(write("repeat_inside.txt", wrdata_text(inside, [0.0] * 5)), ["v(rxp)"])
+
+
+# clock duty at the final mux clock pins
+
+def square(duty, period=800e-12, periods=12, edge=30e-12, vdd=1.8, delay=0.0):
+    """A clock of the given duty at vdd/2 with linear edges, sampled on its corners."""
+    points = []
+    for k in range(periods):
+        start = delay + k * period
+        points += [(start, 0.0), (start + edge, vdd),
+                   (start + duty * period, vdd), (start + duty * period + edge, 0.0)]
+    corners, volts = np.array(points).T
+    # one time axis for every duty; the crossing of vdd/2 sits half an edge after each
+    # corner on both edges, so the duty at vdd/2 is exactly the one asked for
+    time = np.arange(0.0, periods * period, 1e-12)
+    return time, np.interp(time, corners, volts)
+
+
+def test_clock_duties_known_answer():
+    time, clk = square(0.46)
+    _, clkb = square(0.52)
+    duties, worst = measure.clock_duties(time, {"clk": clk, "clkb": clkb}, 0.9, 0.8e-9, 800e-12, 10)
+    assert duties["clk"] == pytest.approx(0.46, abs=1e-6)
+    assert duties["clkb"] == pytest.approx(0.52, abs=1e-6)
+    assert worst == "clk"
+
+
+def test_clock_duties_picks_the_worst_in_both_orders():
+    time, low = square(0.485)
+    _, high = square(0.53)
+    for waves in ({"clk": low, "clkb": high}, {"clkb": high, "clk": low}):
+        duties, worst = measure.clock_duties(time, waves, 0.9, 0.8e-9, 800e-12, 10)
+        assert worst == "clkb" and duties["clkb"] == pytest.approx(0.53, abs=1e-6)
+    for waves in ({"clk": high, "clkb": low}, {"clkb": low, "clk": high}):
+        _, worst = measure.clock_duties(time, waves, 0.9, 0.8e-9, 800e-12, 10)
+        assert worst == "clk"
+
+
+def test_clock_duties_reads_the_high_phase_not_the_low():
+    time, clk = square(0.40)
+    inverted = 1.8 - clk
+    duties, _ = measure.clock_duties(time, {"clk": clk, "clkb": inverted}, 0.9, 0.8e-9, 800e-12, 10)
+    assert duties["clk"] == pytest.approx(0.40, abs=1e-6)
+    assert duties["clkb"] == pytest.approx(0.60, abs=1e-6)
+
+
+def test_clock_duties_fails_on_a_stopped_clock_or_a_bad_window():
+    time, clk = square(0.5)
+    held = np.full(time.size, 1.8)
+    with pytest.raises(ValueError):
+        measure.clock_duties(time, {"clk": clk, "clkb": held}, 0.9, 0.8e-9, 800e-12, 10)
+    with pytest.raises(ValueError):
+        measure.clock_duties(time, {"clk": clk}, 0.9, 0.8e-9, 800e-12, 40)
+    with pytest.raises(ValueError):
+        measure.clock_duties(time, {"clk": clk}, 0.9, 0.8e-9, 800e-12, 0)
+    with pytest.raises(ValueError):
+        measure.clock_duties(time, {}, 0.9, 0.8e-9, 800e-12, 10)
+    with pytest.raises(ValueError):
+        measure.clock_duties(time, {"clk": clk[:-1]}, 0.9, 0.8e-9, 800e-12, 10)

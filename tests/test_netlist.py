@@ -5,10 +5,11 @@ from pathlib import Path
 import pytest
 
 from bench import clock_tb, kit, trim_dcc, tree_tb
+from model import dcc
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
-LANE_LEVELS = ["tree16", "ffe", "driver", "clocks", "lane"]
+LANE_LEVELS = ["clocks", "taps", "ffe", "clock_ffe", "tree16", "tap_buffers", "driver", "lane"]
 LEVELS = LANE_LEVELS + ["zcal"]
 BENCH_PARTS = ["twinax", "rx_term"]
 PASSIVE_LEAVES = ["pad_esd", "ref_div", "dcc_det"]
@@ -113,6 +114,18 @@ def test_lane_deck_has_no_behavioural_element(tmp_path):
         assert f"{ROOT}/spice/{level}.spice" in includes
 
 
+def test_lane_levels_come_from_the_netlists():
+    assert kit.level_parts("lane")[0] == LANE_LEVELS
+    assert set(kit.level_parts("lane")[1]) == set(kit.library_cells()) - {"cal_sel", "ref_div"}
+
+
+def test_level_parts_fail_on_a_leaf_or_a_missing_level():
+    with pytest.raises(RuntimeError):
+        kit.level_parts("final_mux")
+    with pytest.raises(RuntimeError):
+        kit.level_parts("no_such_level")
+
+
 def test_bench_parts_are_not_cells():
     assert not set(BENCH_PARTS) & set(kit.library_cells())
 
@@ -125,9 +138,24 @@ def test_lane_bench_holds_the_library_cells():
     assert benches["lane"]["cell"] == kit.library_cells()
 
 
-@pytest.mark.parametrize("includes", [clock_tb.CLOCKS_INCLUDES, trim_dcc.DCC_INCLUDES,
+def deck_includes(text):
+    """Cells and levels of spice/ that a deck includes."""
+    paths = [Path(line.split()[1]) for line in text.splitlines() if line.startswith(".include")]
+    return [path.stem for path in paths if path.parent == SPICE]
+
+
+BENCH_DECKS = {
+    "clocks": lambda: clock_tb.deck("tt", 0.5, [(0, 64)], 10e-9)[0],
+    "trims": lambda: trim_dcc.deck("tt", [63, 64])[0],
+    "duty": lambda: dcc.duty_deck(dcc.models("tt")[0], 1.8, 0.5, [64], 10e-9, (0.9, 0.9)),
+}
+
+
+@pytest.mark.parametrize("includes", ["clocks", "trims", "duty",
                                       tree_tb.TREE_INCLUDES, tree_tb.RETIMER_INCLUDES])
 def test_bench_includes_hold_every_leaf_of_their_levels(includes):
+    if isinstance(includes, str):
+        includes = deck_includes(BENCH_DECKS[includes]())
     cells = set(kit.library_cells())
     assert set(includes) <= cells | set(LEVELS), f"{includes}: not a cell or level of the lane"
     for level in set(includes) & set(LEVELS):
@@ -225,6 +253,8 @@ def transistors(cell, found=None):
 
 
 def test_transistor_counts_of_the_readme():
-    counts = {level: transistors(level) for level in ("tree16", "ffe", "clocks", "driver", "lane", "zcal")}
+    counts = {level: transistors(level) for level in ("tree16", "ffe", "clocks", "clock_ffe", "driver",
+                                                      "lane", "zcal")}
     print(counts)
-    assert counts == {"tree16": 624, "ffe": 120, "clocks": 432, "driver": 692, "lane": 1893, "zcal": 125}
+    assert counts == {"tree16": 624, "ffe": 120, "clocks": 432, "clock_ffe": 577, "driver": 692,
+                      "lane": 1893, "zcal": 125}
