@@ -1,4 +1,4 @@
-"""Clock path bench: the clocks level at one corner, bench clock duty, code and reset."""
+"""Clock path bench: the lane's clock path and its loads at one corner, bench clock duty and code."""
 
 import argparse
 import sys
@@ -8,7 +8,7 @@ import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import kit
+from bench import kit, prbs, sources
 
 ROOT = kit.ROOT
 PERIOD = 800e-12
@@ -17,24 +17,37 @@ CODE_EDGE = 50e-12
 BITS = 7
 TT_CODE = 68
 DIVIDED = ["ck625", "ck312", "ck156", "ck78"]
-CLOCKS_INCLUDES = ["ck_rx", "dcc_adj", "ck_split", "lat", "div2", "clocks"]
+# the lane's bench clock rises from the operating point
+CLOCK_START = 0.0
 
-LOADS = """
-.subckt gate_load a vdd vss wn=1
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*wn} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-cy y vss 2f
-.ends gate_load
-"""
+# the clock path with the lane's loads: clock_ffe as the lane instances it, the driver's
+# tap buffers on the tap lines, and with tree the serialiser tree on the divided clocks
+CORE = ["xcore ck_in rst dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 even odd pre main post",
+        "+ ck625 ck625b ck312 ck312b ck156 ck156b ck78 dcc_cmp vtree vclk vdiv vdcc vss clock_ffe"]
+TAP_LOADS = ["xtaps pre main post pre_t pre_c main_t main_c post_t post_c vdrv vss tap_buffers"]
+TREE = ["xtree " + " ".join(f"d{bit}" for bit in range(16)),
+        "+ ck156 ck156b ck312 ck312b ck625 ck625b even odd vtree vss tree16"]
+SUPPLIES = ["vclk", "vdcc", "vdiv", "vtree", "vdrv"]
+# nets of the deck itself; every other net is read inside xcore
+DECK_NETS = {"ck_in", "rst", "even", "odd", "pre", "main", "post", "ck625", "ck625b", "ck312",
+             "ck312b", "ck156", "ck156b", "ck78", "dcc_cmp"}
 
-# gate width per polarity (um of nmos, pmos twice) and wire of each clock net
-NET_LOADS = {
-    "clk": (9, 20e-15), "clkb": (9, 20e-15),
-    "ck625": (4, 8e-15), "ck625b": (4, 8e-15),
-    "ck312": (8, 8e-15), "ck312b": (8, 8e-15),
-    "ck156": (24, 8e-15), "ck156b": (24, 8e-15),
-    "ck78": (2, 20e-15), "ck78b": (2, 20e-15),
-}
+
+def levels(tree=False):
+    return ("clock_ffe", "tap_buffers") + (("tree16",) if tree else ())
+
+
+def leaves(tree=False):
+    """Leaf cells of the levels that a clock path deck instances."""
+    out = []
+    for level in levels(tree):
+        out += [cell for cell in kit.level_parts(level)[1] if cell not in out]
+    return out
+
+
+def node(name):
+    """Deck name of a clock path net: ckr, clk, clkb, avp, avn and the like sit in xcore."""
+    return name if name in DECK_NETS or name.startswith("xcore.") else f"xcore.{name}"
 
 
 def code_bits(code):
@@ -61,31 +74,52 @@ def code_sources(schedule, vdd):
     return lines
 
 
-def deck(corner, duty, schedule, stop, release=4e-9, signals=None, start=None, max_step=2e-12):
-    """Deck text of the clocks level with loads; the bench clock starts low and first rises at 1 ns."""
+def lane_sources(vdd, duty, words=None):
+    """The lane's bench clock at duty, its divider reset and, given words, its word lines."""
+    if sources.PERIOD != PERIOD or sources.EDGE != EDGE:
+        raise RuntimeError(f"the lane's clock is {sources.PERIOD} s with {sources.EDGE} s edges, "
+                           f"not {PERIOD} and {EDGE}")
+    if words is None:
+        return sources.bench_clock(vdd, duty) + sources.divider_reset(vdd)
+    return sources.serialiser_sources(vdd, words, duty)
+
+
+def path_lines(vdd, duty, schedule, words=None):
+    """Sources and instances of a clock path deck: the lane's supplies and sources with the
+    bench clock at duty, the code lines on a schedule of (time, code), clock_ffe, the tap
+    buffers and, given words, tree16 on the lane's word lines."""
     if not 0.3 <= duty <= 0.7:
         raise ValueError(f"duty {duty} out of bench range")
+    lines = ["* supplies"] + [f"{supply} {supply} 0 {vdd}" for supply in SUPPLIES] + ["vss vss 0 0"]
+    lines += ["", "* bench sources as in the lane"]
+    lines += lane_sources(vdd, duty, words)
+    lines += ["", "* dcc code lines"] + code_sources(schedule, vdd)
+    lines += ["", "* clock path, retimer, final muxes, duty detector and its comparator"] + CORE
+    lines += ["", "* tap line loads"] + TAP_LOADS
+    if words is None:
+        # the tree loads only the divided clocks, so its 4:2 mux is replaced by a 1010
+        # pattern from 500 ohm into the retimer
+        lines += ["", "* retimer data", f"veven even_src 0 {vdd}", "reven even_src even 500",
+                  "rodd odd vss 500"]
+    else:
+        lines += ["", "* serialiser tree"] + TREE
+    return lines
+
+
+def deck(corner, duty, schedule, stop, signals=None, start=None, max_step=2e-12):
+    """Deck text of the clock path with the lane's loads, tree16 included; the bench clock
+    rises from the operating point."""
     header, c = kit.header(corner)
     vdd = c["vdd"]
-    width = duty * PERIOD - EDGE
     signals = signals or ["ckr", "clk", "clkb"] + DIVIDED
     start = 0 if start is None else start
+    words = prbs.words16(prbs.prbs7(16 * (int(stop / (16 * PERIOD)) + 2)))
     lines = [f"* clock path bench {corner}", header]
-    lines += [f".include {ROOT}/spice/{cell}.spice" for cell in CLOCKS_INCLUDES]
-    lines.append(LOADS)
-    lines += [f"vclk vclk 0 {vdd}", f"vdcc vdcc 0 {vdd}", f"vdiv vdiv 0 {vdd}", f"vload vload 0 {vdd}"]
-    lines.append(f"vck ck_src 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {width:.4e} {PERIOD})")
-    lines.append("rck ck_src ck_in 50")
-    lines.append(f"vrst rst_src 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 100e-12:.4e} 0)")
-    lines.append("rrst rst_src rst 1k")
-    lines += code_sources(schedule, vdd)
-    lines.append("xclocks ck_in dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 rst clk clkb ckr ck625 ck625b "
-                 "ck312 ck312b ck156 ck156b ck78 ck78b vclk vdcc vdiv 0 clocks")
-    for net, (wn, wire) in NET_LOADS.items():
-        lines.append(f"xload_{net} {net} vload 0 gate_load wn={wn}")
-        lines.append(f"cwire_{net} {net} 0 {wire:.3e}")
-    vectors = " ".join(f"v({s})" for s in signals)
-    lines += [f".tran 1p {stop:.4e} {start:.4e} {max_step:.1e}",
+    lines += [f".include {ROOT}/spice/{cell}.spice" for cell in leaves(tree=True)]
+    lines += kit.level_includes(*levels(tree=True))
+    lines += [""] + path_lines(vdd, duty, schedule, words)
+    vectors = " ".join(f"v({node(s)})" for s in signals)
+    lines += ["", f".tran 1p {stop:.4e} {start:.4e} {max_step:.1e}",
               ".control", "set num_threads=1", "run",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               f"wrdata waves.txt {vectors}",
@@ -113,6 +147,12 @@ def read_waves(path, signals):
             raise KeyError(f"{path}: no column {key}")
         waves[s] = columns[key]
     return waves
+
+
+def read_path_waves(path, signals):
+    """read_waves of clock path nets by their short names (clk, not xcore.clk)."""
+    waves = read_waves(path, [node(s) for s in signals])
+    return {"time": waves["time"], **{s: waves[node(s)] for s in signals}}
 
 
 def crossings(time, values, level, rising):
@@ -239,14 +279,14 @@ def clock_figures(waves, vdd, window):
     return out
 
 
-def simulate(corner, duty, schedule, stop, folder, name="clocks", release=4e-9,
-             signals=None, start=None, max_step=2e-12):
-    text, c = deck(corner, duty, schedule, stop, release, signals, start, max_step)
+def simulate(corner, duty, schedule, stop, folder, name="clocks", signals=None, start=None,
+             max_step=2e-12):
+    text, c = deck(corner, duty, schedule, stop, signals, start, max_step)
     folder = Path(folder)
     (folder / "waves.txt").unlink(missing_ok=True)
     log = kit.run(text, folder, name)
     signals = signals or ["ckr", "clk", "clkb"] + DIVIDED
-    return read_waves(folder / "waves.txt", signals), kit.figures(log), c
+    return read_path_waves(folder / "waves.txt", signals), kit.figures(log), c
 
 
 def main(argv=None):
@@ -254,12 +294,11 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
     parser.add_argument("--duty", type=float, default=50, help="bench clock duty in percent")
     parser.add_argument("--code", type=int, default=TT_CODE)
-    parser.add_argument("--release", type=float, default=4, help="reset release in ns")
     parser.add_argument("--stop", type=float, default=40, help="simulated time in ns")
     args = parser.parse_args(argv)
     folder = ROOT / "build" / "clk" / f"tb_{args.corner}_{args.duty:g}_{args.code}"
     waves, logged, c = simulate(args.corner, args.duty / 100, [(0, args.code)], args.stop * 1e-9,
-                                folder, release=args.release * 1e-9)
+                                folder)
     figures = clock_figures(waves, c["vdd"], (8e-9, args.stop * 1e-9))
     print(f"corner = {args.corner}")
     print(f"duty_in = {args.duty:g}")

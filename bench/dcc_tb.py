@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import clock_tb, cmp_tb, kit, logic_run  # noqa: E402
+from bench import clock_tb, cmp_tb, kit, logic_run, measure  # noqa: E402
 from model import dcc  # noqa: E402
 
 ROOT = kit.ROOT
@@ -27,9 +27,9 @@ FIRST_STROBE = 2e-9
 
 # final run at the found code. clk stands low for about a ns after the operating point
 # and kicks avp - avn by some 200 mV, so their settled difference comes from a fit of the
-# slow decay past FIT_START. At ss and 40% a fit over 40 ns came within 0.6 mV of one over
-# 120 ns.
-FINAL_STOP = 40e-9
+# slow decay past FIT_START. At ss and 40% a fit to 36 ns came within 0.4 mV of one to
+# 120 ns, and one to 34 ns within 0.9 mV, 32 ns 2.3 mV.
+FINAL_STOP = 36e-9
 FIT_START = 8e-9
 DUTY_PERIODS = 10
 TAUS = np.geomspace(1e-9, 200e-9, 700)
@@ -37,7 +37,8 @@ AGREEMENT_MV = 5.0
 
 
 def strobe_lines(vdd):
-    """ck78 strobe through two kit inverters from a 50 ohm source."""
+    """ck78 strobe through two kit inverters from a 50 ohm source, for decks without the
+    dividers."""
     return ["", "* ck78 strobe", cmp_tb.BENCH_CELLS, f"vcmp vcmp 0 {vdd}",
             f"vstrobe strobe_src 0 pulse(0 {vdd} {FIRST_STROBE - 2 * STROBE_EDGE:.4e} "
             f"{STROBE_EDGE:.1e} {STROBE_EDGE:.1e} {STROBE_PERIOD / 2 - STROBE_EDGE:.4e} "
@@ -46,11 +47,6 @@ def strobe_lines(vdd):
             "xbuf1 strobe_in strobe_b vcmp 0 bench_inv wn=0.42",
             "xbuf2 strobe_b strobe vcmp 0 bench_inv wn=1",
             "cw_strobe strobe 0 5f"]
-
-
-# the comparator on the averagers, a synchroniser's input on its output
-COMPARATOR = ["xcmp avp avn strobe out vcmp 0 cmp", "xsync out sync vcmp 0 bench_inv wn=0.42",
-              "cw_out out 0 10f"]
 
 
 def window_means(time, values, start, window, step):
@@ -96,8 +92,8 @@ def final_figures(time, waves, vdd, stop):
     avp - avn in volts with its time constant and fit error."""
     out = {}
     for name in ("clk", "clkb"):
-        out[f"duty_{name}"] = dcc.high_fraction(time, waves[name], vdd / 2,
-                                                stop - DUTY_PERIODS * PERIOD, stop)
+        out[f"duty_{name}"] = measure.high_fraction(time, waves[name], vdd / 2,
+                                                    stop - DUTY_PERIODS * PERIOD, stop)
     difference, tau, error = settled(time, waves["avp"] - waves["avn"], FIT_START)
     out.update(difference=difference, tau=tau, fit_error=error)
     return out
@@ -105,14 +101,13 @@ def final_figures(time, waves, vdd, stop):
 
 def final_run(folder, blocks, code, corner=None, env=None, seed=None):
     """Transistor run at one code, the averagers started where the model has them settle."""
-    model_lines, vdd = dcc.models(corner, env, seed, extra=("cmp",))
+    model_lines, vdd = dcc.models(corner, env, seed)
     start = tuple(float(level[code]) for level in dcc.levels(blocks))
-    text = dcc.duty_deck(model_lines, vdd, blocks.duty_in, [code], FINAL_STOP, start,
-                         probes=strobe_lines(vdd) + COMPARATOR)
+    text = dcc.duty_deck(model_lines, vdd, blocks.duty_in, [code], FINAL_STOP, start)
     folder = Path(folder)
     (folder / "waves.txt").unlink(missing_ok=True)
     kit.run(text, folder, "final")
-    waves = clock_tb.read_waves(folder / "waves.txt", ["clk", "clkb", "avp", "avn"])
+    waves = clock_tb.read_path_waves(folder / "waves.txt", list(dcc.WAVES))
     return final_figures(waves["time"], waves, vdd, FINAL_STOP)
 
 

@@ -17,18 +17,19 @@ from model import dcc
 
 ROOT = kit.ROOT
 PERIOD = clock_tb.PERIOD
-CLOCK_START = 1e-9
+CLOCK_START = clock_tb.CLOCK_START
 HOLD = 5
 WINDOW = 2
-# the first code is held for six periods from the bench clock's first edge, since clk
-# starts a period or two later and takes two more to reach a steady duty; every code
-# changes an eighth of a period after a bench clock rising edge
-FIRST_CHANGE = CLOCK_START + (6 + 0.125) * PERIOD
+# the first code is held for 81 periods from the bench clock's first edge. The averagers
+# start at the operating point (avp at 0, avn at vdd) and their 7 kohm inputs load clk
+# and clkb unequally until they settle, which put 0.2% on the step into code 1 at ss and
+# 50% after a hold of six periods, decaying over the next ten codes (time constant 27 ns).
+# Every code changes an eighth of a period after a bench clock rising edge
+FIRST_CHANGE = CLOCK_START + (81 + 0.125) * PERIOD
 STEP_LIMIT = 0.45
 RANGE_LIMIT = 14.0
 MID = 64
 CODES = 128
-DCC_INCLUDES = ["ck_rx", "dcc_adj", "ck_split"]
 
 
 def schedule(codes):
@@ -42,28 +43,17 @@ def change_times(count):
 
 
 def deck(corner, codes, duty=0.5):
-    if not 0.3 <= duty <= 0.7:
-        raise ValueError(f"duty {duty} out of bench range")
     header, c = kit.header(corner)
     vdd = c["vdd"]
     stop = change_times(len(codes))[-1] + 0.2e-9
     lines = [f"* dcc_adj code walk {corner} {100 * duty:g}%", header]
-    lines += [f".include {ROOT}/spice/{cell}.spice" for cell in DCC_INCLUDES]
-    lines.append(clock_tb.LOADS)
-    lines += [f"vclk vclk 0 {vdd}", f"vdcc vdcc 0 {vdd}",
-              f"vck ck_src 0 pulse(0 {vdd} {CLOCK_START:.4e} {clock_tb.EDGE} {clock_tb.EDGE} "
-              f"{duty * PERIOD - clock_tb.EDGE:.4e} {PERIOD})",
-              "rck ck_src ck_in 50"]
-    lines += clock_tb.code_sources(schedule(codes), vdd)
-    lines += ["xrx ck_in ckr vclk 0 ck_rx", "cw_ckr ckr 0 8f",
-              "xdcc ckr dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 cko vdcc 0 dcc_adj", "cw_cko cko 0 3f",
-              "xsplit cko clk clkb vclk 0 ck_split"]
-    wn, wire = clock_tb.NET_LOADS["clk"]
-    for net in ["clk", "clkb"]:
-        lines += [f"xload_{net} {net} vclk 0 gate_load wn={wn}", f"cwire_{net} {net} 0 {wire:.3e}"]
-    lines += [f".tran 1p {stop:.4e} 0 3p", ".control", "set num_threads=1", "run", "rusage all",
+    lines += [f".include {ROOT}/spice/{cell}.spice" for cell in clock_tb.leaves()]
+    lines += kit.level_includes(*clock_tb.levels())
+    lines += [""] + clock_tb.path_lines(vdd, duty, schedule(codes))
+    vectors = " ".join(f"v({clock_tb.node(name)})" for name in ("ckr", "clk", "clkb"))
+    lines += ["", f".tran 1p {stop:.4e} 0 3p", ".control", "set num_threads=1", "run", "rusage all",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              "wrdata waves.txt v(ckr) v(clk) v(clkb)", ".endc", ".end"]
+              f"wrdata waves.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n", c
 
 
@@ -172,7 +162,7 @@ def walk(corner, folder, duty=0.5):
     folder = Path(folder)
     (folder / "waves.txt").unlink(missing_ok=True)
     log = kit.run(text, folder, f"walk_{corner}")
-    waves = clock_tb.read_waves(folder / "waves.txt", ["ckr", "clk", "clkb"])
+    waves = clock_tb.read_path_waves(folder / "waves.txt", ["ckr", "clk", "clkb"])
     return window_figures(waves, c["vdd"], codes) + (kit.transient_profile(log)["analysis_s"],)
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import clock_tb, cmp_tb, kit
+from bench.measure import high_fraction  # noqa: F401
 
 ROOT = kit.ROOT
 PERIOD = clock_tb.PERIOD
@@ -14,19 +15,19 @@ EDGE = clock_tb.EDGE
 BITS = clock_tb.BITS
 CODES = 2 ** BITS
 MID = CODES // 2
-LEAVES = ("ck_rx", "dcc_adj", "ck_split", "ffe_retimer", "final_mux", "dcc_det")
 
 # walk timing in bench clock periods: the first code is held from the operating
 # point for WARMUP periods, every later one for HOLD, and a code changes PHASE
 # after a bench clock rising edge. The bench clock rises at the operating point,
 # since clk stands low until dcc_adj passes its first edge, about a ns, and that
 # alone moves avp - avn by some 200 mV (tt)
-CLOCK_START = 0.0
+CLOCK_START = clock_tb.CLOCK_START
 WARMUP = 6
 HOLD = 4
 WINDOW = 2
 PHASE = 0.125
 MAX_STEP = 3e-12
+WAVES = ("clk", "clkb", "avp", "avn")
 
 # coarse walk, then fine walks of FINE_SPAN codes either side of the predicted crossing
 # until one holds it
@@ -183,10 +184,9 @@ def outside_in(codes):
 
 # measurement
 
-def models(corner=None, env=None, seed=None, extra=()):
-    """Model and cell lines with the supply, and the ffe level that loads clk and clkb."""
-    lines, vdd = kit.model_lines(LEAVES + tuple(extra), corner, env, seed)
-    return lines + [f".include {ROOT}/spice/ffe.spice"], vdd
+def models(corner=None, env=None, seed=None):
+    """Model and leaf cell lines with the supply."""
+    return kit.model_lines(clock_tb.leaves(), corner, env, seed)
 
 
 def change_times(count):
@@ -194,50 +194,34 @@ def change_times(count):
     return [CLOCK_START + (WARMUP + i * HOLD + PHASE) * PERIOD for i in range(count)]
 
 
-def duty_deck(model_lines, vdd, duty_in, codes, stop, averages, probes=()):
-    """Duty path of the lane from the bench clock to clk and clkb, loaded by the ffe
-    (retimer and three final muxes) and dcc_det, walking codes.
+def duty_deck(model_lines, vdd, duty_in, codes, stop, averages):
+    """The lane's clock path and its loads from the bench clock to the final mux clock
+    pins and the DCC comparator, walking codes.
 
     averages gives the levels on the clk and the clkb side at which both sections of
     each averager start.
     """
     if not 0.3 <= duty_in <= 0.7:
         raise ValueError(f"bench duty {duty_in} out of range")
-    width = duty_in * PERIOD - EDGE
     ends = change_times(len(codes))
-    lines = ["* duty path"] + list(model_lines) + [clock_tb.LOADS]
-    lines += [f"vclk vclk 0 {vdd}", f"vdcc vdcc 0 {vdd}", f"vtree vtree 0 {vdd}",
-              f"vck ck_src 0 pulse(0 {vdd} {CLOCK_START:.4e} {EDGE} {EDGE} {width:.4e} {PERIOD})",
-              "rck ck_src ck_in 50"]
-    lines += clock_tb.code_sources([(0, codes[0])] + list(zip(ends, codes[1:])), vdd)
-    lines += ["xrx ck_in ckr vclk 0 ck_rx",
-              "xdcc ckr dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 cko vdcc 0 dcc_adj",
-              "xsplit cko clk clkb vclk 0 ck_split",
-              "cw_ckr ckr 0 8f", "cw_cko cko 0 3f", "cw_clk clk 0 15f", "cw_clkb clkb 0 15f"]
-    lines += ["", "* first div2 and reset split on ckr",
-              "xload_ckr ckr vclk 0 gate_load wn=1.5"]
-    lines += ["", "* retimer and final muxes, sending 1010 into the tap splitters",
-              f"veven even_src 0 {vdd}", "reven even_src even 500", "rodd odd 0 500",
-              "cw_even even 0 6f", "cw_odd odd 0 6f",
-              "xffe even odd clk clkb pre main post vtree 0 ffe"]
-    for tap in ("pre", "main", "post"):
-        lines += [f"xload_{tap} {tap} vtree 0 gate_load wn=3.3", f"cw_{tap} {tap} 0 15f"]
-    lines += ["", "xdet clk clkb avp avn 0 dcc_det",
-              f".ic v(avp)={averages[0]:.4f} v(xdet.midp)={averages[0]:.4f} "
-              f"v(avn)={averages[1]:.4f} v(xdet.midn)={averages[1]:.4f}"]
+    lines = ["* duty path"] + list(model_lines) + kit.level_includes(*clock_tb.levels())
+    lines += [""] + clock_tb.path_lines(vdd, duty_in, [(0, codes[0])] + list(zip(ends, codes[1:])))
+    lines += ["", f".ic v(xcore.avp)={averages[0]:.4f} v(xcore.xdet.midp)={averages[0]:.4f} "
+              f"v(xcore.avn)={averages[1]:.4f} v(xcore.xdet.midn)={averages[1]:.4f}"]
 
     # start the divider in dcc_adj in one of its two states. From a metastable operating
     # point it loses a period before clk runs, and the averagers take that kick as well
-    lines.append(f".ic v(xdcc.rise)={vdd} v(xdcc.riseb)=0 v(xdcc.fall)={vdd} v(xdcc.fallb)=0")
-    lines += list(probes)
+    inside = "xcore.xclocks.xdcc"
+    lines.append(f".ic v({inside}.rise)={vdd} v({inside}.riseb)=0 v({inside}.fall)={vdd} "
+                 f"v({inside}.fallb)=0")
 
     # the house options keep bypass, which costs a fifth less CPU here and puts the duty
     # at the pins about 0.09% higher than full evaluation does (tt, codes 61 to 67)
-    lines += ["", kit.TRAN_OPTIONS, ".control", "set num_threads=1",
-              "save v(clk) v(clkb) v(avp) v(avn)",
+    vectors = " ".join(f"v({clock_tb.node(name)})" for name in WAVES)
+    lines += ["", kit.TRAN_OPTIONS, ".control", "set num_threads=1", f"save {vectors}",
               f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}", "rusage all",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              "wrdata waves.txt v(clk) v(clkb) v(avp) v(avn)", ".endc", ".end"]
+              f"wrdata waves.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -252,31 +236,6 @@ def period_mean(time, values, start, stop):
     inside = (time > start) & (time < stop)
     points = np.concatenate([[start], time[inside], [stop]])
     return float(np.trapezoid(np.interp(points, time, values), points) / (stop - start))
-
-
-def high_fraction(time, values, level, start, stop):
-    """Share of start to stop that a piecewise-linear waveform spends above level.
-
-    Over one whole period this is the duty at that level, and it stays defined, at 0 or
-    1, when the clock has stopped.
-    """
-    time = np.asarray(time, float)
-    values = np.asarray(values, float)
-    if time.size < 2 or time.shape != values.shape:
-        raise ValueError("time and values must be equal vectors of two or more samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))) or np.any(np.diff(time) <= 0):
-        raise ValueError("the waveform is not finite or its time does not increase")
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate([[start], time[inside], [stop]])
-    above = np.interp(points, time, values) - level
-    a, b = above[:-1], above[1:]
-    share = np.where(a > 0, 1.0, 0.0)
-    crossing = (a > 0) != (b > 0)
-    part = a[crossing] / (a[crossing] - b[crossing])
-    share[crossing] = np.where(a[crossing] > 0, part, 1 - part)
-    return float(np.sum(share * np.diff(points)) / (stop - start))
 
 
 def code_figures(time, clk, clkb, vdd, ends, settle=2):
@@ -306,7 +265,7 @@ def walk(folder, model_lines, vdd, duty_in, codes, averages, name="walk"):
     text = duty_deck(model_lines, vdd, duty_in, codes, ends[-1] + 0.1e-9, averages)
     (folder / "waves.txt").unlink(missing_ok=True)
     kit.run(text, folder, name)
-    waves = clock_tb.read_waves(folder / "waves.txt", ["clk", "clkb"])
+    waves = clock_tb.read_path_waves(folder / "waves.txt", ["clk", "clkb"])
     return code_figures(waves["time"], waves["clk"], waves["clkb"], vdd, ends)
 
 

@@ -3,7 +3,7 @@ import resource
 import numpy as np
 import pytest
 
-from bench import clock_tb, kit, trim_dcc
+from bench import clock_tb, kit, sources, trim_dcc
 
 BUILD = kit.ROOT / "build" / "clk"
 PERIOD = clock_tb.PERIOD
@@ -234,6 +234,86 @@ def test_code_sources_and_waves_fail_on_bad_input(tmp_path):
     path.write_text("time v(clk)\n" + "".join(f"{i}e-12 0.9\n" for i in range(20)))
     with pytest.raises(KeyError):
         clock_tb.read_waves(path, ["clkb"])
+
+
+# decks on the lane's levels
+
+def circuit_instances(text):
+    """x lines of a deck's circuit; fails on a copied load, a subckt or an ideal element."""
+    instances = []
+    for line in text.split(".control")[0].splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        assert not word.startswith(".subckt") and "gate_load" not in line, line
+        assert not word or word[0] not in "abcefghsw", f"a copied load or an ideal element: {line}"
+        if word.startswith("x"):
+            instances.append(word)
+    return instances
+
+
+def test_clock_deck_runs_the_lanes_levels_with_the_tree():
+    text, c = clock_tb.deck("ss", 0.6, [(0, 63), (10e-9, 64)], 20e-9, signals=["clk", "xclocks.rst_div", "ck78"])
+    includes = [line for line in text.splitlines() if line.startswith(".include") and "/spice/" in line
+                and "sky130" not in line]
+    assert includes[-len(kit.level_includes("clock_ffe", "tap_buffers", "tree16")):] \
+        == kit.level_includes("clock_ffe", "tap_buffers", "tree16")
+    for cell in kit.level_parts("tree16")[1] + kit.level_parts("clock_ffe")[1]:
+        assert f"{kit.ROOT}/spice/{cell}.spice" in text
+    assert circuit_instances(text) == ["xcore", "xtaps", "xtree"]
+    assert "+ ck156 ck156b ck312 ck312b ck625 ck625b even odd vtree vss tree16" in text
+    assert "vck ck_src 0 pulse(0 1.71 0 6e-11 6e-11 4.2000e-10 8e-10)" in text
+    assert all(f"rd{bit} dsrc{bit} d{bit} 100" in text for bit in range(16))
+    assert "wrdata waves.txt v(xcore.clk) v(xcore.xclocks.rst_div) v(ck78)" in text
+
+
+def test_trim_deck_runs_the_lanes_levels_without_the_tree():
+    text, c = trim_dcc.deck("tt", [63, 64, 65], 0.4)
+    assert kit.level_includes("clock_ffe", "tap_buffers")[-1] in text and "tree16" not in text
+    assert circuit_instances(text) == ["xcore", "xtaps"]
+    assert "vck ck_src 0 pulse(0 1.8 0 6e-11 6e-11 2.6000e-10 8e-10)" in text
+    assert "wrdata waves.txt v(xcore.ckr) v(xcore.clk) v(xcore.clkb)" in text
+    with pytest.raises(ValueError):
+        trim_dcc.deck("tt", [64], 0.8)
+
+
+def spice_number(word):
+    scale = {"p": 1e-12, "n": 1e-9}
+    return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
+
+
+def pulse(line):
+    return [spice_number(word) for word in line.split("pulse(")[1].rstrip(")").split()]
+
+
+def test_bench_clock_at_50_is_the_lanes():
+    bench = clock_tb.lane_sources(1.8, 0.5)
+    lane = sources.serialiser_sources(1.8, [0])
+    clock = [line for line in bench if line.startswith("vck")]
+    assert len(clock) == 1
+    assert pulse(clock[0]) == pytest.approx(pulse(next(line for line in lane if line.startswith("vck"))))
+    assert pulse(clock[0])[5] == pytest.approx(PERIOD / 2 - clock_tb.EDGE)
+    assert pulse(clock_tb.lane_sources(1.8, 0.4)[1])[5] == pytest.approx(0.4 * PERIOD - clock_tb.EDGE)
+    names = [line.split()[0] for line in bench if not line.startswith("*")]
+    assert names == ["vck", "rck", "vrst", "rrst"]
+    with_words = [line.split()[0] for line in clock_tb.lane_sources(1.8, 0.5, [0]) if line.strip()
+                  and not line.startswith("*")]
+    assert with_words[:4] == names and len(with_words) == 4 + 32
+
+
+def test_bench_clock_refuses_a_duty_out_of_range():
+    with pytest.raises(ValueError):
+        sources.bench_clock(1.8, 0.25)
+    with pytest.raises(ValueError):
+        clock_tb.lane_sources(1.8, 0.75)
+
+
+def test_path_waves_read_by_short_names(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(xcore.clk) v(ck78)\n" + "".join(f"{i}e-12 0.{i % 10} 1.0\n" for i in range(20)))
+    waves = clock_tb.read_path_waves(path, ["clk", "ck78"])
+    assert waves["clk"][3] == pytest.approx(0.3) and waves["ck78"][0] == 1.0
+    assert clock_tb.node("xclocks.rst_div") == "xcore.xclocks.rst_div" and clock_tb.node("ck625") == "ck625"
+    with pytest.raises(KeyError):
+        clock_tb.read_path_waves(path, ["clkb"])
 
 
 # transistor runs

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bench import clock_tb, dcc_tb, kit, logic_run
+from bench import clock_tb, dcc_tb, kit, logic_run, sources
 from model import dcc
 
 PERIOD = dcc.PERIOD
@@ -387,24 +387,61 @@ def test_averagers_settle_to_the_mean_of_their_inputs_at_ff(tmp_path):
         assert ripple < 0.2
 
 
-def test_duty_deck_loads_the_pins_as_in_the_lane():
-    lines = ["* models"]
-    text = dcc.duty_deck(lines, VDD, 0.4, [64, 65], 10e-9, (0.8, 0.9))
-    assert "xffe even odd clk clkb pre main post vtree 0 ffe" in text
-    assert "xdet clk clkb avp avn 0 dcc_det" in text
-    assert "cw_clk clk 0 15f" in text and "cw_clkb clkb 0 15f" in text
+def test_duty_deck_runs_the_lanes_own_levels():
+    text = dcc.duty_deck(["* models"], VDD, 0.4, [64, 65], 10e-9, (0.8, 0.9))
+    includes = [line for line in text.splitlines() if line.startswith(".include")]
+    assert includes == kit.level_includes("clock_ffe", "tap_buffers")
+    assert "tree16" not in text
+    assert ("xcore ck_in rst dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 even odd pre main post\n"
+            "+ ck625 ck625b ck312 ck312b ck156 ck156b ck78 dcc_cmp vtree vclk vdiv vdcc vss clock_ffe"
+            in text)
+    assert "xtaps pre main post pre_t pre_c main_t main_c post_t post_c vdrv vss tap_buffers" in text
     assert "set num_threads=1" in text
-    assert ".ic v(avp)=0.8000 v(xdet.midp)=0.8000 v(avn)=0.9000 v(xdet.midn)=0.9000" in text
+    assert (".ic v(xcore.avp)=0.8000 v(xcore.xdet.midp)=0.8000 v(xcore.avn)=0.9000 "
+            "v(xcore.xdet.midn)=0.9000") in text
+    assert "v(xcore.xclocks.xdcc.rise)=1.8 v(xcore.xclocks.xdcc.riseb)=0" in text
+    assert "save v(xcore.clk) v(xcore.clkb) v(xcore.avp) v(xcore.avn)" in text
+
+    # the lane's bench clock at the bench duty, its reset, and code and data lines from real sources
+    assert "vck ck_src 0 pulse(0 1.8 0 6e-11 6e-11 2.6000e-10 8e-10)" in text
+    assert "rck ck_src ck_in 50" in text
+    reset = [line for line in sources.divider_reset(VDD) if line.split()[:1] in (["vrst"], ["rrst"])]
+    assert len(reset) == 2 and all(line in text.splitlines() for line in reset)
+    assert all(f"rdcc{bit} dcc{bit}_src dcc{bit} 200" in text for bit in range(7))
+    assert "reven even_src even 500" in text and "rodd odd vss 500" in text
+
     circuit = text.split(".control")[0]
+    instances = []
     for line in circuit.splitlines():
         words = line.split()
         word = words[0].lower() if words else ""
-        assert not word or word[0] not in "abefghsw", f"behavioural or ideal element: {line}"
+        assert not word.startswith(".subckt") and "gate_load" not in line, line
+        assert not word or word[0] not in "abcefghsw", f"a copied load or an ideal element: {line}"
+        if word.startswith("x"):
+            instances.append(word)
         if word.startswith(("v", "i")):
-            assert not {"avp", "avn", "xdet.midp", "xdet.midn"} & set(words[1:3]), \
+            assert not {"xcore.avp", "xcore.avn", "xcore.xdet.midp", "xcore.xdet.midn"} & set(words[1:3]), \
                 f"a bench source on an averager node: {line}"
+    assert instances == ["xcore", "xtaps"]
     with pytest.raises(ValueError):
-        dcc.duty_deck(lines, VDD, 40, [64], 10e-9, (0.8, 0.9))
+        dcc.duty_deck(["* models"], VDD, 40, [64], 10e-9, (0.8, 0.9))
+
+
+def test_final_run_strobes_the_levels_own_comparator(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, folder, name="deck"):
+        decks.append(text)
+        raise RuntimeError("stop after the deck")
+    monkeypatch.setattr(kit, "run", run)
+    monkeypatch.setattr(dcc, "models", lambda corner=None, env=None, seed=None: (["* models"], VDD))
+    with pytest.raises(RuntimeError, match="stop after the deck"):
+        dcc_tb.final_run(tmp_path, dcc.check(blocks()), 67, corner="tt")
+    text = decks[0]
+    assert "clock_ffe.spice" in text
+    for copy in ("bench_inv", "vstrobe", "xcmp", "cmp\n"):
+        assert copy not in text.split(".control")[0], copy
+    assert f"tran 1p {dcc_tb.FINAL_STOP:.4e}" in text
 
 
 def test_bench_prints_its_figures(tmp_path, stand_ins, monkeypatch, capsys):
