@@ -1,4 +1,4 @@
-"""Serialiser tree and FFE retimer at one corner: PRBS7 through tree16 and ffe, with stage margins.
+"""Serialiser tree and FFE retimer at one corner: PRBS7 through tree16 and clock_ffe, with stage margins.
 
 python3 bench/tree_tb.py [CORNER] [--words N]
 """
@@ -17,9 +17,6 @@ from bench import kit, prbs  # noqa: E402
 
 ROOT = kit.ROOT
 SPICE = ROOT / "spice"
-TREE_INCLUDES = ("ck_rx", "dcc_adj", "ck_split", "lat", "div2", "dcc_det", "mux2", "ffe_retimer",
-                 "final_mux", "clocks", "tree16", "ffe")
-RETIMER_INCLUDES = ("ffe_retimer", "final_mux", "ffe")
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 UI = 400e-12
@@ -28,6 +25,13 @@ PERIOD = 2 * UI
 DCC_CODE = 64
 RESET_RELEASE = 3.0e-9
 
+# nets inside the lane's clock_ffe level
+CLK = "xcore.clk"
+CLKB = "xcore.clkb"
+CKR = "xcore.ckr"
+# bench clock rising edge to clk rising edge at tt
+CLOCK_PATH = 155e-12
+
 # input latches sample on the falling edge of their local clock, which is the falling
 # edge of the stage clock at 16:8 and 8:4 and the rising edge at 4:2 and the retimer
 STAGES = [
@@ -35,7 +39,7 @@ STAGES = [
     ("16:8", "xtree.ck156_latch", "fall", 16 * UI, ["d0", "d8"]),
     ("8:4", "xtree.ck312_latch", "fall", 8 * UI, ["xtree.ya0", "xtree.ya1"]),
     ("4:2", "xtree.ck625b_latch", "fall", 4 * UI, ["xtree.yb0", "xtree.yb1"]),
-    ("retimer", "xffe.xretimer.clkb_latch", "fall", 2 * UI, ["even", "odd"]),
+    ("retimer", "xcore.xffe.xretimer.clkb_latch", "fall", 2 * UI, ["even", "odd"]),
 ]
 
 # stage clock pin that selects, mux output, and the stage clock pin and output of
@@ -45,11 +49,28 @@ MUXES = [
     ("16:8", "ck156b", "xtree.ya0", [("ck156", "xtree.a0_a"), ("ck156b", "xtree.a0_b")]),
     ("8:4", "ck312b", "xtree.yb0", [("ck312", "xtree.b0_a"), ("ck312b", "xtree.b0_b")]),
     ("4:2", "ck625", "even", [("ck625b", "xtree.c0_a"), ("ck625", "xtree.c0_b")]),
-    ("final", "clk", "main", [("clkb", "xffe.main_a"), ("clk", "xffe.main_b")]),
+    ("final", CLK, "main", [(CLKB, "xcore.xffe.main_a"), (CLK, "xcore.xffe.main_b")]),
 ]
 
 
 HALF_PERIOD = {"16:8": 8 * UI, "8:4": 4 * UI, "4:2": 2 * UI, "final": UI}
+
+
+def parts(levels):
+    """Leaf cells and then levels under the levels named, in the order they are included."""
+    leaves, names = [], []
+    for level in levels:
+        below, cells = kit.level_parts(level)
+        leaves += [cell for cell in cells if cell not in leaves]
+        names += [name for name in below if name not in names]
+    return tuple(leaves + names)
+
+
+# the driver's tap buffers are the tap lines' load, as in the lane
+TREE_LEVELS = ("clock_ffe", "tree16", "tap_buffers")
+RETIMER_LEVELS = ("clock_ffe", "tap_buffers")
+TREE_INCLUDES = parts(TREE_LEVELS)
+RETIMER_INCLUDES = parts(RETIMER_LEVELS)
 
 
 def stdcell(name, folder):
@@ -63,29 +84,33 @@ def stdcell(name, folder):
     return path.name
 
 
-def clock_inputs(vdd, release):
-    """Bench clock and divider reset into the clocks level, with the lane's loads on its outputs."""
-    code = " ".join("vdd" if (DCC_CODE >> bit) & 1 else "vss" for bit in range(7))
+def clock_inputs(vdd, release=None):
+    """Bench clock and divider reset; without a release the dividers stay in reset."""
+    if release is None:
+        reset = f"vrst rst_src 0 {vdd}"
+    else:
+        reset = f"vrst rst_src 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 60e-12:.4e} 0)"
     return f"""vck ck_src 0 pulse(0 {vdd} 0 60p 60p {PERIOD / 2 - 60e-12:.4e} {PERIOD})
 rck ck_src ck_in 50
-vrst rst_src 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 60e-12:.4e} 0)
+{reset}
 rrst rst_src rst 200
-xclocks ck_in {code} rst clk clkb ckr ck625 ck625b ck312 ck312b
-+ ck156 ck156b ck78 ck78b vdd vdd vdd vss clocks
-xdet clk clkb avp avn vss dcc_det
-cl_avp avp vss 1p
-cl_avn avn vss 1p
-cw_clk clk vss 15f
-cw_clkb clkb vss 15f
-cw_ck625 ck625 vss 8f
-cw_ck625b ck625b vss 8f
-cw_ck312 ck312 vss 8f
-cw_ck312b ck312b vss 8f
-cw_ck156 ck156 vss 8f
-cw_ck156b ck156b vss 8f
-cl_ck78 ck78 vss 20f
-cl_ck78b ck78b vss 20f
 """
+
+
+def core():
+    """Clock path, retimer, final muxes and duty detector of the lane at duty code DCC_CODE."""
+    code = " ".join("vdd" if (DCC_CODE >> bit) & 1 else "vss" for bit in range(7))
+    return (f"xcore ck_in rst {code} even odd pre main post\n"
+            "+ ck625 ck625b ck312 ck312b ck156 ck156b ck78 dcc_cmp vdd vdd vdd vdd vss clock_ffe\n")
+
+
+def tap_buffers():
+    """The driver's tap splitters and their wires; the slices behind them are left off."""
+    return "xtaps pre main post pre_t pre_c main_t main_c post_t post_c vdd vss tap_buffers\n"
+
+
+def includes(names):
+    return "\n".join(f".include {SPICE / name}.spice" for name in names)
 
 
 def first_divider_edge(release):
@@ -100,19 +125,6 @@ def first_divider_edge(release):
     return (np.floor(release / PERIOD) + 2) * PERIOD
 
 
-def tap_loads():
-    """Each tap drives a tap_split input and 15 fF of wire."""
-    out = []
-    for tap in ("pre", "main", "post"):
-        out.append(f"xl{tap}_n {tap}_l {tap} vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 "
-                   "ad=0.58 as=0.58 pd=4.58 ps=4.58")
-        out.append(f"xl{tap}_p {tap}_l {tap} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 "
-                   "ad=1.16 as=1.16 pd=8.58 ps=8.58")
-        out.append(f"cl_{tap} {tap}_l vss 20f")
-        out.append(f"cw_{tap} {tap} vss 15f")
-    return "\n".join(out) + "\n"
-
-
 def word_sources(vdd, words, first_rise):
     """PWL data for the 16 flops; each word is held from half a ck156 period before its edge."""
     period = 16 * UI
@@ -125,10 +137,14 @@ def word_sources(vdd, words, first_rise):
     return "\n".join(out) + "\n"
 
 
-def retimer_deck(corner, folder, bits, data_delay=240e-12, offset=200e-12):
-    """FFE retimer and final muxes alone, with even/odd driven from PWL sources.
+def retimer_deck(corner, folder, bits, data_delay=240e-12, offset=CLOCK_PATH):
+    """Retimer and final muxes on the lane's clock path, with even and odd from PWL sources.
 
-    even and odd change together data_delay after each clk rising edge.
+    The retimer runs inside clock_ffe, which holds the clk and clkb wires and the duty
+    detector on them. The tree is left off and the dividers are held in reset, so ck625
+    to ck78 stand still and the duty comparator is not strobed. even and odd come from
+    500 ohm sources and change together data_delay after each clk rising edge, which
+    comes offset after the bench clock's (CLOCK_PATH holds at tt only).
     """
     header, c = kit.header(corner)
     vdd = c["vdd"]
@@ -144,27 +160,20 @@ def retimer_deck(corner, folder, bits, data_delay=240e-12, offset=200e-12):
         pwl = " ".join(f"{t:.4e} {vdd if b else 0}" for t, b in pts)
         streams.append(f"v{name} {name}_src 0 pwl({pwl})")
         streams.append(f"r{name} {name}_src {name} 500")
-    includes = "\n".join(f".include {SPICE / n}.spice" for n in RETIMER_INCLUDES)
-    nodes = ["clk", "clkb", "even", "odd", "pre", "main", "post",
-             "xffe.pre_a", "xffe.pre_b", "xffe.main_a", "xffe.main_b", "xffe.post_a", "xffe.post_b"]
-    half = PERIOD / 2 - edge
-    deck = f"""ffe retimer and final muxes, {corner}
+    nodes = [CLK, CLKB, "even", "odd", "pre", "main", "post"]
+    nodes += [f"xcore.xffe.{tap}_{side}" for tap in ("pre", "main", "post") for side in "ab"]
+    deck = f"""ffe retimer and final muxes on the lane's clock path, {corner}
 {header}
-{includes}
+{includes(RETIMER_INCLUDES)}
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vclk clk_src 0 pulse(0 {vdd} {offset} 30p 30p {half + 10e-12} {PERIOD})
-rclk clk_src clk 25
-vclkb clkb_src 0 pulse({vdd} 0 {offset} 30p 30p {half + 10e-12} {PERIOD})
-rclkb clkb_src clkb 25
+
+{clock_inputs(vdd)}
 {chr(10).join(streams)}
-cw_even even vss 6f
-cw_odd odd vss 6f
-xffe even odd clk clkb pre main post vdd vss ffe
-cw_clk clk vss 15f
-cw_clkb clkb vss 15f
-{tap_loads()}
+{core()}
+{tap_buffers()}
+{kit.TRAN_OPTIONS}
 .control
 set num_threads=1
 set wr_singlescale
@@ -212,7 +221,7 @@ def slot_check(t, v, starts, level, swing):
 
 
 def probe_nodes():
-    nodes = ["ckr", "clk", "clkb", "ck625", "ck625b", "ck312", "ck312b", "ck156", "ck156b",
+    nodes = [CKR, CLK, CLKB, "ck625", "ck625b", "ck312", "ck312b", "ck156", "ck156b",
              "rst", "pre", "main", "post", "even", "odd"]
     for _, clock, _, _, data in STAGES:
         nodes += [clock] + data
@@ -237,10 +246,9 @@ def build_deck(corner, folder, words, release=RESET_RELEASE):
     first_rise = first_divider_edge(release) + 0.8e-9
     stop = first_rise + words * 16 * UI + 2e-9
     nodes = probe_nodes()
-    includes = "\n".join(f".include {SPICE / n}.spice" for n in TREE_INCLUDES)
-    deck = f"""tree16 and ffe, {corner}
+    deck = f"""tree16 and ffe on the lane's clock path, {corner}
 {header}
-{includes}
+{includes(TREE_INCLUDES)}
 .include {flop}
 
 vvdd vdd 0 {vdd}
@@ -248,12 +256,10 @@ vvss vss 0 0
 
 {clock_inputs(vdd, release)}
 {word_sources(vdd, prbs.words16(bits), first_rise)}
+{core()}
 xtree d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ck156 ck156b ck312 ck312b ck625 ck625b even odd vdd vss tree16
-cw_even even vss 6f
-cw_odd odd vss 6f
-xffe even odd clk clkb pre main post vdd vss ffe
-{tap_loads()}
+{tap_buffers()}
 .control
 set num_threads=1
 set wr_singlescale
@@ -417,7 +423,7 @@ def analyse_timing(waves, info, settle):
             raise RuntimeError(f"{name}: no select or clock-to-output events")
         out[f"mux_{name}"] = (tsq.max(), tcq.min())
 
-    out["ckr_to_clk"] = clock_phase(edges("ckr", "rise"), edges("clk", "rise"), PERIOD)
+    out["ckr_to_clk"] = clock_phase(edges(CKR, "rise"), edges(CLK, "rise"), PERIOD)
     return out
 
 
@@ -434,7 +440,7 @@ def analyse(waves, info, settle):
     out = analyse_timing(waves, info, settle)
 
     # main bits, read at mid-UI from every clk edge
-    clk_edges = edges("clk")
+    clk_edges = edges(CLK)
     delay = float(np.median(select_to_output(clk_edges, edges("main"), UI)))
     received, _ = decide(tk, waves["main"][keep], clk_edges, delay, half)
     sent = np.array(info["bits"][:prbs.PERIOD])

@@ -43,13 +43,57 @@ def test_tree_deck_runs_the_clocks_level(tmp_path):
     deck, info = tb.build_deck("tt", tmp_path, 4)
     circuit = deck.split(".control")[0]
     # code 64 on the rails, the bench clock through 50 ohm with 60 ps edges
-    assert "xclocks ck_in vss vss vss vss vss vss vdd rst clk clkb ckr" in circuit
+    assert "xcore ck_in rst vss vss vss vss vss vss vdd even odd pre main post" in circuit
     assert "rck ck_src ck_in 50" in circuit
     assert "pulse(0 1.8 0 60p 60p 3.4000e-10 8e-10)" in circuit
     # no source reaches a clock net
     driven = {line.split()[1] for line in circuit.splitlines() if line.startswith(("v", "V"))}
     assert driven == {"vdd", "vss", "ck_src", "rst_src"} | {f"din{i}_src" for i in range(16)}
     assert info["first_rise"] == pytest.approx(4.8e-9)
+
+
+def bench_lines(deck):
+    lines = []
+    for line in deck.split(".control")[0].splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def included_parts(deck):
+    return [line.split()[1] for line in bench_lines(deck) if line.lower().startswith(".include")]
+
+
+def own_loads(deck):
+    return [line for line in bench_lines(deck) if line.lower().startswith(("c", "l"))]
+
+
+@pytest.mark.parametrize("which", ["tree", "retimer"])
+def test_decks_take_every_wire_and_load_from_the_lane_levels(tmp_path, which):
+    if which == "tree":
+        deck, _ = tb.build_deck("tt", tmp_path, 4)
+        levels = tb.TREE_LEVELS
+    else:
+        deck, _ = tb.retimer_deck("tt", tmp_path, prbs.prbs7(20))
+        levels = tb.RETIMER_LEVELS
+    included = included_parts(deck)
+    for line in kit.level_includes(*levels):
+        assert line.split()[1] in included, line
+    for level in levels:
+        for cell in kit.level_parts(level)[1]:
+            assert f"{kit.ROOT}/spice/{cell}.spice" in included, cell
+    assert own_loads(deck) == [], f"{which} deck holds wires or loads of its own"
+    instanced = {line.split()[-1] for line in bench_lines(deck) if line.lower().startswith("x")}
+    assert {"clock_ffe", "tap_buffers"} <= instanced
+    assert not {"clocks", "ffe", "taps", "final_mux", "ffe_retimer", "dcc_det"} & instanced
+
+
+def test_own_loads_finds_a_copied_wire(tmp_path):
+    deck, _ = tb.retimer_deck("tt", tmp_path, prbs.prbs7(20))
+    deck = deck.replace(".control", "cw_clk xcore.clk vss 15f\n.control", 1)
+    assert own_loads(deck) == ["cw_clk xcore.clk vss 15f"]
 
 
 def test_first_divider_edge_follows_the_synchroniser():
@@ -168,14 +212,18 @@ def test_load_waves_rejects_garbled_files(tmp_path):
 
 
 def test_retimer_taps_one_ui_apart():
-    """About 10 CPU seconds at tt."""
+    """About 40 CPU seconds at tt."""
     folder = kit.ROOT / "build" / "tree" / "retimer_tt"
     bits = prbs.prbs7(60)
     deck, info = tb.retimer_deck("tt", folder, bits)
     kit.run(deck, folder, "retimer")
     w = tb.load_waves(folder / "waves.txt", info["nodes"])
     t, vdd = w["time"], info["vdd"]
-    clk = tb.crossings(t, w["clk"], vdd / 2)
+    clk = tb.crossings(t, w[tb.CLK], vdd / 2)
+    # the streams are timed from the bench clock, so clk must rise where CLOCK_PATH puts it
+    rises = tb.crossings(t, w[tb.CLK], vdd / 2, "rise")
+    late = (rises[rises > info["offset"] + 4 * tb.PERIOD] - info["offset"]) % tb.PERIOD
+    assert np.all((late < 20e-12) | (late > tb.PERIOD - 20e-12)), "clk off the bench's estimate"
     delay = np.median(tb.select_to_output(clk, tb.crossings(t, w["main"], vdd / 2), UI))
     # skip the start-up and the held end of the streams
     starts = clk[(clk > info["offset"] + 4 * tb.PERIOD) & (clk < info["stop"] - 3 * tb.PERIOD)] + delay

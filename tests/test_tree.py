@@ -1,4 +1,4 @@
-"""tree16 and ffe behind the clocks level at tt: PRBS7 from the word flops to the taps, with stage margins."""
+"""tree16 and the lane's clock_ffe level at tt: PRBS7 from the word flops to the taps, with stage margins."""
 
 import pytest
 
@@ -8,7 +8,7 @@ from bench import tree_tb as tb
 
 @pytest.mark.long
 def test_tree_prbs_at_tt():
-    """About 8 CPU minutes at tt (14 words, about 96 ns)."""
+    """About 11 CPU minutes at tt (14 words, about 96 ns)."""
     res, cpu = tb.run("tt", words=14)
     tb.report("tt", res, cpu)
     assert res["bits"] >= prbs.PERIOD
