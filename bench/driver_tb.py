@@ -17,7 +17,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import gen_driver, kit, measure, prbs, trim_sst  # noqa: E402
+from bench import gen_driver, kit, logic_run, measure, prbs, trim_sst  # noqa: E402
+from model import calibration  # noqa: E402
 
 ROOT = kit.ROOT
 BUILD = ROOT / "build" / "driver"
@@ -44,10 +45,6 @@ PRBS_SEED = 0x5A
 RL_BAND = (10e6, 1.25e9)
 
 
-def code_bits(code):
-    return [(code >> bit) & 1 for bit in range(BITS)]
-
-
 def slice_map(npre, npost, weights=gen_driver.WEIGHTS):
     """Tap of each slice for a preset: the first slice stays on main, and the side taps
     take the first assignment, in a fixed search order, whose weights add up exactly."""
@@ -65,6 +62,15 @@ def tap_weights(taps, weights=gen_driver.WEIGHTS):
     return {tap: sum(w for w, t in zip(weights, taps) if t == tap) for tap in TAPS}
 
 
+# the preset table: Npre 0 with every Npost to 13, then two settings with a pre-cursor
+PRESETS = [(0, npost) for npost in range(14)] + [(1, 12), (2, 10)]
+
+
+def lane_map():
+    """Slice map of the preset that the lane runs."""
+    return slice_map(*PRESETS[gen_driver.LANE_PRESET])
+
+
 def set_codes(zpu, zpd):
     global ZPU_CODE, ZPD_CODE
     if not (0 <= zpu < 2 ** BITS and 0 <= zpd < 2 ** BITS):
@@ -72,18 +78,9 @@ def set_codes(zpu, zpd):
     ZPU_CODE, ZPD_CODE = zpu, zpd
 
 
-def code_levels(zpu, zpd, vdd):
-    """Level of every code line: zpub active low, zpd active high."""
-    levels = {}
-    for k, bit in enumerate(code_bits(zpu)):
-        levels[f"zpub{k}"] = 0.0 if bit else vdd
-    for k, bit in enumerate(code_bits(zpd)):
-        levels[f"zpd{k}"] = vdd if bit else 0.0
-    return levels
-
-
 def code_sources(vdd, zpu=None, zpd=None):
-    levels = code_levels(ZPU_CODE if zpu is None else zpu, ZPD_CODE if zpd is None else zpd, vdd)
+    levels = gen_driver.code_levels(ZPU_CODE if zpu is None else zpu,
+                                    ZPD_CODE if zpd is None else zpd, vdd)
     return [f"v{name} {name} 0 {level}" for name, level in levels.items()]
 
 
@@ -106,7 +103,7 @@ def driver_instance():
 def models(corner=None, env=None):
     """Model and cell lines with the driver level: the signoff header and netlist, or the kit."""
     lines, vdd = kit.model_lines(LEAVES, corner, env)
-    return lines + [f".include {ROOT}/spice/driver.spice"], vdd
+    return lines + kit.level_includes("driver"), vdd
 
 
 # pad impedance
@@ -124,6 +121,9 @@ def impedance_deck(corner, env=None):
     lines += [f"rloadp txp loadp {LOAD_OHMS}", "vloadp loadp mid 0",
               f"rloadn txn loadn {LOAD_OHMS}", "vloadn loadn mid 0",
               "iprobep 0 txp dc 0", "iproben 0 txn dc 0", "",
+              # plain Newton put txn near 2.7 V at ss on one mismatch sample's codes, as
+              # in the de-emphasis deck; gmin stepping from the start finds the true point
+              ".options noopiter", "",
               ".control", "set num_threads=1", "op",
               "let vpu0 = v(txp)", "let ipu0 = i(vloadp)", "let vpd0 = v(txn)", "let ipd0 = i(vloadn)",
               "print vpu0 ipu0 vpd0 ipd0",
@@ -162,20 +162,38 @@ def pad_impedance(corner, env=None, folder=None):
 
 # return loss
 
-def return_loss_deck(corner, env=None, points=40):
-    """Data held with txp high, a differential ac current into the pads."""
+# tap inputs (pre, main, post) of the two steady data states
+STEADY_STATES = {"high": (1, 1, 1), "low": (0, 0, 0)}
+
+
+def return_loss_files(state):
+    """ac data and operating point files of one steady state."""
+    return f"rl_{state}.txt", f"points/rl_{state}.txt"
+
+
+def return_loss_deck(corner, taps, env=None, points=40):
+    """The slices on a slice map with the data held in each steady state, so that the pads
+    sit at their output levels, and a differential ac current into the open pads."""
+    map_weights(taps)
     lines, vdd = models(corner, env)
     lines = ["* driver differential return loss"] + lines
-    lines += ["", f"vdrv vdrv 0 {vdd}", "vss vss 0 0",
-              "vpre pre 0 0", f"vmain main 0 {vdd}", "vpost post 0 0"]
-    lines += select_sources(["main"] * len(gen_driver.WEIGHTS))
+    lines += ["", f"vdrv vdrv 0 {vdd}", "vss vss 0 0"] + [f"v{tap} {tap} 0 0" for tap in TAPS]
+    lines += select_sources(taps)
     lines += code_sources(vdd)
     lines += driver_instance()
-    lines += ["iac txn txp dc 0 ac 1", "",
-              ".control", "set num_threads=1",
-              f"ac dec {points} {RL_BAND[0]} {RL_BAND[1]}",
-              "wrdata rl.txt v(txp)-v(txn)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += ["iac txn txp dc 0 ac 1", ""]
+
+    # slices pull each pad both ways here, as in the de-emphasis points, so gmin
+    # stepping starts every operating point for the same reason
+    lines += [".options noopiter", "", ".control", "set num_threads=1"]
+    for state, inputs in STEADY_STATES.items():
+        data, point = return_loss_files(state)
+        lines += [f"alter v{tap} dc = {vdd if bit else 0}" for tap, bit in zip(TAPS, inputs)]
+        lines += ["op", f"print all > {point}", "destroy",
+                  f"ac dec {points} {RL_BAND[0]} {RL_BAND[1]}",
+                  f"wrdata {data} v(txp)-v(txn)", "destroy"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", vdd
 
 
 def read_ac(path):
@@ -198,22 +216,46 @@ def return_loss_db(z_diff, reference=100.0):
     return -20 * np.log10(np.abs(gamma))
 
 
-def return_loss(corner, env=None, folder=None):
-    """Smallest return loss in the band and the frequency where it falls."""
-    folder = folder or BUILD / f"rl_{corner}"
-    kit.run(return_loss_deck(corner, env), folder, "rl")
-    f, z = read_ac(Path(folder) / "rl.txt")
+def state_return_loss(folder, state, vdd):
+    """Smallest return loss in the band of one steady state, the frequency where it falls
+    and the pads' levels, from the state's files. The pads must stand on the state's side."""
+    data, point = return_loss_files(state)
+    nodes = point_nodes(Path(folder) / point, vdd)
+    f, z = read_ac(Path(folder) / data)
     if f[0] > RL_BAND[0] * 1.01 or f[-1] < RL_BAND[1] * 0.99:
         raise RuntimeError(f"ac sweep covers {f[0]:.3g} to {f[-1]:.3g} Hz, not the band")
+    if (nodes["txp"] > nodes["txn"]) != (STEADY_STATES[state][1] == 1):
+        raise RuntimeError(f"data steady {state} leaves txp at {nodes['txp']:.3f} V "
+                           f"and txn at {nodes['txn']:.3f} V")
     rl = return_loss_db(z)
     worst = int(np.argmin(rl))
-    return float(rl[worst]), float(f[worst]), z
+    return dict(db=float(rl[worst]), hz=float(f[worst]), txp=nodes["txp"], txn=nodes["txn"])
+
+
+def return_loss(corner, taps, env=None, folder=None):
+    """Figures of every steady state on a slice map at the set codes."""
+    folder = Path(folder or BUILD / f"rl_{corner}")
+    for state in STEADY_STATES:
+        for name in return_loss_files(state):
+            (folder / name).unlink(missing_ok=True)
+    (folder / "points").mkdir(parents=True, exist_ok=True)
+    text, vdd = return_loss_deck(corner, taps, env)
+    kit.run(text, folder, "rl")
+    return {state: state_return_loss(folder, state, vdd) for state in STEADY_STATES}
+
+
+def worst_return_loss(states):
+    """Name and figures of the state with the smaller return loss."""
+    if not states:
+        raise ValueError("no return loss figures")
+    for name, figures in states.items():
+        if not math.isfinite(figures["db"]):
+            raise ValueError(f"return loss of {name} is {figures['db']}")
+    name = min(states, key=lambda name: states[name]["db"])
+    return name, states[name]
 
 
 # de-emphasis
-
-# the preset table: Npre 0 with every Npost to 13, then two settings with a pre-cursor
-PRESETS = [(0, npost) for npost in range(14)] + [(1, 12), (2, 10)]
 
 # tap inputs (pre, main, post) of main 1 after a run of 0, and of main 1 in a run of 1
 BIT_STATES = {"transition": (1, 1, 0), "steady": (1, 1, 1)}
@@ -292,9 +334,9 @@ def deemphasis_deck(corner, maps, env=None, zpu=None, zpd=None):
     return "\n".join(lines) + "\n", vdd
 
 
-def point_level(path, vdd, margin=RAIL_MARGIN):
-    """Differential pad level of one operating point file, refusing a point off the true
-    solution: a node beyond a rail by more than the margin, a garbled line, no pads."""
+def point_nodes(path, vdd, margin=RAIL_MARGIN):
+    """Node voltages of one operating point file, refusing a point off the true solution:
+    a node beyond a rail by more than the margin, a garbled line, no pads."""
     path = Path(path)
     if not path.is_file():
         raise RuntimeError(f"no operating point file {path}")
@@ -319,6 +361,12 @@ def point_level(path, vdd, margin=RAIL_MARGIN):
         worst = max(outside, key=lambda name: abs(nodes[name] - vdd / 2))
         raise RuntimeError(f"{path}: {len(outside)} nodes beyond the rails, {worst} at "
                            f"{nodes[worst]:.4g} V, no true operating point")
+    return nodes
+
+
+def point_level(path, vdd, margin=RAIL_MARGIN):
+    """Differential pad level of one operating point file."""
+    nodes = point_nodes(path, vdd, margin)
     return nodes["txp"] - nodes["txn"]
 
 
@@ -365,6 +413,14 @@ def deemphasis_rows(entries):
     # a negative figure with the post-cursor off is as wrong as a positive one
     return dict(deemph_max_db=max(db), deemph_min_db=abs(db[0]),
                 deemph_step_db=max(abs(b - a) for a, b in zip(db, db[1:])))
+
+
+def print_return_loss(states, suffix=""):
+    for state, figures in states.items():
+        print(f"return_loss_{state}_db{suffix} = {figures['db']:.3f}")
+        print(f"return_loss_{state}_ghz{suffix} = {figures['hz'] / 1e9:.3f}")
+        print(f"return_loss_{state}_txp_v{suffix} = {figures['txp']:.4f}")
+        print(f"return_loss_{state}_txn_v{suffix} = {figures['txn']:.4f}")
 
 
 def print_deemphasis(entries, suffix=""):
@@ -667,20 +723,26 @@ def signoff_bench():
     missing = [n for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not env.get(n)]
     if missing:
         sys.exit(f"driver bench: not run by signoff, missing {' '.join(missing)}")
-    # the calibration model reads this module, so it is imported here
-    from bench import logic_run
-    from model import calibration
     folder = Path(env["SIGNOFF_DIR"])
     codes = calibration.find_codes(folder / "calibration", env=env, loops=("zpu", "zpd"))
     set_codes(codes["zpu"], codes["zpd"])
-    rl, f, _ = return_loss(None, env, folder / "rl")
+
+    # the lane takes its slice map from the logic's preset table
     maps = logic_run.preset_selects(folder / "presets")
+    taps = maps[gen_driver.LANE_PRESET]
+    if taps != lane_map():
+        raise RuntimeError(f"the logic's preset {gen_driver.LANE_PRESET} selects {taps}, "
+                           f"the slice map gives {lane_map()}")
+    states = return_loss(None, taps, env, folder / "rl")
+    _, worst = worst_return_loss(states)
     entries = deemphasis(None, maps, env, folder / "deemph")
+
     print(f"zpu_code = {codes['zpu']}")
     print(f"zpd_code = {codes['zpd']}")
     print(f"calibration_timeouts = {codes['timeouts']}")
-    print(f"return_loss_db = {rl:.3f}")
-    print(f"return_loss_ghz = {f / 1e9:.3f}")
+    print(f"return_loss_db = {worst['db']:.3f}")
+    print(f"return_loss_ghz = {worst['hz'] / 1e9:.3f}")
+    print_return_loss(states)
     print_deemphasis(entries)
     return 0
 
@@ -725,9 +787,13 @@ def main():
               f"{z[side]['z']:.2f} ohm, incremental {z[side]['zsmall']:.2f} ohm")
     print(f"zout_pu_{corner} = {z['pu']['z']:.3f}")
     print(f"zout_pd_{corner} = {z['pd']['z']:.3f}")
-    rl, f, _ = return_loss(corner)
-    print(f"return loss: {rl:.2f} dB at {f / 1e9:.3f} GHz, worst from 10 MHz to 1.25 GHz")
-    print(f"return_loss_db_{corner} = {rl:.3f}")
+    states = return_loss(corner, lane_map())
+    for state, figures in states.items():
+        print(f"return loss, data steady {state} on preset {gen_driver.LANE_PRESET}: "
+              f"{figures['db']:.2f} dB at {figures['hz'] / 1e9:.3f} GHz, worst from 10 MHz to "
+              f"1.25 GHz, pads at {figures['txp']:.3f} and {figures['txn']:.3f} V")
+    print(f"return_loss_db_{corner} = {worst_return_loss(states)[1]['db']:.3f}")
+    print_return_loss(states, f"_{corner}")
     report_deemphasis(corner)
     if args.impedance_only:
         return 0

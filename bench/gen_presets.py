@@ -17,7 +17,7 @@ TABLE = ROOT / "rtl" / "presets.svh"
 COMMAND = "python3 bench/gen_presets.py"
 
 # (Npre, Npost) by preset index
-PRESETS = [(0, npost) for npost in range(14)] + [(1, 12), (2, 10)]
+PRESETS = driver_tb.PRESETS
 
 TAP_BITS = {tap: 1 << b for b, tap in enumerate(gen_driver.TAPS)}
 

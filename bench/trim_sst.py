@@ -8,22 +8,17 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import kit  # noqa: E402
+from bench import gen_driver, kit  # noqa: E402
 
 ROOT = kit.ROOT
 BUILD = ROOT / "build" / "driver" / "trim"
 TARGET = 2000.0
-CODES = 64
-BITS = 6
+CODES = 2 ** gen_driver.BITS
 MARGIN = 0.2
 STEP_LIMIT = 1.25
 # res_high_po against tt; a branch that spreads more than this is held to its own spread
 PLAN_SPREAD = {"ss": 0.19, "ff": -0.17}
 BRANCHES = ("pd", "pu")
-
-
-def code_bits(code):
-    return [(code >> bit) & 1 for bit in range(BITS)]
 
 
 def deck(corner, drop_fraction=0.5, env=None):
@@ -41,7 +36,7 @@ def deck(corner, drop_fraction=0.5, env=None):
     drop = drop_fraction * vdd
     lines = ["* slice_sst branch resistance against trim code"] + models + ["",
              f"vdd vdd 0 {vdd}", "vss vss 0 0", ""]
-    codes = " ".join(f"{group}{k}" for group in ("zpub", "zpd") for k in range(BITS))
+    codes = " ".join(gen_driver.code_lines())
     for side, y, pad in (("down", "vss", drop), ("up", "vdd", vdd - drop)):
         lines.append(f"* pulling {side}")
         lines.append(f"xdrv_{side} {y} gm_{side} vdd vss slice_drv")
@@ -49,15 +44,13 @@ def deck(corner, drop_fraction=0.5, env=None):
         lines.append(f"vpad_{side} pad_{side} 0 {pad}")
         lines.append("")
     lines.append("* code lines, pull-up active low")
-    for k in range(BITS):
-        lines.append(f"vzpub{k} zpub{k} 0 {vdd}")
-        lines.append(f"vzpd{k} zpd{k} 0 0")
+    for name, level in gen_driver.code_levels(0, 0, vdd).items():
+        lines.append(f"v{name} {name} 0 {level}")
 
     lines += ["", ".control", "set num_threads=1"]
     for code in range(CODES):
-        for k, bit in enumerate(code_bits(code)):
-            lines.append(f"alter vzpub{k} dc = {0 if bit else vdd}")
-            lines.append(f"alter vzpd{k} dc = {vdd if bit else 0}")
+        for name, level in gen_driver.code_levels(code, code, vdd).items():
+            lines.append(f"alter v{name} dc = {level}")
         lines.append("op")
         lines.append(f"let rpd_{code} = {drop}/abs(i(vpad_down))")
         lines.append(f"let rpu_{code} = {drop}/abs(i(vpad_up))")

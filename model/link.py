@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.special import log_ndtr, logsumexp
+from scipy.special import log_ndtr, logsumexp, ndtr
 
 from bench import measure, prbs
 
@@ -29,7 +29,8 @@ NOISE_RMS = 5e-3
 SENSITIVITY = 10e-3
 BIN = 0.1e-3
 PHASES_PER_UI = 200
-RJ_SPAN = 5
+# the jitter kernel's reach in sigma; beyond 8 its mass is 1e-15, far under a 1e-12 reading
+RJ_SPAN = 8
 
 
 @dataclass
@@ -249,6 +250,21 @@ def log_error(main, isi, mid, noise=NOISE_RMS, sensitivity=SENSITIVITY):
     return one, zero
 
 
+def jitter_weights(rj, step, span=None):
+    """Natural log of the Gaussian jitter's probability in each phase bin of width step,
+    the bins centred on whole steps out to span sigma (RJ_SPAN unless given). Returns
+    (shifts in steps, log weights)."""
+    if not (rj > 0 and step > 0 and math.isfinite(rj) and math.isfinite(step)):
+        raise ValueError(f"jitter {rj} and phase step {step} must be positive")
+    reach = int(math.ceil((span or RJ_SPAN) * rj / step))
+    shifts = np.arange(-reach, reach + 1)
+    # each tail bin as the difference of two lower tails, to keep its far bins exact
+    near = (np.abs(shifts) - 0.5) * step / rj
+    far = (np.abs(shifts) + 0.5) * step / rj
+    mass = np.where(shifts == 0, 1 - 2 * ndtr(-far), ndtr(-near) - ndtr(-far))
+    return shifts, np.log(mass / mass.sum())
+
+
 def statistical_eye(link, rj=RJ_RMS, noise=NOISE_RMS, sensitivity=SENSITIVITY,
                     phases_per_ui=PHASES_PER_UI):
     """log10 of the bit error rate over one UI of sampling phase centred on the pulses'
@@ -258,7 +274,16 @@ def statistical_eye(link, rj=RJ_RMS, noise=NOISE_RMS, sensitivity=SENSITIVITY,
     time, even, odd = bit_pulses(link)
     mid = link.baseline + settled_swing(link) / 2
     centre = time[int(np.argmax(np.abs(even + odd)))] / link.ui
-    phases = np.arange(phases_per_ui) / phases_per_ui - 0.5
+
+    # jitter carries a sample past the UI's ends into the neighbouring bits, so the rate
+    # is worked out there as well rather than wrapped round; a sharp crossing then keeps
+    # its whole tail
+    step = link.ui / phases_per_ui
+    shifts, log_weights = np.zeros(1, dtype=int), np.zeros(1)
+    if rj != 0:
+        shifts, log_weights = jitter_weights(rj, step)
+    reach = int(shifts[-1])
+    phases = np.arange(-reach, phases_per_ui + reach) / phases_per_ui - 0.5
     log_ber = np.empty(phases.size)
     for j, phase in enumerate(phases):
         parts = []
@@ -267,17 +292,9 @@ def statistical_eye(link, rj=RJ_RMS, noise=NOISE_RMS, sensitivity=SENSITIVITY,
             parts += list(log_error(main, isi_density(others), mid, noise, sensitivity))
         log_ber[j] = logsumexp(parts) - math.log(4)
 
-    # random jitter spreads the sampling phase; the grid wraps at the UI's ends, where
-    # the rate is that of the crossing either way
-    if rj > 0:
-        step = link.ui / phases_per_ui
-        reach = int(math.ceil(RJ_SPAN * rj / step))
-        shifts = np.arange(-reach, reach + 1)
-        weights = np.exp(-0.5 * (shifts * step / rj) ** 2)
-        log_weights = np.log(weights / weights.sum())
-        spread = np.array([np.roll(log_ber, -shift) for shift in shifts])
-        log_ber = logsumexp(spread + log_weights[:, None], axis=0)
-    return phases, log_ber / math.log(10)
+    spread = np.array([log_ber[reach + shift:reach + shift + phases_per_ui] for shift in shifts])
+    log_ber = logsumexp(spread + log_weights[:, None], axis=0)
+    return phases[reach:reach + phases_per_ui], log_ber / math.log(10)
 
 
 def ber_decades(log10_ber):

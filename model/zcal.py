@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import cmp_tb, driver_tb, gen_driver, kit, trim_sst
+from bench import cmp_tb, gen_driver, kit, trim_sst
 
 ROOT = kit.ROOT
 BITS = gen_driver.BITS
@@ -144,7 +144,7 @@ def models(corner=None, env=None, seed=None):
 def code_alters(vdd, zpu=None, zpd=None):
     """alter lines that set the pull-up code lines, the pull-down ones, or both."""
     groups = [group for group, code in (("zpub", zpu), ("zpd", zpd)) if code is not None]
-    levels = driver_tb.code_levels(zpu or 0, zpd or 0, vdd)
+    levels = gen_driver.code_levels(zpu or 0, zpd or 0, vdd)
     return [f"alter v{name} dc = {level}" for name, level in levels.items()
             if name.rstrip("0123456789") in groups]
 
@@ -154,7 +154,7 @@ def deck(corner=None, env=None, seed=None, rbench=RBENCH, pu_fixed=MID, pd_fixed
     lines = ["* zcal replica operating points"] + lines + [f".include {ROOT}/spice/zcal.spice", ""]
     lines += [f"vdd vdd 0 {vdd}", "vss vss 0 0"]
     lines += [f"v{name} {name} 0 {level}"
-              for name, level in driver_tb.code_levels(pu_fixed, pd_fixed, vdd).items()]
+              for name, level in gen_driver.code_levels(pu_fixed, pd_fixed, vdd).items()]
     lines += ["vzsel zsel 0 0", f"vzselb zselb 0 {vdd}",
               "vstrobe strobe_src 0 0", "rstrobe strobe_src strobe 100"]
     lines += gen_driver.wrap(["zq"] + gen_driver.code_lines()

@@ -194,6 +194,107 @@ def test_return_loss_known_answer():
         driver_tb.return_loss_db([float("nan")])
 
 
+def rl_figures(db, hz=1.25e9):
+    return dict(db=db, hz=hz, txp=1.22, txn=0.58)
+
+
+def test_worst_return_loss_picks_the_smaller_in_both_orders():
+    for high, low in ((14.48, 15.08), (15.08, 14.48)):
+        for states in ({"high": rl_figures(high), "low": rl_figures(low, 1.0e9)},
+                       {"low": rl_figures(low, 1.0e9), "high": rl_figures(high)}):
+            name, worst = driver_tb.worst_return_loss(states)
+            assert worst["db"] == 14.48
+            assert name == ("high" if high < low else "low")
+            assert worst["hz"] == (1.25e9 if high < low else 1.0e9)
+
+
+@pytest.mark.parametrize("states", [{}, {"high": rl_figures(14.5), "low": rl_figures(float("nan"))}])
+def test_worst_return_loss_refuses_no_or_unreadable_figures(states):
+    with pytest.raises(ValueError):
+        driver_tb.worst_return_loss(states)
+
+
+def test_lane_preset_is_the_lanes_map():
+    assert driver_tb.PRESETS[gen_driver.LANE_PRESET] == (1, 12)
+    assert driver_tb.tap_weights(driver_tb.lane_map()) == {"pre": 1, "main": 27, "post": 12}
+
+
+def deck_selects(text):
+    """Tap of each slice from the select resistors of a deck."""
+    taps = {}
+    for line in text.splitlines():
+        if line.startswith("rsel") and not line.startswith("rselb") and line.split()[2] == "vdrv":
+            s, b = line.split()[1][3:].split("_")
+            assert int(s) not in taps, line
+            taps[int(s)] = driver_tb.TAPS[int(b)]
+    return [taps[s] for s in sorted(taps)]
+
+
+def test_return_loss_deck_holds_the_lane_map_and_both_states():
+    text, vdd = driver_tb.return_loss_deck("tt", driver_tb.lane_map())
+    assert deck_selects(text) == driver_tb.lane_map()
+    control = text[text.index(".control"):].splitlines()
+    assert "set num_threads=1" in control and ".options noopiter" in text
+    states = []
+    for index, line in enumerate(control):
+        if line.startswith("ac dec"):
+            alters = [l for l in control[:index] if l.startswith("alter")][-3:]
+            levels = tuple(float(l.split("=")[1]) for l in alters)
+            data = control[index + 1].split()[1]
+            states.append((levels, data))
+    assert states == [((vdd, vdd, vdd), "rl_high.txt"), ((0, 0, 0), "rl_low.txt")]
+    assert "print all > points/rl_high.txt" in control and "print all > points/rl_low.txt" in control
+    assert "iac txn txp dc 0 ac 1" in text
+    with pytest.raises(ValueError):
+        driver_tb.return_loss_deck("tt", ["main"] * 6)
+
+
+def write_rl_state(folder, state, z, txp, txn, band=driver_tb.RL_BAND):
+    data, point = driver_tb.return_loss_files(state)
+    f = np.geomspace(*band, 50)
+    zf = z(f)
+    np.savetxt(Path(folder) / data, np.column_stack((f, zf.real, zf.imag)))
+    (Path(folder) / point).parent.mkdir(parents=True, exist_ok=True)
+    (Path(folder) / point).write_text(f"txp = {txp:.6e}\ntxn = {txn:.6e}\nvdrv#branch = -1e-3\n")
+
+
+def test_state_return_loss_known_answer(tmp_path):
+    # 100 ohm across 1 pF: worst at the band's top
+    write_rl_state(tmp_path, "high", lambda f: 1 / (1 / 100 + 2j * np.pi * f * 1e-12), 1.22, 0.58)
+    figures = driver_tb.state_return_loss(tmp_path, "high", 1.8)
+    z = 1 / (1 / 100 + 2j * np.pi * 1.25e9 * 1e-12)
+    assert figures["db"] == pytest.approx(-20 * math.log10(abs((z - 100) / (z + 100))))
+    assert figures["hz"] == pytest.approx(1.25e9)
+    assert (figures["txp"], figures["txn"]) == (1.22, 0.58)
+
+
+def flat(f):
+    return np.full(f.shape, 80.0 + 0j)
+
+
+def test_state_return_loss_refuses_a_swapped_state_a_short_band_or_no_point(tmp_path):
+    write_rl_state(tmp_path, "low", flat, 1.22, 0.58)
+    with pytest.raises(RuntimeError, match="steady low"):
+        driver_tb.state_return_loss(tmp_path, "low", 1.8)
+    write_rl_state(tmp_path, "high", flat, 1.22, 0.58, band=(10e6, 1.0e9))
+    with pytest.raises(RuntimeError, match="not the band"):
+        driver_tb.state_return_loss(tmp_path, "high", 1.8)
+    write_rl_state(tmp_path, "high", flat, 1.22, 0.58)
+    (tmp_path / driver_tb.return_loss_files("high")[1]).unlink()
+    with pytest.raises(RuntimeError, match="no operating point"):
+        driver_tb.state_return_loss(tmp_path, "high", 1.8)
+
+
+def test_code_levels_known_answer_and_refusals():
+    levels = gen_driver.code_levels(0b101100, 0b000011, 1.8)
+    assert list(levels) == gen_driver.code_lines()
+    assert [levels[f"zpub{k}"] for k in range(6)] == [1.8, 1.8, 0.0, 0.0, 1.8, 0.0]
+    assert [levels[f"zpd{k}"] for k in range(6)] == [1.8, 1.8, 0.0, 0.0, 0.0, 0.0]
+    for zpu, zpd in ((64, 0), (0, -1), (2.5, 0)):
+        with pytest.raises(ValueError):
+            gen_driver.code_levels(zpu, zpd, 1.8)
+
+
 def test_ac_reader_refuses_garbled_files(tmp_path):
     path = tmp_path / "rl.txt"
     path.write_text("1e7 100 0\n2e7 100 x\n")
@@ -367,7 +468,10 @@ def test_driver_netlist_is_generated_and_current():
         weights = [int(line.rsplit("n=", 1)[1]) for line in text.splitlines()
                    if line.startswith("x") and line.split()[-2] == leaf]
         assert weights == list(gen_driver.WEIGHTS) * 2, leaf
-    assert text.count(" tap_split") == 3 and text.count(" pad_esd") == 2
+    assert text.count(" tap_buffers") == 1 and text.count(" pad_esd") == 2
+    buffers = gen_driver.tap_buffers_text()
+    assert (ROOT / "spice/tap_buffers.spice").read_text() == buffers
+    assert buffers.count(" tap_split") == 3 and buffers.count("cw_") == 6
 
 
 def test_every_slice_device_scales_with_its_weight():
@@ -421,10 +525,18 @@ def test_tt_pad_impedance_within_ten_percent():
         assert 45 <= z[side]["zsmall"] <= 55
 
 
-def test_tt_return_loss():
-    rl, f, _ = driver_tb.return_loss("tt")
-    print(f"return loss {rl:.2f} dB at {f / 1e9:.3f} GHz")
-    assert rl >= 12
+def test_tt_return_loss_at_the_lane_levels():
+    states = driver_tb.return_loss("tt", driver_tb.lane_map())
+    for state, figures in states.items():
+        print(f"{state}: return loss {figures['db']:.2f} dB at {figures['hz'] / 1e9:.3f} GHz, "
+              f"pads at {figures['txp']:.3f} and {figures['txn']:.3f} V")
+    # 27 units of main against 13 on the side taps, the pads open
+    high, low = 1.8 * 27 / 40, 1.8 * 13 / 40
+    assert states["high"]["txp"] == pytest.approx(high, rel=0.03)
+    assert states["high"]["txn"] == pytest.approx(low, rel=0.03)
+    assert states["low"]["txp"] == pytest.approx(low, rel=0.03)
+    assert states["low"]["txn"] == pytest.approx(high, rel=0.03)
+    assert driver_tb.worst_return_loss(states)[1]["db"] >= 12
 
 
 # de-emphasis on transistors

@@ -218,6 +218,61 @@ def test_statistical_eye_of_a_clean_link():
     assert abs(link.ber_decades(log_ber) + expected) < 0.05
 
 
+def humped_step(volts, hump=1 * MV, length=2000):
+    """A step that jumps at once with a small hump over its first UI, so that a lone bit
+    peaks mid-UI and its eye's edges stay sharp."""
+    t = np.arange(length) * link.DT
+    return volts + math.copysign(hump, volts) * np.where(t < UI, np.sin(np.pi * t / UI), 0.0)
+
+
+def sharp_link():
+    model = ideal_link(main=0.1, baseline=-0.05)
+    model.steps["main"] = {"rise": humped_step(0.1), "fall": humped_step(-0.1)}
+    return model
+
+
+def test_jitter_weights_known_answer():
+    rj, step = 2 * PS, 2 * PS
+    shifts, log_weights = link.jitter_weights(rj, step)
+    weights = np.exp(log_weights)
+    assert shifts[-1] * step >= 8 * rj and list(shifts) == list(-shifts[::-1])
+    assert weights.sum() == pytest.approx(1.0, abs=1e-12)
+    assert weights[shifts == 0][0] == pytest.approx(1 - 2 * norm.sf(0.5), rel=1e-9)
+    # the far bins keep their Gaussian mass, 7.5 to 8.5 sigma
+    assert weights[-1] == pytest.approx(norm.sf(7.5) - norm.sf(8.5), rel=1e-6)
+    assert weights[shifts >= 4].sum() == pytest.approx(norm.sf(3.5) - norm.sf(8.5), rel=1e-6)
+    wide = link.jitter_weights(2 * rj, step)[0]
+    assert wide[-1] == 2 * shifts[-1]
+
+
+@pytest.mark.parametrize("rj", [0.0, -2 * PS, float("nan")])
+def test_jitter_weights_refuse_no_jitter(rj):
+    with pytest.raises(ValueError):
+        link.jitter_weights(rj, 2 * PS)
+
+
+@pytest.mark.parametrize("rj", [2 * PS, 4 * PS])
+def test_statistical_eye_jitter_tail_is_gaussian(rj):
+    """Eye edges without jitter are sharp and fall on the first phase, so n phase steps
+    inside either edge the rate is half the Gaussian tail of that distance (half the
+    neighbours differ), the edge known to half a step. The width at 1e-12 is then the
+    UI less twice the distance where that tail is 1e-12, 6.93 sigma."""
+    model = sharp_link()
+    phases, log_ber = link.statistical_eye(model, rj=0.0)
+    assert phases[0] == -0.5 and log_ber[0] > -1 and np.all(log_ber[1:] < -18)
+
+    phases, log_ber = link.statistical_eye(model, rj=rj)
+    step = UI / phases.size
+    for n in range(2, int(7.5 * rj / step) + 1):
+        high = math.log10(0.5 * norm.sf((n - 0.5) * step / rj))
+        low = math.log10(0.5 * norm.sf((n + 0.5) * step / rj))
+        for side in (log_ber[n], log_ber[-n]):
+            assert low <= side <= high, (n, side, low, high)
+
+    expected = 1 - 2 * norm.isf(2e-12) * rj / UI
+    assert abs(link.open_width(phases, log_ber) - expected) <= 1.5 * step / UI
+
+
 def test_ber_decades_and_width_pick_the_best():
     assert link.ber_decades([-3.0, -20.0, -5.0]) == 20.0
     assert link.ber_decades([-20.0, -3.0]) == 20.0

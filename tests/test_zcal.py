@@ -233,13 +233,21 @@ def elements(path, name):
     return [line.split() for line in lines]
 
 
-def test_cal_sel_holds_sized_kit_transistors_with_reasons():
+def test_cal_sel_holds_sized_kit_devices_with_reasons():
     path = ROOT / "spice" / "cal_sel.spice"
-    devices = elements(path, "cal_sel")
-    assert len(devices) == 4
-    for words in devices:
-        assert re.fullmatch(r"sky130_fd_pr__[np]fet_01v8", [w for w in words if "=" not in w][-1])
-        assert {"w", "l", "ad", "as", "pd", "ps"} <= {w.split("=")[0] for w in words if "=" in w}
+    devices = {words[0]: words for words in elements(path, "cal_sel")}
+    assert sorted(devices) == ["xna", "xnb", "xpa", "xpb", "xr"]
+    for name, words in devices.items():
+        model = [w for w in words if "=" not in w][-1]
+        params = {w.split("=")[0] for w in words if "=" in w}
+        if name == "xr":
+            assert model == "sky130_fd_pr__res_high_po" and {"w", "l"} <= params
+        else:
+            assert re.fullmatch(r"sky130_fd_pr__(nfet_01v8_lvt|pfet_01v8)", model)
+            assert {"w", "l", "ad", "as", "pd", "ps"} <= params
+    # both selections meet one impedance
+    for first, second in (("xna", "xnb"), ("xpa", "xpb")):
+        assert devices[first][5:] == devices[second][5:]
     sized = [line for line in path.read_text().splitlines() if line.startswith("x")]
     assert all(" $ " in line for line in sized)
 
