@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -234,11 +235,20 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(source.read_text())
 
 
+_used = threading.local()
+
+
+def thread_cpu():
+    """User CPU seconds of every ngspice run that this thread has made through run()."""
+    return getattr(_used, "cpu", 0.0)
+
+
 def run(deck_text, folder, name="deck"):
     """Run one deck in batch mode in its own folder, one thread; return the log text.
 
     No wall-clock limit is set here: a sign-off bench is held to its own minutes,
-    and every deck's length is fixed by its simulated time.
+    and every deck's length is fixed by its simulated time. Each run's CPU is counted
+    against the thread that made it, since a bench may run two decks side by side.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -247,8 +257,11 @@ def run(deck_text, folder, name="deck"):
     deck.write_text(deck_text)
     log_path = folder / f"{name}.log"
     with open(log_path, "w") as log_file:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
-                              stderr=subprocess.STDOUT, text=True)
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
+                                stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    _used.cpu = thread_cpu() + usage.ru_utime
     log = log_path.read_text()
     if proc.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", log, re.M):
         raise RuntimeError(f"ngspice failed on {deck}: see {folder / (name + '.log')}")

@@ -4,8 +4,8 @@ corner, then (lane) the transistor lane with PRBS7 through pads and channel."""
 
 import argparse
 import os
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -90,6 +90,13 @@ def deck(env, words, stop, codes, taps):
     return "\n".join(lines) + "\n"
 
 
+def transistor_lane(text, folder):
+    """The lane deck's log and its CPU seconds."""
+    before = kit.thread_cpu()
+    log = kit.run(text, folder, "lane")
+    return log, kit.thread_cpu() - before
+
+
 def first_data_ui(time, diff, start):
     """UI from the far end's first move off its starting level to the window start."""
     moved = np.flatnonzero(np.abs(diff - diff[0]) > FIRST_DATA_VOLTS)
@@ -101,9 +108,9 @@ def first_data_ui(time, diff, start):
 def link_model(folder, env, codes, taps):
     """Link model at the signoff run's corner: its PRBS7 eye and statistical eye."""
     lines, vdd = kit.model_lines(None, env=env)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    blocks = link_tb.measure_link(folder / "link", lines, vdd, taps, codes)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    before = kit.thread_cpu()
+    blocks, timing_cpu = link_tb.measure_link(folder / "link", lines, vdd, taps, codes)
+    cpu = kit.thread_cpu() - before + timing_cpu
     eye = link.prbs_eye(blocks, PRBS_SEED, WINDOW_UI)
     phases, log_ber = link.statistical_eye(blocks)
     corner = env.get("SIGNOFF_CORNER", "")
@@ -154,13 +161,15 @@ def main(argv=None):
     print(f"calibration_cycles = {codes['cycles']}")
     print(f"calibration_timeouts = {codes['timeouts']}")
     print("preset = " + str(PRESET))
-    model_eye = link_model(folder, env, codes, taps)
     if args.model:
+        link_model(folder, env, codes, taps)
         return
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = kit.run(deck(env, words, stop, codes, taps), folder, "lane")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    # the transistor lane needs only the codes, so it runs beside the model's block runs
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        lane_run = pool.submit(transistor_lane, deck(env, words, stop, codes, taps), folder)
+        model_eye = link_model(folder, env, codes, taps)
+        log, cpu = lane_run.result()
     profile = kit.transient_profile(log)
 
     time_axis, columns = measure.read_wrdata(folder / "eye.txt", ["diff"], window)

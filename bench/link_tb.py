@@ -2,6 +2,7 @@
 edge times of the three tap lines from the clock path and tree."""
 
 import itertools
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -28,6 +29,11 @@ IC_NODES = ("pre", "main", "post", "txp", "txn")
 BENCH_PARTS = ["twinax", "rx_term"]
 SYMMETRY = 0.05
 SETTLED = 0.005
+END_GUARD = 100e-12
+# a tail that keeps more than this share of its change from one 4 ns span to the next
+# has a time constant over 38 ns, where Aitken's formula turns a 0.1 mV error into
+# more than a mV
+DECAY_LIMIT = 0.9
 
 PRBS_SEED = sources.PRBS_SEED
 
@@ -138,21 +144,26 @@ def initial_conditions(path, vdd):
     return lines
 
 
-def settle(tau, volts, span=4e-9):
+def settle(tau, volts, span=4e-9, guard=END_GUARD):
     """Settled value of a decaying step from three points span apart at its end
-    (Aitken's extrapolation of an exponential approach)."""
-    end = tau[-1]
+    (Aitken's extrapolation of an exponential approach).
+
+    ngspice's last time point can land off the waveform (0.3 mV on a 58 mV step at ff,
+    which alone made two 4 ns differences equal), so the end is read guard before it.
+    """
+    end = tau[-1] - guard
     if end < 2 * span + tau[0]:
         raise ValueError("a step too short to extrapolate")
-    late = volts[-1] - np.interp(end - span, tau, volts)
+    last = np.interp(end, tau, volts)
+    late = last - np.interp(end - span, tau, volts)
     early = np.interp(end - span, tau, volts) - np.interp(end - 2 * span, tau, volts)
     scale = max(np.max(np.abs(volts)), 1e-3)
     if abs(late) <= SETTLED * scale:
-        return float(volts[-1])
-    if late * early <= 0 or abs(late) >= abs(early):
+        return float(last)
+    if late * early <= 0 or abs(late) > DECAY_LIMIT * abs(early):
         raise ValueError(f"a step that does not settle: {early * 1e3:.2f} then "
                          f"{late * 1e3:.2f} mV over the last {2 * span * 1e9:g} ns")
-    return float(volts[-1] + late * late / (early - late))
+    return float(last + late * late / (early - late))
 
 
 def step_response(time, far, line, vdd, tap="main"):
@@ -286,11 +297,13 @@ def edge_offsets(time, clk, lines, vdd, windows=TIMING_WINDOWS, spread=EDGE_SPRE
 
 
 def timing(folder, model_lines, vdd, dcc):
-    """Edge offsets of the three tap lines at a DCC code."""
+    """Edge offsets of the three tap lines at a DCC code, and the run's CPU seconds."""
     folder = Path(folder)
+    before = kit.thread_cpu()
     kit.run(timing_deck(model_lines, vdd, dcc), folder, "timing")
     time, columns = measure.read_wrdata(folder / "timing.txt", ["clk"] + list(TAPS))
-    return edge_offsets(time, columns["clk"], {tap: columns[tap] for tap in TAPS}, vdd)
+    offsets = edge_offsets(time, columns["clk"], {tap: columns[tap] for tap in TAPS}, vdd)
+    return offsets, kit.thread_cpu() - before
 
 
 def measure_link(folder, model_lines, vdd, taps, codes):
@@ -300,12 +313,18 @@ def measure_link(folder, model_lines, vdd, taps, codes):
     A falling line is taken to answer with the mirror of its rise. Both pads carry the
     same slices with opposite data, so the differential rise and fall differ only
     through the pads' P/N skew: in a rise-and-fall run of the main tap at ss the
-    mirrored fall was within 8.6 mV of the rise.
+    mirrored fall was within 8.6 mV of the rise. Returns the model.link.Link and the CPU
+    seconds of the timing run, which runs in a thread of its own.
     """
     from model import link
 
     folder = Path(folder)
-    responses = steps(folder / "steps", model_lines, vdd, taps, codes["zpu"], codes["zpd"])
+
+    # the timing run shares nothing with the step runs, so it runs beside them
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        timed = pool.submit(timing, folder / "timing", model_lines, vdd, codes["dcc"])
+        responses = steps(folder / "steps", model_lines, vdd, taps, codes["zpu"], codes["zpd"])
+        offsets, timing_cpu = timed.result()
     baselines = [responses[tap].baseline for tap in TAPS]
     if np.ptp(baselines) > 1e-3:
         raise RuntimeError(f"the all-zero level differs between the step runs: {baselines}")
@@ -320,8 +339,7 @@ def measure_link(folder, model_lines, vdd, taps, codes):
     if abs(swing + 2 * np.mean(baselines)) > SYMMETRY * abs(swing):
         raise RuntimeError(f"every line at 0 gives {np.mean(baselines):.4f} V and a swing of "
                            f"{swing:.4f} V to every line at 1, not its mirror image")
-    offsets = timing(folder / "timing", model_lines, vdd, codes["dcc"])
-    return link.Link(steps=shapes, baseline=float(np.mean(baselines)), offsets=offsets)
+    return link.Link(steps=shapes, baseline=float(np.mean(baselines)), offsets=offsets), timing_cpu
 
 
 def timing_figures(offsets, ui=UI):

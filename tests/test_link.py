@@ -321,6 +321,23 @@ def test_settle_extrapolates_an_exponential():
         link_tb.settle(tau, 0.7 * tau / 20e-9)
 
 
+def test_settle_reads_the_end_before_a_stray_last_point():
+    # the ff pre step of a model bench run: a slow tail whose last time point lands
+    # 0.3 mV off the waveform, which made the two 4 ns differences equal
+    tau = np.append(np.arange(0, 25e-9, 20 * PS), 25e-9)
+    volts = -0.06 * (1 - np.exp(-tau / 6e-9))
+    clean = link_tb.settle(tau, volts)
+    assert clean == pytest.approx(-0.06, abs=2e-4)
+    stray = volts.copy()
+    stray[-1] -= 0.3e-3
+    assert link_tb.settle(tau, stray) == pytest.approx(clean, abs=1e-6)
+    stray[-1] += 0.6e-3
+    assert link_tb.settle(tau, stray) == pytest.approx(clean, abs=1e-6)
+    # a tail of 80 ns keeps 95% of its change from one 4 ns span to the next
+    with pytest.raises(ValueError):
+        link_tb.settle(tau, -0.06 * (1 - np.exp(-tau / 80e-9)))
+
+
 def test_step_response_from_the_line_crossing():
     time, far, line = step_run()
     step = link_tb.step_response(time, far, line, 1.8)
