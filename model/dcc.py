@@ -26,7 +26,10 @@ WARMUP = 6
 HOLD = 4
 WINDOW = 2
 PHASE = 0.125
-MAX_STEP = 3e-12
+# a 5 ps step limit against 3 ps moved the duty at the found code by 0.02 and 0.03
+# points and the averagers' agreement by under 0.4 mV (dcc bench, tt 50% and ss 40%),
+# for a quarter less CPU
+MAX_STEP = 5e-12
 WAVES = ("clk", "clkb", "avp", "avn")
 
 # coarse walk, then fine walks of FINE_SPAN codes either side of the predicted crossing
