@@ -10,7 +10,9 @@ part is not built yet says so and stays open.
 Findings R1 to R8 come from the first review. R9 and R10 come from a second
 reading of the plan and the specification, in which nothing was simulated.
 R11 to R22 come from a review of the first cut's netlists, its driver bench
-and a short tree bench at tt, and of the revised plan with small decks.
+and a short tree bench at tt, and of the revised plan with small decks. R23 to
+R31 come from a review of the calibrated lane and its link model, with a rerun
+of the lane bench at tt and small decks of the zcal level and the clock path.
 
 .. list-table::
    :header-rows: 1
@@ -30,10 +32,12 @@ and a short tree bench at tt, and of the revised plan with small decks.
        +/-14% at ff. The duty budget carries a full step. dcc_adj divides
        by two inside itself, so its lines see one timed edge a period
        whatever the bench duty (doc/failures.rst, Duty-cycle loop).
-     - ``make trims`` on the schematic (doc/runs/trims.txt), 50% clock:
-       range -19.3/+17.7% with a largest step of 0.30% at tt, -25.8/+20.0%
-       and 0.434% at ss, -15.4/+15.4% and 0.26% at ff. At 40 and 60% the
-       duty rises monotonically from code 64 to the balance at every
+     - ``make trims`` on the schematic, on the lane's clock_ffe level
+       (doc/runs/trims.txt), 50% clock: range -20.9/+16.9% with a largest
+       step of 0.313% at tt, -28.1/+18.8% and 0.478% at ss, -16.4/+14.8%
+       and 0.264% at ff. The ss step misses the plan's 0.45% (signoff/pending,
+       dcc_step_ss); on the earlier reduced deck it was 0.434%. At 40 and 60%
+       the duty rises monotonically from code 64 to the balance at every
        corner. Rows duty (40, 50 and 60% at tt, ss and ff) and
        duty_mismatch (40 and 60% over five samples at tt) of the dcc bench in
        ``signoff run``.
@@ -241,9 +245,106 @@ and a short tree bench at tt, and of the revised plan with small decks.
        selects one behind ck625, and the retimer's latches run from a
        two-inverter copy of clk and clkb while final_mux selects one
        inverter from the pin.
-     - The tree bench on the real clocks level (``make tree`` at tt,
-       bench/tree_tb.py ss and ff, doc/runs, schematic): smallest sampling
-       margin 35.4, 36.7 and 26.2% of a bit, smallest latch-over-select
-       margin 58.2, 83.6 and 32.7 ps at tt, ss and ff, and 26.2% and
+     - The tree bench on the lane's clock_ffe and tree16 levels with the
+       driver's tap buffers as load (``make tree`` at tt, bench/tree_tb.py ss
+       and ff, doc/runs, schematic): smallest sampling margin 35.4, 36.7 and
+       26.1% of a bit, smallest latch-over-select margin 50.2, 73.4 and
+       32.5 ps at tt, ss and ff, and 26.2% and
        32.7 ps or more at the four crossings of ``make crossings``. The
        lane's rows at every corner in ``signoff run``.
+   * - R23
+     - The link model's block runs kept their own copy of every lane-level
+       wire estimate, so a change to the lane level reached the transistor
+       lane and not the model, and the circuit fault meant to move a model
+       row was caught only because the model did not move. It reran the
+       whole lane bench at every corner, 25 of CI's 41 minutes.
+     - serious
+     - Every wire estimate between blocks is written once, in a level that
+       the lane and the block runs both include: taps (final muxes and
+       their wires), clock_ffe (clock path, retimer, final muxes, duty
+       detector and their wires) and tap_buffers (the driver's tap
+       splitters and their wires). The step runs include taps and the
+       driver, the timing run clock_ffe, tree16 and tap_buffers, and the
+       lane clock_ffe, tree16 and the driver. The circuit fault that moves
+       a model row is a slip in the driver level, which the step runs
+       carry.
+     - tests/test_lane.py (no block run keeps a capacitor or a leaf of its
+       own, and each includes the lane's levels), tests/test_netlist.py
+       (levels found from the netlists). Fault
+       tests/faults/driver_select_order.patch caught on model_eye_height by
+       the model bench at every corner in ``signoff run``: on a patched copy the model bench reads 0.277, 0.249 and
+       0.243 UI at tt, ss and ff. The agreement rows hold model and lane
+       within 3.1% at every corner (README).
+   * - R24
+     - The DCC model and the dcc bench hung one gate load on ckr where the
+       lane has ck_split, two latches and div2, so at tt the calibrated code
+       left clk 1.5 points low in the lane.
+     - serious
+     - The duty path decks of the model, the dcc bench, ``make trims`` and
+       ``make clocks`` instance the lane's clock_ffe level with the
+       driver's tap buffers as the tap lines' load, and the real DCC
+       comparator strobed by the real ck78. The lane prints the duty at
+       the final mux clock pins.
+     - Rows duty, duty_mismatch and duty_lane in ``signoff run`` on the schematic: clk at the
+       found code 49.45 to 50.32% over the nine corner runs, and in the lane
+       clk and clkb 49.30 to 50.29% at every corner. ``make clocks``
+       reproduces the finding at code 68 on the real loads (clk 49.10%,
+       clkb 51.00%).
+   * - R25
+     - A ZCAL decision at an interval of 4 uses a strobe about 12 ns after
+       the code change, so the comparator input (about 17 ns at ss) has
+       settled about half of the last step.
+     - moderate
+     - The ZCAL interval resets to 10 (rtl/calibration.svh), which every
+       bench that models the logic reads. cal_sel was rebuilt with lvt
+       nmos switches and a series res_high_po, since the first cal_sel
+       reached 146 kohm at ss_cold (slow, 1.71 V, -40 C), a time constant
+       of about 175 ns.
+     - ``make settle`` (doc/runs/settle.txt, schematic transient of the
+       zcal level strobed by ck78): the comparator input is within 0.635%
+       of the last code step at the deciding strobe at ss (tau 17.6 ns),
+       0.437% at ss_cold, 0.085% at tt and 0.007% at ff, against 1%. The
+       logic bench reads the interval from the RTL.
+   * - R26
+     - Return loss was read with every slice on main and the pads at the
+       rails, a state the lane never holds.
+     - minor
+     - The driver bench reads it at the lane's preset (Npre 1, Npost 12)
+       in both steady data states and reports the worse.
+     - Row return_loss at tt, ss and ff: 14.48, 13.27 and 15.38 dB,
+       the same in either steady bit (``signoff run``, schematic).
+   * - R27
+     - The statistical eye cut random jitter at five sigma while its width
+       is read at 1e-12.
+     - minor
+     - The jitter kernel reaches eight sigma with exact bin weights, and
+       phases past the UI's ends are worked out rather than wrapped.
+     - tests/test_link.py: a link with sharp edges follows the Gaussian
+       tail and reads the known width at 1e-12.
+   * - R28
+     - A restart left drv_en high for one ck78 cycle while the codes
+       returned to mid-scale.
+     - minor
+     - drv_en falls as start is written, and the codes hold two cycles more
+       while the last word leaves the tree.
+     - Logic bench case recalibration.
+   * - R29
+     - An override set during a search left the search running until a
+       false time-out.
+     - minor
+     - The override ends its loop's search, with neither done nor time-out.
+     - Logic bench cases override_dcc, override_zpu and override_zpd.
+   * - R30
+     - A comparator that reverses on every decision reads as a balance.
+     - minor
+     - No change to the loop, which cannot tell it from a balance. The
+       datasheet will state it.
+     - None.
+   * - R31
+     - The calibration model imported the driver bench, which imported the
+       calibration model, and scipy was not listed.
+     - minor
+     - The code-to-switch map lives in the driver's generator, and
+       requirements.txt lists every package that the project imports.
+     - tests/test_imports.py reads every import of bench/ and model/ and
+       fails on a circle.

@@ -298,6 +298,49 @@ Decision interval changed mid-search
    written during a search let it run past and wrap, about 256 cycles. It
    compares with greater-or-equal now.
 
+cal_sel too slow at the cold slow crossing
+   The first cal_sel, a transmission gate of a 0.84 um nmos and a 1.68 um
+   pmos, measured 146 kohm at vdd/2 at ss_cold (slow, 1.71 V, -40 C), where
+   both devices sit near threshold, against 14.6 kohm at ss. The comparator
+   input's time constant grew to about 175 ns, so the deciding strobe at an
+   interval of 10 saw 61% of the last step still to come, and the kickback
+   met a source ten times stronger on ref than on cin (1.7 mV of offset).
+   cal_sel now has lvt nmos switches of 8 um and one shared res_high_po of
+   10.8 kohm in series, which tracks ref_div's poly, so cin's source stays
+   0.74 to 0.78 of ref's at every corner and crossing. ``make settle`` reads
+   tau of 9 to 18 ns and at most 0.635% of the step at the deciding strobe
+   (doc/runs/settle.txt, schematic).
+
+Settling read between strobes of both parities
+   Near a balance the comparator alternates, which puts a ripple of about
+   30 uV on both inputs, 0.8% of the tt pull-down step, so the settle bench
+   first read a settled input as still moving. It now compares only strobes
+   of the deciding strobe's parity and runs 16 cycles after the change.
+
+Restart sent a word on mid-scale codes
+   A start written to CTRL returned the codes to mid-scale while drv_en
+   stayed high for a cycle. Dropping drv_en with start alone still let the
+   upper half of the last word and the tree's contents leave on mid-scale
+   codes, since the codes moved one edge later. drv_en now falls on the edge
+   that takes the write, and the codes hold two more cycles with busy set
+   (logic bench case recalibration).
+
+Override during a search
+   Setting a loop's override bit during its search left the search deciding
+   against the forced code until a false time-out. Advancing the sequencer
+   alone left the search busy at a half-searched code, which returned when
+   the override was cleared. The search now has a stop input that ends it
+   with neither done nor time-out and returns its code to mid-scale (logic
+   bench cases override_dcc, override_zpu and override_zpd).
+
+False operating point of the pad impedance deck
+   With cal_sel rebuilt, one ss mismatch sample (seed 1) calibrated to
+   codes at which the pad impedance deck settled under plain Newton with txn
+   near 2.7 V, and the bench refused the point. That deck now starts from
+   gmin stepping, as the de-emphasis deck does, and the ss samples give
+   48.5 to 50.3 ohm (``signoff sim`` of the zcal bench with five samples at
+   ss, schematic).
+
 Duty-cycle loop
 ---------------
 
@@ -405,3 +448,45 @@ Stop time written twice
    apart, and the reader refused the file. bench/measure.py now drops a last
    row at the time of the row before it and still refuses any other time
    that does not increase.
+
+Block runs kept their own wire estimates
+   The step and timing runs carried copies of the lane level's wire
+   estimates, so a wire slip in the lane level moved only the transistor
+   lane, and the fault that should move a model row was caught because the
+   model did not move. Every wire estimate between blocks now sits in a level
+   that both include (taps, clock_ffe, tap_buffers), and the block runs
+   instance those levels.
+
+Model faults that stopped the model bench
+   A polarity slip on the 22-unit txp slice (main true for main complement)
+   left a large common-mode step with a small differential one, and the main
+   step at tt did not settle as one exponential, so the model bench stopped.
+   Swapping the 22-unit slice's select lines on both pads moved the all-zero
+   level to the opposite polarity, and at ff the pre step then drifted
+   about 0.24 mV/ns to the end of its run and stopped the bench too. A crash
+   is no catch, so the fault is a slip that keeps the static levels: the
+   8-unit slice's pre and post select lines swapped on both pads. The model
+   bench on a patched copy completes and reads 0.277, 0.249 and 0.243 UI at
+   tt, ss and ff (``signoff sim`` of the model bench, schematic).
+
+Jitter cut at five sigma
+   The statistical eye cut random jitter at five sigma and wrapped the phase
+   grid at the UI's ends, so a sharp crossing lost its tail while the width
+   is read at 1e-12, about seven sigma. The kernel now reaches eight sigma
+   with exact bin weights, and phases past the UI are worked out directly
+   (tests/test_link.py, a Gaussian case of known width).
+
+A stray last time point stopped the model at ff
+   In the first clean-clone run on the lane's levels the model and lane
+   benches stopped at ff with every line at 0 and at 1 no longer mirror
+   images (a swing of 0.516 V against 0.611 V). The pre tap's step, 58 mV,
+   has a slow tail, and ngspice's last time point landed 0.3 mV off the
+   waveform, which made the two 4 ns differences of Aitken's formula equal,
+   so the pre step extrapolated to 147 mV. The end of a step run is now read
+   0.1 ns before its last point, and a tail that keeps more than 90% of its
+   change from one 4 ns span to the next is refused rather than extrapolated.
+   On the same files the pre step then reads 58.3 mV and the swing 0.598 V.
+   A run of the same deck with no line moving shows that the far end also
+   moves about 13 mV on its own within 25 ns at ff, since the step runs start
+   from the all-zero point found without bypass, and every step carries that
+   drift. It stays within the mirror check's 5% and is not corrected.

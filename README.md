@@ -41,54 +41,62 @@ on the calibration model of its own corner and sample.
 |---|---|---|---|---|
 | PRBS7 errors at the far end, transistors | 0 | 0 | 0 | 0 |
 | bits compared | 129 | 129 | 129 | at least 127 |
-| eye height, transistors and model | 354.7, 365.8 mV | 301.9, 325.7 mV | 393.6, 394.0 mV | at least 80 mV |
-| eye width, transistors and model | 0.835, 0.852 UI | 0.794, 0.818 UI | 0.825, 0.862 UI | at least 0.6 UI |
-| model error against the transistors, height and width | 3.1, 2.1% | 7.9, 3.0% | 0.1, 4.5% | at most 20% |
-| model BER estimate (decades below 1) and width at 1e-12 | 153.2, 0.635 UI | 120.2, 0.615 UI | 154.1, 0.600 UI | stretch: at least 12 decades |
+| eye height, transistors and model | 374.5, 366.1 mV | 318.3, 326.5 mV | 402.7, 390.3 mV | at least 80 mV |
+| eye width, transistors and model | 0.870, 0.845 UI | 0.836, 0.814 UI | 0.853, 0.847 UI | at least 0.6 UI |
+| model error against the transistors, height and width | 2.2, 3.0% | 2.6, 2.6% | 3.1, 0.8% | at most 20% |
+| model BER estimate (decades below 1) and width at 1e-12 | 168.9, 0.655 UI | 129.2, 0.630 UI | 168.1, 0.625 UI | stretch: at least 12 decades |
 | energy, transistors | 18.76 pJ/bit | | | at most 28 pJ/bit at tt |
-| codes found (DCC, pull-up, pull-down) | 67, 27, 27 | 73, 49, 53 | 61, 8, 6 | |
-| even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 0.976 UI, 1.0 ps, 9.6 ps | 0.973 UI, 1.3 ps, 14.8 ps | 0.980 UI, 1.3 ps, 6.5 ps | |
-| lane CPU time, transient and model block runs | 415 s, 224 s | 396 s, 302 s | 605 s, 228 s | the plan's 600 s at tt |
-| output impedance after calibration, pull-up and pull-down | 49.41, 50.38 ohm | 49.32, 49.45 ohm | 50.00, 50.38 ohm | 45 to 55 ohm |
-| the same over five mismatch samples | 49.28 to 49.85, 49.36 to 50.78 ohm | | | 45 to 55 ohm |
-| differential return loss, worst to 1.25 GHz | 15.08 dB | 14.36 dB | 15.55 dB | at least 12 dB |
+| duty at the final mux clock pins in the lane, clk and clkb | 49.98, 49.64% | 49.93, 50.29% | 49.63, 49.30% | 47 to 53% (the one further from 50%) |
+| codes found (DCC, pull-up, pull-down) | 71, 27, 27 | 76, 49, 53 | 66, 8, 6 | |
+| even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 1.000 UI, 1.0 ps, 9.6 ps | 0.994 UI, 1.4 ps, 14.8 ps | 1.005 UI, 1.3 ps, 6.5 ps | |
+| lane CPU time, transient and model block runs | 390 s, 311 s | 417 s, 356 s | 700 s, 284 s | the plan's 600 s at tt |
+| output impedance after calibration, pull-up and pull-down | 49.47, 50.31 ohm | 49.46, 49.38 ohm | 50.13, 50.32 ohm | 45 to 55 ohm |
+| the same over five mismatch samples | 49.52 to 50.02, 49.30 to 50.74 ohm | | | 45 to 55 ohm |
+| differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 14.48 dB | 13.27 dB | 15.38 dB | at least 12 dB |
 | de-emphasis at Npost 13, at Npost 0, largest step | 9.09, 0.00, 1.16 dB | 9.07, 0.00, 1.16 dB | 9.09, 0.00, 1.16 dB | at least 8, at most 0.2, at most 1.5 dB |
-| duty at clk after correction, 40, 50 and 60% bench clock | 50.20, 50.09, 49.77% | 50.21, 50.40, 50.09% | 49.69, 49.52, 49.60% | 47 to 53% |
-| the same over five mismatch samples, 40 and 60% | 49.97 to 50.30, 49.75 to 49.91% | | | 47 to 53% |
-| logic bench failures, cases, unknown outputs after reset | 0, 8, 0 | | | 0, at least 4, 0 |
+| duty at clk after correction, 40, 50 and 60% bench clock | 50.32, 50.24, 49.94% | 50.30, 50.26, 49.96% | 49.77, 49.91, 49.45% | 47 to 53% |
+| the same over five mismatch samples, 40 and 60% | 49.91 to 50.46, 49.66 to 50.03% | | | 47 to 53% |
+| logic bench failures, cases, unknown outputs after reset | 0, 12, 0 | | | 0, at least 4, 0 |
 
-Every figure comes from the sign-off run of the clean-clone `.ci/run` of this
+Every figure comes from the sign-off run of a clean-clone `.ci/run` of this
 release (`signoff run signoff/lane.toml`), which ran the lane, model, zcal,
 driver, dcc and logic benches side by side on 8 cores. Transistor figures are
 the schematic lane's and model figures the link model's, both from the lane
-bench at each corner. The model bench printed the same model figures. CPU
-times varied by up to a half between earlier such runs, and the other figures
-repeat exactly. At tt the lane's 78.4 ns transient took 5,391 time points and
-32,241 Newton iterations, and at ff 6,549 and 50,822. Of the 46.9 mW at tt,
-the driver with its selects and predrivers draws 40.5 mW, the tree and
-retimer 1.6, the clock buffers 1.0, the dividers 1.0 and dcc_adj with the
-duty detector's comparator 2.8. doc/plots/eye_tt.png shows the far-end eye of
-that run, doc/plots/training_tt.png the codes of its calibration on the model
-and doc/plots/bathtub_tt.png the model's bathtub. The devices are noiseless in
+bench at each corner. The model bench printed the same model figures. At tt
+the lane's 78.4 ns transient took 5,280 time points and 27,281 Newton
+iterations, and at ff 6,563 and 50,585. Of the 46.9 mW at tt, the driver with
+its selects and predrivers draws 40.4 mW, the tree and retimer 1.6, the clock
+buffers 1.0, the dividers 1.0 and dcc_adj with the duty detector's comparator
+2.9. doc/plots/eye_tt.png shows the far-end eye of the lane at tt,
+doc/plots/training_tt.png the codes of its calibration on the model and
+doc/plots/bathtub_tt.png the model's bathtub. The devices are noiseless in
 these transients, and 129 compared bits prove no low error rate. The BER
 figures are the model's estimate with 2 ps rms random jitter, 5 mV rms noise
 and 10 mV sensitivity, Gaussian tails taken far beyond anything a run could
 count.
 
-The model reads the ss eye 7.9% high in height. Part of it is the lane's
-start: the far end stands at the all-zero level until the first data, and
-the channel's slow tail still pulls the first tens of UI of the window about
-20 mV low, where the model's PRBS7 has run for three periods. The planted
-fault tests/faults/lane_main_wire.patch, a main tap wire estimate ten times
-too large in the lane level only, closes the transistor eye (errors at tt and
-ss, 139.5 mV at ff) while the model's block runs do not see it, and the
-agreement rows fail at every corner.
+The model agrees with the transistor lane within 3.1% in height and width at
+every corner, since its block runs include the lane's own levels. Part of what
+remains is the lane's start: the far end stands at the all-zero level until
+the first data, and the channel's slow tail still pulls the first tens of UI
+of the window about 20 mV low, where the model's PRBS7 has run for three
+periods. The planted
+fault tests/faults/driver_select_order.patch wires the 8-unit slice's select
+lines in the order post, main, pre on both pads, so at the lane's preset that
+slice drives the pre-cursor instead of the post-cursor. The model's block
+runs carry the driver level, and the model bench reads an eye of 0.277,
+0.249 and 0.243 UI at tt, ss and ff on a patched copy (schematic), which
+fails model_eye_width at every corner.
 
-The dcc bench's duty is that of clk. clkb reads 49.67 to 50.50% over the same
-runs, since the loop balances the averages of clk and clkb rather than
-setting clk alone to 50%. At the found code the averagers' difference on
-transistors agrees with the model within 1.3 mV. One dcc run takes 66 to 103 s
-of CPU, against the plan's 90 s, because each code is held four periods.
+The dcc bench's duty is that of clk, and clkb reads 49.44 to 50.42% over the
+same runs, since the loop balances the averages of clk and clkb rather than
+setting clk alone to 50%. The dcc bench and the DCC model drive the lane's
+clock_ffe level with the real loads on ckr, clk and clkb and the real
+comparator strobed by ck78, so the lane's own clk and clkb stay within 0.7
+points of 50% at every corner. At the found code the averagers' difference on
+transistors agrees with the model within 1.7 mV. One dcc run takes 174 to
+261 s of CPU, about 2.2 times the earlier reduced deck's, because the deck
+grew from 320 to 625 transistors.
 
 | Block | Kit transistors |
 |---|---|
@@ -96,7 +104,8 @@ of CPU, against the plan's 90 s, because each code is held four periods.
 | ffe (retimer and three final muxes) | 120 |
 | clocks (receiver, dcc_adj, splitters, dividers) | 432 |
 | driver (tap splitters, 14 slices) | 692 |
-| lane (with the duty detector's comparator) | 1,893 |
+| clock_ffe (clocks, ffe, duty detector and its comparator) | 577 |
+| lane (clock_ffe, tree16 and driver) | 1,893 |
 | zcal (three unit replicas, select, reference, comparator) | 125 |
 
 ### Block figures
@@ -108,20 +117,21 @@ Files in doc/runs hold the last output of each make target named.
 |---|---|---|---|---|---|
 | twinax | differential loss at 1.25 GHz | 14.02 dB | | | tests/test_channel.py |
 | twinax | largest S21 error against the RLGC equations to 5 GHz | 0.27 dB | | | tests/test_channel.py |
-| dcc_adj | duty at code 0 and 127 (50% clock) | 30.7 / 67.7% | 24.2 / 70.0% | 34.6 / 65.4% | `make trims` |
-| dcc_adj | largest step (50% clock) | 0.30% | 0.434% | 0.26% | `make trims` |
-| dcc_adj | balance code at 40, 50 and 60% bench duty | 101, 67, 32 | 101, 72, 42 | 105, 63, 23 | `make trims` |
-| dcc_adj | ckr rising to clk rising, code 64, 50% clock, modulo 800 ps | 34.0 ps | 284.2 ps | 648.1 ps | `make trims` |
-| cmp | input offset, nominal and worst of five mismatch samples | 0.00, -3.35 mV | 0.00, -3.45 mV | 0.00, -3.35 mV | `make cmp` |
+| dcc_adj | duty at code 0 and 127 (50% clock) | 29.1 / 66.9% | 21.9 / 68.8% | 33.6 / 64.8% | `make trims` |
+| dcc_adj | largest step (50% clock) | 0.313% | 0.478% | 0.264% | `make trims` |
+| dcc_adj | balance code at 40, 50 and 60% bench duty | 105, 71, 36 | 105, 76, 46 | 108, 67, 26 | `make trims` |
+| dcc_adj | ckr rising to clk rising, code 64, 50% clock, modulo 800 ps | 30.7 ps | 281.9 ps | 643.9 ps | `make trims` |
+| cmp | input offset, nominal and worst of five mismatch samples | 0.00, -3.35 mV | 0.00, -3.45 mV | 0.00, -3.35 mV | `make settle` | the zcal level's comparator input after a code step, strobed by ck78, at ss, ss_cold, tt and ff, output in doc/runs/settle.txt |
+| `make cmp` |
 | ref_div | worst error of vdd/2 over five mismatch samples | 0.12% | 0.12% | 0.12% | `make cmp` |
 | slice_sst | pull-down range, share of 2 kohm | 0.775 to 1.299 | 0.932 to 1.555 | 0.642 to 1.073 | `make trims` |
 | slice_sst | largest step, pull-down and pull-up | 1.06, 1.06% | 1.10, 1.08% | 1.09, 1.06% | `make trims` |
 | slice_sst | code nearest 2 kohm, pull-up and pull-down | 28, 28 | 48, 52 | 9, 7 | `make trims` |
-| clocks | ckr rising to clk rising, code 68 | 847 ps | | | `make clocks` |
-| clocks | duty at clk and clkb, code 68, 50% clock, gate loads | 49.07, 50.45% | | | `make clocks` |
-| tree16, ffe | errors over 180 PRBS7 bits | 0 | 0 | 0 | `make tree`, bench/tree_tb.py ss and ff (doc/runs) |
-| tree16, ffe | smallest sampling margin, share of a bit | 0.354 | 0.367 | 0.262 | `make tree`, bench/tree_tb.py |
-| tree16, ffe | smallest latch-over-select margin | 58.2 ps | 83.6 ps | 32.7 ps | `make tree`, bench/tree_tb.py |
+| clocks | ckr rising to clk rising, code 68 | 832 ps | | | `make clocks` |
+| clocks | duty at clk and clkb, code 68, 50% clock, the lane's loads | 49.10, 51.00% | | | `make clocks` |
+| tree16, ffe | errors over 180 PRBS7 bits (179 at ss) | 0 | 0 | 0 | `make tree`, bench/tree_tb.py ss and ff (doc/runs) |
+| tree16, ffe | smallest sampling margin, share of a bit | 0.354 | 0.367 | 0.261 | `make tree`, bench/tree_tb.py |
+| tree16, ffe | smallest latch-over-select margin | 50.2 ps | 73.4 ps | 32.5 ps | `make tree`, bench/tree_tb.py |
 | driver | pad impedance at the output levels, pull-up and pull-down | 49.0, 50.0 ohm | 49.7, 49.8 ohm | 49.5, 49.9 ohm | `make driver` |
 | driver | differential return loss, worst to 1.25 GHz | 15.1 dB | 14.3 dB | 15.7 dB | `make driver` |
 | driver | pad edges into 100 ohm, 20 to 80%, rise and fall | 56.4, 56.9 ps | 81.1, 77.9 ps | 48.1, 46.8 ps | `make driver` |
@@ -130,9 +140,14 @@ Files in doc/runs hold the last output of each make target named.
 | driver | power on PRBS7, Npre 2 and Npost 6 | 40.7 mW | 37.5 mW | 44.5 mW | `make driver` |
 
 The driver's P/N skew misses its 5 ps bench target, listed in
-signoff/pending and as a listed miss in the tests. The tree bench runs the
-real clocks level from a 50 ohm bench clock, so the retimer sees the clk
-phase of the lane.
+signoff/pending and as a listed miss in the tests. The tree, clock and trim
+benches run the lane's own clock_ffe level (and the tree bench tree16) from a
+50 ohm bench clock, with the driver's tap buffers as the tap lines' load, so
+the retimer and final muxes see the clk phase and loads of the lane. The
+dcc_adj step at ss with a 50% clock, 0.478% into code 1, misses the plan's
+0.45% on these loads (0.434% on the earlier reduced deck) and stands in
+signoff/pending. The search at ss runs only from code 64 to 76, where the
+steps are smaller.
 
 ## Using it
 
@@ -158,13 +173,12 @@ On a fresh machine:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. A whole `.ci/run` on a clean clone with 8 cores and an empty HOME
-took 43.1 and 41.0 minutes in two runs of this release, against an aim of 30:
-1.1 to 1.3 minutes of short tests, 15.4 of sign-off benches and 24.5 to 26.3
-of planted faults. The lane fault reruns the whole lane bench, with its
-calibration and model block runs, at each corner after the benches, and the
-lane bench takes up to 17 minutes at ff. Every figure of the two runs was the
-same, apart from CPU times.
+above run. A whole `.ci/run` on a clean clone with 8 cores and an empty HOME took
+32.2 minutes (1,934 s) for this release, against an aim of 30: 2.4 minutes of
+short tests, 19.6 of sign-off benches and 10.1 of planted faults. The
+sign-off benches are bound by CPU (about 150 CPU minutes on 8 cores), half of
+it in the 19 dcc runs on the lane's clock_ffe level. The model fault reruns
+the model bench at each corner.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
@@ -178,15 +192,19 @@ ff_passives_high against 1.25%, and the dcc_adj step 0.49% at ss against
 ## Link model
 
 The model (model/link.py) forms the far-end waveform from transistor block runs
-at the bench's own corner, made in the same bench run (bench/link_tb.py). Each
-tap line in turn steps from 0 to 1 through its own final mux, with the driver
+at the bench's own corner, made in the same bench run (bench/link_tb.py). The
+block runs include the lane's own levels, so every wire estimate and load
+that the lane carries reaches the model too. Each tap line in turn steps from
+0 to 1 through the taps level (the three final muxes and their wires), with
+the driver
 at the codes and preset that the logic found, through the pads, the channel
 and the 100 ohm receiver. The far end's response is kept from the tap line's
 crossing of vdd/2, and its settled value is extrapolated from the last 8 ns of
 the 25 ns run. A falling line is taken as the mirror of its rise, since both
 pads carry the same slices with opposite data. A second run times the tap
-lines: PRBS7 words through the clock path at the found DCC code, the tree, the
-retimer and the three final muxes, with the duty detector on clk. It gives
+lines: PRBS7 words through the clock_ffe level (clock path at the found DCC
+code, retimer, final muxes and duty detector) and the tree, with the driver's
+tap buffers as the tap lines' load. It gives
 each line's edge time after clk rising by slot parity, edge direction and
 history, which carries the duty error and tap skew of the clock path and tree.
 An edge comes about 10 ps later at tt, 15 ps at ss, when the mux input that
@@ -199,15 +217,24 @@ statistical eye takes the response to a lone one in an even and in an odd
 slot, sums every other bit's half-response as equally likely and independent
 signs into an ISI distribution, and counts a one below +5 mV or a zero above
 -5 mV (10 mV sensitivity) under 5 mV rms Gaussian noise. Random jitter of 2 ps
-rms spreads the sampling phase. The lowest rate over the phases gives
+rms spreads the sampling phase, its Gaussian carried to eight sigma. The lowest rate over the phases gives
 model.ber_decades, and the span below 1e-12 gives width_1e12_ui. These are
 estimates under those assumptions. The transistor runs are noiseless and 129
 compared bits prove no low error rate. doc/plots/bathtub_tt.png is the tt
 bathtub.
 
-The model bench stops there. The lane bench goes on to the transistor lane
-and prints the model's eye height and width error against the lane's own eye,
-in percent of the lane's figure.
+The step runs start from the all-zero operating point, found once without
+bypass, and at ff a run of the same deck with no line moving shows the far
+end moving about 13 mV on its own within 25 ns, which every step carries.
+The model's check that every line at 1 mirrors every line at 0 holds it
+within 2.1% there, and it is not corrected. The end of each step run is read
+0.1 ns before ngspice's last time point, which can land a few tenths of a mV
+off the waveform.
+
+The model bench stops there. The lane bench runs the transistor lane beside
+the model's block runs, since the lane needs only the codes, and the timing
+run goes beside the step runs. It then prints the model's eye height and
+width error against the lane's own eye, in percent of the lane's figure.
 
 ## Calibration and logic
 
@@ -218,12 +245,25 @@ block. After reset the sequencer runs the DCC loop, then the ZCAL pull-up and
 pull-down steps, and then enables the driver. Each search starts at mid-scale
 and moves one code a decision. It ends done when the decision flips, or times
 out after 128 (DCC) or 64 (ZCAL) decisions, returns its code to mid-scale and
-sets its status bit. The comparator outputs pass two flip-flops before use.
+sets its status bit. The comparator outputs pass two flip-flops before use, so
+a decision at ck78 edge k uses the strobe at edge k-3. The ZCAL interval of 10
+cycles therefore leaves seven cycles (89.6 ns), about five time constants of the
+comparator input at ss, between a code change and the strobe that decides.
+
+A start written to CTRL drops drv_en on the same edge and holds the codes for
+two more cycles while the last word leaves the 32:16 stage and the tree, so
+no word leaves on mid-scale codes. An override bit set during its loop's
+search ends that search with neither done nor time-out, and the loop takes
+its code from CODES. A comparator that reverses on every decision ends its
+loop one code from mid-scale with the done bit set, which the logic cannot
+tell from a true balance.
 
 ZCAL weighs the zq pad, where a unit pull-up replica meets the 2.00 kohm bench
 resistor to vss, against vdd/2 from ref_div. The pull-down step weighs an
 internal node between a second pull-up replica at the found code and a
-pull-down replica, selected by cal_sel. DCC averages clk and clkb at the final
+pull-down replica, selected by cal_sel, whose lvt switches and series poly
+keep the comparator input's time constant between 9 and 18 ns from ff to ss
+and at ss_cold (`make settle`). DCC averages clk and clkb at the final
 mux clock pins in dcc_det and compares the two averages. Each loop has its
 own StrongARM comparator (cmp), strobed by ck78.
 
@@ -235,10 +275,11 @@ the node by about 20 mV (doc/failures.rst). The logic then runs in Icarus
 around those curves (bench/logic_run.py), and the codes it finds go back into
 the transistor benches. The lane, driver, zcal and dcc benches all take their
 codes this way. The logic bench closes the three loops around the curves of
-eight cases in tests/cases/logic, written by `make cases` from block runs at
+twelve cases in tests/cases/logic, written by `make cases` from block runs at
 tt: nominal, balances two codes from each range end, an open and a shorted zq
-resistor, both comparators stuck low and stuck high, and preset writes after
-calibration. It checks each outcome against the curve, then checks every
+resistor, both comparators stuck low and stuck high, preset writes after
+calibration, a recalibration, and an override written during each loop's
+search. It checks each outcome against the curve, then checks every
 output for unknown values after reset.
 
 | Register | Address | Fields (bits) | Reset |
@@ -246,7 +287,7 @@ output for unknown values after reset.
 | CTRL | 0x0 | start (0, reads 0), driver enable (1), PRBS enable (2), preset index (7:4), override of dcc, zpu, zpd (10:8) | driver enable 1, others 0 |
 | STATUS | 0x4 | busy (0), DCC done and time-out (1, 2), pull-up done and time-out (3, 4), pull-down done and time-out (5, 6), drv_en (7) | busy 1 |
 | CODES | 0x8 | pull-up code (5:0), pull-down code (13:8), DCC code (22:16); reads give the codes in use, writes the forced codes | forced 32, 32, 64 |
-| TIMING | 0xC | ZCAL interval (7:0), DCC interval (15:8), in ck78 cycles, at least 4 | 4, 16 |
+| TIMING | 0xC | ZCAL interval (7:0), DCC interval (15:8), in ck78 cycles, at least 4 | 10, 16 (rtl/calibration.svh) |
 
 The bus is synchronous on ck78, and read data is registered. A loop whose
 override bit is set is skipped and takes its code from CODES. The preset
@@ -282,7 +323,7 @@ per-unit-length equations by tests/test_channel.py.
 
 | Folder | Holds |
 |---|---|
-| spice/ | one block a file; tree16, ffe, driver, clocks, zcal and lane are the levels above the leaves |
+| spice/ | one block a file; clocks, taps, ffe, clock_ffe, tree16, tap_buffers, driver, zcal and lane are the levels above the leaves, and every wire estimate between blocks sits in one of them |
 | rtl/ | the SystemVerilog logic; rtl/tb holds its Icarus testbenches |
 | model/ | the calibration model, the link model and the logic bench's case generator |
 | bench/ | benches, the eye and PRBS measurement, the Icarus runner, the channel and preset generators |
