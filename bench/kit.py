@@ -48,8 +48,8 @@ def library_cells(path=CONFIG):
     return list(cells)
 
 
-def instances(path):
-    """Subcircuit names that the x lines of a netlist file instance, in order."""
+def logical_lines(path):
+    """Lines of a netlist file with comments dropped and continuations joined."""
     path = Path(path)
     if not path.is_file():
         raise RuntimeError(f"no netlist {path}")
@@ -62,8 +62,13 @@ def instances(path):
             logical[-1] += " " + line[1:]
         else:
             logical.append(line)
+    return logical
+
+
+def instances(path):
+    """Subcircuit names that the x lines of a netlist file instance, in order."""
     names = []
-    for line in logical:
+    for line in logical_lines(path):
         words = line.split()
         if words[0][0].lower() == "x":
             model = [w for w in words[1:] if "=" not in w][-1]

@@ -18,16 +18,7 @@ KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+$")
 
 
 def logical_lines(path):
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split(" $ ")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
+    return kit.logical_lines(path)
 
 
 def subckts(path):
