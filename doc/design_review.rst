@@ -56,7 +56,7 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
        9 and 7 at ff (pull-up, pull-down). Rows zout_pu, zout_pd and their
        mismatch rows of the zcal bench, which also prints the replica's
        range and largest step. Over mismatch the replica's step into code 32
-       reaches 1.68%, listed in signoff/pending.
+       reaches 1.66%, listed in signoff/pending.
    * - R3
      - If the pull-down step weighs the zq node, the bench resistor stays in
        parallel with the pull-down replica and no code balances it.

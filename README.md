@@ -304,7 +304,8 @@ driver, which puts slice 6 on pre and slices 1, 3 and 4 on post.
 
 ## Simulation
 
-Each bench runs ngspice in its own folder with one thread. Every run folder
+Each ngspice run has its own folder and one thread, and the lane and model
+benches keep two runs going at once. Every run folder
 gets the kit's ngspice init, because without its compatibility mode ngspice
 copies every binned transistor model for each instance. Transient decks that
 hold the driver use Gear integration, KLU, a 20 ps step limit, abstol of
