@@ -100,6 +100,13 @@ Latch padded against its mux select
    because each ck_rx rises 11 ps faster than it falls at ff, which builds
    up as skew between a mux's two select lines.
 
+Final mux margin on the real tap buffer
+   With the tree bench on the lane's levels, the final mux drives the real
+   tap_split input and its wire instead of an inverter estimate, and its
+   select-to-output delay grew 7 to 10 ps, so the latch-over-select margin
+   at the final stage fell to 50.2, 73.4 and 32.5 ps at tt, ss and ff. It
+   still meets 20 ps (``make tree``, doc/runs, schematic).
+
 Clock path
 ----------
 
@@ -386,6 +393,26 @@ Averager start-up kick
    over the last two, and the fine walk runs from both ends toward the flip.
    The transistor run at the found code then agrees with the model within
    1.3 mV in all 19 dcc runs.
+
+DCC calibrated on a lighter clock path than the lane's
+   The DCC model and the dcc bench hung one gate load on ckr and kept their
+   own copies of the lane's wires, where the lane has ck_split, two latches
+   and div2 on ckr. On the lane's loads code 68 gives clk 49.10% and clkb
+   51.00% at tt (``make clocks``), and in the lane the calibrated code left
+   clk 1.5 points low. The duty path decks now instance the lane's clock_ffe
+   level with the driver's tap buffers on the tap lines and the real DCC
+   comparator strobed by ck78. The tt code moved from 67 to 71, and the
+   lane's clk and clkb read 49.30 to 50.29% at every corner (``signoff
+   run``, schematic). A dcc run costs 2.2 times the reduced deck's, 625
+   transistors against 320.
+
+Averagers' start in the trim walk
+   The trim walk starts the averagers at 0 V and vdd, and on the real loads
+   that start added 0.2 points to the step into code 1 at ss with a 50%
+   clock (0.603%), fading over about ten codes. The first code is now held
+   81 periods. The step into code 1 at ss then reads 0.478%, still over the
+   plan's 0.45%, because the heavier loads put code 0 at 21.9% where the
+   steps grow (doc/runs/trims.txt, signoff/pending).
 
 Link model
 ----------
