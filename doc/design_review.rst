@@ -93,10 +93,9 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
      - moderate
      - Budget restated. The plain circuit fault goes on a short bench.
      - The CPU time of one lane run is printed by the lane bench
-       (lane_cpu_s): 415 s at tt for 78.4 ns. A whole clean-clone CI run
-       took 41.0 to 43.1 minutes on 8 cores, 24.5 to 26.3 of them in the
-       planted faults, of which the lane fault reruns the lane bench at
-       every corner (README).
+       (lane_cpu_s): 392 s at tt for 78.4 ns. A whole clean-clone CI run
+       took 26.2 minutes on 8 cores, 7.6 of them in the planted faults, whose
+       circuit faults rerun the zcal and model benches (README).
    * - R7
      - A time-out to mid-scale turns a near miss at a range end into a large
        error.
@@ -194,10 +193,9 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
      - CI holds the sign-off run and short tests. The sweeps are make
        targets (tree, clocks, driver, trims) with their output kept in
        doc/runs.
-     - A clean-clone CI run took 41.0 to 43.1 minutes on 8 cores, 1.1 to
-       1.3 minutes of it in the project's own tests (README). The sign-off
-       benches took 15.4 and the planted faults 24.5 to 26.3, against the
-       aim of 30 minutes.
+     - A clean-clone CI run took 26.2 minutes on 8 cores, 2.7 minutes of it
+       in the project's own tests, 15.8 in the sign-off benches and 7.6 in
+       the planted faults, against the aim of 30 minutes (README).
    * - R17
      - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
        seed, and the cell list and corners are written more than once.
@@ -286,7 +284,7 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
        comparator strobed by the real ck78. The lane prints the duty at
        the final mux clock pins.
      - Rows duty, duty_mismatch and duty_lane in ``signoff run`` on the schematic: clk at the
-       found code 49.45 to 50.32% over the nine corner runs, and in the lane
+       found code 49.46 to 50.33% over the nine corner runs, and in the lane
        clk and clkb 49.30 to 50.29% at every corner. ``make clocks``
        reproduces the finding at code 68 on the real loads (clk 49.10%,
        clkb 51.00%).

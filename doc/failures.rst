@@ -403,8 +403,9 @@ DCC calibrated on a lighter clock path than the lane's
    level with the driver's tap buffers on the tap lines and the real DCC
    comparator strobed by ck78. The tt code moved from 67 to 71, and the
    lane's clk and clkb read 49.30 to 50.29% at every corner (``signoff
-   run``, schematic). A dcc run costs 2.2 times the reduced deck's, 625
-   transistors against 320.
+   run``, schematic). A dcc run costs 2.2 times the reduced deck's at the
+   same 3 ps step limit, 625 transistors against 320, and the walks now run
+   at 5 ps.
 
 Averagers' start in the trim walk
    The trim walk starts the averagers at 0 V and vdd, and on the real loads

@@ -49,13 +49,13 @@ on the calibration model of its own corner and sample.
 | duty at the final mux clock pins in the lane, clk and clkb | 49.98, 49.64% | 49.93, 50.29% | 49.63, 49.30% | 47 to 53% (the one further from 50%) |
 | codes found (DCC, pull-up, pull-down) | 71, 27, 27 | 76, 49, 53 | 66, 8, 6 | |
 | even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 1.000 UI, 1.0 ps, 9.6 ps | 0.994 UI, 1.4 ps, 14.8 ps | 1.005 UI, 1.3 ps, 6.5 ps | |
-| lane CPU time, transient and model block runs | 390 s, 311 s | 417 s, 356 s | 700 s, 284 s | the plan's 600 s at tt |
+| lane CPU time, transient and model block runs | 392 s, 310 s | 414 s, 363 s | 637 s, 301 s | the plan's 600 s at tt |
 | output impedance after calibration, pull-up and pull-down | 49.47, 50.31 ohm | 49.46, 49.38 ohm | 50.13, 50.32 ohm | 45 to 55 ohm |
 | the same over five mismatch samples | 49.52 to 50.02, 49.30 to 50.74 ohm | | | 45 to 55 ohm |
 | differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 14.48 dB | 13.27 dB | 15.38 dB | at least 12 dB |
 | de-emphasis at Npost 13, at Npost 0, largest step | 9.09, 0.00, 1.16 dB | 9.07, 0.00, 1.16 dB | 9.09, 0.00, 1.16 dB | at least 8, at most 0.2, at most 1.5 dB |
-| duty at clk after correction, 40, 50 and 60% bench clock | 50.32, 50.24, 49.94% | 50.30, 50.26, 49.96% | 49.77, 49.91, 49.45% | 47 to 53% |
-| the same over five mismatch samples, 40 and 60% | 49.91 to 50.46, 49.66 to 50.03% | | | 47 to 53% |
+| duty at clk after correction, 40, 50 and 60% bench clock | 50.29, 50.21, 49.86% | 50.33, 50.17, 49.88% | 49.74, 49.85, 49.46% | 47 to 53% |
+| the same over five mismatch samples, 40 and 60% | 50.14 to 50.44, 49.60 to 49.96% | | | 47 to 53% |
 | logic bench failures, cases, unknown outputs after reset | 0, 12, 0 | | | 0, at least 4, 0 |
 
 Every figure comes from the sign-off run of a clean-clone `.ci/run` of this
@@ -88,15 +88,15 @@ runs carry the driver level, and the model bench reads an eye of 0.277,
 0.249 and 0.243 UI at tt, ss and ff on a patched copy (schematic), which
 fails model_eye_width at every corner.
 
-The dcc bench's duty is that of clk, and clkb reads 49.44 to 50.42% over the
+The dcc bench's duty is that of clk, and clkb reads 49.46 to 50.46% over the
 same runs, since the loop balances the averages of clk and clkb rather than
 setting clk alone to 50%. The dcc bench and the DCC model drive the lane's
 clock_ffe level with the real loads on ckr, clk and clkb and the real
 comparator strobed by ck78, so the lane's own clk and clkb stay within 0.7
 points of 50% at every corner. At the found code the averagers' difference on
-transistors agrees with the model within 1.7 mV. One dcc run takes 174 to
-261 s of CPU, about 2.2 times the earlier reduced deck's, because the deck
-grew from 320 to 625 transistors.
+transistors agrees with the model within 1.4 mV. One dcc run takes 123 to
+160 s of CPU at a 5 ps step limit, about 1.6 times the earlier reduced
+deck's, because the deck grew from 320 to 625 transistors.
 
 | Block | Kit transistors |
 |---|---|
@@ -174,11 +174,13 @@ On a fresh machine:
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
 above run. A whole `.ci/run` on a clean clone with 8 cores and an empty HOME took
-32.2 minutes (1,934 s) for this release, against an aim of 30: 2.4 minutes of
-short tests, 19.6 of sign-off benches and 10.1 of planted faults. The
-sign-off benches are bound by CPU (about 150 CPU minutes on 8 cores), half of
-it in the 19 dcc runs on the lane's clock_ffe level. The model fault reruns
-the model bench at each corner.
+26.2 minutes (1,569 s) for this release, against an aim of 30: 2.7 minutes of
+short tests, 15.8 of sign-off benches and 7.6 of planted faults. An earlier
+run of the same benches with the dcc walks at a 3 ps step limit took 32.2
+minutes, with the same lane, model, zcal and driver figures. The sign-off
+benches are bound by CPU, and the 19 dcc runs on the lane's clock_ffe level
+are the largest share. The model fault reruns the model bench at each
+corner.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
