@@ -196,6 +196,8 @@ def main(argv=None):
     for name, duty in duties.items():
         print(f"duty_{name}_pct = {100 * duty:.2f}")
     print(f"data_history_ui = {first_data_ui(time_axis, columns['diff'], window[0]):.1f}")
+    skew, _, _ = measure.crossing_skew(time_axis, columns["diff"], UI, window)
+    print(f"crossing_skew_ps = {skew * 1e12:.1f}")
     print(f"energy_pj_per_bit = {energy.total_pj:.2f}")
     for supply in SUPPLIES:
         print(f"power_{supply}_mw = {energy.supply_mw[supply]:.2f}")

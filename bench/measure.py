@@ -169,6 +169,31 @@ def measure_eye(time, diff, ui, window, sent, phases_per_ui=64):
                phase_errors=phase_errors, trace_phase=trace_phase, traces=traces)
 
 
+def crossing_skew(time, diff, ui, window, least=4):
+    """Mean time of the rising zero crossings of diff in the window less that of the falling
+    ones, each taken within the UI around the mean of all crossings; positive when rising
+    edges cross late. Returns the skew in seconds and the counts of rising and falling
+    crossings, of which each must be at least least."""
+    time, diff = _checked_axis(time, diff, window, "crossing skew")
+    if not ui > 0:
+        raise ValueError("bad unit interval")
+    inside = (time >= window[0]) & (time <= window[1])
+    t, v = time[inside], diff[inside]
+    index = np.flatnonzero(np.sign(v[:-1]) * np.sign(v[1:]) < 0)
+    crossings = t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    rising = v[index + 1] > v[index]
+    if rising.sum() < least or (~rising).sum() < least:
+        raise ValueError(f"{rising.sum()} rising and {(~rising).sum()} falling crossings, "
+                         f"at least {least} of each are needed")
+
+    # phase in the UI, then offsets from the circular mean of every crossing
+    phase = np.mod(crossings, ui)
+    centre = np.angle(np.mean(np.exp(2j * np.pi * phase / ui))) / (2 * np.pi) * ui
+    offset = np.mod(phase - centre + ui / 2, ui) - ui / 2
+    skew = float(offset[rising].mean() - offset[~rising].mean())
+    return skew, int(rising.sum()), int((~rising).sum())
+
+
 def energy_pj_per_bit(time, currents, voltages, window, bit_rate):
     """Average power of each supply over the window, as pJ per bit.
 

@@ -126,7 +126,11 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
        outside the drawn cell. Only estimates of wires inside a drawn cell
        may go.
      - tests/test_netlist.py keeps every leaf device-only and every cw_* in
-       a level. The layout is not built yet and stays open.
+       a level. final_mux is drawn (layout/final_mux.tcl) and its
+       extraction replaces the schematic in every bench of
+       signoff/lane.toml. The schematic had no wire estimate inside the
+       cell, so nothing was dropped. The lane rows on the extraction at tt,
+       ss and ff stand beside the schematic's in the README.
    * - R10
      - The preset table is not fixed, so a table with Npre = 0, 2, 4, 6
        against Npost = 0, 4, 8, 12 gives at most 7.96 dB in steps up to

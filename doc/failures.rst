@@ -518,3 +518,30 @@ A stray last time point stopped the model at ff
    moves about 13 mV on its own within 25 ns at ff, since the step runs start
    from the all-zero point found without bypass, and every step carries that
    drift. It stays within the mirror check's 5% and is not corrected.
+
+Balancing the final mux's edges widened the lane's distortion
+   The first run of the final mux bench read the even bit at 51.3% of the
+   period while it was high and 48.4% while it was low at tt, and 52.1% and
+   47.7% at ss, on the schematic. y falls 10 to 19 ps later after its clock
+   edge than it rises, because the mux node m rises through two series pmos
+   of 3 um. Widening the output nmos from 2 to 2.8 um balanced the block
+   (49.5 to 50.1% at every corner on the schematic), but the lane on the
+   extracted mux then read an eye width of 0.730 UI at ss against 0.836 and
+   0.852 UI at tt against 0.870. At the far end the rising crossings came
+   on average about 35 ps after the falling ones at ss, against 4.5 ps
+   before, and about 11 ps against -9.2 ps at tt (read from the lane
+   bench's far-end records as crossing_skew_ps, which the lane bench now
+   prints). The tap splitters and the driver add a skew of their own,
+   which the mux's unequal edges had offset. The
+   output nmos went back to 2 um, and the block alone meets bit_balance with
+   47.5 and 52.4% at ss on its extraction. The driver's own distortion is
+   the P/N skew that stands in signoff/pending.
+
+A bench clock driver moved the bit balance
+   The final mux bench drives clk and clkb through inverters of ck_split's
+   output size, which rise slower than they fall. With complementary sources
+   and only clk corrected to 50%, clkb sat at 48.3% at tt and the even bit
+   while a was high at 53.5%, a figure of the bench rather than of the
+   block. Each pin now gets its own source duty, corrected by secant steps
+   in at most four passes, and the final run must hold both pins within
+   0.05 points of 50%.

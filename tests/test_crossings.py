@@ -19,7 +19,8 @@ ROWS = [
 
 def judged(figures, params=None, health=None):
     limits = crossings.limits_for("blk", params or {"duty_in": 40}, ROWS)
-    return crossings.judge("blk", figures, limits, health={} if health is None else health)
+    values = {name: [value] for name, value in figures.items()}
+    return crossings.judge("blk", values, limits, health={} if health is None else health)
 
 
 GOOD = {"gain_db": 13.0, "step_db": 1.2, "z_ohm": 50.0, "duty_pct": 50.0, "ber": 14.0}
@@ -113,8 +114,13 @@ def test_a_health_state_must_hold_exactly():
 
 def test_figures_are_read_with_their_units_after_them():
     text = "* ss\nzout_pu_ohm = 49.277\ntsq_16_8 = 228.9  (ps)\nnote: done\nZPU_CODE = 28\n"
-    assert crossings.parse_figures(text) == {"zout_pu_ohm": 49.277, "tsq_16_8": 228.9,
-                                             "zpu_code": 28}
+    assert crossings.parse_figures(text) == {"zout_pu_ohm": [49.277], "tsq_16_8": [228.9],
+                                             "zpu_code": [28]}
+
+
+def test_every_value_of_a_repeated_name_is_kept_in_order():
+    text = "even_bit_pct = 48.5\ncpu_s = 2\neven_bit_pct = 51.25\n"
+    assert crossings.parse_figures(text) == {"even_bit_pct": [48.5, 51.25], "cpu_s": [2]}
 
 
 @pytest.mark.parametrize("text", [
@@ -123,7 +129,8 @@ def test_figures_are_read_with_their_units_after_them():
     "zout_pu_ohm = fifty\n",
     "zout_pu_ohm =\n",
     "zout_pu_ohm = inf\n",
-    "zout_pu_ohm = 49\nzout_pu_ohm = 51\n",
+    "zout_pu_ohm = 49\nzout_pu_ohm = -inf\n",
+    "zout_pu_ohm = 49\nzout_pu_ohm = 5l\n",
 ])
 def test_a_garbled_output_raises(text):
     with pytest.raises(ValueError):
@@ -138,6 +145,19 @@ def job(block="blk", minutes=None):
 def outcome(stdout, returncode=0, stderr="", cpu=1.0, minutes=None):
     figures = "".join(f"{k} = {v}\n" for k, v in stdout.items()) if isinstance(stdout, dict) else stdout
     return crossings.assess(job(minutes=minutes), returncode, cpu, figures, stderr, ROWS)
+
+
+@pytest.mark.parametrize("first, second", [(49, 51), (51, 49)])
+def test_a_name_printed_with_two_values_is_a_miss(first, second):
+    good = "".join(f"{k} = {v}\n" for k, v in GOOD.items() if k != "z_ohm")
+    misses = outcome(f"z_ohm = {first}\n{good}z_ohm = {second}\n").misses
+    assert misses == [f"z_ohm is printed as {first:g} and {second:g}"]
+
+
+def test_a_name_printed_twice_with_one_value_is_one_line():
+    result = outcome("".join(f"{k} = {v}\n" for k, v in GOOD.items()) + "z_ohm = 50.0\n")
+    assert result.misses == []
+    assert sum(line.startswith("z_ohm ") for line in result.lines) == 1
 
 
 def test_a_clean_run_has_no_miss():
@@ -227,6 +247,102 @@ def test_a_sweep_writes_its_record_then_fails_on_a_miss(tmp_path, monkeypatch):
         assert f"{crossing} zcal: no zout_pd_ohm figure" in misses
         assert f"{crossing} zcal: no zpu_timeout figure" in misses
     assert "cmp:" not in misses
+
+
+# final mux
+
+MUX = {"even_bit_high_pct": 50.2, "even_bit_low_pct": 49.9, "clk_duty_pct": 50.01,
+       "clkb_duty_pct": 49.99, "clk_source_duty_pct": 50.8, "clkb_source_duty_pct": 51.6,
+       "duty_passes": 3, "cpu_s": 12.0}
+MUX_ROW = "against the specification 47 to 53 % (bit_balance)"
+
+
+def mux_output(*shares, figures=MUX):
+    return ("".join(f"even_bit_pct = {share}\n" for share in shares)
+            + "".join(f"{k} = {v}\n" for k, v in figures.items()))
+
+
+def mux_outcome(*shares, figures=MUX):
+    run = crossings.Job("ss_cold", "final_mux", "final_mux", kit.ROOT / "build" / "x", ["true"])
+    return crossings.assess(run, 0, 12.0, mux_output(*shares, figures=figures), "")
+
+
+def test_the_final_mux_is_held_to_its_own_locked_row():
+    assert crossings.limits_path("final_mux") == kit.ROOT / "signoff" / "final_mux.limits.toml"
+    limits = crossings.limits_for("final_mux")
+    assert [(name, l.row, l.low, l.high, l.unit, l.source, l.stretch)
+            for name, rows in limits.items() for l in rows] \
+        == [("even_bit_pct", "bit_balance", 47, 53, "%", "specification", False)]
+    assert crossings.limits_path("zcal") == kit.LIMITS
+
+
+def test_both_shares_inside_the_row_miss_nothing():
+    result = mux_outcome(47.0, 53.0)
+    assert result.misses == []
+    shares = [line for line in result.lines if line.startswith("even_bit_pct ")]
+    assert len(shares) == 2 and all(line.endswith("met") for line in shares)
+
+
+@pytest.mark.parametrize("first, second, outside", [
+    (46.9, 50.0, 46.9), (50.0, 46.9, 46.9), (53.1, 50.0, 53.1), (50.0, 53.1, 53.1)])
+def test_either_share_outside_the_row_is_a_miss(first, second, outside):
+    assert mux_outcome(first, second).misses == [f"even_bit_pct = {outside:g} {MUX_ROW}"]
+
+
+def test_both_shares_outside_are_two_misses():
+    assert mux_outcome(54.0, 46.0).misses == [f"even_bit_pct = 54 {MUX_ROW}",
+                                             f"even_bit_pct = 46 {MUX_ROW}"]
+
+
+@pytest.mark.parametrize("shares, miss", [
+    ((), "no even_bit_pct figure"),
+    ((50.0,), "even_bit_pct printed 1 times, not 2"),
+    ((50.0, 50.0, 50.0), "even_bit_pct printed 3 times, not 2"),
+])
+def test_the_final_mux_prints_one_share_for_each_polarity(shares, miss):
+    assert mux_outcome(*shares).misses == [miss]
+
+
+@pytest.mark.parametrize("name", ["clk_duty_pct", "clkb_duty_pct", "duty_passes",
+                                  "even_bit_high_pct", "even_bit_low_pct"])
+def test_the_final_mux_must_print_its_pin_duties_and_passes(name):
+    figures = {k: v for k, v in MUX.items() if k != name}
+    assert mux_outcome(50.0, 50.0, figures=figures).misses == [f"no {name} figure"]
+
+
+def test_the_plan_runs_the_final_mux_last_at_every_crossing():
+    assert crossings.BLOCKS[-1] == "final_mux"
+    jobs = crossings.plan(list(kit.CROSSINGS), ["final_mux"])
+    assert [j.crossing for j in jobs] == list(kit.CROSSINGS)
+    for j in jobs:
+        assert j.command == ["python3", "bench/final_mux_tb.py"]
+        assert j.minutes == 5 and j.params == {} and j.run_folder is None
+        assert j.folder == crossings.BUILD / j.crossing / "final_mux"
+    assert crossings.plan(list(kit.CROSSINGS), crossings.BLOCKS)[-len(jobs):] == jobs
+
+
+def test_the_final_mux_sees_its_schematic_at_a_crossing(tmp_path):
+    entry = crossings.bench_entry("final_mux")
+    env = crossings.crossing_environment("ss_passives_low", entry["cell"], tmp_path)
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    assert netlist.count(".subckt ") == 1
+    assert (kit.ROOT / "spice" / "final_mux.spice").read_text() in netlist
+    assert env["SIGNOFF_CORNER"] == "ss_passives_low" and env["SIGNOFF_RES"] == "low"
+
+
+def test_a_record_of_its_own_names_the_command_that_wrote_it(tmp_path, monkeypatch):
+    argv = ["--block", "final_mux", "--jobs", "1", "--record", "doc/runs/crossings_final_mux.txt"]
+    first = crossings.record_first_line(argv[-1], argv)
+    assert first == "Generated by python3 bench/crossings.py " + " ".join(argv)
+    assert crossings.record_first_line(crossings.RECORD, ["--jobs", "2"]) == crossings.FIRST_LINE
+
+    monkeypatch.setattr(crossings, "run_job", lambda run: (0, 12.0, mux_output(50.0, 46.5), ""))
+    record = tmp_path / "record.txt"
+    assert crossings.sweep(["ss_cold"], ["final_mux"], 1, record, tmp_path, first) == 1
+    text = record.read_text()
+    assert text.splitlines()[0] == first
+    assert "schematic" in text and "Not run in this sweep: tree, driver, dcc, zcal, clocks, cmp." in text
+    assert text.rstrip().endswith(f"ss_cold final_mux: even_bit_pct = 46.5 {MUX_ROW}")
 
 
 # crossings

@@ -147,6 +147,46 @@ def test_eye_swapped_edges_differ():
     assert eye.width_ui == pytest.approx(0.88125, abs=1e-6)
 
 
+def test_crossing_skew_known_answer():
+    # rising crossings 37.5 ps and falling 25 ps after their boundaries
+    time, diff = nrz(stream())
+    skew, rising, falling = measure.crossing_skew(time, diff, UI, WINDOW)
+    assert skew / PS == pytest.approx(12.5, abs=1e-6)
+    assert rising > 50 and falling > 50
+
+
+def test_crossing_skew_swapped_edges_and_inversion():
+    # rising at 15 ps, falling at 62.5 ps
+    time, diff = nrz(stream(), rise=FALL, fall=RISE)
+    skew, _, _ = measure.crossing_skew(time, diff, UI, WINDOW)
+    assert skew / PS == pytest.approx(-47.5, abs=1e-6)
+
+    time, diff = nrz(stream())
+    inverted, _, _ = measure.crossing_skew(time, -diff, UI, WINDOW)
+    assert inverted / PS == pytest.approx(-12.5, abs=1e-6)
+
+
+def test_crossing_skew_independent_of_delay():
+    time, diff = nrz(stream())
+    skew, _, _ = measure.crossing_skew(time + 0.47 * UI, diff, UI,
+                                       (WINDOW[0] + UI, WINDOW[1]))
+    assert skew / PS == pytest.approx(12.5, abs=1e-6)
+
+
+def test_crossing_skew_rejects_bad_input():
+    time, diff = nrz(stream())
+    with pytest.raises(ValueError):
+        measure.crossing_skew(time, np.full_like(diff, 0.2), UI, WINDOW)
+    with pytest.raises(ValueError):
+        measure.crossing_skew(time, diff, UI, (WINDOW[0], WINDOW[0] + 2 * UI))
+    bad = diff.copy()
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.crossing_skew(time, bad, UI, WINDOW)
+    with pytest.raises(ValueError):
+        measure.crossing_skew(time, diff[:-1], UI, WINDOW)
+
+
 def test_eye_delay_wraps_phase():
     time, diff = nrz(stream())
     base = measure.measure_eye(time, diff, UI, WINDOW, SENT)

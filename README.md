@@ -149,18 +149,96 @@ dcc_adj step at ss with a 50% clock, 0.478% into code 1, misses the plan's
 signoff/pending. The search at ss runs only from code 64 to 76, where the
 steps are smaller.
 
+## Drawn final mux
+
+final_mux is the one block drawn in this release. layout/final_mux.tcl is a
+short Magic script that places the kit's nfet_01v8 and pfet_01v8 generators
+(one finger each, no guard ring) in a pmos row over an nmos row and wires
+them by hand. The columns hold the two local clock inverters, the a stack,
+the b stack mirrored about the mux node, and the output inverter. The select
+lines and the mux node run on three metal2 tracks between the rows, and tap
+strips lie under the vdd and vss rails. Every port is labelled on metal1 in
+the top cell. `make layout` writes build/layout/final_mux.gds, which is not
+committed, and `make layout-plot` draws doc/plots/final_mux.png from it with
+the kit's KLayout colours.
+
+| Figure | Value | Run |
+|---|---|---|
+| cell size | 11.40 by 10.36 um, 118.1 um² | `signoff run signoff/final_mux.toml` (area_um2) |
+| extracted wiring capacitance | 23.3 fF | the same run (wiring_fF) |
+| DRC (KLayout deck and Magic full rules), LVS (Netgen) | clean, 14 devices and 7 ports match | the same run |
+
+signoff/final_mux.toml holds the row bit_balance, the even bit's share of
+the clock period at y, on the extracted netlist at tt, ss and ff. Its bench,
+bench/final_mux_tb.py, drives clk and clkb through inverters of ck_split's
+output size, each source's duty corrected until both pins sit at 50.00%
+within 0.05 points, and a and b through inverters of the retimer's output
+size with the lane's wires. y carries 15 fF of wire and a tap splitter with
+100 fF on each output. The output alternates, and a and b swap once
+mid-run, so the even bit is measured both high and low, and both values
+are judged.
+
+| even bit share, high then low | tt | ss | ff |
+|---|---|---|---|
+| extracted | 51.30, 48.54% | 52.38, 47.54% | 50.48, 49.18% |
+| schematic | 51.31, 48.44% | 52.13, 47.72% | 50.67, 48.90% |
+
+Both lines come from `signoff sim signoff/final_mux.toml final_mux --corner
+X` (with `--schematic` for the second). The difference between the two
+polarities is the mux's own pulse-width distortion: y falls 10 to 19 ps
+later after its clock edge than it rises, because the mux node rises
+through two series pmos. It is left in on purpose, since the tap splitters
+and the driver add a distortion of the other sign. A mux balanced by a
+wider output nmos read 49.5 to 50.1% on the block, but cost the lane 0.03
+to 0.1 UI of eye width (doc/failures.rst). At the four crossings of the
+supply and temperature ranges the schematic reads 47.7 to 52.1%
+(doc/runs/crossings_final_mux.txt).
+
+The planted layout fault tests/faults/final_mux_labels.patch paints the a
+and b labels on each other's gate links. signoff's LVS of the patched copy
+fails, and the fault is caught there.
+
+### The lane on the extracted final mux
+
+In signoff/lane.toml final_mux has its layout key, so the lane, model and
+dcc benches simulate its extraction for all three instances. The schematic
+carried no wire estimate inside the cell, so none was dropped, and every
+cw_* outside it stays. The table puts each lane row on the extraction
+beside the schematic figure of the previous release's clean-clone sign-off
+run, whose netlists are the same apart from final_mux.
+
+| Row | tt, extracted and schematic | ss | ff |
+|---|---|---|---|
+| PRBS7 errors of 129 bits | 0, 0 | 0, 0 | 0, 0 |
+| eye height | 373.7, 374.5 mV | 308.8, 318.3 mV | 403.1, 402.7 mV |
+| eye width | 0.854, 0.870 UI | 0.808, 0.836 UI | 0.834, 0.853 UI |
+| model eye height | 363.0, 366.1 mV | 321.5, 326.5 mV | 388.9, 390.3 mV |
+| model eye width | 0.835, 0.845 UI | 0.794, 0.814 UI | 0.844, 0.847 UI |
+| model error, height and width | 2.9, 2.3% and 2.2, 3.0% | 4.1, 1.8% and 2.6, 2.6% | 3.5, 1.1% and 3.1, 0.8% |
+| duty at the final mux clock pins, further from 50% | 49.76, 49.64% | 50.27, 50.29% | 49.19, 49.30% |
+| energy | 18.78, 18.76 pJ/bit | 17.37, 17.30 pJ/bit | 20.21, 20.18 pJ/bit |
+| tap skew at the tap lines (model block runs) | 2.6, 1.0 ps | 3.7, 1.4 ps | 2.4, 1.3 ps |
+
+The extracted figures come from `signoff sim signoff/lane.toml lane
+--corner X` on this release's netlists. The extraction costs up to 0.028 UI
+of width (11 ps at ss), from the 23 fF of wiring inside each mux, and every
+row keeps its margin.
+
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the project's
 sign-off; only SIGNOFF PASS, its last line, is signed off), ngspice 45,
 Icarus Verilog, Magic, Netgen, Yosys, OpenROAD, the sky130A kit under
-`$PDK_ROOT`, and Python 3.11 with the packages in requirements.txt.
+`$PDK_ROOT`, and Python 3.11 with the packages in requirements.txt. The
+layout plot also needs the klayout module of `$PYTHON_EXE`.
 
 On a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make test` | runs the short tests, then `signoff run signoff/lane.toml` (this is what CI runs) |
+| `make test` | runs the short tests, draws the final mux, then `signoff run signoff/final_mux.toml` and `signoff run signoff/lane.toml` (this is what CI runs) |
+| `make layout` | runs layout/final_mux.tcl in Magic and writes build/layout/final_mux.gds |
+| `make layout-plot` | draws doc/plots/final_mux.png from that GDS with KLayout ($PYTHON_EXE) |
 | `make lane` | runs the lane bench at tt (block runs, calibration and link model, then the transistor lane with PRBS7 through pads and channel), prints its figures and writes doc/plots/eye_tt.png, training_tt.png and bathtub_tt.png |
 | `make tree` | the tree and retimer PRBS bench at tt, output in doc/runs/tree.txt |
 | `make clocks` | the clock-path code walk at ss with a 60% clock and the duty at tt, output in doc/runs/clocks.txt |
@@ -185,7 +263,10 @@ corner.
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
 opposite corner from the transistors) are run outside CI by `make crossings`,
-and doc/runs/crossings.txt holds its record. No block stopped working and no
+and doc/runs/crossings.txt holds its record. The final mux bench ran at the
+same crossings on its schematic (record in doc/runs/crossings_final_mux.txt,
+from `python3 bench/crossings.py --block final_mux --jobs 1 --record
+doc/runs/crossings_final_mux.txt`), so `make crossings` now runs it too. No block stopped working and no
 row of the specification was missed there. Two of the plan's own budgets
 were: the zcal replica's trim step reaches 1.56% at ss_cold and 1.40% at
 ff_passives_high against 1.25%, and the dcc_adj step 0.49% at ss against
@@ -331,5 +412,6 @@ per-unit-length equations by tests/test_channel.py.
 | model/ | the calibration model, the link model and the logic bench's case generator |
 | bench/ | benches, the eye and PRBS measurement, the Icarus runner, the channel and preset generators |
 | tests/ | block tests run by `make test`; tests/cases holds the logic bench's cases and tests/faults the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic script of the drawn final mux and the script that plots it |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the design review table, design failures, plots, and in doc/runs the recorded output of the long block benches |
