@@ -115,7 +115,7 @@ def link_model(folder, env, codes, taps):
     phases, log_ber = link.statistical_eye(blocks)
     corner = env.get("SIGNOFF_CORNER", "")
     link.plot_bathtub(phases, log_ber, folder / "bathtub.png",
-                      title=f"model bathtub, {corner}, from schematic block runs\n"
+                      title=f"model bathtub, {corner}, from transistor block runs\n"
                             "2 ps rms jitter, 5 mV rms noise, 10 mV sensitivity")
     measure.plot_eye(eye, folder / "model_eye.png", title=f"model PRBS7 eye, {corner}")
     timing = link_tb.timing_figures(blocks.offsets)
@@ -184,7 +184,7 @@ def main(argv=None):
     calibration.plot_trace(codes, folder / "training.png",
                            title=f"calibration on the model, {env.get('SIGNOFF_CORNER', '')}")
     measure.plot_eye(eye, folder / "eye.png",
-                     title=f"far-end eye, {env.get('SIGNOFF_CORNER', '')}, schematic")
+                     title=f"far-end eye, {env.get('SIGNOFF_CORNER', '')}, transistor lane")
 
     print(f"prbs_errors = {eye.errors}")
     print(f"prbs_bits = {eye.bits}")

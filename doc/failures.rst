@@ -522,7 +522,7 @@ A stray last time point stopped the model at ff
 Balancing the final mux's edges widened the lane's distortion
    The first run of the final mux bench read the even bit at 51.3% of the
    period while it was high and 48.4% while it was low at tt, and 52.1% and
-   47.7% at ss, on the schematic. y falls 10 to 19 ps later after its clock
+   47.7% at ss, on the schematic. y falls 7 to 18 ps later after its clock
    edge than it rises, because the mux node m rises through two series pmos
    of 3 um. Widening the output nmos from 2 to 2.8 um balanced the block
    (49.5 to 50.1% at every corner on the schematic), but the lane on the

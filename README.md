@@ -31,8 +31,9 @@ the rail.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-the run named beside it. The specification's limits are in
+Every figure below comes from the schematic, except that the lane, model
+and dcc benches simulate final_mux's extracted layout, from the run named
+beside it. The specification's limits are in
 signoff/lane.limits.toml, and what is not met or not built yet is in
 signoff/pending. Every bench takes its codes from the logic, run in Icarus
 on the calibration model of its own corner and sample.
@@ -41,41 +42,45 @@ on the calibration model of its own corner and sample.
 |---|---|---|---|---|
 | PRBS7 errors at the far end, transistors | 0 | 0 | 0 | 0 |
 | bits compared | 129 | 129 | 129 | at least 127 |
-| eye height, transistors and model | 374.5, 366.1 mV | 318.3, 326.5 mV | 402.7, 390.3 mV | at least 80 mV |
-| eye width, transistors and model | 0.870, 0.845 UI | 0.836, 0.814 UI | 0.853, 0.847 UI | at least 0.6 UI |
-| model error against the transistors, height and width | 2.2, 3.0% | 2.6, 2.6% | 3.1, 0.8% | at most 20% |
-| model BER estimate (decades below 1) and width at 1e-12 | 168.9, 0.655 UI | 129.2, 0.630 UI | 168.1, 0.625 UI | stretch: at least 12 decades |
-| energy, transistors | 18.76 pJ/bit | | | at most 28 pJ/bit at tt |
-| duty at the final mux clock pins in the lane, clk and clkb | 49.98, 49.64% | 49.93, 50.29% | 49.63, 49.30% | 47 to 53% (the one further from 50%) |
+| eye height, transistors and model | 373.7, 363.0 mV | 308.8, 321.5 mV | 403.1, 388.9 mV | at least 80 mV |
+| eye width, transistors and model | 0.854, 0.835 UI | 0.808, 0.794 UI | 0.834, 0.844 UI | at least 0.6 UI |
+| model error against the transistors, height and width | 2.9, 2.3% | 4.1, 1.8% | 3.5, 1.1% | at most 20% |
+| model BER estimate (decades below 1) and width at 1e-12 | 169.2, 0.660 UI | 129.3, 0.635 UI | 169.0, 0.625 UI | stretch: at least 12 decades |
+| far-end crossing skew, rising less falling, transistors | -10.7 ps | -2.0 ps | -14.2 ps | |
+| energy, transistors | 18.78 pJ/bit | | | at most 28 pJ/bit at tt |
+| duty at the final mux clock pins in the lane, clk and clkb | 49.84, 49.76% | 49.91, 50.27% | 49.68, 49.19% | 47 to 53% (the one further from 50%) |
 | codes found (DCC, pull-up, pull-down) | 71, 27, 27 | 76, 49, 53 | 66, 8, 6 | |
-| even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 1.000 UI, 1.0 ps, 9.6 ps | 0.994 UI, 1.4 ps, 14.8 ps | 1.005 UI, 1.3 ps, 6.5 ps | |
-| lane CPU time, transient and model block runs | 392 s, 310 s | 414 s, 363 s | 637 s, 301 s | the plan's 600 s at tt |
+| even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 1.001 UI, 2.6 ps, 11.1 ps | 0.994 UI, 3.7 ps, 17.6 ps | 1.005 UI, 2.4 ps, 7.6 ps | |
+| lane CPU time, transient and model block runs | 467 s, 345 s | 478 s, 407 s | 752 s, 359 s | the plan's 600 s at tt |
 | output impedance after calibration, pull-up and pull-down | 49.47, 50.31 ohm | 49.46, 49.38 ohm | 50.13, 50.32 ohm | 45 to 55 ohm |
 | the same over five mismatch samples | 49.52 to 50.02, 49.30 to 50.74 ohm | | | 45 to 55 ohm |
 | differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 14.48 dB | 13.27 dB | 15.38 dB | at least 12 dB |
 | de-emphasis at Npost 13, at Npost 0, largest step | 9.09, 0.00, 1.16 dB | 9.07, 0.00, 1.16 dB | 9.09, 0.00, 1.16 dB | at least 8, at most 0.2, at most 1.5 dB |
-| duty at clk after correction, 40, 50 and 60% bench clock | 50.29, 50.21, 49.86% | 50.33, 50.17, 49.88% | 49.74, 49.85, 49.46% | 47 to 53% |
-| the same over five mismatch samples, 40 and 60% | 50.14 to 50.44, 49.60 to 49.96% | | | 47 to 53% |
+| duty at clk after correction, 40, 50 and 60% bench clock | 50.28, 50.20, 49.85% | 50.32, 50.15, 49.86% | 49.73, 49.83, 49.44% | 47 to 53% |
+| the same over five mismatch samples, 40 and 60% | 50.12 to 50.42, 49.58 to 49.94% | | | 47 to 53% |
 | logic bench failures, cases, unknown outputs after reset | 0, 12, 0 | | | 0, at least 4, 0 |
 
 Every figure comes from the sign-off run of a clean-clone `.ci/run` of this
 release (`signoff run signoff/lane.toml`), which ran the lane, model, zcal,
 driver, dcc and logic benches side by side on 8 cores. Transistor figures are
-the schematic lane's and model figures the link model's, both from the lane
+the transistor lane's and model figures the link model's, both from the lane
 bench at each corner. The model bench printed the same model figures. At tt
-the lane's 78.4 ns transient took 5,280 time points and 27,281 Newton
-iterations, and at ff 6,563 and 50,585. Of the 46.9 mW at tt, the driver with
-its selects and predrivers draws 40.4 mW, the tree and retimer 1.6, the clock
-buffers 1.0, the dividers 1.0 and dcc_adj with the duty detector's comparator
-2.9. doc/plots/eye_tt.png shows the far-end eye of the lane at tt,
-doc/plots/training_tt.png the codes of its calibration on the model and
-doc/plots/bathtub_tt.png the model's bathtub. The devices are noiseless in
+the lane's 78.4 ns transient took 5,372 time points and 27,756 Newton
+iterations, and at ff 6,397 and 48,208. The CPU times of this run are 15 to
+20% above those of the same decks run three at a time, since eight runs
+shared the machine. Of the 47.0 mW at tt, the driver with
+its selects and predrivers draws 40.3 mW, the tree and retimer 1.7, the clock
+buffers 1.1, the dividers 1.0 and dcc_adj with the duty detector's comparator
+2.9. `make lane` wrote doc/plots/eye_tt.png, the far-end eye of the lane
+at tt, doc/plots/training_tt.png, the codes of its calibration on the
+model, and doc/plots/bathtub_tt.png, the model's bathtub, with the same
+figures as the clean-clone run. The devices are noiseless in
 these transients, and 129 compared bits prove no low error rate. The BER
 figures are the model's estimate with 2 ps rms random jitter, 5 mV rms noise
 and 10 mV sensitivity, Gaussian tails taken far beyond anything a run could
 count.
 
-The model agrees with the transistor lane within 3.1% in height and width at
+The model agrees with the transistor lane within 4.1% in height and width at
 every corner, since its block runs include the lane's own levels. Part of what
 remains is the lane's start: the far end stands at the all-zero level until
 the first data, and the channel's slow tail still pulls the first tens of UI
@@ -84,19 +89,20 @@ periods. The planted
 fault tests/faults/driver_select_order.patch wires the 8-unit slice's select
 lines in the order post, main, pre on both pads, so at the lane's preset that
 slice drives the pre-cursor instead of the post-cursor. The model's block
-runs carry the driver level, and the model bench reads an eye of 0.277,
-0.249 and 0.243 UI at tt, ss and ff on a patched copy (schematic), which
+runs carry the driver level, and in the clean-clone run the model bench read
+an eye of 0.273, 0.225 and 0.257 UI at tt, ss and ff on a patched copy, which
 fails model_eye_width at every corner.
 
-The dcc bench's duty is that of clk, and clkb reads 49.46 to 50.46% over the
+The dcc bench's duty is that of clk, and clkb reads 49.43 to 50.45% over the
 same runs, since the loop balances the averages of clk and clkb rather than
 setting clk alone to 50%. The dcc bench and the DCC model drive the lane's
 clock_ffe level with the real loads on ckr, clk and clkb and the real
-comparator strobed by ck78, so the lane's own clk and clkb stay within 0.7
+comparator strobed by ck78, so the lane's own clk and clkb stay within 0.9
 points of 50% at every corner. At the found code the averagers' difference on
-transistors agrees with the model within 1.4 mV. One dcc run takes 123 to
-160 s of CPU at a 5 ps step limit, about 1.6 times the earlier reduced
-deck's, because the deck grew from 320 to 625 transistors.
+transistors agrees with the model within 1.5 mV. One dcc run took 158 to
+195 s of CPU at a 5 ps step limit in the clean-clone run, and 139 s at tt
+with 50% run two at a time (135 s with the schematic final mux), since the
+deck grew from 320 to 625 transistors.
 
 | Block | Kit transistors |
 |---|---|
@@ -185,12 +191,13 @@ are judged.
 
 Both lines come from `signoff sim signoff/final_mux.toml final_mux --corner
 X` (with `--schematic` for the second). The difference between the two
-polarities is the mux's own pulse-width distortion: y falls 10 to 19 ps
+polarities is the mux's own pulse-width distortion: y falls 7 to 18 ps
 later after its clock edge than it rises, because the mux node rises
 through two series pmos. It is left in on purpose, since the tap splitters
-and the driver add a distortion of the other sign. A mux balanced by a
-wider output nmos read 49.5 to 50.1% on the block, but cost the lane 0.03
-to 0.1 UI of eye width (doc/failures.rst). At the four crossings of the
+and the driver add a skew of their own that it offsets, most of all at ss.
+A mux balanced by a wider output nmos read 49.5 to 50.1% on the block, but
+cost the lane 0.02 UI of eye width at tt and 0.11 UI at ss
+(doc/failures.rst). At the four crossings of the
 supply and temperature ranges the schematic reads 47.7 to 52.1%
 (doc/runs/crossings_final_mux.txt).
 
@@ -218,11 +225,14 @@ run, whose netlists are the same apart from final_mux.
 | duty at the final mux clock pins, further from 50% | 49.76, 49.64% | 50.27, 50.29% | 49.19, 49.30% |
 | energy | 18.78, 18.76 pJ/bit | 17.37, 17.30 pJ/bit | 20.21, 20.18 pJ/bit |
 | tap skew at the tap lines (model block runs) | 2.6, 1.0 ps | 3.7, 1.4 ps | 2.4, 1.3 ps |
+| far-end crossing skew, rising less falling | -10.7, -9.2 ps | -2.0, 4.5 ps | -14.2, -11.4 ps |
 
-The extracted figures come from `signoff sim signoff/lane.toml lane
---corner X` on this release's netlists. The extraction costs up to 0.028 UI
-of width (11 ps at ss), from the 23 fF of wiring inside each mux, and every
-row keeps its margin.
+The extracted figures come from the clean-clone sign-off run of this
+release, and `signoff sim signoff/lane.toml lane --corner X` printed the same
+ones. The schematic crossing skew was read from that earlier run's far-end
+record with the lane bench's own measurement and window. The extraction
+costs up to 0.028 UI of width (11 ps at ss), from the 23 fF of wiring inside
+each mux, and every row keeps its margin.
 
 ## Using it
 
