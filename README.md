@@ -262,13 +262,16 @@ On a fresh machine:
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
 above run. A whole `.ci/run` on a clean clone with 8 cores and an empty HOME took
-26.2 minutes (1,569 s) for this release, against an aim of 30: 2.7 minutes of
-short tests, 15.8 of sign-off benches and 7.6 of planted faults. An earlier
-run of the same benches with the dcc walks at a 3 ps step limit took 32.2
-minutes, with the same lane, model, zcal and driver figures. The sign-off
-benches are bound by CPU, and the 19 dcc runs on the lane's clock_ffe level
-are the largest share. The model fault reruns the model bench at each
-corner.
+31.5 minutes (1,887 s) for this release, against an aim of 30: 2.6 minutes of
+short tests, 0.3 of the final mux's sign-off (layout, DRC, LVS, extraction,
+its bench and its fault), 19.5 of the lane's sign-off benches and 9.0 of its
+planted faults. The previous release's run took 26.2 minutes. The lane
+bench at ff is the longest run, 19.3 minutes from start to end, and every
+run took 15 to 25% more CPU than the same deck run two or three at a time,
+while the extraction itself adds about 3% (a dcc run at tt, 139 s against
+135 s on the schematic). The sign-off benches are bound by CPU, and the 19
+dcc runs on the lane's clock_ffe level are the largest share. The model
+fault reruns the model bench at each corner.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
