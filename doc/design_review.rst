@@ -200,7 +200,8 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
        doc/runs.
      - A clean-clone CI run took 31.5 minutes on 8 cores, 2.6 minutes of it
        in the project's own tests, 19.8 in the sign-off benches and 9.0 in
-       the planted faults, against the aim of 30 minutes (README).
+       the planted faults, against the aim of 30 minutes, and a second run
+       33.7 minutes (README).
    * - R17
      - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
        seed, and the cell list and corners are written more than once.

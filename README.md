@@ -265,7 +265,9 @@ above run. A whole `.ci/run` on a clean clone with 8 cores and an empty HOME too
 31.5 minutes (1,887 s) for this release, against an aim of 30: 2.6 minutes of
 short tests, 0.3 of the final mux's sign-off (layout, DRC, LVS, extraction,
 its bench and its fault), 19.5 of the lane's sign-off benches and 9.0 of its
-planted faults. The previous release's run took 26.2 minutes. The lane
+planted faults. A second run, of the release's last code, took 33.7 minutes
+(2.9, 0.3, 19.0 and 11.5) with the same figures. The previous release's run
+took 26.2 minutes, with about 20% less CPU in the same dcc runs. The lane
 bench at ff is the longest run, 19.3 minutes from start to end, and every
 run took 15 to 25% more CPU than the same deck run two or three at a time,
 while the extraction itself adds about 3% (a dcc run at tt, 139 s against
