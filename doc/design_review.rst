@@ -93,10 +93,10 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
      - moderate
      - Budget restated. The plain circuit fault goes on a short bench.
      - The CPU time of one lane run is printed by the lane bench
-       (lane_cpu_s): 467 s at tt for 78.4 ns in the clean-clone run. A
-       whole clean-clone CI run took 31.5 minutes on 8 cores, 9.0 of them in
-       the planted faults, whose circuit faults rerun the zcal and model
-       benches (README).
+       (lane_cpu_s): 372 to 467 s at tt for 78.4 ns in the clean-clone runs.
+       The last whole clean-clone CI run took 26.4 minutes on 8 cores, 8.4 of
+       them in the planted faults, whose circuit faults rerun the zcal and
+       model benches (README).
    * - R7
      - A time-out to mid-scale turns a near miss at a range end into a large
        error.
@@ -198,10 +198,11 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
      - CI holds the sign-off run and short tests. The sweeps are make
        targets (tree, clocks, driver, trims) with their output kept in
        doc/runs.
-     - A clean-clone CI run took 31.5 minutes on 8 cores, 2.6 minutes of it
-       in the project's own tests, 19.8 in the sign-off benches and 9.0 in
-       the planted faults, against the aim of 30 minutes, and a second run
-       33.7 minutes (README).
+     - The last clean-clone CI run took 26.4 minutes on 8 cores, 2.5 minutes
+       of it in the project's own tests, 15.5 in the sign-off benches and 8.4
+       in the planted faults, against the aim of 30 minutes. Two earlier runs
+       of the same figures took 31.5 and 33.7 minutes on a slower machine
+       (README).
    * - R17
      - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
        seed, and the cell list and corners are written more than once.

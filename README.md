@@ -51,7 +51,7 @@ on the calibration model of its own corner and sample.
 | duty at the final mux clock pins in the lane, clk and clkb | 49.84, 49.76% | 49.91, 50.27% | 49.68, 49.19% | 47 to 53% (the one further from 50%) |
 | codes found (DCC, pull-up, pull-down) | 71, 27, 27 | 76, 49, 53 | 66, 8, 6 | |
 | even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 1.001 UI, 2.6 ps, 11.1 ps | 0.994 UI, 3.7 ps, 17.6 ps | 1.005 UI, 2.4 ps, 7.6 ps | |
-| lane CPU time, transient and model block runs | 467 s, 345 s | 478 s, 407 s | 752 s, 359 s | the plan's 600 s at tt |
+| lane CPU time, transient and model block runs | 372 s, 305 s | 388 s, 351 s | 603 s, 318 s | the plan's 600 s at tt |
 | output impedance after calibration, pull-up and pull-down | 49.47, 50.31 ohm | 49.46, 49.38 ohm | 50.13, 50.32 ohm | 45 to 55 ohm |
 | the same over five mismatch samples | 49.52 to 50.02, 49.30 to 50.74 ohm | | | 45 to 55 ohm |
 | differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 14.48 dB | 13.27 dB | 15.38 dB | at least 12 dB |
@@ -66,9 +66,9 @@ driver, dcc and logic benches side by side on 8 cores. Transistor figures are
 the transistor lane's and model figures the link model's, both from the lane
 bench at each corner. The model bench printed the same model figures. At tt
 the lane's 78.4 ns transient took 5,372 time points and 27,756 Newton
-iterations, and at ff 6,397 and 48,208. The CPU times of this run are 15 to
-20% above those of the same decks run three at a time, since eight runs
-shared the machine. Of the 47.0 mW at tt, the driver with
+iterations, and at ff 6,397 and 48,208. The CPU times are those of the last
+of three clean-clone runs, and the other two took up to a quarter more on a
+slower machine. Of the 47.0 mW at tt, the driver with
 its selects and predrivers draws 40.3 mW, the tree and retimer 1.7, the clock
 buffers 1.1, the dividers 1.0 and dcc_adj with the duty detector's comparator
 2.9. `make lane` wrote doc/plots/eye_tt.png, the far-end eye of the lane
@@ -99,10 +99,9 @@ setting clk alone to 50%. The dcc bench and the DCC model drive the lane's
 clock_ffe level with the real loads on ckr, clk and clkb and the real
 comparator strobed by ck78, so the lane's own clk and clkb stay within 0.9
 points of 50% at every corner. At the found code the averagers' difference on
-transistors agrees with the model within 1.5 mV. One dcc run took 158 to
-195 s of CPU at a 5 ps step limit in the clean-clone run, and 139 s at tt
-with 50% run two at a time (135 s with the schematic final mux), since the
-deck grew from 320 to 625 transistors.
+transistors agrees with the model within 1.5 mV. One dcc run took 93 to
+143 s of CPU at a 5 ps step limit in the last clean-clone run (150 to 204 s
+in a slower one), for a deck of 625 transistors.
 
 | Block | Kit transistors |
 |---|---|
@@ -262,17 +261,16 @@ On a fresh machine:
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
 above run. A whole `.ci/run` on a clean clone with 8 cores and an empty HOME took
-31.5 minutes (1,887 s) for this release, against an aim of 30: 2.6 minutes of
-short tests, 0.3 of the final mux's sign-off (layout, DRC, LVS, extraction,
-its bench and its fault), 19.5 of the lane's sign-off benches and 9.0 of its
-planted faults. A second run, of the release's last code, took 33.7 minutes
-(2.9, 0.3, 19.0 and 11.5) with the same figures. The previous release's run
-took 26.2 minutes, with about 20% less CPU in the same dcc runs. The lane
-bench at ff is the longest run, 19.3 minutes from start to end, and every
-run took 15 to 25% more CPU than the same deck run two or three at a time,
-while the extraction itself adds about 3% (a dcc run at tt, 139 s against
-135 s on the schematic). The sign-off benches are bound by CPU, and the 19
-dcc runs on the lane's clock_ffe level are the largest share. The model
+26.4 minutes (1,581 s) on the final code of this release, against an aim of
+30: 2.5 minutes of short tests, 0.3 of the final mux's sign-off (layout, DRC,
+LVS, extraction, its bench and its fault), 15.2 of the lane's sign-off
+benches and 8.4 of its planted faults. Two earlier runs of the release took
+31.5 and 33.7 minutes with the same figures, because the machine ran slower
+(the lane transient at ff took 752 and 759 s of CPU there, against 603 s).
+The lane bench at ff is the longest run. The extraction itself adds about
+3% of CPU (a dcc run at tt, 139 s against 135 s on the schematic). The
+sign-off benches are bound by CPU, and the 19 dcc runs on the lane's
+clock_ffe level are the largest share. The model
 fault reruns the model bench at each corner.
 
 The crossings of the supply and temperature ranges that the locked corners do
