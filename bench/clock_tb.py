@@ -8,7 +8,7 @@ import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import kit, prbs, sources
+from bench import kit, measure, prbs, sources
 
 ROOT = kit.ROOT
 PERIOD = 800e-12
@@ -155,26 +155,6 @@ def read_path_waves(path, signals):
     return {"time": waves["time"], **{s: waves[node(s)] for s in signals}}
 
 
-def crossings(time, values, level, rising):
-    """Times where the waveform crosses level in one direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.shape != values.shape or time.size < 2:
-        raise ValueError("time and values must be equal vectors of two or more samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise ValueError("waveform is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
-    above = values > level
-    if rising:
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-    v0, v1 = values[index], values[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
-
-
 def duty_cycles(rises, falls):
     """Duty of each whole period from a rising edge to the next; each period needs exactly one fall."""
     rises, falls = np.asarray(rises, float), np.asarray(falls, float)
@@ -240,8 +220,8 @@ def clock_figures(waves, vdd, window):
     edges = {}
     for s in ["ckr", "clk", "clkb"] + DIVIDED:
         if s in waves:
-            edges[s] = (crossings(waves["time"], waves[s], half, True),
-                        crossings(waves["time"], waves[s], half, False))
+            edges[s] = (measure.crossings(waves["time"], waves[s], half, True),
+                        measure.crossings(waves["time"], waves[s], half, False))
     inside = lambda t: t[(t >= start) & (t <= stop)]
     out = {}
     for s in ["clk", "clkb"]:

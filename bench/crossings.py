@@ -223,7 +223,8 @@ def judge(block, figures, limits, health=None, required=(), prints=None):
         if name not in figures:
             misses.append(f"no {name} figure")
 
-    # other names: one line per distinct value, and a miss when values differ
+    # a name printed on purpose more than once keeps every value, any other one
+    # line per distinct value and a miss when its values differ
     shown = []
     for name, values in figures.items():
         if name in prints:

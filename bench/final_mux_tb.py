@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import clock_tb, cmp_tb, kit, measure, sources  # noqa: E402
+from bench import cmp_tb, kit, measure, sources  # noqa: E402
 
 ROOT = kit.ROOT
 BUILD = ROOT / "build" / "final_mux"
@@ -53,16 +53,6 @@ PINS = ("clk", "clkb")
 WAVES = ("clk", "clkb", "y", "yt", "yc")
 
 
-def crossing_edges(time, values, level):
-    """Every crossing of level in time order, and whether each one rises."""
-    rises = clock_tb.crossings(time, values, level, True)
-    falls = clock_tb.crossings(time, values, level, False)
-    edges = np.concatenate([rises, falls])
-    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])
-    order = np.argsort(edges, kind="stable")
-    return edges[order], rising[order]
-
-
 def even_bit_share(time, y, clk, level, start, periods, even_high):
     """Percent of the clock period from the y crossing that starts the even bit to the one
     that ends it, over whole periods between clk rising crossings from the first at or after
@@ -73,13 +63,13 @@ def even_bit_share(time, y, clk, level, start, periods, even_high):
     """
     if int(periods) != periods or periods < 1:
         raise ValueError(f"{periods} periods is no window")
-    rises = clock_tb.crossings(time, clk, level, True)
+    rises = measure.crossings(time, clk, level, True)
     rises = rises[rises >= start]
     if rises.size < periods + 1:
         raise ValueError(f"clk rises {rises.size} times after {start:.4g} s, "
                          f"{periods + 1} are needed")
     rises = rises[:periods + 1]
-    edges, rising = crossing_edges(time, y, level)
+    edges, rising = measure.crossing_edges(time, y, level)
 
     held = 0.0
     for begin, end in zip(rises[:-1], rises[1:]):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import clock_tb, driver_tb, gen_driver, kit, measure, prbs, sources
+from bench import driver_tb, gen_driver, kit, measure, prbs, sources
 
 ROOT = kit.ROOT
 UI = 400e-12
@@ -169,8 +169,8 @@ def settle(tau, volts, span=4e-9, guard=END_GUARD):
 def step_response(time, far, line, vdd, tap="main"):
     """The far end's response from the tap line's one rising crossing of vdd/2, less the
     level held over BASELINE before it, and its settled value by settle()."""
-    rises = clock_tb.crossings(time, line, vdd / 2, True)
-    falls = clock_tb.crossings(time, line, vdd / 2, False)
+    rises = measure.crossings(time, line, vdd / 2, True)
+    falls = measure.crossings(time, line, vdd / 2, False)
     if rises.size != 1 or falls.size != 0:
         raise ValueError(f"{tap} tap line: {rises.size} rising and {falls.size} falling "
                          "crossings, expected one rising")
@@ -255,13 +255,13 @@ def edge_offsets(time, clk, lines, vdd, windows=TIMING_WINDOWS, spread=EDGE_SPRE
     other history plus the difference that history makes to the same edge in the
     other slot; with that missing too it fails.
     """
-    rises = clock_tb.crossings(time, clk, vdd / 2, True)
-    falls = clock_tb.crossings(time, clk, vdd / 2, False)
+    rises = measure.crossings(time, clk, vdd / 2, True)
+    falls = measure.crossings(time, clk, vdd / 2, False)
     out = {}
     for tap, values in lines.items():
         found = {key: [] for key in itertools.product(("even", "odd"), ("rise", "fall"), HISTORIES)}
         for edge, rising in (("rise", True), ("fall", False)):
-            for t in clock_tb.crossings(time, values, vdd / 2, rising):
+            for t in measure.crossings(time, values, vdd / 2, rising):
                 if not any(a <= t <= b for a, b in windows):
                     continue
                 last_rise = rises[rises < t]

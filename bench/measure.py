@@ -169,25 +169,52 @@ def measure_eye(time, diff, ui, window, sent, phases_per_ui=64):
                phase_errors=phase_errors, trace_phase=trace_phase, traces=traces)
 
 
+def crossings(time, values, level, rising):
+    """Times where the waveform crosses level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise ValueError("time and values must be equal vectors of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("waveform is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    above = values > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+
+
+def crossing_edges(time, values, level):
+    """Every crossing of level in time order, and whether each one rises."""
+    rises = crossings(time, values, level, True)
+    falls = crossings(time, values, level, False)
+    edges = np.concatenate([rises, falls])
+    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])
+    order = np.argsort(edges, kind="stable")
+    return edges[order], rising[order]
+
+
 def crossing_skew(time, diff, ui, window, least=4):
-    """Mean time of the rising zero crossings of diff in the window less that of the falling
-    ones, each taken within the UI around the mean of all crossings; positive when rising
-    edges cross late. Returns the skew in seconds and the counts of rising and falling
-    crossings, of which each must be at least least."""
+    """Mean time of the zero crossings of diff that rise in the window less that of the
+    falling ones, each taken within the UI around the mean of all crossings; positive when
+    rising edges cross late. Returns the skew in seconds and the counts of rising and
+    falling crossings, of which each must be at least least."""
     time, diff = _checked_axis(time, diff, window, "crossing skew")
     if not ui > 0:
         raise ValueError("bad unit interval")
     inside = (time >= window[0]) & (time <= window[1])
-    t, v = time[inside], diff[inside]
-    index = np.flatnonzero(np.sign(v[:-1]) * np.sign(v[1:]) < 0)
-    crossings = t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-    rising = v[index + 1] > v[index]
+    edges, rising = crossing_edges(time[inside], diff[inside], 0.0)
     if rising.sum() < least or (~rising).sum() < least:
         raise ValueError(f"{rising.sum()} rising and {(~rising).sum()} falling crossings, "
                          f"at least {least} of each are needed")
 
     # phase in the UI, then offsets from the circular mean of every crossing
-    phase = np.mod(crossings, ui)
+    phase = np.mod(edges, ui)
     centre = np.angle(np.mean(np.exp(2j * np.pi * phase / ui))) / (2 * np.pi) * ui
     offset = np.mod(phase - centre + ui / 2, ui) - ui / 2
     skew = float(offset[rising].mean() - offset[~rising].mean())

@@ -12,7 +12,7 @@ import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import clock_tb, kit
+from bench import clock_tb, kit, measure
 from model import dcc
 
 ROOT = kit.ROOT
@@ -69,8 +69,8 @@ def window_figures(waves, vdd, codes):
     half = vdd / 2
     time = waves["time"]
     clk = waves["clk"]
-    rises = clock_tb.crossings(time, clk, half, True)
-    ckr = clock_tb.crossings(time, waves["ckr"], half, True)
+    rises = measure.crossings(time, clk, half, True)
+    ckr = measure.crossings(time, waves["ckr"], half, True)
     ends = change_times(len(codes))
     if time[-1] < ends[-1]:
         raise ValueError(f"the walk ends at {time[-1]:.4g} s, before its last hold")

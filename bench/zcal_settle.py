@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import clock_tb, cmp_tb, dcc_tb, gen_driver, kit, logic_run, measure  # noqa: E402
+from bench import cmp_tb, dcc_tb, gen_driver, kit, logic_run, measure  # noqa: E402
 from model import zcal  # noqa: E402
 
 ROOT = kit.ROOT
@@ -193,7 +193,7 @@ def value_at(time, values, when):
 
 def strobe_edge(time, strobe, level, after, within=PERIOD):
     """First rising crossing of level by the strobe after a clock edge, within one period."""
-    rises = clock_tb.crossings(time, strobe, level, True)
+    rises = measure.crossings(time, strobe, level, True)
     found = rises[(rises > after) & (rises < after + within)]
     if found.size == 0:
         raise ValueError(f"no rising strobe within {within:.3g} s after {after:.4g} s")

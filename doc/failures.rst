@@ -537,6 +537,14 @@ Balancing the final mux's edges widened the lane's distortion
    47.5 and 52.4% at ss on its extraction. The driver's own distortion is
    the P/N skew that stands in signoff/pending.
 
+A fixed rail left the output nmos source open
+   When the output nmos went back from 2.8 to 2 um, the layout script still
+   ran its vss strap down from the 2.8 um device's edge, so the strap no
+   longer reached the source of the 2 um device. LVS found one nfet source
+   off vss, and the bit balance bench found y standing still. The rails and
+   the source straps are now placed from the widths of the devices that the
+   script draws.
+
 A bench clock driver moved the bit balance
    The final mux bench drives clk and clkb through inverters of ck_split's
    output size, which rise slower than they fall. With complementary sources

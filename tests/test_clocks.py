@@ -3,7 +3,7 @@ import resource
 import numpy as np
 import pytest
 
-from bench import clock_tb, kit, sources, trim_dcc
+from bench import clock_tb, kit, measure, sources, trim_dcc
 
 BUILD = kit.ROOT / "build" / "clk"
 PERIOD = clock_tb.PERIOD
@@ -23,8 +23,8 @@ def square(duty, cycles=6, period=1e-9, edge=20e-12, step=1e-12):
 @pytest.mark.parametrize("duty", [0.4, 0.6])
 def test_duty_of_a_known_clock(duty):
     t, v = square(duty)
-    rises = clock_tb.crossings(t, v, 0.5, True)
-    falls = clock_tb.crossings(t, v, 0.5, False)
+    rises = measure.crossings(t, v, 0.5, True)
+    falls = measure.crossings(t, v, 0.5, False)
     assert rises.size == 6 and falls.size == 6
     assert np.allclose(np.diff(rises), 1e-9, atol=1e-13)
     assert np.allclose(clock_tb.duty_cycles(rises, falls), duty, atol=1e-4)
@@ -32,15 +32,15 @@ def test_duty_of_a_known_clock(duty):
 
 def test_swapped_edges_give_the_complement():
     t, v = square(0.4)
-    rises = clock_tb.crossings(t, v, 0.5, True)
-    falls = clock_tb.crossings(t, v, 0.5, False)
+    rises = measure.crossings(t, v, 0.5, True)
+    falls = measure.crossings(t, v, 0.5, False)
     assert np.allclose(clock_tb.duty_cycles(falls, rises), 0.6, atol=1e-4)
 
 
 def test_duty_fails_on_a_lost_or_extra_edge():
     t, v = square(0.5)
-    rises = clock_tb.crossings(t, v, 0.5, True)
-    falls = clock_tb.crossings(t, v, 0.5, False)
+    rises = measure.crossings(t, v, 0.5, True)
+    falls = measure.crossings(t, v, 0.5, False)
     with pytest.raises(ValueError):
         clock_tb.duty_cycles(rises, np.delete(falls, 2))
     with pytest.raises(ValueError):
@@ -52,13 +52,13 @@ def test_duty_fails_on_a_lost_or_extra_edge():
 def test_crossings_fail_on_garbled_waveforms():
     t, v = square(0.5)
     with pytest.raises(ValueError):
-        clock_tb.crossings(t[::-1], v, 0.5, True)
+        measure.crossings(t[::-1], v, 0.5, True)
     bad = v.copy()
     bad[100] = np.nan
     with pytest.raises(ValueError):
-        clock_tb.crossings(t, bad, 0.5, True)
+        measure.crossings(t, bad, 0.5, True)
     with pytest.raises(ValueError):
-        clock_tb.crossings(t, v[:-1], 0.5, True)
+        measure.crossings(t, v[:-1], 0.5, True)
 
 
 def test_edge_delays_pick_the_latest_reference():
@@ -344,7 +344,7 @@ def test_dividers_run_through_a_code_walk_at_ss_60():
                                     signals=signals, max_step=4e-12)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     half = c["vdd"] / 2
-    edge = lambda s, up: clock_tb.crossings(waves["time"], waves[s], half, up)
+    edge = lambda s, up: measure.crossings(waves["time"], waves[s], half, up)
     ckr_rises, ckr_falls = edge("ckr", True), edge("ckr", False)
 
     # reset released clear of the ckr rising edges that clock the first divider

@@ -126,8 +126,7 @@ Files in doc/runs hold the last output of each make target named.
 | dcc_adj | largest step (50% clock) | 0.313% | 0.478% | 0.264% | `make trims` |
 | dcc_adj | balance code at 40, 50 and 60% bench duty | 105, 71, 36 | 105, 76, 46 | 108, 67, 26 | `make trims` |
 | dcc_adj | ckr rising to clk rising, code 64, 50% clock, modulo 800 ps | 30.7 ps | 281.9 ps | 643.9 ps | `make trims` |
-| cmp | input offset, nominal and worst of five mismatch samples | 0.00, -3.35 mV | 0.00, -3.45 mV | 0.00, -3.35 mV | `make settle` | the zcal level's comparator input after a code step, strobed by ck78, at ss, ss_cold, tt and ff, output in doc/runs/settle.txt |
-| `make cmp` |
+| cmp | input offset, nominal and worst of five mismatch samples | 0.00, -3.35 mV | 0.00, -3.45 mV | 0.00, -3.35 mV | `make cmp` |
 | ref_div | worst error of vdd/2 over five mismatch samples | 0.12% | 0.12% | 0.12% | `make cmp` |
 | slice_sst | pull-down range, share of 2 kohm | 0.775 to 1.299 | 0.932 to 1.555 | 0.642 to 1.073 | `make trims` |
 | slice_sst | largest step, pull-down and pull-up | 1.06, 1.06% | 1.10, 1.08% | 1.09, 1.06% | `make trims` |
@@ -254,6 +253,7 @@ On a fresh machine:
 | `make driver` | the driver transient at tt, then the whole driver bench at ss and ff, output in doc/runs/driver.txt |
 | `make trims` | walks every dcc_adj code at tt, ss and ff with 40, 50 and 60% bench clocks, then the slice_sst trims, output in doc/runs/trims.txt |
 | `make cmp` | the comparator's offset and the reference's error at tt, ss and ff, nominal and five mismatch samples, output in doc/runs/cmp.txt |
+| `make settle` | the zcal level's comparator input after a code step, strobed by ck78, at ss, ss_cold, tt and ff, output in doc/runs/settle.txt |
 | `make cases` | writes the logic bench's cases in tests/cases/logic from block runs at tt (`python3 -m model.cases`) |
 | `make channel` | writes spice/twinax.spice again from bench/channel.py |
 | `make crossings` | each block's shortest bench at the four crossings of the supply and temperature ranges that the locked corners do not reach, record in doc/runs/crossings.txt |
