@@ -276,10 +276,11 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
      - tests/test_lane.py (no block run keeps a capacitor or a leaf of its
        own, and each includes the lane's levels), tests/test_netlist.py
        (levels found from the netlists). Fault
-       tests/faults/driver_select_order.patch caught on model_eye_height by
-       the model bench at every corner in ``signoff run``: on a patched copy the model bench reads 0.277, 0.249 and
-       0.243 UI at tt, ss and ff. The agreement rows hold model and lane
-       within 3.1% at every corner (README).
+       tests/faults/driver_select_order.patch caught on model_eye_width by
+       the model bench at every corner in ``signoff run``: on a patched copy
+       the model bench reads 0.273, 0.225 and 0.257 UI at tt, ss and ff.
+       The agreement rows hold model and lane within 4.1% at every corner
+       (README, lane benches on the extracted final mux).
    * - R24
      - The DCC model and the dcc bench hung one gate load on ckr where the
        lane has ck_split, two latches and div2, so at tt the calibrated code
@@ -290,9 +291,10 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
        driver's tap buffers as the tap lines' load, and the real DCC
        comparator strobed by the real ck78. The lane prints the duty at
        the final mux clock pins.
-     - Rows duty, duty_mismatch and duty_lane in ``signoff run`` on the schematic: clk at the
-       found code 49.46 to 50.33% over the nine corner runs, and in the lane
-       clk and clkb 49.30 to 50.29% at every corner. ``make clocks``
+     - Rows duty, duty_mismatch and duty_lane in ``signoff run`` (schematic
+       with the extracted final mux): clk at the found code 49.44 to 50.32%
+       over the nine corner runs, and in the lane clk and clkb 49.19 to
+       50.27% at every corner. ``make clocks``
        reproduces the finding at code 68 on the real loads (clk 49.10%,
        clkb 51.00%).
    * - R25

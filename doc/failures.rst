@@ -529,9 +529,11 @@ Balancing the final mux's edges widened the lane's distortion
    extracted mux then read an eye width of 0.730 UI at ss against 0.836 and
    0.852 UI at tt against 0.870. At the far end the rising crossings came
    on average about 35 ps after the falling ones at ss, against 4.5 ps
-   before, and about 11 ps against -9.2 ps at tt (read from the lane
-   bench's far-end records as crossing_skew_ps, which the lane bench now
-   prints). The tap splitters and the driver add a skew of their own,
+   before, and about 11 ps against -9.2 ps at tt. The first two figures
+   were read from those runs' far-end records with a later window start
+   than the lane's, by a script that was not kept; the others are
+   crossing_skew_ps, which the lane bench now prints, on the earlier
+   runs' records. The tap splitters and the driver add a skew of their own,
    which the mux's unequal edges had offset. The
    output nmos went back to 2 um, and the block alone meets bit_balance with
    47.5 and 52.4% at ss on its extraction. The driver's own distortion is
