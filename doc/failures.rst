@@ -555,3 +555,18 @@ A bench clock driver moved the bit balance
    block. Each pin now gets its own source duty, corrected by secant steps
    in at most four passes, and the final run must hold both pins within
    0.05 points of 50%.
+
+Logic flow
+----------
+
+Hold repair on the user inputs
+   The first constraints gave the user word, the bus and the reset release a
+   minimum input delay of 0 from the ck78 port. The registers see ck78 about
+   0.9 ns later through the clock tree, so timing repair inserted chains of
+   delay cells on those inputs (387 timing repair buffers in all, with the
+   port buffers) and the longest of them set the worst setup slack at 0.96 ns.
+   Those inputs come from registers on the user's own ck78 tree, so they now
+   count from this block's mean ck78 arrival, and the constraints are read
+   again once the tree is built. The flow then inserted 273 repair buffers
+   and the worst setup slack rose to 1.33 ns (both runs of the stock flow at
+   its slow and fast corners, 8 threads, outside sign-off).

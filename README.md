@@ -232,6 +232,46 @@ record with the lane bench's own measurement and window. The extraction
 costs up to 0.028 UI of width (11 ps at ss), from the 23 fF of wiring inside
 each mux, and every row keeps its margin.
 
+## Logic through OpenROAD
+
+The logic is placed and routed by the stock OpenROAD flow scripts
+(`$FLOW_HOME`, platform sky130hd) from flow/config.mk, with rtl/*.sv read by
+Yosys' slang frontend and tx_logic as the top. The flow times and repairs at
+two corners of the cell library at once, ss at 1.60 V and 100 C and ff at
+1.95 V and -40 C. The kit has no slow library at 105 C, and the slow one is
+taken at the next supply below the lane's ss corner (1.71 V, 105 C), so it
+is 5 C cooler but slower in supply. flow/constraint.sdc sets ck156 at 6.4 ns
+and ck78 at 12.8 ns from the same origin, with ck78 0.1 to 0.5 ns late, since
+it leaves the last div2 after ck156. Timing derates are 5% early and late. The
+user word, the bus and the reset release are given 3.8 ns of ck78 and count
+from this block's mean ck78 arrival once the clock tree is built, because
+they come from registers on the user's own ck78 tree (flow/post_cts.tcl reads
+the constraints again after the tree, then repairs timing). d has 1.9 ns of
+ck156 left for the tree's 16:8 latches. The comparator outputs are false
+paths into their two-flop synchronisers.
+
+bench/flow_tb.py runs the flow with two threads and reads its own reports:
+the worst setup slack from report_worst_slack and the worst hold or removal
+slack from the min-delay paths of the finish report, and the violations left
+by the last detailed-routing iteration, which must equal the entries of its
+DRC report. It fails when a report, a section or a corner's Liberty is
+missing. It is the `flow` bench of signoff/lane.toml and `make flow` runs it
+alone.
+
+| Figure | Value |
+|---|---|
+| worst setup slack, both corners | 1.33 ns |
+| worst hold slack, both corners | 0.10 ns |
+| detailed-routing violations | 0 |
+| standard cells (of them registers, timing repair buffers) | 1,657 (220, 273) |
+| cell area, utilisation | 14,622 um², 54% |
+| time with two threads | 5.1 minutes, 7.4 CPU minutes |
+
+The figures come from `signoff sim signoff/lane.toml flow`, and the flow's
+own metrics (6_report.json) gave the same slacks and the cell counts. The
+flow's `make lvs` target fails as installed, so no LVS of the routed logic is
+run. Its routed GDS is checked only by the router's own DRC count above.
+
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the project's
@@ -247,6 +287,7 @@ On a fresh machine:
 | `make test` | runs the short tests, draws the final mux, then `signoff run signoff/final_mux.toml` and `signoff run signoff/lane.toml` (this is what CI runs) |
 | `make layout` | runs layout/final_mux.tcl in Magic and writes build/layout/final_mux.gds |
 | `make layout-plot` | draws doc/plots/final_mux.png from that GDS with KLayout ($PYTHON_EXE) |
+| `make flow` | runs the logic through the stock OpenROAD flow on sky130hd (bench/flow_tb.py), work and reports in build/flow, and prints its slacks and routing violations |
 | `make lane` | runs the lane bench at tt (block runs, calibration and link model, then the transistor lane with PRBS7 through pads and channel), prints its figures and writes doc/plots/eye_tt.png, training_tt.png and bathtub_tt.png |
 | `make tree` | the tree and retimer PRBS bench at tt, output in doc/runs/tree.txt |
 | `make clocks` | the clock-path code walk at ss with a 60% clock and the duty at tt, output in doc/runs/clocks.txt |
@@ -425,6 +466,7 @@ per-unit-length equations by tests/test_channel.py.
 | model/ | the calibration model, the link model and the logic bench's case generator |
 | bench/ | benches, the eye and PRBS measurement, the Icarus runner, the channel and preset generators |
 | tests/ | block tests run by `make test`; tests/cases holds the logic bench's cases and tests/faults the planted faults |
+| flow/ | the OpenROAD flow's design configuration and constraints for the logic |
 | layout/ | the Magic script of the drawn final mux and the script that plots it |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the design review table, design failures, plots, and in doc/runs the recorded output of the long block benches |
