@@ -1,0 +1,518 @@
+Transmitter lane datasheet
+==========================
+
+The lane is a 2.5 Gb/s NRZ transmitter slice on SKY130 at 1.8 V for short
+twinax links between accelerator cards. A 32-bit word enters the logic at
+78.125 MHz and leaves the txp and txn pads as a differential NRZ signal at
+2.5 Gb/s.
+
+Function
+--------
+
+The serialiser is a half-rate binary tree of static CMOS latches and muxes.
+The logic's 32:16 stage sends each word as two 16-bit halves on ck156, low
+half first. tree16 holds the 16:8, 8:4 and 4:2 stages in transistors on
+ck156, ck312 and ck625. The FFE retimer turns its even and odd streams into
+three half-rate pairs one UI apart, and three final muxes (final_mux) send
+the pre-cursor, main and post-cursor streams at 2.5 Gb/s on both edges of the
+1.25 GHz clock. A duty-cycle corrector therefore sits ahead of them. dcc_adj
+moves only the falling edge of the received clock ckr under a 7-bit code, and
+ck_split makes clk and clkb. The four dividers run from ckr on rising edges,
+ahead of the corrector, so no corrector code can stop the word clock.
+
+The driver is source-series terminated. Each pad has seven slices of 22, 8,
+4, 2, 2, 1 and 1 units, a unit being 1/40 of the pad's conductance. Every
+slice is the same three leaves scaled by its weight: a static 3:1 tap select
+(slice_sel), the main gate inverter (slice_drv), and the SST branches
+(slice_sst) with a 6-bit poly trim for pull-up and pull-down, each trim leg
+with its own data switch at the rail. Slices on pre or post drive their pad in
+the opposite sense to those on main, so the three-tap FFE is set by the units
+each tap holds (Npre, 40 - Npre - Npost and Npost).
+
+A sequencer in the logic calibrates the duty at the final mux clock pins
+(dcc_det averages and a StrongARM comparator) and the slice impedance (ZCAL,
+slice_sst replicas against a 2.00 kohm bench resistor). The logic also holds a
+PRBS7 generator, the FFE preset table and the register block.
+
+Block diagram
+-------------
+
+::
+
+  logic (ck78, ck156)
+    word[31:0] or PRBS7 --> 32:16 stage -----------------------------> d[15:0] on ck156
+    sequencer, three searches <-- cmp_zcal, cmp_dcc (two flip-flops each)
+    registers, preset table --> dcc[6:0], zpub[5:0], zpd[5:0], sel/selb[20:0], zsel
+
+  clocks
+    ck_in --> ck_rx --+--> dcc_adj (dcc) --> ck_split --> clk, clkb --> dcc_det --> cmp --> cmp_dcc
+                      +--> div2 --> div2 --> div2 --> div2
+                           ck625    ck312    ck156    ck78
+
+  data
+    d[15:0] --> tree16: 16:8 --> 8:4 --> 4:2 --> ffe: retimer --> final_mux x3 --> pre, main, post
+                        ck156    ck312   ck625       clk, clkb (both edges)
+
+  driver, each pad
+    pre, main, post --> tap_split x3 --> 7 slices (22 8 4 2 2 1 1 units)
+        slice_sel (sel, selb) --> slice_drv --> slice_sst (zpub, zpd) --> txp or txn
+
+  zcal level and bench
+    replicas on zq (2 kohm to vss) and zint --> cal_sel (zsel) --> cmp against ref_div --> cmp_zcal
+    txp, txn --> twinax --> pad_esd --> 100 ohm
+
+Pins
+----
+
+The subcircuit lane (spice/lane.spice) holds clock_ffe (clock path, retimer,
+final muxes and duty detector), tree16 and the driver. Every input other than
+ck_in, rst and d0 to d15 is a static level from the logic. The five supplies
+are separate so that each energy group is measured alone, and the lane bench
+ties them to one voltage.
+
+==============  =========  =====  ============  ====================================================================
+Port            Direction  Width  Clock         Function
+==============  =========  =====  ============  ====================================================================
+ck_in           input      1      1.25 GHz      bench clock into ck_rx, rail to rail
+rst             input      1      asynchronous  divider reset, active high, released inside on a ckr falling edge
+dcc0 to dcc6    input      7      static        dcc_adj code, dcc0 the least significant bit
+d0 to d15       input      16     ck156         half-word into the 16:8 stage of tree16, d0 sent first
+sel{s}_{t}      input      21     static        tap select of slice s (0 to 6) on both pads, t 0 pre, 1 main, 2 post
+selb{s}_{t}     input      21     static        complement of sel{s}_{t}
+zpub0 to zpub5  input      6      static        pull-up trim code of every slice, active low
+zpd0 to zpd5    input      6      static        pull-down trim code of every slice, active high
+txp, txn        output     2      2.5 Gb/s      differential NRZ output pads, each with pad_esd
+ck156           output     1      156.25 MHz    third divider output, clock of the logic's 32:16 stage
+ck78            output     1      78.125 MHz    fourth divider output, word clock and DCC comparator strobe
+vdrv            supply     1                    tap splitters, 14 slices and pad ESD
+vtree           supply     1                    tree16 with its stage clock buffers, retimer and final muxes
+vclk            supply     1                    clock receiver and ck_split
+vdiv            supply     1                    dividers and the reset latches
+vdcc            supply     1                    dcc_adj and the DCC comparator
+vss             ground     1                    common ground
+==============  =========  =====  ============  ====================================================================
+
+The DCC comparator output (dcc_cmp) is a port of clock_ffe but not of lane.
+The benches close the DCC loop on the calibration model instead. The
+replicas, cal_sel, ref_div and the ZCAL comparator form the level zcal
+(spice/zcal.spice) outside lane. Its ports are the zq pad, the zpub and zpd
+codes, zsel and zselb (zq is passed while zsel is low, the internal pull-down
+node zint while it is high), strobe (ck78), the decision zcmp, vdd and vss.
+The logic provides zsel only, so zselb must be made from it.
+
+The logic is the module tx_logic (rtl/tx_logic.sv):
+
+=========  =========  =====  ============  ========================================================
+Port       Direction  Width  Clock         Function
+=========  =========  =====  ============  ========================================================
+ck78       input      1                    word clock, from the lane's ck78
+ck156      input      1                    clock of the 32:16 stage, from the lane's ck156
+rst_n      input      1      asynchronous  reset, active low, released while the dividers hold ck78
+bus_addr   input      4      ck78          byte address, bits 3:2 pick the register
+bus_wdata  input      32     ck78          write data
+bus_we     input      1      ck78          write enable
+bus_rdata  output     32     ck78          read data, registered
+word       input      32     ck78          data word, bit 0 sent first
+d          output     16     ck156         half-words to the lane's d0 to d15, low half first
+cmp_zcal   input      1      asynchronous  ZCAL comparator (zcmp), two flip-flops on ck78
+cmp_dcc    input      1      asynchronous  DCC comparator, two flip-flops on ck78
+zsel       output     1      ck78          high during the pull-down step
+zpub       output     6      ck78          pull-up code in use, inverted for the lane
+zpd        output     6      ck78          pull-down code in use
+dcc        output     7      ck78          DCC code in use
+sel, selb  output     21     ck78          slice selects of the preset, sel[3s+t] to sel{s}_{t}
+drv_en     output     1      ck78          data enabled, low during calibration
+busy       output     1      ck78          calibration running or about to restart
+=========  =========  =====  ============  ========================================================
+
+Registers
+---------
+
+The bus is synchronous on ck78. A write is taken on the rising edge with
+bus_we high, and bus_rdata holds the register addressed at the previous edge.
+Address bits 3:2 pick the register.
+
+========  =======  =====  ================================================  =====
+Register  Address  Bits   Field                                             Reset
+========  =======  =====  ================================================  =====
+CTRL      0x0      0      start, a one starts calibration, reads 0          0
+                   1      driver enable                                     1
+                   2      PRBS7 enable, replaces word                       0
+                   7:4    FFE preset index                                  0
+                   10:8   override of the DCC, pull-up and pull-down loops  0
+STATUS    0x4      0      busy                                              1
+                   1, 2   DCC done, DCC time-out                            0, 0
+                   3, 4   pull-up done, pull-up time-out                    0, 0
+                   5, 6   pull-down done, pull-down time-out                0, 0
+                   7      drv_en                                            0
+CODES     0x8      5:0    pull-up code                                      32
+                   13:8   pull-down code                                    32
+                   22:16  DCC code                                          64
+TIMING    0xC      7:0    ZCAL interval, ck78 cycles                        10
+                   15:8   DCC interval, ck78 cycles                         16
+========  =======  =====  ================================================  =====
+
+STATUS is read-only, and its reset column gives the values once reset is
+released, since the sequencer starts at once. A write to CTRL sets every field,
+so a start must carry the enables, preset and overrides that should hold.
+CODES reads the codes in use (the forced code of a loop whose override bit is
+set, the found code otherwise), and a write sets the forced codes. A TIMING
+value below 4 acts as 4. Its reset values are set in rtl/calibration.svh.
+
+Driver enable gates the data, not the driver. drv_en follows it once
+calibration is over, and while drv_en is low the 32:16 stage receives zero
+words and the PRBS7 generator holds, so the pads send a steady zero. The lane
+has no enable pin.
+
+The preset table (rtl/presets.svh, generated by bench/gen_presets.py) has 16
+entries, registered onto sel and selb. Slices are numbered 0 to 6 in the order
+of their weights. Slice 0 (22 units) always stays on main, and the side taps
+take the first assignment of the other six that adds up to Npre and Npost.
+The lane runs preset 14, the widest eye of the offered presets through the
+channel with an ideal driver.
+
+=====  ===========  ======  ==========  =====  ===========  ======  =============
+Index  Npre, Npost  On pre  On post     Index  Npre, Npost  On pre  On post
+=====  ===========  ======  ==========  =====  ===========  ======  =============
+0      0, 0         none    none        8      0, 8         none    2, 4, 5, 6
+1      0, 1         none    6           9      0, 9         none    2, 3, 4, 6
+2      0, 2         none    5, 6        10     0, 10        none    2, 3, 4, 5, 6
+3      0, 3         none    4, 6        11     0, 11        none    1, 4, 6
+4      0, 4         none    4, 5, 6     12     0, 12        none    1, 4, 5, 6
+5      0, 5         none    3, 4, 6     13     0, 13        none    1, 3, 4, 6
+6      0, 6         none    3, 4, 5, 6  14     1, 12        6       1, 3, 4
+7      0, 7         none    2, 4, 6     15     2, 10        5, 6    1, 4
+=====  ===========  ======  ==========  =====  ===========  ======  =============
+
+Operating conditions
+--------------------
+
+The specification's three corners and the conditions in which the benches run
+the lane are these:
+
+=========================  ======================================================================
+Condition                  Value
+=========================  ======================================================================
+Corners                    tt, ss, ff, each on the process of its name
+Supply at tt, ss, ff       1.80, 1.71, 1.89 V on every lane supply
+Temperature at tt, ss, ff  25, 105, -40 °C
+Passives at tt, ss, ff     resistors and capacitors nominal, high, low
+Mismatch                   five fixed-seed samples at tt, mismatch rows only
+Data rate                  2.5 Gb/s NRZ, UI 400 ps
+Bench clock                1.25 GHz from 50 ohm, 0 V to the supply, 60 ps edges, 50% duty
+                           (lane bench) or 40, 50 and 60% (dcc bench)
+Word lines                 PWL PRBS7 through 100 ohm with 60 ps edges, changing near each
+                           ck156 rising edge as the logic's output register would
+Divider reset              released at 2 ns
+Channel                    coupled twinax model, 1 m (5 ns), 100 lossless coupled T-line sections
+                           with lumped loss, 14.02 dB differential loss at 1.25 GHz
+                           (tests/test_channel.py, on the channel netlist)
+Pads                       pad_esd (200 fF of kit diodes and MIM) on every pad at both ends,
+                           80 fF of wire estimate on each near-end pad
+Termination                100 ohm differential bench receiver
+ZCAL reference             2.00 kohm bench resistor from zq to vss
+FFE preset                 14 (Npre 1, Npost 12) in the lane and model benches
+Logic corners              sky130hd libraries ss at 1.60 V and 100 °C, ff at 1.95 V and -40 °C,
+                           5% derate, ck156 at 6.4 ns and ck78 at 12.8 ns
+Simulator                  ngspice 45, decks with the driver on Gear and KLU with a 20 ps
+                           step limit, abstol 1 uA and bypass
+=========================  ======================================================================
+
+The figures do not cover the following:
+
+* The devices are noiseless in ngspice transients, and 129 compared bits a
+  corner prove no low error rate.
+* The BER row is the link model's estimate with 2 ps rms random jitter, 5 mV
+  rms noise and 10 mV sensitivity, its Gaussian tails taken far beyond
+  anything a run could count.
+* The crossings of the supply and temperature ranges that the corners do not
+  reach (ss_cold, ff_hot_low, ss_passives_low, ff_passives_high) run outside
+  sign-off by ``make crossings`` on the schematic (doc/runs/crossings.txt,
+  doc/runs/crossings_final_mux.txt). No row of the specification was missed
+  there, and two budgets of the design plan were (Known limitations).
+* The supplies are ideal sources, and only final_mux is drawn. Every other
+  block is schematic with estimated wire loads.
+* The channel is the project's own model, and no compliance with a standard is
+  claimed.
+
+Electrical characteristics
+--------------------------
+
+Limits are the specification's (signoff/lane.limits.toml and
+signoff/final_mux.limits.toml). The figures come from the sign-off run of the
+clean-clone ``.ci/run`` of this release (``signoff run signoff/lane.toml``),
+printed by the bench named under Run. bit_balance was printed by ``signoff sim
+signoff/final_mux.toml final_mux`` at each corner, and the flow rows by
+``signoff sim signoff/lane.toml flow``, whose flow is the same as the sign-off
+run's. A row with one figure is judged at
+tt only, because the specification sets energy there, mismatch samples run at
+the typical corner, and no corner bears on the logic and flow rows. The views
+are T (transistors, every block schematic except the three final muxes, which
+are final_mux's extraction), M (the link model, from transistor block runs on
+the netlists of T), S (schematic), R (RTL in Icarus around the calibration
+model's curves from block runs at tt), F (the logic routed by the stock
+OpenROAD flow on sky130hd at its slow and fast corners with a 5% derate) and X
+(final_mux's extraction alone). The lane bench printed the same model figures
+as the model bench.
+
+======================  =================  ==============  ============  ============  =========  ====
+Row                     Specification      tt              ss            ff            Run        View
+======================  =================  ==============  ============  ============  =========  ====
+prbs_errors_tt          at most 0          0                                           lane       T
+prbs_errors             at most 0          0               0             0             lane       T
+prbs_bits               at least 127       129             129           129           lane       T
+eye_height              at least 80 mV     373.7           308.8         403.1         lane       T
+eye_width               at least 0.6 UI    0.854           0.808         0.834         lane       T
+energy                  at most 28 pJ/bit  18.78                                       lane       T
+model_height_agreement  at most 20%        2.9             4.1           3.5           lane       M, T
+model_width_agreement   at most 20%        2.3             1.8           1.1           lane       M, T
+model_eye_height        at least 80 mV     363.0           321.5         388.9         model      M
+model_eye_width         at least 0.6 UI    0.835           0.794         0.844         model      M
+ber (stretch)           at least 12        169.2           129.3         169.0         model      M
+                        decades
+zout_pu                 45 to 55 ohm       49.47           49.46         50.13         zcal       S
+zout_pd                 45 to 55 ohm       50.31           49.38         50.32         zcal       S
+zout_pu_mismatch        45 to 55 ohm       49.52 to 50.02                              zcal       S
+zout_pd_mismatch        45 to 55 ohm       49.30 to 50.74                              zcal       S
+return_loss             at least 12 dB     14.48           13.27         15.38         driver     S
+deemphasis_range        at least 8 dB      9.09            9.07          9.09          driver     S
+deemphasis_zero         at most 0.2 dB     0.00            0.00          0.00          driver     S
+deemphasis_step         at most 1.5 dB     1.16            1.16          1.16          driver     S
+duty                    47 to 53%          50.28           50.32         49.73         dcc        T
+                                           50.20           50.15         49.83
+                                           49.85           49.86         49.44
+duty_mismatch           47 to 53%          50.12 to 50.42                              dcc        T
+                                           49.58 to 49.94
+duty_lane               47 to 53%          49.76           50.27         49.19         lane       T
+logic_failures          at most 0          0                                           logic      R
+logic_cases             at least 4         12                                          logic      R
+logic_reset_unknowns    at most 0          0                                           logic      R
+flow_setup_slack        at least 0 ns      1.33                                        flow       F
+flow_hold_slack         at least 0 ns      0.10                                        flow       F
+flow_route_violations   at most 0          0                                           flow       F
+bit_balance             47 to 53%          51.30, 48.54    52.38, 47.54  50.48, 49.18  final_mux  X
+======================  =================  ==============  ============  ============  =========  ====
+
+Eye height and width are read at the far-end pads across the 100 ohm
+receiver. The agreement rows give the model's error in percent of the
+transistor figure, and ber gives decades below 1. duty gives clk for bench
+clocks of 40, 50 and 60%, and clkb reads 49.43 to 50.45% in the same runs,
+since the loop balances the averages of clk and clkb. duty_mismatch gives the
+range over five samples at 40%, then at 60%. duty_lane is whichever of clk
+and clkb lies further from 50%. bit_balance gives the even bit's share of the
+clock period while it is high, then low.
+
+The figures below are judged by no row of the specification. The lane and
+model figures come from the same sign-off run, and the block figures from the
+make targets named, whose output is kept in doc/runs (tree figures at ss and
+ff from bench/tree_tb.py).
+
+===========================================  ==============  ==============  ==============  ===========  ====
+Figure                                       tt              ss              ff              Run          View
+===========================================  ==============  ==============  ==============  ===========  ====
+far-end crossing skew, rising less falling   -10.7 ps        -2.0 ps         -14.2 ps        lane         T
+model width at 1e-12                         0.660 UI        0.635 UI        0.625 UI        lane         M
+tap skew at the tap lines, model block runs  2.6 ps          3.7 ps          2.4 ps          lane         T
+pad edges 20 to 80%, rise and fall           56.4, 56.9 ps   81.1, 77.9 ps   48.1, 46.8 ps   make driver  S
+P/N skew, worst edge and mean                11.5, 1.0 ps    68.4, 3.5 ps    9.5, 6.3 ps     make driver  S
+dcc_adj duty at code 0 and 127               29.1, 66.9%     21.9, 68.8%     33.6, 64.8%     make trims   S
+slice_sst pull-down range, of 2 kohm         0.775 to 1.299  0.932 to 1.555  0.642 to 1.073  make trims   S
+tree sampling margin, of a bit               0.354           0.367           0.261           make tree    S
+===========================================  ==============  ==============  ==============  ===========  ====
+
+Calibration
+-----------
+
+After reset the sequencer runs the DCC loop, then the ZCAL pull-up step, then
+the pull-down step, and then lets drv_en rise. Each loop has its own instance
+of one search module, which starts at mid-scale (64 for DCC, 32 for ZCAL) and
+moves one code a decision. It ends done on the first decision that reverses
+the one before, keeping the code it holds. After 128 decisions (DCC) or 64
+(ZCAL) without a reversal it times out, returns its code to mid-scale and sets
+its time-out bit, and the sequence goes on.
+
+A decision comes once every DCC or ZCAL interval of TIMING. The comparator
+outputs pass two flip-flops, so a decision at ck78 edge k uses the strobe at
+edge k-3. The ZCAL interval of 10 leaves seven cycles (89.6 ns) between a code
+change and the deciding strobe, about five time constants of the comparator
+input at ss. ``make settle`` reads that input within 0.635% of the last step
+at ss, 0.437% at ss_cold, 0.085% at tt and 0.007% at ff (doc/runs/settle.txt,
+S). With the reset intervals and every loop timed out the sequence takes
+about 3,300 ck78 cycles (43 us), from 128 DCC decisions of 16 cycles and
+two times 64 ZCAL decisions of 10.
+
+The pull-up step weighs zq, where a unit pull-up replica meets the bench
+resistor, against vdd/2 from ref_div. The pull-down step (zsel high) weighs
+zint, between a second pull-up replica at the found code and a pull-down
+replica, because the bench resistor stays on zq. The DCC loop compares the
+averages of clk and clkb at the final mux clock pins.
+
+A loop whose override bit is set when its turn comes is skipped and uses its
+forced code. An override set during its loop's search ends that search with
+neither done nor time-out and returns the found code to mid-scale, so a loop
+whose override is later cleared runs on mid-scale until the next calibration.
+
+A start written to CTRL restarts the sequence, in operation or during a
+calibration. drv_en falls on the ck78 edge that takes the write, and the codes
+stay for the next two edges while the last word leaves the 32:16 stage and the
+tree. The searches then start again from mid-scale with busy high.
+
+Every bench takes its codes from the logic, run in Icarus on the calibration
+model of its own corner and sample. In the sign-off run the lane bench found
+these codes, and the transistor lane read these duties on them (T):
+
+======  ===  =======  =========  ==========================
+Corner  DCC  Pull-up  Pull-down  clk, clkb duty in the lane
+======  ===  =======  =========  ==========================
+tt      71   27       27         49.84, 49.76%
+ss      76   49       53         49.91, 50.27%
+ff      66   8        6          49.68, 49.19%
+======  ===  =======  =========  ==========================
+
+The logic bench runs twelve cases from block runs at tt: nominal, balances two
+codes from each range end, an open and a shorted zq resistor, both comparators
+stuck low and stuck high, preset writes, a recalibration, and an override
+during each loop's search.
+
+Power
+-----
+
+The lane draws 47.0 mW at tt on PRBS7 at 2.5 Gb/s with preset 14, which is
+18.78 pJ/bit (lane bench of the sign-off run, T). The figure counts the
+driver, the serialiser tree, the dividers, the clock buffers and the
+duty-cycle corrector, each on its own supply:
+
+======  ===============================================================  ===========
+Supply  Blocks                                                           Power at tt
+======  ===============================================================  ===========
+vdrv    tap splitters, slice selects, main gate inverters, SST branches  40.3 mW
+vtree   tree16, retimer and final muxes                                  1.7 mW
+vclk    clock receiver and ck_split                                      1.1 mW
+vdiv    dividers                                                         1.0 mW
+vdcc    dcc_adj and the duty detector's comparator                       2.9 mW
+all     lane                                                             47.0 mW
+======  ===============================================================  ===========
+
+The same run read 17.37 pJ/bit at ss and 20.21 pJ/bit at ff. The logic and the
+zcal level are not included.
+
+Layout
+------
+
+final_mux is the one block drawn in this release. layout/final_mux.tcl, a
+Magic script, places the kit's nfet_01v8 and pfet_01v8 generators (one finger
+each, no guard ring) in a pmos row over an nmos row: two local clock
+inverters, the a stack, the b stack mirrored about the mux node, and the
+output inverter. The select lines and the mux node run on three metal2 tracks
+between the rows. ``make layout`` writes build/layout/final_mux.gds, which is
+not committed. The figures come from ``signoff run signoff/final_mux.toml`` in
+the clean-clone run:
+
+======================================  ===================================
+Figure                                  Value
+======================================  ===================================
+Cell size                               11.40 by 10.36 um, 118.1 um2
+Extracted wiring capacitance            23.3 fF
+DRC, KLayout deck and Magic full rules  clean
+LVS, Netgen                             clean, 14 devices and 7 ports match
+======================================  ===================================
+
+The lane, model and dcc benches simulate the extraction in all three
+instances. No wire estimate sat inside the cell, so none was dropped. Against
+the schematic lane of the previous release the extraction costs up to
+0.028 UI of eye width (11 ps at ss). The block's bit balance on both views
+(``signoff sim signoff/final_mux.toml final_mux``, with ``--schematic`` for
+the second line) is:
+
+=============================  =============  =============  =============
+Even bit share, high then low  tt             ss             ff
+=============================  =============  =============  =============
+extracted                      51.30, 48.54%  52.38, 47.54%  50.48, 49.18%
+schematic                      51.31, 48.44%  52.13, 47.72%  50.67, 48.90%
+=============================  =============  =============  =============
+
+The two polarities differ by the mux's own pulse-width distortion. y falls 7
+to 18 ps later after its clock edge than it rises, because the mux node rises
+through two series pmos. It is kept because it offsets the skew of the tap
+splitters and the driver. A mux balanced by a wider output nmos read 49.5 to
+50.1% alone but cost the lane 0.02 UI of eye width at tt and 0.11 UI at ss
+(Design failures, section Link model).
+
+The logic is placed and routed by the stock OpenROAD flow scripts on sky130hd
+(flow/config.mk, flow/constraint.sdc), timed and repaired at the slow
+(1.60 V, 100 C) and fast (1.95 V, -40 C) libraries at once with a 5% derate.
+The routed logic holds 1,657 cells (220 registers) in 14,622 um² at 54%
+utilisation (the same run as the flow rows). The flow's own ``make lvs``
+target fails as installed and is not run, so the routed logic has no LVS, and
+its only layout check is the router's own violation count.
+
+Known limitations
+-----------------
+
+The items below are not met and stand in signoff/pending. They are budgets of
+the design plan (Transmitter lane architecture, section Budgets) and targets
+of the project's own tests, not rows of the specification.
+
+P/N skew of the driver (driver_pn_skew)
+   The worst P/N skew on the driver bench is 11.5 ps at tt and 68 ps at ss
+   against the bench's 5 ps, a listed miss in tests/test_driver.py, with
+   means of 1.0 and 3.5 ps (``make driver``, S). The rising and falling edges
+   of each pad differ, and each pad rises early and falls late (Design
+   failures, section Driver).
+
+Channel at the lane's step limit (channel_lane_integration)
+   Under Gear at the lane's 20 ps step limit the T-line cascade alone is 2.3%
+   low in pulse peak and 3.2% off in waveform against 3%, a listed miss in
+   tests/test_channel.py. The limit was raised from 5 ps to halve the lane's
+   time points (Design failures, section Lane simulation).
+
+ZCAL trim step over mismatch (zcal_trim_step_mismatch)
+   The plan's 1.25% trim step holds at tt, ss and ff, but over mismatch the
+   unit replica's step into code 32 reaches 1.54% (pull-down, seed 1) and
+   1.66% (pull-up, seed 3) at tt, from the minimum-size trim legs. The output
+   impedance stays 49.3 to 50.7 ohm (zcal bench).
+
+ZCAL trim step at the crossings (zcal_trim_step_crossings)
+   ``make crossings`` reads the largest replica step at 1.56% (pull-down,
+   ss_cold) and 1.40% (pull-up, ff_passives_high) against 1.25%, since the
+   res_xhigh_po and res_high_po trim legs have temperature coefficients of
+   opposite sign. The impedance stays 49.0 to 50.8 ohm (doc/runs/crossings.txt).
+
+DCC step at ss (dcc_step_ss)
+   The largest dcc_adj step at ss with a 50% bench clock is 0.478% (into code
+   1) against the plan's 0.45% (0.434% on the earlier reduced deck), and
+   ``make crossings`` reads 0.46 to 0.49% at ss with a 40 or 60% clock. The
+   lane's clock loads put code 0 at 21.9%, where the steps grow (Design
+   failures, section Duty-cycle loop). The search at ss runs only from code
+   64 to 76, and the corrected duty stays 49.9 to 50.4% (doc/runs/trims.txt).
+   ``make trims`` fails on this step and stops before its slice_sst part,
+   which was run alone.
+
+A comparator that reverses on every decision also ends its loop one code from
+mid-scale with the done bit set, which the logic cannot tell from a balance.
+
+Plots
+-----
+
+.. image:: plots/channel_loss.png
+
+Insertion loss of the twinax model, the T-line cascade in ngspice ac against
+the RLGC equations, written by ``python3 bench/channel.py --plot``.
+
+.. image:: plots/eye_tt.png
+
+Far-end eye of the transistor lane at tt (T), written by ``make lane``, which
+printed the sign-off run's figures.
+
+.. image:: plots/bathtub_tt.png
+
+Bathtub of the link model at tt (M), written by ``make lane``.
+
+.. image:: plots/training_tt.png
+
+Calibration codes at tt from the logic in Icarus on the calibration model,
+written by ``make lane``.
+
+.. image:: plots/final_mux.png
+
+The drawn final_mux in the kit's KLayout colours, from ``make layout-plot``.

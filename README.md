@@ -469,4 +469,4 @@ per-unit-length equations by tests/test_channel.py.
 | flow/ | the OpenROAD flow's design configuration and constraints for the logic |
 | layout/ | the Magic script of the drawn final mux and the script that plots it |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review table, design failures, plots, and in doc/runs the recorded output of the long block benches |
+| doc/ | the datasheet (doc/datasheet.rst), the design review table, design failures, plots, and in doc/runs the recorded output of the long block benches |
