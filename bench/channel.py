@@ -39,10 +39,12 @@ LOSS_TAU = 63.66e-12
 C_LOSS_GROUND = 1.799e-12
 C_LOSS_MUTUAL = 0.200e-12
 
-# cascade: lossless coupled T lines, the skin ladders lumped in the middle of each
-# section and the dielectric branches at the section boundaries; 100 sections keep
-# Sdd21 within 0.3 dB to 5 GHz
-SECTIONS = 100
+# cascade: one lossless coupled T line a section, half a dielectric branch at each
+# end and the skin ladders between lines. ngspice interpolates a T line's delayed
+# wave between past time points, so at the lane's 20 ps step limit each line's
+# delay is a whole number of steps: 80 sections of 60.3 ps, which also keep Sdd21
+# within 0.3 dB to 5 GHz
+SECTIONS = 80
 T_LINE_REL = 10
 
 
@@ -137,11 +139,6 @@ def netlist(sections=SECTIONS):
              f"* {sections} sections of lossless T lines with lumped loss",
              ".subckt twinax p1 n1 p2 n2"]
 
-    def boundary(side, k):
-        if k in (0, sections):
-            return f"{side}{1 if k == 0 else 2}"
-        return f"{side}b{k}"
-
     def dielectric(name, p, n, scale):
         for side, node in (("p", p), ("n", n)):
             c = C_LOSS_GROUND * scale
@@ -151,27 +148,31 @@ def netlist(sections=SECTIONS):
         lines.append(f"rm{name}g {p} m{name}g {value(LOSS_TAU / c)}")
         lines.append(f"cm{name}g m{name}g {n} {value(c)}")
 
-    def skin(name, a, b):
+    def skin(name, a, b, scale):
         nodes = [a] + [f"{name}x{i}" for i in range(len(SKIN))] + [b]
-        lines.append(f"r{name}d {nodes[0]} {nodes[1]} {value(R_DC * step)}")
+        lines.append(f"r{name}d {nodes[0]} {nodes[1]} {value(R_DC * scale)}")
         for i, (r, l) in enumerate(SKIN):
-            lines.append(f"r{name}s{i} {nodes[i + 1]} {nodes[i + 2]} {value(r * step)}")
-            lines.append(f"l{name}s{i} {nodes[i + 1]} {nodes[i + 2]} {value(l * step)}")
+            lines.append(f"r{name}s{i} {nodes[i + 1]} {nodes[i + 2]} {value(r * scale)}")
+            lines.append(f"l{name}s{i} {nodes[i + 1]} {nodes[i + 2]} {value(l * scale)}")
 
     def tlines(name, pa, na, pb, nb):
-        td = value(delay * step / 2)
+        td = value(delay * step)
         lines.append(f"t{name}p {pa} 0 {pb} 0 z0={value(z_even)} td={td} rel={T_LINE_REL}")
         lines.append(f"t{name}n {na} 0 {nb} 0 z0={value(z_even)} td={td} rel={T_LINE_REL}")
         lines.append(f"t{name}c {pa} {na} {pb} {nb} z0={value(z_cross)} td={td} rel={T_LINE_REL}")
 
-    for k in range(sections + 1):
-        dielectric(f"b{k}", boundary("p", k), boundary("n", k), step * (0.5 if k in (0, sections) else 1.0))
-    for k in range(sections):
-        pb, nb = boundary("p", k + 1), boundary("n", k + 1)
-        tlines(f"{k}a", boundary("p", k), boundary("n", k), f"p{k}m", f"n{k}m")
-        skin(f"p{k}", f"p{k}m", f"p{k}k")
-        skin(f"n{k}", f"n{k}m", f"n{k}k")
-        tlines(f"{k}b", f"p{k}k", f"n{k}k", pb, nb)
+    # skin ladder j joins line j-1 to line j, and the ladders at the ports carry half
+    # a section
+    for j in range(sections + 1):
+        left = ("p1", "n1") if j == 0 else (f"pb{j - 1}", f"nb{j - 1}")
+        right = ("p2", "n2") if j == sections else (f"pa{j}", f"na{j}")
+        scale = step * (0.5 if j in (0, sections) else 1.0)
+        skin(f"p{j}", left[0], right[0], scale)
+        skin(f"n{j}", left[1], right[1], scale)
+        if j < sections:
+            dielectric(f"a{j}", f"pa{j}", f"na{j}", step / 2)
+            tlines(f"{j}", f"pa{j}", f"na{j}", f"pb{j}", f"nb{j}")
+            dielectric(f"b{j}", f"pb{j}", f"nb{j}", step / 2)
     lines.append(".ends twinax")
     return "\n".join(lines) + "\n"
 

@@ -112,10 +112,11 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
      - moderate
      - The loss is spread along the whole cable in sections of at most
        25 ps.
-     - tests/test_channel.py on the form the lane carries, a cascade of 100
-       lossless coupled T-line sections with the loss lumped between them:
-       loss at 1.25 GHz, S21 against the per-unit-length equations to 5 GHz
-       (0.27 dB), and the pulse against an FFT of S21.
+     - tests/test_channel.py on the form the lane carries, a cascade of 80
+       lossless coupled T lines with the loss lumped between them: loss at
+       1.25 GHz, S21 against the per-unit-length equations to 5 GHz
+       (0.21 dB), and the pulse against an FFT of S21, with fine steps and
+       under the lane's own integration.
    * - R9
      - When final_mux's extracted netlist goes into the lane, removing "its"
        wire loads would also drop the estimates of undrawn wires around it

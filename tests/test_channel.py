@@ -50,6 +50,7 @@ def test_loss_at_nyquist(ac):
     index = np.flatnonzero(np.abs(f - 1.25e9) < 1)
     assert len(index) == 1
     loss = channel.loss_db(s21[index[0]])
+    print(f"sdd21 loss at 1.25 GHz: {loss:.2f} dB")
     assert abs(loss - LOSS_TARGET) <= LOSS_TOLERANCE, f"loss {loss:.3f} dB at 1.25 GHz"
 
 
@@ -67,6 +68,7 @@ def test_cable_matches_rlgc(ac):
     assert f[0] <= 10e6 and f[-1] >= 5e9
     error = np.abs(channel.loss_db(s21) - channel.loss_db(channel.rlgc_sdd21(f)))
     worst = np.argmax(error)
+    print(f"sdd21 against the equations: largest error {error[worst]:.3f} dB at {f[worst] / 1e9:.2f} GHz")
     assert error[worst] <= S21_TOLERANCE, f"{error[worst]:.3f} dB at {f[worst] / 1e9:.2f} GHz"
 
 
@@ -81,9 +83,6 @@ def test_pulse_matches_fft(reference, cable):
         f"waveform off by {errors['waveform']:.1%} of the peak"
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: under Gear at the lane's 20 ps step limit the cascade alone is "
-                          "2.3% low in pulse peak and 3.2% off in waveform against 3%")
 def test_pulse_under_lane_integration(reference):
     t, expected = reference
     t_gear, v_gear = channel.cable_pulse(channel.BUILD / "test_pulse_gear", stop=PULSE_STOP,
