@@ -65,7 +65,7 @@ def deck(env, words, stop, codes, taps):
     lines.append(f"xlane ck_in rst {dcc}")
     lines.append("+ " + " ".join(f"d{bit}" for bit in range(16)))
     lines += gen_driver.wrap(words_out, "", 14)[1:]
-    lines.append("+ txp txn ck156 ck78 vdrv vtree vclk vdiv vdcc vss lane")
+    lines.append("+ txp txn ck156 ck78 dcc_cmp vdrv vtree vclk vdiv vdcc vss lane")
 
     lines += ["", "* channel, far-end pads and receiver",
               "xchannel txp txn rxp rxn twinax",

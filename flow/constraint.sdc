@@ -31,6 +31,6 @@ set_false_path -from [get_ports {cmp_zcal cmp_dcc}]
 # d feeds the 16:8 latches of the tree, the rest feed static selects and the bus
 set_output_delay -clock ck156 -max 1.9 [get_ports {d[*]}]
 set_output_delay -clock ck156 -min 0.0 [get_ports {d[*]}]
-set ck78_outputs [get_ports {bus_rdata[*] zsel zpub[*] zpd[*] dcc[*] sel[*] selb[*] drv_en busy}]
+set ck78_outputs [get_ports {bus_rdata[*] zsel zselb zpub[*] zpd[*] dcc[*] sel[*] selb[*] drv_en busy}]
 set_output_delay -clock ck78 -max 3.8 $ck78_outputs
 set_output_delay -clock ck78 -min 0.0 $ck78_outputs

@@ -11,6 +11,7 @@ module tx_logic (
     input  logic        cmp_zcal,
     input  logic        cmp_dcc,
     output logic        zsel,
+    output logic        zselb,
     output logic [5:0]  zpub,
     output logic [5:0]  zpd,
     output logic [6:0]  dcc,
@@ -65,6 +66,7 @@ module tx_logic (
         .status(loop_status)
     );
 
+    assign zselb = ~zsel;
     assign zpub = ~zpu_code;
     assign zpd = zpd_code;
     assign dcc = dcc_code;

@@ -5,7 +5,7 @@
 + selb1_0 selb1_1 selb1_2 selb2_0 selb2_1 selb2_2 selb3_0 selb3_1 selb3_2 selb4_0 selb4_1 selb4_2
 + selb5_0 selb5_1 selb5_2 selb6_0 selb6_1 selb6_2 zpub0 zpub1 zpub2 zpub3 zpub4 zpub5
 + zpd0 zpd1 zpd2 zpd3 zpd4 zpd5
-+ txp txn ck156 ck78 vdrv vtree vclk vdiv vdcc vss
++ txp txn ck156 ck78 dcc_cmp vdrv vtree vclk vdiv vdcc vss
 
 * clock path, retimer, final muxes and duty detector
 xcore ck_in rst dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 even odd pre main post

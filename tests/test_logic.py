@@ -274,7 +274,8 @@ def test_reset_test_sees_a_flop_without_reset(tmp_path):
     text = sequencer.read_text()
     assert text.count("            zsel <= 1'b0;\n") == 1
     sequencer.write_text(text.replace("            zsel <= 1'b0;\n", ""))
-    assert logic_tb.reset_test(tmp_path / "run", rtl=rtl) == 1
+    # zsel and its complement zselb
+    assert logic_tb.reset_test(tmp_path / "run", rtl=rtl) == 2
 
 
 def test_reset_parser_is_strict():

@@ -10,6 +10,7 @@ logic [15:0] d;
 logic        cmp_zcal = 1'b0;
 logic        cmp_dcc = 1'b0;
 logic        zsel;
+logic        zselb;
 logic [5:0]  zpub;
 logic [5:0]  zpd;
 logic [6:0]  dcc;

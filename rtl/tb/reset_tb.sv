@@ -4,13 +4,13 @@ module reset_tb;
 
     `include "harness.svh"
 
-    localparam int WIDTH = 32 + 16 + 1 + 6 + 6 + 7 + 21 + 21 + 1 + 1;
+    localparam int WIDTH = 32 + 16 + 1 + 1 + 6 + 6 + 7 + 21 + 21 + 1 + 1;
 
     logic [WIDTH-1:0] outputs;
     logic [WIDTH-1:0] unknown = '0;
     int               count = 0;
 
-    assign outputs = {bus_rdata, d, zsel, zpub, zpd, dcc, sel, selb, drv_en, busy};
+    assign outputs = {bus_rdata, d, zsel, zselb, zpub, zpd, dcc, sel, selb, drv_en, busy};
 
     task automatic sample();
         for (int i = 0; i < WIDTH; i++)
