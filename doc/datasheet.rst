@@ -84,6 +84,7 @@ zpd0 to zpd5    input      6      static        pull-down trim code of every sli
 txp, txn        output     2      2.5 Gb/s      differential NRZ output pads, each with pad_esd
 ck156           output     1      156.25 MHz    third divider output, clock of the logic's 32:16 stage
 ck78            output     1      78.125 MHz    fourth divider output, word clock and DCC comparator strobe
+dcc_cmp         output     1      ck78          DCC comparator decision, to the logic's cmp_dcc
 vdrv            supply     1                    tap splitters, 14 slices and pad ESD
 vtree           supply     1                    tree16 with its stage clock buffers, retimer and final muxes
 vclk            supply     1                    clock receiver and ck_split
@@ -92,13 +93,10 @@ vdcc            supply     1                    dcc_adj and the DCC comparator
 vss             ground     1                    common ground
 ==============  =========  =====  ============  ====================================================================
 
-The DCC comparator output (dcc_cmp) is a port of clock_ffe but not of lane.
-The benches close the DCC loop on the calibration model instead. The
-replicas, cal_sel, ref_div and the ZCAL comparator form the level zcal
+The replicas, cal_sel, ref_div and the ZCAL comparator form the level zcal
 (spice/zcal.spice) outside lane. Its ports are the zq pad, the zpub and zpd
 codes, zsel and zselb (zq is passed while zsel is low, the internal pull-down
 node zint while it is high), strobe (ck78), the decision zcmp, vdd and vss.
-The logic provides zsel only, so zselb must be made from it.
 
 The logic is the module tx_logic (rtl/tx_logic.sv):
 
@@ -117,6 +115,7 @@ d          output     16     ck156         half-words to the lane's d0 to d15, l
 cmp_zcal   input      1      asynchronous  ZCAL comparator (zcmp), two flip-flops on ck78
 cmp_dcc    input      1      asynchronous  DCC comparator, two flip-flops on ck78
 zsel       output     1      ck78          high during the pull-down step
+zselb      output     1      ck78          complement of zsel, for the zcal level
 zpub       output     6      ck78          pull-up code in use, inverted for the lane
 zpd        output     6      ck78          pull-down code in use
 dcc        output     7      ck78          DCC code in use
@@ -204,7 +203,7 @@ Bench clock                1.25 GHz from 50 ohm, 0 V to the supply, 60 ps edges,
 Word lines                 PWL PRBS7 through 100 ohm with 60 ps edges, changing near each
                            ck156 rising edge as the logic's output register would
 Divider reset              released at 2 ns
-Channel                    coupled twinax model, 1 m (5 ns), 100 lossless coupled T-line sections
+Channel                    coupled twinax model, 1 m (5 ns), 80 lossless coupled T-line sections
                            with lumped loss, 14.02 dB differential loss at 1.25 GHz
                            (tests/test_channel.py, on the channel netlist)
 Pads                       pad_esd (200 fF of kit diodes and MIM) on every pad at both ends,
@@ -287,8 +286,8 @@ duty_lane               47 to 53%          49.76           50.27         49.19  
 logic_failures          at most 0          0                                           logic      R
 logic_cases             at least 4         12                                          logic      R
 logic_reset_unknowns    at most 0          0                                           logic      R
-flow_setup_slack        at least 0 ns      1.33                                        flow       F
-flow_hold_slack         at least 0 ns      0.10                                        flow       F
+flow_setup_slack        at least 0 ns      1.30                                        flow       F
+flow_hold_slack         at least 0 ns      0.09                                        flow       F
 flow_route_violations   at most 0          0                                           flow       F
 bit_balance             47 to 53%          51.30, 48.54    52.38, 47.54  50.48, 49.18  final_mux  X
 ======================  =================  ==============  ============  ============  =========  ====
@@ -441,7 +440,7 @@ splitters and the driver. A mux balanced by a wider output nmos read 49.5 to
 The logic is placed and routed by the stock OpenROAD flow scripts on sky130hd
 (flow/config.mk, flow/constraint.sdc), timed and repaired at the slow
 (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries at once with a 5% derate.
-The routed logic holds 1,657 cells (220 registers) in 14,622 um² at 54%
+The routed logic holds 1,613 cells (220 registers) in 14,446 um² at 54%
 utilisation (the same run as the flow rows). The flow's own ``make lvs``
 target fails as installed and is not run, so the routed logic has no LVS, and
 its only layout check is the router's own violation count.
@@ -459,12 +458,6 @@ P/N skew of the driver (driver_pn_skew)
    means of 1.0 and 3.5 ps (``make driver``, S). The rising and falling edges
    of each pad differ, and each pad rises early and falls late (Design
    failures, section Driver).
-
-Channel at the lane's step limit (channel_lane_integration)
-   Under Gear at the lane's 20 ps step limit the T-line cascade alone is 2.3%
-   low in pulse peak and 3.2% off in waveform against 3%, a listed miss in
-   tests/test_channel.py. The limit was raised from 5 ps to halve the lane's
-   time points (Design failures, section Lane simulation).
 
 ZCAL trim step over mismatch (zcal_trim_step_mismatch)
    The plan's 1.25% trim step holds at tt, ss and ff, but over mismatch the

@@ -49,10 +49,22 @@ Fitted channel gave a false operating point
    txn at -0.99 V, internal channel nodes near 35 V and the driver's
    junctions forward biased, with or without bypass and noopiter. The lane
    carries the passive cascade of 100 lossless coupled T-line sections with
-   lumped loss instead, whose operating point is sound. Its S21 error is
-   0.27 dB at 5 GHz against the 0.3 dB check, and under Gear at the lane's
-   20 ps step limit its pulse is 2.3% low and 3.2% off in waveform, a listed
-   miss in tests/test_channel.py.
+   lumped loss instead, whose operating point is sound.
+
+T lines off the lane's time grid
+   The cascade of 100 sections, two T lines of 24.1 ps in each, met the S21
+   check (0.27 dB at 5 GHz against 0.3 dB), but under Gear at the lane's
+   20 ps step limit its pulse was 2.3% low and 3.2% off in waveform against
+   3%. ngspice takes a T line's delayed wave by interpolation between past
+   time points, and that error adds up over 200 lines whose delay is no
+   whole number of steps. Finer sections of the same form put the lines
+   under 20 ps, where ngspice extrapolates, and read 12 and 26% off at 125
+   and 200 sections (scratch decks, not kept). The
+   cascade now has one line of 60.3 ps a section, three step limits, in 80
+   sections, with the skin ladders between lines and half a dielectric
+   branch at each end of a line. Its pulse is 1.5% off in peak and waveform
+   under Gear at 20 ps, and its S21 error 0.21 dB (tests/test_channel.py).
+   On the test's deck it takes 6.5% more Newton iterations.
 
 Serialiser tree and retimer
 ---------------------------
@@ -227,9 +239,10 @@ Slow trapezoidal steps
 Lane run too slow
    The first-cut lane held about 5,000 kit transistors, 3,400 of them in
    the driver's 80 segments, and had not finished 81 ns after 50 CPU minutes
-   at tt. The driver is now 14 weighted slices of 46 transistors with a
-   weight parameter on the device lines, the bench's input flops are PWL
-   sources through 100 ohm, and the lane holds 1,984 transistors. Transient
+   at tt. The driver became 14 weighted slices with a weight parameter on
+   the device lines, the bench's input flops became PWL sources through
+   100 ohm, and the lane came to 1,984 transistors (1,893 in this
+   release). Transient
    decks that hold the driver use abstol of 1 uA and bypass (bench/kit.py),
    the channel is the T-line cascade, and the far-end pads' supply carries a
    1 kohm load.
@@ -570,3 +583,11 @@ Hold repair on the user inputs
    again once the tree is built. The flow then inserted 273 repair buffers
    and the worst setup slack rose to 1.33 ns (both runs of the stock flow at
    its slow and fast corners, 8 threads, outside sign-off).
+
+The DCC decision and the zcal select stopped at the lane's edge
+   The lane subcircuit kept the DCC comparator's output inside, on its wire
+   estimate, and the logic gave zsel without the complement that the zcal
+   level's cal_sel also takes. Neither loop could have been closed at the
+   level above the lane. No run showed it, because the benches close both
+   loops on the calibration model and drive the selects themselves. dcc_cmp
+   is now a port of lane, and the logic drives zselb.
