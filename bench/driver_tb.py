@@ -29,8 +29,8 @@ TAPS = gen_driver.TAPS
 LEAVES = ("tap_split", "slice_sel", "slice_drv", "slice_sst", "pad_esd")
 
 # codes nearest 2 kohm a unit at tt, from bench/trim_sst.py
-ZPU_CODE = 28
-ZPD_CODE = 28
+ZPU_CODE = 29
+ZPD_CODE = 29
 
 LOAD_OHMS = 50
 PROBE_AMPS = 0.5e-3

@@ -315,7 +315,7 @@ tap skew at the tap lines, model block runs  2.6 ps          3.7 ps          2.4
 pad edges 20 to 80%, rise and fall           56.4, 56.9 ps   81.1, 77.9 ps   48.1, 46.8 ps   make driver  S
 P/N skew, worst edge and mean                11.5, 1.0 ps    68.4, 3.5 ps    9.5, 6.3 ps     make driver  S
 dcc_adj duty at code 0 and 127               29.1, 66.9%     21.9, 68.8%     33.6, 64.8%     make trims   S
-slice_sst pull-down range, of 2 kohm         0.775 to 1.299  0.932 to 1.555  0.642 to 1.073  make trims   S
+slice_sst pull-down range, of 2 kohm         0.787 to 1.299  0.951 to 1.555  0.649 to 1.073  make trims   S
 tree sampling margin, of a bit               0.354           0.367           0.261           make tree    S
 ===========================================  ==============  ==============  ==============  ===========  ====
 
@@ -334,8 +334,8 @@ A decision comes once every DCC or ZCAL interval of TIMING. The comparator
 outputs pass two flip-flops, so a decision at ck78 edge k uses the strobe at
 edge k-3. The ZCAL interval of 10 leaves seven cycles (89.6 ns) between a code
 change and the deciding strobe, about five time constants of the comparator
-input at ss. ``make settle`` reads that input within 0.635% of the last step
-at ss, 0.437% at ss_cold, 0.085% at tt and 0.007% at ff (doc/runs/settle.txt,
+input at ss. ``make settle`` reads that input within 0.654% of the last step
+at ss, 0.463% at ss_cold, 0.129% at tt and 0.034% at ff (doc/runs/settle.txt,
 S). With the reset intervals and every loop timed out the sequence takes
 about 3,300 ck78 cycles (43 us), from 128 DCC decisions of 16 cycles and
 two times 64 ZCAL decisions of 10.

@@ -309,9 +309,9 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
        reached 146 kohm at ss_cold (slow, 1.71 V, -40 C), a time constant
        of about 175 ns.
      - ``make settle`` (doc/runs/settle.txt, schematic transient of the
-       zcal level strobed by ck78): the comparator input is within 0.635%
-       of the last code step at the deciding strobe at ss (tau 17.6 ns),
-       0.437% at ss_cold, 0.085% at tt and 0.007% at ff, against 1%. The
+       zcal level strobed by ck78): the comparator input is within 0.654%
+       of the last code step at the deciding strobe at ss, 0.463% at
+       ss_cold, 0.129% at tt and 0.034% at ff, against 1%. The
        logic bench reads the interval from the RTL.
    * - R26
      - Return loss was read with every slice on main and the pads at the

@@ -306,7 +306,11 @@ False operating points in the de-emphasis points
    resistance. Every point now starts with gmin stepping (noopiter), and
    every node of every point is checked against the rails, so a false point
    raises. One ff trial with gmin stepping and bypass still landed on a false
-   point, so the rail check stays.
+   point, so the rail check stays. With the trim legs of this release
+   (longer code switches and wider poly) the ss point at Npre 1, Npost 12
+   no longer leaves the rails under plain Newton at the old or the new ss
+   codes, so the test that ran that deck without gmin stepping was removed.
+   The rail check keeps its own test on written operating point files.
 
 Decision interval below four cycles
    A decision needs one comparator strobe after the code change and two
@@ -360,6 +364,26 @@ False operating point of the pad impedance deck
    gmin stepping, as the de-emphasis deck does, and the ss samples give
    48.5 to 50.3 ohm (``signoff sim`` of the zcal bench with five samples at
    ss, schematic).
+
+Trim steps over mismatch and at the crossings
+   The unit replica's 6-bit trim met the plan's 1.25% step at tt, ss and ff,
+   but its step into code 32 reached 1.54% (pull-down, seed 1) and 1.66%
+   (pull-up, seed 3) at tt over mismatch, and 1.56% (pull-down, ss_cold) and
+   1.40% (pull-up, ff_passives_high) at the crossings. A minimum-width
+   weight-32 poly has about 1.8% sigma, half a step, and the carry into
+   code 32 may exceed its binary size by only about half a step. The
+   res_xhigh_po legs of weight 4 and below and the res_high_po legs above
+   them also drift apart at the cold crossings, and the switch share of a
+   leg ran from 2 to 33%, so the ratios moved as the switches sped up or
+   slowed down. Every leg now has the switch share of weight 32 (about 30%
+   for pull-up and 16% for pull-down, from longer static code switches
+   below weight 8), the legs of weight 8 and up sit 4.4% under binary so
+   that each carry steps about 0.65 of a step at tt, and the weight-32 and
+   weight-4 poly are wider against mismatch. The largest step is now 1.09%
+   and 1.07% at seeds 1 and 3, 1.06% at ss_cold and 1.12% at
+   ff_passives_high (zcal bench, schematic). The added poly costs about
+   75 fF a pad and 0.3 to 0.6 dB of return loss (driver bench, impedance
+   part, 14.42 to 13.84 dB at tt), and about 2.5 codes of range.
 
 Duty-cycle loop
 ---------------

@@ -550,20 +550,6 @@ def test_tt_deemphasis_near_the_weights():
         assert e["transition"] == pytest.approx(0.9, rel=0.05)
 
 
-def test_ss_plain_newton_lands_off_the_true_point():
-    """Without gmin stepping the ss operating point at Npre 1, Npost 12 and the ss codes
-    settles with trim nodes far beyond the rails, which the rail check must refuse."""
-    maps = [driver_tb.slice_map(1, 12)]
-    folder = driver_tb.BUILD / "deemph_ss_plain_newton"
-    shutil.rmtree(folder, ignore_errors=True)
-    (folder / "points").mkdir(parents=True)
-    text, vdd = driver_tb.deemphasis_deck("ss", maps, zpu=48, zpd=52)
-    assert ".options noopiter\n" in text
-    kit.run(text.replace(".options noopiter\n", ""), folder, "deemph")
-    with pytest.raises(RuntimeError, match="beyond the rails"):
-        driver_tb.deemphasis_entries(folder, maps, vdd)
-
-
 @pytest.mark.long
 def test_tt_deemphasis_rows_over_the_preset_table():
     entries = driver_tb.deemphasis("tt", driver_tb.preset_maps())

@@ -128,9 +128,9 @@ Files in doc/runs hold the last output of each make target named.
 | dcc_adj | ckr rising to clk rising, code 64, 50% clock, modulo 800 ps | 30.7 ps | 281.9 ps | 643.9 ps | `make trims` |
 | cmp | input offset, nominal and worst of five mismatch samples | 0.00, -3.35 mV | 0.00, -3.45 mV | 0.00, -3.35 mV | `make cmp` |
 | ref_div | worst error of vdd/2 over five mismatch samples | 0.12% | 0.12% | 0.12% | `make cmp` |
-| slice_sst | pull-down range, share of 2 kohm | 0.775 to 1.299 | 0.932 to 1.555 | 0.642 to 1.073 | `make trims` |
-| slice_sst | largest step, pull-down and pull-up | 1.06, 1.06% | 1.10, 1.08% | 1.09, 1.06% | `make trims` |
-| slice_sst | code nearest 2 kohm, pull-up and pull-down | 28, 28 | 48, 52 | 9, 7 | `make trims` |
+| slice_sst | pull-down range, share of 2 kohm | 0.787 to 1.299 | 0.951 to 1.555 | 0.649 to 1.073 | `make trims` (slice_sst part) |
+| slice_sst | largest step, pull-down and pull-up | 1.06, 1.06% | 1.03, 1.12% | 1.08, 1.10% | `make trims` (slice_sst part) |
+| slice_sst | code nearest 2 kohm, pull-up and pull-down | 29, 29 | 51, 55 | 9, 7 | `make trims` (slice_sst part) |
 | clocks | ckr rising to clk rising, code 68 | 832 ps | | | `make clocks` |
 | clocks | duty at clk and clkb, code 68, 50% clock, the lane's loads | 49.10, 51.00% | | | `make clocks` |
 | tree16, ffe | errors over 180 PRBS7 bits (179 at ss) | 0 | 0 | 0 | `make tree`, bench/tree_tb.py ss and ff (doc/runs) |
