@@ -543,20 +543,25 @@ def crossings(t, v, level, direction=0):
     return t[idx] + frac * (t[idx + 1] - t[idx]), np.where(above[idx + 1], 1, -1)
 
 
+# the tap lines reach the pads 600 to 800 ps after their edge at ss, past the
+# first search's 1.5 UI
+FIT_DELAY_UI = 3.0
+
+
 def bit_fit(t, v, levels, first_bit, count, ui=UI, start=START):
     """Delay, gain and residual of a waveform against ideal per-bit levels.
 
-    The delay is the one in 0 to 1.5 UI (2 ps grid) that best fits the ideal
+    The delay is the one in 0 to FIT_DELAY_UI (2 ps grid) that best fits the ideal
     levels at bit centres; the gain is their least-squares ratio there.
     """
     levels = np.asarray(levels[first_bit:first_bit + count], dtype=float)
     if levels.size != count or np.ptp(levels) == 0:
         raise ValueError("no usable ideal levels in the window")
     centres = start + (np.arange(first_bit, first_bit + count) + 0.5) * ui
-    if centres[0] < t[0] or centres[-1] + 1.5 * ui > t[-1]:
+    if centres[0] < t[0] or centres[-1] + FIT_DELAY_UI * ui > t[-1]:
         raise ValueError("bit window outside the waveform")
     best = None
-    for delay in np.arange(0, 1.5 * ui, 2e-12):
+    for delay in np.arange(0, FIT_DELAY_UI * ui, 2e-12):
         samples = np.interp(centres + delay, t, v)
         gain = float(np.dot(samples, levels) / np.dot(levels, levels))
         residual = float(np.sqrt(np.mean((samples - gain * levels) ** 2)))
@@ -763,8 +768,8 @@ def report_deemphasis(corner):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("corner", nargs="?", default="tt", choices=sorted(kit.CORNERS))
-    parser.add_argument("--npre", type=int, default=2)
-    parser.add_argument("--npost", type=int, default=6)
+    parser.add_argument("--npre", type=int, default=1, help="the lane's preset by default")
+    parser.add_argument("--npost", type=int, default=12)
     parser.add_argument("--zpu", type=int, default=None, help="pull-up code, the corner's nearest by default")
     parser.add_argument("--zpd", type=int, default=None, help="pull-down code, the corner's nearest by default")
     parser.add_argument("--impedance-only", action="store_true")

@@ -184,8 +184,28 @@ Tap splitter true against complement (partly open)
    inverter on the complement side brings the mean P/N skew to 1.0 ps at
    tt, but rising and falling edges still differ, so the worst edge is
    11.5 ps at tt and 68 ps at ss against the bench's 5 ps, where each pad
-   rises early and falls late (``make driver``). Listed as a miss in
-   tests/test_driver.py.
+   rises early and falls late (``make driver``).
+
+P/N skew from unequal edges in every stage
+   The p and n pads run through identical cells driven by opposite edges, so
+   every stage's rise and fall difference turns into P/N skew, with its sign
+   changing from edge to edge, and a gate offset grows about 1.5 times at
+   the pads. At tt the tap splitter's output stage gave most of the 11.5 ps.
+   At ss the select's two-high nmos stack made y fall 183 ps and rise
+   123 ps, and the gate driver, output stage and splitter added 20, -10 and
+   -14 ps, so the worst edge reached 68 ps. A search over the select, gate
+   driver and splitter output sizes on a reduced copy of the main path (a
+   splitter and two 40-unit slices, scratch decks not kept) found no sizes
+   below 21.6 ps at all three corners. The p and n switch gates of each
+   slice are now cross-coupled by a pair of keeper inverters, nmos as wide as
+   pmos, 2.5 times the gate driver's nmos, so each pair crosses together and
+   low, where the pads' two legs match, whatever the edges ahead of it. The
+   gate drivers went from 1.5 and 6 um to 1.2 and 4.8 um. The keepers'
+   contention costs about 9 mW of driver power and 67 ps of delay from the
+   tap lines to the switch gates, and the de-emphasis operating points take
+   about four times the CPU. The worst edge is now -3.1, -4.9 and 4.3 ps at
+   tt, ss and ff, at the lane's preset (``make driver``, schematic, with an
+   estimated 1.5 fF a unit for the keepers' runs between the pads' slices).
 
 Trim gating loaded the select and the lane
    A NAND or NOR for every trim leg put twelve gates on the select output,
@@ -241,7 +261,7 @@ Lane run too slow
    the driver's 80 segments, and had not finished 81 ns after 50 CPU minutes
    at tt. The driver became 14 weighted slices with a weight parameter on
    the device lines, the bench's input flops became PWL sources through
-   100 ohm, and the lane came to 1,984 transistors (1,893 in this
+   100 ohm, and the lane came to 1,984 transistors (1,921 in this
    release). Transient
    decks that hold the driver use abstol of 1 uA and bypass (bench/kit.py),
    the channel is the T-line cascade, and the far-end pads' supply carries a

@@ -110,6 +110,16 @@ def test_bit_fit_recovers_delay_and_gain():
     assert driver_tb.bit_fit(t, v, levels, 4, 30)["gain"] == pytest.approx(-0.93, rel=0.01)
 
 
+def test_bit_fit_finds_a_delay_of_two_bits():
+    levels = driver_tb.ideal_levels(pattern(), 1, 12, 1.8)
+    t, v = synthetic(levels, 790e-12, 0.97, 40e-12)
+    fit = driver_tb.bit_fit(t, v, levels, 4, 30)
+    # centres anywhere on the flat part of each bit fit equally well
+    assert abs(fit["delay"] - 790e-12) < UI / 2
+    assert fit["gain"] == pytest.approx(0.97, rel=0.01)
+    assert fit["residual"] < 5e-3
+
+
 def test_bit_fit_refuses_a_window_past_the_data():
     levels = driver_tb.ideal_levels(pattern(), 0, 0, 1.8)
     t, v = synthetic(levels, 100e-12, 1.0, 40e-12)
@@ -566,7 +576,7 @@ def test_tt_deemphasis_rows_over_the_preset_table():
 
 @pytest.fixture(scope="module")
 def tran():
-    result = driver_tb.transient("tt", 2, 6)
+    result = driver_tb.transient("tt", 1, 12)
     plain = result["plain"]
     print(f"\ngain_plain_tt = {plain['gain']:.4f}\nedge_rise_ps_tt = {plain['rise'] * 1e12:.2f}\n"
           f"edge_fall_ps_tt = {plain['fall'] * 1e12:.2f}\npn_skew_ps_tt = {plain['skew_worst'] * 1e12:.3f}\n"
@@ -583,9 +593,6 @@ def test_tt_swing_near_ideal(tran):
 
 
 @pytest.mark.long
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the worst P/N skew is 11.5 ps against 5 ps at tt, "
-                          "from unequal rising and falling edges of the two pads")
 def test_tt_pn_skew_small(tran):
     assert abs(tran["plain"]["skew_worst"]) < 5e-12
 

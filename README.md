@@ -16,7 +16,8 @@ Each pad has seven slices of 22, 8, 4, 2, 2, 1 and 1 units, a unit being
 1/40 of the pad's conductance. Every slice is the same three leaves scaled by
 its weight: a static 3:1 tap select, the main gate inverter, and the SST
 branches with a 6-bit poly trim whose legs each have their own data switch at
-the rail.
+the rail. The switch gates of each slice on the two pads are cross-coupled by
+a pair of keeper inverters, so that the p and n pads switch together.
 
 ```
  d[15:0] (ck156) ─► tree16: 16:8 ─► 8:4 ─► 4:2 ─► ffe: retimer ─► pre/main/post final_mux
@@ -108,9 +109,9 @@ in a slower one), for a deck of 625 transistors.
 | tree16 (with 16 ck_rx cells as stage clock buffers) | 624 |
 | ffe (retimer and three final muxes) | 120 |
 | clocks (receiver, dcc_adj, splitters, dividers) | 432 |
-| driver (tap splitters, 14 slices) | 692 |
+| driver (tap splitters, 14 slices, 14 gate keepers) | 720 |
 | clock_ffe (clocks, ffe, duty detector and its comparator) | 577 |
-| lane (clock_ffe, tree16 and driver) | 1,893 |
+| lane (clock_ffe, tree16 and driver) | 1,921 |
 | zcal (three unit replicas, select, reference, comparator) | 125 |
 
 ### Block figures
@@ -136,15 +137,17 @@ Files in doc/runs hold the last output of each make target named.
 | tree16, ffe | errors over 180 PRBS7 bits (179 at ss) | 0 | 0 | 0 | `make tree`, bench/tree_tb.py ss and ff (doc/runs) |
 | tree16, ffe | smallest sampling margin, share of a bit | 0.354 | 0.367 | 0.261 | `make tree`, bench/tree_tb.py |
 | tree16, ffe | smallest latch-over-select margin | 50.2 ps | 73.4 ps | 32.5 ps | `make tree`, bench/tree_tb.py |
-| driver | pad impedance at the output levels, pull-up and pull-down | 49.0, 50.0 ohm | 49.7, 49.8 ohm | 49.5, 49.9 ohm | `make driver` |
-| driver | differential return loss, worst to 1.25 GHz | 15.1 dB | 14.3 dB | 15.7 dB | `make driver` |
-| driver | pad edges into 100 ohm, 20 to 80%, rise and fall | 56.4, 56.9 ps | 81.1, 77.9 ps | 48.1, 46.8 ps | `make driver` |
-| driver | tap arrival spread at the main switch gates | 0.9 ps | 3.8 ps | 5.1 ps | `make driver` |
-| driver | P/N skew, worst edge and mean | 11.5, 1.0 ps | 68.4, 3.5 ps | 9.5, 6.3 ps | `make driver` |
-| driver | power on PRBS7, Npre 2 and Npost 6 | 40.7 mW | 37.5 mW | 44.5 mW | `make driver` |
+| driver | pad impedance at the output levels, pull-up and pull-down, nearest codes | | 49.9, 49.6 ohm | 50.2, 49.6 ohm | `make driver` (ss, ff) |
+| driver | differential return loss, worst to 1.25 GHz, nearest codes | | 12.9 dB | 14.9 dB | `make driver` (ss, ff) |
+| driver | pad edges into 100 ohm, 20 to 80%, rise and fall | 67.8, 68.1 ps | 83.4, 83.8 ps | 49.9, 49.2 ps | `make driver` |
+| driver | tap arrival spread at the main switch gates | 0.8 ps | 1.0 ps | 1.2 ps | `make driver` |
+| driver | P/N skew, worst edge (mean at ss and ff) | -3.1 ps | -4.9, -0.9 ps | 4.3, 0.1 ps | `make driver` |
+| driver | power on PRBS7 at the lane's preset (Npre 1, Npost 12) | 51.9 mW | 48.0 mW | 56.1 mW | `make driver` |
 
-The driver's P/N skew misses its 5 ps bench target, listed in
-signoff/pending and as a listed miss in the tests. The tree, clock and trim
+The driver bench's transient runs the lane's preset, and its P/N skew
+meets the bench's 5 ps at every corner, with 0.13 ps to spare at ss. The
+tt impedance and return loss at the calibrated codes are the sign-off
+run's rows in the Results table. The tree, clock and trim
 benches run the lane's own clock_ffe level (and the tree bench tree16) from a
 50 ohm bench clock, with the driver's tap buffers as the tap lines' load, so
 the retimer and final muxes see the clk phase and loads of the lane. The
