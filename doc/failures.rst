@@ -472,6 +472,16 @@ Averagers' start in the trim walk
    plan's 0.45%, because the heavier loads put code 0 at 21.9% where the
    steps grow (doc/runs/trims.txt, signoff/pending).
 
+   A fixed, always-on unit of the adjustable load on each of dcc_adj's four
+   delay nodes (four minimum nmos switches and four minimum-width MOS
+   capacitors a node) lifts code 0 at ss to 24.5%, clear of the pulses that
+   ck_split shrinks. On a copy of the netlist the walk at ss read a largest
+   step of 0.447% (into code 125) with a 50% clock, and balances at codes
+   100, 70 and 40 with 40, 50 and 60% clocks (``python3 bench/trim_dcc.py
+   --corners ss``, schematic). The walks at tt and ff had not finished when
+   this release was cut, so the change is not in the netlist, and the step at
+   ss stays in signoff/pending.
+
 Link model
 ----------
 
