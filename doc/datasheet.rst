@@ -28,6 +28,9 @@ slice is the same three leaves scaled by its weight: a static 3:1 tap select
 with its own data switch at the rail. Slices on pre or post drive their pad in
 the opposite sense to those on main, so the three-tap FFE is set by the units
 each tap holds (Npre, 40 - Npre - Npost and Npost).
+The switch gates of each slice on the two pads are cross-coupled by a pair of
+keeper inverters (slice_drv cells sized as keepers), so the p and n pads
+switch together whatever the edges of the select and the tap splitter.
 
 A sequencer in the logic calibrates the duty at the final mux clock pins
 (dcc_det averages and a StrongARM comparator) and the slice impedance (ZCAL,
@@ -312,8 +315,8 @@ Figure                                       tt              ss              ff 
 far-end crossing skew, rising less falling   -10.7 ps        -2.0 ps         -14.2 ps        lane         T
 model width at 1e-12                         0.660 UI        0.635 UI        0.625 UI        lane         M
 tap skew at the tap lines, model block runs  2.6 ps          3.7 ps          2.4 ps          lane         T
-pad edges 20 to 80%, rise and fall           56.4, 56.9 ps   81.1, 77.9 ps   48.1, 46.8 ps   make driver  S
-P/N skew, worst edge and mean                11.5, 1.0 ps    68.4, 3.5 ps    9.5, 6.3 ps     make driver  S
+pad edges 20 to 80%, rise and fall           67.8, 68.1 ps   83.4, 83.8 ps   49.9, 49.2 ps   make driver  S
+P/N skew, worst edge                         -3.1 ps         -4.9 ps         4.3 ps          make driver  S
 dcc_adj duty at code 0 and 127               29.1, 66.9%     21.9, 68.8%     33.6, 64.8%     make trims   S
 slice_sst pull-down range, of 2 kohm         0.787 to 1.299  0.951 to 1.555  0.649 to 1.073  make trims   S
 tree sampling margin, of a bit               0.354           0.367           0.261           make tree    S
@@ -451,13 +454,6 @@ Known limitations
 The items below are not met and stand in signoff/pending. They are budgets of
 the design plan (Transmitter lane architecture, section Budgets) and targets
 of the project's own tests, not rows of the specification.
-
-P/N skew of the driver (driver_pn_skew)
-   The worst P/N skew on the driver bench is 11.5 ps at tt and 68 ps at ss
-   against the bench's 5 ps, a listed miss in tests/test_driver.py, with
-   means of 1.0 and 3.5 ps (``make driver``, S). The rising and falling edges
-   of each pad differ, and each pad rises early and falls late (Design
-   failures, section Driver).
 
 ZCAL trim step over mismatch (zcal_trim_step_mismatch)
    The plan's 1.25% trim step holds at tt, ss and ff, but over mismatch the

@@ -211,29 +211,11 @@ fails, and the fault is caught there.
 In signoff/lane.toml final_mux has its layout key, so the lane, model and
 dcc benches simulate its extraction for all three instances. The schematic
 carried no wire estimate inside the cell, so none was dropped, and every
-cw_* outside it stays. The table puts each lane row on the extraction
-beside the schematic figure of the previous release's clean-clone sign-off
-run, whose netlists are the same apart from final_mux.
-
-| Row | tt, extracted and schematic | ss | ff |
-|---|---|---|---|
-| PRBS7 errors of 129 bits | 0, 0 | 0, 0 | 0, 0 |
-| eye height | 373.7, 374.5 mV | 308.8, 318.3 mV | 403.1, 402.7 mV |
-| eye width | 0.854, 0.870 UI | 0.808, 0.836 UI | 0.834, 0.853 UI |
-| model eye height | 363.0, 366.1 mV | 321.5, 326.5 mV | 388.9, 390.3 mV |
-| model eye width | 0.835, 0.845 UI | 0.794, 0.814 UI | 0.844, 0.847 UI |
-| model error, height and width | 2.9, 2.3% and 2.2, 3.0% | 4.1, 1.8% and 2.6, 2.6% | 3.5, 1.1% and 3.1, 0.8% |
-| duty at the final mux clock pins, further from 50% | 49.76, 49.64% | 50.27, 50.29% | 49.19, 49.30% |
-| energy | 18.78, 18.76 pJ/bit | 17.37, 17.30 pJ/bit | 20.21, 20.18 pJ/bit |
-| tap skew at the tap lines (model block runs) | 2.6, 1.0 ps | 3.7, 1.4 ps | 2.4, 1.3 ps |
-| far-end crossing skew, rising less falling | -10.7, -9.2 ps | -2.0, 4.5 ps | -14.2, -11.4 ps |
-
-The extracted figures come from the clean-clone sign-off run of this
-release, and `signoff sim signoff/lane.toml lane --corner X` printed the same
-ones. The schematic crossing skew was read from that earlier run's far-end
-record with the lane bench's own measurement and window. The extraction
-costs up to 0.028 UI of width (11 ps at ss), from the 23 fF of wiring inside
-each mux, and every row keeps its margin.
+cw_* outside it stays. When the extraction first replaced the schematic, on
+the netlists before this release's channel, driver and trim changes, the
+lane lost at most 0.028 UI of eye width (0.836 to 0.808 UI at ss, 11 ps)
+from the 23 fF of wiring inside each mux, and eye height moved by at most
+9.5 mV, both figures from clean-clone sign-off runs of the two netlists.
 
 ## Logic through OpenROAD
 
