@@ -316,10 +316,17 @@ and doc/runs/crossings.txt holds its record. The final mux bench ran at the
 same crossings on its schematic (record in doc/runs/crossings_final_mux.txt,
 from `python3 bench/crossings.py --block final_mux --jobs 1 --record
 doc/runs/crossings_final_mux.txt`), so `make crossings` now runs it too. No block stopped working and no
-row of the specification was missed there. Two of the plan's own budgets
-were: the zcal replica's trim step reaches 1.56% at ss_cold and 1.40% at
-ff_passives_high against 1.25%, and the dcc_adj step 0.49% at ss against
-0.45%. Both are in signoff/pending.
+row of the specification was missed there. One of the plan's own budgets
+was: the dcc_adj step reaches 0.49% at ss against 0.45%, in
+signoff/pending. After the trim-leg and gate-keeper changes of this release
+the driver and zcal benches ran again at the four crossings
+(doc/runs/crossings_driver_zcal.txt, from `python3 bench/crossings.py --jobs 1
+--block zcal driver --record doc/runs/crossings_driver_zcal.txt`). The
+replica's largest trim step is 1.01 to 1.14% there and zout 48.9 to
+50.2 ohm. The driver bench met every figure at three crossings, and its run
+at ff_passives_high was stopped before it finished, so the record lists it as
+a crash, and it was not run again. The other blocks' lines of
+doc/runs/crossings.txt come from netlists that these changes did not touch.
 
 ## Link model
 
