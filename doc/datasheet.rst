@@ -263,19 +263,19 @@ Row                     Specification      tt              ss            ff     
 prbs_errors_tt          at most 0          0                                           lane       T
 prbs_errors             at most 0          0               0             0             lane       T
 prbs_bits               at least 127       129             129           129           lane       T
-eye_height              at least 80 mV     373.7           308.8         403.1         lane       T
-eye_width               at least 0.6 UI    0.854           0.808         0.834         lane       T
-energy                  at most 28 pJ/bit  18.78                                       lane       T
-model_height_agreement  at most 20%        2.9             4.1           3.5           lane       M, T
-model_width_agreement   at most 20%        2.3             1.8           1.1           lane       M, T
-model_eye_height        at least 80 mV     363.0           321.5         388.9         model      M
-model_eye_width         at least 0.6 UI    0.835           0.794         0.844         model      M
-ber (stretch)           at least 12        169.2           129.3         169.0         model      M
+eye_height              at least 80 mV     378.5           324.1         401.6         lane       T
+eye_width               at least 0.6 UI    0.847           0.823         0.849         lane       T
+energy                  at most 28 pJ/bit  21.86                                       lane       T
+model_height_agreement  at most 20%        3.4             0.1           2.2           lane       M, T
+model_width_agreement   at most 20%        2.5             5.2           1.4           lane       M, T
+model_eye_height        at least 80 mV     365.6           323.9         392.8         model      M
+model_eye_width         at least 0.6 UI    0.826           0.780         0.837         model      M
+ber (stretch)           at least 12        181.6           137.8         206.7         model      M
                         decades
-zout_pu                 45 to 55 ohm       49.47           49.46         50.13         zcal       S
-zout_pd                 45 to 55 ohm       50.31           49.38         50.32         zcal       S
-zout_pu_mismatch        45 to 55 ohm       49.52 to 50.02                              zcal       S
-zout_pd_mismatch        45 to 55 ohm       49.30 to 50.74                              zcal       S
+zout_pu                 45 to 55 ohm       49.22           49.50         50.21         zcal       S
+zout_pd                 45 to 55 ohm       50.43           49.01         50.07         zcal       S
+zout_pu_mismatch        45 to 55 ohm       49.00 to 50.04                              zcal       S
+zout_pd_mismatch        45 to 55 ohm       49.28 to 50.63                              zcal       S
 return_loss             at least 12 dB     14.48           13.27         15.38         driver     S
 deemphasis_range        at least 8 dB      9.09            9.07          9.09          driver     S
 deemphasis_zero         at most 0.2 dB     0.00            0.00          0.00          driver     S
@@ -285,7 +285,7 @@ duty                    47 to 53%          50.28           50.32         49.73  
                                            49.85           49.86         49.44
 duty_mismatch           47 to 53%          50.12 to 50.42                              dcc        T
                                            49.58 to 49.94
-duty_lane               47 to 53%          49.76           50.27         49.19         lane       T
+duty_lane               47 to 53%          49.62           50.32         49.21         lane       T
 logic_failures          at most 0          0                                           logic      R
 logic_cases             at least 4         12                                          logic      R
 logic_reset_unknowns    at most 0          0                                           logic      R
@@ -312,8 +312,8 @@ ff from bench/tree_tb.py).
 ===========================================  ==============  ==============  ==============  ===========  ====
 Figure                                       tt              ss              ff              Run          View
 ===========================================  ==============  ==============  ==============  ===========  ====
-far-end crossing skew, rising less falling   -10.7 ps        -2.0 ps         -14.2 ps        lane         T
-model width at 1e-12                         0.660 UI        0.635 UI        0.625 UI        lane         M
+far-end crossing skew, rising less falling   -13.1 ps        -0.9 ps         -12.4 ps        lane         T
+model width at 1e-12                         0.640 UI        0.615 UI        0.645 UI        lane         M
 tap skew at the tap lines, model block runs  2.6 ps          3.7 ps          2.4 ps          lane         T
 pad edges 20 to 80%, rise and fall           67.8, 68.1 ps   83.4, 83.8 ps   49.9, 49.2 ps   make driver  S
 P/N skew, worst edge                         -3.1 ps         -4.9 ps         4.3 ps          make driver  S
@@ -366,9 +366,9 @@ these codes, and the transistor lane read these duties on them (T):
 ======  ===  =======  =========  ==========================
 Corner  DCC  Pull-up  Pull-down  clk, clkb duty in the lane
 ======  ===  =======  =========  ==========================
-tt      71   27       27         49.84, 49.76%
-ss      76   49       53         49.91, 50.27%
-ff      66   8        6          49.68, 49.19%
+tt      71   28       28         49.96, 49.62%
+ss      76   52       57         49.86, 50.32%
+ff      66   9        6          49.62, 49.21%
 ======  ===  =======  =========  ==========================
 
 The logic bench runs twelve cases from block runs at tt: nominal, balances two
@@ -379,23 +379,24 @@ during each loop's search.
 Power
 -----
 
-The lane draws 47.0 mW at tt on PRBS7 at 2.5 Gb/s with preset 14, which is
-18.78 pJ/bit (lane bench of the sign-off run, T). The figure counts the
+The lane draws 54.7 mW at tt on PRBS7 at 2.5 Gb/s with preset 14, which is
+21.86 pJ/bit (lane bench of the sign-off run, T). The figure counts the
 driver, the serialiser tree, the dividers, the clock buffers and the
 duty-cycle corrector, each on its own supply:
 
 ======  ===============================================================  ===========
 Supply  Blocks                                                           Power at tt
 ======  ===============================================================  ===========
-vdrv    tap splitters, slice selects, main gate inverters, SST branches  40.3 mW
+vdrv    tap splitters, slice selects, main gate inverters, SST branches  48.0 mW
 vtree   tree16, retimer and final muxes                                  1.7 mW
 vclk    clock receiver and ck_split                                      1.1 mW
 vdiv    dividers                                                         1.0 mW
 vdcc    dcc_adj and the duty detector's comparator                       2.9 mW
-all     lane                                                             47.0 mW
+all     lane                                                             54.7 mW
 ======  ===============================================================  ===========
 
-The same run read 17.37 pJ/bit at ss and 20.21 pJ/bit at ff. The logic and the
+The same run read 20.39 pJ/bit at ss and 23.89 pJ/bit at ff. The gate keepers
+take about 9 mW of the driver's share. The logic and the
 zcal level are not included.
 
 Layout
@@ -490,17 +491,19 @@ the RLGC equations, written by ``python3 bench/channel.py --plot``.
 
 .. image:: plots/eye_tt.png
 
-Far-end eye of the transistor lane at tt (T), written by ``make lane``, which
-printed the sign-off run's figures.
+Far-end eye of the transistor lane at tt (T), written by ``make lane`` on the
+previous release's netlists (before the channel, trim-leg and gate-keeper
+changes), and not drawn again for this release.
 
 .. image:: plots/bathtub_tt.png
 
-Bathtub of the link model at tt (M), written by ``make lane``.
+Bathtub of the link model at tt (M), written by ``make lane`` on the same
+earlier netlists.
 
 .. image:: plots/training_tt.png
 
 Calibration codes at tt from the logic in Icarus on the calibration model,
-written by ``make lane``.
+written by ``make lane`` on the same earlier netlists.
 
 .. image:: plots/final_mux.png
 

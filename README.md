@@ -43,45 +43,49 @@ on the calibration model of its own corner and sample.
 |---|---|---|---|---|
 | PRBS7 errors at the far end, transistors | 0 | 0 | 0 | 0 |
 | bits compared | 129 | 129 | 129 | at least 127 |
-| eye height, transistors and model | 373.7, 363.0 mV | 308.8, 321.5 mV | 403.1, 388.9 mV | at least 80 mV |
-| eye width, transistors and model | 0.854, 0.835 UI | 0.808, 0.794 UI | 0.834, 0.844 UI | at least 0.6 UI |
-| model error against the transistors, height and width | 2.9, 2.3% | 4.1, 1.8% | 3.5, 1.1% | at most 20% |
-| model BER estimate (decades below 1) and width at 1e-12 | 169.2, 0.660 UI | 129.3, 0.635 UI | 169.0, 0.625 UI | stretch: at least 12 decades |
-| far-end crossing skew, rising less falling, transistors | -10.7 ps | -2.0 ps | -14.2 ps | |
-| energy, transistors | 18.78 pJ/bit | | | at most 28 pJ/bit at tt |
-| duty at the final mux clock pins in the lane, clk and clkb | 49.84, 49.76% | 49.91, 50.27% | 49.68, 49.19% | 47 to 53% (the one further from 50%) |
-| codes found (DCC, pull-up, pull-down) | 71, 27, 27 | 76, 49, 53 | 66, 8, 6 | |
+| eye height, transistors and model | 378.5, 365.6 mV | 324.1, 323.9 mV | 401.6, 392.8 mV | at least 80 mV |
+| eye width, transistors and model | 0.847, 0.826 UI | 0.823, 0.780 UI | 0.849, 0.837 UI | at least 0.6 UI |
+| model error against the transistors, height and width | 3.4, 2.5% | 0.1, 5.2% | 2.2, 1.4% | at most 20% |
+| model BER estimate (decades below 1) and width at 1e-12 | 181.6, 0.640 UI | 137.8, 0.615 UI | 206.7, 0.645 UI | stretch: at least 12 decades |
+| far-end crossing skew, rising less falling, transistors | -13.1 ps | -0.9 ps | -12.4 ps | |
+| energy, transistors | 21.86 pJ/bit | 20.39 pJ/bit | 23.89 pJ/bit | at most 28 pJ/bit at tt |
+| duty at the final mux clock pins in the lane, clk and clkb | 49.96, 49.62% | 49.86, 50.32% | 49.62, 49.21% | 47 to 53% (the one further from 50%) |
+| codes found (DCC, pull-up, pull-down) | 71, 28, 28 | 76, 52, 57 | 66, 9, 6 | |
 | even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 1.001 UI, 2.6 ps, 11.1 ps | 0.994 UI, 3.7 ps, 17.6 ps | 1.005 UI, 2.4 ps, 7.6 ps | |
-| lane CPU time, transient and model block runs | 372 s, 305 s | 388 s, 351 s | 603 s, 318 s | the plan's 600 s at tt |
-| output impedance after calibration, pull-up and pull-down | 49.47, 50.31 ohm | 49.46, 49.38 ohm | 50.13, 50.32 ohm | 45 to 55 ohm |
-| the same over five mismatch samples | 49.52 to 50.02, 49.30 to 50.74 ohm | | | 45 to 55 ohm |
-| differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 14.48 dB | 13.27 dB | 15.38 dB | at least 12 dB |
-| de-emphasis at Npost 13, at Npost 0, largest step | 9.09, 0.00, 1.16 dB | 9.07, 0.00, 1.16 dB | 9.09, 0.00, 1.16 dB | at least 8, at most 0.2, at most 1.5 dB |
+| lane CPU time, transient and model block runs | 584 s, 418 s | 529 s, 405 s | 930 s, 441 s | the plan's 600 s at tt |
+| output impedance after calibration, pull-up and pull-down | 49.22, 50.43 ohm | 49.50, 49.01 ohm | 50.21, 50.07 ohm | 45 to 55 ohm |
+| the same over five mismatch samples | 49.00 to 50.04, 49.28 to 50.63 ohm | | | 45 to 55 ohm |
+| differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 13.72 dB | 12.84 dB | not measured in that run; make driver read 14.91 dB at the nearest codes | at least 12 dB |
+| de-emphasis at Npost 13, at Npost 0, largest step | 9.10, 0.00, 1.16 dB | 9.07, 0.00, 1.16 dB | not measured in that run; make driver read 9.10, 0.00, 1.16 dB | at least 8, at most 0.2, at most 1.5 dB |
 | duty at clk after correction, 40, 50 and 60% bench clock | 50.28, 50.20, 49.85% | 50.32, 50.15, 49.86% | 49.73, 49.83, 49.44% | 47 to 53% |
 | the same over five mismatch samples, 40 and 60% | 50.12 to 50.42, 49.58 to 49.94% | | | 47 to 53% |
 | logic bench failures, cases, unknown outputs after reset | 0, 12, 0 | | | 0, at least 4, 0 |
+| logic through OpenROAD: worst setup and hold slack, routing violations | 1.30, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
 
-Every figure comes from the sign-off run of a clean-clone `.ci/run` of this
-release (`signoff run signoff/lane.toml`), which ran the lane, model, zcal,
-driver, dcc and logic benches side by side on 8 cores. Transistor figures are
+Every figure comes from the sign-off run (`signoff run signoff/lane.toml`)
+of a clean-clone `.ci/run` of 93f4413, which ran the lane, model, zcal,
+driver, dcc, logic and flow benches side by side on 8 cores. That run failed:
+its driver bench at ff ran past the bench's limit of 10 minutes, since the
+gate keepers made the de-emphasis operating points about four times slower,
+so the ff driver rows were not measured there and the limit is now 30
+minutes. Transistor figures are
 the transistor lane's and model figures the link model's, both from the lane
-bench at each corner. The model bench printed the same model figures. At tt
-the lane's 78.4 ns transient took 5,372 time points and 27,756 Newton
-iterations, and at ff 6,397 and 48,208. The CPU times are those of the last
-of three clean-clone runs, and the other two took up to a quarter more on a
-slower machine. Of the 47.0 mW at tt, the driver with
-its selects and predrivers draws 40.3 mW, the tree and retimer 1.7, the clock
-buffers 1.1, the dividers 1.0 and dcc_adj with the duty detector's comparator
-2.9. `make lane` wrote doc/plots/eye_tt.png, the far-end eye of the lane
-at tt, doc/plots/training_tt.png, the codes of its calibration on the
-model, and doc/plots/bathtub_tt.png, the model's bathtub, with the same
-figures as the clean-clone run. The devices are noiseless in
+bench at each corner. At tt the lane's 78.4 ns transient took 5,420 time
+points and 32,728 Newton iterations, and at ff 6,467 and 56,034, about a
+sixth more than before the gate keepers. Of the 54.7 mW at tt, the driver
+with its selects, predrivers and gate keepers draws 48.0 mW, the tree and
+retimer 1.7, the clock buffers 1.1, the dividers 1.0 and dcc_adj with the
+duty detector's comparator 2.9. doc/plots/eye_tt.png (the far-end eye at
+tt), training_tt.png (the calibration codes on the model) and bathtub_tt.png
+(the model's bathtub) were written by `make lane` on the previous release's
+netlists, before the channel, trim and keeper changes, and were not drawn
+again. The devices are noiseless in
 these transients, and 129 compared bits prove no low error rate. The BER
 figures are the model's estimate with 2 ps rms random jitter, 5 mV rms noise
 and 10 mV sensitivity, Gaussian tails taken far beyond anything a run could
 count.
 
-The model agrees with the transistor lane within 4.1% in height and width at
+The model agrees with the transistor lane within 5.2% in height and width at
 every corner, since its block runs include the lane's own levels. Part of what
 remains is the lane's start: the far end stands at the all-zero level until
 the first data, and the channel's slow tail still pulls the first tens of UI
