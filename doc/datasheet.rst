@@ -276,10 +276,10 @@ zout_pu                 45 to 55 ohm       49.22           49.50         50.21  
 zout_pd                 45 to 55 ohm       50.43           49.01         50.07         zcal       S
 zout_pu_mismatch        45 to 55 ohm       49.00 to 50.04                              zcal       S
 zout_pd_mismatch        45 to 55 ohm       49.28 to 50.63                              zcal       S
-return_loss             at least 12 dB     14.48           13.27         15.38         driver     S
-deemphasis_range        at least 8 dB      9.09            9.07          9.09          driver     S
-deemphasis_zero         at most 0.2 dB     0.00            0.00          0.00          driver     S
-deemphasis_step         at most 1.5 dB     1.16            1.16          1.16          driver     S
+return_loss             at least 12 dB     13.72           12.84         14.91*        driver     S
+deemphasis_range        at least 8 dB      9.10            9.07          9.10*         driver     S
+deemphasis_zero         at most 0.2 dB     0.00            0.00          0.00*         driver     S
+deemphasis_step         at most 1.5 dB     1.16            1.16          1.16*         driver     S
 duty                    47 to 53%          50.28           50.32         49.73         dcc        T
                                            50.20           50.15         49.83
                                            49.85           49.86         49.44
@@ -295,8 +295,10 @@ flow_route_violations   at most 0          0                                    
 bit_balance             47 to 53%          51.30, 48.54    52.38, 47.54  50.48, 49.18  final_mux  X
 ======================  =================  ==============  ============  ============  =========  ====
 
-Eye height and width are read at the far-end pads across the 100 ohm
-receiver. The agreement rows give the model's error in percent of the
+The driver bench at ff ran past its 10-minute limit in the clean-clone run of
+93f4413, so the figures marked * come from ``make driver`` at the nearest codes
+instead of the calibrated ones. The limit is now 30 minutes. Eye height and
+width are read at the far-end pads across the 100 ohm receiver. The agreement rows give the model's error in percent of the
 transistor figure, and ber gives decades below 1. duty gives clk for bench
 clocks of 40, 50 and 60%, and clkb reads 49.43 to 50.45% in the same runs,
 since the loop balances the averages of clk and clkb. duty_mismatch gives the

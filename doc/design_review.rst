@@ -279,8 +279,9 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
        (levels found from the netlists). Fault
        tests/faults/driver_select_order.patch caught on model_eye_width by
        the model bench at every corner in ``signoff run``: on a patched copy
-       the model bench reads 0.273, 0.225 and 0.257 UI at tt, ss and ff.
-       The agreement rows hold model and lane within 4.1% at every corner
+       the model bench read 0.273, 0.225 and 0.257 UI at tt, ss and ff in
+       the previous release's run. The agreement rows hold model and lane
+       within 5.2% at every corner in this release's clean-clone run
        (README, lane benches on the extracted final mux).
    * - R24
      - The DCC model and the dcc bench hung one gate load on ckr where the
@@ -319,8 +320,10 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
      - minor
      - The driver bench reads it at the lane's preset (Npre 1, Npost 12)
        in both steady data states and reports the worse.
-     - Row return_loss at tt, ss and ff: 14.48, 13.27 and 15.38 dB,
-       the same in either steady bit (``signoff run``, schematic).
+     - Row return_loss at tt and ss: 13.72 and 12.84 dB, the same in
+       either steady bit (``signoff run``, schematic); at ff 14.91 dB from
+       ``make driver`` at the nearest codes, since the sign-off run's driver
+       bench at ff ran past its limit.
    * - R27
      - The statistical eye cut random jitter at five sigma while its width
        is read at 1e-12.

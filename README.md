@@ -94,8 +94,9 @@ periods. The planted
 fault tests/faults/driver_select_order.patch wires the 8-unit slice's select
 lines in the order post, main, pre on both pads, so at the lane's preset that
 slice drives the pre-cursor instead of the post-cursor. The model's block
-runs carry the driver level, and in the clean-clone run the model bench read
-an eye of 0.273, 0.225 and 0.257 UI at tt, ss and ff on a patched copy, which
+runs carry the driver level, and in the previous release's clean-clone run
+(before the channel, trim-leg and keeper changes) the model bench read an eye
+of 0.273, 0.225 and 0.257 UI at tt, ss and ff on a patched copy, which
 fails model_eye_width at every corner.
 
 The dcc bench's duty is that of clk, and clkb reads 49.43 to 50.45% over the
