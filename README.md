@@ -302,17 +302,15 @@ bathtub plots. The other targets run one block or a longer sweep:
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
 above run. A whole `.ci/run` on a clean clone with 8 cores and an empty HOME took
-26.4 minutes (1,581 s) on the final code of this release, against an aim of
-30: 2.5 minutes of short tests, 0.3 of the final mux's sign-off (layout, DRC,
-LVS, extraction, its bench and its fault), 15.2 of the lane's sign-off
-benches and 8.4 of its planted faults. Two earlier runs of the release took
-31.5 and 33.7 minutes with the same figures, because the machine ran slower
-(the lane transient at ff took 752 and 759 s of CPU there, against 603 s).
-The lane bench at ff is the longest run. The extraction itself adds about
-3% of CPU (a dcc run at tt, 139 s against 135 s on the schematic). The
-sign-off benches are bound by CPU, and the 19 dcc runs on the lane's
-clock_ffe level are the largest share. The model
-fault reruns the model bench at each corner.
+26.4 to 33.7 minutes on the previous release, against an aim of 30. On this
+release's code (93f4413) the short tests took 4.0 minutes and the lane's
+sign-off benches 31 minutes, longer because the gate keepers raised the lane
+transient's CPU (930 s at ff against 603 s) and the driver bench's
+de-emphasis operating points (the driver bench at ff ran past its limit, so
+that run failed and was stopped before its faults). A whole run of the
+present code is estimated at about 45 minutes and was not complete when this
+was written. The lane bench at ff and the driver bench at ff are the longest
+runs.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
