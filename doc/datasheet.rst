@@ -454,21 +454,9 @@ its only layout check is the router's own violation count.
 Known limitations
 -----------------
 
-The items below are not met and stand in signoff/pending. They are budgets of
-the design plan (Transmitter lane architecture, section Budgets) and targets
-of the project's own tests, not rows of the specification.
-
-ZCAL trim step over mismatch (zcal_trim_step_mismatch)
-   The plan's 1.25% trim step holds at tt, ss and ff, but over mismatch the
-   unit replica's step into code 32 reaches 1.54% (pull-down, seed 1) and
-   1.66% (pull-up, seed 3) at tt, from the minimum-size trim legs. The output
-   impedance stays 49.3 to 50.7 ohm (zcal bench).
-
-ZCAL trim step at the crossings (zcal_trim_step_crossings)
-   ``make crossings`` reads the largest replica step at 1.56% (pull-down,
-   ss_cold) and 1.40% (pull-up, ff_passives_high) against 1.25%, since the
-   res_xhigh_po and res_high_po trim legs have temperature coefficients of
-   opposite sign. The impedance stays 49.0 to 50.8 ohm (doc/runs/crossings.txt).
+The item below is not met and stands in signoff/pending. It is a budget of
+the design plan (Transmitter lane architecture, section Budgets), not a row of
+the specification.
 
 DCC step at ss (dcc_step_ss)
    The largest dcc_adj step at ss with a 50% bench clock is 0.478% (into code
@@ -479,6 +467,10 @@ DCC step at ss (dcc_step_ss)
    64 to 76, and the corrected duty stays 49.9 to 50.4% (doc/runs/trims.txt).
    ``make trims`` fails on this step and stops before its slice_sst part,
    which was run alone.
+   A fixed, always-on unit of the adjustable load on each delay node gave
+   0.447% at ss on a copy of the netlist, but its walks at tt and ff did not
+   finish, so it is not in this release (Design failures, section Duty-cycle
+   loop).
 
 A comparator that reverses on every decision also ends its loop one code from
 mid-scale with the done bit set, which the logic cannot tell from a balance.
