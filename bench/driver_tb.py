@@ -26,7 +26,7 @@ UI = 400e-12
 UNITS = sum(gen_driver.WEIGHTS)
 BITS = gen_driver.BITS
 TAPS = gen_driver.TAPS
-LEAVES = ("tap_split", "slice_sel", "slice_drv", "slice_sst", "pad_esd")
+LEAVES = ("tap_split", "slice_sel", "slice_drv", "gate_keep", "slice_sst", "pad_esd")
 
 # codes nearest 2 kohm a unit at tt, from bench/trim_sst.py
 ZPU_CODE = 29

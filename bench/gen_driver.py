@@ -20,14 +20,6 @@ PAD_WIRE = "80f"
 # other pad's slice of the same weight
 SLICE_WIRE = {"y": 0.6, "gm": 1.5, "keep": 1.5}
 
-# gate keepers, per unit of weight: the p and n pads' switch gates of a slice are
-# cross-coupled so that they cross together whatever the select and splitter edges.
-# The nmos is as wide as the pmos, so the pair crosses low, where each pad's two legs
-# match, and 2.5 times the gate driver's, so the keepers and not the drivers set the
-# crossing
-KEEPER_WN = 3
-KEEPER_WP = 3
-
 # the select inverts, so the p pad's slices take (pre true, main complement, post true)
 # and send main true with pre and post inverted; the n pad takes the opposite polarities
 SIDES = {"p": ("pre_t", "main_c", "post_t", "txp"),
@@ -117,10 +109,11 @@ def text():
             lines.append(f"cw_y{side}{s} y{side}{s} vss {femto(SLICE_WIRE['y'] * weight)}")
             lines.append(f"cw_gm{side}{s} gm{side}{s} vss {femto(SLICE_WIRE['gm'] * weight)}")
 
+    # the keepers make each slice's p and n switch gates cross together, whatever
+    # the select and splitter edges ahead of them
     lines += ["", "* gate keepers and their runs between the pads' slices, about 7 um a unit"]
     for s, weight in enumerate(WEIGHTS):
-        lines.append(f"xkeep_p{s} gmn{s} gmp{s} vdd vss slice_drv n={weight} wn={KEEPER_WN} wp={KEEPER_WP}")
-        lines.append(f"xkeep_n{s} gmp{s} gmn{s} vdd vss slice_drv n={weight} wn={KEEPER_WN} wp={KEEPER_WP}")
+        lines.append(f"xkeep{s} gmp{s} gmn{s} vdd vss gate_keep n={weight}")
     for s, weight in enumerate(WEIGHTS):
         for side in SIDES:
             lines.append(f"cw_keep{side}{s} gm{side}{s} vss {femto(SLICE_WIRE['keep'] * weight)}")

@@ -17,7 +17,7 @@ from model import zcal  # noqa: E402
 
 ROOT = kit.ROOT
 BUILD = ROOT / "build" / "zcal"
-CELLS = ("tap_split", "slice_sel", "slice_drv", "slice_sst", "pad_esd", "cal_sel", "ref_div", "cmp")
+CELLS = ("tap_split", "slice_sel", "slice_drv", "gate_keep", "slice_sst", "pad_esd", "cal_sel", "ref_div", "cmp")
 DCC_MID = 64
 SIGNOFF_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 
