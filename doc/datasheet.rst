@@ -29,7 +29,7 @@ with its own data switch at the rail. Slices on pre or post drive their pad in
 the opposite sense to those on main, so the three-tap FFE is set by the units
 each tap holds (Npre, 40 - Npre - Npost and Npost).
 The switch gates of each slice on the two pads are cross-coupled by a pair of
-keeper inverters (slice_drv cells sized as keepers), so the p and n pads
+keeper inverters (gate_keep), so the p and n pads
 switch together whatever the edges of the select and the tap splitter.
 
 A sequencer in the logic calibrates the duty at the final mux clock pins
@@ -389,7 +389,7 @@ duty-cycle corrector, each on its own supply:
 ======  ===============================================================  ===========
 Supply  Blocks                                                           Power at tt
 ======  ===============================================================  ===========
-vdrv    tap splitters, slice selects, main gate inverters, SST branches  48.0 mW
+vdrv    tap splitters, slices, gate keepers                              48.0 mW
 vtree   tree16, retimer and final muxes                                  1.7 mW
 vclk    clock receiver and ck_split                                      1.1 mW
 vdiv    dividers                                                         1.0 mW
@@ -398,7 +398,8 @@ all     lane                                                             54.7 mW
 ======  ===============================================================  ===========
 
 The same run read 20.39 pJ/bit at ss and 23.89 pJ/bit at ff. The gate keepers
-take about 9 mW of the driver's share. The logic and the
+take about 9 mW of the driver's share (the driver bench at tt on a copy read
+41.2 mW without them and 50.2 mW with them, at Npre 2 and Npost 6). The logic and the
 zcal level are not included.
 
 Layout

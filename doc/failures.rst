@@ -190,7 +190,8 @@ P/N skew from unequal edges in every stage
    The p and n pads run through identical cells driven by opposite edges, so
    every stage's rise and fall difference turns into P/N skew, with its sign
    changing from edge to edge, and a gate offset grows about 1.5 times at
-   the pads. At tt the tap splitter's output stage gave most of the 11.5 ps.
+   the pads (probe runs of the driver bench on a scratch copy). At tt the
+   tap splitter's output stage gave most of the 11.5 ps.
    At ss the select's two-high nmos stack made y fall 183 ps and rise
    123 ps, and the gate driver, output stage and splitter added 20, -10 and
    -14 ps, so the worst edge reached 68 ps. A search over the select, gate
@@ -399,11 +400,14 @@ Trim steps over mismatch and at the crossings
    for pull-up and 16% for pull-down, from longer static code switches
    below weight 8), the legs of weight 8 and up sit 4.4% under binary so
    that each carry steps about 0.65 of a step at tt, and the weight-32 and
-   weight-4 poly are wider against mismatch. The largest step is now 1.09%
-   and 1.07% at seeds 1 and 3, 1.06% at ss_cold and 1.12% at
-   ff_passives_high (zcal bench, schematic). The added poly costs about
-   75 fF a pad and 0.3 to 0.6 dB of return loss (driver bench, impedance
-   part, 14.42 to 13.84 dB at tt), and about 2.5 codes of range.
+   weight-4 poly are wider against mismatch. The largest step is now 1.10%
+   over the five mismatch samples of the clean-clone sign-off run and
+   1.14% at the four crossings (doc/runs/crossings_driver_zcal.txt), both
+   on the schematic. The added poly costs about 75 fF a pad and 0.3 to
+   0.6 dB of return loss (the driver bench's impedance part at the nearest
+   codes on a copy read 14.42 to 13.84 dB at tt; the sign-off run reads
+   13.72 dB at tt and 12.84 dB at ss at the calibrated codes), and about 2.5
+   codes of range.
 
 Duty-cycle loop
 ---------------

@@ -17,7 +17,7 @@ Each pad has seven slices of 22, 8, 4, 2, 2, 1 and 1 units, a unit being
 its weight: a static 3:1 tap select, the main gate inverter, and the SST
 branches with a 6-bit poly trim whose legs each have their own data switch at
 the rail. The switch gates of each slice on the two pads are cross-coupled by
-a pair of keeper inverters, so that the p and n pads switch together.
+a pair of keeper inverters (gate_keep), so that the p and n pads switch together.
 
 ```
  d[15:0] (ck156) ─► tree16: 16:8 ─► 8:4 ─► 4:2 ─► ffe: retimer ─► pre/main/post final_mux
@@ -114,7 +114,7 @@ in a slower one), for a deck of 625 transistors.
 | tree16 (with 16 ck_rx cells as stage clock buffers) | 624 |
 | ffe (retimer and three final muxes) | 120 |
 | clocks (receiver, dcc_adj, splitters, dividers) | 432 |
-| driver (tap splitters, 14 slices, 14 gate keepers) | 720 |
+| driver (tap splitters, 14 slices, 7 gate keeper pairs) | 720 |
 | clock_ffe (clocks, ffe, duty detector and its comparator) | 577 |
 | lane (clock_ffe, tree16 and driver) | 1,921 |
 | zcal (three unit replicas, select, reference, comparator) | 125 |
@@ -255,7 +255,7 @@ alone.
 | detailed-routing violations | 0 |
 | standard cells (of them registers, timing repair buffers) | 1,613 (220, 262) |
 | cell area, utilisation | 14,446 um², 54% |
-| time with two threads | 5.1 minutes, 7.4 CPU minutes |
+| time with two threads (a run before zselb was added) | 5.1 minutes, 7.4 CPU minutes |
 
 The figures come from `signoff sim signoff/lane.toml flow`, and the flow's
 own metrics (6_report.json) gave the same slacks and the cell counts. The
