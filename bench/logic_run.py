@@ -17,6 +17,8 @@ LIMITS = {"dcc": 128, "zpu": 64, "zpd": 64}
 TAPS = ("pre", "main", "post")
 SLICES = 7
 PRESETS = 16
+# reset releases of the logic bench, a quarter ck156 period apart over one ck78 period
+RELEASE_PHASES = 8
 
 STATUS_BITS = ("busy", "dcc_done", "dcc_timeout", "zpu_done", "zpu_timeout",
                "zpd_done", "zpd_timeout", "drv_en")

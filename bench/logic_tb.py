@@ -23,7 +23,7 @@ CASES = ROOT / "tests" / "cases" / "logic"
 
 REASONS_PRINTED = 20
 MAX_PRESETS = 64
-CASE_KEYS = {"about", "presets", "timing", "curves", "restart", "override"}
+CASE_KEYS = {"about", "presets", "timing", "curves", "restart", "override", "release_phase", "held"}
 CASE_LINE = re.compile(r"case_(cycles|failures) = (\d+)")
 FAIL_LINE = re.compile(r"fail \S+: .+")
 RESET_LINE = re.compile(r"reset_(outputs|unknowns) = (\d+)")
@@ -59,6 +59,15 @@ def read_case(folder):
     if not isinstance(restart, bool):
         raise CaseError(f"{folder.name}: restart {restart!r} is not true or false")
     override = read_override(folder.name, settings.get("override"))
+    release_phase = settings.get("release_phase")
+    if release_phase is not None and (isinstance(release_phase, bool) or not isinstance(release_phase, int)
+                                      or not 0 <= release_phase < logic_run.RELEASE_PHASES):
+        raise CaseError(f"{folder.name}: release_phase {release_phase!r} is not 0 to {logic_run.RELEASE_PHASES - 1}")
+    held = settings.get("held")
+    if held is not None and held not in logic_run.LOOPS:
+        raise CaseError(f"{folder.name}: held {held!r} is not one of {', '.join(logic_run.LOOPS)}")
+    if held is not None and override is not None:
+        raise CaseError(f"{folder.name}: held and override together")
     curve_folder = read_curve_folder(folder, settings.get("curves"))
     try:
         timing = logic_run.check_intervals(settings.get("timing", {}))
@@ -67,7 +76,7 @@ def read_case(folder):
         raise CaseError(f"{folder.name}: {error}") from error
     return {"name": folder.name, "folder": curve_folder.resolve(), "about": about,
             "presets": presets, "timing": timing, "curves": curves, "restart": restart,
-            "override": override}
+            "override": override, "release_phase": release_phase, "held": held}
 
 
 def read_override(name, override):
@@ -137,6 +146,10 @@ def run_case(image, case, folder):
     if case["override"]:
         loop = logic_run.LOOPS.index(case["override"]["loop"])
         arguments += [f"+override={loop}", f"+forced={case['override']['code']}"]
+    if case["release_phase"] is not None:
+        arguments.append(f"+release_phase={case['release_phase']}")
+    if case["held"]:
+        arguments.append(f"+held={logic_run.LOOPS.index(case['held'])}")
     if case["presets"]:
         presets = folder / "presets.mem"
         presets.write_text("".join(f"{index:x}\n" for index in case["presets"]))

@@ -93,6 +93,15 @@ def shared_cases():
             f"tt nominal curves, {loop} forced to {code} after its search's first step: "
             "the search ends without a time-out and the later steps go on",
             None, {"curves": "nominal", "override": {"loop": loop, "code": code}})
+    for phase in range(logic_run.RELEASE_PHASES):
+        cases[f"reset_phase_{phase}"] = (
+            f"tt nominal curves, rst_n released {1.6 * phase:.1f} ns after a ck78 rising edge: "
+            "every loop runs and converges", None, {"curves": "nominal", "release_phase": phase})
+    for loop in logic_run.LOOPS:
+        cases[f"held_{loop}"] = (
+            f"tt nominal curves, the {loop} search misses its launch edge: its loop times out "
+            "to mid-scale within a few cycles and the sequence goes on",
+            None, {"curves": "nominal", "held": loop})
     return cases
 
 

@@ -34,9 +34,14 @@ module sequencer (
     logic [7:0] waited;
     logic       decide;
     logic       skip;
+    logic       searching;
+    logic       seen;
+    logic [$clog2(START_WAIT + 1)-1:0] unseen;
+    logic       missed;
     logic       finished;
     logic       restart;
     logic [RESTART_HOLD-1:0] pending;
+    logic [2:0] lost;
 
     logic [6:0] dcc_found;
     logic [5:0] zpu_found;
@@ -54,8 +59,15 @@ module sequencer (
     end
 
     assign skip = step != STEP_DONE && override[step];
-    assign finished = (step == STEP_DCC && !dcc_busy) || (step == STEP_ZPU && !zpu_busy)
-                      || (step == STEP_ZPD && !zpd_busy);
+    assign searching = (step == STEP_DCC && dcc_busy) || (step == STEP_ZPU && zpu_busy)
+                       || (step == STEP_ZPD && zpd_busy);
+
+    // a step ends once its search has been busy and is no longer, so a search that
+    // missed its launch (one still in reset, say) cannot end it at once; the watchdog
+    // ends such a step instead
+    assign finished = seen && !searching;
+    assign missed = !launch && step != STEP_DONE && !seen && !searching
+                    && unseen == START_WAIT - 1;
 
     assign decide = !launch && step != STEP_DONE && waited >= interval - 8'd1;
     assign busy = step != STEP_DONE || start || pending != '0;
@@ -77,14 +89,22 @@ module sequencer (
             launch <= 1'b1;
             waited <= '0;
             zsel <= 1'b0;
+            seen <= 1'b0;
+            unseen <= '0;
+            lost <= '0;
         end else begin
             zsel <= step == STEP_ZPD;
             if (restart) begin
                 step <= STEP_DCC;
                 launch <= 1'b1;
                 waited <= '0;
+                seen <= 1'b0;
+                unseen <= '0;
+                lost <= '0;
             end else if (launch) begin
                 waited <= '0;
+                seen <= 1'b0;
+                unseen <= '0;
                 if (skip) begin
                     step <= step_t'(step + 2'd1);
                     launch <= step != STEP_ZPD;
@@ -93,7 +113,12 @@ module sequencer (
                 end
             end else if (step != STEP_DONE) begin
                 waited <= decide ? 8'd0 : waited + 8'd1;
-                if (finished || skip) begin
+                seen <= seen || searching;
+                if (!seen && !searching)
+                    unseen <= unseen + 1'b1;
+                if (missed)
+                    lost[step] <= 1'b1;
+                if (finished || skip || missed) begin
                     step <= step_t'(step + 2'd1);
                     launch <= step != STEP_ZPD;
                 end
@@ -103,14 +128,14 @@ module sequencer (
 
     // searches; an override set during a search ends it
     search #(.WIDTH(7), .LIMIT(128)) dcc_search (
-        .ck(ck), .rst_n(rst_n), .clear(restart),
+        .ck(ck), .rst_n(rst_n), .clear(restart || (missed && step == STEP_DCC)),
         .start(launch && step == STEP_DCC && !skip), .stop(!launch && skip && step == STEP_DCC),
         .decide(decide && step == STEP_DCC), .step_down(cmp_dcc),
         .code(dcc_found), .busy(dcc_busy), .done(dcc_done), .timeout(dcc_timeout)
     );
 
     search #(.WIDTH(6), .LIMIT(64)) zpu_search (
-        .ck(ck), .rst_n(rst_n), .clear(restart),
+        .ck(ck), .rst_n(rst_n), .clear(restart || (missed && step == STEP_ZPU)),
         .start(launch && step == STEP_ZPU && !skip), .stop(!launch && skip && step == STEP_ZPU),
         .decide(decide && step == STEP_ZPU), .step_down(cmp_zcal),
         .code(zpu_found), .busy(zpu_busy), .done(zpu_done), .timeout(zpu_timeout)
@@ -118,7 +143,7 @@ module sequencer (
 
     // a high comparator in the pull-down step asks for a higher code
     search #(.WIDTH(6), .LIMIT(64)) zpd_search (
-        .ck(ck), .rst_n(rst_n), .clear(restart),
+        .ck(ck), .rst_n(rst_n), .clear(restart || (missed && step == STEP_ZPD)),
         .start(launch && step == STEP_ZPD && !skip), .stop(!launch && skip && step == STEP_ZPD),
         .decide(decide && step == STEP_ZPD), .step_down(!cmp_zcal),
         .code(zpd_found), .busy(zpd_busy), .done(zpd_done), .timeout(zpd_timeout)
@@ -127,6 +152,7 @@ module sequencer (
     assign dcc_code = override[STEP_DCC] ? dcc_forced : dcc_found;
     assign zpu_code = override[STEP_ZPU] ? zpu_forced : zpu_found;
     assign zpd_code = override[STEP_ZPD] ? zpd_forced : zpd_found;
-    assign status = {zpd_timeout, zpd_done, zpu_timeout, zpu_done, dcc_timeout, dcc_done};
+    assign status = {zpd_timeout || lost[STEP_ZPD], zpd_done, zpu_timeout || lost[STEP_ZPU], zpu_done,
+                     dcc_timeout || lost[STEP_DCC], dcc_done};
 
 endmodule

@@ -39,10 +39,15 @@ module tx_logic (
     logic        zcal_decision;
     logic        dcc_decision;
     logic [31:0] prbs_word;
+    logic        rst78_n;
+    logic        rst156_n;
 
-    // rst_n is released while the dividers still hold ck78, so it needs no synchroniser
+    // rst_n is asynchronous to both clocks: asserted at once, released through two flops
+    sync2 reset78 (.ck(ck78), .rst_n(rst_n), .in(1'b1), .out(rst78_n));
+    sync2 reset156 (.ck(ck156), .rst_n(rst_n), .in(1'b1), .out(rst156_n));
+
     registers regs (
-        .ck(ck78), .rst_n(rst_n),
+        .ck(ck78), .rst_n(rst78_n),
         .addr(bus_addr), .wdata(bus_wdata), .we(bus_we), .rdata(bus_rdata),
         .start(start), .start_write(start_write),
         .drv_enable(drv_enable), .prbs_enable(prbs_enable), .preset(preset), .override(override),
@@ -53,11 +58,11 @@ module tx_logic (
     );
 
     // comparator outputs
-    sync2 zcal_sync (.ck(ck78), .rst_n(rst_n), .in(cmp_zcal), .out(zcal_decision));
-    sync2 dcc_sync (.ck(ck78), .rst_n(rst_n), .in(cmp_dcc), .out(dcc_decision));
+    sync2 zcal_sync (.ck(ck78), .rst_n(rst78_n), .in(cmp_zcal), .out(zcal_decision));
+    sync2 dcc_sync (.ck(ck78), .rst_n(rst78_n), .in(cmp_dcc), .out(dcc_decision));
 
     sequencer seq (
-        .ck(ck78), .rst_n(rst_n), .start(start), .override(override),
+        .ck(ck78), .rst_n(rst78_n), .start(start), .override(override),
         .dcc_forced(dcc_forced), .zpu_forced(zpu_forced), .zpd_forced(zpd_forced),
         .zcal_interval(zcal_interval), .dcc_interval(dcc_interval),
         .cmp_zcal(zcal_decision), .cmp_dcc(dcc_decision),
@@ -71,22 +76,22 @@ module tx_logic (
     assign zpd = zpd_code;
     assign dcc = dcc_code;
 
-    always_ff @(posedge ck78 or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge ck78 or negedge rst78_n) begin
+        if (!rst78_n)
             drv_en <= 1'b0;
         else
             drv_en <= drv_enable && !busy && !start_write;
     end
 
     // data path
-    prbs7 prbs (.ck(ck78), .rst_n(rst_n), .enable(drv_en && prbs_enable), .word(prbs_word));
+    prbs7 prbs (.ck(ck78), .rst_n(rst78_n), .enable(drv_en && prbs_enable), .word(prbs_word));
 
     gearbox split (
-        .ck78(ck78), .ck156(ck156), .rst_n(rst_n),
+        .ck78(ck78), .ck156(ck156), .rst78_n(rst78_n), .rst156_n(rst156_n),
         .word(drv_en ? (prbs_enable ? prbs_word : word) : 32'd0),
         .d(d)
     );
 
-    ffe_presets presets (.ck(ck78), .rst_n(rst_n), .index(preset), .sel(sel), .selb(selb));
+    ffe_presets presets (.ck(ck78), .rst_n(rst78_n), .index(preset), .sel(sel), .selb(selb));
 
 endmodule

@@ -313,13 +313,17 @@ def synthetic_cases(root, bus_cases=False):
         shared_case(root, "restart", "restart = true\n")
         for loop, code in (("dcc", 100), ("zpu", 10), ("zpd", 50)):
             shared_case(root, f"override_{loop}", f'override = {{loop = "{loop}", code = {code}}}\n')
+        for phase in (0, 3, 5, 7):
+            shared_case(root, f"reset_phase_{phase}", f"release_phase = {phase}\n")
+        for loop in logic_run.LOOPS:
+            shared_case(root, f"held_{loop}", f'held = "{loop}"\n')
     return root
 
 
 def test_logic_bench_passes_synthetic_cases():
     cases = synthetic_cases(BUILD / "cases", bus_cases=True)
     figures = logic_tb.run(cases, BUILD / "bench")
-    assert figures == {"failures": 0, "cases": 8, "reset_unknowns": 0}
+    assert figures == {"failures": 0, "cases": 15, "reset_unknowns": 0}
 
 
 def bench_on_changed_rtl(name, source, changes):
@@ -346,8 +350,9 @@ def bench_on_changed_rtl(name, source, changes):
 
 
 OVERRIDES = {"override_dcc", "override_zpu", "override_zpd"}
+HELD = {"held_dcc", "held_zpu", "held_zpd"}
 NO_STOP = (".stop(!launch && skip && step ==", ".stop(1'b0 && step ==")
-NO_SKIP = ("if (finished || skip)", "if (finished)")
+NO_SKIP = ("if (finished || skip || missed)", "if (finished || missed)")
 
 
 # each change undoes one part of the restart and override fixes
@@ -361,6 +366,10 @@ NO_SKIP = ("if (finished || skip)", "if (finished)")
      r"code first moved at cycle \d+, \w+ override|zsel high at cycle \d+ outside"),
     ("running", "sequencer.sv", [NO_STOP, NO_SKIP], OVERRIDES,
      r"overridden during its search, but done \d time-out 1|zsel high at cycle \d+ outside"),
+    ("unseen", "sequencer.sv", [("assign finished = seen && !searching;", "assign finished = !searching;")],
+     HELD, r"missed its start, but done 0 time-out 0|zsel high at cycle \d+ outside"),
+    ("no_watchdog", "sequencer.sv", [("&& unseen == START_WAIT - 1;", "&& 1'b0;")], HELD,
+     r"sequence did not complete within \d+ cycles"),
 ])
 def test_logic_bench_sees_each_restart_and_override_fix_undone(name, source, changes, cases, reason):
     failed = bench_on_changed_rtl(f"undone_{name}", source, changes)
@@ -377,6 +386,12 @@ def test_logic_bench_sees_each_restart_and_override_fix_undone(name, source, cha
     ('curves = "nominal"\noverride = {loop = "zpu", code = 64}\n', "outside 0 to 63"),
     ('curves = "nominal"\noverride = {loop = "zpu"}\n', "is not"),
     ('curves = "../nominal"\n', "not another case"),
+    ('curves = "nominal"\nrelease_phase = 8\n', "is not 0 to 7"),
+    ('curves = "nominal"\nrelease_phase = -1\n', "is not 0 to 7"),
+    ('curves = "nominal"\nrelease_phase = true\n', "is not 0 to 7"),
+    ('curves = "nominal"\nrelease_phase = "2"\n', "is not 0 to 7"),
+    ('curves = "nominal"\nheld = "ffe"\n', "is not one of"),
+    ('curves = "nominal"\nheld = "zpu"\noverride = {loop = "zpu", code = 10}\n', "held and override"),
 ])
 def test_case_reader_checks_bus_settings(tmp_path, settings, message):
     cases = synthetic_cases(tmp_path / "cases", bus_cases=True)
@@ -395,7 +410,8 @@ def test_case_reader_checks_bus_settings(tmp_path, settings, message):
 
 def test_bus_cases_are_as_model_cases_writes_them():
     shared = model_cases.shared_cases()
-    assert set(shared) == {"recalibration", "override_dcc", "override_zpu", "override_zpd"}
+    phases = {f"reset_phase_{phase}" for phase in range(logic_run.RELEASE_PHASES)}
+    assert set(shared) == {"recalibration", "override_dcc", "override_zpu", "override_zpd"} | phases | HELD
     for name, (about, curves, settings) in shared.items():
         folder = model_cases.CASES / name
         assert curves is None and not list(folder.glob("*.mem")), name

@@ -32,10 +32,13 @@ always @(posedge ck78) if (rst_n) cycle <= cycle + 1;
 
 tx_logic dut (.*);
 
+// the logic leaves reset on the second ck78 rising edge after rst_n rises, and
+// takes bus writes from then on
 task automatic reset_logic();
     #1 rst_n = 1'b0;
     repeat (3) @(negedge ck78);
     rst_n = 1'b1;
+    repeat (2) @(negedge ck78);
 endtask
 
 task automatic bus_write(input logic [3:0] addr, input logic [31:0] data);

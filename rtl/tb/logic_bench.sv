@@ -37,6 +37,8 @@ module logic_bench;
     bit    restart = 0;
     int    override_loop = -1;
     int    forced = 0;
+    int    release_phase = -1;
+    int    held_loop = -1;
 
     // events seen by the monitors, cycle numbers, -1 until seen
     int    ended [0:2] = '{-1, -1, -1};
@@ -52,6 +54,7 @@ module logic_bench;
     int    restart_cycle = -1;
     int    override_cycle = -1;
     int    release_cycle = -1;
+    int    held_at = -1;
     bit    clearing = 0;
     bit    moved;
     real   data_until = 0.0;
@@ -100,6 +103,38 @@ module logic_bench;
             end
         end
     endtask
+
+    // rst_n released phase quarter ck156 periods after a ck78 rising edge; phase 0
+    // releases it in the same time step as the edge
+    task automatic reset_at_phase(input int phase);
+        #1 rst_n = 1'b0;
+        repeat (3) @(negedge ck78);
+        @(posedge ck78);
+        #(1.6 * phase);
+
+        // the monitors run from the first falling edge after the release
+        code_before = '{int'(dcc), int'(zpu_code), int'(zpd)};
+        rst_n = 1'b1;
+        repeat (3) @(negedge ck78);
+    endtask
+
+    // a search that misses its launch edge, as one whose reset were released an edge
+    // after the sequencer's would; the testbench forces its start input low over that edge
+    always @(negedge ck78) if (held_loop >= 0 && held_at < 0 && dut.rst78_n && dut.seq.launch
+                               && int'(dut.seq.step) == held_loop) begin
+        held_at = cycle;
+        case (held_loop)
+            0: force dut.seq.dcc_search.start = 1'b0;
+            1: force dut.seq.zpu_search.start = 1'b0;
+            default: force dut.seq.zpd_search.start = 1'b0;
+        endcase
+        @(negedge ck78);
+        case (held_loop)
+            0: release dut.seq.dcc_search.start;
+            1: release dut.seq.zpu_search.start;
+            default: release dut.seq.zpd_search.start;
+        endcase
+    end
 
     // bus_rdata holds the register addressed at the last edge
     always @(posedge ck78) read_addr <= bus_addr;
@@ -233,6 +268,25 @@ module logic_bench;
         end
     endtask
 
+    // a loop whose search missed its start ends by the watchdog with a time-out at
+    // mid-scale, and the sequence goes on
+    task automatic check_held(input int loop, input logic [31:0] status, input int code);
+        if (held_at < 0) begin
+            fail($sformatf("%s search was never launched", name[loop]));
+            return;
+        end
+        if (status[1 + 2 * loop] || !status[2 + 2 * loop])
+            fail($sformatf("%s missed its start, but done %b time-out %b", name[loop],
+                           status[1 + 2 * loop], status[2 + 2 * loop]));
+        if (code != mid[loop])
+            fail($sformatf("%s code %0d after a missed start, not mid-scale", name[loop], code));
+        if (changes[loop] != 0)
+            fail($sformatf("%s code moved %0d times with no search", name[loop], changes[loop]));
+        if (ended[loop] < 0 || ended[loop] - held_at > START_WAIT + 3)
+            fail($sformatf("%s step ended at cycle %0d, launched at cycle %0d", name[loop],
+                           ended[loop], held_at));
+    endtask
+
     task automatic check_forced(input int loop, input logic [31:0] status, input int code);
         if (status[1 + 2 * loop] || status[2 + 2 * loop])
             fail($sformatf("%s overridden during its search, but done %b time-out %b", name[loop],
@@ -324,6 +378,8 @@ module logic_bench;
             for (int loop = 0; loop < 3; loop++)
                 if (loop == override_loop)
                     check_forced(loop, status, code_now[loop]);
+                else if (loop == held_loop)
+                    check_held(loop, status, code_now[loop]);
                 else
                     check_loop(loop, loop == 2 ? code_now[1] : 0, status, code_now[loop]);
 
@@ -358,6 +414,11 @@ module logic_bench;
             if (override_loop < 0 || override_loop > 2) $fatal(1, "+override is not a loop");
             if (!$value$plusargs("forced=%d", forced)) $fatal(1, "no +forced code");
         end
+        if ($value$plusargs("release_phase=%d", release_phase)
+            && (release_phase < 0 || release_phase > 7))
+            $fatal(1, "+release_phase is not 0 to 7");
+        if ($value$plusargs("held=%d", held_loop) && (held_loop < 0 || held_loop > 2))
+            $fatal(1, "+held is not a loop");
         if ($value$plusargs("presets=%s", preset_file)) begin
             if (!$value$plusargs("preset_count=%d", preset_count)) $fatal(1, "no +preset_count");
             $readmemh(preset_file, presets, 0, preset_count - 1);
@@ -371,8 +432,12 @@ module logic_bench;
         if (interval[1] < 4) interval[1] = 4;
         interval[2] = interval[1];
 
-        reset_logic();
-        code_before = '{int'(dcc), int'(zpu_code), int'(zpd)};
+        if (release_phase >= 0) begin
+            reset_at_phase(release_phase);
+        end else begin
+            reset_logic();
+            code_before = '{int'(dcc), int'(zpu_code), int'(zpd)};
+        end
         if (dcc_interval != 0 || zcal_interval != 0) begin
             bus_write(TIMING, {16'd0, 8'(interval[0]), 8'(interval[1])});
             bus_write(CTRL, 32'b0011);
