@@ -19,4 +19,7 @@ export TNS_END_PERCENT = 100
 # input budgets move to the built tree before timing repair
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT)/flow/post_cts.tcl
+export POST_FINAL_REPORT_TCL = $(PROJECT)/flow/report.tcl
 export LOGIC_SDC = $(SDC_FILE)
+# d's window, read by the constraints and the lane's benches
+export D_WINDOW = $(PROJECT)/flow/d_window.tcl
