@@ -19,6 +19,9 @@ TT_CODE = 68
 DIVIDED = ["ck625", "ck312", "ck156", "ck78"]
 # the lane's bench clock rises from the operating point
 CLOCK_START = 0.0
+# the words only load the tree, so every corner takes the first ck156 edge of the edge
+# run at tt rather than a run of its own
+WORD_EDGE = 4.51e-9
 
 # the clock path with the lane's loads: clock_ffe as the lane instances it, the driver's
 # tap buffers on the tap lines, and with tree the serialiser tree on the divided clocks
@@ -74,25 +77,28 @@ def code_sources(schedule, vdd):
     return lines
 
 
-def lane_sources(vdd, duty, words=None):
-    """The lane's bench clock at duty, its divider reset and, given words, its word lines."""
+def lane_sources(vdd, duty, words=None, arrival=None):
+    """The lane's bench clock at duty, its divider reset and, given words, its word lines,
+    changing arrival after each ck156 rising edge."""
     if sources.PERIOD != PERIOD or sources.EDGE != EDGE:
         raise RuntimeError(f"the lane's clock is {sources.PERIOD} s with {sources.EDGE} s edges, "
                            f"not {PERIOD} and {EDGE}")
     if words is None:
         return sources.bench_clock(vdd, duty) + sources.divider_reset(vdd)
-    return sources.serialiser_sources(vdd, words, duty)
+    if arrival is None:
+        raise ValueError("word lines need an arrival")
+    return sources.serialiser_sources(vdd, words, WORD_EDGE, arrival, duty)
 
 
-def path_lines(vdd, duty, schedule, words=None):
+def path_lines(vdd, duty, schedule, words=None, arrival=None):
     """Sources and instances of a clock path deck: the lane's supplies and sources with the
     bench clock at duty, the code lines on a schedule of (time, code), clock_ffe, the tap
-    buffers and, given words, tree16 on the lane's word lines."""
+    buffers and, given words, tree16 on the lane's word lines at arrival."""
     if not 0.3 <= duty <= 0.7:
         raise ValueError(f"duty {duty} out of bench range")
     lines = ["* supplies"] + [f"{supply} {supply} 0 {vdd}" for supply in SUPPLIES] + ["vss vss 0 0"]
     lines += ["", "* bench sources as in the lane"]
-    lines += lane_sources(vdd, duty, words)
+    lines += lane_sources(vdd, duty, words, arrival)
     lines += ["", "* dcc code lines"] + code_sources(schedule, vdd)
     lines += ["", "* clock path, retimer, final muxes, duty detector and its comparator"] + CORE
     lines += ["", "* tap line loads"] + TAP_LOADS
@@ -117,7 +123,7 @@ def deck(corner, duty, schedule, stop, signals=None, start=None, max_step=2e-12)
     lines = [f"* clock path bench {corner}", header]
     lines += [f".include {ROOT}/spice/{cell}.spice" for cell in leaves(tree=True)]
     lines += kit.level_includes(*levels(tree=True))
-    lines += [""] + path_lines(vdd, duty, schedule, words)
+    lines += [""] + path_lines(vdd, duty, schedule, words, sources.arrival(c["process"]))
     vectors = " ".join(f"v({node(s)})" for s in signals)
     lines += ["", f".tran 1p {stop:.4e} {start:.4e} {max_step:.1e}",
               ".control", "set num_threads=1", "run",

@@ -34,13 +34,15 @@ PERIOD = 2 * UI
 # the final mux clock pins, inside the lane's clock_ffe level
 CLOCK_PINS = {"clk": "xlane.xcore.clk", "clkb": "xlane.xcore.clkb"}
 SUPPLIES = ["vdrv", "vtree", "vclk", "vdiv", "vdcc"]
+# ck156 and the two word lines that change most often in the lane's 13 words
+WORD_PROBES = ["ck156", "d0", "d8"]
 
 
 def code_bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def deck(env, words, stop, codes, taps):
+def deck(env, words, stop, codes, taps, edge, arrival):
     vdd = float(env["SIGNOFF_VDD"])
     lines = ["* transmitter lane, PRBS7 through pads and channel",
              f".include {env['SIGNOFF_HEADER']}",
@@ -55,7 +57,7 @@ def deck(env, words, stop, codes, taps):
     # so the far-end pads' supply carries a load, standing for the receiver's own
     lines += [f"vfar vfar 0 {vdd}", "rfar vfar 0 1k", "vss vss 0 0"]
 
-    lines += [""] + sources.serialiser_sources(vdd, words) + [""]
+    lines += [""] + sources.serialiser_sources(vdd, words, edge, arrival) + [""]
 
     # static code and select lines sit on their block's rail, as the logic sends them
     rails = link_tb.static_lines(taps, codes["zpu"], codes["zpd"])
@@ -75,17 +77,19 @@ def deck(env, words, stop, codes, taps):
 
     saved = " ".join(f"i(v{s})" for s in SUPPLIES)
     clocks = " ".join(f"v({node})" for node in CLOCK_PINS.values())
+    probed = " ".join(f"v({node})" for node in WORD_PROBES)
     # trapezoidal integration took about 19 Newton iterations a point on the
     # whole lane and gear takes 4; the step limit, not the error control, set
     # the step at 5 ps, so it is raised to 20 ps
     lines += ["", kit.TRAN_OPTIONS,
               ".control", "set num_threads=1",
-              f"save v(rxp) v(rxn) v(txp) v(txn) {saved} {clocks}",
+              f"save v(rxp) v(rxn) v(txp) v(txn) {saved} {clocks} {probed}",
               f"tran 2p {stop} 0 20p",
               "rusage all",
               "wrdata eye.txt v(rxp)-v(rxn)",
               f"wrdata supply.txt {saved}",
               f"wrdata clocks.txt {clocks}",
+              f"wrdata words.txt {probed}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -105,11 +109,12 @@ def first_data_ui(time, diff, start):
     return (start - time[moved[0]]) / UI
 
 
-def link_model(folder, env, codes, taps):
+def link_model(folder, env, codes, taps, edge, arrival):
     """Link model at the signoff run's corner: its PRBS7 eye and statistical eye."""
     lines, vdd = kit.model_lines(None, env=env)
     before = kit.thread_cpu()
-    blocks, timing_cpu = link_tb.measure_link(folder / "link", lines, vdd, taps, codes)
+    blocks, timing_cpu = link_tb.measure_link(folder / "link", lines, vdd, taps, codes,
+                                              edge, arrival)
     cpu = kit.thread_cpu() - before + timing_cpu
     eye = link.prbs_eye(blocks, PRBS_SEED, WINDOW_UI)
     phases, log_ber = link.statistical_eye(blocks)
@@ -142,7 +147,8 @@ def main(argv=None):
                         help="stop after the link model, as the model bench")
     args = parser.parse_args(argv)
     env = os.environ
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                                 "SIGNOFF_PROCESS")
                if not env.get(name)]
     if missing:
         sys.exit(f"lane bench: not run by signoff, missing {' '.join(missing)}")
@@ -152,8 +158,14 @@ def main(argv=None):
     words = prbs.words16(prbs.prbs7(16 * WORDS, PRBS_SEED))
     window = (SETTLE, SETTLE + WINDOW_UI * UI)
     stop = window[1] + 2 * UI
+    arrival = sources.arrival(env["SIGNOFF_PROCESS"])
 
-    codes = calibration.find_codes(folder / "calibration", env=env)
+    # the dividers run ahead of dcc_adj, so the edge run needs no code and runs beside
+    # the calibration
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        edge_job = pool.submit(sources.ck156_edge, folder / "edge", env=env)
+        codes = calibration.find_codes(folder / "calibration", env=env)
+        edge = edge_job.result()
     taps = logic_run.preset_selects(folder / "presets")[PRESET]
     print(f"dcc_code = {codes['dcc']}")
     print(f"zpu_code = {codes['zpu']}")
@@ -161,14 +173,16 @@ def main(argv=None):
     print(f"calibration_cycles = {codes['cycles']}")
     print(f"calibration_timeouts = {codes['timeouts']}")
     print("preset = " + str(PRESET))
+    print(f"ck156_edge_ns = {edge * 1e9:.4f}")
     if args.model:
-        link_model(folder, env, codes, taps)
+        link_model(folder, env, codes, taps, edge, arrival)
         return
 
     # the transistor lane needs only the codes, so it runs beside the model's block runs
     with ThreadPoolExecutor(max_workers=1) as pool:
-        lane_run = pool.submit(transistor_lane, deck(env, words, stop, codes, taps), folder)
-        model_eye = link_model(folder, env, codes, taps)
+        lane_run = pool.submit(transistor_lane, deck(env, words, stop, codes, taps, edge, arrival),
+                               folder)
+        model_eye = link_model(folder, env, codes, taps, edge, arrival)
         log, cpu = lane_run.result()
     profile = kit.transient_profile(log)
 
@@ -205,6 +219,16 @@ def main(argv=None):
     print(f"lane_time_points = {profile['accepted']:.0f}")
     print(f"lane_rejected_points = {profile['rejected']:.0f}")
     print(f"lane_newton_iterations = {profile['iterations']:.0f}")
+
+    # the worst of every d0 and d8 change, against the window edge that the corner takes
+    word_time, word_waves = measure.read_wrdata(folder / "words.txt", WORD_PROBES)
+    delay = sources.d_arrival(word_time, word_waves["ck156"],
+                              {name: word_waves[name] for name in WORD_PROBES[1:]}, vdd, arrival)
+    print(f"d_arrival_ns = {delay * 1e9:.4f}")
+    if abs(delay - arrival) > sources.ARRIVAL_TOLERANCE:
+        sys.exit(f"lane bench: d changes {delay * 1e9:.4f} ns after ck156 rises in the lane, "
+                 f"{(delay - arrival) * 1e12:+.1f} ps off the window's {arrival * 1e9:g} ns, "
+                 "so the edge run and the lane disagree")
 
 
 if __name__ == "__main__":

@@ -209,15 +209,19 @@ def steps(folder, model_lines, vdd, taps, zpu, zpd):
     return out
 
 
-def timing_deck(model_lines, vdd, dcc):
-    """Clock path, tree, retimer and final muxes of the lane, with PRBS7 words, and the
-    driver's tap buffers as the tap lines' load."""
+def timing_deck(model_lines, vdd, dcc, edge, arrival):
+    """Clock path, tree, retimer and final muxes of the lane, with PRBS7 words changing
+    arrival after each ck156 rising edge from the first one at edge, and the driver's tap
+    buffers as the tap lines' load."""
     lines = ["* tap line edges from the clock path, tree and final muxes"] + list(model_lines)
     lines += kit.level_includes("clock_ffe", "tree16", "tap_buffers")
     lines += ["", f"vclk vclk 0 {vdd}", f"vdiv vdiv 0 {vdd}", f"vdcc vdcc 0 {vdd}",
               f"vtree vtree 0 {vdd}", f"vdrv vdrv 0 {vdd}", "vss vss 0 0", ""]
     words = prbs.words16(prbs.prbs7(16 * TIMING_WORDS, PRBS_SEED))
-    lines += sources.serialiser_sources(vdd, words)
+    # the edge is the lane's, found under its 20 ps step limit; under this run's 5 ps
+    # limit ck156 rises 20 to 28 ps earlier, so d lands that much later against it,
+    # still far from the 16:8 latches' close
+    lines += sources.serialiser_sources(vdd, words, edge, arrival)
 
     bits = " ".join("vdcc" if (dcc >> b) & 1 else "vss" for b in range(7))
     lines += ["", "* clock path, retimer, final muxes and duty detector, and the tree",
@@ -296,19 +300,20 @@ def edge_offsets(time, clk, lines, vdd, windows=TIMING_WINDOWS, spread=EDGE_SPRE
     return out
 
 
-def timing(folder, model_lines, vdd, dcc):
+def timing(folder, model_lines, vdd, dcc, edge, arrival):
     """Edge offsets of the three tap lines at a DCC code, and the run's CPU seconds."""
     folder = Path(folder)
     before = kit.thread_cpu()
-    kit.run(timing_deck(model_lines, vdd, dcc), folder, "timing")
+    kit.run(timing_deck(model_lines, vdd, dcc, edge, arrival), folder, "timing")
     time, columns = measure.read_wrdata(folder / "timing.txt", ["clk"] + list(TAPS))
     offsets = edge_offsets(time, columns["clk"], {tap: columns[tap] for tap in TAPS}, vdd)
     return offsets, kit.thread_cpu() - before
 
 
-def measure_link(folder, model_lines, vdd, taps, codes):
+def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
     """The link model's transistor figures at one corner: each tap's far-end step at the
-    slice map and ZCAL codes, and the tap lines' edge offsets at the DCC code.
+    slice map and ZCAL codes, and the tap lines' edge offsets at the DCC code, with the
+    words arrival after each ck156 rising edge from the lane's first one at edge.
 
     A falling line is taken to answer with the mirror of its rise. Both pads carry the
     same slices with opposite data, so the differential rise and fall differ only
@@ -322,7 +327,8 @@ def measure_link(folder, model_lines, vdd, taps, codes):
 
     # the timing run shares nothing with the step runs, so it runs beside them
     with ThreadPoolExecutor(max_workers=1) as pool:
-        timed = pool.submit(timing, folder / "timing", model_lines, vdd, codes["dcc"])
+        timed = pool.submit(timing, folder / "timing", model_lines, vdd, codes["dcc"], edge,
+                            arrival)
         responses = steps(folder / "steps", model_lines, vdd, taps, codes["zpu"], codes["zpd"])
         offsets, timing_cpu = timed.result()
     baselines = [responses[tap].baseline for tap in TAPS]

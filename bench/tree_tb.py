@@ -1,29 +1,33 @@
-"""Serialiser tree and FFE retimer at one corner: PRBS7 through tree16 and clock_ffe, with stage margins.
+"""Serialiser tree and FFE retimer at one corner: PRBS7 through tree16 and clock_ffe, with stage margins,
+and the 16:8 input latch's capture of d.
 
-python3 bench/tree_tb.py [CORNER] [--words N]
+python3 bench/tree_tb.py [CORNER] [--words N] [--capture]
 """
 
 import argparse
-import re
 import resource
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import kit, prbs  # noqa: E402
+from bench import kit, measure, prbs, sources  # noqa: E402
 
 ROOT = kit.ROOT
 SPICE = ROOT / "spice"
-STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 UI = 400e-12
 PERIOD = 2 * UI
+WORD_PERIOD = sources.WORD_PERIOD
 # the rising edges into the final stage do not depend on the duty code
 DCC_CODE = 64
-RESET_RELEASE = 3.0e-9
+# the tree deck keeps ngspice's default options, with its 10 ps step as the step limit.
+# ck156 rises 28 ps later at tt under the lane's options and 20 ps limit, so the tree's
+# edge run takes the tree deck's own settings
+TREE_STEP = 10e-12
 
 # nets inside the lane's clock_ffe level
 CLK = "xcore.clk"
@@ -73,26 +77,11 @@ TREE_INCLUDES = parts(TREE_LEVELS)
 RETIMER_INCLUDES = parts(RETIMER_LEVELS)
 
 
-def stdcell(name, folder):
-    """Copy one subckt of the kit's standard cells into the run folder."""
-    text = (kit.pdk_root().parents[2] / STDCELLS).read_text()
-    m = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
-    if not m:
-        raise RuntimeError(f"{name} not found in the kit's standard cells")
-    path = Path(folder) / f"{name}.spice"
-    path.write_text(m.group(0) + "\n")
-    return path.name
-
-
-def clock_inputs(vdd, release=None):
-    """Bench clock and divider reset; without a release the dividers stay in reset."""
-    if release is None:
-        reset = f"vrst rst_src 0 {vdd}"
-    else:
-        reset = f"vrst rst_src 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 60e-12:.4e} 0)"
+def clock_inputs(vdd):
+    """Bench clock, with the dividers held in reset."""
     return f"""vck ck_src 0 pulse(0 {vdd} 0 60p 60p {PERIOD / 2 - 60e-12:.4e} {PERIOD})
 rck ck_src ck_in 50
-{reset}
+vrst rst_src 0 {vdd}
 rrst rst_src rst 200
 """
 
@@ -111,30 +100,6 @@ def tap_buffers():
 
 def includes(names):
     return "\n".join(f".include {SPICE / name}.spice" for name in names)
-
-
-def first_divider_edge(release):
-    """ckr rising edge that starts the dividers after a reset release while ckr is low.
-
-    The synchroniser passes the release on the next ckr rising edge, hands it to the
-    dividers on the falling edge after that, and the dividers rise on the next rising edge.
-    """
-    phase = (release % PERIOD) / PERIOD
-    if not 0.6 <= phase <= 0.9:
-        raise ValueError(f"reset release at {phase:.2f} of a period, not while ckr is low")
-    return (np.floor(release / PERIOD) + 2) * PERIOD
-
-
-def word_sources(vdd, words, first_rise):
-    """PWL data for the 16 flops; each word is held from half a ck156 period before its edge."""
-    period = 16 * UI
-    out = []
-    for i in range(16):
-        values = prbs.word_bits(words, i)
-        out.append(f"vd{i} din{i}_src 0 " + prbs.pwl(values, period, first_rise - period / 2, 50e-12, vdd))
-        out.append(f"rd{i} din{i}_src din{i} 1k")
-        out.append(f"xff{i} ck156 din{i} vss vss vdd vdd d{i} sky130_fd_sc_hd__dfxtp_1")
-    return "\n".join(out) + "\n"
 
 
 def retimer_deck(corner, folder, bits, data_delay=240e-12, offset=CLOCK_PATH):
@@ -236,26 +201,24 @@ def probe_nodes():
     return seen
 
 
-def build_deck(corner, folder, words, release=RESET_RELEASE):
+def build_deck(corner, words, edge, arrival):
+    """The tree deck on the lane's bench clock, divider reset and word lines, the words
+    changing arrival after each ck156 rising edge from the first one at edge."""
     header, c = kit.header(corner)
     vdd = c["vdd"]
-    flop = stdcell("sky130_fd_sc_hd__dfxtp_1", folder)
     bits = prbs.prbs7(16 * words)
-    # ck156 rises about three divider delays after the first ckr edge; the words are
-    # held half a word either side of this estimate, so it need not be exact
-    first_rise = first_divider_edge(release) + 0.8e-9
-    stop = first_rise + words * 16 * UI + 2e-9
+    stop = edge + words * WORD_PERIOD + 2e-9
     nodes = probe_nodes()
+    inputs = sources.bench_clock(vdd) + sources.divider_reset(vdd)
     deck = f"""tree16 and ffe on the lane's clock path, {corner}
 {header}
 {includes(TREE_INCLUDES)}
-.include {flop}
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
-{clock_inputs(vdd, release)}
-{word_sources(vdd, prbs.words16(bits), first_rise)}
+{chr(10).join(inputs)}
+{chr(10).join(sources.word_lines(vdd, prbs.words16(bits), edge, arrival))}
 {core()}
 xtree d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ck156 ck156b ck312 ck312b ck625 ck625b even odd vdd vss tree16
@@ -266,13 +229,12 @@ set wr_singlescale
 set wr_vecnames
 save {" ".join(f"v({n})" for n in nodes)}
 option numdgt=7
-tran 10p {stop:.4e}
+tran {TREE_STEP * 1e12:g}p {stop:.4e}
 wrdata waves.txt {" ".join(f"v({n})" for n in nodes)}
 .endc
 .end
 """
-    return deck, dict(vdd=vdd, bits=bits, nodes=nodes, release=release, stop=stop,
-                      first_rise=first_rise)
+    return deck, dict(vdd=vdd, bits=bits, nodes=nodes, stop=stop, edge=edge, arrival=arrival)
 
 
 def load_waves(path, nodes):
@@ -284,6 +246,9 @@ def load_waves(path, nodes):
     data = np.loadtxt(lines[1:])
     if data.ndim != 2 or data.shape[1] != len(names):
         raise RuntimeError(f"garbled waveform file {path}")
+    # ngspice can write the stop time twice
+    if data[-1, 0] == data[-2, 0]:
+        data = data[:-1]
     out = {"time": data[:, 0]}
     for n in nodes:
         key = f"v({n})"
@@ -458,18 +423,25 @@ def analyse(waves, info, settle):
 
     out["tap_skew"] = max(abs(np.median(select_to_output(clk_edges, edges(tap), UI)) - delay)
                           for tap in ("pre", "post"))
+
+    # every change of d0 and d8 in the run, against the ck156 rising edge before it
+    out["d_arrival"] = sources.d_arrival(t, waves["ck156"], {n: waves[n] for n in ("d0", "d8")},
+                                         info["vdd"], info["arrival"])
     return out
 
 
 SAMPLE_LIMIT = 0.25
 GLITCH_LIMIT = 20e-12
 SKEW_LIMIT = 0.03 * UI
+# d's window is set against the ck156 port, not launched by a slower clock of the tree,
+# and capture() judges it, so the 25% rule holds at the tree's own boundaries alone
+SAMPLED_STAGES = ("8:4", "4:2", "retimer")
 
 
 def misses(res):
     """Figures of one run that miss the plan's limits, as readable lines; empty when all meet."""
     found = []
-    for name, _, _, _, _ in STAGES:
+    for name in SAMPLED_STAGES:
         margin, side = res[f"sample_{name}"]
         if not margin >= SAMPLE_LIMIT:
             found.append(f"{name}: sampled {margin:.3f} of a bit from a transition ({side})")
@@ -487,6 +459,16 @@ def misses(res):
     if (-res["pre_lag"]) % prbs.PERIOD != 1 or res["post_lag"] != 1:
         found.append("taps not one UI apart")
     return found
+
+
+def arrival_misses(res):
+    """A line when d's changes in the tree run stand off the window edge that the run took
+    by more than sources.ARRIVAL_TOLERANCE, as when the edge run and the tree disagree."""
+    off = res["d_arrival"] - res["arrival"]
+    if abs(off) <= sources.ARRIVAL_TOLERANCE:
+        return []
+    return [f"d changes {res['d_arrival'] * 1e9:.4f} ns after ck156 rises, {off * 1e12:+.1f} ps "
+            f"off the window's {res['arrival'] * 1e9:g} ns"]
 
 
 def report(corner, res, cpu):
@@ -507,42 +489,221 @@ def report(corner, res, cpu):
     lines.append(f"post_errors = {res['post_errors']}")
     lines.append(f"prbs_bits = {res['bits']}")
     lines.append(f"prbs_errors = {res['errors']}")
+    lines.append(f"ck156_edge_ns = {res['edge'] * 1e9:.4f}")
+    lines.append(f"d_window_edge_ns = {res['arrival'] * 1e9:g}")
+    lines.append(f"d_arrival_ns = {res['d_arrival'] * 1e9:.4f}  (worst of d0 and d8)")
     lines.append(f"cpu_seconds = {cpu:.0f}")
+    lines.append(f"edge_cpu_seconds = {res['edge_cpu']:.0f}")
     print(f"* {corner}")
     print("\n".join(lines))
-    for line in misses(res):
+    for line in misses(res) + arrival_misses(res):
         print(f"miss: {line}")
 
 
-def simulate(corner, words, folder):
-    """Run the tree deck in a fresh folder; returns (waves, info, CPU seconds)."""
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(corner, words, folder, edge, arrival):
+    """Run the tree deck in its folder; returns (waves, info, CPU seconds)."""
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    deck, info = build_deck(corner, folder, words)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    deck, info = build_deck(corner, words, edge, arrival)
+    before = children_cpu()
     kit.run(deck, folder, "tree_tb")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = children_cpu() - before
     return load_waves(folder / "waves.txt", info["nodes"]), info, cpu
 
 
 def run(corner="tt", words=14, folder=None):
-    folder = folder or ROOT / "build" / "tree" / f"tb_{corner}"
-    waves, info, cpu = simulate(corner, words, folder)
-    res = analyse(waves, info, info["first_rise"] + 3 * 16 * UI)
+    """The tree deck in a fresh folder at the edge run's first ck156 edge at the corner."""
+    folder = Path(folder or ROOT / "build" / "tree" / f"tb_{corner}")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    before = children_cpu()
+    edge = sources.ck156_edge(folder / "edge", corner=corner, options=None, max_step=TREE_STEP)
+    edge_cpu = children_cpu() - before
+    arrival = sources.arrival(kit.corner_settings(corner)["process"])
+    waves, info, cpu = simulate(corner, words, folder, edge, arrival)
+    res = analyse(waves, info, edge + 3 * WORD_PERIOD)
+    res.update(edge=edge, arrival=arrival, edge_cpu=edge_cpu)
     return res, cpu
+
+
+# capture of d0 by its 16:8 input latch on tree16 alone, the port's clocks replayed
+# from the edge run around its first ck156 falling edge
+CAPTURE_INCLUDES = parts(("tree16",))
+CAPTURE_PROBES = ("ck156", "xtree.ck156_latch", "d0", "xtree.a0_a")
+CAPTURE_FALL = 0.8e-9
+CAPTURE_SPAN = 0.6e-9
+CAPTURE_STOP = CAPTURE_FALL + 1.2e-9
+CAPTURE_READ = CAPTURE_STOP - 0.1e-9
+CAPTURE_BRACKET = (-0.4e-9, 0.3e-9)
+CAPTURE_RESOLUTION = 5e-12
+CAPTURE_MAX_STEP = 2e-12
+CAPTURE_EDGE_STEP = 5e-12
+# a latch output within this share of vdd of the new level has taken it
+TAKEN_SHARE = 0.2
+
+
+def replay(time, wave, centre, at, span=CAPTURE_SPAN):
+    """PWL text of a waveform from centre - span to centre + span, moved so that centre
+    falls at at, holding its first value before and its last after."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    inside = (time >= centre - span) & (time <= centre + span)
+    if np.count_nonzero(inside) < 4 or at - span <= 0:
+        raise ValueError("too few samples to replay, or a replay that starts before time 0")
+    points = [(0.0, wave[inside][0])] + list(zip(time[inside] - centre + at, wave[inside]))
+    pairs = [f"{t:.6e} {v:.5f}" for t, v in points]
+    rows = [" ".join(pairs[k:k + 4]) for k in range(0, len(pairs), 4)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def capture_deck(corner, clocks, change, rising):
+    """tree16 alone with ck156 and ck156b from PWL text, the slower clocks held, and d0
+    from 100 ohm changing with its midpoint at change."""
+    header, c = kit.header(corner)
+    vdd = c["vdd"]
+    old, new = (0, vdd) if rising else (vdd, 0)
+    edge = sources.EDGE
+    probes = " ".join(f"v({n})" for n in CAPTURE_PROBES)
+    lines = [f"* 16:8 input latch taking d0 near the ck156 port's falling edge, {corner}", header,
+             includes(CAPTURE_INCLUDES), "",
+             f"vvdd vdd 0 {vdd}", "vvss vss 0 0", "",
+             "* ck156 and ck156b as the lane's port sees them",
+             f"vck156 ck156 0 {clocks['ck156']}", f"vck156b ck156b 0 {clocks['ck156b']}",
+             "vck312 ck312 0 0", f"vck312b ck312b 0 {vdd}", "vck625 ck625 0 0",
+             f"vck625b ck625b 0 {vdd}", "",
+             "* d0 from 100 ohm with the word lines' edge, the other lines low",
+             f"vd0 dsrc0 0 pwl(0 {old} {change - edge / 2:.6e} {old} {change + edge / 2:.6e} {new})",
+             "rd0 dsrc0 d0 100",
+             "xtree d0 " + " ".join(["vss"] * 15),
+             "+ ck156 ck156b ck312 ck312b ck625 ck625b even odd vdd vss tree16", "",
+             ".options method=gear", ".control", "set num_threads=1", f"save {probes}",
+             f"tran 1p {CAPTURE_STOP:.4e} 0 {CAPTURE_MAX_STEP:.3g}",
+             f"wrdata capture.txt {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vdd
+
+
+def latch_took(q, rising, vdd, share=TAKEN_SHARE):
+    """Whether a latch output read after its close stands at the new level of a d that
+    rose or fell; an output between the rails has not taken it."""
+    if not np.isfinite(q):
+        raise ValueError(f"latch output {q}")
+    return bool(q > (1 - share) * vdd) if rising else bool(q < share * vdd)
+
+
+def capture_trial(time, waves, vdd, rising):
+    """ck_rx delay, d0's change against the ck156 port's falling edge and whether the
+    latch took it, from one capture run."""
+    found = {}
+    for name, node, direction in (("port", "ck156", False), ("latch", "xtree.ck156_latch", False),
+                                  ("change", "d0", rising)):
+        edges = measure.crossings(time, waves[node], vdd / 2, direction)
+        if edges.size != 1:
+            raise ValueError(f"{node} crosses vdd/2 {edges.size} times the way it should once")
+        found[name] = edges[0]
+    if time[-1] < CAPTURE_READ:
+        raise ValueError(f"the capture run ends at {time[-1]:.4g} s, before its read")
+    q = float(np.interp(CAPTURE_READ, time, waves["xtree.a0_a"]))
+    return {"ck_rx": found["latch"] - found["port"], "change": found["change"] - found["port"],
+            "taken": latch_took(q, rising, vdd)}
+
+
+def latest_taken(trial, early, late, resolution=CAPTURE_RESOLUTION):
+    """Bisection between a change that trial takes and a later one that it refuses, until
+    they stand resolution apart; returns the results of those two trials."""
+    taken, refused = trial(early), trial(late)
+    if not taken["taken"] or refused["taken"]:
+        raise ValueError(f"the latch does not take the change at {early:.4g} s and refuse the "
+                         f"one at {late:.4g} s")
+    while late - early > resolution:
+        middle = (early + late) / 2
+        result = trial(middle)
+        if result["taken"]:
+            early, taken = middle, result
+        else:
+            late, refused = middle, result
+    return taken, refused
+
+
+def capture_limits(taken, half_period=WORD_PERIOD / 2):
+    """From the latest taken trial of each d direction: the larger ck_rx delay, the earlier
+    capture limit, the latch's setup and the latest arrival that the plan's rule allows."""
+    if not taken:
+        raise ValueError("no capture trials")
+    ck_rx = max(result["ck_rx"] for result in taken.values())
+    capture = min(result["change"] for result in taken.values())
+    setup = ck_rx - capture
+    return {"ck_rx": ck_rx, "capture": capture, "setup": setup,
+            "latest_allowed": half_period - ck_rx - setup,
+            **{f"capture_{name}": result["change"] for name, result in taken.items()}}
+
+
+def capture(corner, folder=None):
+    """The 16:8 input latch's ck_rx delay, capture limit and setup at a corner, and the
+    latest d arrival they allow."""
+    folder = Path(folder or ROOT / "build" / "tree" / f"capture_{corner}")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    before = children_cpu()
+    time, waves, vdd = sources.edge_run(folder / "edge", corner=corner, max_step=CAPTURE_EDGE_STEP)
+    rise = sources.steady_edge(time, waves["ck156"], vdd)
+    falls = measure.crossings(time, waves["ck156"], vdd / 2, False)
+    falls = falls[falls > rise]
+    if falls.size == 0:
+        raise ValueError("ck156 does not fall after its first rising edge")
+    clocks = {name: replay(time, waves[name], falls[0], CAPTURE_FALL) for name in sources.EDGE_CLOCKS}
+
+    def trial(direction, change):
+        rising = direction == "rise"
+        run_folder = folder / f"{direction}_{(change - CAPTURE_FALL) * 1e12:+.2f}ps"
+        text, vdd = capture_deck(corner, clocks, change, rising)
+        kit.run(text, run_folder, "capture")
+        t, columns = measure.read_wrdata(run_folder / "capture.txt", list(CAPTURE_PROBES))
+        return capture_trial(t, columns, vdd, rising)
+
+    def search(direction):
+        early, late = (CAPTURE_FALL + offset for offset in CAPTURE_BRACKET)
+        return latest_taken(lambda change: trial(direction, change), early, late)[0]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        taken = dict(zip(("rise", "fall"), pool.map(search, ("rise", "fall"))))
+    figures = capture_limits(taken)
+    figures.update(ck156_high=falls[0] - rise, cpu=children_cpu() - before)
+    return figures
+
+
+def capture_report(corner, figures, window):
+    print(f"* {corner}, 16:8 input latch")
+    print(f"ck_rx_delay_ps = {figures['ck_rx'] * 1e12:.1f}")
+    for name in ("rise", "fall"):
+        print(f"capture_limit_{name}_ps = {figures[f'capture_{name}'] * 1e12:.1f}")
+    print(f"capture_limit_ps = {figures['capture'] * 1e12:.1f}")
+    print(f"latch_setup_ps = {figures['setup'] * 1e12:.1f}")
+    print(f"d_latest_allowed_ns = {figures['latest_allowed'] * 1e9:.4f}")
+    print(f"d_latest_ns = {window.latest * 1e9:g}")
+    print(f"ck156_high_ns = {figures['ck156_high'] * 1e9:.4f}")
+    print(f"capture_cpu_seconds = {figures['cpu']:.0f}")
 
 
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("corner", nargs="?", default="tt", choices=sorted(kit.CORNERS) + sorted(kit.CROSSINGS))
     ap.add_argument("--words", type=int, default=14)
+    ap.add_argument("--capture", action="store_true",
+                    help="the 16:8 input latch's capture of d instead of the tree run")
     a = ap.parse_args()
+    if a.capture:
+        window = sources.read_window()
+        figures = capture(a.corner)
+        capture_report(a.corner, figures, window)
+        return 0 if window.latest <= figures["latest_allowed"] else 1
     res, cpu = run(a.corner, a.words)
     report(a.corner, res, cpu)
-    return 1 if misses(res) else 0
+    return 1 if misses(res) or arrival_misses(res) else 0
 
 
 if __name__ == "__main__":

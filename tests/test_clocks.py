@@ -3,7 +3,7 @@ import resource
 import numpy as np
 import pytest
 
-from bench import clock_tb, kit, measure, sources, trim_dcc
+from bench import clock_tb, kit, measure, prbs, sources, trim_dcc
 
 BUILD = kit.ROOT / "build" / "clk"
 PERIOD = clock_tb.PERIOD
@@ -286,7 +286,7 @@ def pulse(line):
 
 def test_bench_clock_at_50_is_the_lanes():
     bench = clock_tb.lane_sources(1.8, 0.5)
-    lane = sources.serialiser_sources(1.8, [0])
+    lane = sources.serialiser_sources(1.8, [0], 4.5e-9, 2.5e-9)
     clock = [line for line in bench if line.startswith("vck")]
     assert len(clock) == 1
     assert pulse(clock[0]) == pytest.approx(pulse(next(line for line in lane if line.startswith("vck"))))
@@ -294,9 +294,19 @@ def test_bench_clock_at_50_is_the_lanes():
     assert pulse(clock_tb.lane_sources(1.8, 0.4)[1])[5] == pytest.approx(0.4 * PERIOD - clock_tb.EDGE)
     names = [line.split()[0] for line in bench if not line.startswith("*")]
     assert names == ["vck", "rck", "vrst", "rrst"]
-    with_words = [line.split()[0] for line in clock_tb.lane_sources(1.8, 0.5, [0]) if line.strip()
-                  and not line.startswith("*")]
+    with_words = [line.split()[0] for line in clock_tb.lane_sources(1.8, 0.5, [0], 2.5e-9)
+                  if line.strip() and not line.startswith("*")]
     assert with_words[:4] == names and len(with_words) == 4 + 32
+    with pytest.raises(ValueError):
+        clock_tb.lane_sources(1.8, 0.5, [0])
+
+
+@pytest.mark.parametrize("corner, side", [("ss", "latest"), ("tt", "latest"), ("ff", "earliest")])
+def test_clock_deck_words_take_the_stated_edge_and_the_corners_arrival(corner, side):
+    arrival = getattr(sources.read_window(), side)
+    text, c = clock_tb.deck(corner, 0.5, [(0, 64)], 20e-9)
+    words = prbs.words16(prbs.prbs7(16 * (int(20e-9 / (16 * PERIOD)) + 2)))
+    assert "\n".join(sources.word_lines(c["vdd"], words, clock_tb.WORD_EDGE, arrival)) in text
 
 
 def test_bench_clock_refuses_a_duty_out_of_range():

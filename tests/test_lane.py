@@ -2,7 +2,7 @@ import pytest
 
 import numpy as np
 
-from bench import driver_tb, gen_driver, kit, lane, link_tb
+from bench import driver_tb, gen_driver, kit, lane, link_tb, prbs, sources
 
 PROFILE = """Total analysis time (seconds) = 365.8
 Transient timepoints = 4589
@@ -61,6 +61,8 @@ def test_first_data_counts_back_from_the_window():
 
 ENV = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
 CODES = {"dcc": 64, "zpu": 28, "zpd": 28}
+EDGE = 4.5116e-9
+ARRIVAL = 2.5e-9
 
 
 def circuit_lines(text):
@@ -72,7 +74,7 @@ def model_decks():
     taps = driver_tb.slice_map(1, 12)
     return {"zero": link_tb.step_deck(lines, 1.8, None, taps, 28, 28),
             "step": link_tb.step_deck(lines, 1.8, "main", taps, 28, 28, [".ic v(txp)=0.9"]),
-            "timing": link_tb.timing_deck(lines, 1.8, 64)}
+            "timing": link_tb.timing_deck(lines, 1.8, 64, EDGE, ARRIVAL)}
 
 
 @pytest.mark.parametrize("name", ["zero", "step", "timing"])
@@ -103,7 +105,7 @@ def test_model_block_runs_include_the_lane_levels():
 
 
 def test_lane_deck_saves_the_final_mux_clock_pins():
-    text = lane.deck(ENV, [0] * 15, 60e-9, CODES, driver_tb.slice_map(1, 12))
+    text = lane.deck(ENV, [0] * 15, 60e-9, CODES, driver_tb.slice_map(1, 12), EDGE, ARRIVAL)
     control = text.split(".control")[1]
     for node in lane.CLOCK_PINS.values():
         assert f"v({node})" in control
@@ -114,3 +116,24 @@ def test_lane_deck_saves_the_final_mux_clock_pins():
     assert core and (kit.ROOT / "spice/lane.spice").read_text().count("clock_ffe") == 1
     ffe = (kit.ROOT / "spice/clock_ffe.spice").read_text()
     assert "xffe even odd clk clkb pre main post" in ffe and "xdet clk clkb" in ffe
+
+
+def test_lane_and_timing_decks_place_the_words_at_the_edge():
+    words = [0x1234, 0xFFFF, 0x0000, 0xA5A5]
+    expected = "\n".join(sources.word_lines(1.8, words, EDGE, ARRIVAL))
+    assert expected in lane.deck(ENV, words, 60e-9, CODES, driver_tb.slice_map(1, 12), EDGE, ARRIVAL)
+    timing_words = prbs.words16(prbs.prbs7(16 * link_tb.TIMING_WORDS, link_tb.PRBS_SEED))
+    timing = model_decks()["timing"]
+    assert "\n".join(sources.word_lines(1.8, timing_words, EDGE, ARRIVAL)) in timing
+    assert "\n".join(sources.word_lines(1.8, timing_words, EDGE, 0.3e-9)) not in timing
+
+
+def test_lane_deck_writes_ck156_and_the_measured_word_lines():
+    text = lane.deck(ENV, [0] * 15, 60e-9, CODES, driver_tb.slice_map(1, 12), EDGE, ARRIVAL)
+    control = text.split(".control")[1]
+    assert lane.WORD_PROBES == ["ck156", "d0", "d8"]
+    save = next(line for line in control.splitlines() if line.startswith("save "))
+    assert all(f"v({node})" in save.split() for node in lane.WORD_PROBES)
+    assert "wrdata words.txt v(ck156) v(d0) v(d8)" in control
+    # the lane's ck156 pin is the deck's ck156 net
+    assert any(line.startswith("+ txp txn ck156 ck78 ") for line in text.splitlines())

@@ -3,53 +3,30 @@
 import numpy as np
 import pytest
 
-from bench import kit, prbs
+from bench import kit, prbs, sources
 from bench import tree_tb as tb
 
 UI = tb.UI
 
 
-def test_word_sources_carry_the_prbs_words():
-    first_rise = 3.8e-9
-    period = 16 * UI
-    words = prbs.words16(prbs.prbs7(48))
-    text = tb.word_sources(1.8, words, first_rise)
-    sources = {}
-    for line in text.splitlines():
-        if line.startswith("vd"):
-            name = line.split()[0]
-            sources[name] = line.split("pwl(")[1]
-        elif line.startswith("+"):
-            sources[name] += " " + line[1:]
-    assert sorted(sources) == sorted(f"vd{i}" for i in range(16))
-    for i in range(16):
-        numbers = [float(x) for x in sources[f"vd{i}"].rstrip(")").split()]
-        t, v = np.array(numbers[0::2]), np.array(numbers[1::2])
-        # word k is held at the flop's k-th edge
-        held = np.interp(first_rise + period * np.arange(3), t, v) > 0.9
-        assert list(held.astype(int)) == prbs.word_bits(words, i), f"line {i}"
-    # the first bits of PRBS7 from the all-ones seed are six zeros and a one
-    assert text.splitlines()[0].startswith("vd0 din0_src 0 pwl(0 0")
-    assert sources["vd6"].startswith("0 1.8")
-
-
-def test_tree_deck_sends_prbs7_words(tmp_path):
-    deck, info = tb.build_deck("tt", tmp_path, 4)
+def test_tree_deck_sends_prbs7_words_on_the_lane_word_lines():
+    deck, info = tb.build_deck("tt", 4, 4.5e-9, 2.5e-9)
     assert info["bits"] == prbs.prbs7(64)
-    assert tb.word_sources(info["vdd"], prbs.words16(info["bits"]), info["first_rise"]) in deck
+    for line in sources.word_lines(info["vdd"], prbs.words16(info["bits"]), 4.5e-9, 2.5e-9):
+        assert line in deck, line
 
 
-def test_tree_deck_runs_the_clocks_level(tmp_path):
-    deck, info = tb.build_deck("tt", tmp_path, 4)
+def test_tree_deck_runs_the_clocks_level():
+    deck, info = tb.build_deck("tt", 4, 4.5e-9, 2.5e-9)
     circuit = deck.split(".control")[0]
     # code 64 on the rails, the bench clock through 50 ohm with 60 ps edges
     assert "xcore ck_in rst vss vss vss vss vss vss vdd even odd pre main post" in circuit
     assert "rck ck_src ck_in 50" in circuit
-    assert "pulse(0 1.8 0 60p 60p 3.4000e-10 8e-10)" in circuit
+    assert sources.bench_clock(info["vdd"])[1] in circuit
     # no source reaches a clock net
     driven = {line.split()[1] for line in circuit.splitlines() if line.startswith(("v", "V"))}
-    assert driven == {"vdd", "vss", "ck_src", "rst_src"} | {f"din{i}_src" for i in range(16)}
-    assert info["first_rise"] == pytest.approx(4.8e-9)
+    assert driven == {"vdd", "vss", "ck_src", "rst_src"} | {f"dsrc{i}" for i in range(16)}
+    assert info["edge"] == pytest.approx(4.5e-9) and info["arrival"] == pytest.approx(2.5e-9)
 
 
 def bench_lines(deck):
@@ -73,7 +50,7 @@ def own_loads(deck):
 @pytest.mark.parametrize("which", ["tree", "retimer"])
 def test_decks_take_every_wire_and_load_from_the_lane_levels(tmp_path, which):
     if which == "tree":
-        deck, _ = tb.build_deck("tt", tmp_path, 4)
+        deck, _ = tb.build_deck("tt", 4, 4.5e-9, 2.5e-9)
         levels = tb.TREE_LEVELS
     else:
         deck, _ = tb.retimer_deck("tt", tmp_path, prbs.prbs7(20))
@@ -94,15 +71,6 @@ def test_own_loads_finds_a_copied_wire(tmp_path):
     deck, _ = tb.retimer_deck("tt", tmp_path, prbs.prbs7(20))
     deck = deck.replace(".control", "cw_clk xcore.clk vss 15f\n.control", 1)
     assert own_loads(deck) == ["cw_clk xcore.clk vss 15f"]
-
-
-def test_first_divider_edge_follows_the_synchroniser():
-    assert tb.first_divider_edge(3.0e-9) == pytest.approx(4.0e-9)
-    assert tb.first_divider_edge(2.1e-9) == pytest.approx(3.2e-9)
-    with pytest.raises(ValueError):
-        tb.first_divider_edge(2.5e-9)
-    with pytest.raises(ValueError):
-        tb.first_divider_edge(3.2e-9)
 
 
 def test_clock_phase_known_answer():
