@@ -108,7 +108,7 @@ Port       Direction  Width  Clock         Function
 =========  =========  =====  ============  ========================================================
 ck78       input      1                    word clock, from the lane's ck78
 ck156      input      1                    clock of the 32:16 stage, from the lane's ck156
-rst_n      input      1      asynchronous  reset, active low, released while the dividers hold ck78
+rst_n      input      1      asynchronous  reset, active low, synchronised inside on ck78 and ck156
 bus_addr   input      4      ck78          byte address, bits 3:2 pick the register
 bus_wdata  input      32     ck78          write data
 bus_we     input      1      ck78          write enable
@@ -126,6 +126,40 @@ sel, selb  output     21     ck78          slice selects of the preset, sel[3s+t
 drv_en     output     1      ck78          data enabled, low during calibration
 busy       output     1      ck78          calibration running or about to restart
 =========  =========  =====  ============  ========================================================
+
+Interface timing
+----------------
+
+The logic's inputs and outputs on ck78 count from one reference edge: the
+mean arrival of ck78 at the logic's registers, the ck78 insertion delay
+after the ck78 pin. Setup is the time before the next reference edge by
+which an input must have settled, and hold the time after the edge for which
+it must stay (a negative hold lets it change that long before the edge). An
+output changes between its earliest and latest time after the reference
+edge. d counts from the rising edge of ck156 at the lane's pin, the edge that
+tree16 takes, and changes inside the window written in flow/d_window.tcl:
+between 0.3 and 2.5 ns after that edge. tree16's 16:8 latches take it while
+ck156 is high and need it 2.92 ns after the edge at ss (bench/tree_tb.py
+--capture at ss, S). Every figure carries the clock uncertainty of the
+constraints (0.2 ns for setup, 0.05 ns for hold) and the 5% derate.
+
+==========================================  ============  ============
+Figure (ns)                                 slow          fast
+==========================================  ============  ============
+ck78 insertion delay                        1.39          0.73
+word setup, hold                            4.51, -1.19   1.87, -0.10
+bus_addr, bus_wdata, bus_we setup, hold     6.04, -1.14   2.38, -0.09
+rst_n setup, hold                           7.82, -0.24   7.41, -0.19
+bus_rdata earliest, latest                  0.95, 1.52    0.29, 0.63
+static outputs earliest, latest             0.95, 3.49    0.28, 1.29
+d after the ck156 pin, latest and earliest  2.01          0.53
+==========================================  ============  ============
+
+The static outputs are zsel, zselb, zpub, zpd, dcc, sel, selb, drv_en and
+busy. rst_n may rise at any time, and the logic leaves reset on the second
+or third ck78 edge after it. Its figures are those of the synchronisers'
+second flops, whose release the flow times. The figures come from the flow
+bench (``python3 bench/flow_tb.py``, F).
 
 Registers
 ---------
@@ -155,7 +189,10 @@ TIMING    0xC      7:0    ZCAL interval, ck78 cycles                        10
 ========  =======  =====  ================================================  =====
 
 STATUS is read-only, and its reset column gives the values once reset is
-released, since the sequencer starts at once. A write to CTRL sets every field,
+released, since the sequencer starts at once. rst_n is asserted at once and
+released through two flip-flops on each clock, so the logic leaves reset on
+the second rising edge of ck78 (and of ck156 for the 32:16 stage) after rst_n
+rises, and takes bus writes from then on. A write to CTRL sets every field,
 so a start must carry the enables, preset and overrides that should hold.
 CODES reads the codes in use (the forced code of a loop whose override bit is
 set, the found code otherwise), and a write sets the forced codes. A TIMING
@@ -203,8 +240,9 @@ Mismatch                   five fixed-seed samples at tt, mismatch rows only
 Data rate                  2.5 Gb/s NRZ, UI 400 ps
 Bench clock                1.25 GHz from 50 ohm, 0 V to the supply, 60 ps edges, 50% duty
                            (lane bench) or 40, 50 and 60% (dcc bench)
-Word lines                 PWL PRBS7 through 100 ohm with 60 ps edges, changing near each
-                           ck156 rising edge as the logic's output register would
+Word lines                 PWL PRBS7 through 100 ohm with 60 ps edges, changing 2.5 ns (tt, ss)
+                           or 0.3 ns (ff) after each ck156 rising edge, the edge measured at
+                           the corner by a short run of the lane's clock path
 Divider reset              released at 2 ns
 Channel                    coupled twinax model, 1 m (5 ns), 80 lossless coupled T-line sections
                            with lumped loss, 14.02 dB differential loss at 1.25 GHz
@@ -333,7 +371,11 @@ of one search module, which starts at mid-scale (64 for DCC, 32 for ZCAL) and
 moves one code a decision. It ends done on the first decision that reverses
 the one before, keeping the code it holds. After 128 decisions (DCC) or 64
 (ZCAL) without a reversal it times out, returns its code to mid-scale and sets
-its time-out bit, and the sequence goes on.
+its time-out bit, and the sequence goes on. A loop counts as finished only
+once its search has been seen busy. A search not seen busy within four ck78
+cycles of its launch (one that missed the launch edge) ends its loop with the
+time-out bit set and the code at mid-scale, so a reset released near a ck78
+edge can neither skip a loop nor hang the sequence.
 
 A decision comes once every DCC or ZCAL interval of TIMING. The comparator
 outputs pass two flip-flops, so a decision at ck78 edge k uses the strobe at

@@ -13,6 +13,10 @@ R11 to R22 come from a review of the first cut's netlists, its driver bench
 and a short tree bench at tt, and of the revised plan with small decks. R23 to
 R31 come from a review of the calibrated lane and its link model, with a rerun
 of the lane bench at tt and small decks of the zcal level and the clock path.
+R39 to R42 come from a review of the release candidate's RTL, constraints,
+flow bench and tree netlist, with a reset-skew run of the logic in Icarus and
+short OpenSTA sessions on its routed database. R32 to R38 and R43 to R45 come
+from the same review and are not entered yet: their repairs are not built.
 
 .. list-table::
    :header-rows: 1
@@ -359,3 +363,69 @@ of the lane bench at tt and small decks of the zcal level and the clock path.
        requirements.txt lists every package that the project imports.
      - tests/test_imports.py reads every import of bench/ and model/ and
        fails on a circle.
+   * - R39
+     - tree16's input latches take d while ck156 is high and close on its
+       falling edge, but the constraints required d only 1.9 ns before the
+       next rising edge, so a d settling 3.5 ns after the edge at slow passed
+       with 0.8 ns of slack while the latches had closed. The lane bench
+       changed d 0.8 ns after a nominal ck156 edge that nothing tied to the
+       logic or to the lane's own divider.
+     - serious
+     - d's window is written once, in flow/d_window.tcl: d changes between
+       0.3 and 2.5 ns after the rising edge of ck156 at its port. The
+       constraints time d against the falling edge with output delays from
+       that window, so the flow holds the logic to it. The lane, the model's
+       timing run and the tree bench measure the lane's own ck156 edge at
+       their corner in a short run of the clock path, and change d at the
+       latest arrival after it at tt and ss and at the earliest at ff. The
+       lane reads the delay back in its own transient and fails beyond
+       20 ps. The launch stays on the rising edge. The 25% sampling rule of
+       the data path binds the tree's own stage boundaries, which a slower
+       clock launches; d's margin is judged against the latch instead.
+     - Flow rows and the flow bench's d arrival at slow and fast; the lane
+       at every corner with d at its window edge; ``make tree`` (the
+       capture of d by the 16:8 latch at ss) and the tree bench at ss and ff
+       (doc/runs/tree.txt, tree_ss.txt, tree_ff.txt).
+   * - R40
+     - rst_n was released with no synchroniser. A release straddling the
+       first ck78 edge let the sequencer launch the DCC search while it was
+       still in reset, and one edge later the step counted as finished: DCC
+       done 0, time-out 0, code 64 and drv_en 1, with no status bit set.
+     - serious
+     - rst_n passes a two-flop synchroniser on each of ck78 and ck156,
+       asserted at once and released on the second edge, with the false
+       path limited to their first flops. A step ends only once its search
+       has been seen busy, and a search not seen busy within four ck78
+       cycles of its launch ends its loop with the time-out bit at
+       mid-scale.
+     - Logic bench cases reset_phase_0 to reset_phase_7 (rst_n released a
+       quarter ck156 period apart over a ck78 period) and held_dcc,
+       held_zpu and held_zpd (each search's start forced low over its launch
+       edge in the testbench). tests/test_logic.py runs the held cases on the
+       RTL with the seen-busy condition undone (the R40 case, done 0 time-out
+       0) and with the watchdog undone (the sequence never completes), and
+       both fail.
+   * - R41
+     - Inputs counted from the block's mean ck78 arrival and outputs from the
+       port edge, which eased hold at the user's registers on bus_rdata by
+       about 0.9 ns, and the datasheet gave no timing window.
+     - moderate
+     - Outputs count from the same mean ck78 arrival as the inputs. The flow
+       bench prints the setup and hold of word, bus and rst_n, the change
+       window of bus_rdata and the static outputs and the ck78 insertion
+       delay at the slow and fast corners, and the datasheet publishes them.
+     - Flow rows; the datasheet's interface timing.
+   * - R42
+     - make flow reused build/flow, so after an edit of a header or a Tcl
+       hook it printed the old slacks, and it printed neither the worst
+       paths' corner and endpoints nor the unconstrained endpoints.
+     - moderate
+     - The flow bench empties its work folder before each run. A hook in the
+       flow's own final report session writes the worst setup and hold
+       paths at each corner, d's arrival, the unconstrained endpoints and
+       the interface figures, and the bench fails on an unconstrained
+       endpoint or on a report that is missing, garbled or disagrees with
+       the finish report.
+     - tests/test_flow.py (known-answer reports, missing and garbled items,
+       an unconstrained endpoint, and the hook run in OpenROAD on a small
+       generated design); the flow bench in CI.

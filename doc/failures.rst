@@ -238,6 +238,22 @@ Simulator tolerances
    against 129. With bypass and abstol still at 100 pA, the same run had not
    finished after 3.5 CPU minutes.
 
+The first ck156 edge after reset at ff
+   The word lines first counted from the first ck156 rising edge after the
+   divider reset. At ff the reset lets go only 115 ps ahead of the ckr edge
+   that starts the dividers, and that first edge came 18 ps late against the
+   edges after it (2 to 7 ps at tt, ss and ss_cold), which would have put d
+   18 ps late in a lane that checks it to 20 ps. The edge run now returns the
+   second rising edge less one period, and the first only has to lie within
+   25 ps of it (bench/sources.py, edge runs at each corner).
+
+The ck156 edge depends on the integration settings
+   At tt the lane's settings (Gear, 20 ps step limit) put ck156's rising
+   edge 28 ps later than 5 ps steps or the tree bench's trapezoidal 10 ps
+   steps do. The tree bench therefore measures its edge under its own
+   settings, and the model's timing run, at 5 ps steps, takes the lane's
+   edge, which puts d 20 to 28 ps late there without moving the tap lines.
+
 Lane simulation
 ---------------
 
@@ -649,3 +665,36 @@ The DCC decision and the zcal select stopped at the lane's edge
    level above the lane. No run showed it, because the benches close both
    loops on the calibration model and drive the selects themselves. dcc_cmp
    is now a port of lane, and the logic drives zselb.
+
+d's window at the tree's sampling rule
+   The first window put d's latest arrival at 1.65 ns after the ck156 port's
+   rising edge, so that d would lie 25% of its word from the latches'
+   closing edge at every corner, as the tree's own stage boundaries do. The
+   routed logic reached d's pins 1.60 ns after the port at the slow corner
+   (0.56 ns of clock tree, 0.81 ns in its dfrtp_1 flop and 0.24 ns in the
+   output buffer) against 1.45 ns required with the setup uncertainty, a
+   slack of -0.15 ns. Larger flops are slower into the same load. The
+   window now ends at 2.5 ns, 0.42 ns ahead of the latch's capture limit at
+   ss, and the flow meets it with 0.29 ns (stock flow at its slow and fast
+   corners, outside sign-off).
+
+Synchroniser flops found by cell name
+   The constraints first picked the reset synchronisers' first flops by the
+   cell names reset78.first* and reset156.first*, which also matched the tie
+   cells that synthesis names after them, and the flow stopped at the clock
+   tree with four cells found. The constraints now name the flops' RESET_B
+   pins and stop unless exactly two are found.
+
+Comparator inputs left unconstrained
+   A full false path from cmp_zcal and cmp_dcc left the D pins of their
+   first synchroniser flops as unconstrained endpoints, which the flow bench
+   now fails. The inputs carry a 2 ns input delay against ck78 and only
+   their hold check is false.
+
+Bus writes lost in the synchronisers' two edges
+   The logic now leaves reset two ck78 edges after rst_n rises, and the
+   testbenches' first bus writes, made at the first falling edge after the
+   release, were dropped: the stuck_low case kept the reset interval of 10
+   and the override cases the reset codes (logic bench, 57 failed checks in
+   four cases). The testbench harness waits for those two edges, as the
+   datasheet tells a user to.

@@ -139,9 +139,11 @@ Files in doc/runs hold the last output of each make target named.
 | slice_sst | code nearest 2 kohm, pull-up and pull-down | 29, 29 | 51, 55 | 9, 7 | `make trims` (slice_sst part) |
 | clocks | ckr rising to clk rising, code 68 | 832 ps | | | `make clocks` |
 | clocks | duty at clk and clkb, code 68, 50% clock, the lane's loads | 49.10, 51.00% | | | `make clocks` |
-| tree16, ffe | errors over 180 PRBS7 bits (179 at ss) | 0 | 0 | 0 | `make tree`, bench/tree_tb.py ss and ff (doc/runs) |
-| tree16, ffe | smallest sampling margin, share of a bit | 0.354 | 0.367 | 0.261 | `make tree`, bench/tree_tb.py |
-| tree16, ffe | smallest latch-over-select margin | 50.2 ps | 73.4 ps | 32.5 ps | `make tree`, bench/tree_tb.py |
+| tree16, ffe | errors over 180 PRBS7 bits, d at 2.5 ns (tt, ss) or 0.3 ns (ff) after ck156 | 0 | 0 | 0 | `make tree`, bench/tree_tb.py ss and ff (doc/runs) |
+| tree16, ffe | smallest sampling margin at the tree's own boundaries, share of a bit | 0.354 | 0.367 | 0.261 | `make tree`, bench/tree_tb.py |
+| tree16, ffe | d's margin to the 16:8 latches' closing edge, share of a word | 0.122 | 0.126 | 0.463 | `make tree`, bench/tree_tb.py |
+| tree16, ffe | smallest latch-over-select margin | 50.1 ps | 73.1 ps | 32.7 ps | `make tree`, bench/tree_tb.py |
+| tree16 | 16:8 latch at ss: ck_rx delay, setup, latest d it takes after ck156 rises | | 147.8 ps, 96.4 ps, 2.96 ns | | `make tree` (capture test) |
 | driver | pad impedance at the output levels, pull-up and pull-down, nearest codes | | 49.9, 49.6 ohm | 50.2, 49.6 ohm | `make driver` (ss, ff) |
 | driver | differential return loss, worst to 1.25 GHz, nearest codes | | 12.9 dB | 14.9 dB | `make driver` (ss, ff) |
 | driver | pad edges into 100 ohm, 20 to 80%, rise and fall | 67.8, 68.1 ps | 83.4, 83.8 ps | 49.9, 49.2 ps | `make driver` |
@@ -236,16 +238,28 @@ it leaves the last div2 after ck156. Timing derates are 5% early and late. The
 user word, the bus and the reset release are given 3.8 ns of ck78 and count
 from this block's mean ck78 arrival once the clock tree is built, because
 they come from registers on the user's own ck78 tree (flow/post_cts.tcl reads
-the constraints again after the tree, then repairs timing). d has 1.9 ns of
-ck156 left for the tree's 16:8 latches. The comparator outputs are false
-paths into their two-flop synchronisers.
+the constraints again after the tree, then repairs timing), and so do the
+outputs on ck78. d is timed against the falling edge of ck156, on which
+tree16's 16:8 latches close, from the window in flow/d_window.tcl: it changes
+between 0.3 and 2.5 ns after the rising edge of ck156 at its pin. The lane,
+the model's timing run and the tree bench change their word lines at the same
+window edge after the lane's own ck156 edge, measured at their corner by a
+short run of the clock path (bench/sources.py), and the lane reads the delay
+back in its transient. rst_n passes a two-flop synchroniser on each clock,
+and only the first flops take its release untimed. The comparator outputs
+reach their two-flop synchronisers within 2 ns of the ck78 edge that strobes
+them.
 
-bench/flow_tb.py runs the flow with two threads and reads its own reports:
-the worst setup slack from report_worst_slack and the worst hold or removal
-slack from the min-delay paths of the finish report, and the violations left
-by the last detailed-routing iteration, which must equal the entries of its
-DRC report. It fails when a report, a section or a corner's Liberty is
-missing. It is the `flow` bench of signoff/lane.toml and `make flow` runs it
+bench/flow_tb.py runs the flow with two threads in an emptied work folder
+and reads its own reports: the worst setup slack from report_worst_slack and
+the worst hold or removal slack from the min-delay paths of the finish
+report, and the violations left by the last detailed-routing iteration, which
+must equal the entries of its DRC report. flow/report.tcl, run in the flow's
+own final report session, writes the worst setup and hold paths at each
+corner with their endpoints, d's latest arrival at slow and earliest at fast,
+the unconstrained endpoints and the interface timing of the datasheet. The
+bench fails when a report, a section or a corner's Liberty is missing, when
+the two reports disagree, or on an unconstrained endpoint. It is the `flow` bench of signoff/lane.toml and `make flow` runs it
 alone.
 
 | Figure | Value |
@@ -289,7 +303,7 @@ bathtub plots. The other targets run one block or a longer sweep:
 | `make layout-plot` | draws doc/plots/final_mux.png from that GDS with KLayout ($PYTHON_EXE) |
 | `make flow` | runs the logic through the stock OpenROAD flow on sky130hd (bench/flow_tb.py), work and reports in build/flow, and prints its slacks and routing violations |
 | `make lane` | runs the lane bench at tt (block runs, calibration and link model, then the transistor lane with PRBS7 through pads and channel), prints its figures and writes doc/plots/eye_tt.png, training_tt.png and bathtub_tt.png |
-| `make tree` | the tree and retimer PRBS bench at tt, output in doc/runs/tree.txt |
+| `make tree` | the tree and retimer PRBS bench at tt and the capture of d by the 16:8 latch at ss, output in doc/runs/tree.txt |
 | `make clocks` | the clock-path code walk at ss with a 60% clock and the duty at tt, output in doc/runs/clocks.txt |
 | `make driver` | the driver transient at tt, then the whole driver bench at ss and ff, output in doc/runs/driver.txt |
 | `make trims` | walks every dcc_adj code at tt, ss and ff with 40, 50 and 60% bench clocks, then the slice_sst trims, output in doc/runs/trims.txt |
