@@ -159,7 +159,7 @@ The static outputs are zsel, zselb, zpub, zpd, dcc, sel, selb, drv_en and
 busy. rst_n may rise at any time, and the logic leaves reset on the second
 or third ck78 edge after it. Its figures are those of the synchronisers'
 second flops, whose release the flow times. The figures come from the flow
-bench (``python3 bench/flow_tb.py``, F).
+bench of the clean-clone ``.ci/run`` of 3f20df5 (F).
 
 Registers
 ---------
@@ -280,11 +280,9 @@ Electrical characteristics
 
 Limits are the specification's (signoff/lane.limits.toml and
 signoff/final_mux.limits.toml). The figures come from the sign-off run of the
-clean-clone ``.ci/run`` of this release (``signoff run signoff/lane.toml``),
+clean-clone ``.ci/run`` of 3f20df5 (``signoff run signoff/lane.toml``),
 printed by the bench named under Run. bit_balance was printed by ``signoff sim
-signoff/final_mux.toml final_mux`` at each corner, and the flow rows by
-``signoff sim signoff/lane.toml flow``, whose flow is the same as the sign-off
-run's. A row with one figure is judged at
+signoff/final_mux.toml final_mux`` at each corner on the same final mux. A row with one figure is judged at
 tt only, because the specification sets energy there, mismatch samples run at
 the typical corner, and no corner bears on the logic and flow rows. The views
 are T (transistors, every block schematic except the three final muxes, which
@@ -301,41 +299,39 @@ Row                     Specification      tt              ss            ff     
 prbs_errors_tt          at most 0          0                                           lane       T
 prbs_errors             at most 0          0               0             0             lane       T
 prbs_bits               at least 127       129             129           129           lane       T
-eye_height              at least 80 mV     378.5           324.1         401.6         lane       T
-eye_width               at least 0.6 UI    0.847           0.823         0.849         lane       T
+eye_height              at least 80 mV     376.2           324.9         401.3         lane       T
+eye_width               at least 0.6 UI    0.838           0.820         0.845         lane       T
 energy                  at most 28 pJ/bit  21.86                                       lane       T
-model_height_agreement  at most 20%        3.4             0.1           2.2           lane       M, T
-model_width_agreement   at most 20%        2.5             5.2           1.4           lane       M, T
-model_eye_height        at least 80 mV     365.6           323.9         392.8         model      M
-model_eye_width         at least 0.6 UI    0.826           0.780         0.837         model      M
-ber (stretch)           at least 12        181.6           137.8         206.7         model      M
+model_height_agreement  at most 20%        2.8             0.4           2.2           lane       M, T
+model_width_agreement   at most 20%        1.3             4.9           1.1           lane       M, T
+model_eye_height        at least 80 mV     365.6           323.6         392.5         model      M
+model_eye_width         at least 0.6 UI    0.826           0.780         0.836         model      M
+ber (stretch)           at least 12        181.7           138.1         207.0         model      M
                         decades
 zout_pu                 45 to 55 ohm       49.22           49.50         50.21         zcal       S
 zout_pd                 45 to 55 ohm       50.43           49.01         50.07         zcal       S
-zout_pu_mismatch        45 to 55 ohm       49.00 to 50.04                              zcal       S
-zout_pd_mismatch        45 to 55 ohm       49.28 to 50.63                              zcal       S
-return_loss             at least 12 dB     13.72           12.84         14.91*        driver     S
-deemphasis_range        at least 8 dB      9.10            9.07          9.10*         driver     S
-deemphasis_zero         at most 0.2 dB     0.00            0.00          0.00*         driver     S
-deemphasis_step         at most 1.5 dB     1.16            1.16          1.16*         driver     S
+zout_pu_mismatch        45 to 55 ohm       48.70 to 50.05                              zcal       S
+zout_pd_mismatch        45 to 55 ohm       49.47 to 50.78                              zcal       S
+return_loss             at least 12 dB     13.72           12.84         14.80         driver     S
+deemphasis_range        at least 8 dB      9.10            9.07          9.10          driver     S
+deemphasis_zero         at most 0.2 dB     0.00            0.00          0.00          driver     S
+deemphasis_step         at most 1.5 dB     1.16            1.16          1.16          driver     S
 duty                    47 to 53%          50.28           50.32         49.73         dcc        T
                                            50.20           50.15         49.83
                                            49.85           49.86         49.44
 duty_mismatch           47 to 53%          50.12 to 50.42                              dcc        T
                                            49.58 to 49.94
-duty_lane               47 to 53%          49.62           50.32         49.21         lane       T
+duty_lane               47 to 53%          49.68           50.22         49.18         lane       T
 logic_failures          at most 0          0                                           logic      R
-logic_cases             at least 4         12                                          logic      R
+logic_cases             at least 4         23                                          logic      R
 logic_reset_unknowns    at most 0          0                                           logic      R
-flow_setup_slack        at least 0 ns      1.30                                        flow       F
+flow_setup_slack        at least 0 ns      0.29                                        flow       F
 flow_hold_slack         at least 0 ns      0.09                                        flow       F
 flow_route_violations   at most 0          0                                           flow       F
 bit_balance             47 to 53%          51.30, 48.54    52.38, 47.54  50.48, 49.18  final_mux  X
 ======================  =================  ==============  ============  ============  =========  ====
 
-The driver bench at ff ran past its 10-minute limit in the clean-clone run of
-93f4413, so the figures marked * come from ``make driver`` at the nearest codes
-instead of the calibrated ones. The limit is now 30 minutes. Eye height and
+Eye height and
 width are read at the far-end pads across the 100 ohm receiver. The agreement rows give the model's error in percent of the
 transistor figure, and ber gives decades below 1. duty gives clk for bench
 clocks of 40, 50 and 60%, and clkb reads 49.43 to 50.45% in the same runs,
@@ -410,15 +406,16 @@ these codes, and the transistor lane read these duties on them (T):
 ======  ===  =======  =========  ==========================
 Corner  DCC  Pull-up  Pull-down  clk, clkb duty in the lane
 ======  ===  =======  =========  ==========================
-tt      71   28       28         49.96, 49.62%
-ss      76   52       57         49.86, 50.32%
-ff      66   9        6          49.62, 49.21%
+tt      71   28       28         49.89, 49.68%
+ss      76   52       57         49.95, 50.22%
+ff      66   9        6          49.67, 49.18%
 ======  ===  =======  =========  ==========================
 
-The logic bench runs twelve cases from block runs at tt: nominal, balances two
+The logic bench runs 23 cases from block runs at tt: nominal, balances two
 codes from each range end, an open and a shorted zq resistor, both comparators
-stuck low and stuck high, preset writes, a recalibration, and an override
-during each loop's search.
+stuck low and stuck high, preset writes, a recalibration, an override during
+each loop's search, rst_n released at eight phases a quarter ck156 period
+apart over a ck78 period, and each loop's search missing its launch edge.
 
 Power
 -----
@@ -528,19 +525,17 @@ the RLGC equations, written by ``python3 bench/channel.py --plot``.
 
 .. image:: plots/eye_tt.png
 
-Far-end eye of the transistor lane at tt (T), written by ``make lane`` on the
-previous release's netlists (before the channel, trim-leg and gate-keeper
-changes), and not drawn again for this release.
+Far-end eye of the transistor lane at tt (T), from the lane bench of the
+clean-clone ``.ci/run`` of 3f20df5.
 
 .. image:: plots/bathtub_tt.png
 
-Bathtub of the link model at tt (M), written by ``make lane`` on the same
-earlier netlists.
+Bathtub of the link model at tt (M), from the same run.
 
 .. image:: plots/training_tt.png
 
 Calibration codes at tt from the logic in Icarus on the calibration model,
-written by ``make lane`` on the same earlier netlists.
+from the same run.
 
 .. image:: plots/final_mux.png
 

@@ -382,10 +382,15 @@ from the same review and are not entered yet: their repairs are not built.
        20 ps. The launch stays on the rising edge. The 25% sampling rule of
        the data path binds the tree's own stage boundaries, which a slower
        clock launches; d's margin is judged against the latch instead.
-     - Flow rows and the flow bench's d arrival at slow and fast; the lane
-       at every corner with d at its window edge; ``make tree`` (the
-       capture of d by the 16:8 latch at ss) and the tree bench at ss and ff
-       (doc/runs/tree.txt, tree_ss.txt, tree_ff.txt).
+     - Clean-clone ``.ci/run`` of 3f20df5: worst setup slack 0.29 ns at slow
+       on d[14] against the closing edge, d's latest arrival 2.01 ns at slow
+       and earliest 0.53 ns at fast (F); the lane at tt, ss and ff with 0
+       errors of 129 bits and d measured 2.511, 2.511 and 0.310 ns after its
+       own ck156 edge, eye 376.2, 324.9 and 401.3 mV and 0.838, 0.820 and
+       0.845 UI (T). ``make tree`` (doc/runs/tree.txt, S): the 16:8 latch at
+       ss takes d up to 2.96 ns after the rising edge (ck_rx 147.8 ps, setup
+       96.4 ps). Tree bench at ss and ff (tree_ss.txt, tree_ff.txt, S): 0
+       errors in 180 bits with d at 2.509 and 0.307 ns.
    * - R40
      - rst_n was released with no synchroniser. A release straddling the
        first ck78 edge let the sequencer launch the DCC search while it was
@@ -404,7 +409,8 @@ from the same review and are not entered yet: their repairs are not built.
        edge in the testbench). tests/test_logic.py runs the held cases on the
        RTL with the seen-busy condition undone (the R40 case, done 0 time-out
        0) and with the watchdog undone (the sequence never completes), and
-       both fail.
+       both fail. Clean-clone ``.ci/run`` of 3f20df5: 23 cases, 0 failed
+       checks, 0 unknown outputs after reset (R).
    * - R41
      - Inputs counted from the block's mean ck78 arrival and outputs from the
        port edge, which eased hold at the user's registers on bus_rdata by
@@ -414,7 +420,9 @@ from the same review and are not entered yet: their repairs are not built.
        bench prints the setup and hold of word, bus and rst_n, the change
        window of bus_rdata and the static outputs and the ck78 insertion
        delay at the slow and fast corners, and the datasheet publishes them.
-     - Flow rows; the datasheet's interface timing.
+     - Clean-clone ``.ci/run`` of 3f20df5: worst hold slack 0.09 ns (fast,
+       bus_wdata[11] into TIMING), and the interface figures in the
+       datasheet's interface timing (F).
    * - R42
      - make flow reused build/flow, so after an edit of a header or a Tcl
        hook it printed the old slacks, and it printed neither the worst
@@ -428,4 +436,5 @@ from the same review and are not entered yet: their repairs are not built.
        the finish report.
      - tests/test_flow.py (known-answer reports, missing and garbled items,
        an unconstrained endpoint, and the hook run in OpenROAD on a small
-       generated design); the flow bench in CI.
+       generated design); the flow bench of the clean-clone ``.ci/run`` of
+       3f20df5, in an emptied folder, with 0 unconstrained endpoints (F).

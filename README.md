@@ -43,49 +43,48 @@ on the calibration model of its own corner and sample.
 |---|---|---|---|---|
 | PRBS7 errors at the far end, transistors | 0 | 0 | 0 | 0 |
 | bits compared | 129 | 129 | 129 | at least 127 |
-| eye height, transistors and model | 378.5, 365.6 mV | 324.1, 323.9 mV | 401.6, 392.8 mV | at least 80 mV |
-| eye width, transistors and model | 0.847, 0.826 UI | 0.823, 0.780 UI | 0.849, 0.837 UI | at least 0.6 UI |
-| model error against the transistors, height and width | 3.4, 2.5% | 0.1, 5.2% | 2.2, 1.4% | at most 20% |
-| model BER estimate (decades below 1) and width at 1e-12 | 181.6, 0.640 UI | 137.8, 0.615 UI | 206.7, 0.645 UI | stretch: at least 12 decades |
-| far-end crossing skew, rising less falling, transistors | -13.1 ps | -0.9 ps | -12.4 ps | |
+| eye height, transistors and model | 376.2, 365.6 mV | 324.9, 323.6 mV | 401.3, 392.5 mV | at least 80 mV |
+| eye width, transistors and model | 0.838, 0.826 UI | 0.820, 0.780 UI | 0.845, 0.836 UI | at least 0.6 UI |
+| model error against the transistors, height and width | 2.8, 1.3% | 0.4, 4.9% | 2.2, 1.1% | at most 20% |
+| model BER estimate (decades below 1) and width at 1e-12 | 181.7, 0.640 UI | 138.1, 0.615 UI | 207.0, 0.645 UI | stretch: at least 12 decades |
+| far-end crossing skew, rising less falling, transistors | -12.4 ps | -0.8 ps | -12.2 ps | |
 | energy, transistors | 21.86 pJ/bit | 20.39 pJ/bit | 23.89 pJ/bit | at most 28 pJ/bit at tt |
-| duty at the final mux clock pins in the lane, clk and clkb | 49.96, 49.62% | 49.86, 50.32% | 49.62, 49.21% | 47 to 53% (the one further from 50%) |
+| duty at the final mux clock pins in the lane, clk and clkb | 49.89, 49.68% | 49.95, 50.22% | 49.67, 49.18% | 47 to 53% (the one further from 50%) |
 | codes found (DCC, pull-up, pull-down) | 71, 28, 28 | 76, 52, 57 | 66, 9, 6 | |
+| d's change after the lane's own ck156 rising edge, window edge and measured worst | 2.5, 2.511 ns | 2.5, 2.511 ns | 0.3, 0.310 ns | |
 | even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 1.001 UI, 2.6 ps, 11.1 ps | 0.994 UI, 3.7 ps, 17.6 ps | 1.005 UI, 2.4 ps, 7.6 ps | |
-| lane CPU time, transient and model block runs | 584 s, 418 s | 529 s, 405 s | 930 s, 441 s | the plan's 600 s at tt |
+| lane CPU time, transient and model block runs | 589 s, 436 s | 548 s, 423 s | 908 s, 508 s | the plan's 600 s at tt |
 | output impedance after calibration, pull-up and pull-down | 49.22, 50.43 ohm | 49.50, 49.01 ohm | 50.21, 50.07 ohm | 45 to 55 ohm |
-| the same over five mismatch samples | 49.00 to 50.04, 49.28 to 50.63 ohm | | | 45 to 55 ohm |
-| differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 13.72 dB | 12.84 dB | not measured in that run; make driver read 14.91 dB at the nearest codes | at least 12 dB |
-| de-emphasis at Npost 13, at Npost 0, largest step | 9.10, 0.00, 1.16 dB | 9.07, 0.00, 1.16 dB | not measured in that run; make driver read 9.10, 0.00, 1.16 dB | at least 8, at most 0.2, at most 1.5 dB |
+| the same over five mismatch samples | 48.70 to 50.05, 49.47 to 50.78 ohm | | | 45 to 55 ohm |
+| differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 13.72 dB | 12.84 dB | 14.80 dB | at least 12 dB |
+| de-emphasis at Npost 13, at Npost 0, largest step | 9.10, 0.00, 1.16 dB | 9.07, 0.00, 1.16 dB | 9.10, 0.00, 1.16 dB | at least 8, at most 0.2, at most 1.5 dB |
 | duty at clk after correction, 40, 50 and 60% bench clock | 50.28, 50.20, 49.85% | 50.32, 50.15, 49.86% | 49.73, 49.83, 49.44% | 47 to 53% |
 | the same over five mismatch samples, 40 and 60% | 50.12 to 50.42, 49.58 to 49.94% | | | 47 to 53% |
-| logic bench failures, cases, unknown outputs after reset | 0, 12, 0 | | | 0, at least 4, 0 |
-| logic through OpenROAD: worst setup and hold slack, routing violations | 1.30, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
+| logic bench failures, cases, unknown outputs after reset | 0, 23, 0 | | | 0, at least 4, 0 |
+| logic through OpenROAD: worst setup and hold slack, routing violations | 0.29, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
 
 Every figure comes from the sign-off run (`signoff run signoff/lane.toml`)
-of a clean-clone `.ci/run` of 93f4413, which ran the lane, model, zcal,
-driver, dcc, logic and flow benches side by side on 8 cores. That run failed:
-its driver bench at ff ran past the bench's limit of 10 minutes, since the
-gate keepers made the de-emphasis operating points about four times slower,
-so the ff driver rows were not measured there and the limit is now 30
-minutes. Transistor figures are
-the transistor lane's and model figures the link model's, both from the lane
-bench at each corner. At tt the lane's 78.4 ns transient took 5,420 time
-points and 32,728 Newton iterations, and at ff 6,467 and 56,034, about a
-sixth more than before the gate keepers. Of the 54.7 mW at tt, the driver
-with its selects, predrivers and gate keepers draws 48.0 mW, the tree and
-retimer 1.7, the clock buffers 1.1, the dividers 1.0 and dcc_adj with the
-duty detector's comparator 2.9. doc/plots/eye_tt.png (the far-end eye at
-tt), training_tt.png (the calibration codes on the model) and bathtub_tt.png
-(the model's bathtub) were written by `make lane` on the previous release's
-netlists, before the channel, trim and keeper changes, and were not drawn
-again. The devices are noiseless in
+of the clean-clone `.ci/run` of 3f20df5 (empty HOME, 8 cores), which ran
+the lane, model, zcal, driver, dcc, logic and flow benches side by side and
+ended SIGNOFF PASS for both configurations. Transistor figures are the
+transistor lane's and model figures the link model's, both from the lane
+bench at each corner. The lane's word lines change at the edge of d's
+window (2.5 ns at tt and ss, 0.3 ns at ff) after the lane's own ck156 rising
+edge, which a short run of its clock path measures at the corner, and the
+lane reads the delay back in its own transient. At tt the lane's 78.4 ns
+transient took 5,430 time points and 30,950 Newton iterations, and at ff
+6,461 and 53,693. Of the 54.7 mW at tt, the driver with its selects,
+predrivers and gate keepers draws 48.0 mW, the tree and retimer 1.7, the
+clock buffers 1.1, the dividers 1.0 and dcc_adj with the duty detector's
+comparator 2.9. doc/plots/eye_tt.png (the far-end eye at tt),
+training_tt.png (the calibration codes on the model) and bathtub_tt.png (the
+model's bathtub) come from the same run's lane bench at tt. The devices are noiseless in
 these transients, and 129 compared bits prove no low error rate. The BER
 figures are the model's estimate with 2 ps rms random jitter, 5 mV rms noise
 and 10 mV sensitivity, Gaussian tails taken far beyond anything a run could
 count.
 
-The model agrees with the transistor lane within 5.2% in height and width at
+The model agrees with the transistor lane within 4.9% in height and width at
 every corner, since its block runs include the lane's own levels. Part of what
 remains is the lane's start: the far end stands at the all-zero level until
 the first data, and the channel's slow tail still pulls the first tens of UI
@@ -94,10 +93,9 @@ periods. The planted
 fault tests/faults/driver_select_order.patch wires the 8-unit slice's select
 lines in the order post, main, pre on both pads, so at the lane's preset that
 slice drives the pre-cursor instead of the post-cursor. The model's block
-runs carry the driver level, and in the previous release's clean-clone run
-(before the channel, trim-leg and keeper changes) the model bench read an eye
-of 0.273, 0.225 and 0.257 UI at tt, ss and ff on a patched copy, which
-fails model_eye_width at every corner.
+runs carry the driver level, and in the same clean-clone run the model
+bench read an eye of 0.262, 0.128 and 0.216 UI at tt, ss and ff on a patched
+copy, which fails model_eye_width at every corner.
 
 The dcc bench's duty is that of clk, and clkb reads 49.43 to 50.45% over the
 same runs, since the loop balances the averages of clk and clkb rather than
@@ -259,20 +257,23 @@ own final report session, writes the worst setup and hold paths at each
 corner with their endpoints, d's latest arrival at slow and earliest at fast,
 the unconstrained endpoints and the interface timing of the datasheet. The
 bench fails when a report, a section or a corner's Liberty is missing, when
-the two reports disagree, or on an unconstrained endpoint. It is the `flow` bench of signoff/lane.toml and `make flow` runs it
-alone.
+the two reports disagree, or on an unconstrained endpoint. It is the `flow`
+bench of signoff/lane.toml and `make flow` runs it alone.
 
 | Figure | Value |
 |---|---|
-| worst setup slack, both corners | 1.30 ns |
-| worst hold slack, both corners | 0.09 ns |
+| worst setup slack, both corners (slow, d[14] against the latches' closing edge) | 0.29 ns |
+| worst hold slack, both corners (fast, bus_wdata[11] into TIMING) | 0.09 ns |
+| d's latest arrival at slow and earliest at fast, after the ck156 pin | 2.01, 0.53 ns |
+| unconstrained endpoints | 0 |
 | detailed-routing violations | 0 |
-| standard cells (of them registers, timing repair buffers) | 1,613 (220, 262) |
-| cell area, utilisation | 14,446 um², 54% |
-| time with two threads (a run before zselb was added) | 5.1 minutes, 7.4 CPU minutes |
+| standard cells without fill and taps (of them registers, timing repair buffers) | 1,352 (231, 289) |
+| design area, utilisation | 15,385 um², 53% |
+| flow steps' time with two threads | 6.2 minutes |
 
-The figures come from `signoff sim signoff/lane.toml flow`, and the flow's
-own metrics (6_report.json) gave the same slacks and the cell counts. The
+The figures come from the flow bench of the clean-clone `.ci/run` of 3f20df5,
+and the cell counts from the same run's report_cell_usage. The datasheet
+lists the interface timing that the bench prints. The
 flow's `make lvs` target fails as installed, so no LVS of the routed logic is
 run. Its routed GDS is checked only by the router's own DRC count above.
 
@@ -315,16 +316,11 @@ bathtub plots. The other targets run one block or a longer sweep:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. A whole `.ci/run` on a clean clone with 8 cores and an empty HOME took
-26.4 to 33.7 minutes on the previous release, against an aim of 30. On this
-release's code (93f4413) the short tests took 4.0 minutes and the lane's
-sign-off benches 31 minutes, longer because the gate keepers raised the lane
-transient's CPU (930 s at ff against 603 s) and the driver bench's
-de-emphasis operating points (the driver bench at ff ran past its limit, so
-that run failed and was stopped before its faults). A whole run of the
-present code is estimated at about 45 minutes and was not complete when this
-was written. The lane bench at ff and the driver bench at ff are the longest
-runs.
+above run. The clean-clone `.ci/run` of 3f20df5 (8 cores, empty HOME) passed
+in 49.4 minutes, against an aim of 30: the short tests took 4.5 minutes, the
+drawn final mux 0.3, the lane configuration's sign-off benches 31.2 and its
+three faults 13.4. The lane bench at ff (908 s of transient CPU) and the
+model fault's reruns of the model bench are the longest runs.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
