@@ -90,10 +90,11 @@ def lane_sources(vdd, duty, words=None, arrival=None):
     return sources.serialiser_sources(vdd, words, WORD_EDGE, arrival, duty)
 
 
-def path_lines(vdd, duty, schedule, words=None, arrival=None):
+def path_lines(vdd, duty, schedule, words=None, arrival=None, tree=False):
     """Sources and instances of a clock path deck: the lane's supplies and sources with the
     bench clock at duty, the code lines on a schedule of (time, code), clock_ffe, the tap
-    buffers and, given words, tree16 on the lane's word lines at arrival."""
+    buffers and, given words, tree16 on the lane's word lines at arrival; with tree and no
+    words, tree16 with d held low."""
     if not 0.3 <= duty <= 0.7:
         raise ValueError(f"duty {duty} out of bench range")
     lines = ["* supplies"] + [f"{supply} {supply} 0 {vdd}" for supply in SUPPLIES] + ["vss vss 0 0"]
@@ -102,14 +103,89 @@ def path_lines(vdd, duty, schedule, words=None, arrival=None):
     lines += ["", "* dcc code lines"] + code_sources(schedule, vdd)
     lines += ["", "* clock path, retimer, final muxes, duty detector and its comparator"] + CORE
     lines += ["", "* tap line loads"] + TAP_LOADS
-    if words is None:
+    if words is not None:
+        lines += ["", "* serialiser tree"] + TREE
+    elif tree:
+        lines += ["", "* serialiser tree, d held low"] + [f"vd{bit} d{bit} 0 0" for bit in range(16)]
+        lines += TREE
+    else:
         # the tree loads only the divided clocks, so its 4:2 mux is replaced by a 1010
         # pattern from 500 ohm into the retimer
         lines += ["", "* retimer data", f"veven even_src 0 {vdd}", "reven even_src even 500",
                   "rodd odd vss 500"]
-    else:
-        lines += ["", "* serialiser tree"] + TREE
     return lines
+
+
+# the lane's own ck156 edge, which the word lines count from
+EDGE_DCC_CODE = 64
+EDGE_CLOCKS = ("ck156", "ck156b")
+# the second ck156 rising edge comes at 11.31 ns at ss, the slowest corner
+EDGE_STOP = 11.6e-9
+LANE_MAX_STEP = 20e-12
+# at ff the dividers' reset lets go only 115 ps ahead of the ckr edge that starts them,
+# and the first ck156 rise then comes 18 ps late (2 to 7 ps off at tt, ss and ss_cold).
+# The word lines change after the second rise and later ones, so they count from the
+# second rise less one period, and the first rise only has to lie near it
+EDGE_PERIOD_TOLERANCE = 25e-12
+STOP_GUARD = 1e-12
+
+
+def edge_deck(model_lines, vdd, stop=EDGE_STOP, options=kit.TRAN_OPTIONS, max_step=LANE_MAX_STEP):
+    """The lane's clock path and its loads, tree16 included with d held low, from the bench
+    clock and divider reset at the mid-scale DCC code; options None leaves ngspice's
+    defaults. The dividers run from ckr, ahead of dcc_adj, so the code does not move ck156."""
+    lines = ["* the lane's first two ck156 rising edges after the divider reset"]
+    lines += list(model_lines) + kit.level_includes(*levels(tree=True))
+    lines += [""] + path_lines(vdd, 0.5, [(0, EDGE_DCC_CODE)], tree=True)
+    vectors = " ".join(f"v({clock})" for clock in EDGE_CLOCKS)
+    lines += [""] + ([options] if options else [])
+    lines += [".control", "set num_threads=1", f"save {vectors}",
+              f"tran 2p {stop:.4e} 0 {max_step:.3g}", f"wrdata edges.txt {vectors}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ck156_edges(time, ck156, vdd, stop=EDGE_STOP):
+    """The first two ck156 rising edges at vdd/2 after the divider reset's release, the
+    second one ck156 period after the first within EDGE_PERIOD_TOLERANCE."""
+    time = np.asarray(time, float)
+    if time.size < 2 or time[-1] < stop - STOP_GUARD:
+        raise ValueError(f"the edge run ends at {time[-1] if time.size else 0:.4g} s, "
+                         f"not at its stop {stop:.4g} s")
+    rises = measure.crossings(time, ck156, vdd / 2, True)
+    rises = rises[rises > sources.RESET_RELEASE]
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} ck156 rising edges after the reset by {stop:.4g} s, "
+                         "two are needed")
+    period = rises[1] - rises[0]
+    if abs(period - sources.WORD_PERIOD) > EDGE_PERIOD_TOLERANCE:
+        raise ValueError(f"the first ck156 period is {period * 1e9:.4f} ns, "
+                         f"not {sources.WORD_PERIOD * 1e9:g} ns")
+    return float(rises[0]), float(rises[1])
+
+
+def steady_edge(time, ck156, vdd, stop=EDGE_STOP):
+    """The first rising edge of the lane's steady ck156: its second rise after the reset
+    less one ck156 period."""
+    return ck156_edges(time, ck156, vdd, stop)[1] - sources.WORD_PERIOD
+
+
+def edge_run(folder, corner=None, env=None, options=kit.TRAN_OPTIONS, max_step=LANE_MAX_STEP):
+    """ck156 and ck156b of the edge run at a corner of the kit or of a signoff run, with
+    the supply."""
+    model_lines, vdd = kit.model_lines(leaves(tree=True), corner=corner, env=env)
+    folder = Path(folder)
+    (folder / "edges.txt").unlink(missing_ok=True)
+    kit.run(edge_deck(model_lines, vdd, options=options, max_step=max_step), folder, "edge")
+    time, waves = measure.read_wrdata(folder / "edges.txt", list(EDGE_CLOCKS))
+    return time, waves, vdd
+
+
+def ck156_edge(folder, corner=None, env=None, options=kit.TRAN_OPTIONS, max_step=LANE_MAX_STEP):
+    """The first rising edge of the lane's steady ck156 after the divider reset, under a
+    deck's own integration settings."""
+    time, waves, vdd = edge_run(folder, corner, env, options, max_step)
+    return steady_edge(time, waves["ck156"], vdd)
 
 
 def deck(corner, duty, schedule, stop, signals=None, start=None, max_step=2e-12):
@@ -277,11 +353,22 @@ def simulate(corner, duty, schedule, stop, folder, name="clocks", signals=None, 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS) + sorted(kit.CROSSINGS))
+    parser.add_argument("--edge", action="store_true",
+                        help="only the lane's first ck156 rising edges, under the lane's options")
     parser.add_argument("--duty", type=float, default=50, help="bench clock duty in percent")
     parser.add_argument("--code", type=int, default=TT_CODE)
     parser.add_argument("--stop", type=float, default=40, help="simulated time in ns")
     args = parser.parse_args(argv)
+    if args.edge:
+        before = kit.thread_cpu()
+        time, waves, vdd = edge_run(ROOT / "build" / "edge" / args.corner, corner=args.corner)
+        first, second = ck156_edges(time, waves["ck156"], vdd)
+        print(f"ck156_edge_ns = {(second - sources.WORD_PERIOD) * 1e9:.4f}")
+        print(f"ck156_first_rise_ns = {first * 1e9:.4f}")
+        print(f"ck156_first_period_ns = {(second - first) * 1e9:.4f}")
+        print(f"edge_cpu_s = {kit.thread_cpu() - before:.0f}")
+        return
     folder = ROOT / "build" / "clk" / f"tb_{args.corner}_{args.duty:g}_{args.code}"
     waves, logged, c = simulate(args.corner, args.duty / 100, [(0, args.code)], args.stop * 1e-9,
                                 folder)

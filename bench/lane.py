@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bench import gen_driver, kit, link_tb, logic_run, measure, prbs, sources  # noqa: E402
+from bench import clock_tb, gen_driver, kit, link_tb, logic_run, measure, prbs, sources  # noqa: E402
 from model import calibration, link  # noqa: E402
 
 ROOT = kit.ROOT
@@ -163,7 +163,7 @@ def main(argv=None):
     # the dividers run ahead of dcc_adj, so the edge run needs no code and runs beside
     # the calibration
     with ThreadPoolExecutor(max_workers=1) as pool:
-        edge_job = pool.submit(sources.ck156_edge, folder / "edge", env=env)
+        edge_job = pool.submit(clock_tb.ck156_edge, folder / "edge", env=env)
         codes = calibration.find_codes(folder / "calibration", env=env)
         edge = edge_job.result()
     taps = logic_run.preset_selects(folder / "presets")[PRESET]

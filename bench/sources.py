@@ -1,10 +1,6 @@
 """Bench sources of the lane: the 1.25 GHz bench clock, the divider reset and the word lines,
-and the lane's own ck156 edge at a corner that the word lines count from.
+with d's window that the word lines keep."""
 
-python3 bench/sources.py CORNER runs the edge run at a corner of the limits or a crossing.
-"""
-
-import argparse
 import math
 import re
 import sys
@@ -30,20 +26,7 @@ NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 LATEST_PROCESSES = ("ss", "tt")
 EARLIEST_PROCESSES = ("ff",)
 
-# edge run
-EDGE_LEVELS = ("clock_ffe", "tree16", "tap_buffers")
-EDGE_DCC_CODE = 64
-EDGE_SUPPLIES = ("vclk", "vdiv", "vdcc", "vtree", "vdrv")
-EDGE_CLOCKS = ("ck156", "ck156b")
-# the second ck156 rising edge comes at 11.31 ns at ss, the slowest corner
-EDGE_STOP = 11.6e-9
-LANE_MAX_STEP = 20e-12
-# at ff the dividers' reset lets go only 115 ps ahead of the ckr edge that starts them,
-# and the first ck156 rise then comes 18 ps late (2 to 7 ps off at tt, ss and ss_cold).
-# The word lines change after the second rise and later ones, so they count from the
-# second rise less one period, and the first rise only has to lie near it
-EDGE_PERIOD_TOLERANCE = 25e-12
-STOP_GUARD = 1e-12
+# the lane's d against the edge it was placed from
 ARRIVAL_TOLERANCE = 20e-12
 
 
@@ -137,81 +120,6 @@ def serialiser_sources(vdd, words, edge, arrival, duty=0.5):
             + word_lines(vdd, words, edge, arrival))
 
 
-def edge_leaves():
-    """Leaf cells of the edge run's levels."""
-    out = []
-    for level in EDGE_LEVELS:
-        out += [cell for cell in kit.level_parts(level)[1] if cell not in out]
-    return out
-
-
-def edge_deck(model_lines, vdd, stop=EDGE_STOP, options=kit.TRAN_OPTIONS, max_step=LANE_MAX_STEP):
-    """The lane's clock path and its loads from the bench clock and divider reset, d held
-    low; options None leaves ngspice's defaults."""
-    lines = ["* the lane's first two ck156 rising edges after the divider reset"]
-    lines += list(model_lines) + kit.level_includes(*EDGE_LEVELS)
-    lines += ["", "* supplies"] + [f"{s} {s} 0 {vdd}" for s in EDGE_SUPPLIES] + ["vss vss 0 0"]
-    lines += [""] + bench_clock(vdd) + [""] + divider_reset(vdd)
-
-    bits = " ".join("vdcc" if (EDGE_DCC_CODE >> b) & 1 else "vss" for b in range(7))
-    lines += ["", "* clock path, retimer, final muxes and duty detector, and the tree",
-              f"xcore ck_in rst {bits} even odd pre main post",
-              "+ ck625 ck625b ck312 ck312b ck156 ck156b ck78 dcc_cmp vtree vclk vdiv vdcc vss clock_ffe",
-              "xtree " + " ".join(["vss"] * 16),
-              "+ ck156 ck156b ck312 ck312b ck625 ck625b even odd vtree vss tree16",
-              "xtaps pre main post pre_t pre_c main_t main_c post_t post_c vdrv vss tap_buffers"]
-
-    vectors = " ".join(f"v({clock})" for clock in EDGE_CLOCKS)
-    lines += [""] + ([options] if options else [])
-    lines += [".control", "set num_threads=1", f"save {vectors}",
-              f"tran 2p {stop:.4e} 0 {max_step:.3g}", f"wrdata clocks.txt {vectors}",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def ck156_edges(time, ck156, vdd, stop=EDGE_STOP):
-    """The first two ck156 rising edges at vdd/2 after the divider reset's release, the
-    second one ck156 period after the first within EDGE_PERIOD_TOLERANCE."""
-    time = np.asarray(time, float)
-    if time.size < 2 or time[-1] < stop - STOP_GUARD:
-        raise ValueError(f"the edge run ends at {time[-1] if time.size else 0:.4g} s, "
-                         f"not at its stop {stop:.4g} s")
-    rises = measure.crossings(time, ck156, vdd / 2, True)
-    rises = rises[rises > RESET_RELEASE]
-    if rises.size < 2:
-        raise ValueError(f"{rises.size} ck156 rising edges after the reset by {stop:.4g} s, "
-                         "two are needed")
-    period = rises[1] - rises[0]
-    if abs(period - WORD_PERIOD) > EDGE_PERIOD_TOLERANCE:
-        raise ValueError(f"the first ck156 period is {period * 1e9:.4f} ns, "
-                         f"not {WORD_PERIOD * 1e9:g} ns")
-    return float(rises[0]), float(rises[1])
-
-
-def steady_edge(time, ck156, vdd, stop=EDGE_STOP):
-    """The first rising edge of the lane's steady ck156: its second rise after the reset
-    less one ck156 period."""
-    return ck156_edges(time, ck156, vdd, stop)[1] - WORD_PERIOD
-
-
-def edge_run(folder, corner=None, env=None, options=kit.TRAN_OPTIONS, max_step=LANE_MAX_STEP):
-    """ck156 and ck156b of the edge run at a corner of the kit or of a signoff run, with
-    the supply."""
-    model_lines, vdd = kit.model_lines(edge_leaves(), corner=corner, env=env)
-    folder = Path(folder)
-    (folder / "clocks.txt").unlink(missing_ok=True)
-    kit.run(edge_deck(model_lines, vdd, options=options, max_step=max_step), folder, "edge")
-    time, waves = measure.read_wrdata(folder / "clocks.txt", list(EDGE_CLOCKS))
-    return time, waves, vdd
-
-
-def ck156_edge(folder, corner=None, env=None, options=kit.TRAN_OPTIONS, max_step=LANE_MAX_STEP):
-    """The first rising edge of the lane's steady ck156 after the divider reset, under a
-    deck's own integration settings."""
-    time, waves, vdd = edge_run(folder, corner, env, options, max_step)
-    return steady_edge(time, waves["ck156"], vdd)
-
-
 def word_arrivals(time, ck156, lines, vdd):
     """Delay of every change of the word lines at vdd/2 after the ck156 rising edge before
     it; lines maps names to waveforms on the time axis of ck156."""
@@ -239,23 +147,3 @@ def d_arrival(time, ck156, lines, vdd, target):
     """The word line delay after ck156 rising that lies furthest from target."""
     delays = word_arrivals(time, ck156, lines, vdd)
     return float(delays[np.argmax(np.abs(delays - target))])
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="the lane's first ck156 rising edges at a corner")
-    parser.add_argument("corner", choices=sorted(kit.CORNERS) + sorted(kit.CROSSINGS))
-    parser.add_argument("--max-step", type=float, default=LANE_MAX_STEP * 1e12,
-                        help="largest time step in ps, under the lane's options")
-    args = parser.parse_args(argv)
-    folder = kit.ROOT / "build" / "edge" / f"{args.corner}_{args.max_step:g}p"
-    before = kit.thread_cpu()
-    time, waves, vdd = edge_run(folder, corner=args.corner, max_step=args.max_step * 1e-12)
-    first, second = ck156_edges(time, waves["ck156"], vdd)
-    print(f"ck156_edge_ns = {(second - WORD_PERIOD) * 1e9:.4f}")
-    print(f"ck156_first_rise_ns = {first * 1e9:.4f}")
-    print(f"ck156_first_period_ns = {(second - first) * 1e9:.4f}")
-    print(f"edge_cpu_s = {kit.thread_cpu() - before:.0f}")
-
-
-if __name__ == "__main__":
-    main()

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import kit, measure, prbs, sources  # noqa: E402
+from bench import clock_tb, kit, measure, prbs, sources  # noqa: E402
 
 ROOT = kit.ROOT
 SPICE = ROOT / "spice"
@@ -522,7 +522,7 @@ def run(corner="tt", words=14, folder=None):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     before = children_cpu()
-    edge = sources.ck156_edge(folder / "edge", corner=corner, options=None, max_step=TREE_STEP)
+    edge = clock_tb.ck156_edge(folder / "edge", corner=corner, options=None, max_step=TREE_STEP)
     edge_cpu = children_cpu() - before
     arrival = sources.arrival(kit.corner_settings(corner)["process"])
     waves, info, cpu = simulate(corner, words, folder, edge, arrival)
@@ -649,13 +649,13 @@ def capture(corner, folder=None):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     before = children_cpu()
-    time, waves, vdd = sources.edge_run(folder / "edge", corner=corner, max_step=CAPTURE_EDGE_STEP)
-    rise = sources.steady_edge(time, waves["ck156"], vdd)
+    time, waves, vdd = clock_tb.edge_run(folder / "edge", corner=corner, max_step=CAPTURE_EDGE_STEP)
+    rise = clock_tb.steady_edge(time, waves["ck156"], vdd)
     falls = measure.crossings(time, waves["ck156"], vdd / 2, False)
     falls = falls[falls > rise]
     if falls.size == 0:
         raise ValueError("ck156 does not fall after its first rising edge")
-    clocks = {name: replay(time, waves[name], falls[0], CAPTURE_FALL) for name in sources.EDGE_CLOCKS}
+    clocks = {name: replay(time, waves[name], falls[0], CAPTURE_FALL) for name in clock_tb.EDGE_CLOCKS}
 
     def trial(direction, change):
         rising = direction == "rise"

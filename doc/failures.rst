@@ -245,7 +245,7 @@ The first ck156 edge after reset at ff
    edges after it (2 to 7 ps at tt, ss and ss_cold), which would have put d
    18 ps late in a lane that checks it to 20 ps. The edge run now returns the
    second rising edge less one period, and the first only has to lie within
-   25 ps of it (bench/sources.py, edge runs at each corner).
+   25 ps of it (bench/clock_tb.py --edge at each corner).
 
 The ck156 edge depends on the integration settings
    At tt the lane's settings (Gear, 20 ps step limit) put ck156's rising

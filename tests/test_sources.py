@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench import kit, prbs, sources
+from bench import clock_tb, kit, prbs, sources
 
 NS = 1e-9
 PS = 1e-12
@@ -134,7 +134,7 @@ def clock(time, rises, high=0.5 * WORD, edge=100 * PS, vdd=1.8):
     return vdd * wave
 
 
-def edge_axis(stop=sources.EDGE_STOP):
+def edge_axis(stop=clock_tb.EDGE_STOP):
     return np.linspace(0, stop, 11601)
 
 
@@ -142,10 +142,10 @@ def test_edges_known_answer():
     time = edge_axis()
     first = 4.9138 * NS
     wave = clock(time, [first, first + WORD])
-    found = sources.ck156_edges(time, wave, 1.8)
+    found = clock_tb.ck156_edges(time, wave, 1.8)
     assert found[0] == pytest.approx(first, abs=0.01 * PS)
     assert found[1] - found[0] == pytest.approx(WORD, abs=0.01 * PS)
-    assert sources.steady_edge(time, wave, 1.8) == pytest.approx(first, abs=0.01 * PS)
+    assert clock_tb.steady_edge(time, wave, 1.8) == pytest.approx(first, abs=0.01 * PS)
 
 
 @pytest.mark.parametrize("late", [18 * PS, -7 * PS])
@@ -153,28 +153,28 @@ def test_steady_edge_counts_back_from_the_second_rise(late):
     time = edge_axis()
     steady = 3.4264 * NS
     wave = clock(time, [steady + late, steady + WORD])
-    first, second = sources.ck156_edges(time, wave, 1.8)
+    first, second = clock_tb.ck156_edges(time, wave, 1.8)
     assert first == pytest.approx(steady + late, abs=0.01 * PS)
-    assert sources.steady_edge(time, wave, 1.8) == pytest.approx(steady, abs=0.01 * PS)
+    assert clock_tb.steady_edge(time, wave, 1.8) == pytest.approx(steady, abs=0.01 * PS)
 
 
 def test_edges_leave_out_a_rise_before_the_reset_release():
     time = edge_axis()
     wave = clock(time, [0.6 * NS, 4.5 * NS, 4.5 * NS + WORD], high=1.0 * NS)
-    assert sources.ck156_edges(time, wave, 1.8)[0] == pytest.approx(4.5 * NS, abs=0.01 * PS)
+    assert clock_tb.ck156_edges(time, wave, 1.8)[0] == pytest.approx(4.5 * NS, abs=0.01 * PS)
 
 
 def test_edges_refuse_a_missing_second_edge_or_a_wrong_period():
     time = edge_axis()
     with pytest.raises(ValueError):
-        sources.ck156_edges(time, clock(time, [4.5 * NS]), 1.8)
+        clock_tb.ck156_edges(time, clock(time, [4.5 * NS]), 1.8)
     for off in (40 * PS, -40 * PS):
         with pytest.raises(ValueError):
-            sources.ck156_edges(time, clock(time, [4.5 * NS, 4.5 * NS + WORD + off]), 1.8)
+            clock_tb.ck156_edges(time, clock(time, [4.5 * NS, 4.5 * NS + WORD + off]), 1.8)
         with pytest.raises(ValueError):
-            sources.steady_edge(time, clock(time, [4.5 * NS, 4.5 * NS + WORD + off]), 1.8)
+            clock_tb.steady_edge(time, clock(time, [4.5 * NS, 4.5 * NS + WORD + off]), 1.8)
     with pytest.raises(ValueError):
-        sources.ck156_edges(time, clock(time, [4.5 * NS, 4.5 * NS + WORD - PERIOD], high=1 * NS), 1.8)
+        clock_tb.ck156_edges(time, clock(time, [4.5 * NS, 4.5 * NS + WORD - PERIOD], high=1 * NS), 1.8)
 
 
 def test_edges_refuse_a_run_cut_short_or_garbled():
@@ -182,32 +182,32 @@ def test_edges_refuse_a_run_cut_short_or_garbled():
     wave = clock(time, [4.5 * NS, 4.5 * NS + WORD])
     cut = time < 11.0 * NS
     with pytest.raises(ValueError):
-        sources.ck156_edges(time[cut], wave[cut], 1.8)
+        clock_tb.ck156_edges(time[cut], wave[cut], 1.8)
     bad = wave.copy()
     bad[500] = np.nan
     with pytest.raises(ValueError):
-        sources.ck156_edges(time, bad, 1.8)
+        clock_tb.ck156_edges(time, bad, 1.8)
     with pytest.raises(ValueError):
-        sources.ck156_edges(time, wave[:-1], 1.8)
+        clock_tb.ck156_edges(time, wave[:-1], 1.8)
 
 
 def test_edge_deck_runs_the_lanes_clock_levels_with_d_low():
-    text = sources.edge_deck([".include header.spice", ".include cells.spice"], 1.71)
+    text = clock_tb.edge_deck([".include header.spice", ".include cells.spice"], 1.71)
     circuit = text.split(".control")[0]
-    for line in kit.level_includes(*sources.EDGE_LEVELS):
+    for line in kit.level_includes(*clock_tb.levels(tree=True)):
         assert line in circuit
-    instances = [line for line in circuit.splitlines() if line.startswith("x")]
-    assert [line.split()[0] for line in instances] == ["xcore", "xtree", "xtaps"]
-    assert instances[0].startswith("xcore ck_in rst vss vss vss vss vss vss vdcc ")
-    assert instances[1] == "xtree " + " ".join(["vss"] * 16)
-    for line in sources.bench_clock(1.71) + sources.divider_reset(1.71):
+    for line in clock_tb.path_lines(1.71, 0.5, [(0, 64)], tree=True):
+        assert line in circuit
+    assert [f"vd{bit} d{bit} 0 0" for bit in range(16)] == [
+        line for line in circuit.splitlines() if line.split()[:1] in [[f"vd{bit}"] for bit in range(16)]]
+    for line in clock_tb.CORE + clock_tb.TREE + clock_tb.TAP_LOADS:
         assert line in circuit
     assert not any(line.split()[0][0] in "cl" for line in circuit.splitlines() if line.strip())
     assert kit.TRAN_OPTIONS in circuit
     control = text.split(".control")[1]
-    assert f"tran 2p {sources.EDGE_STOP:.4e} 0 2e-11" in control
+    assert f"tran 2p {clock_tb.EDGE_STOP:.4e} 0 2e-11" in control
     assert "set num_threads=1" in control
-    plain = sources.edge_deck([], 1.8, options=None, max_step=10 * PS)
+    plain = clock_tb.edge_deck([], 1.8, options=None, max_step=10 * PS)
     assert kit.TRAN_OPTIONS not in plain and " 0 1e-11\n" in plain
 
 

@@ -242,7 +242,7 @@ tree16's 16:8 latches close, from the window in flow/d_window.tcl: it changes
 between 0.3 and 2.5 ns after the rising edge of ck156 at its pin. The lane,
 the model's timing run and the tree bench change their word lines at the same
 window edge after the lane's own ck156 edge, measured at their corner by a
-short run of the clock path (bench/sources.py), and the lane reads the delay
+short run of the clock path (bench/clock_tb.py --edge), and the lane reads the delay
 back in its transient. rst_n passes a two-flop synchroniser on each clock,
 and only the first flops take its release untimed. The comparator outputs
 reach their two-flop synchronisers within 2 ns of the ck78 edge that strobes
