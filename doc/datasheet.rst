@@ -159,7 +159,7 @@ The static outputs are zsel, zselb, zpub, zpd, dcc, sel, selb, drv_en and
 busy. rst_n may rise at any time, and the logic leaves reset on the second
 or third ck78 edge after it. Its figures are those of the synchronisers'
 second flops, whose release the flow times. The figures come from the flow
-bench of the clean-clone ``.ci/run`` of 3f20df5 (F).
+bench of the clean-clone ``.ci/run`` of 8382e90 (F).
 
 Registers
 ---------
@@ -280,7 +280,7 @@ Electrical characteristics
 
 Limits are the specification's (signoff/lane.limits.toml and
 signoff/final_mux.limits.toml). The figures come from the sign-off run of the
-clean-clone ``.ci/run`` of 3f20df5 (``signoff run signoff/lane.toml``),
+clean-clone ``.ci/run`` of 8382e90 (``signoff run signoff/lane.toml``),
 printed by the bench named under Run. bit_balance was printed by ``signoff sim
 signoff/final_mux.toml final_mux`` at each corner on the same final mux. A row with one figure is judged at
 tt only, because the specification sets energy there, mismatch samples run at
@@ -299,11 +299,11 @@ Row                     Specification      tt              ss            ff     
 prbs_errors_tt          at most 0          0                                           lane       T
 prbs_errors             at most 0          0               0             0             lane       T
 prbs_bits               at least 127       129             129           129           lane       T
-eye_height              at least 80 mV     376.2           324.9         401.3         lane       T
-eye_width               at least 0.6 UI    0.838           0.820         0.845         lane       T
+eye_height              at least 80 mV     373.1           323.7         401.9         lane       T
+eye_width               at least 0.6 UI    0.840           0.818         0.839         lane       T
 energy                  at most 28 pJ/bit  21.86                                       lane       T
-model_height_agreement  at most 20%        2.8             0.4           2.2           lane       M, T
-model_width_agreement   at most 20%        1.3             4.9           1.1           lane       M, T
+model_height_agreement  at most 20%        2.0             0.0           2.3           lane       M, T
+model_width_agreement   at most 20%        1.7             4.7           0.3           lane       M, T
 model_eye_height        at least 80 mV     365.6           323.6         392.5         model      M
 model_eye_width         at least 0.6 UI    0.826           0.780         0.836         model      M
 ber (stretch)           at least 12        181.7           138.1         207.0         model      M
@@ -321,7 +321,7 @@ duty                    47 to 53%          50.28           50.32         49.73  
                                            49.85           49.86         49.44
 duty_mismatch           47 to 53%          50.12 to 50.42                              dcc        T
                                            49.58 to 49.94
-duty_lane               47 to 53%          49.68           50.22         49.18         lane       T
+duty_lane               47 to 53%          49.66           50.24         49.17         lane       T
 logic_failures          at most 0          0                                           logic      R
 logic_cases             at least 4         23                                          logic      R
 logic_reset_unknowns    at most 0          0                                           logic      R
@@ -406,9 +406,9 @@ these codes, and the transistor lane read these duties on them (T):
 ======  ===  =======  =========  ==========================
 Corner  DCC  Pull-up  Pull-down  clk, clkb duty in the lane
 ======  ===  =======  =========  ==========================
-tt      71   28       28         49.89, 49.68%
-ss      76   52       57         49.95, 50.22%
-ff      66   9        6          49.67, 49.18%
+tt      71   28       28         49.92, 49.66%
+ss      76   52       57         49.94, 50.24%
+ff      66   9        6          49.67, 49.17%
 ======  ===  =======  =========  ==========================
 
 The logic bench runs 23 cases from block runs at tt: nominal, balances two
@@ -526,7 +526,7 @@ the RLGC equations, written by ``python3 bench/channel.py --plot``.
 .. image:: plots/eye_tt.png
 
 Far-end eye of the transistor lane at tt (T), from the lane bench of the
-clean-clone ``.ci/run`` of 3f20df5.
+clean-clone ``.ci/run`` of 8382e90.
 
 .. image:: plots/bathtub_tt.png
 

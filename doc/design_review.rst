@@ -382,12 +382,12 @@ from the same review and are not entered yet: their repairs are not built.
        20 ps. The launch stays on the rising edge. The 25% sampling rule of
        the data path binds the tree's own stage boundaries, which a slower
        clock launches; d's margin is judged against the latch instead.
-     - Clean-clone ``.ci/run`` of 3f20df5: worst setup slack 0.29 ns at slow
+     - Clean-clone ``.ci/run`` of 8382e90: worst setup slack 0.29 ns at slow
        on d[14] against the closing edge, d's latest arrival 2.01 ns at slow
        and earliest 0.53 ns at fast (F); the lane at tt, ss and ff with 0
-       errors of 129 bits and d measured 2.511, 2.511 and 0.310 ns after its
-       own ck156 edge, eye 376.2, 324.9 and 401.3 mV and 0.838, 0.820 and
-       0.845 UI (T). ``make tree`` (doc/runs/tree.txt, S): the 16:8 latch at
+       errors of 129 bits and d measured 2.510, 2.511 and 0.310 ns after its
+       own ck156 edge, eye 373.1, 323.7 and 401.9 mV and 0.840, 0.818 and
+       0.839 UI (T). ``make tree`` (doc/runs/tree.txt, S): the 16:8 latch at
        ss takes d up to 2.96 ns after the rising edge (ck_rx 147.8 ps, setup
        96.4 ps). Tree bench at ss and ff (tree_ss.txt, tree_ff.txt, S): 0
        errors in 180 bits with d at 2.509 and 0.307 ns.
@@ -409,7 +409,7 @@ from the same review and are not entered yet: their repairs are not built.
        edge in the testbench). tests/test_logic.py runs the held cases on the
        RTL with the seen-busy condition undone (the R40 case, done 0 time-out
        0) and with the watchdog undone (the sequence never completes), and
-       both fail. Clean-clone ``.ci/run`` of 3f20df5: 23 cases, 0 failed
+       both fail. Clean-clone ``.ci/run`` of 8382e90: 23 cases, 0 failed
        checks, 0 unknown outputs after reset (R).
    * - R41
      - Inputs counted from the block's mean ck78 arrival and outputs from the
@@ -420,7 +420,7 @@ from the same review and are not entered yet: their repairs are not built.
        bench prints the setup and hold of word, bus and rst_n, the change
        window of bus_rdata and the static outputs and the ck78 insertion
        delay at the slow and fast corners, and the datasheet publishes them.
-     - Clean-clone ``.ci/run`` of 3f20df5: worst hold slack 0.09 ns (fast,
+     - Clean-clone ``.ci/run`` of 8382e90: worst hold slack 0.09 ns (fast,
        bus_wdata[11] into TIMING), and the interface figures in the
        datasheet's interface timing (F).
    * - R42
@@ -437,4 +437,4 @@ from the same review and are not entered yet: their repairs are not built.
      - tests/test_flow.py (known-answer reports, missing and garbled items,
        an unconstrained endpoint, and the hook run in OpenROAD on a small
        generated design); the flow bench of the clean-clone ``.ci/run`` of
-       3f20df5, in an emptied folder, with 0 unconstrained endpoints (F).
+       8382e90, in an emptied folder, with 0 unconstrained endpoints (F).

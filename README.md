@@ -43,17 +43,17 @@ on the calibration model of its own corner and sample.
 |---|---|---|---|---|
 | PRBS7 errors at the far end, transistors | 0 | 0 | 0 | 0 |
 | bits compared | 129 | 129 | 129 | at least 127 |
-| eye height, transistors and model | 376.2, 365.6 mV | 324.9, 323.6 mV | 401.3, 392.5 mV | at least 80 mV |
-| eye width, transistors and model | 0.838, 0.826 UI | 0.820, 0.780 UI | 0.845, 0.836 UI | at least 0.6 UI |
-| model error against the transistors, height and width | 2.8, 1.3% | 0.4, 4.9% | 2.2, 1.1% | at most 20% |
+| eye height, transistors and model | 373.1, 365.6 mV | 323.7, 323.6 mV | 401.9, 392.5 mV | at least 80 mV |
+| eye width, transistors and model | 0.840, 0.826 UI | 0.818, 0.780 UI | 0.839, 0.836 UI | at least 0.6 UI |
+| model error against the transistors, height and width | 2.0, 1.7% | 0.0, 4.7% | 2.3, 0.3% | at most 20% |
 | model BER estimate (decades below 1) and width at 1e-12 | 181.7, 0.640 UI | 138.1, 0.615 UI | 207.0, 0.645 UI | stretch: at least 12 decades |
-| far-end crossing skew, rising less falling, transistors | -12.4 ps | -0.8 ps | -12.2 ps | |
+| far-end crossing skew, rising less falling, transistors | -13.2 ps | -0.9 ps | -12.7 ps | |
 | energy, transistors | 21.86 pJ/bit | 20.39 pJ/bit | 23.89 pJ/bit | at most 28 pJ/bit at tt |
-| duty at the final mux clock pins in the lane, clk and clkb | 49.89, 49.68% | 49.95, 50.22% | 49.67, 49.18% | 47 to 53% (the one further from 50%) |
+| duty at the final mux clock pins in the lane, clk and clkb | 49.92, 49.66% | 49.94, 50.24% | 49.67, 49.17% | 47 to 53% (the one further from 50%) |
 | codes found (DCC, pull-up, pull-down) | 71, 28, 28 | 76, 52, 57 | 66, 9, 6 | |
-| d's change after the lane's own ck156 rising edge, window edge and measured worst | 2.5, 2.511 ns | 2.5, 2.511 ns | 0.3, 0.310 ns | |
+| d's change after the lane's own ck156 rising edge, window edge and measured worst | 2.5, 2.510 ns | 2.5, 2.511 ns | 0.3, 0.310 ns | |
 | even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 1.001 UI, 2.6 ps, 11.1 ps | 0.994 UI, 3.7 ps, 17.6 ps | 1.005 UI, 2.4 ps, 7.6 ps | |
-| lane CPU time, transient and model block runs | 589 s, 436 s | 548 s, 423 s | 908 s, 508 s | the plan's 600 s at tt |
+| lane CPU time, transient and model block runs | 436 s, 319 s | 439 s, 313 s | 715 s, 378 s | the plan's 600 s at tt |
 | output impedance after calibration, pull-up and pull-down | 49.22, 50.43 ohm | 49.50, 49.01 ohm | 50.21, 50.07 ohm | 45 to 55 ohm |
 | the same over five mismatch samples | 48.70 to 50.05, 49.47 to 50.78 ohm | | | 45 to 55 ohm |
 | differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 13.72 dB | 12.84 dB | 14.80 dB | at least 12 dB |
@@ -64,7 +64,7 @@ on the calibration model of its own corner and sample.
 | logic through OpenROAD: worst setup and hold slack, routing violations | 0.29, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
 
 Every figure comes from the sign-off run (`signoff run signoff/lane.toml`)
-of the clean-clone `.ci/run` of 3f20df5 (empty HOME, 8 cores), which ran
+of the clean-clone `.ci/run` of 8382e90 (empty HOME, 8 cores), which ran
 the lane, model, zcal, driver, dcc, logic and flow benches side by side and
 ended SIGNOFF PASS for both configurations. Transistor figures are the
 transistor lane's and model figures the link model's, both from the lane
@@ -72,8 +72,13 @@ bench at each corner. The lane's word lines change at the edge of d's
 window (2.5 ns at tt and ss, 0.3 ns at ff) after the lane's own ck156 rising
 edge, which a short run of its clock path measures at the corner, and the
 lane reads the delay back in its own transient. At tt the lane's 78.4 ns
-transient took 5,430 time points and 30,950 Newton iterations, and at ff
-6,461 and 53,693. Of the 54.7 mW at tt, the driver with its selects,
+transient took 5,446 time points and 31,641 Newton iterations, and at ff
+6,475 and 53,796. The run before it, of 3f20df5, measured ck156's edge
+with the code lines on the rails instead of through their sources, the same
+edge to 0.1 ps; the word lines then moved by a fraction of a picosecond, and
+the lane's eye moved by up to 3.1 mV and 0.006 UI (376.2, 324.9 and
+401.3 mV, 0.838, 0.820 and 0.845 UI), which is the spread of the transient's
+time steps rather than of the design. Of the 54.7 mW at tt, the driver with its selects,
 predrivers and gate keepers draws 48.0 mW, the tree and retimer 1.7, the
 clock buffers 1.1, the dividers 1.0 and dcc_adj with the duty detector's
 comparator 2.9. doc/plots/eye_tt.png (the far-end eye at tt),
@@ -84,7 +89,7 @@ figures are the model's estimate with 2 ps rms random jitter, 5 mV rms noise
 and 10 mV sensitivity, Gaussian tails taken far beyond anything a run could
 count.
 
-The model agrees with the transistor lane within 4.9% in height and width at
+The model agrees with the transistor lane within 4.7% in height and width at
 every corner, since its block runs include the lane's own levels. Part of what
 remains is the lane's start: the far end stands at the all-zero level until
 the first data, and the channel's slow tail still pulls the first tens of UI
@@ -271,7 +276,7 @@ bench of signoff/lane.toml and `make flow` runs it alone.
 | design area, utilisation | 15,385 um², 53% |
 | flow steps' time with two threads | 6.2 minutes |
 
-The figures come from the flow bench of the clean-clone `.ci/run` of 3f20df5,
+The figures come from the flow bench of the clean-clone `.ci/run` of 8382e90,
 and the cell counts from the same run's report_cell_usage. The datasheet
 lists the interface timing that the bench prints. The
 flow's `make lvs` target fails as installed, so no LVS of the routed logic is
@@ -316,11 +321,12 @@ bathtub plots. The other targets run one block or a longer sweep:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. The clean-clone `.ci/run` of 3f20df5 (8 cores, empty HOME) passed
-in 49.4 minutes, against an aim of 30: the short tests took 4.5 minutes, the
-drawn final mux 0.3, the lane configuration's sign-off benches 31.2 and its
-three faults 13.4. The lane bench at ff (908 s of transient CPU) and the
-model fault's reruns of the model bench are the longest runs.
+above run. The clean-clone `.ci/run` of 8382e90 (8 cores, empty HOME) passed
+in 38.5 minutes, against an aim of 30: the short tests took 2.7 minutes, the
+drawn final mux 0.3, the lane configuration's sign-off benches 23.2 and its
+three faults 12.3. The run before it, of 3f20df5 on a busier machine, took
+49.4 minutes. The lane bench at ff (715 s of transient CPU) and the model
+fault's reruns of the model bench are the longest runs.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
