@@ -26,7 +26,7 @@ UI = 400e-12
 UNITS = sum(gen_driver.WEIGHTS)
 BITS = gen_driver.BITS
 TAPS = gen_driver.TAPS
-LEAVES = ("tap_split", "slice_sel", "slice_drv", "gate_keep", "slice_sst", "pad_esd")
+LEAVES = ("tap_split", "slice_sel", "slice_drv", "slice_sst", "pad_esd")
 
 # codes nearest 2 kohm a unit at tt, from bench/trim_sst.py
 ZPU_CODE = 29
@@ -43,6 +43,7 @@ HOLD_BITS = 10
 SETTLE_BITS = 4
 PRBS_SEED = 0x5A
 RL_BAND = (10e6, 1.25e9)
+PADS = ("txp", "txn")
 
 
 def slice_map(npre, npost, weights=gen_driver.WEIGHTS):
@@ -171,6 +172,11 @@ def return_loss_files(state):
     return f"rl_{state}.txt", f"points/rl_{state}.txt"
 
 
+def pad_files(state):
+    """ac data of each pad's own voltage in one steady state."""
+    return {pad: f"rl_{state}_{pad}.txt" for pad in PADS}
+
+
 def return_loss_deck(corner, taps, env=None, points=40):
     """The slices on a slice map with the data held in each steady state, so that the pads
     sit at their output levels, and a differential ac current into the open pads."""
@@ -191,7 +197,9 @@ def return_loss_deck(corner, taps, env=None, points=40):
         lines += [f"alter v{tap} dc = {vdd if bit else 0}" for tap, bit in zip(TAPS, inputs)]
         lines += ["op", f"print all > {point}", "destroy",
                   f"ac dec {points} {RL_BAND[0]} {RL_BAND[1]}",
-                  f"wrdata {data} v(txp)-v(txn)", "destroy"]
+                  f"wrdata {data} v(txp)-v(txn)"]
+        lines += [f"wrdata {name} v({pad})" for pad, name in pad_files(state).items()]
+        lines += ["destroy"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", vdd
 
@@ -229,19 +237,40 @@ def state_return_loss(folder, state, vdd):
                            f"and txn at {nodes['txn']:.3f} V")
     rl = return_loss_db(z)
     worst = int(np.argmin(rl))
-    return dict(db=float(rl[worst]), hz=float(f[worst]), txp=nodes["txp"], txn=nodes["txn"])
+    figures = dict(db=float(rl[worst]), hz=float(f[worst]), txp=nodes["txp"], txn=nodes["txn"])
+
+    # the ac current enters txp and leaves txn, so txn's own voltage is minus its impedance
+    for pad, name in pad_files(state).items():
+        f_pad, v_pad = read_ac(Path(folder) / name)
+        if f_pad.size != f.size or not np.allclose(f_pad, f):
+            raise RuntimeError(f"{name} has another frequency axis than {data}")
+        z_pad = v_pad if pad == "txp" else -v_pad
+        figures[f"cap_{pad}"] = measure.pad_capacitance(f_pad, z_pad, RL_BAND[1])
+    return figures
 
 
 def return_loss(corner, taps, env=None, folder=None):
     """Figures of every steady state on a slice map at the set codes."""
     folder = Path(folder or BUILD / f"rl_{corner}")
     for state in STEADY_STATES:
-        for name in return_loss_files(state):
+        for name in list(return_loss_files(state)) + list(pad_files(state).values()):
             (folder / name).unlink(missing_ok=True)
     (folder / "points").mkdir(parents=True, exist_ok=True)
     text, vdd = return_loss_deck(corner, taps, env)
     kit.run(text, folder, "rl")
     return {state: state_return_loss(folder, state, vdd) for state in STEADY_STATES}
+
+
+def largest_pad_capacitance(states):
+    """State, pad and value of the largest pad capacitance over the steady states."""
+    if not states:
+        raise ValueError("no pad capacitance figures")
+    found = [(figures[f"cap_{pad}"], state, pad) for state, figures in states.items() for pad in PADS]
+    for value, state, pad in found:
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"pad capacitance of {pad} with data {state} is {value}")
+    value, state, pad = max(found)
+    return state, pad, value
 
 
 def worst_return_loss(states):
@@ -421,6 +450,10 @@ def print_return_loss(states, suffix=""):
         print(f"return_loss_{state}_ghz{suffix} = {figures['hz'] / 1e9:.3f}")
         print(f"return_loss_{state}_txp_v{suffix} = {figures['txp']:.4f}")
         print(f"return_loss_{state}_txn_v{suffix} = {figures['txn']:.4f}")
+        for pad in PADS:
+            print(f"pad_cap_{state}_{pad}_pf{suffix} = {figures[f'cap_{pad}'] * 1e12:.4f}")
+    _, _, largest = largest_pad_capacitance(states)
+    print(f"pad_cap_pf{suffix} = {largest * 1e12:.4f}")
 
 
 def print_deemphasis(entries, suffix=""):
@@ -655,24 +688,23 @@ def path_delay(t, vin, vout, vdd, window):
     return float(np.mean(best))
 
 
-def transient(corner, npre, npost, folder=None):
+def transient(corner, npre, npost, folder=None, env=None):
     total = FFE_BITS + PLAIN_BITS + HOLD_BITS
     stop = START + total * UI + 0.4e-9
-    text = transient_deck(corner, npre, npost, stop)[0]
+    text = transient_deck(corner, npre, npost, stop, env)[0]
     folder = folder or BUILD / f"tran_{corner}"
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     kit.run(text, folder, "tran")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return analyze(folder, corner, npre, npost, cpu)
+    return analyze(folder, corner, npre, npost, cpu, env)
 
 
-def analyze(folder, corner, npre, npost, cpu=None):
+def analyze(folder, corner, npre, npost, cpu=None, env=None):
     """Figures of a finished transient run from its wave file."""
     total = FFE_BITS + PLAIN_BITS + HOLD_BITS
-    _, probes, data = transient_deck(corner, npre, npost, 0)
+    _, probes, data = transient_deck(corner, npre, npost, 0, env)
     time, waves = measure.read_wrdata(Path(folder) / "wave.txt", probes)
-    _, c = kit.header(corner)
-    vdd = c["vdd"]
+    vdd = models(corner, env)[1]
     vdiff = waves["v(txp)"] - waves["v(txn)"]
     bit_rate = 1 / UI
     result = dict(cpu=cpu)
@@ -686,9 +718,13 @@ def analyze(folder, corner, npre, npost, cpu=None):
         energy = measure.energy_pj_per_bit(time, {"vdrv": waves["i(vdrv)"]}, {"vdrv": vdd},
                                            window, bit_rate)
         inside = (time >= window[0]) & (time <= window[1])
+        skew, _, _ = measure.crossing_skew(time, vdiff, UI, window)
         result[name] = dict(fit, ideal_pp=float(np.ptp(levels[first:first + count])),
                             pp=float(np.ptp(vdiff[inside])),
-                            mw=energy.total_mw, pj=energy.total_pj, window=window)
+                            mw=energy.total_mw, pj=energy.total_pj, window=window,
+                            crossing_skew=skew,
+                            common_pp=measure.common_mode_pp(time, waves["v(txp)"],
+                                                             waves["v(txn)"], window))
 
     plain = result["plain"]
     amplitude = plain["gain"] * vdd / 2
@@ -740,7 +776,11 @@ def signoff_bench():
                            f"the slice map gives {lane_map()}")
     states = return_loss(None, taps, env, folder / "rl")
     _, worst = worst_return_loss(states)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     entries = deemphasis(None, maps, env, folder / "deemph")
+    deemphasis_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    npre, npost = PRESETS[gen_driver.LANE_PRESET]
+    edges = transient(None, npre, npost, folder / "tran", env)
 
     print(f"zpu_code = {codes['zpu']}")
     print(f"zpd_code = {codes['zpd']}")
@@ -749,7 +789,27 @@ def signoff_bench():
     print(f"return_loss_ghz = {worst['hz'] / 1e9:.3f}")
     print_return_loss(states)
     print_deemphasis(entries)
+    print(f"deemph_cpu_s = {deemphasis_cpu:.0f}")
+    print_transient(edges)
     return 0
+
+
+def print_transient(r, suffix=""):
+    """Pad edges and P/N skew with every slice on main, the differential crossing's skew
+    and the pads' common mode at the lane's preset."""
+    ffe, plain = r["ffe"], r["plain"]
+    print(f"edge_rise_ps{suffix} = {plain['rise'] * 1e12:.2f}")
+    print(f"edge_fall_ps{suffix} = {plain['fall'] * 1e12:.2f}")
+    print(f"pn_skew_ps{suffix} = {plain['skew_worst'] * 1e12:.3f}")
+    print(f"pn_skew_mean_ps{suffix} = {plain['skew_mean'] * 1e12:.3f}")
+    print(f"crossing_skew_ps{suffix} = {ffe['crossing_skew'] * 1e12:.2f}")
+    print(f"crossing_skew_plain_ps{suffix} = {plain['crossing_skew'] * 1e12:.2f}")
+    print(f"common_mode_pp_mv{suffix} = {ffe['common_pp'] * 1e3:.1f}")
+    print(f"common_mode_plain_pp_mv{suffix} = {plain['common_pp'] * 1e3:.1f}")
+    print(f"gain_ffe{suffix} = {ffe['gain']:.4f}")
+    print(f"power_ffe_mw{suffix} = {ffe['mw']:.3f}")
+    if r["cpu"] is not None:
+        print(f"transient_cpu_s{suffix} = {r['cpu']:.0f}")
 
 
 def report_deemphasis(corner):
@@ -817,16 +877,11 @@ def main():
         f"{tap} {v * 1e12:.2f} ps" for tap, v in r["split_skew"].items()))
     print("tap input to main switch gate: " + ", ".join(
         f"{name} ({tap}) {d * 1e12:.1f} ps" for name, (tap, d) in r["arrival"].items()))
-    print(f"gain_ffe_{corner} = {ffe['gain']:.4f}")
+    print_transient(r, f"_{corner}")
     print(f"gain_plain_{corner} = {plain['gain']:.4f}")
     print(f"swing_plain_{corner} = {plain['pp']:.4f}")
-    print(f"edge_rise_ps_{corner} = {plain['rise'] * 1e12:.2f}")
-    print(f"edge_fall_ps_{corner} = {plain['fall'] * 1e12:.2f}")
-    print(f"pn_skew_ps_{corner} = {plain['skew_worst'] * 1e12:.3f}")
     print(f"arrival_spread_ps_{corner} = {r['arrival_spread'] * 1e12:.2f}")
-    print(f"power_ffe_mw_{corner} = {ffe['mw']:.3f}")
     print(f"power_plain_mw_{corner} = {plain['mw']:.3f}")
-    print(f"transient ngspice cpu {r['cpu']:.0f} s")
     return 0
 
 

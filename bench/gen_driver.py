@@ -16,9 +16,8 @@ LANE_PRESET = 14
 TAP_WIRE = "100f"
 PAD_WIRE = "80f"
 
-# per unit of weight: select output, switch gates, and the keeper's run to the
-# other pad's slice of the same weight
-SLICE_WIRE = {"y": 0.6, "gm": 1.5, "keep": 1.5}
+# per unit of weight: select output and switch gates
+SLICE_WIRE = {"y": 0.6, "gm": 1.5}
 
 # the select inverts, so the p pad's slices take (pre true, main complement, post true)
 # and send main true with pre and post inverted; the n pad takes the opposite polarities
@@ -108,15 +107,6 @@ def text():
         for s, weight in enumerate(WEIGHTS):
             lines.append(f"cw_y{side}{s} y{side}{s} vss {femto(SLICE_WIRE['y'] * weight)}")
             lines.append(f"cw_gm{side}{s} gm{side}{s} vss {femto(SLICE_WIRE['gm'] * weight)}")
-
-    # the keepers make each slice's p and n switch gates cross together, whatever
-    # the select and splitter edges ahead of them
-    lines += ["", "* gate keepers and their runs between the pads' slices, about 7 um a unit"]
-    for s, weight in enumerate(WEIGHTS):
-        lines.append(f"xkeep{s} gmp{s} gmn{s} vdd vss gate_keep n={weight}")
-    for s, weight in enumerate(WEIGHTS):
-        for side in SIDES:
-            lines.append(f"cw_keep{side}{s} gm{side}{s} vss {femto(SLICE_WIRE['keep'] * weight)}")
 
     lines += ["", "* pads, each node about 400 um of wide met4 along its slices at 0.2 fF/um"]
     for pad in ("txp", "txn"):

@@ -87,6 +87,7 @@ def deck(env, words, stop, codes, taps, edge, arrival):
               f"tran 2p {stop} 0 20p",
               "rusage all",
               "wrdata eye.txt v(rxp)-v(rxn)",
+              "wrdata pads.txt v(txp) v(txn)",
               f"wrdata supply.txt {saved}",
               f"wrdata clocks.txt {clocks}",
               f"wrdata words.txt {probed}",
@@ -212,6 +213,9 @@ def main(argv=None):
     print(f"data_history_ui = {first_data_ui(time_axis, columns['diff'], window[0]):.1f}")
     skew, _, _ = measure.crossing_skew(time_axis, columns["diff"], UI, window)
     print(f"crossing_skew_ps = {skew * 1e12:.1f}")
+    pad_time, pad_waves = measure.read_wrdata(folder / "pads.txt", ["txp", "txn"], window)
+    common = measure.common_mode_pp(pad_time, pad_waves["txp"], pad_waves["txn"], window)
+    print(f"common_mode_pp_mv = {common * 1e3:.1f}")
     print(f"energy_pj_per_bit = {energy.total_pj:.2f}")
     for supply in SUPPLIES:
         print(f"power_{supply}_mw = {energy.supply_mw[supply]:.2f}")

@@ -221,6 +221,37 @@ def crossing_skew(time, diff, ui, window, least=4):
     return skew, int(rising.sum()), int((~rising).sum())
 
 
+def common_mode_pp(time, vp, vn, window):
+    """Peak-to-peak of the pads' common mode, (vp + vn) / 2, over the window."""
+    time, vp = _checked_axis(time, vp, window, "common mode, p pad")
+    _, vn = _checked_axis(time, vn, window, "common mode, n pad")
+    inside = (time >= window[0]) & (time <= window[1])
+    if inside.sum() < 2:
+        raise ValueError("common mode: fewer than two points in the window")
+    common = (vp[inside] + vn[inside]) / 2
+    return float(common.max() - common.min())
+
+
+def pad_capacitance(frequency, impedance, at):
+    """Capacitance of a pad from its impedance to ground, Im(1/Z) / (2 pi f), at one
+    frequency inside the sweep (linear in log f between the points either side)."""
+    f = np.asarray(frequency, dtype=float)
+    z = np.asarray(impedance, dtype=complex)
+    if f.ndim != 1 or f.size < 2 or z.shape != f.shape:
+        raise ValueError(f"pad capacitance: {z.shape} impedances against {f.shape} frequencies")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(z))) or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ValueError("pad capacitance: frequencies or impedances not usable")
+    if not f[0] * (1 - 1e-6) <= at <= f[-1] * (1 + 1e-6):
+        raise ValueError(f"pad capacitance: {at:.4g} Hz outside the sweep {f[0]:.4g} to {f[-1]:.4g} Hz")
+    if np.any(z == 0):
+        raise ValueError("pad capacitance: zero impedance")
+    susceptance = (1 / z).imag / (2 * np.pi * f)
+    value = float(np.interp(np.log(at), np.log(f), susceptance))
+    if not value > 0:
+        raise ValueError(f"pad capacitance: {value:.4g} F, the pad does not look capacitive")
+    return value
+
+
 def energy_pj_per_bit(time, currents, voltages, window, bit_rate):
     """Average power of each supply over the window, as pJ per bit.
 

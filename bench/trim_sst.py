@@ -75,7 +75,8 @@ def sweep(corner, drop_fraction=0.5, folder=None, env=None):
 
 
 def trim_figures(resistance, target=TARGET):
-    """Range ends as shares of target, largest step in % of the branch, code nearest target."""
+    """Range ends as shares of target, largest and least step in % of the branch (the least
+    negative where a code step reverses), code nearest target."""
     r = [float(x) for x in resistance]
     if len(r) != CODES:
         raise ValueError(f"{len(r)} points, expected {CODES}")
@@ -83,9 +84,11 @@ def trim_figures(resistance, target=TARGET):
         raise ValueError("resistance must be positive and finite")
     steps = [r[i] - r[i + 1] for i in range(CODES - 1)]
     monotonic = all(s > 0 for s in steps)
-    largest = max(abs(s) / max(r[i], r[i + 1]) for i, s in enumerate(steps)) * 100
+    shares = [s / max(r[i], r[i + 1]) * 100 for i, s in enumerate(steps)]
+    largest = max(abs(s) for s in shares)
     nearest = min(range(CODES), key=lambda i: abs(r[i] - target))
-    return dict(high=r[0] / target, low=r[-1] / target, step=largest,
+    return dict(high=r[0] / target, low=r[-1] / target, step=largest, least=min(shares),
+                least_code=shares.index(min(shares)) + 1,
                 monotonic=monotonic, code=nearest, nearest=r[nearest])
 
 
@@ -143,7 +146,7 @@ def main(corners):
     for f in rows:
         print(f"{f['corner']} {f['branch']}: range {f['low']:.3f} to {f['high']:.3f} of 2 kohm "
               f"(needs {f['low_need']:.3f} to {f['high_need']:.3f}), largest step {f['step']:.2f}%, "
-              f"code {f['code']} = {f['nearest']:.0f} ohm, "
+              f"least {f['least']:.2f}% (into code {f['least_code']}), code {f['code']} = {f['nearest']:.0f} ohm, "
               f"spread ss {f['spread_ss']:+.1%} ff {f['spread_ff']:+.1%}"
               f"{'' if f['covers'] else ', RANGE SHORT'}{'' if f['fine'] else ', STEP TOO LARGE'}")
     for f in rows:
@@ -151,6 +154,7 @@ def main(corners):
         print(f"trim_low_{tag} = {f['low']:.4f}")
         print(f"trim_high_{tag} = {f['high']:.4f}")
         print(f"trim_step_{tag} = {f['step']:.3f}")
+        print(f"trim_least_step_{tag} = {f['least']:.3f}")
         print(f"trim_code_{tag} = {f['code']}")
 
     if "tt" in by_corner:

@@ -17,7 +17,7 @@ from model import zcal  # noqa: E402
 
 ROOT = kit.ROOT
 BUILD = ROOT / "build" / "zcal"
-CELLS = ("tap_split", "slice_sel", "slice_drv", "gate_keep", "slice_sst", "pad_esd", "cal_sel", "ref_div", "cmp")
+CELLS = ("tap_split", "slice_sel", "slice_drv", "slice_sst", "pad_esd", "cal_sel", "ref_div", "cmp")
 DCC_MID = 64
 SIGNOFF_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 
@@ -80,6 +80,7 @@ def calibrate(env):
         print(f"replica_{branch}_low = {trim[branch]['low']:.4f}")
         print(f"replica_{branch}_high = {trim[branch]['high']:.4f}")
         print(f"replica_{branch}_step_pct = {trim[branch]['step']:.3f}")
+        print(f"replica_{branch}_least_step_pct = {trim[branch]['least']:.3f}")
     print(f"zcal_cpu_s = {cpu:.1f}")
     # a time-out is a calibration result, not a failed run: the code went back to
     # mid-scale, and the zout rows judge the impedance it leaves

@@ -28,9 +28,9 @@ slice is the same three leaves scaled by its weight: a static 3:1 tap select
 with its own data switch at the rail. Slices on pre or post drive their pad in
 the opposite sense to those on main, so the three-tap FFE is set by the units
 each tap holds (Npre, 40 - Npre - Npost and Npost).
-The switch gates of each slice on the two pads are cross-coupled by a pair of
-keeper inverters (gate_keep), so the p and n pads
-switch together whatever the edges of the select and the tap splitter.
+The p and n pads run through the same cells on opposite edges, so the rise
+and fall difference of each stage shows as P/N skew and common mode, and
+cancels at the differential crossing.
 
 A sequencer in the logic calibrates the duty at the final mux clock pins
 (dcc_det averages and a StrongARM comparator) and the slice impedance (ZCAL,

@@ -184,7 +184,7 @@ from the same review and are not entered yet: their repairs are not built.
        the lane cost 498 CPU s.
      - serious
      - Seven weighted slices a pad, with the weight on the kit device lines.
-     - 1,921 transistors in the lane, 720 of them in the driver
+     - 1,901 transistors in the lane, 692 of them in the driver
        (tests/test_netlist.py). The lane bench prints lane_cpu_s, 415 s at tt
        for 78.4 ns, and its profile is in doc/failures.rst.
    * - R15

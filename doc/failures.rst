@@ -204,9 +204,47 @@ P/N skew from unequal edges in every stage
    gate drivers went from 1.5 and 6 um to 1.2 and 4.8 um. The keepers'
    contention costs about 9 mW of driver power and 67 ps of delay from the
    tap lines to the switch gates, and the de-emphasis operating points take
-   about four times the CPU. The worst edge is now -3.1, -4.9 and 4.3 ps at
-   tt, ss and ff, at the lane's preset (``make driver``, schematic, with an
-   estimated 1.5 fF a unit for the keepers' runs between the pads' slices).
+   about four times the CPU. The worst edge was then -3.1, -4.9 and 4.3 ps
+   at tt, ss and ff, at the lane's preset (``make driver``, schematic, with
+   an estimated 1.5 fF a unit for the keepers' runs between the pads'
+   slices). The keepers were removed again (next note).
+
+Gate keepers fought their drivers
+   The keeper pairs (3 um nmos and pmos a unit) were stronger than
+   slice_drv's 4.8 um pmos, so on one side every edge was a ratioed write
+   that the driver lost until the keeper regenerated, with both legs of the
+   slice conducting at the low crossing. The skew they removed is common
+   mode: the p and n pads run the same chain on opposite edges, so the
+   differential crossing is the mean of the two pad edges and each stage's
+   rise and fall difference cancels there. The keepers are gone. With
+   slice_drv back at its first 1.5 and 6 um the differential pad edges took
+   86.7 and 82.6 ps at ss, because the select's two-high nmos stack left a
+   P/N skew of 69 ps there that smears the differential edge, and the pads'
+   common mode swung 331 mV peak to peak. The select's nmos went from 1.0 to
+   1.25 um and slice_drv to 1.8 and 7.2 um, after probe runs of the driver
+   bench's transient on scratch copies at 1.0, 1.15, 1.25 and 1.5 um and two
+   gate driver sizes. The differential pad edges at ss now take 79.2 and
+   79.6 ps, and the worst P/N skew is spread over the corners instead of
+   piled at ss: -39.0, -10.6 and 32.6 ps at tt, ss and ff, with a common
+   mode of 232, 59 and 228 mV peak to peak at the lane's preset. On the
+   driver bench at tt (``signoff sim``, schematic, calibrated codes) the
+   de-emphasis operating points took 36 CPU s against 121 s with the
+   keepers, the driver drew 43.1 mW against 51.4 mW at preset 14, and the
+   crossing skew of the differential signal at the pads moved from 0.8 to
+   0.0 ps. The single-ended P/N skew stays a listed miss (signoff/pending).
+
+Pad capacitance over budget
+   The poly legs carry about 49 fF a unit at cap high, area, sidewall and
+   heads together, and the pad read 1.22 pF at 1.25 GHz at ss (driver
+   bench, Im(1/Z) of each pad with an ac current between the pads), against
+   the plan's 1.15 pF, with 12.84 dB of return loss. The main legs held the
+   most poly, 1.41 um wide and 8.16 and 9.22 um long. They are now 0.69 um
+   wide and 3.46 and 3.97 um long at the same resistance, which takes about
+   4.8 fF a unit off each pad. Both pads read 1.131 pF at ss with 13.51 dB
+   of return loss, and the trim still covers every corner with its margin
+   (``make trims-sst``). The narrow legs match less well, and the pull-down
+   impedance over five mismatch samples at tt now spreads from 48.3 to
+   51.6 ohm against 49.5 to 50.8 ohm before (zcal bench, ``signoff sim``).
 
 Trim gating loaded the select and the lane
    A NAND or NOR for every trim leg put twelve gates on the select output,
@@ -278,7 +316,7 @@ Lane run too slow
    the driver's 80 segments, and had not finished 81 ns after 50 CPU minutes
    at tt. The driver became 14 weighted slices with a weight parameter on
    the device lines, the bench's input flops became PWL sources through
-   100 ohm, and the lane came to 1,984 transistors (1,921 in this
+   100 ohm, and the lane came to 1,984 transistors (1,901 in this
    release). Transient
    decks that hold the driver use abstol of 1 uA and bypass (bench/kit.py),
    the channel is the T-line cascade, and the far-end pads' supply carries a

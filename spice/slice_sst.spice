@@ -2,9 +2,9 @@
 
 * main legs
 xpm um gm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m={n} mult={n} $ about 440 ohm, a sixth of the branch
-xrum um pad vss sky130_fd_pr__res_high_po w=1.41 l=8.16 m={n} mult={n} $ 2.6 kohm with its switch, the branch at code 0
+xrum um pad vss sky130_fd_pr__res_high_po w=0.69 l=3.46 m={n} mult={n} $ 2.6 kohm with its switch, the branch at code 0, narrow for little poly on the pad
 xnm dm gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={n} mult={n} $ about 200 ohm, small against the nmos spread
-xrdm dm pad vss sky130_fd_pr__res_high_po w=1.41 l=9.22 m={n} mult={n} $ 2.6 kohm with its switch, the branch at code 0
+xrdm dm pad vss sky130_fd_pr__res_high_po w=0.69 l=3.97 m={n} mult={n} $ 2.6 kohm with its switch, the branch at code 0, narrow for little poly on the pad
 
 * pull-up trim legs, binary, each with its own data switch at the rail and a
 * static code switch next to its poly, together about 30% of a pull-up leg

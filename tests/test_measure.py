@@ -187,6 +187,74 @@ def test_crossing_skew_rejects_bad_input():
         measure.crossing_skew(time, diff[:-1], UI, WINDOW)
 
 
+# pads' common mode
+
+def pads(skew, step=0.5 * PS, edge=40 * PS):
+    """Complementary pads of 0.9 V swing about 0.9 V, the n pad's edges late by skew."""
+    time = np.arange(0, 4e-9, step)
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1]
+    p = np.zeros_like(time)
+    n = np.zeros_like(time)
+    for k in range(1, len(bits)):
+        direction = bits[k] - bits[k - 1]
+        p += direction * np.clip((time - k * UI) / edge, 0, 1)
+        n -= direction * np.clip((time - k * UI - skew) / edge, 0, 1)
+    return time, 0.45 + 0.9 * (p + bits[0]), 1.35 - 0.9 * (bits[0] - n)
+
+
+def test_common_mode_known_answer():
+    # half an edge apart, each edge leaves a quarter of the swing in common mode
+    time, vp, vn = pads(20 * PS)
+    assert measure.common_mode_pp(time, vp, vn, (0.2e-9, 3.8e-9)) == pytest.approx(0.45, abs=1e-3)
+    time, vp, vn = pads(0.0)
+    assert measure.common_mode_pp(time, vp, vn, (0.2e-9, 3.8e-9)) == pytest.approx(0.0, abs=1e-9)
+    time, vp, vn = pads(-10 * PS)
+    assert measure.common_mode_pp(time, vp, vn, (0.2e-9, 3.8e-9)) == pytest.approx(0.225, abs=1e-3)
+
+
+def test_common_mode_rejects_bad_input():
+    time, vp, vn = pads(20 * PS)
+    with pytest.raises(ValueError):
+        measure.common_mode_pp(time, vp, vn[:-1], (0.2e-9, 3.8e-9))
+    with pytest.raises(ValueError):
+        measure.common_mode_pp(time, vp, vn, (0.2e-9, 5e-9))
+    bad = vn.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.common_mode_pp(time, vp, bad, (0.2e-9, 3.8e-9))
+
+
+# pad capacitance
+
+def pad_sweep(resistance=50.0, capacitance=1.1e-12, points=40):
+    f = np.logspace(7, math.log10(1.25e9), points)
+    return f, 1 / (1 / resistance + 2j * np.pi * f * capacitance)
+
+
+def test_pad_capacitance_known_answer():
+    f, z = pad_sweep()
+    assert measure.pad_capacitance(f, z, 1.25e9) == pytest.approx(1.1e-12, rel=1e-6)
+    assert measure.pad_capacitance(f, z, 0.9e9) == pytest.approx(1.1e-12, rel=1e-6)
+    f, z = pad_sweep(resistance=45.0, capacitance=2.2e-12)
+    assert measure.pad_capacitance(f, z, 1.25e9) == pytest.approx(2.2e-12, rel=1e-6)
+
+
+def test_pad_capacitance_refuses_an_inverted_pad_and_bad_input():
+    f, z = pad_sweep()
+    with pytest.raises(ValueError):
+        measure.pad_capacitance(f, -z, 1.25e9)
+    with pytest.raises(ValueError):
+        measure.pad_capacitance(f, z, 2e9)
+    with pytest.raises(ValueError):
+        measure.pad_capacitance(f, z[:-1], 1.25e9)
+    bad = z.copy()
+    bad[3] = np.nan
+    with pytest.raises(ValueError):
+        measure.pad_capacitance(f, bad, 1.25e9)
+    with pytest.raises(ValueError):
+        measure.pad_capacitance(f[::-1], z, 1.25e9)
+
+
 def test_eye_delay_wraps_phase():
     time, diff = nrz(stream())
     base = measure.measure_eye(time, diff, UI, WINDOW, SENT)

@@ -247,5 +247,5 @@ def test_transistor_counts_of_the_readme():
     counts = {level: transistors(level) for level in ("tree16", "ffe", "clocks", "clock_ffe", "driver",
                                                       "lane", "zcal")}
     print(counts)
-    assert counts == {"tree16": 624, "ffe": 120, "clocks": 432, "clock_ffe": 577, "driver": 720,
-                      "lane": 1921, "zcal": 125}
+    assert counts == {"tree16": 624, "ffe": 120, "clocks": 440, "clock_ffe": 585, "driver": 692,
+                      "lane": 1901, "zcal": 125}

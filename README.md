@@ -16,8 +16,9 @@ Each pad has seven slices of 22, 8, 4, 2, 2, 1 and 1 units, a unit being
 1/40 of the pad's conductance. Every slice is the same three leaves scaled by
 its weight: a static 3:1 tap select, the main gate inverter, and the SST
 branches with a 6-bit poly trim whose legs each have their own data switch at
-the rail. The switch gates of each slice on the two pads are cross-coupled by
-a pair of keeper inverters (gate_keep), so that the p and n pads switch together.
+the rail. The p and n pads run the same cells on opposite edges, so a stage's
+rise and fall difference shows as common mode and cancels at the
+differential crossing, where the driver is judged.
 
 ```
  d[15:0] (ck156) ─► tree16: 16:8 ─► 8:4 ─► 4:2 ─► ffe: retimer ─► pre/main/post final_mux
@@ -116,10 +117,10 @@ in a slower one), for a deck of 625 transistors.
 |---|---|
 | tree16 (with 16 ck_rx cells as stage clock buffers) | 624 |
 | ffe (retimer and three final muxes) | 120 |
-| clocks (receiver, dcc_adj, splitters, dividers) | 432 |
-| driver (tap splitters, 14 slices, 7 gate keeper pairs) | 720 |
-| clock_ffe (clocks, ffe, duty detector and its comparator) | 577 |
-| lane (clock_ffe, tree16 and driver) | 1,921 |
+| clocks (receiver, dcc_adj, splitters, dividers) | 440 |
+| driver (tap splitters, 14 slices) | 692 |
+| clock_ffe (clocks, ffe, duty detector and its comparator) | 585 |
+| lane (clock_ffe, tree16 and driver) | 1,901 |
 | zcal (three unit replicas, select, reference, comparator) | 125 |
 
 ### Block figures
