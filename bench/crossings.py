@@ -20,7 +20,7 @@ from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import clock_tb, cmp_tb, kit, trim_dcc, trim_sst  # noqa: E402
+from bench import clock_tb, cmp_tb, kit, measure, trim_dcc, trim_sst  # noqa: E402
 
 ROOT = kit.ROOT
 BUILD = ROOT / "build" / "crossings"
@@ -448,7 +448,7 @@ def measure_clocks(crossing, folder):
     waves, logged, c = clock_tb.simulate(crossing, CLOCKS_DUTY, [(0, clock_tb.TT_CODE)],
                                          CLOCKS_STOP, folder, signals=signals)
     half = c["vdd"] / 2
-    edge = lambda s, up: clock_tb.crossings(waves["time"], waves[s], half, up)
+    edge = lambda s, up: measure.crossings(waves["time"], waves[s], half, up)
 
     try:
         edges = {s: (edge(s, True), edge(s, False)) for s in clock_tb.DIVIDED}

@@ -159,7 +159,7 @@ The static outputs are zsel, zselb, zpub, zpd, dcc, sel, selb, drv_en and
 busy. rst_n may rise at any time, and the logic leaves reset on the second
 or third ck78 edge after it. Its figures are those of the synchronisers'
 second flops, whose release the flow times. The figures come from the flow
-bench of the clean-clone ``.ci/run`` of 8382e90 (F).
+bench of the clean-clone ``.ci/run`` of 985fdb5 (F).
 
 Registers
 ---------
@@ -280,7 +280,7 @@ Electrical characteristics
 
 Limits are the specification's (signoff/lane.limits.toml and
 signoff/final_mux.limits.toml). The figures come from the sign-off run of the
-clean-clone ``.ci/run`` of 8382e90 (``signoff run signoff/lane.toml``),
+clean-clone ``.ci/run`` of 985fdb5 (``signoff run signoff/lane.toml``),
 printed by the bench named under Run. bit_balance was printed by ``signoff sim
 signoff/final_mux.toml final_mux`` at each corner on the same final mux. A row with one figure is judged at
 tt only, because the specification sets energy there, mismatch samples run at
@@ -299,29 +299,29 @@ Row                     Specification      tt              ss            ff     
 prbs_errors_tt          at most 0          0                                           lane       T
 prbs_errors             at most 0          0               0             0             lane       T
 prbs_bits               at least 127       129             129           129           lane       T
-eye_height              at least 80 mV     373.1           323.7         401.9         lane       T
-eye_width               at least 0.6 UI    0.840           0.818         0.839         lane       T
-energy                  at most 28 pJ/bit  21.86                                       lane       T
-model_height_agreement  at most 20%        2.0             0.0           2.3           lane       M, T
-model_width_agreement   at most 20%        1.7             4.7           0.3           lane       M, T
-model_eye_height        at least 80 mV     365.6           323.6         392.5         model      M
-model_eye_width         at least 0.6 UI    0.826           0.780         0.836         model      M
-ber (stretch)           at least 12        181.7           138.1         207.0         model      M
+eye_height              at least 80 mV     370.7           325.8         395.7         lane       T
+eye_width               at least 0.6 UI    0.841           0.813         0.821         lane       T
+energy                  at most 28 pJ/bit  19.15                                       lane       T
+model_height_agreement  at most 20%        0.9             0.6           0.1           lane       M, T
+model_width_agreement   at most 20%        0.3             3.0           3.4           lane       M, T
+model_eye_height        at least 80 mV     367.4           327.9         395.4         model      M
+model_eye_width         at least 0.6 UI    0.838           0.789         0.849         model      M
+ber (stretch)           at least 12        173.6           145.8         209.7         model      M
                         decades
-zout_pu                 45 to 55 ohm       49.22           49.50         50.21         zcal       S
-zout_pd                 45 to 55 ohm       50.43           49.01         50.07         zcal       S
-zout_pu_mismatch        45 to 55 ohm       48.70 to 50.05                              zcal       S
-zout_pd_mismatch        45 to 55 ohm       49.47 to 50.78                              zcal       S
-return_loss             at least 12 dB     13.72           12.84         14.80         driver     S
+zout_pu                 45 to 55 ohm       49.34           49.40         50.47         zcal       S
+zout_pd                 45 to 55 ohm       50.72           49.19         50.57         zcal       S
+zout_pu_mismatch        45 to 55 ohm       48.68 to 49.96                              zcal       S
+zout_pd_mismatch        45 to 55 ohm       48.32 to 51.56                              zcal       S
+return_loss             at least 12 dB     14.39           13.51         15.30         driver     S
 deemphasis_range        at least 8 dB      9.10            9.07          9.10          driver     S
 deemphasis_zero         at most 0.2 dB     0.00            0.00          0.00          driver     S
 deemphasis_step         at most 1.5 dB     1.16            1.16          1.16          driver     S
-duty                    47 to 53%          50.28           50.32         49.73         dcc        T
-                                           50.20           50.15         49.83
-                                           49.85           49.86         49.44
-duty_mismatch           47 to 53%          50.12 to 50.42                              dcc        T
-                                           49.58 to 49.94
-duty_lane               47 to 53%          49.66           50.24         49.17         lane       T
+duty                    47 to 53%          50.07           50.17         49.73         dcc        T
+                                           50.00           50.37         49.62
+                                           49.97           50.11         49.49
+duty_mismatch           47 to 53%          49.87 to 50.13                              dcc        T
+                                           49.62 to 49.90
+duty_lane               47 to 53%          49.66           50.26         49.44         lane       T
 logic_failures          at most 0          0                                           logic      R
 logic_cases             at least 4         23                                          logic      R
 logic_reset_unknowns    at most 0          0                                           logic      R
@@ -340,21 +340,28 @@ range over five samples at 40%, then at 60%. duty_lane is whichever of clk
 and clkb lies further from 50%. bit_balance gives the even bit's share of the
 clock period while it is high, then low.
 
-The figures below are judged by no row of the specification. The lane and
-model figures come from the same sign-off run, and the block figures from the
-make targets named, whose output is kept in doc/runs (tree figures at ss and
-ff from bench/tree_tb.py).
+The figures below are judged by no row of the specification. The lane,
+model and driver figures come from the same sign-off run, the driver's at the
+lane's preset with the calibrated codes, into 100 ohm, and the block figures
+from the make targets named, whose output is kept in doc/runs (tree figures at
+ss and ff from bench/tree_tb.py). The pads' common mode and P/N skew come from
+each stage's rise and fall difference, which the p and n pads see on opposite
+edges, and cancel at the differential crossing.
 
 ===========================================  ==============  ==============  ==============  ===========  ====
 Figure                                       tt              ss              ff              Run          View
 ===========================================  ==============  ==============  ==============  ===========  ====
-far-end crossing skew, rising less falling   -13.1 ps        -0.9 ps         -12.4 ps        lane         T
-model width at 1e-12                         0.640 UI        0.615 UI        0.645 UI        lane         M
+far-end crossing skew, rising less falling   -5.8 ps         1.1 ps          -13.9 ps        lane         T
+common mode at the lane's pads, p-p          169.6 mV        67.6 mV         177.6 mV        lane         T
+model width at 1e-12                         0.625 UI        0.615 UI        0.645 UI        lane         M
 tap skew at the tap lines, model block runs  2.6 ps          3.7 ps          2.4 ps          lane         T
-pad edges 20 to 80%, rise and fall           67.8, 68.1 ps   83.4, 83.8 ps   49.9, 49.2 ps   make driver  S
-P/N skew, worst edge                         -3.1 ps         -4.9 ps         4.3 ps          make driver  S
-dcc_adj duty at code 0 and 127               29.1, 66.9%     21.9, 68.8%     33.6, 64.8%     make trims   S
-slice_sst pull-down range, of 2 kohm         0.787 to 1.299  0.951 to 1.555  0.649 to 1.073  make trims   S
+pad capacitance at 1.25 GHz, larger pad      1.011 pF        1.131 pF        0.912 pF        driver       S
+pad edges 20 to 80%, rise and fall           64.0, 64.5 ps   79.2, 79.6 ps   51.7, 49.1 ps   driver       S
+crossing skew at the pads                    0.0 ps          6.5 ps          -4.4 ps         driver       S
+common mode at the pads, p-p                 231.5 mV        58.5 mV         228.3 mV        driver       S
+P/N skew, worst edge                         -39.0 ps        -10.6 ps        32.6 ps         driver       S
+dcc_adj duty at code 0 and 127               30.7, 68.4%     24.5, 71.2%     34.8, 66.0%     trims-dcc    S
+slice_sst pull-down range, of 2 kohm         0.786 to 1.297  0.944 to 1.535  0.653 to 1.083  trims-sst    S
 tree sampling margin, of a bit               0.354           0.367           0.261           make tree    S
 ===========================================  ==============  ==============  ==============  ===========  ====
 
@@ -377,8 +384,8 @@ A decision comes once every DCC or ZCAL interval of TIMING. The comparator
 outputs pass two flip-flops, so a decision at ck78 edge k uses the strobe at
 edge k-3. The ZCAL interval of 10 leaves seven cycles (89.6 ns) between a code
 change and the deciding strobe, about five time constants of the comparator
-input at ss. ``make settle`` reads that input within 0.654% of the last step
-at ss, 0.463% at ss_cold, 0.129% at tt and 0.034% at ff (doc/runs/settle.txt,
+input at ss. ``make settle`` reads that input within 0.642% of the last step
+at ss, 0.449% at ss_cold, 0.084% at tt and 0.040% at ff (doc/runs/settle.txt,
 S). With the reset intervals and every loop timed out the sequence takes
 about 3,300 ck78 cycles (43 us), from 128 DCC decisions of 16 cycles and
 two times 64 ZCAL decisions of 10.
@@ -420,26 +427,24 @@ apart over a ck78 period, and each loop's search missing its launch edge.
 Power
 -----
 
-The lane draws 54.7 mW at tt on PRBS7 at 2.5 Gb/s with preset 14, which is
-21.86 pJ/bit (lane bench of the sign-off run, T). The figure counts the
+The lane draws 47.9 mW at tt on PRBS7 at 2.5 Gb/s with preset 14, which is
+19.15 pJ/bit (lane bench of the sign-off run, T). The figure counts the
 driver, the serialiser tree, the dividers, the clock buffers and the
 duty-cycle corrector, each on its own supply:
 
 ======  ===============================================================  ===========
 Supply  Blocks                                                           Power at tt
 ======  ===============================================================  ===========
-vdrv    tap splitters, slices, gate keepers                              48.0 mW
+vdrv    tap splitters and slices                                         41.2 mW
 vtree   tree16, retimer and final muxes                                  1.7 mW
 vclk    clock receiver and ck_split                                      1.1 mW
 vdiv    dividers                                                         1.0 mW
 vdcc    dcc_adj and the duty detector's comparator                       2.9 mW
-all     lane                                                             54.7 mW
+all     lane                                                             47.9 mW
 ======  ===============================================================  ===========
 
-The same run read 20.39 pJ/bit at ss and 23.89 pJ/bit at ff. The gate keepers
-take about 9 mW of the driver's share (the driver bench at tt on a copy read
-41.2 mW without them and 50.2 mW with them, at Npre 2 and Npost 6). The logic and the
-zcal level are not included.
+The same run read 17.92 pJ/bit at ss and 20.74 pJ/bit at ff. The logic and
+the zcal level are not included.
 
 Layout
 ------
@@ -494,23 +499,19 @@ its only layout check is the router's own violation count.
 Known limitations
 -----------------
 
-The item below is not met and stands in signoff/pending. It is a budget of
-the design plan (Transmitter lane architecture, section Budgets), not a row of
-the specification.
+The item below is not met and stands in signoff/pending. It is a bench
+figure of the driver, not a row of the specification.
 
-DCC step at ss (dcc_step_ss)
-   The largest dcc_adj step at ss with a 50% bench clock is 0.478% (into code
-   1) against the plan's 0.45% (0.434% on the earlier reduced deck), and
-   ``make crossings`` reads 0.46 to 0.49% at ss with a 40 or 60% clock. The
-   lane's clock loads put code 0 at 21.9%, where the steps grow (Design
-   failures, section Duty-cycle loop). The search at ss runs only from code
-   64 to 76, and the corrected duty stays 49.9 to 50.4% (doc/runs/trims.txt).
-   ``make trims`` fails on this step and stops before its slice_sst part,
-   which was run alone.
-   A fixed, always-on unit of the adjustable load on each delay node gave
-   0.447% at ss on a copy of the netlist, but its walks at tt and ff did not
-   finish, so it is not in this release (Design failures, section Duty-cycle
-   loop).
+P/N skew (driver_pn_skew)
+   The worst single-ended skew between the p and n pads at the lane's preset
+   is -39.0, -10.6 and 32.6 ps at tt, ss and ff against the driver bench's 5
+   ps (driver bench of the sign-off run, S). Each stage's rise and fall
+   differ, and the pads see opposite edges, so the skew is common mode: the
+   differential crossing's skew at the pads stays at 0.0, 6.5 and -4.4 ps, and
+   the pads' common mode swings 231.5, 58.5 and 228.3 mV peak to peak. Three
+   attempts are recorded in the design failures (section Driver): the first
+   sizes, a size search, and cross-coupled gate keepers, which met 5 ps but
+   fought their drivers and were removed.
 
 A comparator that reverses on every decision also ends its loop one code from
 mid-scale with the done bit set, which the logic cannot tell from a balance.
@@ -526,7 +527,7 @@ the RLGC equations, written by ``python3 bench/channel.py --plot``.
 .. image:: plots/eye_tt.png
 
 Far-end eye of the transistor lane at tt (T), from the lane bench of the
-clean-clone ``.ci/run`` of 8382e90.
+clean-clone ``.ci/run`` of 985fdb5.
 
 .. image:: plots/bathtub_tt.png
 

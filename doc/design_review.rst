@@ -15,8 +15,9 @@ R31 come from a review of the calibrated lane and its link model, with a rerun
 of the lane bench at tt and small decks of the zcal level and the clock path.
 R39 to R42 come from a review of the release candidate's RTL, constraints,
 flow bench and tree netlist, with a reset-skew run of the logic in Icarus and
-short OpenSTA sessions on its routed database. R32 to R38 and R43 to R45 come
-from the same review and are not entered yet: their repairs are not built.
+short OpenSTA sessions on its routed database. R32 and R33 come from the
+same review, with lane runs of its own. R34 to R38 and R43 to R45 come from
+it too and are not entered yet: their repairs are not built.
 
 .. list-table::
    :header-rows: 1
@@ -36,15 +37,15 @@ from the same review and are not entered yet: their repairs are not built.
        +/-14% at ff. The duty budget carries a full step. dcc_adj divides
        by two inside itself, so its lines see one timed edge a period
        whatever the bench duty (doc/failures.rst, Duty-cycle loop).
-     - ``make trims`` on the schematic, on the lane's clock_ffe level
-       (doc/runs/trims.txt), 50% clock: range -20.9/+16.9% with a largest
-       step of 0.313% at tt, -28.1/+18.8% and 0.478% at ss, -16.4/+14.8%
-       and 0.264% at ff. The ss step misses the plan's 0.45% (signoff/pending,
-       dcc_step_ss); on the earlier reduced deck it was 0.434%. At 40 and 60%
-       the duty rises monotonically from code 64 to the balance at every
-       corner. Rows duty (40, 50 and 60% at tt, ss and ff) and
-       duty_mismatch (40 and 60% over five samples at tt) of the dcc bench in
-       ``signoff run``.
+     - ``make trims-dcc`` on the schematic, on the lane's clock_ffe level
+       (doc/runs/trims-dcc.txt), 50% clock: range -19.4/+18.4% with a
+       largest step of 0.313% at tt, -25.5/+21.2% and 0.447% at ss,
+       -15.2/+16.0% and 0.266% at ff. The ss step meets the plan's 0.45%
+       with a fixed load unit on each delay node (doc/failures.rst,
+       Duty-cycle loop). At 40 and 60% the duty rises monotonically from
+       code 64 to the balance at every corner. Rows duty (40, 50 and 60% at
+       tt, ss and ff) and duty_mismatch (40 and 60% over five samples at
+       tt) of the dcc bench in ``signoff run``.
    * - R2
      - A series trim of static transistors covers neither the corner spread
        of res_high_po nor the step, so the pull-down, which inherits the
@@ -52,15 +53,15 @@ from the same review and are not entered yet: their repairs are not built.
      - serious
      - 6-bit trim per branch with poly in every trim leg, covering the whole
        corner spread with 20% margin and steps of at most 1.25%.
-     - ``make trims`` on the schematic (doc/runs/trims.txt): a unit slice's
-       pull-down covers 0.775 to 1.299 of 2 kohm and its pull-up 0.775 to
-       1.299 at tt, against a measured spread of +20.2/-17.3% (switches
-       included) with 20% margin, and the largest step at any corner is
-       1.10%. The codes nearest 2 kohm are 28 and 28 at tt, 48 and 52 at ss,
-       9 and 7 at ff (pull-up, pull-down). Rows zout_pu, zout_pd and their
-       mismatch rows of the zcal bench, which also prints the replica's
-       range and largest step. Over mismatch the replica's step into code 32
-       reaches 1.66%, listed in signoff/pending.
+     - ``make trims-sst`` on the schematic (doc/runs/trims-sst.txt): a unit
+       slice's pull-down covers 0.786 to 1.296 of 2 kohm and its pull-up
+       0.787 to 1.298 at tt, against a measured spread of +19.3/-17.0%
+       (switches included) with 20% margin, the largest step at any corner
+       is 1.11% and the least 0.28%, so no code reverses. The codes nearest
+       2 kohm are 29 and 29 at tt, 50 and 54 at ss, 10 and 8 at ff
+       (pull-up, pull-down). Rows zout_pu, zout_pd and their mismatch rows
+       of the zcal bench, which also prints the replica's range and its
+       largest and least step.
    * - R3
      - If the pull-down step weighs the zq node, the bench resistor stays in
        parallel with the pull-down replica and no code balances it.
@@ -258,8 +259,8 @@ from the same review and are not entered yet: their repairs are not built.
      - The tree bench on the lane's clock_ffe and tree16 levels with the
        driver's tap buffers as load (``make tree`` at tt, bench/tree_tb.py ss
        and ff, doc/runs, schematic): smallest sampling margin 35.4, 36.7 and
-       26.1% of a bit, smallest latch-over-select margin 50.2, 73.4 and
-       32.5 ps at tt, ss and ff, and 26.2% and
+       26.1% of a bit, smallest latch-over-select margin 49.8, 73.5 and
+       32.1 ps at tt, ss and ff, and 26.2% and
        32.7 ps or more at the four crossings of ``make crossings``. The
        lane's rows at every corner in ``signoff run``.
    * - R23
@@ -297,12 +298,13 @@ from the same review and are not entered yet: their repairs are not built.
        driver's tap buffers as the tap lines' load, and the real DCC
        comparator strobed by the real ck78. The lane prints the duty at
        the final mux clock pins.
-     - Rows duty, duty_mismatch and duty_lane in ``signoff run`` (schematic
-       with the extracted final mux): clk at the found code 49.44 to 50.32%
-       over the nine corner runs, and in the lane clk and clkb 49.19 to
-       50.27% at every corner. ``make clocks``
-       reproduces the finding at code 68 on the real loads (clk 49.10%,
-       clkb 51.00%).
+     - Rows duty, duty_mismatch and duty_lane in the clean-clone
+       ``.ci/run`` of 985fdb5 (schematic with the extracted final mux): clk
+       at the found code 49.49 to 50.37% over the nine corner runs, and in
+       the lane clk and clkb 49.44 to 50.26% at every corner. ``make
+       clocks`` at code 68 on the real loads reads clk 50.68% and clkb
+       49.41%, since the fixed load of dcc_adj moved the tt balance to code
+       65.
    * - R25
      - A ZCAL decision at an interval of 4 uses a strobe about 12 ns after
        the code change, so the comparator input (about 17 ns at ss) has
@@ -314,9 +316,9 @@ from the same review and are not entered yet: their repairs are not built.
        reached 146 kohm at ss_cold (slow, 1.71 V, -40 C), a time constant
        of about 175 ns.
      - ``make settle`` (doc/runs/settle.txt, schematic transient of the
-       zcal level strobed by ck78): the comparator input is within 0.654%
-       of the last code step at the deciding strobe at ss, 0.463% at
-       ss_cold, 0.129% at tt and 0.034% at ff, against 1%. The
+       zcal level strobed by ck78): the comparator input is within 0.642%
+       of the last code step at the deciding strobe at ss, 0.449% at
+       ss_cold, 0.084% at tt and 0.040% at ff, against 1%. The
        logic bench reads the interval from the RTL.
    * - R26
      - Return loss was read with every slice on main and the pads at the
@@ -363,6 +365,59 @@ from the same review and are not entered yet: their repairs are not built.
        requirements.txt lists every package that the project imports.
      - tests/test_imports.py reads every import of bench/ and model/ and
        fails on a circle.
+   * - R32
+     - gate_keep (3 um nmos and pmos a unit) was stronger than slice_drv's
+       4.8 um pmos, so on one side every edge was a ratioed write that the
+       driver lost until the keeper regenerated, with both legs of a slice
+       conducting at the low crossing. It cost about 9 mW, 67 ps, pad edges
+       of 83.4 ps at ss and four times the driver bench's operating-point
+       CPU, for a skew that is common mode: the p and n pads run the same
+       chain on opposite edges, so the differential crossing is the mean of
+       the two pad edges.
+     - serious
+     - The keepers are removed. The select's nmos stack went from 1.0 to
+       1.25 um and slice_drv from 1.2 and 4.8 um to 1.8 and 7.2 um, so that
+       the differential pad edges stay under 80 ps at ss. The driver bench
+       prints the pad edges, the differential crossing's skew at the pads,
+       the pads' common mode peak to peak and the P/N skew at every corner,
+       and the lane prints its pads' common mode beside the far-end crossing
+       skew. The single-ended P/N skew stays a listed miss with its three
+       attempts (signoff/pending, driver_pn_skew). No keeper is left, so
+       none runs at sf or fs.
+     - Clean-clone ``.ci/run`` of 985fdb5, driver bench at tt, ss and ff (S):
+       differential pad edges 64.0 and 64.5, 79.2 and 79.6, 51.7 and 49.1 ps;
+       crossing skew at the pads 0.0, 6.5 and -4.4 ps; common mode 231.5, 58.5
+       and 228.3 mV peak to peak; P/N skew -39.0, -10.6 and 32.6 ps (listed
+       miss); de-emphasis operating points 42, 41 and 108 CPU s. The lane (T):
+       eye width 0.841, 0.813 and 0.821 UI against 0.840, 0.818 and 0.839 UI
+       with the keepers, energy 19.15 pJ/bit at tt against 21.86, common mode
+       at the lane's pads 169.6, 67.6 and 177.6 mV. The driver bench at tt on
+       the release candidate's netlist (``signoff sim``, S) took 121 CPU s for
+       the same operating points and drew 51.4 mW at preset 14, against 43.1
+       mW now. 692 transistors in the driver against 720
+       (tests/test_netlist.py). At the ss_cold crossing the pad edges take
+       84.1 and 88.0 ps (doc/runs/crossings_driver_zcal.txt).
+   * - R33
+     - The poly legs' own area, sidewall and heads (about 49 fF a unit at
+       cap high) put the pad at about 1.19 pF at ss (return loss 12.84 dB),
+       over the plan's 1.15 pF.
+     - moderate
+     - The main legs, which held the most poly, are 0.69 um wide in place of
+       1.41 um, 3.46 and 3.97 um long at the same resistance. The trim legs
+       keep their poly types, so no carry of the trim crosses two types.
+       The driver bench prints each pad's capacitance at 1.25 GHz, Im(1/Z)
+       with an ac current between the pads, in both steady data states.
+     - Clean-clone ``.ci/run`` of 985fdb5, driver bench (S): the larger pad
+       1.011, 1.131 and 0.912 pF at tt, ss and ff, return loss 14.39, 13.51
+       and 15.30 dB. On the release candidate's netlist the same bench read
+       1.223 pF and 12.84 dB at ss (``signoff sim``). ``make driver`` at ss on
+       the nearest codes (50 and 54, one below the calibrated ones) reads
+       1.145 pF (doc/runs/driver.txt), the smallest margin seen. ``make
+       trims-sst``: every corner covered with 20% margin, no code reversing.
+       Driver and zcal benches at the four crossings
+       (doc/runs/crossings_driver_zcal.txt): pad 0.94 to 1.10 pF, the
+       replica's largest step 1.00 to 1.14% and least 0.15 to 0.64%, zout
+       49.05 to 50.19 ohm.
    * - R39
      - tree16's input latches take d while ck156 is high and close on its
        falling edge, but the constraints required d only 1.9 ns before the
@@ -382,12 +437,12 @@ from the same review and are not entered yet: their repairs are not built.
        20 ps. The launch stays on the rising edge. The 25% sampling rule of
        the data path binds the tree's own stage boundaries, which a slower
        clock launches; d's margin is judged against the latch instead.
-     - Clean-clone ``.ci/run`` of 8382e90: worst setup slack 0.29 ns at slow
+     - Clean-clone ``.ci/run`` of 985fdb5: worst setup slack 0.29 ns at slow
        on d[14] against the closing edge, d's latest arrival 2.01 ns at slow
        and earliest 0.53 ns at fast (F); the lane at tt, ss and ff with 0
-       errors of 129 bits and d measured 2.510, 2.511 and 0.310 ns after its
-       own ck156 edge, eye 373.1, 323.7 and 401.9 mV and 0.840, 0.818 and
-       0.839 UI (T). ``make tree`` (doc/runs/tree.txt, S): the 16:8 latch at
+       errors of 129 bits and d measured 2.511, 2.510 and 0.312 ns after its
+       own ck156 edge, eye 370.7, 325.8 and 395.7 mV and 0.841, 0.813 and
+       0.821 UI (T). ``make tree`` (doc/runs/tree.txt, S): the 16:8 latch at
        ss takes d up to 2.96 ns after the rising edge (ck_rx 147.8 ps, setup
        96.4 ps). Tree bench at ss and ff (tree_ss.txt, tree_ff.txt, S): 0
        errors in 180 bits with d at 2.509 and 0.307 ns.
@@ -409,7 +464,7 @@ from the same review and are not entered yet: their repairs are not built.
        edge in the testbench). tests/test_logic.py runs the held cases on the
        RTL with the seen-busy condition undone (the R40 case, done 0 time-out
        0) and with the watchdog undone (the sequence never completes), and
-       both fail. Clean-clone ``.ci/run`` of 8382e90: 23 cases, 0 failed
+       both fail. Clean-clone ``.ci/run`` of 985fdb5: 23 cases, 0 failed
        checks, 0 unknown outputs after reset (R).
    * - R41
      - Inputs counted from the block's mean ck78 arrival and outputs from the
@@ -420,7 +475,7 @@ from the same review and are not entered yet: their repairs are not built.
        bench prints the setup and hold of word, bus and rst_n, the change
        window of bus_rdata and the static outputs and the ck78 insertion
        delay at the slow and fast corners, and the datasheet publishes them.
-     - Clean-clone ``.ci/run`` of 8382e90: worst hold slack 0.09 ns (fast,
+     - Clean-clone ``.ci/run`` of 985fdb5: worst hold slack 0.09 ns (fast,
        bus_wdata[11] into TIMING), and the interface figures in the
        datasheet's interface timing (F).
    * - R42
@@ -437,4 +492,4 @@ from the same review and are not entered yet: their repairs are not built.
      - tests/test_flow.py (known-answer reports, missing and garbled items,
        an unconstrained endpoint, and the hook run in OpenROAD on a small
        generated design); the flow bench of the clean-clone ``.ci/run`` of
-       8382e90, in an emptied folder, with 0 unconstrained endpoints (F).
+       985fdb5, in an emptied folder, with 0 unconstrained endpoints (F).

@@ -528,17 +528,18 @@ Averagers' start in the trim walk
    clock (0.603%), fading over about ten codes. The first code is now held
    81 periods. The step into code 1 at ss then reads 0.478%, still over the
    plan's 0.45%, because the heavier loads put code 0 at 21.9% where the
-   steps grow (doc/runs/trims.txt, signoff/pending).
+   steps grow (make trims, schematic, before the fixed load below).
 
    A fixed, always-on unit of the adjustable load on each of dcc_adj's four
    delay nodes (four minimum nmos switches and four minimum-width MOS
    capacitors a node) lifts code 0 at ss to 24.5%, clear of the pulses that
-   ck_split shrinks. On a copy of the netlist the walk at ss read a largest
-   step of 0.447% (into code 125) with a 50% clock, and balances at codes
-   100, 70 and 40 with 40, 50 and 60% clocks (``python3 bench/trim_dcc.py
-   --corners ss``, schematic). The walks at tt and ff had not finished when
-   this release was cut, so the change is not in the netlist, and the step at
-   ss stays in signoff/pending.
+   ck_split shrinks. ``make trims-dcc`` (doc/runs/trims-dcc.txt, schematic)
+   then reads a largest step at ss of 0.447% (into code 125) with a 50%
+   clock, and the walk balances at codes 100, 70 and 40 with 40, 50 and 60%
+   clocks at ss, 100, 65 and 31 at tt and 103, 61 and 21 at ff. The fixed
+   load moves the balance about five codes down, and ff keeps
+   -15.2/+16.0% of range at 50%. With a 40% clock at ss codes 0 to 11 stop
+   clk, and with 60% codes 122 to 127.
 
 Link model
 ----------

@@ -44,53 +44,59 @@ on the calibration model of its own corner and sample.
 |---|---|---|---|---|
 | PRBS7 errors at the far end, transistors | 0 | 0 | 0 | 0 |
 | bits compared | 129 | 129 | 129 | at least 127 |
-| eye height, transistors and model | 373.1, 365.6 mV | 323.7, 323.6 mV | 401.9, 392.5 mV | at least 80 mV |
-| eye width, transistors and model | 0.840, 0.826 UI | 0.818, 0.780 UI | 0.839, 0.836 UI | at least 0.6 UI |
-| model error against the transistors, height and width | 2.0, 1.7% | 0.0, 4.7% | 2.3, 0.3% | at most 20% |
-| model BER estimate (decades below 1) and width at 1e-12 | 181.7, 0.640 UI | 138.1, 0.615 UI | 207.0, 0.645 UI | stretch: at least 12 decades |
-| far-end crossing skew, rising less falling, transistors | -13.2 ps | -0.9 ps | -12.7 ps | |
-| energy, transistors | 21.86 pJ/bit | 20.39 pJ/bit | 23.89 pJ/bit | at most 28 pJ/bit at tt |
-| duty at the final mux clock pins in the lane, clk and clkb | 49.92, 49.66% | 49.94, 50.24% | 49.67, 49.17% | 47 to 53% (the one further from 50%) |
-| codes found (DCC, pull-up, pull-down) | 71, 28, 28 | 76, 52, 57 | 66, 9, 6 | |
-| d's change after the lane's own ck156 rising edge, window edge and measured worst | 2.5, 2.510 ns | 2.5, 2.511 ns | 0.3, 0.310 ns | |
-| even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 1.001 UI, 2.6 ps, 11.1 ps | 0.994 UI, 3.7 ps, 17.6 ps | 1.005 UI, 2.4 ps, 7.6 ps | |
-| lane CPU time, transient and model block runs | 436 s, 319 s | 439 s, 313 s | 715 s, 378 s | the plan's 600 s at tt |
-| output impedance after calibration, pull-up and pull-down | 49.22, 50.43 ohm | 49.50, 49.01 ohm | 50.21, 50.07 ohm | 45 to 55 ohm |
-| the same over five mismatch samples | 48.70 to 50.05, 49.47 to 50.78 ohm | | | 45 to 55 ohm |
-| differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 13.72 dB | 12.84 dB | 14.80 dB | at least 12 dB |
+| eye height, transistors and model | 370.7, 367.4 mV | 325.8, 327.9 mV | 395.7, 395.4 mV | at least 80 mV |
+| eye width, transistors and model | 0.841, 0.838 UI | 0.813, 0.789 UI | 0.821, 0.849 UI | at least 0.6 UI |
+| model error against the transistors, height and width | 0.9, 0.3% | 0.6, 3.0% | 0.1, 3.4% | at most 20% |
+| model BER estimate (decades below 1) and width at 1e-12 | 173.6, 0.625 UI | 145.8, 0.615 UI | 209.7, 0.645 UI | stretch: at least 12 decades |
+| far-end crossing skew, rising less falling, transistors | -5.8 ps | 1.1 ps | -13.9 ps | |
+| common mode at the lane's pads, peak to peak, transistors | 169.6 mV | 67.6 mV | 177.6 mV | |
+| energy, transistors | 19.15 pJ/bit | 17.92 pJ/bit | 20.74 pJ/bit | at most 28 pJ/bit at tt |
+| duty at the final mux clock pins in the lane, clk and clkb | 49.66, 49.94% | 50.26, 49.93% | 49.44, 49.44% | 47 to 53% (the one further from 50%) |
+| codes found (DCC, pull-up, pull-down) | 65, 28, 27 | 71, 51, 55 | 60, 9, 6 | |
+| d's change after the lane's own ck156 rising edge, window edge and measured worst | 2.5, 2.511 ns | 2.5, 2.510 ns | 0.3, 0.312 ns | |
+| even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 0.997 UI, 2.6 ps, 11.1 ps | 0.998 UI, 3.7 ps, 17.6 ps | 1.001 UI, 2.4 ps, 7.6 ps | |
+| lane CPU time, transient and model block runs | 538 s, 370 s | 487 s, 455 s | 747 s, 418 s | the plan's 600 s at tt |
+| output impedance after calibration, pull-up and pull-down | 49.34, 50.72 ohm | 49.40, 49.19 ohm | 50.47, 50.57 ohm | 45 to 55 ohm |
+| the same over five mismatch samples | 48.68 to 49.96, 48.32 to 51.56 ohm | | | 45 to 55 ohm |
+| differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 14.39 dB | 13.51 dB | 15.30 dB | at least 12 dB |
+| pad capacitance at 1.25 GHz, the larger pad | 1.011 pF | 1.131 pF | 0.912 pF | the plan's 1.15 pF at ss |
 | de-emphasis at Npost 13, at Npost 0, largest step | 9.10, 0.00, 1.16 dB | 9.07, 0.00, 1.16 dB | 9.10, 0.00, 1.16 dB | at least 8, at most 0.2, at most 1.5 dB |
-| duty at clk after correction, 40, 50 and 60% bench clock | 50.28, 50.20, 49.85% | 50.32, 50.15, 49.86% | 49.73, 49.83, 49.44% | 47 to 53% |
-| the same over five mismatch samples, 40 and 60% | 50.12 to 50.42, 49.58 to 49.94% | | | 47 to 53% |
+| differential pad edges 20 to 80% into 100 ohm, rise and fall | 64.0, 64.5 ps | 79.2, 79.6 ps | 51.7, 49.1 ps | the plan's 80 ps |
+| differential crossing skew at the pads, rising less falling, lane's preset | 0.0 ps | 6.5 ps | -4.4 ps | |
+| common mode at the pads, peak to peak, lane's preset | 231.5 mV | 58.5 mV | 228.3 mV | |
+| P/N skew, worst edge (listed miss) | -39.0 ps | -10.6 ps | 32.6 ps | the bench's 5 ps |
+| duty at clk after correction, 40, 50 and 60% bench clock | 50.07, 50.00, 49.97% | 50.17, 50.37, 50.11% | 49.73, 49.62, 49.49% | 47 to 53% |
+| the same over five mismatch samples, 40 and 60% | 49.87 to 50.13, 49.62 to 49.90% | | | 47 to 53% |
 | logic bench failures, cases, unknown outputs after reset | 0, 23, 0 | | | 0, at least 4, 0 |
 | logic through OpenROAD: worst setup and hold slack, routing violations | 0.29, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
 
 Every figure comes from the sign-off run (`signoff run signoff/lane.toml`)
-of the clean-clone `.ci/run` of 8382e90 (empty HOME, 8 cores), which ran
+of the clean-clone `.ci/run` of 985fdb5 (empty HOME, 8 cores), which ran
 the lane, model, zcal, driver, dcc, logic and flow benches side by side and
 ended SIGNOFF PASS for both configurations. Transistor figures are the
 transistor lane's and model figures the link model's, both from the lane
-bench at each corner. The lane's word lines change at the edge of d's
-window (2.5 ns at tt and ss, 0.3 ns at ff) after the lane's own ck156 rising
-edge, which a short run of its clock path measures at the corner, and the
-lane reads the delay back in its own transient. At tt the lane's 78.4 ns
-transient took 5,446 time points and 31,641 Newton iterations, and at ff
-6,475 and 53,796. The run before it, of 3f20df5, measured ck156's edge
-with the code lines on the rails instead of through their sources, the same
-edge to 0.1 ps; the word lines then moved by a fraction of a picosecond, and
-the lane's eye moved by up to 3.1 mV and 0.006 UI (376.2, 324.9 and
-401.3 mV, 0.838, 0.820 and 0.845 UI), which is the spread of the transient's
-time steps rather than of the design. Of the 54.7 mW at tt, the driver with its selects,
-predrivers and gate keepers draws 48.0 mW, the tree and retimer 1.7, the
-clock buffers 1.1, the dividers 1.0 and dcc_adj with the duty detector's
-comparator 2.9. doc/plots/eye_tt.png (the far-end eye at tt),
-training_tt.png (the calibration codes on the model) and bathtub_tt.png (the
-model's bathtub) come from the same run's lane bench at tt. The devices are noiseless in
+bench at each corner. The driver rows come from the driver bench, which
+runs at the calibrated codes: the pad capacitance is Im(1/Z)/(2 pi f) of each
+pad at 1.25 GHz with an ac current between the pads, in both steady data
+states, and the pad edges, crossing skew and common mode come from a PRBS7
+transient of the driver alone into 100 ohm. The lane's word lines change at
+the edge of d's window (2.5 ns at tt and ss, 0.3 ns at ff) after the lane's
+own ck156 rising edge, which a short run of its clock path measures at the
+corner, and the lane reads the delay back in its own transient. At tt the
+lane's 78.4 ns transient took 5,580 time points and 31,501 Newton
+iterations, and at ff 6,601 and 47,600. Lane runs of the same netlists by
+`signoff sim` before this run gave the same figures. Of the 47.9 mW at tt,
+the driver with its selects and predrivers draws 41.2 mW, the tree and
+retimer 1.7, the clock buffers 1.1, the dividers 1.0 and dcc_adj with the
+duty detector's comparator 2.9. doc/plots/eye_tt.png (the far-end eye at
+tt), training_tt.png (the calibration codes on the model) and bathtub_tt.png
+(the model's bathtub) come from the same run's lane bench at tt. The devices are noiseless in
 these transients, and 129 compared bits prove no low error rate. The BER
 figures are the model's estimate with 2 ps rms random jitter, 5 mV rms noise
 and 10 mV sensitivity, Gaussian tails taken far beyond anything a run could
 count.
 
-The model agrees with the transistor lane within 4.7% in height and width at
+The model agrees with the transistor lane within 3.4% in height and width at
 every corner, since its block runs include the lane's own levels. Part of what
 remains is the lane's start: the far end stands at the all-zero level until
 the first data, and the channel's slow tail still pulls the first tens of UI
@@ -100,18 +106,18 @@ fault tests/faults/driver_select_order.patch wires the 8-unit slice's select
 lines in the order post, main, pre on both pads, so at the lane's preset that
 slice drives the pre-cursor instead of the post-cursor. The model's block
 runs carry the driver level, and in the same clean-clone run the model
-bench read an eye of 0.262, 0.128 and 0.216 UI at tt, ss and ff on a patched
+bench read an eye of 0.237, 0.155 and 0.204 UI at tt, ss and ff on a patched
 copy, which fails model_eye_width at every corner.
 
-The dcc bench's duty is that of clk, and clkb reads 49.43 to 50.45% over the
+The dcc bench's duty is that of clk, and clkb reads 49.53 to 50.32% over the
 same runs, since the loop balances the averages of clk and clkb rather than
 setting clk alone to 50%. The dcc bench and the DCC model drive the lane's
 clock_ffe level with the real loads on ckr, clk and clkb and the real
-comparator strobed by ck78, so the lane's own clk and clkb stay within 0.9
+comparator strobed by ck78, so the lane's own clk and clkb stay within 0.6
 points of 50% at every corner. At the found code the averagers' difference on
-transistors agrees with the model within 1.5 mV. One dcc run took 93 to
-143 s of CPU at a 5 ps step limit in the last clean-clone run (150 to 204 s
-in a slower one), for a deck of 625 transistors.
+transistors agrees with the model within 1.3 mV. One dcc run took 155 to
+223 s of CPU at a 5 ps step limit in the same clean-clone run, for a deck of
+633 transistors.
 
 | Block | Kit transistors |
 |---|---|
@@ -132,21 +138,21 @@ Files in doc/runs hold the last output of each make target named.
 |---|---|---|---|---|---|
 | twinax | differential loss at 1.25 GHz | 14.02 dB | | | tests/test_channel.py |
 | twinax | largest S21 error against the RLGC equations to 5 GHz | 0.21 dB | | | tests/test_channel.py |
-| dcc_adj | duty at code 0 and 127 (50% clock) | 29.1 / 66.9% | 21.9 / 68.8% | 33.6 / 64.8% | `make trims` |
-| dcc_adj | largest step (50% clock) | 0.313% | 0.478% | 0.264% | `make trims` |
-| dcc_adj | balance code at 40, 50 and 60% bench duty | 105, 71, 36 | 105, 76, 46 | 108, 67, 26 | `make trims` |
-| dcc_adj | ckr rising to clk rising, code 64, 50% clock, modulo 800 ps | 30.7 ps | 281.9 ps | 643.9 ps | `make trims` |
+| dcc_adj | duty at code 0 and 127 (50% clock) | 30.7 / 68.4% | 24.5 / 71.2% | 34.8 / 66.0% | `make trims-dcc` |
+| dcc_adj | largest step (50% clock) | 0.313% | 0.447% | 0.266% | `make trims-dcc` |
+| dcc_adj | balance code at 40, 50 and 60% bench duty | 100, 65, 31 | 100, 70, 40 | 103, 61, 21 | `make trims-dcc` |
+| dcc_adj | ckr rising to clk rising, code 64, 50% clock, modulo 800 ps | 30.6 ps | 281.6 ps | 643.9 ps | `make trims-dcc` |
 | cmp | input offset, nominal and worst of five mismatch samples | 0.00, -3.35 mV | 0.00, -3.45 mV | 0.00, -3.35 mV | `make cmp` |
 | ref_div | worst error of vdd/2 over five mismatch samples | 0.12% | 0.12% | 0.12% | `make cmp` |
-| slice_sst | pull-down range, share of 2 kohm | 0.787 to 1.299 | 0.951 to 1.555 | 0.649 to 1.073 | `make trims` (slice_sst part) |
-| slice_sst | largest step, pull-down and pull-up | 1.06, 1.06% | 1.03, 1.12% | 1.08, 1.10% | `make trims` (slice_sst part) |
-| slice_sst | code nearest 2 kohm, pull-up and pull-down | 29, 29 | 51, 55 | 9, 7 | `make trims` (slice_sst part) |
+| slice_sst | pull-down range, share of 2 kohm | 0.786 to 1.297 | 0.944 to 1.535 | 0.653 to 1.083 | `make trims-sst` |
+| slice_sst | largest and least step, pull-down and pull-up | 1.06, 0.44; 1.06, 0.44% | 1.02, 0.46; 1.11, 0.40% | 1.09, 0.33; 1.11, 0.28% | `make trims-sst` |
+| slice_sst | code nearest 2 kohm, pull-up and pull-down | 29, 29 | 50, 54 | 10, 8 | `make trims-sst` |
 | clocks | ckr rising to clk rising, code 68 | 832 ps | | | `make clocks` |
-| clocks | duty at clk and clkb, code 68, 50% clock, the lane's loads | 49.10, 51.00% | | | `make clocks` |
+| clocks | duty at clk and clkb, code 68, 50% clock, the lane's loads | 50.68, 49.41% | | | `make clocks` |
 | tree16, ffe | errors over 180 PRBS7 bits, d at 2.5 ns (tt, ss) or 0.3 ns (ff) after ck156 | 0 | 0 | 0 | `make tree`, bench/tree_tb.py ss and ff (doc/runs) |
 | tree16, ffe | smallest sampling margin at the tree's own boundaries, share of a bit | 0.354 | 0.367 | 0.261 | `make tree`, bench/tree_tb.py |
 | tree16, ffe | d's margin to the 16:8 latches' closing edge, share of a word | 0.122 | 0.126 | 0.463 | `make tree`, bench/tree_tb.py |
-| tree16, ffe | smallest latch-over-select margin | 50.1 ps | 73.1 ps | 32.7 ps | `make tree`, bench/tree_tb.py |
+| tree16, ffe | smallest latch-over-select margin | 49.8 ps | 73.5 ps | 32.1 ps | `make tree`, bench/tree_tb.py |
 | tree16 | 16:8 latch at ss: ck_rx delay, setup, latest d it takes after ck156 rises | | 147.8 ps, 96.4 ps, 2.96 ns | | `make tree` (capture test) |
 | driver | pad impedance at the output levels, pull-up and pull-down, nearest codes | | 49.9, 49.6 ohm | 50.2, 49.6 ohm | `make driver` (ss, ff) |
 | driver | differential return loss, worst to 1.25 GHz, nearest codes | | 12.9 dB | 14.9 dB | `make driver` (ss, ff) |
@@ -275,9 +281,9 @@ bench of signoff/lane.toml and `make flow` runs it alone.
 | detailed-routing violations | 0 |
 | standard cells without fill and taps (of them registers, timing repair buffers) | 1,352 (231, 289) |
 | design area, utilisation | 15,385 um², 53% |
-| flow steps' time with two threads | 6.2 minutes |
+| flow steps' time with two threads | 5.5 minutes |
 
-The figures come from the flow bench of the clean-clone `.ci/run` of 8382e90,
+The figures come from the flow bench of the clean-clone `.ci/run` of 985fdb5,
 and the cell counts from the same run's report_cell_usage. The datasheet
 lists the interface timing that the bench prints. The
 flow's `make lvs` target fails as installed, so no LVS of the routed logic is
@@ -313,7 +319,9 @@ bathtub plots. The other targets run one block or a longer sweep:
 | `make tree` | the tree and retimer PRBS bench at tt and the capture of d by the 16:8 latch at ss, output in doc/runs/tree.txt |
 | `make clocks` | the clock-path code walk at ss with a 60% clock and the duty at tt, output in doc/runs/clocks.txt |
 | `make driver` | the driver transient at tt, then the whole driver bench at ss and ff, output in doc/runs/driver.txt |
-| `make trims` | walks every dcc_adj code at tt, ss and ff with 40, 50 and 60% bench clocks, then the slice_sst trims, output in doc/runs/trims.txt |
+| `make trims` | runs `make trims-dcc` and `make trims-sst`, both even when the first fails |
+| `make trims-dcc` | walks every dcc_adj code at tt, ss and ff with 40, 50 and 60% bench clocks, three walks at once (TRIM_JOBS=3, about 35 CPU minutes a walk on an idle machine), output in doc/runs/trims-dcc.txt |
+| `make trims-sst` | sweeps the slice_sst trim codes of a unit slice at tt, ss and ff, output in doc/runs/trims-sst.txt |
 | `make cmp` | the comparator's offset and the reference's error at tt, ss and ff, nominal and five mismatch samples, output in doc/runs/cmp.txt |
 | `make settle` | the zcal level's comparator input after a code step, strobed by ck78, at ss, ss_cold, tt and ff, output in doc/runs/settle.txt |
 | `make cases` | writes the logic bench's cases in tests/cases/logic from block runs at tt (`python3 -m model.cases`) |
@@ -322,12 +330,11 @@ bathtub plots. The other targets run one block or a longer sweep:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. The clean-clone `.ci/run` of 8382e90 (8 cores, empty HOME) passed
-in 38.5 minutes, against an aim of 30: the short tests took 2.7 minutes, the
-drawn final mux 0.3, the lane configuration's sign-off benches 23.2 and its
-three faults 12.3. The run before it, of 3f20df5 on a busier machine, took
-49.4 minutes. The lane bench at ff (715 s of transient CPU) and the model
-fault's reruns of the model bench are the longest runs.
+above run. The clean-clone `.ci/run` of 985fdb5 (8 cores, empty HOME) passed
+in 39.1 minutes, against an aim of 30: the short tests took 2.9 minutes,
+set-up and the drawn final mux 0.3, the lane configuration's sign-off benches
+26.3 and its three faults 9.6. The lane bench at ff (747 s of transient CPU)
+and the model fault's reruns of the model bench are the longest runs.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
@@ -335,18 +342,14 @@ opposite corner from the transistors) are run outside CI by `make crossings`,
 and doc/runs/crossings.txt holds its record. The final mux bench ran at the
 same crossings on its schematic (record in doc/runs/crossings_final_mux.txt,
 from `python3 bench/crossings.py --block final_mux --jobs 1 --record
-doc/runs/crossings_final_mux.txt`), so `make crossings` now runs it too. No block stopped working and no
-row of the specification was missed there. One of the plan's own budgets
-was: the dcc_adj step reaches 0.49% at ss against 0.45%, in
-signoff/pending. After the trim-leg and gate-keeper changes of this release
-the driver and zcal benches ran again at the four crossings
-(doc/runs/crossings_driver_zcal.txt, from `python3 bench/crossings.py --jobs 1
---block zcal driver --record doc/runs/crossings_driver_zcal.txt`). The
-replica's largest trim step is 1.01 to 1.14% there and zout 48.9 to
-50.2 ohm. The driver bench met every figure at three crossings, and its run
-at ff_passives_high was stopped before it finished, so the record lists it as
-a crash, and it was not run again. The other blocks' lines of
-doc/runs/crossings.txt come from netlists that these changes did not touch.
+doc/runs/crossings_final_mux.txt`), so `make crossings` now runs it too. After
+the driver's keepers were removed and its main legs narrowed, the driver and
+zcal benches ran again at the four crossings (doc/runs/crossings_driver_zcal.txt,
+from `python3 bench/crossings.py --jobs 1 --block zcal driver --record
+doc/runs/crossings_driver_zcal.txt`). Every row held there. The replica's
+largest trim step is 1.00 to 1.14% and its least 0.15 to 0.64%, zout 49.05
+to 50.19 ohm, and the pad 0.94 to 1.10 pF. At ss_cold the driver's pad edges
+take 84.1 and 88.0 ps, over the plan's 80 ps, with a P/N skew of 77.5 ps.
 
 ## Link model
 
