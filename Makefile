@@ -26,7 +26,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/final_mux.tcl </dev/null
 	test -s build/layout/final_mux.gds
 
+# PYTHON_EXE comes from the environment: a Python with the klayout module
 layout-plot: layout
+	@test -n "$(PYTHON_EXE)" || { echo "make layout-plot: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) layout/plot.py build/layout/final_mux.gds doc/plots/final_mux.png
 
 lane: setup layout

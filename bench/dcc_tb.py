@@ -135,9 +135,13 @@ def run(folder, duty_in, corner=None, env=None, seed=None):
     if abs(error_mv) > AGREEMENT_MV:
         failures.append(f"avp - avn settles {error_mv:+.2f} mV off the model at code {code}")
 
+    # the pins are clk and clkb, and the row takes whichever lies further from 50%
     trim = dcc.trim(blocks)
+    duties = {"clk": final["duty_clk"], "clkb": final["duty_clkb"]}
+    worst = measure.furthest_from_half(duties)
     figures = {
-        "duty_pct": 100 * final["duty_clk"],
+        "duty_pct": 100 * duties[worst],
+        "duty_clk_pct": 100 * final["duty_clk"],
         "duty_clkb_pct": 100 * final["duty_clkb"],
         "dcc_code": code,
         "cmp_offset_mv": blocks.offset_mv,

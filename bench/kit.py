@@ -237,7 +237,61 @@ def spiceinit(folder):
     source = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
     if not source.is_file():
         raise RuntimeError(f"no kit ngspice init at {source}")
-    (Path(folder) / ".spiceinit").write_text(source.read_text())
+    text = source.read_text().rstrip("\n") + "\n"
+    (Path(folder) / ".spiceinit").write_text(text + "set strict_errorhandling\n")
+
+
+# ngspice stops a failing transient with these lines and still exits 0
+ABORTED = re.compile(r"(Timestep too small|simulation\(s\) aborted)", re.I)
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+            "g": 1e9, "t": 1e12}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
+TRAN_LINE = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.I)
+OTHER_ANALYSIS = re.compile(r"^\s*\.?(op|ac|dc|noise|tf|pz|sens)\b", re.I)
+WRDATA_LINE = re.compile(r"^\s*wrdata\s+(\S+)", re.I)
+
+
+def spice_value(text):
+    """A SPICE number with its scale suffix (1.5p, 2meg, 78.4n, 3e-9)."""
+    found = SPICE_NUMBER.match(text.strip())
+    if not found:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    scale = SUFFIXES[found.group(2).lower()] if found.group(2) else 1.0
+    return float(found.group(1)) * scale
+
+
+def transient_files(deck_text):
+    """Each wrdata file that a deck writes after a transient, with that transient's stop time."""
+    stop, files = None, []
+    for line in deck_text.splitlines():
+        tran = TRAN_LINE.match(line)
+        if tran:
+            stop = spice_value(tran.group(2))
+        elif OTHER_ANALYSIS.match(line):
+            stop = None
+        else:
+            written = WRDATA_LINE.match(line)
+            if written and stop is not None:
+                files.append((written.group(1), stop))
+    return files
+
+
+def check_transient_files(folder, deck_text):
+    """Fail when a wrdata file of a transient is missing, empty or ends before the stop time,
+    as a run cut short by a failed time step leaves it."""
+    for name, stop in transient_files(deck_text):
+        path = Path(folder) / name
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()] \
+            if path.is_file() else []
+        if not rows:
+            raise RuntimeError(f"{path}: no data written")
+        try:
+            last = float(rows[-1][0])
+        except ValueError:
+            raise RuntimeError(f"{path}: last line is not numeric") from None
+        if last < stop * (1 - 1e-6):
+            raise RuntimeError(f"{path}: data ends at {last:.6g} s, before the stop time "
+                               f"{stop:.6g} s, so the transient stopped early")
 
 
 _used = threading.local()
@@ -270,4 +324,8 @@ def run(deck_text, folder, name="deck"):
     log = log_path.read_text()
     if proc.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", log, re.M):
         raise RuntimeError(f"ngspice failed on {deck}: see {folder / (name + '.log')}")
+    aborted = ABORTED.search(log)
+    if aborted:
+        raise RuntimeError(f"ngspice stopped on {deck} ({aborted.group(0)}): see {log_path}")
+    check_transient_files(folder, deck_text)
     return log

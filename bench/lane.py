@@ -114,8 +114,8 @@ def link_model(folder, env, codes, taps, edge, arrival):
     """Link model at the signoff run's corner: its PRBS7 eye and statistical eye."""
     lines, vdd = kit.model_lines(None, env=env)
     before = kit.thread_cpu()
-    blocks, timing_cpu = link_tb.measure_link(folder / "link", lines, vdd, taps, codes,
-                                              edge, arrival)
+    blocks, timing_cpu, drift = link_tb.measure_link(folder / "link", lines, vdd, taps, codes,
+                                                     edge, arrival)
     cpu = kit.thread_cpu() - before + timing_cpu
     eye = link.prbs_eye(blocks, PRBS_SEED, WINDOW_UI)
     phases, log_ber = link.statistical_eye(blocks)
@@ -138,6 +138,7 @@ def link_model(folder, env, codes, taps, edge, arrival):
     print(f"changed_input_ps = {timing['changed_input_ps']:.1f}")
     for tap in link.TAPS:
         print(f"step_{tap}_mv = {1e3 * blocks.steps[tap]['rise'][-1]:.1f}")
+    print(f"start_drift_mv = {1e3 * drift:.2f}")
     print(f"model_block_cpu_s = {cpu:.0f}")
     return eye
 

@@ -24,6 +24,8 @@ CHANNEL_DELAY = 4.5e-9
 BASELINE = 0.5e-9
 BASELINE_DRIFT = 2e-3
 ZERO_OPTIONS = ".options klu method=gear"
+STILL_NODES = ("txp", "txn", "pre", "main", "post")
+STILL_MARGIN = 0.05
 IC_PREFIXES = ("xdrv.", "xtaps.")
 IC_NODES = ("pre", "main", "post", "txp", "txn")
 BENCH_PARTS = ["twinax", "rx_term"]
@@ -77,8 +79,9 @@ def static_lines(taps, zpu, zpd):
 
 def step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial=None):
     """One tap line rises through its final mux; the others stay at 0. With no tap the
-    lines stay at 0 and the deck finds the operating point, whose node voltages
-    (initial, .ic lines) then start each step run."""
+    lines stay at 0: without initial conditions the deck finds the operating point, whose
+    node voltages (initial, .ic lines) then start each step run, and with them it is the
+    still run, which starts from that point under the step runs' own options."""
     stop = STEP_START + STEP_LENGTH
     title = f"steps of the {tap} tap" if tap else "every tap line at 0"
     lines = [f"* {title} through pads and channel"] + list(model_lines)
@@ -114,11 +117,17 @@ def step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial=None):
     # local select inverters near mid-rail and the far end near 0 V, and bypass held
     # that state through the transient. Without bypass the point is true, so it is
     # found once that way and imposed on each step run as initial conditions
-    if not tap:
+    if not tap and not initial:
         lines += ["", ZERO_OPTIONS, ".control", "set num_threads=1", "op",
                   "print all > nodes.txt", ".endc", ".end"]
         return "\n".join(lines) + "\n"
-    lines += ["", kit.TRAN_OPTIONS] + list(initial or [])
+    lines += ["", kit.TRAN_OPTIONS] + list(initial)
+    if not tap:
+        probes = " ".join(f"v({node})" for node in STILL_NODES)
+        lines += [".control", "set num_threads=1",
+                  f"save v(rxp) v(rxn) {probes}", f"tran 2p {stop} 0 20p",
+                  f"wrdata still.txt v(rxp)-v(rxn) {probes}", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
     lines += [".control", "set num_threads=1",
               f"save v(rxp) v(rxn) v({tap})", f"tran 2p {stop} 0 20p",
               f"wrdata step.txt v(rxp)-v(rxn) v({tap})", ".endc", ".end"]
@@ -166,15 +175,38 @@ def settle(tau, volts, span=4e-9, guard=END_GUARD):
     return float(last + late * late / (early - late))
 
 
-def step_response(time, far, line, vdd, tap="main"):
+def still_figures(time, columns, vdd, margin=STILL_MARGIN):
+    """Far end of the still run and its drift over the step runs' length after STEP_START,
+    refusing a run with a saved node beyond the rails."""
+    for node in STILL_NODES:
+        wave = np.asarray(columns[node], dtype=float)
+        if wave.min() < -margin or wave.max() > vdd + margin:
+            raise RuntimeError(f"still run: {node} spans {wave.min():.3f} to {wave.max():.3f} V, "
+                               f"beyond the rails")
+    far = np.asarray(columns["far"], dtype=float)
+    end = STEP_START + STEP_LENGTH - END_GUARD
+    if time[0] > STEP_START or time[-1] < end:
+        raise RuntimeError("still run: the data does not cover the step runs' span")
+    drift = float(np.interp(end, time, far) - np.interp(STEP_START, time, far))
+    return far, drift
+
+
+def step_response(time, far, line, vdd, tap="main", still=None):
     """The far end's response from the tap line's one rising crossing of vdd/2, less the
-    level held over BASELINE before it, and its settled value by settle()."""
+    level held over BASELINE before it, and its settled value by settle(). still, the far
+    end of the still run on the same time axis, takes the start's own drift out."""
+    if still is not None:
+        still = np.asarray(still, dtype=float)
+        if still.shape != np.shape(far) or not np.all(np.isfinite(still)):
+            raise ValueError(f"{tap}: the still run's far end does not match the step run")
     rises = measure.crossings(time, line, vdd / 2, True)
     falls = measure.crossings(time, line, vdd / 2, False)
     if rises.size != 1 or falls.size != 0:
         raise ValueError(f"{tap} tap line: {rises.size} rising and {falls.size} falling "
                          "crossings, expected one rising")
     start = rises[0]
+    if still is not None:
+        far = np.asarray(far, dtype=float) - (still - np.interp(start, time, still))
     if start - BASELINE < time[0]:
         raise ValueError(f"{tap} tap line crosses before {BASELINE * 1e9:g} ns of baseline")
     held = (time >= start - BASELINE) & (time <= start)
@@ -196,17 +228,26 @@ def step_response(time, far, line, vdd, tap="main"):
 
 
 def steps(folder, model_lines, vdd, taps, zpu, zpd):
-    """Step responses of each tap at the slice map and codes."""
+    """Step responses of each tap at the slice map and codes, each less the still run,
+    and the still run's drift in volts."""
     folder = Path(folder)
     kit.run(step_deck(model_lines, vdd, None, taps, zpu, zpd), folder / "zero", "zero")
     initial = initial_conditions(folder / "zero" / "nodes.txt", vdd)
+
+    # every line held at 0 from the same point and under the same options as the steps
+    kit.run(step_deck(model_lines, vdd, None, taps, zpu, zpd, initial), folder / "still", "still")
+    still_time, still_columns = measure.read_wrdata(folder / "still" / "still.txt",
+                                                    ["far"] + list(STILL_NODES))
+    still_far, drift = still_figures(still_time, still_columns, vdd)
+
     out = {}
     for tap in TAPS:
         run = folder / tap
         kit.run(step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial), run, "step")
         time, columns = measure.read_wrdata(run / "step.txt", ["far", "line"])
-        out[tap] = step_response(time, columns["far"], columns["line"], vdd, tap)
-    return out
+        still = np.interp(time, still_time, still_far)
+        out[tap] = step_response(time, columns["far"], columns["line"], vdd, tap, still)
+    return out, drift
 
 
 def timing_deck(model_lines, vdd, dcc, edge, arrival):
@@ -329,7 +370,8 @@ def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
     with ThreadPoolExecutor(max_workers=1) as pool:
         timed = pool.submit(timing, folder / "timing", model_lines, vdd, codes["dcc"], edge,
                             arrival)
-        responses = steps(folder / "steps", model_lines, vdd, taps, codes["zpu"], codes["zpd"])
+        responses, drift = steps(folder / "steps", model_lines, vdd, taps, codes["zpu"],
+                                 codes["zpd"])
         offsets, timing_cpu = timed.result()
     baselines = [responses[tap].baseline for tap in TAPS]
     if np.ptp(baselines) > 1e-3:
@@ -345,7 +387,8 @@ def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
     if abs(swing + 2 * np.mean(baselines)) > SYMMETRY * abs(swing):
         raise RuntimeError(f"every line at 0 gives {np.mean(baselines):.4f} V and a swing of "
                            f"{swing:.4f} V to every line at 1, not its mirror image")
-    return link.Link(steps=shapes, baseline=float(np.mean(baselines)), offsets=offsets), timing_cpu
+    return (link.Link(steps=shapes, baseline=float(np.mean(baselines)), offsets=offsets),
+            timing_cpu, drift)
 
 
 def timing_figures(offsets, ui=UI):

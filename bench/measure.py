@@ -321,8 +321,17 @@ def clock_duties(time, waves, level, start, period, periods):
     for name, duty in duties.items():
         if not 0 < duty < 1:
             raise ValueError(f"{name} stood still from {start:.4g} to {stop:.4g} s")
-    worst = max(duties, key=lambda name: abs(duties[name] - 0.5))
-    return duties, worst
+    return duties, furthest_from_half(duties)
+
+
+def furthest_from_half(duties):
+    """Name of the duty (a fraction) furthest from one half; the first of a tie."""
+    if not duties:
+        raise ValueError("no duty to compare")
+    for name, duty in duties.items():
+        if not 0 <= duty <= 1:
+            raise ValueError(f"{name}: duty {duty} is not a fraction")
+    return max(duties, key=lambda name: abs(duties[name] - 0.5))
 
 
 def read_wrdata(path, names, window=None):

@@ -309,6 +309,20 @@ def test_bench_takes_the_code_that_the_logic_finds(tmp_path, stand_ins):
     assert failures == []
 
 
+@pytest.mark.parametrize("clk, clkb", [(0.49, 0.52), (0.52, 0.49), (0.515, 0.49)])
+def test_bench_judges_the_clock_further_from_half(tmp_path, stand_ins, monkeypatch, clk, clkb):
+    original = dcc_tb.final_run
+
+    def skewed(*args, **kwargs):
+        return dict(original(*args, **kwargs), duty_clk=clk, duty_clkb=clkb)
+
+    monkeypatch.setattr(dcc_tb, "final_run", skewed)
+    figures, _ = dcc_tb.run(tmp_path, 0.4, corner="tt")
+    worst = clk if abs(clk - 0.5) > abs(clkb - 0.5) else clkb
+    assert figures["duty_pct"] == pytest.approx(100 * worst)
+    assert (figures["duty_clk_pct"], figures["duty_clkb_pct"]) == pytest.approx((100 * clk, 100 * clkb))
+
+
 def test_bench_fails_when_the_search_times_out(tmp_path, stand_ins, monkeypatch):
     monkeypatch.setattr(dcc, "decisions", lambda b: [0] * 128)
     figures, failures = dcc_tb.run(tmp_path, 0.4, corner="tt")

@@ -365,6 +365,59 @@ def test_step_response_refuses_bad_runs():
         link_tb.step_response(time, creeping + 0.02 * time / 1e-9, line, 1.8)
 
 
+@pytest.mark.parametrize("slope", [0.52e-3, -0.52e-3])
+def test_step_response_takes_the_still_runs_drift_out(slope):
+    # the start drifts 13 mV in 25 ns, as at ff; the still run holds that drift alone
+    time, far, line = step_run()
+    drift = slope * time / 1e-9
+    still = -0.3 + drift
+    clean = link_tb.step_response(time, far, line, 1.8)
+    corrected = link_tb.step_response(time, far + drift, line, 1.8, still=still)
+    assert corrected.final == pytest.approx(clean.final, abs=1e-4)
+    assert corrected.baseline == pytest.approx(-0.3 + slope * 1.05, abs=1e-4)
+    assert np.allclose(np.interp(clean.tau, corrected.tau, corrected.volts), clean.volts, atol=1e-4)
+
+    # without the still run the step carries the drift
+    carried = link_tb.step_response(time, far + drift, line, 1.8)
+    assert (carried.final - clean.final) * np.sign(slope) > 0.008
+
+
+def test_step_response_refuses_a_still_run_of_another_length():
+    time, far, line = step_run()
+    with pytest.raises(ValueError):
+        link_tb.step_response(time, far, line, 1.8, still=np.full(time.size - 1, -0.3))
+    bad = np.full(time.size, -0.3)
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        link_tb.step_response(time, far, line, 1.8, still=bad)
+
+
+def still_columns(time, far, **nodes):
+    columns = {"far": far}
+    columns.update({node: np.full(time.size, 0.0) for node in ("pre", "main", "post")})
+    columns.update(txp=np.full(time.size, 1.36), txn=np.full(time.size, 0.44))
+    columns.update(nodes)
+    return columns
+
+
+def test_still_figures_prints_the_drift_and_refuses_a_node_beyond_the_rails():
+    time = np.arange(0, 26e-9, 5 * PS)
+    far = -0.3 + 0.52e-3 * time / 1e-9
+    got, drift = link_tb.still_figures(time, still_columns(time, far), 1.8)
+    assert np.array_equal(got, far)
+    span = link_tb.STEP_LENGTH - link_tb.END_GUARD
+    assert drift == pytest.approx(0.52e-3 * span / 1e-9, rel=1e-6)
+    _, falling = link_tb.still_figures(time, still_columns(time, -far), 1.8)
+    assert falling == pytest.approx(-drift, rel=1e-6)
+    for node, level in (("txp", 1.9), ("main", -0.2)):
+        columns = still_columns(time, far, **{node: np.full(time.size, level)})
+        with pytest.raises(RuntimeError, match="beyond the rails"):
+            link_tb.still_figures(time, columns, 1.8)
+    short = time < 20e-9
+    with pytest.raises(RuntimeError, match="span"):
+        link_tb.still_figures(time[short], {k: v[short] for k, v in still_columns(time, far).items()}, 1.8)
+
+
 def test_waveform_uses_the_fall_response_on_falling_edges():
     model = ideal_link()
     model.steps["main"] = {"rise": flat_step(1.0), "fall": np.linspace(0, -1, 201)}

@@ -483,6 +483,16 @@ def test_clock_duties_picks_the_worst_in_both_orders():
         assert worst == "clk"
 
 
+def test_furthest_from_half_in_both_orders_and_below_half():
+    assert measure.furthest_from_half({"clk": 0.49, "clkb": 0.52}) == "clkb"
+    assert measure.furthest_from_half({"clkb": 0.52, "clk": 0.49}) == "clkb"
+    assert measure.furthest_from_half({"clk": 0.47, "clkb": 0.52}) == "clk"
+    assert measure.furthest_from_half({"clkb": 0.52, "clk": 0.47}) == "clk"
+    for bad in ({}, {"clk": 49.0}, {"clk": -0.1}):
+        with pytest.raises(ValueError):
+            measure.furthest_from_half(bad)
+
+
 def test_clock_duties_reads_the_high_phase_not_the_low():
     time, clk = square(0.40)
     inverted = 1.8 - clk
