@@ -293,9 +293,11 @@ run. Its routed GDS is checked only by the router's own DRC count above.
 
 The project needs these tools on the machine: `signoff` (the project's
 sign-off; only SIGNOFF PASS, its last line, is signed off), ngspice 45,
-Icarus Verilog, Magic, Netgen, Yosys, OpenROAD, the sky130A kit under
-`$PDK_ROOT`, and Python 3.11 with the packages in requirements.txt. The
-layout plot also needs the klayout module of `$PYTHON_EXE`.
+Icarus Verilog, Magic, Netgen, Yosys, OpenROAD with its flow scripts under
+`$FLOW_HOME` (the flow bench and `.ci/run` stop without them), the sky130A
+kit under `$PDK_ROOT`, and Python 3.11 with the packages in requirements.txt.
+`make layout-plot` also needs KLayout's Python module, in the Python that
+`$PYTHON_EXE` names.
 
 On a fresh machine, from the project's root:
 
