@@ -159,7 +159,7 @@ The static outputs are zsel, zselb, zpub, zpd, dcc, sel, selb, drv_en and
 busy. rst_n may rise at any time, and the logic leaves reset on the second
 or third ck78 edge after it. Its figures are those of the synchronisers'
 second flops, whose release the flow times. The figures come from the flow
-bench of the clean-clone ``.ci/run`` of 985fdb5 (F).
+bench of the clean-clone ``.ci/run`` of 81dd8cb (F).
 
 Registers
 ---------
@@ -280,7 +280,7 @@ Electrical characteristics
 
 Limits are the specification's (signoff/lane.limits.toml and
 signoff/final_mux.limits.toml). The figures come from the sign-off run of the
-clean-clone ``.ci/run`` of 985fdb5 (``signoff run signoff/lane.toml``),
+clean-clone ``.ci/run`` of 81dd8cb (``signoff run signoff/lane.toml``),
 printed by the bench named under Run. bit_balance was printed by ``signoff sim
 signoff/final_mux.toml final_mux`` at each corner on the same final mux. A row with one figure is judged at
 tt only, because the specification sets energy there, mismatch samples run at
@@ -302,11 +302,11 @@ prbs_bits               at least 127       129             129           129    
 eye_height              at least 80 mV     370.7           325.8         395.7         lane       T
 eye_width               at least 0.6 UI    0.841           0.813         0.821         lane       T
 energy                  at most 28 pJ/bit  19.15                                       lane       T
-model_height_agreement  at most 20%        0.9             0.6           0.1           lane       M, T
-model_width_agreement   at most 20%        0.3             3.0           3.4           lane       M, T
-model_eye_height        at least 80 mV     367.4           327.9         395.4         model      M
+model_height_agreement  at most 20%        1.0             0.6           0.2           lane       M, T
+model_width_agreement   at most 20%        0.3             2.9           3.5           lane       M, T
+model_eye_height        at least 80 mV     367.1           327.9         395.0         model      M
 model_eye_width         at least 0.6 UI    0.838           0.789         0.849         model      M
-ber (stretch)           at least 12        173.6           145.8         209.7         model      M
+ber (stretch)           at least 12        172.6           145.1         209.3         model      M
                         decades
 zout_pu                 45 to 55 ohm       49.34           49.40         50.47         zcal       S
 zout_pd                 45 to 55 ohm       50.72           49.19         50.57         zcal       S
@@ -316,11 +316,11 @@ return_loss             at least 12 dB     14.39           13.51         15.30  
 deemphasis_range        at least 8 dB      9.10            9.07          9.10          driver     S
 deemphasis_zero         at most 0.2 dB     0.00            0.00          0.00          driver     S
 deemphasis_step         at most 1.5 dB     1.16            1.16          1.16          driver     S
-duty                    47 to 53%          50.07           50.17         49.73         dcc        T
-                                           50.00           50.37         49.62
-                                           49.97           50.11         49.49
-duty_mismatch           47 to 53%          49.87 to 50.13                              dcc        T
-                                           49.62 to 49.90
+duty                    47 to 53%          49.92           50.17         49.53         dcc        T
+                                           49.99           50.37         49.62
+                                           50.03           50.18         49.49
+duty_mismatch           47 to 53%          49.75 to 50.13                              dcc        T
+                                           49.62 to 50.32
 duty_lane               47 to 53%          49.66           50.26         49.44         lane       T
 logic_failures          at most 0          0                                           logic      R
 logic_cases             at least 4         23                                          logic      R
@@ -333,9 +333,10 @@ bit_balance             47 to 53%          51.30, 48.54    52.38, 47.54  50.48, 
 
 Eye height and
 width are read at the far-end pads across the 100 ohm receiver. The agreement rows give the model's error in percent of the
-transistor figure, and ber gives decades below 1. duty gives clk for bench
-clocks of 40, 50 and 60%, and clkb reads 49.43 to 50.45% in the same runs,
-since the loop balances the averages of clk and clkb. duty_mismatch gives the
+transistor figure, and ber gives decades below 1. duty gives whichever of clk and clkb lies
+further from 50%, for bench clocks of 40, 50 and 60%, and the two differ by
+up to 0.6 points in the same runs, since the loop balances the averages of
+clk and clkb. duty_mismatch gives the
 range over five samples at 40%, then at 60%. duty_lane is whichever of clk
 and clkb lies further from 50%. bit_balance gives the even bit's share of the
 clock period while it is high, then low.
@@ -401,6 +402,13 @@ forced code. An override set during its loop's search ends that search with
 neither done nor time-out and returns the found code to mid-scale, so a loop
 whose override is later cleared runs on mid-scale until the next calibration.
 
+The logic accepts every forced DCC code, but codes near the ends of the range
+stop clk at ss when the bench clock is far from 50%. With a 40% clock codes 0
+to 11 give no clk, and with a 60% clock codes 122 to 127. At tt and ff, and
+at ss with a 50% clock, every code runs (``make trims-dcc``, schematic). The
+loop's own search never reaches these codes, since it balances at codes 100,
+70 and 40 at ss with 40, 50 and 60% clocks.
+
 A start written to CTRL restarts the sequence, in operation or during a
 calibration. drv_en falls on the ck78 edge that takes the write, and the codes
 stay for the next two edges while the last word leaves the 32:16 stage and the
@@ -413,9 +421,9 @@ these codes, and the transistor lane read these duties on them (T):
 ======  ===  =======  =========  ==========================
 Corner  DCC  Pull-up  Pull-down  clk, clkb duty in the lane
 ======  ===  =======  =========  ==========================
-tt      71   28       28         49.92, 49.66%
-ss      76   52       57         49.94, 50.24%
-ff      66   9        6          49.67, 49.17%
+tt      65   28       27         49.66, 49.94%
+ss      71   51       55         50.26, 49.93%
+ff      60   9        6          49.44, 49.44%
 ======  ===  =======  =========  ==========================
 
 The logic bench runs 23 cases from block runs at tt: nominal, balances two
@@ -491,8 +499,9 @@ splitters and the driver. A mux balanced by a wider output nmos read 49.5 to
 The logic is placed and routed by the stock OpenROAD flow scripts on sky130hd
 (flow/config.mk, flow/constraint.sdc), timed and repaired at the slow
 (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries at once with a 5% derate.
-The routed logic holds 1,613 cells (220 registers) in 14,446 um² at 54%
-utilisation (the same run as the flow rows). The flow's own ``make lvs``
+The routed logic holds 1,352 standard cells without fill and taps (231
+registers and 289 timing repair buffers) in 15,385 um² at 53% utilisation
+(the same run as the flow rows). The flow's own ``make lvs``
 target fails as installed and is not run, so the routed logic has no LVS, and
 its only layout check is the router's own violation count.
 
@@ -527,7 +536,7 @@ the RLGC equations, written by ``python3 bench/channel.py --plot``.
 .. image:: plots/eye_tt.png
 
 Far-end eye of the transistor lane at tt (T), from the lane bench of the
-clean-clone ``.ci/run`` of 985fdb5.
+clean-clone ``.ci/run`` of 81dd8cb.
 
 .. image:: plots/bathtub_tt.png
 

@@ -15,9 +15,11 @@ R31 come from a review of the calibrated lane and its link model, with a rerun
 of the lane bench at tt and small decks of the zcal level and the clock path.
 R39 to R42 come from a review of the release candidate's RTL, constraints,
 flow bench and tree netlist, with a reset-skew run of the logic in Icarus and
-short OpenSTA sessions on its routed database. R32 and R33 come from the
-same review, with lane runs of its own. R34 to R38 and R43 to R45 come from
-it too and are not entered yet: their repairs are not built.
+short OpenSTA sessions on its routed database. R32 to R35, R38 and R44 come
+from the same review, with lane runs of its own. R36 and R37 change the
+model's statistics and its start, and go with the model's next revision. R43
+and R45 are not entered yet: the release's figures from one run and CI within
+30 minutes are not built.
 
 .. list-table::
    :header-rows: 1
@@ -260,8 +262,8 @@ it too and are not entered yet: their repairs are not built.
        driver's tap buffers as load (``make tree`` at tt, bench/tree_tb.py ss
        and ff, doc/runs, schematic): smallest sampling margin 35.4, 36.7 and
        26.1% of a bit, smallest latch-over-select margin 49.8, 73.5 and
-       32.1 ps at tt, ss and ff, and 26.2% and
-       32.7 ps or more at the four crossings of ``make crossings``. The
+       32.1 ps at tt, ss and ff, and 26.1% and
+       32.3 ps or more at the four crossings of ``make crossings``. The
        lane's rows at every corner in ``signoff run``.
    * - R23
      - The link model's block runs kept their own copy of every lane-level
@@ -418,6 +420,68 @@ it too and are not entered yet: their repairs are not built.
        (doc/runs/crossings_driver_zcal.txt): pad 0.94 to 1.10 pF, the
        replica's largest step 1.00 to 1.14% and least 0.15 to 0.64%, zout
        49.05 to 50.19 ohm.
+   * - R34
+     - ngspice stops a failing transient ('Timestep too small', then
+       'simulation(s) aborted'), exits 0 and still writes the vectors it has,
+       and the runner failed only on lines beginning with Error, so a step
+       run cut at 16, 18 or 20 ns was read as a step of 869, 887 or 897 mV.
+     - serious
+     - Every run folder's ngspice init sets strict error handling. The
+       runner (bench/kit.py) fails on the abort lines, and on any wrdata file
+       of a transient that is missing, empty or ends before that
+       transient's stop time, which it reads from the deck, so every reader
+       gets data up to the stop time.
+     - tests/test_kit.py: files cut at 16, 18 and 20 ns of a 25 ns run fail;
+       a real ngspice run halted at 3 ns of 5 ns by a breakpoint (exit 0)
+       fails; a run whose log holds the abort line fails; a whole run passes.
+   * - R35
+     - The model's step runs carried the all-zero start's own drift (13 mV
+       in 25 ns at ff, 22% of the pre-cursor step), and the start check
+       allowed 4 mV/ns.
+     - moderate
+     - A still run, every tap line held at 0 from the same operating point
+       and under the step runs' own options, is subtracted from each step
+       run on its time axis. The still run fails when a saved node (the
+       pads and the tap lines) leaves the rails by more than 50 mV, and the
+       model and lane benches print its drift over the step runs' span
+       (start_drift_mv).
+     - Model bench of the clean-clone ``.ci/run`` of 81dd8cb (M): the still
+       run's drift over the step runs' span is -0.21, 0.00 and 0.01 mV at tt,
+       ss and ff on these netlists, where the review read 13 mV at ff with the
+       gate keepers in, and the steps moved by at most 0.2 mV (main 1170.1,
+       1124.9 and 1223.6 mV; pre -43.4, -41.5 and -45.4 mV). The agreement
+       rows hold within 3.5%. tests/test_link.py: a 13 mV drift in 25 ns comes
+       out of a synthetic step in both signs, a step run without the still run
+       keeps it, and a still run with a node beyond the rails, of another
+       length or short of the span fails.
+   * - R38
+     - The model fault edited spice/driver.spice, a generated file that a
+       test holds equal to its generator, so it was a slip that no designer
+       makes there.
+     - minor
+     - The fault edits the select map of bench/gen_driver.py (every slice's
+       select lines in the order post, main, pre), and its build writes
+       spice/driver.spice again on the patched copy.
+     - Clean-clone ``.ci/run`` of 81dd8cb, faults check: the fault's build
+       regenerated the driver on the patched copy, and the model bench read a
+       closed eye at tt, ss and ff (width 0.000 UI, height -30.2, -41.5 and
+       -28.6 mV, pre step -525.5 mV at tt), so model_eye_width failed at every
+       corner and the fault was caught (M).
+   * - R44
+     - Forced DCC codes 0 to 17 (40% clock) and 127 (60%) stopped clk at ss
+       with no warning, and the dcc rows judged clk alone where the
+       specification's pins are clk and clkb.
+     - moderate
+     - The dcc bench prints duty_pct as whichever of clk and clkb lies
+       further from 50%, with both beside it. The datasheet states the
+       codes that stop clk.
+     - Dcc bench of the clean-clone ``.ci/run`` of 81dd8cb (T): duty 49.49 to
+       50.37% over the nine corner runs, clkb the further from 50% in five of
+       them, and 49.62 to 50.32% over the mismatch samples. tests/test_dcc.py
+       and tests/test_measure.py pick the clock further from 50% in both
+       orders. The stopping codes are in the datasheet (Calibration) from
+       ``make trims-dcc``: codes 0 to 11 at ss with a 40% clock and 122 to 127
+       with a 60% clock.
    * - R39
      - tree16's input latches take d while ck156 is high and close on its
        falling edge, but the constraints required d only 1.9 ns before the

@@ -44,10 +44,10 @@ on the calibration model of its own corner and sample.
 |---|---|---|---|---|
 | PRBS7 errors at the far end, transistors | 0 | 0 | 0 | 0 |
 | bits compared | 129 | 129 | 129 | at least 127 |
-| eye height, transistors and model | 370.7, 367.4 mV | 325.8, 327.9 mV | 395.7, 395.4 mV | at least 80 mV |
+| eye height, transistors and model | 370.7, 367.1 mV | 325.8, 327.9 mV | 395.7, 395.0 mV | at least 80 mV |
 | eye width, transistors and model | 0.841, 0.838 UI | 0.813, 0.789 UI | 0.821, 0.849 UI | at least 0.6 UI |
-| model error against the transistors, height and width | 0.9, 0.3% | 0.6, 3.0% | 0.1, 3.4% | at most 20% |
-| model BER estimate (decades below 1) and width at 1e-12 | 173.6, 0.625 UI | 145.8, 0.615 UI | 209.7, 0.645 UI | stretch: at least 12 decades |
+| model error against the transistors, height and width | 1.0, 0.3% | 0.6, 2.9% | 0.2, 3.5% | at most 20% |
+| model BER estimate (decades below 1) and width at 1e-12 | 172.6, 0.625 UI | 145.1, 0.615 UI | 209.3, 0.645 UI | stretch: at least 12 decades |
 | far-end crossing skew, rising less falling, transistors | -5.8 ps | 1.1 ps | -13.9 ps | |
 | common mode at the lane's pads, peak to peak, transistors | 169.6 mV | 67.6 mV | 177.6 mV | |
 | energy, transistors | 19.15 pJ/bit | 17.92 pJ/bit | 20.74 pJ/bit | at most 28 pJ/bit at tt |
@@ -55,7 +55,7 @@ on the calibration model of its own corner and sample.
 | codes found (DCC, pull-up, pull-down) | 65, 28, 27 | 71, 51, 55 | 60, 9, 6 | |
 | d's change after the lane's own ck156 rising edge, window edge and measured worst | 2.5, 2.511 ns | 2.5, 2.510 ns | 0.3, 0.312 ns | |
 | even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 0.997 UI, 2.6 ps, 11.1 ps | 0.998 UI, 3.7 ps, 17.6 ps | 1.001 UI, 2.4 ps, 7.6 ps | |
-| lane CPU time, transient and model block runs | 538 s, 370 s | 487 s, 455 s | 747 s, 418 s | the plan's 600 s at tt |
+| lane CPU time, transient and model block runs | 556 s, 434 s | 513 s, 522 s | 760 s, 482 s | the plan's 600 s at tt |
 | output impedance after calibration, pull-up and pull-down | 49.34, 50.72 ohm | 49.40, 49.19 ohm | 50.47, 50.57 ohm | 45 to 55 ohm |
 | the same over five mismatch samples | 48.68 to 49.96, 48.32 to 51.56 ohm | | | 45 to 55 ohm |
 | differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 14.39 dB | 13.51 dB | 15.30 dB | at least 12 dB |
@@ -65,13 +65,13 @@ on the calibration model of its own corner and sample.
 | differential crossing skew at the pads, rising less falling, lane's preset | 0.0 ps | 6.5 ps | -4.4 ps | |
 | common mode at the pads, peak to peak, lane's preset | 231.5 mV | 58.5 mV | 228.3 mV | |
 | P/N skew, worst edge (listed miss) | -39.0 ps | -10.6 ps | 32.6 ps | the bench's 5 ps |
-| duty at clk after correction, 40, 50 and 60% bench clock | 50.07, 50.00, 49.97% | 50.17, 50.37, 50.11% | 49.73, 49.62, 49.49% | 47 to 53% |
-| the same over five mismatch samples, 40 and 60% | 49.87 to 50.13, 49.62 to 49.90% | | | 47 to 53% |
+| duty after correction, clk or clkb further from 50%, 40, 50 and 60% bench clock | 49.92, 49.99, 50.03% | 50.17, 50.37, 50.18% | 49.53, 49.62, 49.49% | 47 to 53% |
+| the same over five mismatch samples, 40 and 60% | 49.75 to 50.13, 49.62 to 50.32% | | | 47 to 53% |
 | logic bench failures, cases, unknown outputs after reset | 0, 23, 0 | | | 0, at least 4, 0 |
 | logic through OpenROAD: worst setup and hold slack, routing violations | 0.29, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
 
 Every figure comes from the sign-off run (`signoff run signoff/lane.toml`)
-of the clean-clone `.ci/run` of 985fdb5 (empty HOME, 8 cores), which ran
+of the clean-clone `.ci/run` of 81dd8cb (empty HOME, 8 cores), which ran
 the lane, model, zcal, driver, dcc, logic and flow benches side by side and
 ended SIGNOFF PASS for both configurations. Transistor figures are the
 transistor lane's and model figures the link model's, both from the lane
@@ -85,7 +85,8 @@ own ck156 rising edge, which a short run of its clock path measures at the
 corner, and the lane reads the delay back in its own transient. At tt the
 lane's 78.4 ns transient took 5,580 time points and 31,501 Newton
 iterations, and at ff 6,601 and 47,600. Lane runs of the same netlists by
-`signoff sim` before this run gave the same figures. Of the 47.9 mW at tt,
+`signoff sim`, and the run of 985fdb5 before the model's still run and the
+runner's checks came in, gave the same transistor figures. Of the 47.9 mW at tt,
 the driver with its selects and predrivers draws 41.2 mW, the tree and
 retimer 1.7, the clock buffers 1.1, the dividers 1.0 and dcc_adj with the
 duty detector's comparator 2.9. doc/plots/eye_tt.png (the far-end eye at
@@ -96,22 +97,25 @@ figures are the model's estimate with 2 ps rms random jitter, 5 mV rms noise
 and 10 mV sensitivity, Gaussian tails taken far beyond anything a run could
 count.
 
-The model agrees with the transistor lane within 3.4% in height and width at
+The model agrees with the transistor lane within 3.5% in height and width at
 every corner, since its block runs include the lane's own levels. Part of what
 remains is the lane's start: the far end stands at the all-zero level until
 the first data, and the channel's slow tail still pulls the first tens of UI
 of the window about 20 mV low, where the model's PRBS7 has run for three
 periods. The planted
-fault tests/faults/driver_select_order.patch wires the 8-unit slice's select
-lines in the order post, main, pre on both pads, so at the lane's preset that
-slice drives the pre-cursor instead of the post-cursor. The model's block
-runs carry the driver level, and in the same clean-clone run the model
-bench read an eye of 0.237, 0.155 and 0.204 UI at tt, ss and ff on a patched
-copy, which fails model_eye_width at every corner.
+fault tests/faults/driver_select_order.patch changes the select map of the
+driver's generator (bench/gen_driver.py) so that every slice's select lines
+run in the order post, main, pre on both pads, and its build writes
+spice/driver.spice again from the patched generator. At the lane's preset the
+pre-cursor then holds 12 units and the post-cursor 1. The model's block runs
+carry the driver level, and in the same clean-clone run the model bench on
+the patched copy read a closed eye (width 0.000 UI, height -30.2, -41.5 and
+-28.6 mV, with 4, 4 and 2 errors at tt, ss and ff), which fails
+model_eye_width at every corner.
 
-The dcc bench's duty is that of clk, and clkb reads 49.53 to 50.32% over the
-same runs, since the loop balances the averages of clk and clkb rather than
-setting clk alone to 50%. The dcc bench and the DCC model drive the lane's
+The dcc bench's duty is whichever of clk and clkb lies further from 50%, and
+the two differ by up to 0.6 points in the same runs, since the loop balances
+the averages of clk and clkb rather than setting either alone to 50%. The dcc bench and the DCC model drive the lane's
 clock_ffe level with the real loads on ckr, clk and clkb and the real
 comparator strobed by ck78, so the lane's own clk and clkb stay within 0.6
 points of 50% at every corner. At the found code the averagers' difference on
@@ -283,7 +287,7 @@ bench of signoff/lane.toml and `make flow` runs it alone.
 | design area, utilisation | 15,385 um², 53% |
 | flow steps' time with two threads | 5.5 minutes |
 
-The figures come from the flow bench of the clean-clone `.ci/run` of 985fdb5,
+The figures come from the flow bench of the clean-clone `.ci/run` of 81dd8cb,
 and the cell counts from the same run's report_cell_usage. The datasheet
 lists the interface timing that the bench prints. The
 flow's `make lvs` target fails as installed, so no LVS of the routed logic is
@@ -332,11 +336,14 @@ bathtub plots. The other targets run one block or a longer sweep:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. The clean-clone `.ci/run` of 985fdb5 (8 cores, empty HOME) passed
-in 39.1 minutes, against an aim of 30: the short tests took 2.9 minutes,
+above run. The clean-clone `.ci/run` of 81dd8cb (8 cores, empty HOME) passed
+in 44.9 minutes, against an aim of 30: the short tests took 3.4 minutes,
 set-up and the drawn final mux 0.3, the lane configuration's sign-off benches
-26.3 and its three faults 9.6. The lane bench at ff (747 s of transient CPU)
-and the model fault's reruns of the model bench are the longest runs.
+29.8 and its three faults 11.5. A crossings sweep of three jobs shared the
+machine for its first 25 minutes. The run of 985fdb5 before it, on an
+otherwise idle machine and without the model's still run, took 39.1 minutes
+(benches 26.3, faults 9.6). The lane bench at ff (760 s of transient CPU) and
+the model fault's reruns of the model bench are the longest runs.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
@@ -352,6 +359,17 @@ doc/runs/crossings_driver_zcal.txt`). Every row held there. The replica's
 largest trim step is 1.00 to 1.14% and its least 0.15 to 0.64%, zout 49.05
 to 50.19 ohm, and the pad 0.94 to 1.10 pF. At ss_cold the driver's pad edges
 take 84.1 and 88.0 ps, over the plan's 80 ps, with a P/N skew of 77.5 ps.
+The whole sweep then ran again on these netlists (doc/runs/crossings.txt,
+written by `python3 bench/crossings.py --jobs 3`, the make target's command
+with one more job). The tree ran without errors, with a sampling margin of
+26.1% of a bit or more and a latch-over-select margin of 32.3 ps or more. The
+dcc bench held the duty at 49.5 to 50.5% (clkb 49.6 to 50.4%) with a largest
+step of 0.42%, the comparator and reference stayed within their budgets, and
+the final mux's even bit read 47.7 to 52.1%. The clock-path bench ran at
+every crossing but its measurement stopped on a call to a crossing finder
+that had moved to bench/measure.py, so the record lists the four runs as
+crashes. The call is mended, and the clock path's lines at the crossings were
+not run again.
 
 ## Link model
 
