@@ -159,7 +159,7 @@ The static outputs are zsel, zselb, zpub, zpd, dcc, sel, selb, drv_en and
 busy. rst_n may rise at any time, and the logic leaves reset on the second
 or third ck78 edge after it. Its figures are those of the synchronisers'
 second flops, whose release the flow times. The figures come from the flow
-bench of the clean-clone ``.ci/run`` of 81dd8cb (F).
+bench of the clean-clone ``.ci/run`` of c8f660d (F).
 
 Registers
 ---------
@@ -280,7 +280,7 @@ Electrical characteristics
 
 Limits are the specification's (signoff/lane.limits.toml and
 signoff/final_mux.limits.toml). The figures come from the sign-off run of the
-clean-clone ``.ci/run`` of 81dd8cb (``signoff run signoff/lane.toml``),
+clean-clone ``.ci/run`` of c8f660d (``signoff run signoff/lane.toml``),
 printed by the bench named under Run. bit_balance was printed by ``signoff sim
 signoff/final_mux.toml final_mux`` at each corner on the same final mux. A row with one figure is judged at
 tt only, because the specification sets energy there, mismatch samples run at
@@ -536,7 +536,7 @@ the RLGC equations, written by ``python3 bench/channel.py --plot``.
 .. image:: plots/eye_tt.png
 
 Far-end eye of the transistor lane at tt (T), from the lane bench of the
-clean-clone ``.ci/run`` of 81dd8cb.
+clean-clone ``.ci/run`` of c8f660d.
 
 .. image:: plots/bathtub_tt.png
 

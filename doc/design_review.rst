@@ -445,7 +445,7 @@ and R45 are not entered yet: the release's figures from one run and CI within
        pads and the tap lines) leaves the rails by more than 50 mV, and the
        model and lane benches print its drift over the step runs' span
        (start_drift_mv).
-     - Model bench of the clean-clone ``.ci/run`` of 81dd8cb (M): the still
+     - Model bench of the clean-clone ``.ci/run`` of c8f660d (M): the still
        run's drift over the step runs' span is -0.21, 0.00 and 0.01 mV at tt,
        ss and ff on these netlists, where the review read 13 mV at ff with the
        gate keepers in, and the steps moved by at most 0.2 mV (main 1170.1,
@@ -462,7 +462,7 @@ and R45 are not entered yet: the release's figures from one run and CI within
      - The fault edits the select map of bench/gen_driver.py (every slice's
        select lines in the order post, main, pre), and its build writes
        spice/driver.spice again on the patched copy.
-     - Clean-clone ``.ci/run`` of 81dd8cb, faults check: the fault's build
+     - Clean-clone ``.ci/run`` of c8f660d, faults check: the fault's build
        regenerated the driver on the patched copy, and the model bench read a
        closed eye at tt, ss and ff (width 0.000 UI, height -30.2, -41.5 and
        -28.6 mV, pre step -525.5 mV at tt), so model_eye_width failed at every
@@ -475,7 +475,7 @@ and R45 are not entered yet: the release's figures from one run and CI within
      - The dcc bench prints duty_pct as whichever of clk and clkb lies
        further from 50%, with both beside it. The datasheet states the
        codes that stop clk.
-     - Dcc bench of the clean-clone ``.ci/run`` of 81dd8cb (T): duty 49.49 to
+     - Dcc bench of the clean-clone ``.ci/run`` of c8f660d (T): duty 49.49 to
        50.37% over the nine corner runs, clkb the further from 50% in five of
        them, and 49.62 to 50.32% over the mismatch samples. tests/test_dcc.py
        and tests/test_measure.py pick the clock further from 50% in both

@@ -235,16 +235,17 @@ Gate keepers fought their drivers
 
 Pad capacitance over budget
    The poly legs carry about 49 fF a unit at cap high, area, sidewall and
-   heads together, and the pad read 1.22 pF at 1.25 GHz at ss (driver
-   bench, Im(1/Z) of each pad with an ac current between the pads), against
-   the plan's 1.15 pF, with 12.84 dB of return loss. The main legs held the
-   most poly, 1.41 um wide and 8.16 and 9.22 um long. They are now 0.69 um
-   wide and 3.46 and 3.97 um long at the same resistance, which takes about
-   4.8 fF a unit off each pad. Both pads read 1.131 pF at ss with 13.51 dB
-   of return loss, and the trim still covers every corner with its margin
-   (``make trims-sst``). The narrow legs match less well, and the pull-down
-   impedance over five mismatch samples at tt now spreads from 48.3 to
-   51.6 ohm against 49.5 to 50.8 ohm before (zcal bench, ``signoff sim``).
+   heads together, and the pad read 1.22 pF at 1.25 GHz at ss (driver bench,
+   Im(1/Z) of each pad with an ac current between the pads), against the
+   plan's 1.15 pF, with 12.84 dB of return loss. The main legs held the most
+   poly, 1.41 um wide and 8.16 and 9.22 um long. They are now 0.69 um wide and
+   3.46 and 3.97 um long at the same resistance, which takes about 4.8 fF a
+   unit off each pad. The larger pad reads 1.131 pF at ss with 13.51 dB of
+   return loss (the other 1.118 pF), and the trim still covers every corner
+   with its margin (``make trims-sst``). The narrow legs match less well, and
+   the pull-down impedance over five mismatch samples at tt now spreads from
+   48.3 to 51.6 ohm against 49.5 to 50.8 ohm before (zcal bench, ``signoff
+   sim``).
 
 Trim gating loaded the select and the lane
    A NAND or NOR for every trim leg put twelve gates on the select output,

@@ -55,7 +55,7 @@ on the calibration model of its own corner and sample.
 | codes found (DCC, pull-up, pull-down) | 65, 28, 27 | 71, 51, 55 | 60, 9, 6 | |
 | d's change after the lane's own ck156 rising edge, window edge and measured worst | 2.5, 2.511 ns | 2.5, 2.510 ns | 0.3, 0.312 ns | |
 | even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 0.997 UI, 2.6 ps, 11.1 ps | 0.998 UI, 3.7 ps, 17.6 ps | 1.001 UI, 2.4 ps, 7.6 ps | |
-| lane CPU time, transient and model block runs | 556 s, 434 s | 513 s, 522 s | 760 s, 482 s | the plan's 600 s at tt |
+| lane CPU time, transient and model block runs | 558 s, 407 s | 485 s, 476 s | 796 s, 471 s | the plan's 600 s at tt |
 | output impedance after calibration, pull-up and pull-down | 49.34, 50.72 ohm | 49.40, 49.19 ohm | 50.47, 50.57 ohm | 45 to 55 ohm |
 | the same over five mismatch samples | 48.68 to 49.96, 48.32 to 51.56 ohm | | | 45 to 55 ohm |
 | differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 14.39 dB | 13.51 dB | 15.30 dB | at least 12 dB |
@@ -71,7 +71,7 @@ on the calibration model of its own corner and sample.
 | logic through OpenROAD: worst setup and hold slack, routing violations | 0.29, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
 
 Every figure comes from the sign-off run (`signoff run signoff/lane.toml`)
-of the clean-clone `.ci/run` of 81dd8cb (empty HOME, 8 cores), which ran
+of the clean-clone `.ci/run` of c8f660d (empty HOME, 8 cores), which ran
 the lane, model, zcal, driver, dcc, logic and flow benches side by side and
 ended SIGNOFF PASS for both configurations. Transistor figures are the
 transistor lane's and model figures the link model's, both from the lane
@@ -287,7 +287,7 @@ bench of signoff/lane.toml and `make flow` runs it alone.
 | design area, utilisation | 15,385 um², 53% |
 | flow steps' time with two threads | 5.5 minutes |
 
-The figures come from the flow bench of the clean-clone `.ci/run` of 81dd8cb,
+The figures come from the flow bench of the clean-clone `.ci/run` of c8f660d,
 and the cell counts from the same run's report_cell_usage. The datasheet
 lists the interface timing that the bench prints. The
 flow's `make lvs` target fails as installed, so no LVS of the routed logic is
@@ -336,14 +336,14 @@ bathtub plots. The other targets run one block or a longer sweep:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. The clean-clone `.ci/run` of 81dd8cb (8 cores, empty HOME) passed
-in 44.9 minutes, against an aim of 30: the short tests took 3.4 minutes,
-set-up and the drawn final mux 0.3, the lane configuration's sign-off benches
-29.8 and its three faults 11.5. A crossings sweep of three jobs shared the
-machine for its first 25 minutes. The run of 985fdb5 before it, on an
-otherwise idle machine and without the model's still run, took 39.1 minutes
-(benches 26.3, faults 9.6). The lane bench at ff (760 s of transient CPU) and
-the model fault's reruns of the model bench are the longest runs.
+above run. The clean-clone `.ci/run` of c8f660d (8 cores, empty HOME, an
+otherwise idle machine) passed in 48.9 minutes, against an aim of 30: the
+short tests took 3.4 minutes, set-up and the drawn final mux 0.3, the lane
+configuration's sign-off benches 31.7 and its three faults 13.5. The run of
+985fdb5, before the model's still run and the runner's checks came in, took
+39.1 minutes (benches 26.3, faults 9.6). The lane bench at ff (796 s of
+transient CPU) and the model fault's reruns of the model bench are the
+longest runs.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
