@@ -42,7 +42,16 @@ lane: setup layout
 flow: setup
 	$(PYTHON) bench/flow_tb.py
 
-test: pytest signoff
+# the short tests run beside the sign-off, whose benches are CPU-bound for most of the
+# run and leave cores idle at its end; the sign-off's output follows the tests' and its
+# own verdict is the last line. Both always run, and either one failing fails the target
+test: setup layout
+	@status=0; \
+	{ s=0; signoff run signoff/final_mux.toml || s=1; signoff run $(CONFIG) || s=1; exit $$s; } \
+		> build/signoff.log 2>&1 & judged=$$!; \
+	$(PYTHON) -m pytest -q -m "not long" tests || status=1; \
+	echo; tail -n +1 -f --pid=$$judged build/signoff.log; \
+	wait $$judged || status=1; exit $$status
 
 pytest: setup
 	$(PYTHON) -m pytest -q -m "not long" tests
@@ -94,8 +103,9 @@ channel: setup
 
 # each block's shortest bench at the crossings of the supply and temperature
 # ranges that the locked corners do not reach; the record keeps misses too
+CROSSING_JOBS ?= 2
 crossings: setup
-	$(PYTHON) bench/crossings.py --jobs 2
+	$(PYTHON) bench/crossings.py --jobs $(CROSSING_JOBS)
 
 clean:
 	rm -rf build

@@ -25,12 +25,19 @@ STROBE_PERIOD = cmp_tb.PERIOD
 STROBE_EDGE = cmp_tb.EDGE
 FIRST_STROBE = 2e-9
 
-# final run at the found code. clk stands low for about a ns after the operating point
-# and kicks avp - avn by some 200 mV, so their settled difference comes from a fit of the
-# slow decay past FIT_START. At ss and 40% a fit to 36 ns came within 0.4 mV of one to
-# 120 ns, and one to 34 ns within 0.9 mV, 32 ns 2.3 mV.
-FINAL_STOP = 36e-9
-FIT_START = 8e-9
+# final run at the found code. The averagers are held at the levels where the model has
+# them settle until the clock path runs, the first sections to HOLD_RELEASE[0] and the
+# second ones to HOLD_RELEASE[1] (dcc.held_averagers), and their settled difference comes
+# from a fit of the decay past FIT_START. A plain start kicked avp - avn by some 60 mV,
+# which took a run to 36 ns to fit away. Held at the model's levels they drift by the
+# model's error alone, under a mV, too little to fix a time constant, so the second
+# sections start HOLD_OFFSET apart: a known step whose decay the fit follows. Against a
+# fit of the same run to 80 ns, one to 30 ns came within 0.05 mV at ss and 40% and
+# 0.46 mV at tt and 50%, one to 26 ns within 1.3 mV.
+HOLD_RELEASE = (4 * PERIOD, 10 * PERIOD)
+HOLD_OFFSET = 10e-3
+FIT_START = 11 * PERIOD
+FINAL_STOP = 30e-9
 DUTY_PERIODS = 10
 TAUS = np.geomspace(1e-9, 200e-9, 700)
 AGREEMENT_MV = 5.0
@@ -103,7 +110,8 @@ def final_run(folder, blocks, code, corner=None, env=None, seed=None):
     """Transistor run at one code, the averagers started where the model has them settle."""
     model_lines, vdd = dcc.models(corner, env, seed)
     start = tuple(float(level[code]) for level in dcc.levels(blocks))
-    text = dcc.duty_deck(model_lines, vdd, blocks.duty_in, [code], FINAL_STOP, start)
+    text = dcc.duty_deck(model_lines, vdd, blocks.duty_in, [code], FINAL_STOP, start,
+                         releases=HOLD_RELEASE, offset=HOLD_OFFSET)
     folder = Path(folder)
     (folder / "waves.txt").unlink(missing_ok=True)
     kit.run(text, folder, "final")

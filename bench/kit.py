@@ -321,6 +321,8 @@ def run(deck_text, folder, name="deck"):
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
     _used.cpu = thread_cpu() + usage.ru_utime
+    # each run's CPU beside its log, so that a bench's time can be traced to its runs
+    (folder / f"{name}.cpu_s").write_text(f"{usage.ru_utime:.2f}\n")
     log = log_path.read_text()
     if proc.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", log, re.M):
         raise RuntimeError(f"ngspice failed on {deck}: see {folder / (name + '.log')}")

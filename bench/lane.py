@@ -37,6 +37,17 @@ SUPPLIES = ["vdrv", "vtree", "vclk", "vdiv", "vdcc"]
 # ck156 and the two word lines that change most often in the lane's 13 words
 WORD_PROBES = ["ck156", "d0", "d8"]
 
+# At ff the lane took 6,601 time points, 923 rejected ones and 47,600 Newton iterations
+# (802 CPU s); the rejections fall on the pad transitions, within 100 ps of each UI's
+# zero crossing. A node tolerance of 10 uV against the default 1 uV took 15% fewer
+# iterations and 16% less CPU, with the eye within 0.9 mV and 0.003 UI, the energy within
+# 0.02% and d's arrival within 2 ps; a relative tolerance of 2e-3 saved 4% and moved the
+# width by 0.026 UI, so it is not used
+LANE_OPTIONS = kit.TRAN_OPTIONS + " vntol=1e-5"
+# the lane prints where its step cuts gather: the PROFILE_WINDOW of each UI after a final
+# mux clock edge that holds the most of them, and the one that holds the most pad crossings
+PROFILE_WINDOW = 100e-12
+
 
 def code_bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
@@ -81,7 +92,7 @@ def deck(env, words, stop, codes, taps, edge, arrival):
     # trapezoidal integration took about 19 Newton iterations a point on the
     # whole lane and gear takes 4; the step limit, not the error control, set
     # the step at 5 ps, so it is raised to 20 ps
-    lines += ["", kit.TRAN_OPTIONS,
+    lines += ["", LANE_OPTIONS,
               ".control", "set num_threads=1",
               f"save v(rxp) v(rxn) v(txp) v(txn) {saved} {clocks} {probed}",
               f"tran 2p {stop} 0 20p",
@@ -113,10 +124,8 @@ def first_data_ui(time, diff, start):
 def link_model(folder, env, codes, taps, edge, arrival):
     """Link model at the signoff run's corner: its PRBS7 eye and statistical eye."""
     lines, vdd = kit.model_lines(None, env=env)
-    before = kit.thread_cpu()
-    blocks, timing_cpu, drift = link_tb.measure_link(folder / "link", lines, vdd, taps, codes,
-                                                     edge, arrival)
-    cpu = kit.thread_cpu() - before + timing_cpu
+    blocks, cpu, drift = link_tb.measure_link(folder / "link", lines, vdd, taps, codes, edge,
+                                              arrival)
     eye = link.prbs_eye(blocks, PRBS_SEED, WINDOW_UI)
     phases, log_ber = link.statistical_eye(blocks)
     corner = env.get("SIGNOFF_CORNER", "")
@@ -224,6 +233,20 @@ def main(argv=None):
     print(f"lane_time_points = {profile['accepted']:.0f}")
     print(f"lane_rejected_points = {profile['rejected']:.0f}")
     print(f"lane_newton_iterations = {profile['iterations']:.0f}")
+    # where the step cuts of the whole run fall in the UI, after the final mux clock's
+    # edges, beside where the pads cross
+    raw_time, _ = measure.read_wrdata(folder / "eye.txt", ["diff"])
+    cuts = measure.step_cuts(raw_time)
+    all_clock_time, all_clocks = measure.read_wrdata(folder / "clocks.txt", list(CLOCK_PINS))
+    clock_edges, _ = measure.crossing_edges(all_clock_time, all_clocks["clk"], vdd / 2)
+    cut_phase, cut_share = measure.busiest_phase(cuts, clock_edges, UI, PROFILE_WINDOW)
+    all_pad_time, all_pads = measure.read_wrdata(folder / "pads.txt", ["txp", "txn"])
+    pad_edges, _ = measure.crossing_edges(all_pad_time, all_pads["txp"] - all_pads["txn"], 0.0)
+    pad_phase, _ = measure.busiest_phase(pad_edges, clock_edges, UI, PROFILE_WINDOW)
+    print(f"lane_step_cuts = {cuts.size}")
+    print(f"lane_cut_phase_ps = {cut_phase * 1e12:.0f}")
+    print(f"lane_cut_share_pct = {100 * cut_share:.0f}")
+    print(f"lane_pad_phase_ps = {pad_phase * 1e12:.0f}")
 
     # the worst of every d0 and d8 change, against the window edge that the corner takes
     word_time, word_waves = measure.read_wrdata(folder / "words.txt", WORD_PROBES)

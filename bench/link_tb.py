@@ -40,10 +40,14 @@ DECAY_LIMIT = 0.9
 PRBS_SEED = sources.PRBS_SEED
 
 # timing run: PRBS7 through the clock path, tree, retimer and final muxes; the tap
-# lines carry data from about 8.5 ns
-TIMING_WORDS = 7
-TIMING_STOP = 40.0e-9
-TIMING_WINDOWS = ((10.0e-9, 40.0e-9),)
+# lines carry data from about 8.5 ns. Each tap line has eight classes of edge (slot,
+# direction, history). From the lane's seed the last class shows twice only by 41 ns;
+# from state 0x4F every class shows twice on every line by 23.5 ns at tt, ss and ff,
+# so the run stops at 26 ns instead of 40 and measures the same classes
+TIMING_SEED = 0x4F
+TIMING_WORDS = 4
+TIMING_STOP = 26.0e-9
+TIMING_WINDOWS = ((10.0e-9, 26.0e-9),)
 HISTORIES = ("held", "changed")
 EDGE_SPREAD = 8e-12
 # the final mux clock pins, inside the clock_ffe level
@@ -227,27 +231,41 @@ def step_response(time, far, line, vdd, tap="main", still=None):
     return Step(tap=tap, tau=tau, volts=volts, baseline=baseline, final=final)
 
 
+def counted_run(deck_text, folder, name):
+    """kit.run in a worker thread; returns the CPU seconds of the run."""
+    before = kit.thread_cpu()
+    kit.run(deck_text, folder, name)
+    return kit.thread_cpu() - before
+
+
 def steps(folder, model_lines, vdd, taps, zpu, zpd):
     """Step responses of each tap at the slice map and codes, each less the still run,
-    and the still run's drift in volts."""
+    the still run's drift in volts, and the CPU seconds of the runs."""
     folder = Path(folder)
+    before = kit.thread_cpu()
     kit.run(step_deck(model_lines, vdd, None, taps, zpu, zpd), folder / "zero", "zero")
+    cpu = kit.thread_cpu() - before
     initial = initial_conditions(folder / "zero" / "nodes.txt", vdd)
 
-    # every line held at 0 from the same point and under the same options as the steps
-    kit.run(step_deck(model_lines, vdd, None, taps, zpu, zpd, initial), folder / "still", "still")
+    # every line held at 0 from the same point and under the same options as the steps;
+    # the four runs share only that point, so they run side by side
+    runs = {"still": (step_deck(model_lines, vdd, None, taps, zpu, zpd, initial), "still")}
+    runs |= {tap: (step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial), "step")
+             for tap in TAPS}
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = {key: pool.submit(counted_run, text, folder / key, name)
+                for key, (text, name) in runs.items()}
+        cpu += sum(job.result() for job in jobs.values())
     still_time, still_columns = measure.read_wrdata(folder / "still" / "still.txt",
                                                     ["far"] + list(STILL_NODES))
     still_far, drift = still_figures(still_time, still_columns, vdd)
 
     out = {}
     for tap in TAPS:
-        run = folder / tap
-        kit.run(step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial), run, "step")
-        time, columns = measure.read_wrdata(run / "step.txt", ["far", "line"])
+        time, columns = measure.read_wrdata(folder / tap / "step.txt", ["far", "line"])
         still = np.interp(time, still_time, still_far)
         out[tap] = step_response(time, columns["far"], columns["line"], vdd, tap, still)
-    return out, drift
+    return out, drift, cpu
 
 
 def timing_deck(model_lines, vdd, dcc, edge, arrival):
@@ -258,7 +276,7 @@ def timing_deck(model_lines, vdd, dcc, edge, arrival):
     lines += kit.level_includes("clock_ffe", "tree16", "tap_buffers")
     lines += ["", f"vclk vclk 0 {vdd}", f"vdiv vdiv 0 {vdd}", f"vdcc vdcc 0 {vdd}",
               f"vtree vtree 0 {vdd}", f"vdrv vdrv 0 {vdd}", "vss vss 0 0", ""]
-    words = prbs.words16(prbs.prbs7(16 * TIMING_WORDS, PRBS_SEED))
+    words = prbs.words16(prbs.prbs7(16 * TIMING_WORDS, TIMING_SEED))
     # the edge is the lane's, found under its 20 ps step limit; under this run's 5 ps
     # limit ck156 rises 20 to 28 ps earlier, so d lands that much later against it,
     # still far from the 16:8 latches' close
@@ -359,8 +377,8 @@ def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
     A falling line is taken to answer with the mirror of its rise. Both pads carry the
     same slices with opposite data, so the differential rise and fall differ only
     through the pads' P/N skew: in a rise-and-fall run of the main tap at ss the
-    mirrored fall was within 8.6 mV of the rise. Returns the model.link.Link and the CPU
-    seconds of the timing run, which runs in a thread of its own.
+    mirrored fall was within 8.6 mV of the rise. Returns the model.link.Link, the CPU
+    seconds of the block runs, which run side by side, and the still run's drift.
     """
     from model import link
 
@@ -370,8 +388,8 @@ def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
     with ThreadPoolExecutor(max_workers=1) as pool:
         timed = pool.submit(timing, folder / "timing", model_lines, vdd, codes["dcc"], edge,
                             arrival)
-        responses, drift = steps(folder / "steps", model_lines, vdd, taps, codes["zpu"],
-                                 codes["zpd"])
+        responses, drift, steps_cpu = steps(folder / "steps", model_lines, vdd, taps,
+                                            codes["zpu"], codes["zpd"])
         offsets, timing_cpu = timed.result()
     baselines = [responses[tap].baseline for tap in TAPS]
     if np.ptp(baselines) > 1e-3:
@@ -388,7 +406,7 @@ def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
         raise RuntimeError(f"every line at 0 gives {np.mean(baselines):.4f} V and a swing of "
                            f"{swing:.4f} V to every line at 1, not its mirror image")
     return (link.Link(steps=shapes, baseline=float(np.mean(baselines)), offsets=offsets),
-            timing_cpu, drift)
+            timing_cpu + steps_cpu, drift)
 
 
 def timing_figures(offsets, ui=UI):

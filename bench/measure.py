@@ -221,6 +221,48 @@ def crossing_skew(time, diff, ui, window, least=4):
     return skew, int(rising.sum()), int((~rising).sum())
 
 
+def step_cuts(time, ratio=0.3):
+    """Times at which a simulator's own time axis takes a step shorter than ratio times
+    the step before it, as it does after a rejected time point or a failed Newton solve.
+    The axis must be the simulator's accepted points, not a resampled one."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 3:
+        raise ValueError("a time axis of three or more points is needed")
+    if not np.all(np.isfinite(time)):
+        raise ValueError("time is not finite")
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        raise ValueError("time does not increase")
+    if not 0 < ratio < 1:
+        raise ValueError(f"ratio {ratio} is not between 0 and 1")
+    return time[1:-1][steps[1:] < ratio * steps[:-1]]
+
+
+def busiest_phase(times, edges, period, width, resolution=5e-12):
+    """Where times gather after a periodic reference: each time's phase after the latest
+    edge before it, modulo period, and the window of width (wrapping round the period)
+    that holds the most of them. Times before the first edge are left out. Returns the
+    window's start after the edge and its share of the times counted."""
+    times = np.asarray(times, dtype=float)
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if edges.size == 0:
+        raise ValueError("no reference edges")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(edges))):
+        raise ValueError("times or edges are not finite")
+    if not 0 < width < period:
+        raise ValueError(f"window of {width} s does not fit a {period} s period")
+    last = np.searchsorted(edges, times, side="right") - 1
+    counted = last >= 0
+    if not counted.any():
+        raise ValueError("no time follows a reference edge")
+    phase = np.mod(times[counted] - edges[last[counted]], period)
+    starts = np.arange(0.0, period, resolution)
+    inside = np.mod(phase[None, :] - starts[:, None], period) < width
+    counts = inside.sum(axis=1)
+    best = int(np.argmax(counts))
+    return float(starts[best]), float(counts[best] / phase.size)
+
+
 def common_mode_pp(time, vp, vn, window):
     """Peak-to-peak of the pads' common mode, (vp + vn) / 2, over the window."""
     time, vp = _checked_axis(time, vp, window, "common mode, p pad")

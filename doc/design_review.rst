@@ -163,9 +163,11 @@ and R45 are not entered yet: the release's figures from one run and CI within
        main switches, and a static code switch in series next to its poly,
        in place of the plan's gating in the predriver, which cost 36
        transistors a slice.
-     - ``make driver`` (tests/test_driver.py, schematic): pad edges 56.4 and
-       56.9 ps at tt against 80 ps. The de-emphasis per setting waits for the
-       preset table and stays open in signoff/pending.
+     - ``make driver`` (doc/runs/driver.txt, S): pad edges 64.1 and 64.6 ps
+       at tt, 79.0 and 79.5 ps at ss and 51.7 and 48.5 ps at ff (20 to 80%)
+       against 80 ps, and de-emphasis 9.10 dB at Npost 13 at tt. Rows
+       deemphasis_range, deemphasis_zero and deemphasis_step of the driver
+       bench in ``signoff run`` cover every setting of the preset table.
    * - R12
      - Return loss fails on the driver alone: 2.8 pF a pad gives 7.2 dB at
        1.22 GHz.
@@ -180,8 +182,9 @@ and R45 are not entered yet: the release's figures from one run and CI within
        chain, so the taps arrive up to 114 ps apart.
      - serious
      - One 3:1 select cell in every slice, with the same path for each tap.
-     - ``make driver``: tap arrival spread at the main switch gates 0.9 ps
-       at tt, 3.8 ps at ss and 5.1 ps at ff, against 12 ps.
+     - ``make driver`` (doc/runs/driver.txt, S): tap arrival spread at the
+       main switch gates 1.30 ps at tt, 3.61 ps at ss and 4.58 ps at ff,
+       against 12 ps.
    * - R14
      - The driver holds 3,408 of the lane's 5,000 transistors, and 12 ns of
        the lane cost 498 CPU s.
@@ -223,10 +226,12 @@ and R45 are not entered yet: the release's figures from one run and CI within
        so a unit trimmed at vdd/2 gives 38 to 43 ohm at the output level.
      - serious
      - Data switches stay at the rail end.
-     - tests/test_driver.py: pad impedance at the output levels (0.75 and
-       0.25 of vdd into 50 ohm to vdd/2) at tt, 49.5 and 49.9 ohm.
-       ``make trims``: a unit branch moves by at most 1% between vdd/4 and
-       3vdd/4 across it.
+     - tests/test_driver.py holds the pad impedance at the output levels
+       (0.75 and 0.25 of vdd into 50 ohm to vdd/2) at tt within 45 to 55 ohm
+       in every CI run; its figures are not recorded. ``make trims-sst``
+       (doc/runs/trims-sst.txt, S): a unit branch at its tt code moves by
+       -0.3 and +0.3% (pull-down) and -1.2 and +1.5% (pull-up) between vdd/4
+       and 3vdd/4 across it, against vdd/2.
    * - R19
      - A 2:1 select in the tap slices loads main with 40 units, post with 15
        and pre with 3, so equal splitters differ by 26 to 55 ps.

@@ -1,5 +1,6 @@
 """Codes that the logic finds on the calibration model at one corner and sample."""
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bench import logic_run
@@ -23,14 +24,19 @@ def find_codes(folder, corner=None, env=None, seed=None, loops=LOOPS, duty_in=0.
     pd = [0] * logic_run.CURVES["pd"]
     curve_dcc = [0] * logic_run.CURVES["dcc"]
     figures = {}
-    if "zpu" in loops or "zpd" in loops:
-        blocks = zcal.measure(folder / "zcal", corner=corner, env=env, seed=seed)
-        pu, pd = zcal.decisions(blocks)
-        figures["zcal_offset_mv"] = blocks.offset_mv
-    if "dcc" in loops:
-        blocks = dcc.measure(folder / "dcc", duty_in, corner=corner, env=env, seed=seed)
-        curve_dcc = dcc.decisions(blocks)
-        figures["dcc_offset_mv"] = blocks.offset_mv
+    # the impedance and duty blocks share no node, so their runs go side by side
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        if "dcc" in loops:
+            duty_job = pool.submit(dcc.measure, folder / "dcc", duty_in, corner=corner, env=env,
+                                   seed=seed)
+        if "zpu" in loops or "zpd" in loops:
+            blocks = zcal.measure(folder / "zcal", corner=corner, env=env, seed=seed)
+            pu, pd = zcal.decisions(blocks)
+            figures["zcal_offset_mv"] = blocks.offset_mv
+        if "dcc" in loops:
+            blocks = duty_job.result()
+            curve_dcc = dcc.decisions(blocks)
+            figures["dcc_offset_mv"] = blocks.offset_mv
     override = {loop: logic_run.MID[loop] for loop in LOOPS if loop not in loops}
     result = logic_run.calibrate(folder / "logic", pu, pd, curve_dcc, override=override or None)
     result["timeouts"] = sum(result[f"{loop}_timeout"] for loop in loops)

@@ -197,20 +197,58 @@ def change_times(count):
     return [CLOCK_START + (WARMUP + i * HOLD + PHASE) * PERIOD for i in range(count)]
 
 
-def duty_deck(model_lines, vdd, duty_in, codes, stop, averages):
+# averager nodes of the clk and the clkb side: first section, then second
+AVERAGER_NODES = (("xcore.xdet.midp", "xcore.avp"), ("xcore.xdet.midn", "xcore.avn"))
+# bench switches that hold the averagers: 10 ohm on 0.25 pf is a 2.5 ps time constant,
+# 1e12 ohm off leaks 1 pA; a hold ends over one clock edge
+HOLD_ON_OHMS = 10
+HOLD_OFF_OHMS = 1e12
+
+
+def held_averagers(averages, releases, vdd, offset=0.0):
+    """Bench sources that hold the averagers' sections at averages, the first sections
+    until releases[0] and the second ones until releases[1], the second ones offset
+    from each other by offset volts, clk side up.
+
+    clk stands low for about a ns after the operating point, until dcc_adj passes its
+    first edge, and from a plain start that moves avp - avn by some 60 mV (tt), which
+    decays over the averagers' 20 ns. A first section let go once the clock runs
+    starts its 190 mV ripple from the mean, off the ripple's phase, which moved avp - avn
+    by some 10 mV when both sections were let go together (ss); it settles in its own
+    1.75 ns while the second section is still held.
+    """
+    lines = ["* averagers held at their start until the clock path runs"]
+    for k, release in enumerate(releases):
+        lines.append(f"vhold{k} hold{k} 0 pwl(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)")
+    lines.append(f".model hold_switch sw vt={vdd / 2:.4f} vh=0 ron={HOLD_ON_OHMS} "
+                 f"roff={HOLD_OFF_OHMS:.0e}")
+    for side, (level, nodes) in enumerate(zip(averages, AVERAGER_NODES)):
+        shift = (0.0, offset / 2 if side == 0 else -offset / 2)
+        for k, node in enumerate(nodes):
+            lines.append(f"vstart{side}{k} start{side}{k} 0 {level + shift[k]:.4f}")
+            lines.append(f"shold{side}{k} {node} start{side}{k} hold{k} 0 hold_switch")
+    return lines
+
+
+def duty_deck(model_lines, vdd, duty_in, codes, stop, averages, releases=None, offset=0.0):
     """The lane's clock path and its loads from the bench clock to the final mux clock
     pins and the DCC comparator, walking codes.
 
     averages gives the levels on the clk and the clkb side at which both sections of
-    each averager start.
+    each averager start; with releases its first and second sections are held there
+    until those times, the second ones offset volts apart (held_averagers).
     """
     if not 0.3 <= duty_in <= 0.7:
         raise ValueError(f"bench duty {duty_in} out of range")
     ends = change_times(len(codes))
     lines = ["* duty path"] + list(model_lines) + kit.level_includes(*clock_tb.levels())
     lines += [""] + clock_tb.path_lines(vdd, duty_in, [(0, codes[0])] + list(zip(ends, codes[1:])))
-    lines += ["", f".ic v(xcore.avp)={averages[0]:.4f} v(xcore.xdet.midp)={averages[0]:.4f} "
-              f"v(xcore.avn)={averages[1]:.4f} v(xcore.xdet.midn)={averages[1]:.4f}"]
+    if releases is None:
+        starts = [f"v({node})={level:.4f}" for level, nodes in zip(averages, AVERAGER_NODES)
+                  for node in reversed(nodes)]
+        lines += ["", ".ic " + " ".join(starts)]
+    else:
+        lines += [""] + held_averagers(averages, releases, vdd, offset)
 
     # start the divider in dcc_adj in one of its two states. From a metastable operating
     # point it loses a period before clk runs, and the averagers take that kick as well

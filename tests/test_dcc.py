@@ -264,8 +264,10 @@ def test_settled_value_fails_without_a_decay_to_fit():
     t, v = decay(0.0, 0.0, 20e-9, ripple=0)
     with pytest.raises(ValueError):
         dcc_tb.settled(t, v + 0.05 * t / 40e-9, dcc_tb.FIT_START)
-    with pytest.raises(ValueError):
-        dcc_tb.settled(t[t < 24e-9], v[t < 24e-9], dcc_tb.FIT_START)
+    # five windows after the fit's start, one short of six
+    short = t < dcc_tb.FIT_START + dcc_tb.STROBE_PERIOD + 4.5 * PERIOD
+    with pytest.raises(ValueError, match="5 windows"):
+        dcc_tb.settled(t[short], v[short], dcc_tb.FIT_START)
 
 
 def test_final_figures_of_known_clocks():
@@ -439,6 +441,26 @@ def test_duty_deck_runs_the_lanes_own_levels():
     assert instances == ["xcore", "xtaps"]
     with pytest.raises(ValueError):
         dcc.duty_deck(["* models"], VDD, 40, [64], 10e-9, (0.8, 0.9))
+
+
+def test_final_deck_holds_the_averagers_until_release():
+    text = dcc.duty_deck(["* models"], VDD, 0.5, [64], 22e-9, (0.8, 0.9), releases=(3.2e-9, 8e-9),
+                         offset=0.01)
+    circuit = text.split(".control")[0]
+    switches = [line.split() for line in circuit.splitlines() if line.lower().startswith("s")]
+    held = {words[1]: words[2:4] for words in switches}
+    assert held == {"xcore.xdet.midp": ["start00", "hold0"], "xcore.avp": ["start01", "hold1"],
+                    "xcore.xdet.midn": ["start10", "hold0"], "xcore.avn": ["start11", "hold1"]}
+    assert all(words[4:] == ["0", "hold_switch"] for words in switches)
+    # the first sections at the levels, the second ones 10 mV apart, clk side up
+    for line in ("vstart00 start00 0 0.8000", "vstart01 start01 0 0.8050",
+                 "vstart10 start10 0 0.9000", "vstart11 start11 0 0.8950"):
+        assert line in circuit.splitlines()
+    assert "vhold0 hold0 0 pwl(0 1.8 3.2000e-09 1.8 3.2600e-09 0)" in circuit
+    assert "vhold1 hold1 0 pwl(0 1.8 8.0000e-09 1.8 8.0600e-09 0)" in circuit
+    assert ".model hold_switch sw vt=0.9000 vh=0 ron=10 roff=1e+12" in circuit
+    # the walks start from .ic alone
+    assert "hold" not in dcc.duty_deck(["* models"], VDD, 0.5, [64], 10e-9, (0.8, 0.9))
 
 
 def test_final_run_strobes_the_levels_own_comparator(tmp_path, monkeypatch):

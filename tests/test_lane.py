@@ -122,7 +122,7 @@ def test_lane_and_timing_decks_place_the_words_at_the_edge():
     words = [0x1234, 0xFFFF, 0x0000, 0xA5A5]
     expected = "\n".join(sources.word_lines(1.8, words, EDGE, ARRIVAL))
     assert expected in lane.deck(ENV, words, 60e-9, CODES, driver_tb.slice_map(1, 12), EDGE, ARRIVAL)
-    timing_words = prbs.words16(prbs.prbs7(16 * link_tb.TIMING_WORDS, link_tb.PRBS_SEED))
+    timing_words = prbs.words16(prbs.prbs7(16 * link_tb.TIMING_WORDS, link_tb.TIMING_SEED))
     timing = model_decks()["timing"]
     assert "\n".join(sources.word_lines(1.8, timing_words, EDGE, ARRIVAL)) in timing
     assert "\n".join(sources.word_lines(1.8, timing_words, EDGE, 0.3e-9)) not in timing

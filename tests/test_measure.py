@@ -224,6 +224,68 @@ def test_common_mode_rejects_bad_input():
         measure.common_mode_pp(time, vp, bad, (0.2e-9, 3.8e-9))
 
 
+# step cuts
+
+def test_step_cuts_known_answer():
+    # 10 ps steps cut to 1 ps at 0.5 ns and to 2 ps 119 steps later
+    steps = np.full(200, 10 * PS)
+    steps[50], steps[120] = 1 * PS, 2 * PS
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    cuts = measure.step_cuts(time)
+    assert cuts == pytest.approx([0.5e-9, 1.2e-9 - 9 * PS])
+    # a step half as long is no cut at 0.3, and is one at 0.6
+    steps[120] = 5 * PS
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    assert measure.step_cuts(time).size == 1
+    assert measure.step_cuts(time, 0.6).size == 2
+    # steps that only grow hold no cut
+    assert measure.step_cuts(np.cumsum(np.linspace(1, 2, 50)) * PS).size == 0
+
+
+def test_step_cuts_reject_bad_input():
+    with pytest.raises(ValueError):
+        measure.step_cuts([0.0, 1e-12])
+    with pytest.raises(ValueError):
+        measure.step_cuts([0.0, 2e-12, 1e-12, 3e-12])
+    with pytest.raises(ValueError):
+        measure.step_cuts([0.0, 1e-12, np.nan, 3e-12])
+    with pytest.raises(ValueError):
+        measure.step_cuts([0.0, 1e-12, 2e-12], ratio=1.5)
+
+
+def test_busiest_phase_known_answer():
+    edges = np.arange(20) * 400 * PS
+    # nine of ten times 100 to 130 ps after an edge, one 300 ps after
+    times = np.concatenate([edges[1:10] + 100 * PS + np.arange(9) * 3 * PS, [edges[12] + 300 * PS]])
+    start, share = measure.busiest_phase(times, edges, 400 * PS, 50 * PS)
+    assert share == pytest.approx(0.9)
+    # the first window start that holds 100 to 124 ps
+    assert start == pytest.approx(75 * PS, abs=1 * PS)
+    # the same times 100 ps later move the window by 100 ps, not by its sign
+    later, _ = measure.busiest_phase(times + 100 * PS, edges, 400 * PS, 50 * PS)
+    assert later - start == pytest.approx(100 * PS, abs=6 * PS)
+    # times spread evenly fill a window in proportion to its width
+    even = edges[0] + np.arange(0, 8000) * 1 * PS
+    _, share = measure.busiest_phase(even, edges, 400 * PS, 100 * PS)
+    assert share == pytest.approx(0.25, abs=0.01)
+    # times before the first edge are not counted, in either order of the edges
+    start, share = measure.busiest_phase(np.concatenate([[-1e-9], times]), edges[::-1],
+                                         400 * PS, 50 * PS)
+    assert share == pytest.approx(0.9)
+
+
+def test_busiest_phase_rejects_bad_input():
+    edges = np.arange(5) * 400 * PS
+    with pytest.raises(ValueError):
+        measure.busiest_phase([1e-10], [], 400 * PS, 50 * PS)
+    with pytest.raises(ValueError):
+        measure.busiest_phase([-1e-10], edges, 400 * PS, 50 * PS)
+    with pytest.raises(ValueError):
+        measure.busiest_phase([1e-10], edges, 400 * PS, 500 * PS)
+    with pytest.raises(ValueError):
+        measure.busiest_phase([np.nan], edges, 400 * PS, 50 * PS)
+
+
 # pad capacitance
 
 def pad_sweep(resistance=50.0, capacitance=1.1e-12, points=40):

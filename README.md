@@ -310,9 +310,11 @@ make test
 make lane
 ```
 
-`make test` installs the Python packages, runs the short tests, draws the
-final mux, and then runs `signoff run signoff/final_mux.toml` and `signoff
-run signoff/lane.toml`. It is what CI runs (.ci/run). `make lane` runs the
+`make test` installs the Python packages, draws the final mux, and runs
+the short tests beside `signoff run signoff/final_mux.toml` and `signoff run
+signoff/lane.toml`, whose output (kept in build/signoff.log) follows the
+tests' and ends with the sign-off's verdict. Either one failing fails the
+target. It is what CI runs (.ci/run). `make lane` runs the
 lane bench alone at tt, prints its figures and redraws the eye, training and
 bathtub plots. The other targets run one block or a longer sweep:
 
@@ -332,7 +334,7 @@ bathtub plots. The other targets run one block or a longer sweep:
 | `make settle` | the zcal level's comparator input after a code step, strobed by ck78, at ss, ss_cold, tt and ff, output in doc/runs/settle.txt |
 | `make cases` | writes the logic bench's cases in tests/cases/logic from block runs at tt (`python3 -m model.cases`) |
 | `make channel` | writes spice/twinax.spice again from bench/channel.py |
-| `make crossings` | each block's shortest bench at the four crossings of the supply and temperature ranges that the locked corners do not reach, record in doc/runs/crossings.txt |
+| `make crossings` | each block's shortest bench at the four crossings of the supply and temperature ranges that the locked corners do not reach, CROSSING_JOBS benches at once (2 unless given), record in doc/runs/crossings.txt |
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
