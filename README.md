@@ -264,8 +264,9 @@ and only the first flops take its release untimed. The comparator outputs
 reach their two-flop synchronisers within 2 ns of the ck78 edge that strobes
 them.
 
-bench/flow_tb.py runs the flow with two threads in an emptied work folder
-and reads its own reports: the worst setup slack from report_worst_slack and
+bench/flow_tb.py runs the flow in an emptied work folder, with two threads
+unless told (`make flow`) and with eight in the sign-off, where it starts
+last as the other benches end, and reads its own reports: the worst setup slack from report_worst_slack and
 the worst hold or removal slack from the min-delay paths of the finish
 report, and the violations left by the last detailed-routing iteration, which
 must equal the entries of its DRC report. flow/report.tcl, run in the flow's
@@ -391,6 +392,10 @@ code, retimer, final muxes and duty detector) and the tree, with the driver's
 tap buffers as the tap lines' load. It gives
 each line's edge time after clk rising by slot parity, edge direction and
 history, which carries the duty error and tap skew of the clock path and tree.
+Its PRBS7 starts from the state 0x4F, from which each of the eight classes of
+edge shows at least twice on every tap line by 23.5 ns at tt, ss and ff, so
+the run stops at 26 ns; from the lane's own start the last class showed twice
+only after 41 ns.
 An edge comes about 10 ps later at tt, 15 ps at ss, when the mux input that
 it passes has changed since the mux last passed it, two slots before.
 
@@ -408,17 +413,22 @@ compared bits prove no low error rate. doc/plots/bathtub_tt.png is the tt
 bathtub.
 
 The step runs start from the all-zero operating point, found once without
-bypass, and at ff a run of the same deck with no line moving shows the far
-end moving about 13 mV on its own within 25 ns, which every step carries.
-The model's check that every line at 1 mirrors every line at 0 holds it
-within 2.1% there, and it is not corrected. The end of each step run is read
-0.1 ns before ngspice's last time point, which can land a few tenths of a mV
-off the waveform.
+bypass. A still run of the same deck, every line held at 0 from that point
+under the step runs' own options, is subtracted from each step, so the
+start's own drift leaves the steps, and the bench prints that drift
+(start_drift_mv). The end of each step run is read 0.1 ns before ngspice's
+last time point, which can land a few tenths of a mV off the waveform. The
+steps stay 25 ns long: cut to 19 ns, their extrapolated settled values fell
+2.4% and the model's eye at ss widened by 0.027 UI, since the channel's tail
+is no single exponential.
 
-The model bench stops there. The lane bench runs the transistor lane beside
-the model's block runs, since the lane needs only the codes, and the timing
-run goes beside the step runs. It then prints the model's eye height and
-width error against the lane's own eye, in percent of the lane's figure.
+The model bench stops there. Its runs go side by side where they share
+nothing: the edge run beside the calibration, the impedance blocks beside
+the duty blocks, the timing run beside the step runs, and the still run and
+the three steps beside each other once their operating point is found. The
+lane bench runs the transistor lane beside the model's block runs, since the
+lane needs only the codes. It then prints the model's eye height and width
+error against the lane's own eye, in percent of the lane's figure.
 
 ## Calibration and logic
 
