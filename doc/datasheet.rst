@@ -159,7 +159,7 @@ The static outputs are zsel, zselb, zpub, zpd, dcc, sel, selb, drv_en and
 busy. rst_n may rise at any time, and the logic leaves reset on the second
 or third ck78 edge after it. Its figures are those of the synchronisers'
 second flops, whose release the flow times. The figures come from the flow
-bench of the clean-clone ``.ci/run`` of c8f660d (F).
+bench of the clean-clone ``.ci/run`` of 39909f4 (F).
 
 Registers
 ---------
@@ -268,8 +268,10 @@ The figures do not cover the following:
 * The crossings of the supply and temperature ranges that the corners do not
   reach (ss_cold, ff_hot_low, ss_passives_low, ff_passives_high) run outside
   sign-off by ``make crossings`` on the schematic (doc/runs/crossings.txt,
-  doc/runs/crossings_final_mux.txt). No row of the specification was missed
-  there, and two budgets of the design plan were (Known limitations).
+  doc/runs/crossings_final_mux.txt). No row of the specification and no
+  budget that the sweep judges was missed there. The driver's pad edges at
+  ss_cold take 84.1 and 88.0 ps, over the plan's 80 ps, which the sweep
+  prints without judging.
 * The supplies are ideal sources, and only final_mux is drawn. Every other
   block is schematic with estimated wire loads.
 * The channel is the project's own model, and no compliance with a standard is
@@ -280,7 +282,7 @@ Electrical characteristics
 
 Limits are the specification's (signoff/lane.limits.toml and
 signoff/final_mux.limits.toml). The figures come from the sign-off run of the
-clean-clone ``.ci/run`` of c8f660d (``signoff run signoff/lane.toml``),
+clean-clone ``.ci/run`` of 39909f4 (``signoff run signoff/lane.toml``),
 printed by the bench named under Run. bit_balance was printed by ``signoff sim
 signoff/final_mux.toml final_mux`` at each corner on the same final mux. A row with one figure is judged at
 tt only, because the specification sets energy there, mismatch samples run at
@@ -299,14 +301,14 @@ Row                     Specification      tt              ss            ff     
 prbs_errors_tt          at most 0          0                                           lane       T
 prbs_errors             at most 0          0               0             0             lane       T
 prbs_bits               at least 127       129             129           129           lane       T
-eye_height              at least 80 mV     370.7           325.8         395.7         lane       T
-eye_width               at least 0.6 UI    0.841           0.813         0.821         lane       T
+eye_height              at least 80 mV     370.9           326.3         394.8         lane       T
+eye_width               at least 0.6 UI    0.845           0.814         0.818         lane       T
 energy                  at most 28 pJ/bit  19.15                                       lane       T
-model_height_agreement  at most 20%        1.0             0.6           0.2           lane       M, T
-model_width_agreement   at most 20%        0.3             2.9           3.5           lane       M, T
-model_eye_height        at least 80 mV     367.1           327.9         395.0         model      M
-model_eye_width         at least 0.6 UI    0.838           0.789         0.849         model      M
-ber (stretch)           at least 12        172.6           145.1         209.3         model      M
+model_height_agreement  at most 20%        0.7             0.1           0.1           lane       M, T
+model_width_agreement   at most 20%        0.1             4.2           4.3           lane       M, T
+model_eye_height        at least 80 mV     368.5           326.6         395.2         model      M
+model_eye_width         at least 0.6 UI    0.844           0.780         0.853         model      M
+ber (stretch)           at least 12        169.8           142.4         209.6         model      M
                         decades
 zout_pu                 45 to 55 ohm       49.34           49.40         50.47         zcal       S
 zout_pd                 45 to 55 ohm       50.72           49.19         50.57         zcal       S
@@ -316,12 +318,12 @@ return_loss             at least 12 dB     14.39           13.51         15.30  
 deemphasis_range        at least 8 dB      9.10            9.07          9.10          driver     S
 deemphasis_zero         at most 0.2 dB     0.00            0.00          0.00          driver     S
 deemphasis_step         at most 1.5 dB     1.16            1.16          1.16          driver     S
-duty                    47 to 53%          49.92           50.17         49.53         dcc        T
-                                           49.99           50.37         49.62
+duty                    47 to 53%          50.08           50.19         49.54         dcc        T
+                                           49.99           50.39         49.63
                                            50.03           50.18         49.49
-duty_mismatch           47 to 53%          49.75 to 50.13                              dcc        T
-                                           49.62 to 50.32
-duty_lane               47 to 53%          49.66           50.26         49.44         lane       T
+duty_mismatch           47 to 53%          49.75 to 50.14                              dcc        T
+                                           49.63 to 50.32
+duty_lane               47 to 53%          49.70           50.22         49.43         lane       T
 logic_failures          at most 0          0                                           logic      R
 logic_cases             at least 4         23                                          logic      R
 logic_reset_unknowns    at most 0          0                                           logic      R
@@ -352,10 +354,10 @@ edges, and cancel at the differential crossing.
 ===========================================  ==============  ==============  ==============  ===========  ====
 Figure                                       tt              ss              ff              Run          View
 ===========================================  ==============  ==============  ==============  ===========  ====
-far-end crossing skew, rising less falling   -5.8 ps         1.1 ps          -13.9 ps        lane         T
-common mode at the lane's pads, p-p          169.6 mV        67.6 mV         177.6 mV        lane         T
-model width at 1e-12                         0.625 UI        0.615 UI        0.645 UI        lane         M
-tap skew at the tap lines, model block runs  2.6 ps          3.7 ps          2.4 ps          lane         T
+far-end crossing skew, rising less falling   -5.7 ps         1.0 ps          -14.0 ps        lane         T
+common mode at the lane's pads, p-p          168.9 mV        66.8 mV         191.6 mV        lane         T
+model width at 1e-12                         0.620 UI        0.615 UI        0.645 UI        lane         M
+tap skew at the tap lines, model block runs  2.6 ps          4.2 ps          1.6 ps          lane         T
 pad capacitance at 1.25 GHz, larger pad      1.011 pF        1.131 pF        0.912 pF        driver       S
 pad edges 20 to 80%, rise and fall           64.0, 64.5 ps   79.2, 79.6 ps   51.7, 49.1 ps   driver       S
 crossing skew at the pads                    0.0 ps          6.5 ps          -4.4 ps         driver       S
@@ -363,7 +365,7 @@ common mode at the pads, p-p                 231.5 mV        58.5 mV         228
 P/N skew, worst edge                         -39.0 ps        -10.6 ps        32.6 ps         driver       S
 dcc_adj duty at code 0 and 127               30.7, 68.4%     24.5, 71.2%     34.8, 66.0%     trims-dcc    S
 slice_sst pull-down range, of 2 kohm         0.786 to 1.297  0.944 to 1.535  0.653 to 1.083  trims-sst    S
-tree sampling margin, of a bit               0.354           0.367           0.261           make tree    S
+tree sampling margin, of a bit               0.354           0.368           0.261           make tree    S
 ===========================================  ==============  ==============  ==============  ===========  ====
 
 Calibration
@@ -407,7 +409,7 @@ stop clk at ss when the bench clock is far from 50%. With a 40% clock codes 0
 to 11 give no clk, and with a 60% clock codes 122 to 127. At tt and ff, and
 at ss with a 50% clock, every code runs (``make trims-dcc``, schematic). The
 loop's own search never reaches these codes, since it balances at codes 100,
-70 and 40 at ss with 40, 50 and 60% clocks.
+71 and 41 at ss with 40, 50 and 60% clocks.
 
 A start written to CTRL restarts the sequence, in operation or during a
 calibration. drv_en falls on the ck78 edge that takes the write, and the codes
@@ -421,9 +423,9 @@ these codes, and the transistor lane read these duties on them (T):
 ======  ===  =======  =========  ==========================
 Corner  DCC  Pull-up  Pull-down  clk, clkb duty in the lane
 ======  ===  =======  =========  ==========================
-tt      65   28       27         49.66, 49.94%
-ss      71   51       55         50.26, 49.93%
-ff      60   9        6          49.44, 49.44%
+tt      65   28       27         49.70, 49.91%
+ss      71   51       55         50.22, 49.97%
+ff      60   9        6          49.43, 49.44%
 ======  ===  =======  =========  ==========================
 
 The logic bench runs 23 cases from block runs at tt: nominal, balances two
@@ -535,17 +537,18 @@ the RLGC equations, written by ``python3 bench/channel.py --plot``.
 
 .. image:: plots/eye_tt.png
 
-Far-end eye of the transistor lane at tt (T), from the lane bench of the
-clean-clone ``.ci/run`` of c8f660d.
+Far-end eye of the transistor lane at tt (T), drawn by ``make lane`` on
+d3dda65, whose netlists and benches are those of the clean-clone run of
+39909f4 and whose tt figures equal that run's.
 
 .. image:: plots/bathtub_tt.png
 
-Bathtub of the link model at tt (M), from the same run.
+Bathtub of the link model at tt (M), from the same ``make lane``.
 
 .. image:: plots/training_tt.png
 
 Calibration codes at tt from the logic in Icarus on the calibration model,
-from the same run.
+from the same ``make lane``.
 
 .. image:: plots/final_mux.png
 

@@ -15,11 +15,10 @@ R31 come from a review of the calibrated lane and its link model, with a rerun
 of the lane bench at tt and small decks of the zcal level and the clock path.
 R39 to R42 come from a review of the release candidate's RTL, constraints,
 flow bench and tree netlist, with a reset-skew run of the logic in Icarus and
-short OpenSTA sessions on its routed database. R32 to R35, R38 and R44 come
-from the same review, with lane runs of its own. R36 and R37 change the
-model's statistics and its start, and go with the model's next revision. R43
-and R45 are not entered yet: the release's figures from one run and CI within
-30 minutes are not built.
+short OpenSTA sessions on its routed database. R32 to R35, R38 and R43 to
+R45 come from the same review, with lane runs of its own. R36 and R37 change
+the model's statistics and its start, and go with the model's next revision.
+R45 stays open: CI takes 35.1 minutes against its aim of 30.
 
 .. list-table::
    :header-rows: 1
@@ -99,11 +98,12 @@ and R45 are not entered yet: the release's figures from one run and CI within
        90.
      - moderate
      - Budget restated. The plain circuit fault goes on a short bench.
-     - The CPU time of one lane run is printed by the lane bench
-       (lane_cpu_s): 372 to 467 s at tt for 78.4 ns in the clean-clone runs.
-       The last whole clean-clone CI run took 26.4 minutes on 8 cores, 8.4 of
-       them in the planted faults, whose circuit faults rerun the zcal and
-       model benches (README).
+     - The lane bench prints the CPU time of its transient (lane_cpu_s) and
+       of the model's block runs: 435, 374 and 660 s and 315, 382 and 368 s
+       at tt, ss and ff for 78.4 ns in the clean-clone ``.ci/run`` of
+       39909f4. The sign-off benches of that run used about 10,400 CPU s,
+       173 CPU minutes, and its planted faults 8.9 minutes on 8 cores, the
+       circuit faults rerunning the zcal and model benches (README, R45).
    * - R7
      - A time-out to mid-scale turns a near miss at a range end into a large
        error.
@@ -174,9 +174,11 @@ and R45 are not entered yet: the release's figures from one run and CI within
      - serious
      - Rail-end switches sized to their legs, xhigh_po in the long trim
        legs, a 1.15 pF pad budget.
-     - Row return_loss of ``signoff run`` at tt, ss and ff (driver bench),
-       and tests/test_driver.py at tt: 15.1, 14.3 and 15.7 dB at tt, ss and
-       ff (``make driver``).
+     - Row return_loss of the driver bench in the clean-clone ``.ci/run`` of
+       39909f4: 14.39, 13.51 and 15.30 dB at tt, ss and ff, the larger pad
+       1.011, 1.131 and 0.912 pF (S). ``make driver`` at ss and ff on each
+       corner's nearest codes (doc/runs/driver.txt, S): 13.43 and 15.23 dB.
+       tests/test_driver.py holds at least 12 dB at tt in every CI run.
    * - R13
      - Each tap input sits at another place in the select's series PMOS
        chain, so the taps arrive up to 114 ps apart.
@@ -191,8 +193,10 @@ and R45 are not entered yet: the release's figures from one run and CI within
      - serious
      - Seven weighted slices a pad, with the weight on the kit device lines.
      - 1,901 transistors in the lane, 692 of them in the driver
-       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 415 s at tt
-       for 78.4 ns, and its profile is in doc/failures.rst.
+       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 435 s at tt
+       for 78.4 ns in the clean-clone ``.ci/run`` of 39909f4, with its time
+       points, rejected points, Newton iterations and where its step cuts
+       fall (README, R45).
    * - R15
      - The channel's form sets the lane's Newton iterations.
      - moderate
@@ -209,11 +213,10 @@ and R45 are not entered yet: the release's figures from one run and CI within
      - CI holds the sign-off run and short tests. The sweeps are make
        targets (tree, clocks, driver, trims) with their output kept in
        doc/runs.
-     - The last clean-clone CI run took 26.4 minutes on 8 cores, 2.5 minutes
-       of it in the project's own tests, 15.5 in the sign-off benches and 8.4
-       in the planted faults, against the aim of 30 minutes. Two earlier runs
-       of the same figures took 31.5 and 33.7 minutes on a slower machine
-       (README).
+     - The clean-clone ``.ci/run`` of 39909f4 took 35.1 minutes on 8 cores,
+       over the aim of 30: 25.8 in the sign-off benches, 8.9 in the planted
+       faults, with the project's own tests (7.5 minutes) running beside the
+       sign-off (README, R45).
    * - R17
      - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
        seed, and the cell list and corners are written more than once.
@@ -245,7 +248,8 @@ and R45 are not entered yet: the release's figures from one run and CI within
      - serious
      - Budgets restated from the measured rate, with the transistor count
        of each block in the README.
-     - lane_cpu_s (415 s at tt) and the CI time, both in the README.
+     - lane_cpu_s (435 s at tt in the clean-clone ``.ci/run`` of 39909f4)
+       and the CI time, both in the README.
    * - R21
      - A 1.3 pF pad budget leaves no return-loss margin at ss with cap high.
      - serious
@@ -265,11 +269,13 @@ and R45 are not entered yet: the release's figures from one run and CI within
        inverter from the pin.
      - The tree bench on the lane's clock_ffe and tree16 levels with the
        driver's tap buffers as load (``make tree`` at tt, bench/tree_tb.py ss
-       and ff, doc/runs, schematic): smallest sampling margin 35.4, 36.7 and
-       26.1% of a bit, smallest latch-over-select margin 49.8, 73.5 and
-       32.1 ps at tt, ss and ff, and 26.1% and
-       32.3 ps or more at the four crossings of ``make crossings``. The
-       lane's rows at every corner in ``signoff run``.
+       and ff, doc/runs/tree.txt, tree_ss.txt and tree_ff.txt, schematic):
+       smallest sampling margin at the 8:4 and 4:2 stages and the retimer
+       35.4, 36.8 and 26.1% of a bit, smallest latch-over-select margin 49.8,
+       73.5 and 32.1 ps at tt, ss and ff, and 26.1% and 32.3 ps or more at
+       the four crossings of ``make crossings`` (doc/runs/crossings.txt). The
+       16:8 latches' d is judged against the latch instead (R39). The lane's
+       rows at every corner in ``signoff run``.
    * - R23
      - The link model's block runs kept their own copy of every lane-level
        wire estimate, so a change to the lane level reached the transistor
@@ -290,11 +296,11 @@ and R45 are not entered yet: the release's figures from one run and CI within
        own, and each includes the lane's levels), tests/test_netlist.py
        (levels found from the netlists). Fault
        tests/faults/driver_select_order.patch caught on model_eye_width by
-       the model bench at every corner in ``signoff run``: on a patched copy
-       the model bench read 0.273, 0.225 and 0.257 UI at tt, ss and ff in
-       the previous release's run. The agreement rows hold model and lane
-       within 5.2% at every corner in this release's clean-clone run
-       (README, lane benches on the extracted final mux).
+       the model bench at every corner in ``signoff run``: on the patched
+       copy the model bench of the clean-clone ``.ci/run`` of 39909f4 read
+       a closed eye at tt, ss and ff (R38). The agreement rows hold model
+       and lane within 4.3% at every corner in the same run (README, lane
+       benches on the extracted final mux).
    * - R24
      - The DCC model and the dcc bench hung one gate load on ckr where the
        lane has ck_split, two latches and div2, so at tt the calibrated code
@@ -306,12 +312,12 @@ and R45 are not entered yet: the release's figures from one run and CI within
        comparator strobed by the real ck78. The lane prints the duty at
        the final mux clock pins.
      - Rows duty, duty_mismatch and duty_lane in the clean-clone
-       ``.ci/run`` of 985fdb5 (schematic with the extracted final mux): clk
-       at the found code 49.49 to 50.37% over the nine corner runs, and in
-       the lane clk and clkb 49.44 to 50.26% at every corner. ``make
-       clocks`` at code 68 on the real loads reads clk 50.68% and clkb
-       49.41%, since the fixed load of dcc_adj moved the tt balance to code
-       65.
+       ``.ci/run`` of 39909f4 (schematic with the extracted final mux): the
+       pin further from 50% at the found code 49.49 to 50.39% over the nine
+       corner runs, and in the lane clk and clkb 49.43 to 50.22% at every
+       corner (T). ``make clocks`` at code 68 on the real loads reads clk
+       50.68% and clkb 49.41% (doc/runs/clocks.txt, S), since the fixed load
+       of dcc_adj moved the tt balance to code 65.
    * - R25
      - A ZCAL decision at an interval of 4 uses a strobe about 12 ns after
        the code change, so the comparator input (about 17 ns at ss) has
@@ -333,10 +339,9 @@ and R45 are not entered yet: the release's figures from one run and CI within
      - minor
      - The driver bench reads it at the lane's preset (Npre 1, Npost 12)
        in both steady data states and reports the worse.
-     - Row return_loss at tt and ss: 13.72 and 12.84 dB, the same in
-       either steady bit (``signoff run``, schematic); at ff 14.91 dB from
-       ``make driver`` at the nearest codes, since the sign-off run's driver
-       bench at ff ran past its limit.
+     - Row return_loss of the driver bench in the clean-clone ``.ci/run`` of
+       39909f4: 14.39, 13.51 and 15.30 dB at tt, ss and ff, the same in
+       either steady bit (S).
    * - R27
      - The statistical eye cut random jitter at five sigma while its width
        is read at 1e-12.
@@ -362,8 +367,8 @@ and R45 are not entered yet: the release's figures from one run and CI within
      - A comparator that reverses on every decision reads as a balance.
      - minor
      - No change to the loop, which cannot tell it from a balance. The
-       datasheet will state it.
-     - None.
+       datasheet states it (Known limitations).
+     - None: no run can tell it from a balance.
    * - R31
      - The calibration model imported the driver bench, which imported the
        calibration model, and scipy was not listed.
@@ -391,14 +396,14 @@ and R45 are not entered yet: the release's figures from one run and CI within
        skew. The single-ended P/N skew stays a listed miss with its three
        attempts (signoff/pending, driver_pn_skew). No keeper is left, so
        none runs at sf or fs.
-     - Clean-clone ``.ci/run`` of 985fdb5, driver bench at tt, ss and ff (S):
+     - Clean-clone ``.ci/run`` of 39909f4, driver bench at tt, ss and ff (S):
        differential pad edges 64.0 and 64.5, 79.2 and 79.6, 51.7 and 49.1 ps;
        crossing skew at the pads 0.0, 6.5 and -4.4 ps; common mode 231.5, 58.5
        and 228.3 mV peak to peak; P/N skew -39.0, -10.6 and 32.6 ps (listed
-       miss); de-emphasis operating points 42, 41 and 108 CPU s. The lane (T):
-       eye width 0.841, 0.813 and 0.821 UI against 0.840, 0.818 and 0.839 UI
+       miss); de-emphasis operating points 43, 37 and 107 CPU s. The lane (T):
+       eye width 0.845, 0.814 and 0.818 UI against 0.840, 0.818 and 0.839 UI
        with the keepers, energy 19.15 pJ/bit at tt against 21.86, common mode
-       at the lane's pads 169.6, 67.6 and 177.6 mV. The driver bench at tt on
+       at the lane's pads 168.9, 66.8 and 191.6 mV. The driver bench at tt on
        the release candidate's netlist (``signoff sim``, S) took 121 CPU s for
        the same operating points and drew 51.4 mW at preset 14, against 43.1
        mW now. 692 transistors in the driver against 720
@@ -414,7 +419,7 @@ and R45 are not entered yet: the release's figures from one run and CI within
        keep their poly types, so no carry of the trim crosses two types.
        The driver bench prints each pad's capacitance at 1.25 GHz, Im(1/Z)
        with an ac current between the pads, in both steady data states.
-     - Clean-clone ``.ci/run`` of 985fdb5, driver bench (S): the larger pad
+     - Clean-clone ``.ci/run`` of 39909f4, driver bench (S): the larger pad
        1.011, 1.131 and 0.912 pF at tt, ss and ff, return loss 14.39, 13.51
        and 15.30 dB. On the release candidate's netlist the same bench read
        1.223 pF and 12.84 dB at ss (``signoff sim``). ``make driver`` at ss on
@@ -450,12 +455,12 @@ and R45 are not entered yet: the release's figures from one run and CI within
        pads and the tap lines) leaves the rails by more than 50 mV, and the
        model and lane benches print its drift over the step runs' span
        (start_drift_mv).
-     - Model bench of the clean-clone ``.ci/run`` of c8f660d (M): the still
+     - Model bench of the clean-clone ``.ci/run`` of 39909f4 (M): the still
        run's drift over the step runs' span is -0.21, 0.00 and 0.01 mV at tt,
        ss and ff on these netlists, where the review read 13 mV at ff with the
        gate keepers in, and the steps moved by at most 0.2 mV (main 1170.1,
        1124.9 and 1223.6 mV; pre -43.4, -41.5 and -45.4 mV). The agreement
-       rows hold within 3.5%. tests/test_link.py: a 13 mV drift in 25 ns comes
+       rows hold within 4.3%. tests/test_link.py: a 13 mV drift in 25 ns comes
        out of a synthetic step in both signs, a step run without the still run
        keeps it, and a still run with a node beyond the rails, of another
        length or short of the span fails.
@@ -467,10 +472,10 @@ and R45 are not entered yet: the release's figures from one run and CI within
      - The fault edits the select map of bench/gen_driver.py (every slice's
        select lines in the order post, main, pre), and its build writes
        spice/driver.spice again on the patched copy.
-     - Clean-clone ``.ci/run`` of c8f660d, faults check: the fault's build
+     - Clean-clone ``.ci/run`` of 39909f4, faults check: the fault's build
        regenerated the driver on the patched copy, and the model bench read a
-       closed eye at tt, ss and ff (width 0.000 UI, height -30.2, -41.5 and
-       -28.6 mV, pre step -525.5 mV at tt), so model_eye_width failed at every
+       closed eye at tt, ss and ff (width 0.000 UI, height -29.3, -39.8 and
+       -28.5 mV, pre step -525.5 mV at tt), so model_eye_width failed at every
        corner and the fault was caught (M).
    * - R44
      - Forced DCC codes 0 to 17 (40% clock) and 127 (60%) stopped clk at ss
@@ -480,13 +485,99 @@ and R45 are not entered yet: the release's figures from one run and CI within
      - The dcc bench prints duty_pct as whichever of clk and clkb lies
        further from 50%, with both beside it. The datasheet states the
        codes that stop clk.
-     - Dcc bench of the clean-clone ``.ci/run`` of c8f660d (T): duty 49.49 to
-       50.37% over the nine corner runs, clkb the further from 50% in five of
-       them, and 49.62 to 50.32% over the mismatch samples. tests/test_dcc.py
+     - Dcc bench of the clean-clone ``.ci/run`` of 39909f4 (T): duty 49.49 to
+       50.39% over the nine corner runs, clkb the further from 50% in four of
+       them, and 49.63 to 50.32% over the mismatch samples. tests/test_dcc.py
        and tests/test_measure.py pick the clock further from 50% in both
        orders. The stopping codes are in the datasheet (Calibration) from
        ``make trims-dcc``: codes 0 to 11 at ss with a 40% clock and 122 to 127
        with a 60% clock.
+   * - R43
+     - The documents cited a run that failed and plots of earlier netlists:
+       README and datasheet took their figures from a run that stopped at
+       the driver bench's ff time limit before its faults, with the ff
+       driver rows from ``make driver`` at the nearest codes; the eye and
+       training plots were of earlier netlists; doc/runs/crossings.txt
+       predated the lane's real clock loads and cal_sel; the covering column
+       disagreed with the records in R2, R11, R12, R13, R18 and R24; CPU and
+       CI times disagreed between README, design review and failure notes.
+     - serious
+     - Every figure in README, datasheet and this review comes from one
+       clean-clone ``.ci/run`` of the release's netlists, or from the
+       make-target records of the same netlists, each naming its run and
+       view. ``make lane`` redraws the eye, training and bathtub plots on
+       the head. ``make crossings`` ran again on these netlists with the
+       clock path's lines, and its record names the command that wrote it
+       (CROSSING_JOBS). The covering column was rewritten from the records
+       and that run in R2, R6, R11 to R14, R16, R18, R20, R22 to R24, R26,
+       R30, R32 to R35, R38, R39 to R42 and R44: the pad edges, tap arrival
+       spread and branch linearity now read as in doc/runs/driver.txt and
+       trims-sst.txt, and the CPU and CI times as in the README.
+     - The clean-clone ``.ci/run`` of 39909f4 (SIGNOFF PASS for both
+       configurations) gives every sign-off figure in README, datasheet and
+       this review. ``make crossings CROSSING_JOBS=6`` on the same netlists
+       (doc/runs/crossings.txt) ran every block, the clock path included, at
+       the four crossings with no misses or crashes. ``make lane`` on
+       d3dda65, the same netlists and benches, drew the three plots and
+       printed the tt figures of the clean-clone run. The other figures
+       name their make-target records (trims-dcc, trims-sst, driver, tree,
+       clocks, settle, cmp); they were made on the same netlists, before the
+       lane's node tolerance and the dcc bench's held final run came in,
+       which none of them uses.
+   * - R45
+     - CI ran past its aim: the review's clean-clone run took 34.2 minutes
+       and CI's own run of the same head 52, against 30; the lane at ff cost
+       784 CPU s with 939 rejected time points and 8.3 Newton iterations a
+       point against 5.9 at tt, and the model fault reruns the model bench at
+       every corner.
+     - serious
+     - Profiled before any option moved. The lane at ff (the deck of the
+       clean-clone run of c8f660d, rerun alone): 6,601 time points, 923
+       rejected and 47,600 Newton iterations in 802 CPU s; its step cuts
+       gather in the 100 ps of each UI where the pads cross, whether or not
+       the data changes (82% at ff, 90% at tt and ss, against 25% spread
+       evenly), and the lane bench now prints that profile. A node tolerance
+       of 10 uV in the lane's deck took 15% fewer iterations and 16% less
+       CPU, the eye within 0.9 mV and 0.003 UI; a relative tolerance of 2e-3
+       saved 4% and moved the width by 0.026 UI and is not used. The model
+       bench at ff alone took 8.0 minutes: the calibration and edge runs 229
+       CPU s, one after another but for the edge, then the timing run (275 s)
+       beside the step runs (211 s), which ran one after another. The
+       fault run gives the model bench two workers (``-j 2``), so its three
+       corners take two model-bench runs. Fixes: the timing run starts its
+       PRBS7 from state 0x4F, where each edge class shows twice on every tap
+       line by 23.5 ns, and stops at 26 ns in place of 40 (142 CPU s at
+       ff); the model's runs go side by side where they share nothing; the
+       dcc bench's final run holds the averagers at the model's levels until
+       the clock path runs, starts the second sections 10 mV apart and stops
+       at 30 ns in place of 36; the flow, whose rows come last, routes on 8
+       threads; the short tests run beside the sign-off. Not changed: the
+       step runs (cut to 19 ns, the settled steps fell by up to 2.4% and the
+       ss model eye widened 0.027 UI) and the dcc decks' 5 ps step limit (at 10 ps,
+       clk and clkb at the found code stood 0.52 points apart at tt against
+       0.02).
+     - Clean-clone ``.ci/run`` of 39909f4 (8 cores, empty HOME, idle
+       machine): 35.1 minutes against 48.9 for c8f660d, over the aim of 30.
+       Sign-off benches 25.8 minutes (31.7), faults 8.9 (13.5), the short
+       tests beside them. The benches used about 10,400 CPU s (dcc 3,900,
+       lane 3,100, model 1,700, driver 600, zcal 310, flow about 800), 21.7
+       minutes of 8 busy cores, and the flow, whose rows come last, ran
+       alone for the last 4 minutes. Lane transients 435, 374 and 660 CPU s
+       with 292, 18 and 880 rejected points (558, 485 and 796 s before), 87
+       to 94% of the step cuts in the busiest 100 ps of the UI; model block
+       runs 315, 382 and 368 CPU s (400, 482 and 481 before); the model
+       fault's three model-bench runs 257 to 274 s each, two at a time. The
+       model figures moved with the timing run's words by at most 1.4 mV and
+       0.009 UI (width at ss 0.780 against 0.789), the agreement rows stay
+       within 4.3%. The dcc bench's final runs agree with the model within
+       1.1 mV; against a fit of the same run to 80 ns, its fit to 30 ns came
+       within 0.05 mV at ss and 40% and 0.46 mV at tt and 50%. A node
+       tolerance of 10 uV in every deck was tried and not kept: it saved 3%
+       of a dcc run and 6% of the timing run, and moved the dcc's found
+       code at tt from 65 to 66 with clk and clkb 0.59 points apart.
+       Not reached: the benches share no results, so the lane bench repeats
+       the model's block runs and calibration (about 1,800 CPU s), and the
+       19 dcc runs hold the 5 ps step limit.
    * - R39
      - tree16's input latches take d while ck156 is high and close on its
        falling edge, but the constraints required d only 1.9 ns before the
@@ -506,12 +597,12 @@ and R45 are not entered yet: the release's figures from one run and CI within
        20 ps. The launch stays on the rising edge. The 25% sampling rule of
        the data path binds the tree's own stage boundaries, which a slower
        clock launches; d's margin is judged against the latch instead.
-     - Clean-clone ``.ci/run`` of 985fdb5: worst setup slack 0.29 ns at slow
+     - Clean-clone ``.ci/run`` of 39909f4: worst setup slack 0.29 ns at slow
        on d[14] against the closing edge, d's latest arrival 2.01 ns at slow
        and earliest 0.53 ns at fast (F); the lane at tt, ss and ff with 0
-       errors of 129 bits and d measured 2.511, 2.510 and 0.312 ns after its
-       own ck156 edge, eye 370.7, 325.8 and 395.7 mV and 0.841, 0.813 and
-       0.821 UI (T). ``make tree`` (doc/runs/tree.txt, S): the 16:8 latch at
+       errors of 129 bits and d measured 2.511, 2.510 and 0.310 ns after its
+       own ck156 edge, eye 370.9, 326.3 and 394.8 mV and 0.845, 0.814 and
+       0.818 UI (T). ``make tree`` (doc/runs/tree.txt, S): the 16:8 latch at
        ss takes d up to 2.96 ns after the rising edge (ck_rx 147.8 ps, setup
        96.4 ps). Tree bench at ss and ff (tree_ss.txt, tree_ff.txt, S): 0
        errors in 180 bits with d at 2.509 and 0.307 ns.
@@ -533,7 +624,7 @@ and R45 are not entered yet: the release's figures from one run and CI within
        edge in the testbench). tests/test_logic.py runs the held cases on the
        RTL with the seen-busy condition undone (the R40 case, done 0 time-out
        0) and with the watchdog undone (the sequence never completes), and
-       both fail. Clean-clone ``.ci/run`` of 985fdb5: 23 cases, 0 failed
+       both fail. Clean-clone ``.ci/run`` of 39909f4: 23 cases, 0 failed
        checks, 0 unknown outputs after reset (R).
    * - R41
      - Inputs counted from the block's mean ck78 arrival and outputs from the
@@ -544,7 +635,7 @@ and R45 are not entered yet: the release's figures from one run and CI within
        bench prints the setup and hold of word, bus and rst_n, the change
        window of bus_rdata and the static outputs and the ck78 insertion
        delay at the slow and fast corners, and the datasheet publishes them.
-     - Clean-clone ``.ci/run`` of 985fdb5: worst hold slack 0.09 ns (fast,
+     - Clean-clone ``.ci/run`` of 39909f4: worst hold slack 0.09 ns (fast,
        bus_wdata[11] into TIMING), and the interface figures in the
        datasheet's interface timing (F).
    * - R42
@@ -561,4 +652,4 @@ and R45 are not entered yet: the release's figures from one run and CI within
      - tests/test_flow.py (known-answer reports, missing and garbled items,
        an unconstrained endpoint, and the hook run in OpenROAD on a small
        generated design); the flow bench of the clean-clone ``.ci/run`` of
-       985fdb5, in an emptied folder, with 0 unconstrained endpoints (F).
+       39909f4, in an emptied folder, with 0 unconstrained endpoints (F).

@@ -337,9 +337,11 @@ Lane profile
    ============================ ========== ========== ===========
 
    The first cut took 498 and 267 CPU s for its 12 ns. The present lane took
-   415 CPU s for 78.4 ns in the sign-off run of a clean-clone CI run, 5.3 s a
-   simulated ns against 41.5 and 22.3. At ff it took 605 s, with 50,822
-   iterations and 1,028 rejected points against 239 at tt.
+   435 CPU s for 78.4 ns at tt in the clean-clone run of 39909f4, 5.5 s a
+   simulated ns against 41.5 and 22.3. At ff it took 660 s, with 40,315
+   iterations and 880 rejected points against 26,773 and 292 at tt. Its deck
+   carries a node tolerance of 10 uV; without it the run of c8f660d took 558
+   and 796 s (design review, R45).
 
 Calibration
 -----------
@@ -455,13 +457,14 @@ Trim steps over mismatch and at the crossings
    for pull-up and 16% for pull-down, from longer static code switches
    below weight 8), the legs of weight 8 and up sit 4.4% under binary so
    that each carry steps about 0.65 of a step at tt, and the weight-32 and
-   weight-4 poly are wider against mismatch. The largest step is now 1.10%
-   over the five mismatch samples of the clean-clone sign-off run and
-   1.14% at the four crossings (doc/runs/crossings_driver_zcal.txt), both
-   on the schematic. The added poly costs about 75 fF a pad and 0.3 to
-   0.6 dB of return loss (the driver bench's impedance part at the nearest
-   codes on a copy read 14.42 to 13.84 dB at tt; the sign-off run reads
-   13.72 dB at tt and 12.84 dB at ss at the calibrated codes), and about 2.5
+   weight-4 poly are wider against mismatch. The largest step is now 1.12%
+   over the five mismatch samples of the clean-clone run of 39909f4 and
+   1.14% at the four crossings (doc/runs/crossings.txt), both on the
+   schematic. The added poly cost about 75 fF a pad and 0.3 to 0.6 dB of
+   return loss (the driver bench's impedance part at the nearest codes on a
+   copy read 14.42 to 13.84 dB at tt; the sign-off run then read 13.72 dB at
+   tt and 12.84 dB at ss at the calibrated codes, and 14.39 and 13.51 dB in
+   the run of 39909f4, after the main legs were narrowed), and about 2.5
    codes of range.
 
 Duty-cycle loop

@@ -44,18 +44,20 @@ on the calibration model of its own corner and sample.
 |---|---|---|---|---|
 | PRBS7 errors at the far end, transistors | 0 | 0 | 0 | 0 |
 | bits compared | 129 | 129 | 129 | at least 127 |
-| eye height, transistors and model | 370.7, 367.1 mV | 325.8, 327.9 mV | 395.7, 395.0 mV | at least 80 mV |
-| eye width, transistors and model | 0.841, 0.838 UI | 0.813, 0.789 UI | 0.821, 0.849 UI | at least 0.6 UI |
-| model error against the transistors, height and width | 1.0, 0.3% | 0.6, 2.9% | 0.2, 3.5% | at most 20% |
-| model BER estimate (decades below 1) and width at 1e-12 | 172.6, 0.625 UI | 145.1, 0.615 UI | 209.3, 0.645 UI | stretch: at least 12 decades |
-| far-end crossing skew, rising less falling, transistors | -5.8 ps | 1.1 ps | -13.9 ps | |
-| common mode at the lane's pads, peak to peak, transistors | 169.6 mV | 67.6 mV | 177.6 mV | |
+| eye height, transistors and model | 370.9, 368.5 mV | 326.3, 326.6 mV | 394.8, 395.2 mV | at least 80 mV |
+| eye width, transistors and model | 0.845, 0.844 UI | 0.814, 0.780 UI | 0.818, 0.853 UI | at least 0.6 UI |
+| model error against the transistors, height and width | 0.7, 0.1% | 0.1, 4.2% | 0.1, 4.3% | at most 20% |
+| model BER estimate (decades below 1) and width at 1e-12 | 169.8, 0.620 UI | 142.4, 0.615 UI | 209.6, 0.645 UI | stretch: at least 12 decades |
+| far-end crossing skew, rising less falling, transistors | -5.7 ps | 1.0 ps | -14.0 ps | |
+| common mode at the lane's pads, peak to peak, transistors | 168.9 mV | 66.8 mV | 191.6 mV | |
 | energy, transistors | 19.15 pJ/bit | 17.92 pJ/bit | 20.74 pJ/bit | at most 28 pJ/bit at tt |
-| duty at the final mux clock pins in the lane, clk and clkb | 49.66, 49.94% | 50.26, 49.93% | 49.44, 49.44% | 47 to 53% (the one further from 50%) |
+| duty at the final mux clock pins in the lane, clk and clkb | 49.70, 49.91% | 50.22, 49.97% | 49.43, 49.44% | 47 to 53% (the one further from 50%) |
 | codes found (DCC, pull-up, pull-down) | 65, 28, 27 | 71, 51, 55 | 60, 9, 6 | |
-| d's change after the lane's own ck156 rising edge, window edge and measured worst | 2.5, 2.511 ns | 2.5, 2.510 ns | 0.3, 0.312 ns | |
-| even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 0.997 UI, 2.6 ps, 11.1 ps | 0.998 UI, 3.7 ps, 17.6 ps | 1.001 UI, 2.4 ps, 7.6 ps | |
-| lane CPU time, transient and model block runs | 558 s, 407 s | 485 s, 476 s | 796 s, 471 s | the plan's 600 s at tt |
+| d's change after the lane's own ck156 rising edge, window edge and measured worst | 2.5, 2.511 ns | 2.5, 2.510 ns | 0.3, 0.310 ns | |
+| even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 0.995 UI, 2.6 ps, 10.9 ps | 0.995 UI, 4.2 ps, 17.3 ps | 1.001 UI, 1.6 ps, 7.4 ps | |
+| lane CPU time, transient and model block runs | 435 s, 315 s | 374 s, 382 s | 660 s, 368 s | the plan's 600 s at tt |
+| lane transient: time points, rejected ones, Newton iterations | 5,464, 292, 26,773 | 5,218, 18, 22,696 | 6,443, 880, 40,315 | |
+| lane step cuts: count, share in the busiest 100 ps of the UI, its start and the pads' crossing after a clk edge | 407, 94%, 205 and 165 ps | 405, 94%, 325 and 0 ps | 437, 87%, 10 and 15 ps | |
 | output impedance after calibration, pull-up and pull-down | 49.34, 50.72 ohm | 49.40, 49.19 ohm | 50.47, 50.57 ohm | 45 to 55 ohm |
 | the same over five mismatch samples | 48.68 to 49.96, 48.32 to 51.56 ohm | | | 45 to 55 ohm |
 | differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 14.39 dB | 13.51 dB | 15.30 dB | at least 12 dB |
@@ -65,13 +67,13 @@ on the calibration model of its own corner and sample.
 | differential crossing skew at the pads, rising less falling, lane's preset | 0.0 ps | 6.5 ps | -4.4 ps | |
 | common mode at the pads, peak to peak, lane's preset | 231.5 mV | 58.5 mV | 228.3 mV | |
 | P/N skew, worst edge (listed miss) | -39.0 ps | -10.6 ps | 32.6 ps | the bench's 5 ps |
-| duty after correction, clk or clkb further from 50%, 40, 50 and 60% bench clock | 49.92, 49.99, 50.03% | 50.17, 50.37, 50.18% | 49.53, 49.62, 49.49% | 47 to 53% |
-| the same over five mismatch samples, 40 and 60% | 49.75 to 50.13, 49.62 to 50.32% | | | 47 to 53% |
+| duty after correction, clk or clkb further from 50%, 40, 50 and 60% bench clock | 50.08, 49.99, 50.03% | 50.19, 50.39, 50.18% | 49.54, 49.63, 49.49% | 47 to 53% |
+| the same over five mismatch samples, 40 and 60% | 49.75 to 50.14, 49.63 to 50.32% | | | 47 to 53% |
 | logic bench failures, cases, unknown outputs after reset | 0, 23, 0 | | | 0, at least 4, 0 |
 | logic through OpenROAD: worst setup and hold slack, routing violations | 0.29, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
 
 Every figure comes from the sign-off run (`signoff run signoff/lane.toml`)
-of the clean-clone `.ci/run` of c8f660d (empty HOME, 8 cores), which ran
+of the clean-clone `.ci/run` of 39909f4 (empty HOME, 8 cores), which ran
 the lane, model, zcal, driver, dcc, logic and flow benches side by side and
 ended SIGNOFF PASS for both configurations. Transistor figures are the
 transistor lane's and model figures the link model's, both from the lane
@@ -82,22 +84,27 @@ states, and the pad edges, crossing skew and common mode come from a PRBS7
 transient of the driver alone into 100 ohm. The lane's word lines change at
 the edge of d's window (2.5 ns at tt and ss, 0.3 ns at ff) after the lane's
 own ck156 rising edge, which a short run of its clock path measures at the
-corner, and the lane reads the delay back in its own transient. At tt the
-lane's 78.4 ns transient took 5,580 time points and 31,501 Newton
-iterations, and at ff 6,601 and 47,600. Lane runs of the same netlists by
-`signoff sim`, and the run of 985fdb5 before the model's still run and the
-runner's checks came in, gave the same transistor figures. Of the 47.9 mW at tt,
+corner, and the lane reads the delay back in its own transient. The lane's deck
+carries a node tolerance of 10 uV against ngspice's 1 uV (R45 in
+doc/design_review.rst): on the same netlists it moved the eye by at most
+1 mV and 0.004 UI, the lane's duty by at most 0.04 points and the ff
+common mode at the pads from 177.6 to 191.6 mV, against the run of c8f660d.
+The lane's step cuts (an accepted step under 0.3 of the one before, as after
+a rejected point) gather in the 100 ps of each UI where the pads cross,
+whether or not the data changes. Of the 47.9 mW at tt,
 the driver with its selects and predrivers draws 41.2 mW, the tree and
 retimer 1.7, the clock buffers 1.1, the dividers 1.0 and dcc_adj with the
 duty detector's comparator 2.9. doc/plots/eye_tt.png (the far-end eye at
 tt), training_tt.png (the calibration codes on the model) and bathtub_tt.png
-(the model's bathtub) come from the same run's lane bench at tt. The devices are noiseless in
+(the model's bathtub) were drawn by `make lane` on d3dda65, whose netlists and
+benches are those of 39909f4, and which printed the same tt figures as the
+clean-clone run. The devices are noiseless in
 these transients, and 129 compared bits prove no low error rate. The BER
 figures are the model's estimate with 2 ps rms random jitter, 5 mV rms noise
 and 10 mV sensitivity, Gaussian tails taken far beyond anything a run could
 count.
 
-The model agrees with the transistor lane within 3.5% in height and width at
+The model agrees with the transistor lane within 4.3% in height and width at
 every corner, since its block runs include the lane's own levels. Part of what
 remains is the lane's start: the far end stands at the all-zero level until
 the first data, and the channel's slow tail still pulls the first tens of UI
@@ -109,8 +116,8 @@ run in the order post, main, pre on both pads, and its build writes
 spice/driver.spice again from the patched generator. At the lane's preset the
 pre-cursor then holds 12 units and the post-cursor 1. The model's block runs
 carry the driver level, and in the same clean-clone run the model bench on
-the patched copy read a closed eye (width 0.000 UI, height -30.2, -41.5 and
--28.6 mV, with 4, 4 and 2 errors at tt, ss and ff), which fails
+the patched copy read a closed eye (width 0.000 UI, height -29.3, -39.8 and
+-28.5 mV, with 2, 3 and 1 errors at tt, ss and ff), which fails
 model_eye_width at every corner.
 
 The dcc bench's duty is whichever of clk and clkb lies further from 50%, and
@@ -119,9 +126,11 @@ the averages of clk and clkb rather than setting either alone to 50%. The dcc be
 clock_ffe level with the real loads on ckr, clk and clkb and the real
 comparator strobed by ck78, so the lane's own clk and clkb stay within 0.6
 points of 50% at every corner. At the found code the averagers' difference on
-transistors agrees with the model within 1.3 mV. One dcc run took 155 to
-223 s of CPU at a 5 ps step limit in the same clean-clone run, for a deck of
-633 transistors.
+transistors agrees with the model within 1.1 mV. The final run holds the
+averagers' sections at the model's levels until the clock path runs, the
+second ones 10 mV apart, so that the fit follows a known decay (R45). One dcc
+run took 171 to 226 s of CPU at a 5 ps step limit in the same clean-clone
+run, for a deck of 633 transistors.
 
 | Block | Kit transistors |
 |---|---|
@@ -286,10 +295,11 @@ bench of signoff/lane.toml and `make flow` runs it alone.
 | detailed-routing violations | 0 |
 | standard cells without fill and taps (of them registers, timing repair buffers) | 1,352 (231, 289) |
 | design area, utilisation | 15,385 um², 53% |
-| flow steps' time with two threads | 5.5 minutes |
+| flow steps' time with eight threads, as the sign-off's last bench | 5.6 minutes |
 
-The figures come from the flow bench of the clean-clone `.ci/run` of c8f660d,
-and the cell counts from the same run's report_cell_usage. The datasheet
+The figures come from the flow bench of the clean-clone `.ci/run` of 39909f4,
+and the cell counts from the same run's report_cell_usage. The run of c8f660d
+on two threads routed the same result in 9.0 minutes. The datasheet
 lists the interface timing that the bench prints. The
 flow's `make lvs` target fails as installed, so no LVS of the routed logic is
 run. Its routed GDS is checked only by the router's own DRC count above.
@@ -339,14 +349,22 @@ bathtub plots. The other targets run one block or a longer sweep:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. The clean-clone `.ci/run` of c8f660d (8 cores, empty HOME, an
-otherwise idle machine) passed in 48.9 minutes, against an aim of 30: the
-short tests took 3.4 minutes, set-up and the drawn final mux 0.3, the lane
-configuration's sign-off benches 31.7 and its three faults 13.5. The run of
-985fdb5, before the model's still run and the runner's checks came in, took
-39.1 minutes (benches 26.3, faults 9.6). The lane bench at ff (796 s of
-transient CPU) and the model fault's reruns of the model bench are the
-longest runs.
+above run. The clean-clone `.ci/run` of 39909f4 (8 cores, empty HOME, an
+otherwise idle machine) passed in 35.1 minutes (2,108 s), over the aim of
+30: set-up, the drawn final mux and its configuration 0.4 minutes, the lane
+configuration's sign-off benches 25.8 and its three faults 8.9, with the
+short tests (7.5 minutes beside the sign-off, 3.0 alone) inside that time.
+The run of c8f660d took 48.9 minutes (tests 3.4, benches 31.7, faults 13.5).
+The sign-off benches used about 10,400 CPU s, 21.7 minutes of the 8 cores
+if they were always busy: the 19 dcc runs 3,900 s, the three lane runs 3,100
+(transients 1,470, and the model's block runs, calibration and edge runs
+that the lane bench repeats, since benches share no results), the three
+model runs 1,700, the driver 600, zcal 310 and the flow about 800 on eight
+threads. The flow's rows come last, so it starts 20 minutes into the
+benches and runs alone for their last 4. The fault run gives the model bench two
+workers (8 cores over three faults), so its three corners take two
+model-bench runs of 4.5 minutes each. doc/design_review.rst (R45) holds the
+profile and what was and was not changed.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
@@ -362,17 +380,20 @@ doc/runs/crossings_driver_zcal.txt`). Every row held there. The replica's
 largest trim step is 1.00 to 1.14% and its least 0.15 to 0.64%, zout 49.05
 to 50.19 ohm, and the pad 0.94 to 1.10 pF. At ss_cold the driver's pad edges
 take 84.1 and 88.0 ps, over the plan's 80 ps, with a P/N skew of 77.5 ps.
-The whole sweep then ran again on these netlists (doc/runs/crossings.txt,
-written by `python3 bench/crossings.py --jobs 3`, the make target's command
-with one more job). The tree ran without errors, with a sampling margin of
-26.1% of a bit or more and a latch-over-select margin of 32.3 ps or more. The
-dcc bench held the duty at 49.5 to 50.5% (clkb 49.6 to 50.4%) with a largest
-step of 0.42%, the comparator and reference stayed within their budgets, and
-the final mux's even bit read 47.7 to 52.1%. The clock-path bench ran at
-every crossing but its measurement stopped on a call to a crossing finder
-that had moved to bench/measure.py, so the record lists the four runs as
-crashes. The call is mended, and the clock path's lines at the crossings were
-not run again.
+The whole sweep then ran again on these netlists, the clock path's lines
+with it (doc/runs/crossings.txt, written by `python3 bench/crossings.py --jobs
+6`, which `make crossings CROSSING_JOBS=6` runs), and lists no misses or
+crashes. The tree ran without errors, with a sampling margin of 26.1% of a
+bit or more at the 8:4 and 4:2 stages and the retimer, 12.4% or more at the
+16:8 latches, whose d is judged against the latch (R39), and a
+latch-over-select margin of 32.3 ps or more. The dcc bench held the duty at
+49.5 to 50.5% with a largest step of 0.42%, and its final runs agreed with the
+model's averagers within 1.1 mV. The comparator and reference stayed within
+their budgets, zout read 49.05 to 50.19 ohm with a least replica step of 0.15
+to 0.64%, the pad 0.94 to 1.10 pF and the return loss 13.8 dB or more, and
+the final mux's even bit read 47.7 to 52.1%. The clock path's dividers ran at
+every crossing. The driver's pad edges at ss_cold are again 84.1 and 88.0 ps,
+over the plan's 80 ps.
 
 ## Link model
 
@@ -396,7 +417,7 @@ Its PRBS7 starts from the state 0x4F, from which each of the eight classes of
 edge shows at least twice on every tap line by 23.5 ns at tt, ss and ff, so
 the run stops at 26 ns; from the lane's own start the last class showed twice
 only after 41 ns.
-An edge comes about 10 ps later at tt, 15 ps at ss, when the mux input that
+An edge comes about 11 ps later at tt, 17 ps at ss, when the mux input that
 it passes has changed since the mux last passed it, two slots before.
 
 Every edge of every tap line then adds that tap's step at its own time. The
