@@ -42,8 +42,11 @@ PRBS_SEED = sources.PRBS_SEED
 # timing run: PRBS7 through the clock path, tree, retimer and final muxes; the tap
 # lines carry data from about 8.5 ns. Each tap line has eight classes of edge (slot,
 # direction, history). From the lane's seed the last class shows twice only by 41 ns;
-# from state 0x4F every class shows twice on every line by 23.5 ns at tt, ss and ff,
-# so the run stops at 26 ns instead of 40 and measures the same classes
+# from state 0x4F every class shows twice on every line inside the window by 23.5 ns
+# at tt and ss and by 25.7 ns at ff, where the first edges come before 10 ns, so the
+# run stops at 26 ns instead of 40 and measures the same classes. The ff margin is
+# 0.3 ns: a class left with one edge is still measured, and one left with none is
+# taken from the other slot (edge_offsets)
 TIMING_SEED = 0x4F
 TIMING_WORDS = 4
 TIMING_STOP = 26.0e-9

@@ -546,8 +546,8 @@ R45 stays open: CI takes 35.1 minutes against its aim of 30.
        fault run gives the model bench two workers (``-j 2``), so its three
        corners take two model-bench runs. Fixes: the timing run starts its
        PRBS7 from state 0x4F, where each edge class shows twice on every tap
-       line by 23.5 ns, and stops at 26 ns in place of 40 (142 CPU s at
-       ff); the model's runs go side by side where they share nothing; the
+       line by 23.5 ns at tt and ss and 25.7 ns at ff, and stops at 26 ns in
+       place of 40 (142 CPU s at ff); the model's runs go side by side where they share nothing; the
        dcc bench's final run holds the averagers at the model's levels until
        the clock path runs, starts the second sections 10 mV apart and stops
        at 30 ns in place of 36; the flow, whose rows come last, routes on 8

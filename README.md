@@ -414,7 +414,8 @@ tap buffers as the tap lines' load. It gives
 each line's edge time after clk rising by slot parity, edge direction and
 history, which carries the duty error and tap skew of the clock path and tree.
 Its PRBS7 starts from the state 0x4F, from which each of the eight classes of
-edge shows at least twice on every tap line by 23.5 ns at tt, ss and ff, so
+edge shows at least twice on every tap line inside the window from 10 ns by
+23.5 ns at tt and ss and by 25.7 ns at ff (clean-clone run of 39909f4), so
 the run stops at 26 ns; from the lane's own start the last class showed twice
 only after 41 ns.
 An edge comes about 11 ps later at tt, 17 ps at ss, when the mux input that
