@@ -38,8 +38,9 @@ SUPPLIES = ["vdrv", "vtree", "vclk", "vdiv", "vdcc"]
 WORD_PROBES = ["ck156", "d0", "d8"]
 
 # At ff the lane took 6,601 time points, 923 rejected ones and 47,600 Newton iterations
-# (802 CPU s); the rejections fall on the pad transitions, within 100 ps of each UI's
-# zero crossing. A node tolerance of 10 uV against the default 1 uV took 15% fewer
+# (802 CPU s); its step cuts (a step under 0.3 of the one before, as after a rejected
+# point) gather in the 100 ps of each UI where the pads cross, whether or not the data
+# changes. A node tolerance of 10 uV against the default 1 uV took 15% fewer
 # iterations and 16% less CPU, with the eye within 0.9 mV and 0.003 UI, the energy within
 # 0.02% and d's arrival within 2 ps; a relative tolerance of 2e-3 saved 4% and moved the
 # width by 0.026 UI, so it is not used

@@ -137,3 +137,36 @@ def test_lane_deck_writes_ck156_and_the_measured_word_lines():
     assert "wrdata words.txt v(ck156) v(d0) v(d8)" in control
     # the lane's ck156 pin is the deck's ck156 net
     assert any(line.startswith("+ txp txn ck156 ck78 ") for line in text.splitlines())
+
+
+def edge_classes(seed, bits):
+    """Edges of a serial stream from zeros before it, by slot parity, direction and
+    whether the bit two slots before equals the new one."""
+    stream = [0, 0] + prbs.prbs7(bits, seed)
+    found = {}
+    for j in range(2, len(stream)):
+        if stream[j] != stream[j - 1]:
+            key = ((j - 2) % 2, stream[j], stream[j - 2] == stream[j])
+            found[key] = found.get(key, 0) + 1
+    return found
+
+
+def test_timing_words_show_every_edge_class_twice_before_the_stop():
+    # within its first 32 bits the timing run's stream shows each of the eight classes
+    # twice; from the lane's own start it shows four of them
+    found = edge_classes(link_tb.TIMING_SEED, 32)
+    assert len(found) == 8 and min(found.values()) >= 2
+    assert len(edge_classes(link_tb.PRBS_SEED, 32)) == 4
+    # bit j reaches a tap line about (j + 4) UI after the first data edge near 9.5 ns at
+    # tt, so the 32 bits land inside the window before the run stops
+    assert link_tb.TIMING_WINDOWS == ((10e-9, link_tb.TIMING_STOP),)
+    assert 9.5e-9 + 36 * link_tb.UI <= link_tb.TIMING_STOP
+    assert 16 * link_tb.TIMING_WORDS >= 32
+
+
+def test_only_the_lane_deck_relaxes_the_node_tolerance():
+    text = lane.deck(ENV, [0] * 15, 60e-9, CODES, driver_tb.slice_map(1, 12), EDGE, ARRIVAL)
+    assert kit.TRAN_OPTIONS + " vntol=1e-5" in text.splitlines()
+    assert "vntol" not in kit.TRAN_OPTIONS
+    for name, deck in model_decks().items():
+        assert "vntol" not in deck, name
