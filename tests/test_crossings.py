@@ -184,7 +184,10 @@ def test_cpu_over_the_bench_minutes_is_a_miss():
 
 # runs
 
-BURN = "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.3: pass\n"
+# a second of CPU, against which the two interpreters' start (0.15 s alone, 0.26 s beside
+# the sign-off's benches) stays small, so a job that missed the grandchild (near 0.1 s)
+# or counted it twice (over 2 s) falls outside the bounds
+BURN = "import time\nt = time.process_time()\nwhile time.process_time() - t < 1.0: pass\n"
 
 
 def test_a_job_counts_the_cpu_of_what_it_waited_for(tmp_path):
@@ -194,7 +197,7 @@ def test_a_job_counts_the_cpu_of_what_it_waited_for(tmp_path):
     run = crossings.Job("ss_cold", "cmp", "cmp", tmp_path / "run", [sys.executable, "-c", script])
     returncode, cpu, stdout, stderr = crossings.run_job(run)
     assert returncode == 0 and stdout == "x = 1\n"
-    assert 0.3 < cpu < 0.55
+    assert 1.0 < cpu < 1.6
 
 
 def test_a_command_bench_sees_the_crossing(tmp_path):
