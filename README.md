@@ -55,7 +55,7 @@ on the calibration model of its own corner and sample.
 | codes found (DCC, pull-up, pull-down) | 65, 28, 27 | 71, 51, 55 | 60, 9, 6 | |
 | d's change after the lane's own ck156 rising edge, window edge and measured worst | 2.5, 2.511 ns | 2.5, 2.510 ns | 0.3, 0.310 ns | |
 | even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 0.995 UI, 2.6 ps, 10.9 ps | 0.995 UI, 4.2 ps, 17.3 ps | 1.001 UI, 1.6 ps, 7.4 ps | |
-| lane CPU time, transient and model block runs | 435 s, 315 s | 374 s, 382 s | 660 s, 368 s | the plan's 600 s at tt |
+| lane CPU time, transient and model block runs | 478 s, 342 s | 425 s, 428 s | 699 s, 390 s | the plan's 600 s at tt |
 | lane transient: time points, rejected ones, Newton iterations | 5,464, 292, 26,773 | 5,218, 18, 22,696 | 6,443, 880, 40,315 | |
 | lane step cuts: count, share in the busiest 100 ps of the UI, its start and the pads' crossing after a clk edge | 407, 94%, 205 and 165 ps | 405, 94%, 325 and 0 ps | 437, 87%, 10 and 15 ps | |
 | output impedance after calibration, pull-up and pull-down | 49.34, 50.72 ohm | 49.40, 49.19 ohm | 50.47, 50.57 ohm | 45 to 55 ohm |
@@ -73,9 +73,11 @@ on the calibration model of its own corner and sample.
 | logic through OpenROAD: worst setup and hold slack, routing violations | 0.29, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
 
 Every figure comes from the sign-off run (`signoff run signoff/lane.toml`)
-of the clean-clone `.ci/run` of 39909f4 (empty HOME, 8 cores), which ran
+of the clean-clone `.ci/run` of 9f48b46 (empty HOME, 8 cores), which ran
 the lane, model, zcal, driver, dcc, logic and flow benches side by side and
-ended SIGNOFF PASS for both configurations. Transistor figures are the
+ended SIGNOFF PASS for both configurations. The clean-clone run of 39909f4,
+on the same netlists and benches, printed the same figures but for CPU
+times. Transistor figures are the
 transistor lane's and model figures the link model's, both from the lane
 bench at each corner. The driver rows come from the driver bench, which
 runs at the calibrated codes: the pad capacitance is Im(1/Z)/(2 pi f) of each
@@ -97,7 +99,7 @@ retimer 1.7, the clock buffers 1.1, the dividers 1.0 and dcc_adj with the
 duty detector's comparator 2.9. doc/plots/eye_tt.png (the far-end eye at
 tt), training_tt.png (the calibration codes on the model) and bathtub_tt.png
 (the model's bathtub) were drawn by `make lane` on d3dda65, whose netlists and
-benches are those of 39909f4, and which printed the same tt figures as the
+benches are those of 9f48b46, and which printed the same tt figures as the
 clean-clone run. The devices are noiseless in
 these transients, and 129 compared bits prove no low error rate. The BER
 figures are the model's estimate with 2 ps rms random jitter, 5 mV rms noise
@@ -129,7 +131,7 @@ points of 50% at every corner. At the found code the averagers' difference on
 transistors agrees with the model within 1.1 mV. The final run holds the
 averagers' sections at the model's levels until the clock path runs, the
 second ones 10 mV apart, so that the fit follows a known decay (R45). One dcc
-run took 171 to 226 s of CPU at a 5 ps step limit in the same clean-clone
+run took 211 to 248 s of CPU at a 5 ps step limit in the same clean-clone
 run, for a deck of 633 transistors.
 
 | Block | Kit transistors |
@@ -295,9 +297,9 @@ bench of signoff/lane.toml and `make flow` runs it alone.
 | detailed-routing violations | 0 |
 | standard cells without fill and taps (of them registers, timing repair buffers) | 1,352 (231, 289) |
 | design area, utilisation | 15,385 um², 53% |
-| flow steps' time with eight threads, as the sign-off's last bench | 5.6 minutes |
+| flow steps' time with eight threads, as the sign-off's last bench | 6.5 minutes |
 
-The figures come from the flow bench of the clean-clone `.ci/run` of 39909f4,
+The figures come from the flow bench of the clean-clone `.ci/run` of 9f48b46,
 and the cell counts from the same run's report_cell_usage. The run of c8f660d
 on two threads routed the same result in 9.0 minutes. The datasheet
 lists the interface timing that the bench prints. The
@@ -349,22 +351,25 @@ bathtub plots. The other targets run one block or a longer sweep:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. The clean-clone `.ci/run` of 39909f4 (8 cores, empty HOME, an
-otherwise idle machine) passed in 35.1 minutes (2,108 s), over the aim of
-30: set-up, the drawn final mux and its configuration 0.4 minutes, the lane
-configuration's sign-off benches 25.8 and its three faults 8.9, with the
-short tests (7.5 minutes beside the sign-off, 3.0 alone) inside that time.
-The run of c8f660d took 48.9 minutes (tests 3.4, benches 31.7, faults 13.5).
-The sign-off benches used about 10,400 CPU s, 21.7 minutes of the 8 cores
-if they were always busy: the 19 dcc runs 3,900 s, the three lane runs 3,100
-(transients 1,470, and the model's block runs, calibration and edge runs
-that the lane bench repeats, since benches share no results), the three
-model runs 1,700, the driver 600, zcal 310 and the flow about 800 on eight
-threads. The flow's rows come last, so it starts 20 minutes into the
-benches and runs alone for their last 4. The fault run gives the model bench two
-workers (8 cores over three faults), so its three corners take two
-model-bench runs of 4.5 minutes each. doc/design_review.rst (R45) holds the
-profile and what was and was not changed.
+above run. The clean-clone `.ci/run` of 9f48b46 (8 cores, empty HOME, an
+otherwise idle machine) passed in 39.3 minutes (2,359 s), over the aim of
+30: set-up, the drawn final mux and its configuration 0.3 minutes, the lane
+configuration's sign-off benches 29.1 and its three faults 9.9, with the
+short tests (8.2 minutes beside the sign-off, 3.0 alone) inside that time.
+The run of 39909f4, the same work on the same netlists, took 35.1 minutes
+(benches 25.8, faults 8.9): this machine gave 10 to 14% less CPU time to the
+same runs then. The run of c8f660d took 48.9 minutes (tests 3.4, benches
+31.7, faults 13.5). In the run of 9f48b46 the sign-off benches used about
+11,600 CPU s, 24.1 minutes of the 8 cores if they were always busy: the 19
+dcc runs 4,420 s, the three lane runs 3,440 (transients 1,600, and the
+model's block runs, calibration and edge runs that the lane bench repeats,
+since benches share no results), the three model runs 1,840, the driver 660,
+zcal 340 and the flow about 870 on eight threads. The flow's rows come last,
+so it starts 23 minutes into the benches and runs alone for their last 5.
+The fault run gives the model bench two workers (8 cores over three faults),
+so its three corners take two model-bench runs of about 5 minutes each.
+doc/design_review.rst (R45) holds the profile and what was and was not
+changed.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
@@ -415,7 +420,7 @@ each line's edge time after clk rising by slot parity, edge direction and
 history, which carries the duty error and tap skew of the clock path and tree.
 Its PRBS7 starts from the state 0x4F, from which each of the eight classes of
 edge shows at least twice on every tap line inside the window from 10 ns by
-23.5 ns at tt and ss and by 25.7 ns at ff (clean-clone run of 39909f4), so
+23.5 ns at tt and ss and by 25.7 ns at ff (clean-clone run of 9f48b46), so
 the run stops at 26 ns; from the lane's own start the last class showed twice
 only after 41 ns.
 An edge comes about 11 ps later at tt, 17 ps at ss, when the mux input that
