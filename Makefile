@@ -47,18 +47,19 @@ flow: setup
 # own verdict is the last line. Both always run, and either one failing fails the target
 test: setup layout
 	@status=0; \
-	{ s=0; signoff run signoff/final_mux.toml || s=1; signoff run $(CONFIG) || s=1; exit $$s; } \
-		> build/signoff.log 2>&1 & judged=$$!; \
-	$(PYTHON) -m pytest -q -m "not long" tests || status=1; \
+	{ $(JUDGE); } > build/signoff.log 2>&1 & judged=$$!; \
+	$(SHORT_TESTS) || status=1; \
 	echo; tail -n +1 -f --pid=$$judged build/signoff.log; \
 	wait $$judged || status=1; exit $$status
 
+SHORT_TESTS = $(PYTHON) -m pytest -q -m "not long" tests
 pytest: setup
-	$(PYTHON) -m pytest -q -m "not long" tests
+	$(SHORT_TESTS)
 
 # both configurations run even when the first fails
+JUDGE = s=0; signoff run signoff/final_mux.toml || s=1; signoff run $(CONFIG) || s=1; exit $$s
 signoff: setup layout
-	status=0; signoff run signoff/final_mux.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	$(JUDGE)
 
 # the dcc_adj walks (nine of about 35 CPU minutes) and the slice_sst sweep, each with its own
 # record, both run even when the first misses

@@ -302,6 +302,13 @@ def thread_cpu():
     return getattr(_used, "cpu", 0.0)
 
 
+def counted_run(deck_text, folder, name="deck"):
+    """run(), and the run's log with its CPU seconds; safe in a worker thread."""
+    before = thread_cpu()
+    log = run(deck_text, folder, name)
+    return log, thread_cpu() - before
+
+
 def run(deck_text, folder, name="deck"):
     """Run one deck in batch mode in its own folder, one thread; return the log text.
 

@@ -109,9 +109,7 @@ def deck(env, words, stop, codes, taps, edge, arrival):
 
 def transistor_lane(text, folder):
     """The lane deck's log and its CPU seconds."""
-    before = kit.thread_cpu()
-    log = kit.run(text, folder, "lane")
-    return log, kit.thread_cpu() - before
+    return kit.counted_run(text, folder, "lane")
 
 
 def first_data_ui(time, diff, start):
@@ -235,14 +233,12 @@ def main(argv=None):
     print(f"lane_rejected_points = {profile['rejected']:.0f}")
     print(f"lane_newton_iterations = {profile['iterations']:.0f}")
     # where the step cuts of the whole run fall in the UI, after the final mux clock's
-    # edges, beside where the pads cross
-    raw_time, _ = measure.read_wrdata(folder / "eye.txt", ["diff"])
-    cuts = measure.step_cuts(raw_time)
-    all_clock_time, all_clocks = measure.read_wrdata(folder / "clocks.txt", list(CLOCK_PINS))
-    clock_edges, _ = measure.crossing_edges(all_clock_time, all_clocks["clk"], vdd / 2)
+    # edges, beside where the pads cross; read_wrdata only checks that the data covers a
+    # window, so the waveforms read above are whole runs
+    cuts = measure.step_cuts(time_axis)
+    clock_edges, _ = measure.crossing_edges(clock_time, clock_waves["clk"], vdd / 2)
     cut_phase, cut_share = measure.busiest_phase(cuts, clock_edges, UI, PROFILE_WINDOW)
-    all_pad_time, all_pads = measure.read_wrdata(folder / "pads.txt", ["txp", "txn"])
-    pad_edges, _ = measure.crossing_edges(all_pad_time, all_pads["txp"] - all_pads["txn"], 0.0)
+    pad_edges, _ = measure.crossing_edges(pad_time, pad_waves["txp"] - pad_waves["txn"], 0.0)
     pad_phase, _ = measure.busiest_phase(pad_edges, clock_edges, UI, PROFILE_WINDOW)
     print(f"lane_step_cuts = {cuts.size}")
     print(f"lane_cut_phase_ps = {cut_phase * 1e12:.0f}")

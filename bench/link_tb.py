@@ -234,20 +234,12 @@ def step_response(time, far, line, vdd, tap="main", still=None):
     return Step(tap=tap, tau=tau, volts=volts, baseline=baseline, final=final)
 
 
-def counted_run(deck_text, folder, name):
-    """kit.run in a worker thread; returns the CPU seconds of the run."""
-    before = kit.thread_cpu()
-    kit.run(deck_text, folder, name)
-    return kit.thread_cpu() - before
-
-
 def steps(folder, model_lines, vdd, taps, zpu, zpd):
     """Step responses of each tap at the slice map and codes, each less the still run,
     the still run's drift in volts, and the CPU seconds of the runs."""
     folder = Path(folder)
-    before = kit.thread_cpu()
-    kit.run(step_deck(model_lines, vdd, None, taps, zpu, zpd), folder / "zero", "zero")
-    cpu = kit.thread_cpu() - before
+    _, cpu = kit.counted_run(step_deck(model_lines, vdd, None, taps, zpu, zpd), folder / "zero",
+                             "zero")
     initial = initial_conditions(folder / "zero" / "nodes.txt", vdd)
 
     # every line held at 0 from the same point and under the same options as the steps;
@@ -256,9 +248,9 @@ def steps(folder, model_lines, vdd, taps, zpu, zpd):
     runs |= {tap: (step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial), "step")
              for tap in TAPS}
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        jobs = {key: pool.submit(counted_run, text, folder / key, name)
+        jobs = {key: pool.submit(kit.counted_run, text, folder / key, name)
                 for key, (text, name) in runs.items()}
-        cpu += sum(job.result() for job in jobs.values())
+        cpu += sum(job.result()[1] for job in jobs.values())
     still_time, still_columns = measure.read_wrdata(folder / "still" / "still.txt",
                                                     ["far"] + list(STILL_NODES))
     still_far, drift = still_figures(still_time, still_columns, vdd)
@@ -365,11 +357,10 @@ def edge_offsets(time, clk, lines, vdd, windows=TIMING_WINDOWS, spread=EDGE_SPRE
 def timing(folder, model_lines, vdd, dcc, edge, arrival):
     """Edge offsets of the three tap lines at a DCC code, and the run's CPU seconds."""
     folder = Path(folder)
-    before = kit.thread_cpu()
-    kit.run(timing_deck(model_lines, vdd, dcc, edge, arrival), folder, "timing")
+    _, cpu = kit.counted_run(timing_deck(model_lines, vdd, dcc, edge, arrival), folder, "timing")
     time, columns = measure.read_wrdata(folder / "timing.txt", ["clk"] + list(TAPS))
     offsets = edge_offsets(time, columns["clk"], {tap: columns[tap] for tap in TAPS}, vdd)
-    return offsets, kit.thread_cpu() - before
+    return offsets, cpu
 
 
 def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
