@@ -159,7 +159,7 @@ The static outputs are zsel, zselb, zpub, zpd, dcc, sel, selb, drv_en and
 busy. rst_n may rise at any time, and the logic leaves reset on the second
 or third ck78 edge after it. Its figures are those of the synchronisers'
 second flops, whose release the flow times. The figures come from the flow
-bench of the clean-clone ``.ci/run`` of 9f48b46 (F).
+bench of the clean-clone ``.ci/run`` of 0e4765e (F).
 
 Registers
 ---------
@@ -282,7 +282,7 @@ Electrical characteristics
 
 Limits are the specification's (signoff/lane.limits.toml and
 signoff/final_mux.limits.toml). The figures come from the sign-off run of the
-clean-clone ``.ci/run`` of 9f48b46 (``signoff run signoff/lane.toml``),
+clean-clone ``.ci/run`` of 0e4765e (``signoff run signoff/lane.toml``),
 printed by the bench named under Run. bit_balance was printed by ``signoff sim
 signoff/final_mux.toml final_mux`` at each corner on the same final mux. A row with one figure is judged at
 tt only, because the specification sets energy there, mismatch samples run at
@@ -538,8 +538,8 @@ the RLGC equations, written by ``python3 bench/channel.py --plot``.
 .. image:: plots/eye_tt.png
 
 Far-end eye of the transistor lane at tt (T), drawn by ``make lane`` on
-d3dda65, whose netlists and benches are those of the clean-clone run of
-9f48b46 and whose tt figures equal that run's.
+d3dda65, whose netlists are those of the clean-clone run of
+0e4765e and whose tt figures equal that run's.
 
 .. image:: plots/bathtub_tt.png
 

@@ -18,8 +18,8 @@ flow bench and tree netlist, with a reset-skew run of the logic in Icarus and
 short OpenSTA sessions on its routed database. R32 to R35, R38 and R43 to
 R45 come from the same review, with lane runs of its own. R36 and R37 change
 the model's statistics and its start, and go with the model's next revision.
-R45 stays open: CI took 39.3 minutes in the final clean-clone run and 35.1
-in an earlier one of the same work, against its aim of 30.
+R45 stays open: CI took 35.9 minutes in the final clean-clone run, and 35.1
+and 39.3 in earlier ones of the same work, against its aim of 30.
 
 .. list-table::
    :header-rows: 1
@@ -100,10 +100,10 @@ in an earlier one of the same work, against its aim of 30.
      - moderate
      - Budget restated. The plain circuit fault goes on a short bench.
      - The lane bench prints the CPU time of its transient (lane_cpu_s) and
-       of the model's block runs: 478, 425 and 699 s and 342, 428 and 390 s
+       of the model's block runs: 462, 400 and 644 s and 351, 427 and 365 s
        at tt, ss and ff for 78.4 ns in the clean-clone ``.ci/run`` of
-       9f48b46. The sign-off benches of that run used about 11,600 CPU s,
-       193 CPU minutes, and its planted faults 9.9 minutes on 8 cores, the
+       0e4765e. The sign-off benches of that run used about 10,400 CPU s,
+       174 CPU minutes, and its planted faults 9.6 minutes on 8 cores, the
        circuit faults rerunning the zcal and model benches (README, R45).
    * - R7
      - A time-out to mid-scale turns a near miss at a range end into a large
@@ -176,7 +176,7 @@ in an earlier one of the same work, against its aim of 30.
      - Rail-end switches sized to their legs, xhigh_po in the long trim
        legs, a 1.15 pF pad budget.
      - Row return_loss of the driver bench in the clean-clone ``.ci/run`` of
-       9f48b46: 14.39, 13.51 and 15.30 dB at tt, ss and ff, the larger pad
+       0e4765e: 14.39, 13.51 and 15.30 dB at tt, ss and ff, the larger pad
        1.011, 1.131 and 0.912 pF (S). ``make driver`` at ss and ff on each
        corner's nearest codes (doc/runs/driver.txt, S): 13.43 and 15.23 dB.
        tests/test_driver.py holds at least 12 dB at tt in every CI run.
@@ -194,8 +194,8 @@ in an earlier one of the same work, against its aim of 30.
      - serious
      - Seven weighted slices a pad, with the weight on the kit device lines.
      - 1,901 transistors in the lane, 692 of them in the driver
-       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 478 s at tt
-       for 78.4 ns in the clean-clone ``.ci/run`` of 9f48b46, with its time
+       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 462 s at tt
+       for 78.4 ns in the clean-clone ``.ci/run`` of 0e4765e, with its time
        points, rejected points, Newton iterations and where its step cuts
        fall (README, R45).
    * - R15
@@ -214,10 +214,11 @@ in an earlier one of the same work, against its aim of 30.
      - CI holds the sign-off run and short tests. The sweeps are make
        targets (tree, clocks, driver, trims) with their output kept in
        doc/runs.
-     - The clean-clone ``.ci/run`` of 9f48b46 took 39.3 minutes on 8 cores,
-       over the aim of 30: 29.1 in the sign-off benches, 9.9 in the planted
-       faults, with the project's own tests (8.2 minutes) running beside the
-       sign-off; that of 39909f4, the same work, 35.1 (README, R45).
+     - The clean-clone ``.ci/run`` of 0e4765e took 35.9 minutes on 8 cores,
+       over the aim of 30: 26.0 in the sign-off benches, 9.6 in the planted
+       faults, with the project's own tests (8.3 minutes) running beside the
+       sign-off; those of 39909f4 and 9f48b46, the same work, 35.1 and 39.3
+       (README, R45).
    * - R17
      - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
        seed, and the cell list and corners are written more than once.
@@ -249,7 +250,7 @@ in an earlier one of the same work, against its aim of 30.
      - serious
      - Budgets restated from the measured rate, with the transistor count
        of each block in the README.
-     - lane_cpu_s (478 s at tt in the clean-clone ``.ci/run`` of 9f48b46)
+     - lane_cpu_s (462 s at tt in the clean-clone ``.ci/run`` of 0e4765e)
        and the CI time, both in the README.
    * - R21
      - A 1.3 pF pad budget leaves no return-loss margin at ss with cap high.
@@ -298,7 +299,7 @@ in an earlier one of the same work, against its aim of 30.
        (levels found from the netlists). Fault
        tests/faults/driver_select_order.patch caught on model_eye_width by
        the model bench at every corner in ``signoff run``: on the patched
-       copy the model bench of the clean-clone ``.ci/run`` of 9f48b46 read
+       copy the model bench of the clean-clone ``.ci/run`` of 0e4765e read
        a closed eye at tt, ss and ff (R38). The agreement rows hold model
        and lane within 4.3% at every corner in the same run (README, lane
        benches on the extracted final mux).
@@ -313,7 +314,7 @@ in an earlier one of the same work, against its aim of 30.
        comparator strobed by the real ck78. The lane prints the duty at
        the final mux clock pins.
      - Rows duty, duty_mismatch and duty_lane in the clean-clone
-       ``.ci/run`` of 9f48b46 (schematic with the extracted final mux): the
+       ``.ci/run`` of 0e4765e (schematic with the extracted final mux): the
        pin further from 50% at the found code 49.49 to 50.39% over the nine
        corner runs, and in the lane clk and clkb 49.43 to 50.22% at every
        corner (T). ``make clocks`` at code 68 on the real loads reads clk
@@ -341,7 +342,7 @@ in an earlier one of the same work, against its aim of 30.
      - The driver bench reads it at the lane's preset (Npre 1, Npost 12)
        in both steady data states and reports the worse.
      - Row return_loss of the driver bench in the clean-clone ``.ci/run`` of
-       9f48b46: 14.39, 13.51 and 15.30 dB at tt, ss and ff, the same in
+       0e4765e: 14.39, 13.51 and 15.30 dB at tt, ss and ff, the same in
        either steady bit (S).
    * - R27
      - The statistical eye cut random jitter at five sigma while its width
@@ -397,11 +398,11 @@ in an earlier one of the same work, against its aim of 30.
        skew. The single-ended P/N skew stays a listed miss with its three
        attempts (signoff/pending, driver_pn_skew). No keeper is left, so
        none runs at sf or fs.
-     - Clean-clone ``.ci/run`` of 9f48b46, driver bench at tt, ss and ff (S):
+     - Clean-clone ``.ci/run`` of 0e4765e, driver bench at tt, ss and ff (S):
        differential pad edges 64.0 and 64.5, 79.2 and 79.6, 51.7 and 49.1 ps;
        crossing skew at the pads 0.0, 6.5 and -4.4 ps; common mode 231.5, 58.5
        and 228.3 mV peak to peak; P/N skew -39.0, -10.6 and 32.6 ps (listed
-       miss); de-emphasis operating points 44, 42 and 124 CPU s. The lane (T):
+       miss); de-emphasis operating points 46, 40 and 114 CPU s. The lane (T):
        eye width 0.845, 0.814 and 0.818 UI against 0.840, 0.818 and 0.839 UI
        with the keepers, energy 19.15 pJ/bit at tt against 21.86, common mode
        at the lane's pads 168.9, 66.8 and 191.6 mV. The driver bench at tt on
@@ -420,7 +421,7 @@ in an earlier one of the same work, against its aim of 30.
        keep their poly types, so no carry of the trim crosses two types.
        The driver bench prints each pad's capacitance at 1.25 GHz, Im(1/Z)
        with an ac current between the pads, in both steady data states.
-     - Clean-clone ``.ci/run`` of 9f48b46, driver bench (S): the larger pad
+     - Clean-clone ``.ci/run`` of 0e4765e, driver bench (S): the larger pad
        1.011, 1.131 and 0.912 pF at tt, ss and ff, return loss 14.39, 13.51
        and 15.30 dB. On the release candidate's netlist the same bench read
        1.223 pF and 12.84 dB at ss (``signoff sim``). ``make driver`` at ss on
@@ -456,7 +457,7 @@ in an earlier one of the same work, against its aim of 30.
        pads and the tap lines) leaves the rails by more than 50 mV, and the
        model and lane benches print its drift over the step runs' span
        (start_drift_mv).
-     - Model bench of the clean-clone ``.ci/run`` of 9f48b46 (M): the still
+     - Model bench of the clean-clone ``.ci/run`` of 0e4765e (M): the still
        run's drift over the step runs' span is -0.21, 0.00 and 0.01 mV at tt,
        ss and ff on these netlists, where the review read 13 mV at ff with the
        gate keepers in, and the steps moved by at most 0.2 mV (main 1170.1,
@@ -473,7 +474,7 @@ in an earlier one of the same work, against its aim of 30.
      - The fault edits the select map of bench/gen_driver.py (every slice's
        select lines in the order post, main, pre), and its build writes
        spice/driver.spice again on the patched copy.
-     - Clean-clone ``.ci/run`` of 9f48b46, faults check: the fault's build
+     - Clean-clone ``.ci/run`` of 0e4765e, faults check: the fault's build
        regenerated the driver on the patched copy, and the model bench read a
        closed eye at tt, ss and ff (width 0.000 UI, height -29.3, -39.8 and
        -28.5 mV, pre step -525.5 mV at tt), so model_eye_width failed at every
@@ -486,7 +487,7 @@ in an earlier one of the same work, against its aim of 30.
      - The dcc bench prints duty_pct as whichever of clk and clkb lies
        further from 50%, with both beside it. The datasheet states the
        codes that stop clk.
-     - Dcc bench of the clean-clone ``.ci/run`` of 9f48b46 (T): duty 49.49 to
+     - Dcc bench of the clean-clone ``.ci/run`` of 0e4765e (T): duty 49.49 to
        50.39% over the nine corner runs, clkb the further from 50% in four of
        them, and 49.63 to 50.32% over the mismatch samples. tests/test_dcc.py
        and tests/test_measure.py pick the clock further from 50% in both
@@ -514,9 +515,9 @@ in an earlier one of the same work, against its aim of 30.
        R30, R32 to R35, R38, R39 to R42 and R44: the pad edges, tap arrival
        spread and branch linearity now read as in doc/runs/driver.txt and
        trims-sst.txt, and the CPU and CI times as in the README.
-     - The clean-clone ``.ci/run`` of 9f48b46 (SIGNOFF PASS for both
+     - The clean-clone ``.ci/run`` of 0e4765e (SIGNOFF PASS for both
        configurations) gives every sign-off figure in README, datasheet and
-       this review; that of 39909f4, on the same netlists and benches,
+       this review; those of 39909f4 and 9f48b46, on the same netlists,
        printed the same figures but for CPU times. ``make crossings CROSSING_JOBS=6`` on the same netlists
        (doc/runs/crossings.txt) ran every block, the clock path included, at
        the four crossings with no misses or crashes. ``make lane`` on
@@ -558,20 +559,20 @@ in an earlier one of the same work, against its aim of 30.
        ss model eye widened 0.027 UI) and the dcc decks' 5 ps step limit (at 10 ps,
        clk and clkb at the found code stood 0.52 points apart at tt against
        0.02).
-     - Clean-clone ``.ci/run`` of 9f48b46 (8 cores, empty HOME, idle
-       machine): 39.3 minutes, over the aim of 30; sign-off benches 29.1
-       minutes, faults 9.9, the short tests beside them. The same work took
-       35.1 minutes in the run of 39909f4 (benches 25.8, faults 8.9), when
-       every run took 10 to 14% less CPU; c8f660d took 48.9 (benches 31.7,
-       faults 13.5). In the run of 9f48b46 the benches used about 11,600 CPU
-       s (dcc 4,420, lane 3,440, model 1,840, driver 660, zcal 340, flow
-       about 870), 24.1 minutes of 8 busy cores, and the flow, whose rows
-       come last, ran alone for the last 5 minutes. Lane transients 478, 425
-       and 699 CPU s with 292, 18 and 880 rejected points (558, 485 and 796
-       s and 334, 67 and 923 points in the run of c8f660d), 87 to 94% of
-       the step cuts in the busiest 100 ps of the UI; model block runs 342,
-       428 and 390 CPU s (400, 482 and 481); the model fault's three
-       model-bench runs 281 to 311 s each, two at a time. The
+     - Clean-clone ``.ci/run`` of 0e4765e (8 cores, empty HOME, idle
+       machine): 35.9 minutes, over the aim of 30; sign-off benches 26.0
+       minutes, faults 9.6, the short tests beside them. The same work took
+       35.1 minutes in the run of 39909f4 and 39.3 in that of 9f48b46, in
+       which every run took 10 to 14% more CPU; c8f660d took 48.9 (benches
+       31.7, faults 13.5). In the run of 0e4765e the benches used about
+       10,400 CPU s (dcc 3,580, lane 3,290, model 1,790, driver 630, zcal
+       330, flow about 810), 21.7 minutes of 8 busy cores, and the flow,
+       whose rows come last, ran alone for the last 4 minutes. Lane
+       transients 462, 400 and 644 CPU s with 292, 18 and 880 rejected
+       points (558, 485 and 796 s and 334, 67 and 923 points in the run of
+       c8f660d), 87 to 94% of the step cuts in the busiest 100 ps of the UI;
+       model block runs 351, 427 and 365 CPU s (400, 482 and 481); the model
+       fault's three model-bench runs 253 to 315 s each, two at a time. The
        model figures moved with the timing run's words by at most 1.4 mV and
        0.009 UI (width at ss 0.780 against 0.789), the agreement rows stay
        within 4.3%. The dcc bench's final runs agree with the model within
@@ -605,7 +606,7 @@ in an earlier one of the same work, against its aim of 30.
        20 ps. The launch stays on the rising edge. The 25% sampling rule of
        the data path binds the tree's own stage boundaries, which a slower
        clock launches; d's margin is judged against the latch instead.
-     - Clean-clone ``.ci/run`` of 9f48b46: worst setup slack 0.29 ns at slow
+     - Clean-clone ``.ci/run`` of 0e4765e: worst setup slack 0.29 ns at slow
        on d[14] against the closing edge, d's latest arrival 2.01 ns at slow
        and earliest 0.53 ns at fast (F); the lane at tt, ss and ff with 0
        errors of 129 bits and d measured 2.511, 2.510 and 0.310 ns after its
@@ -632,7 +633,7 @@ in an earlier one of the same work, against its aim of 30.
        edge in the testbench). tests/test_logic.py runs the held cases on the
        RTL with the seen-busy condition undone (the R40 case, done 0 time-out
        0) and with the watchdog undone (the sequence never completes), and
-       both fail. Clean-clone ``.ci/run`` of 9f48b46: 23 cases, 0 failed
+       both fail. Clean-clone ``.ci/run`` of 0e4765e: 23 cases, 0 failed
        checks, 0 unknown outputs after reset (R).
    * - R41
      - Inputs counted from the block's mean ck78 arrival and outputs from the
@@ -643,7 +644,7 @@ in an earlier one of the same work, against its aim of 30.
        bench prints the setup and hold of word, bus and rst_n, the change
        window of bus_rdata and the static outputs and the ck78 insertion
        delay at the slow and fast corners, and the datasheet publishes them.
-     - Clean-clone ``.ci/run`` of 9f48b46: worst hold slack 0.09 ns (fast,
+     - Clean-clone ``.ci/run`` of 0e4765e: worst hold slack 0.09 ns (fast,
        bus_wdata[11] into TIMING), and the interface figures in the
        datasheet's interface timing (F).
    * - R42
@@ -660,4 +661,4 @@ in an earlier one of the same work, against its aim of 30.
      - tests/test_flow.py (known-answer reports, missing and garbled items,
        an unconstrained endpoint, and the hook run in OpenROAD on a small
        generated design); the flow bench of the clean-clone ``.ci/run`` of
-       9f48b46, in an emptied folder, with 0 unconstrained endpoints (F).
+       0e4765e, in an emptied folder, with 0 unconstrained endpoints (F).

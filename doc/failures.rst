@@ -337,8 +337,8 @@ Lane profile
    ============================ ========== ========== ===========
 
    The first cut took 498 and 267 CPU s for its 12 ns. The present lane took
-   478 CPU s for 78.4 ns at tt in the clean-clone run of 9f48b46, 6.1 s a
-   simulated ns against 41.5 and 22.3. At ff it took 699 s, with 40,315
+   462 CPU s for 78.4 ns at tt in the clean-clone run of 0e4765e, 5.9 s a
+   simulated ns against 41.5 and 22.3. At ff it took 644 s, with 40,315
    iterations and 880 rejected points against 26,773 and 292 at tt. Its deck
    carries a node tolerance of 10 uV; without it the run of c8f660d took 558
    and 796 s (design review, R45).
@@ -458,13 +458,13 @@ Trim steps over mismatch and at the crossings
    below weight 8), the legs of weight 8 and up sit 4.4% under binary so
    that each carry steps about 0.65 of a step at tt, and the weight-32 and
    weight-4 poly are wider against mismatch. The largest step is now 1.12%
-   over the five mismatch samples of the clean-clone run of 9f48b46 and
+   over the five mismatch samples of the clean-clone run of 0e4765e and
    1.14% at the four crossings (doc/runs/crossings.txt), both on the
    schematic. The added poly cost about 75 fF a pad and 0.3 to 0.6 dB of
    return loss (the driver bench's impedance part at the nearest codes on a
    copy read 14.42 to 13.84 dB at tt; the sign-off run then read 13.72 dB at
    tt and 12.84 dB at ss at the calibrated codes, and 14.39 and 13.51 dB in
-   the run of 9f48b46, after the main legs were narrowed), and about 2.5
+   the run of 0e4765e, after the main legs were narrowed), and about 2.5
    codes of range.
 
 Duty-cycle loop

@@ -55,7 +55,7 @@ on the calibration model of its own corner and sample.
 | codes found (DCC, pull-up, pull-down) | 65, 28, 27 | 71, 51, 55 | 60, 9, 6 | |
 | d's change after the lane's own ck156 rising edge, window edge and measured worst | 2.5, 2.511 ns | 2.5, 2.510 ns | 0.3, 0.310 ns | |
 | even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 0.995 UI, 2.6 ps, 10.9 ps | 0.995 UI, 4.2 ps, 17.3 ps | 1.001 UI, 1.6 ps, 7.4 ps | |
-| lane CPU time, transient and model block runs | 478 s, 342 s | 425 s, 428 s | 699 s, 390 s | the plan's 600 s at tt |
+| lane CPU time, transient and model block runs | 462 s, 351 s | 400 s, 427 s | 644 s, 365 s | the plan's 600 s at tt |
 | lane transient: time points, rejected ones, Newton iterations | 5,464, 292, 26,773 | 5,218, 18, 22,696 | 6,443, 880, 40,315 | |
 | lane step cuts: count, share in the busiest 100 ps of the UI, its start and the pads' crossing after a clk edge | 407, 94%, 205 and 165 ps | 405, 94%, 325 and 0 ps | 437, 87%, 10 and 15 ps | |
 | output impedance after calibration, pull-up and pull-down | 49.34, 50.72 ohm | 49.40, 49.19 ohm | 50.47, 50.57 ohm | 45 to 55 ohm |
@@ -73,10 +73,10 @@ on the calibration model of its own corner and sample.
 | logic through OpenROAD: worst setup and hold slack, routing violations | 0.29, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
 
 Every figure comes from the sign-off run (`signoff run signoff/lane.toml`)
-of the clean-clone `.ci/run` of 9f48b46 (empty HOME, 8 cores), which ran
+of the clean-clone `.ci/run` of 0e4765e (empty HOME, 8 cores), which ran
 the lane, model, zcal, driver, dcc, logic and flow benches side by side and
-ended SIGNOFF PASS for both configurations. The clean-clone run of 39909f4,
-on the same netlists and benches, printed the same figures but for CPU
+ended SIGNOFF PASS for both configurations. The clean-clone runs of 39909f4
+and 9f48b46, on the same netlists, printed the same figures but for CPU
 times. Transistor figures are the
 transistor lane's and model figures the link model's, both from the lane
 bench at each corner. The driver rows come from the driver bench, which
@@ -98,8 +98,8 @@ the driver with its selects and predrivers draws 41.2 mW, the tree and
 retimer 1.7, the clock buffers 1.1, the dividers 1.0 and dcc_adj with the
 duty detector's comparator 2.9. doc/plots/eye_tt.png (the far-end eye at
 tt), training_tt.png (the calibration codes on the model) and bathtub_tt.png
-(the model's bathtub) were drawn by `make lane` on d3dda65, whose netlists and
-benches are those of 9f48b46, and which printed the same tt figures as the
+(the model's bathtub) were drawn by `make lane` on d3dda65, whose netlists are
+those of 0e4765e, and which printed the same tt figures as the
 clean-clone run. The devices are noiseless in
 these transients, and 129 compared bits prove no low error rate. The BER
 figures are the model's estimate with 2 ps rms random jitter, 5 mV rms noise
@@ -131,7 +131,7 @@ points of 50% at every corner. At the found code the averagers' difference on
 transistors agrees with the model within 1.1 mV. The final run holds the
 averagers' sections at the model's levels until the clock path runs, the
 second ones 10 mV apart, so that the fit follows a known decay (R45). One dcc
-run took 211 to 248 s of CPU at a 5 ps step limit in the same clean-clone
+run took 173 to 208 s of CPU at a 5 ps step limit in the same clean-clone
 run, for a deck of 633 transistors.
 
 | Block | Kit transistors |
@@ -165,28 +165,29 @@ Files in doc/runs hold the last output of each make target named.
 | clocks | ckr rising to clk rising, code 68 | 832 ps | | | `make clocks` |
 | clocks | duty at clk and clkb, code 68, 50% clock, the lane's loads | 50.68, 49.41% | | | `make clocks` |
 | tree16, ffe | errors over 180 PRBS7 bits, d at 2.5 ns (tt, ss) or 0.3 ns (ff) after ck156 | 0 | 0 | 0 | `make tree`, bench/tree_tb.py ss and ff (doc/runs) |
-| tree16, ffe | smallest sampling margin at the tree's own boundaries, share of a bit | 0.354 | 0.367 | 0.261 | `make tree`, bench/tree_tb.py |
+| tree16, ffe | smallest sampling margin at the tree's own boundaries, share of a bit | 0.354 | 0.368 | 0.261 | `make tree`, bench/tree_tb.py |
 | tree16, ffe | d's margin to the 16:8 latches' closing edge, share of a word | 0.122 | 0.126 | 0.463 | `make tree`, bench/tree_tb.py |
 | tree16, ffe | smallest latch-over-select margin | 49.8 ps | 73.5 ps | 32.1 ps | `make tree`, bench/tree_tb.py |
 | tree16 | 16:8 latch at ss: ck_rx delay, setup, latest d it takes after ck156 rises | | 147.8 ps, 96.4 ps, 2.96 ns | | `make tree` (capture test) |
-| driver | pad impedance at the output levels, pull-up and pull-down, nearest codes | | 49.9, 49.6 ohm | 50.2, 49.6 ohm | `make driver` (ss, ff) |
-| driver | differential return loss, worst to 1.25 GHz, nearest codes | | 12.9 dB | 14.9 dB | `make driver` (ss, ff) |
-| driver | pad edges into 100 ohm, 20 to 80%, rise and fall | 67.8, 68.1 ps | 83.4, 83.8 ps | 49.9, 49.2 ps | `make driver` |
-| driver | tap arrival spread at the main switch gates | 0.8 ps | 1.0 ps | 1.2 ps | `make driver` |
-| driver | P/N skew, worst edge (mean at ss and ff) | -3.1 ps | -4.9, -0.9 ps | 4.3, 0.1 ps | `make driver` |
-| driver | power on PRBS7 at the lane's preset (Npre 1, Npost 12) | 51.9 mW | 48.0 mW | 56.1 mW | `make driver` |
+| driver | pad impedance at the output levels, pull-up and pull-down, nearest codes | | 49.7, 49.5 ohm | 50.0, 49.8 ohm | `make driver` (ss, ff) |
+| driver | differential return loss, worst to 1.25 GHz, nearest codes | | 13.4 dB | 15.2 dB | `make driver` (ss, ff) |
+| driver | pad edges into 100 ohm, 20 to 80%, rise and fall | 64.1, 64.6 ps | 79.0, 79.5 ps | 51.7, 48.5 ps | `make driver` |
+| driver | tap arrival spread at the main switch gates | 1.30 ps | 3.61 ps | 4.58 ps | `make driver` |
+| driver | P/N skew, worst edge (mean at ss and ff) | -39.5 ps | -10.6, -4.2 ps | 34.4, 3.8 ps | `make driver` |
+| driver | power on PRBS7 at the lane's preset (Npre 1, Npost 12) | 43.5 mW | 40.4 mW | 46.8 mW | `make driver` |
 
-The driver bench's transient runs the lane's preset, and its P/N skew
-meets the bench's 5 ps at every corner, with 0.13 ps to spare at ss. The
+The driver bench's transient runs the lane's preset. Its P/N skew misses
+the bench's 5 ps at every corner and stands in signoff/pending
+(driver_pn_skew); it is common mode, and the differential crossing's skew at
+the pads is in the Results table. The
 tt impedance and return loss at the calibrated codes are the sign-off
 run's rows in the Results table. The tree, clock and trim
 benches run the lane's own clock_ffe level (and the tree bench tree16) from a
 50 ohm bench clock, with the driver's tap buffers as the tap lines' load, so
 the retimer and final muxes see the clk phase and loads of the lane. The
-dcc_adj step at ss with a 50% clock, 0.478% into code 1, misses the plan's
-0.45% on these loads (0.434% on the earlier reduced deck) and stands in
-signoff/pending. The search at ss runs only from code 64 to 76, where the
-steps are smaller.
+dcc_adj step at ss with a 50% clock is at most 0.447% (into code 125), within
+the plan's 0.45%, since each delay node carries a fixed load unit
+(doc/failures.rst, Duty-cycle loop).
 
 ## Drawn final mux
 
@@ -297,9 +298,9 @@ bench of signoff/lane.toml and `make flow` runs it alone.
 | detailed-routing violations | 0 |
 | standard cells without fill and taps (of them registers, timing repair buffers) | 1,352 (231, 289) |
 | design area, utilisation | 15,385 um², 53% |
-| flow steps' time with eight threads, as the sign-off's last bench | 6.5 minutes |
+| flow steps' time with eight threads, as the sign-off's last bench | 5.6 minutes |
 
-The figures come from the flow bench of the clean-clone `.ci/run` of 9f48b46,
+The figures come from the flow bench of the clean-clone `.ci/run` of 0e4765e,
 and the cell counts from the same run's report_cell_usage. The run of c8f660d
 on two threads routed the same result in 9.0 minutes. The datasheet
 lists the interface timing that the bench prints. The
@@ -351,25 +352,24 @@ bathtub plots. The other targets run one block or a longer sweep:
 
 Each installs the Python packages it needs first. The long block benches are
 pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. The clean-clone `.ci/run` of 9f48b46 (8 cores, empty HOME, an
-otherwise idle machine) passed in 39.3 minutes (2,359 s), over the aim of
-30: set-up, the drawn final mux and its configuration 0.3 minutes, the lane
-configuration's sign-off benches 29.1 and its three faults 9.9, with the
-short tests (8.2 minutes beside the sign-off, 3.0 alone) inside that time.
-The run of 39909f4, the same work on the same netlists, took 35.1 minutes
-(benches 25.8, faults 8.9): this machine gave 10 to 14% less CPU time to the
-same runs then. The run of c8f660d took 48.9 minutes (tests 3.4, benches
-31.7, faults 13.5). In the run of 9f48b46 the sign-off benches used about
-11,600 CPU s, 24.1 minutes of the 8 cores if they were always busy: the 19
-dcc runs 4,420 s, the three lane runs 3,440 (transients 1,600, and the
-model's block runs, calibration and edge runs that the lane bench repeats,
-since benches share no results), the three model runs 1,840, the driver 660,
-zcal 340 and the flow about 870 on eight threads. The flow's rows come last,
-so it starts 23 minutes into the benches and runs alone for their last 5.
-The fault run gives the model bench two workers (8 cores over three faults),
-so its three corners take two model-bench runs of about 5 minutes each.
-doc/design_review.rst (R45) holds the profile and what was and was not
-changed.
+above run. The clean-clone `.ci/run` of 0e4765e (8 cores, empty HOME, an
+otherwise idle machine) passed in 35.9 minutes (2,154 s), over the aim of
+30: set-up, the drawn final mux and its configuration 0.4 minutes, the lane
+configuration's sign-off benches 26.0 and its three faults 9.6, with the
+short tests (8.3 minutes beside the sign-off, 3.0 alone) inside that time.
+The same work took 35.1 minutes in the run of 39909f4 and 39.3 in that of
+9f48b46, in which every run took 10 to 14% more CPU; the run of c8f660d took
+48.9 minutes (tests 3.4, benches 31.7, faults 13.5). In the run of 0e4765e
+the sign-off benches used about 10,400 CPU s, 21.7 minutes of the 8 cores if
+they were always busy: the 19 dcc runs 3,580 s, the three lane runs 3,290
+(transients 1,510, and the model's block runs, calibration and edge runs that
+the lane bench repeats, since benches share no results), the three model runs
+1,790, the driver 630, zcal 330 and the flow about 810 on eight threads. The
+flow's rows come last, so it starts 20 minutes into the benches and runs
+alone for their last 4. The fault run gives the model bench two workers (8
+cores over three faults), so its three corners take two model-bench runs of
+4 to 5 minutes each. doc/design_review.rst (R45) holds the profile and what
+was and was not changed.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
@@ -420,7 +420,7 @@ each line's edge time after clk rising by slot parity, edge direction and
 history, which carries the duty error and tap skew of the clock path and tree.
 Its PRBS7 starts from the state 0x4F, from which each of the eight classes of
 edge shows at least twice on every tap line inside the window from 10 ns by
-23.5 ns at tt and ss and by 25.7 ns at ff (clean-clone run of 9f48b46), so
+23.5 ns at tt and ss and by 25.7 ns at ff (clean-clone run of 0e4765e), so
 the run stops at 26 ns; from the lane's own start the last class showed twice
 only after 41 ns.
 An edge comes about 11 ps later at tt, 17 ps at ss, when the mux input that
