@@ -15,7 +15,8 @@ PERIOD = 800e-12
 EDGE = 60e-12
 CODE_EDGE = 50e-12
 BITS = 7
-TT_CODE = 68
+# the DCC code that the lane bench found at tt in the clean-clone sign-off run of 0e4765e
+TT_CODE = 65
 DIVIDED = ["ck625", "ck312", "ck156", "ck78"]
 # the lane's bench clock rises from the operating point
 CLOCK_START = 0.0

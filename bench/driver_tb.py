@@ -2,7 +2,7 @@
 """Driver at one corner: pad impedance, return loss, de-emphasis, PRBS transient into 100 ohm.
 
 python3 bench/driver_tb.py [tt|ss|ff] [--npre N] [--npost N] [--impedance-only] [--deemphasis-only]
-python3 bench/driver_tb.py --signoff      (as the signoff command bench)
+python3 bench/driver_tb.py --signoff [--threads N]      (as the signoff command bench)
 """
 
 import argparse
@@ -12,6 +12,7 @@ import os
 import resource
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -555,7 +556,10 @@ def transient_deck(corner, npre, npost, stop, env=None):
     probes = ["v(txp)", "v(txn)", "i(vdrv)", "v(pre)", "v(main)", "v(post)"]
     probes += [f"v(xdrv.{tap}_{p})" for tap in TAPS for p in "tc"]
     probes += [f"v(xdrv.gm{side}{s})" for side in "pn" for s in range(len(taps))]
-    lines += ["", kit.TRAN_OPTIONS,
+    # plain Newton under KLU and bypass put txp at -1.0 V with an ampere from vdrv at tt on
+    # a trial sizing of the tap splitter. Gmin stepping from the start found the true point,
+    # as in the operating point decks, and analyze checks the first point against the rails
+    lines += ["", kit.TRAN_OPTIONS, ".options noopiter",
               ".control", "set num_threads=1",
               "save " + " ".join(probes),
               f"tran 2p {stop} 0 20p",
@@ -693,10 +697,21 @@ def transient(corner, npre, npost, folder=None, env=None):
     stop = START + total * UI + 0.4e-9
     text = transient_deck(corner, npre, npost, stop, env)[0]
     folder = folder or BUILD / f"tran_{corner}"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    kit.run(text, folder, "tran")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    cpu = kit.counted_run(text, folder, "tran")[1]
     return analyze(folder, corner, npre, npost, cpu, env)
+
+
+def check_start(waves, vdd, margin=RAIL_MARGIN):
+    """Refuse a transient whose first point has a saved node beyond the rails, as a false
+    operating point leaves it."""
+    start = {name: float(values[0]) for name, values in waves.items() if name.startswith("v(")}
+    if not start:
+        raise RuntimeError("the transient saved no node voltage")
+    outside = {name: v for name, v in start.items() if not -margin <= v <= vdd + margin}
+    if outside:
+        name, value = max(outside.items(), key=lambda item: abs(item[1] - vdd / 2))
+        raise RuntimeError(f"the transient starts with {len(outside)} nodes beyond the rails, "
+                           f"{name} at {value:.4g} V, no true operating point")
 
 
 def analyze(folder, corner, npre, npost, cpu=None, env=None):
@@ -705,6 +720,7 @@ def analyze(folder, corner, npre, npost, cpu=None, env=None):
     _, probes, data = transient_deck(corner, npre, npost, 0, env)
     time, waves = measure.read_wrdata(Path(folder) / "wave.txt", probes)
     vdd = models(corner, env)[1]
+    check_start(waves, vdd)
     vdiff = waves["v(txp)"] - waves["v(txn)"]
     bit_rate = 1 / UI
     result = dict(cpu=cpu)
@@ -759,7 +775,7 @@ def nearest_codes(corner=None, env=None, folder=None):
             trim_sst.trim_figures(by_branch["pd"])["code"])
 
 
-def signoff_bench():
+def signoff_bench(threads=3):
     env = os.environ
     missing = [n for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not env.get(n)]
     if missing:
@@ -774,13 +790,22 @@ def signoff_bench():
     if taps != lane_map():
         raise RuntimeError(f"the logic's preset {gen_driver.LANE_PRESET} selects {taps}, "
                            f"the slice map gives {lane_map()}")
-    states = return_loss(None, taps, env, folder / "rl")
-    _, worst = worst_return_loss(states)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    entries = deemphasis(None, maps, env, folder / "deemph")
-    deemphasis_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     npre, npost = PRESETS[gen_driver.LANE_PRESET]
-    edges = transient(None, npre, npost, folder / "tran", env)
+
+    # return loss, de-emphasis and the transient share only the codes, so they run side
+    # by side, and a fault run of this bench takes the longest of them rather than their sum
+    def counted_deemphasis():
+        before = kit.thread_cpu()
+        return deemphasis(None, maps, env, folder / "deemph"), kit.thread_cpu() - before
+
+    with ThreadPoolExecutor(max_workers=threads) as pool:
+        states_job = pool.submit(return_loss, None, taps, env, folder / "rl")
+        deemphasis_job = pool.submit(counted_deemphasis)
+        edges_job = pool.submit(transient, None, npre, npost, folder / "tran", env)
+        states = states_job.result()
+        entries, deemphasis_cpu = deemphasis_job.result()
+        edges = edges_job.result()
+    _, worst = worst_return_loss(states)
 
     print(f"zpu_code = {codes['zpu']}")
     print(f"zpd_code = {codes['zpd']}")
@@ -835,9 +860,11 @@ def main():
     parser.add_argument("--impedance-only", action="store_true")
     parser.add_argument("--deemphasis-only", action="store_true")
     parser.add_argument("--signoff", action="store_true", help="run as the signoff command bench")
+    parser.add_argument("--threads", type=int, default=3, choices=(1, 2, 3),
+                        help="ngspice runs at once in the signoff bench")
     args = parser.parse_args()
     if args.signoff:
-        return signoff_bench()
+        return signoff_bench(args.threads)
     corner = args.corner
     nearest = nearest_codes(corner) if args.zpu is None or args.zpd is None else (None, None)
     set_codes(nearest[0] if args.zpu is None else args.zpu, nearest[1] if args.zpd is None else args.zpd)

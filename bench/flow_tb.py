@@ -17,6 +17,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from bench.child import exit_cause  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 STAGE_FOLDER = Path("sky130hd") / "tx_logic" / "base"
 CORNERS = ("slow", "fast")
@@ -322,7 +325,7 @@ def run_flow(work, threads):
     if status != 0:
         tail = log_path.read_text(errors="replace").splitlines()[-LOG_LINES_SHOWN:]
         sys.stderr.write("\n".join(tail) + "\n")
-        raise SystemExit(f"flow: make exited {status}, log in {log_path}")
+        raise SystemExit(f"flow: {exit_cause('make', status)}, log in {log_path}")
 
 
 def main():

@@ -1,11 +1,14 @@
 """Corner headers and ngspice runs for the project's own benches."""
 
+import contextlib
 import os
 import re
 import subprocess
 import threading
 import tomllib
 from pathlib import Path
+
+from bench.child import exit_cause
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "lane.toml"
@@ -115,13 +118,17 @@ def level_includes(*levels):
 CORNERS = load_corners()
 
 # crossings inside the specification's ranges (1.71 to 1.89 V, -40 to 105 C) that the
-# locked corners do not reach: slow and cold, fast and hot at low supply, and the
-# passives moving against the transistors
+# locked corners do not reach: slow and cold, fast and hot at either supply, the
+# passives moving against the transistors, and the kit's skewed processes, where a
+# ratioed stage (a keeper against its driver, a latch's write) sees the n/p ratio move
 CROSSINGS = {
     "ss_cold": dict(process="ss", vdd=1.71, temp=-40, res="high", cap="high"),
     "ff_hot_low": dict(process="ff", vdd=1.71, temp=105, res="low", cap="low"),
+    "ff_hot": dict(process="ff", vdd=1.89, temp=105, res="low", cap="low"),
     "ss_passives_low": dict(process="ss", vdd=1.71, temp=105, res="low", cap="low"),
     "ff_passives_high": dict(process="ff", vdd=1.89, temp=-40, res="high", cap="high"),
+    "sf": dict(process="sf", vdd=1.8, temp=25, res="nom", cap="nom"),
+    "fs": dict(process="fs", vdd=1.8, temp=25, res="nom", cap="nom"),
 }
 
 
@@ -295,6 +302,16 @@ def check_transient_files(folder, deck_text):
 
 
 _used = threading.local()
+_slots = None
+
+
+def limit_runs(count):
+    """Hold this process to count ngspice runs at once; a run beyond them waits in its
+    thread for a free slot."""
+    global _slots
+    if count < 1:
+        raise ValueError(f"{count} ngspice runs at once")
+    _slots = threading.BoundedSemaphore(count)
 
 
 def thread_cpu():
@@ -322,7 +339,7 @@ def run(deck_text, folder, name="deck"):
     deck = folder / f"{name}.spice"
     deck.write_text(deck_text)
     log_path = folder / f"{name}.log"
-    with open(log_path, "w") as log_file:
+    with _slots or contextlib.nullcontext(), open(log_path, "w") as log_file:
         proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
                                 stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(proc.pid, 0)
@@ -331,8 +348,10 @@ def run(deck_text, folder, name="deck"):
     # each run's CPU beside its log, so that a bench's time can be traced to its runs
     (folder / f"{name}.cpu_s").write_text(f"{usage.ru_utime:.2f}\n")
     log = log_path.read_text()
-    if proc.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", log, re.M):
-        raise RuntimeError(f"ngspice failed on {deck}: see {folder / (name + '.log')}")
+    if proc.returncode != 0:
+        raise RuntimeError(f"{exit_cause('ngspice', proc.returncode)} on {deck}: see {log_path}")
+    if re.search(r"^\s*(Error|ERROR)\b", log, re.M):
+        raise RuntimeError(f"ngspice failed on {deck}: see {log_path}")
     aborted = ABORTED.search(log)
     if aborted:
         raise RuntimeError(f"ngspice stopped on {deck} ({aborted.group(0)}): see {log_path}")

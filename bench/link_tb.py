@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import driver_tb, gen_driver, kit, measure, prbs, sources
+from bench import clock_tb, driver_tb, gen_driver, kit, measure, prbs, sources
+from model import link
 
 ROOT = kit.ROOT
 UI = 400e-12
@@ -19,7 +20,8 @@ TAPS = gen_driver.TAPS
 # answers CHANNEL_DELAY after a tap line edge at the earliest
 STEP_START = 1.0e-9
 STEP_EDGE = 50e-12
-STEP_LENGTH = 25e-9
+# the channel's slow term (about 10 ns) leaves about 1 mV of a 1.2 V step at the end
+STEP_LENGTH = 55e-9
 CHANNEL_DELAY = 4.5e-9
 BASELINE = 0.5e-9
 BASELINE_DRIFT = 2e-3
@@ -30,12 +32,7 @@ IC_PREFIXES = ("xdrv.", "xtaps.")
 IC_NODES = ("pre", "main", "post", "txp", "txn")
 BENCH_PARTS = ["twinax", "rx_term"]
 SYMMETRY = 0.05
-SETTLED = 0.005
-END_GUARD = 100e-12
-# a tail that keeps more than this share of its change from one 4 ns span to the next
-# has a time constant over 38 ns, where Aitken's formula turns a 0.1 mV error into
-# more than a mV
-DECAY_LIMIT = 0.9
+END_GUARD = link.TAIL_GUARD
 
 PRBS_SEED = sources.PRBS_SEED
 
@@ -60,12 +57,16 @@ CLOCK_PIN = "xcore.clk"
 @dataclass
 class Step:
     """Far-end differential response of one tap line going 0 to 1, from the line's 50%
-    crossing, less the level with every line at 0, and its settled value."""
+    crossing, less the level with every line at 0, and the fit of its tail."""
     tap: str
     tau: np.ndarray
     volts: np.ndarray
     baseline: float
-    final: float
+    tail: link.Tail
+
+    @property
+    def final(self):
+        return self.tail.final
 
 
 def supplies(vdd):
@@ -160,28 +161,6 @@ def initial_conditions(path, vdd):
     return lines
 
 
-def settle(tau, volts, span=4e-9, guard=END_GUARD):
-    """Settled value of a decaying step from three points span apart at its end
-    (Aitken's extrapolation of an exponential approach).
-
-    ngspice's last time point can land off the waveform (0.3 mV on a 58 mV step at ff,
-    which alone made two 4 ns differences equal), so the end is read guard before it.
-    """
-    end = tau[-1] - guard
-    if end < 2 * span + tau[0]:
-        raise ValueError("a step too short to extrapolate")
-    last = np.interp(end, tau, volts)
-    late = last - np.interp(end - span, tau, volts)
-    early = np.interp(end - span, tau, volts) - np.interp(end - 2 * span, tau, volts)
-    scale = max(np.max(np.abs(volts)), 1e-3)
-    if abs(late) <= SETTLED * scale:
-        return float(last)
-    if late * early <= 0 or abs(late) > DECAY_LIMIT * abs(early):
-        raise ValueError(f"a step that does not settle: {early * 1e3:.2f} then "
-                         f"{late * 1e3:.2f} mV over the last {2 * span * 1e9:g} ns")
-    return float(last + late * late / (early - late))
-
-
 def still_figures(time, columns, vdd, margin=STILL_MARGIN):
     """Far end of the still run and its drift over the step runs' length after STEP_START,
     refusing a run with a saved node beyond the rails."""
@@ -200,8 +179,8 @@ def still_figures(time, columns, vdd, margin=STILL_MARGIN):
 
 def step_response(time, far, line, vdd, tap="main", still=None):
     """The far end's response from the tap line's one rising crossing of vdd/2, less the
-    level held over BASELINE before it, and its settled value by settle(). still, the far
-    end of the still run on the same time axis, takes the start's own drift out."""
+    level held over BASELINE before it, and the fit of its tail. still, the far end of the
+    still run on the same time axis, takes the start's own drift out."""
     if still is not None:
         still = np.asarray(still, dtype=float)
         if still.shape != np.shape(far) or not np.all(np.isfinite(still)):
@@ -228,10 +207,13 @@ def step_response(time, far, line, vdd, tap="main", still=None):
     volts = np.concatenate(([np.interp(start, time, far)], far[after])) - baseline
     if tau[-1] < 3 * CHANNEL_DELAY:
         raise ValueError(f"{tap}: the run ends {tau[-1] * 1e9:.2f} ns after the step")
-    final = settle(tau, volts)
-    if abs(final) < 1e-3:
+    try:
+        tail = link.fit_tail(tau, volts)
+    except ValueError as error:
+        raise ValueError(f"{tap}: {error}") from None
+    if abs(tail.final) < 1e-3:
         raise ValueError(f"{tap}: no step reached the far end")
-    return Step(tap=tap, tau=tau, volts=volts, baseline=baseline, final=final)
+    return Step(tap=tap, tau=tau, volts=volts, baseline=baseline, tail=tail)
 
 
 def steps(folder, model_lines, vdd, taps, zpu, zpd):
@@ -268,25 +250,20 @@ def timing_deck(model_lines, vdd, dcc, edge, arrival):
     arrival after each ck156 rising edge from the first one at edge, and the driver's tap
     buffers as the tap lines' load."""
     lines = ["* tap line edges from the clock path, tree and final muxes"] + list(model_lines)
-    lines += kit.level_includes("clock_ffe", "tree16", "tap_buffers")
-    lines += ["", f"vclk vclk 0 {vdd}", f"vdiv vdiv 0 {vdd}", f"vdcc vdcc 0 {vdd}",
-              f"vtree vtree 0 {vdd}", f"vdrv vdrv 0 {vdd}", "vss vss 0 0", ""]
+    lines += kit.level_includes(*clock_tb.levels(tree=True))
+    lines += ["", "* supplies"] + [f"{supply} {supply} 0 {vdd}" for supply in clock_tb.SUPPLIES]
+    lines += ["vss vss 0 0", ""]
     words = prbs.words16(prbs.prbs7(16 * TIMING_WORDS, TIMING_SEED))
     # the edge is the lane's, found under its 20 ps step limit; under this run's 5 ps
     # limit ck156 rises 20 to 28 ps earlier, so d lands that much later against it,
     # still far from the 16:8 latches' close
     lines += sources.serialiser_sources(vdd, words, edge, arrival)
+    lines += ["", "* dcc code lines"] + clock_tb.code_sources([(0, dcc)], vdd)
 
-    bits = " ".join("vdcc" if (dcc >> b) & 1 else "vss" for b in range(7))
-    lines += ["", "* clock path, retimer, final muxes and duty detector, and the tree",
-              f"xcore ck_in rst {bits} even odd pre main post",
-              "+ ck625 ck625b ck312 ck312b ck156 ck156b ck78 dcc_cmp vtree vclk vdiv vdcc vss clock_ffe",
-              "xtree " + " ".join(f"d{bit}" for bit in range(16)),
-              "+ ck156 ck156b ck312 ck312b ck625 ck625b even odd vtree vss tree16"]
-
+    lines += ["", "* clock path, retimer, final muxes and duty detector"] + clock_tb.CORE
     # the slices' select inputs behind the tap buffers are left off
-    buffered = " ".join(f"{tap}_{polarity}" for tap in TAPS for polarity in "tc")
-    lines += ["", "* tap line loads", f"xtaps pre main post {buffered} vdrv vss tap_buffers"]
+    lines += ["", "* tap line loads"] + clock_tb.TAP_LOADS
+    lines += ["", "* serialiser tree"] + clock_tb.TREE
 
     probes = [CLOCK_PIN] + list(TAPS)
     lines += ["", kit.TRAN_OPTIONS, ".control", "set num_threads=1",
@@ -372,10 +349,9 @@ def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
     same slices with opposite data, so the differential rise and fall differ only
     through the pads' P/N skew: in a rise-and-fall run of the main tap at ss the
     mirrored fall was within 8.6 mV of the rise. Returns the model.link.Link, the CPU
-    seconds of the block runs, which run side by side, and the still run's drift.
+    seconds of the block runs, which run side by side, the still run's drift and each
+    tap's tail fit.
     """
-    from model import link
-
     folder = Path(folder)
 
     # the timing run shares nothing with the step runs, so it runs beside them
@@ -391,7 +367,7 @@ def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
     shapes = {}
     for tap in TAPS:
         step = responses[tap]
-        rise = link.extended_step(step.tau, step.volts, step.final)
+        rise = link.extended_step(step.tau, step.volts, step.tail)
         shapes[tap] = {"rise": rise, "fall": -rise}
 
     # every line at 1 mirrors every line at 0
@@ -400,7 +376,7 @@ def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
         raise RuntimeError(f"every line at 0 gives {np.mean(baselines):.4f} V and a swing of "
                            f"{swing:.4f} V to every line at 1, not its mirror image")
     return (link.Link(steps=shapes, baseline=float(np.mean(baselines)), offsets=offsets),
-            timing_cpu + steps_cpu, drift)
+            timing_cpu + steps_cpu, drift, {tap: responses[tap].tail for tap in TAPS})
 
 
 def timing_figures(offsets, ui=UI):

@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from bench.child import exit_cause
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TOP = "tx_logic"
@@ -93,7 +95,8 @@ def compile_bench(folder, bench, rtl=RTL, parameters=None):
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{bench}.compile.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not image.is_file() or result.stdout or result.stderr:
-        raise RuntimeError(f"iverilog on {bench}:\n{result.stdout}{result.stderr}")
+        raise RuntimeError(f"{exit_cause('iverilog', result.returncode)} on {bench}:\n"
+                           f"{result.stdout}{result.stderr}")
     return image
 
 
@@ -107,7 +110,7 @@ def simulate(image, arguments=(), log=None):
     log.write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
     if result.returncode != 0:
-        raise RuntimeError(f"vvp {image.name} exited with {result.returncode}:\n{text}")
+        raise RuntimeError(f"{exit_cause('vvp', result.returncode)} on {image.name}:\n{text}")
     lines = [line for line in result.stdout.splitlines() if line.strip()]
     for line in lines + result.stderr.splitlines():
         if re.search(r"\b(error|warning|fatal)\b", line, re.IGNORECASE):

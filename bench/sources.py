@@ -23,7 +23,9 @@ PRBS_SEED = 0x7F
 D_WINDOW = kit.ROOT / "flow" / "d_window.tcl"
 WINDOW_KEYS = ("d_latest_ns", "d_earliest_ns")
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
-LATEST_PROCESSES = ("ss", "tt")
+# the flow times the logic at its slow and fast libraries only, and the skewed
+# processes lie between them, so they take the later edge, the one the 16:8 latch can miss
+LATEST_PROCESSES = ("ss", "tt", "sf", "fs")
 EARLIEST_PROCESSES = ("ff",)
 
 # the lane's d against the edge it was placed from
@@ -71,8 +73,8 @@ def read_window(path=D_WINDOW):
 
 
 def arrival(process, window=None):
-    """d's arrival after the ck156 rising edge at a process: the latest at ss and tt, the
-    earliest at ff."""
+    """d's arrival after the ck156 rising edge at a process: the latest at ss, tt and the
+    skewed processes, the earliest at ff."""
     window = read_window() if window is None else window
     if process in LATEST_PROCESSES:
         return window.latest

@@ -50,18 +50,28 @@ WARMUP_CYCLES = 8
 SETTLE_CYCLES = 16
 MAX_STEP = 200e-12
 
-# the last two strobes must agree within this share of the step for their value to
-# count as settled. Only strobes of the deciding strobe's parity are compared, because
-# at balance the comparator can alternate, and its kickback then alternates on both
-# inputs (30 uV at tt)
+# near balance the comparator falls into a repeating decision pattern (1, 1, 1, 0 at
+# ss_cold), and its kickback repeats on both inputs with the pattern's period. The
+# period is taken from the decisions over the last strobes of the run, and the input
+# counts as settled when its last strobes agree within the share of the step with
+# those a whole number of periods, and at least two strobes, earlier
 SETTLED_SHARE = 1e-3
-SETTLED_STROBES = 2
-PATTERN = 2
+SETTLED_WINDOW = 12
+SHORTEST_LAG = 2
+
+# the window starts a few strobes after the deciding one, so that the decisions it
+# reads are no longer those of the step itself
+WINDOW_GAP = 3
+
+# each decision is read 0.4 of a period after its strobe, well after the latch resolves
+# (2 ns at ss for 10 uV) and before the strobe falls
+DECISION_DELAY = 0.4 * PERIOD
+DECISION_BAND = (0.25, 0.75)
 
 # remaining shares of the step that the time constant is fitted over
 FIT_SPAN = (0.02, 0.8)
 ERROR_LIMIT_PCT = 1.0
-PROBES = ("cin", "ref", "strobe")
+PROBES = ("cin", "ref", "strobe", "zcmp")
 
 
 def stop_code(volts, ref):
@@ -123,7 +133,7 @@ def deciding_edge(interval=INTERVAL):
 
 def sampled_edges(interval=INTERVAL):
     """ck78 edges whose strobes are read: one before the change, then on to the end."""
-    last = WARMUP_CYCLES + max(SETTLE_CYCLES, interval - SYNC_CYCLES + PATTERN * SETTLED_STROBES)
+    last = max(WARMUP_CYCLES + SETTLE_CYCLES, deciding_edge(interval) + WINDOW_GAP + SETTLED_WINDOW)
     return list(range(WARMUP_CYCLES - 1, last + 1))
 
 
@@ -147,7 +157,7 @@ def alters(state, vdd):
 def deck(model_lines, vdd, before, after, interval=INTERVAL):
     """The zcal level on the bench resistor, one code step at a ck78 edge, the ck78 strobe
     running from the start. Operating points at the old and the new state come first."""
-    stop = clock_edge(sampled_edges(interval)[-1]) + PERIOD / 4
+    stop = clock_edge(sampled_edges(interval)[-1]) + PERIOD / 2
     lines = ["* zcal comparator input settling"] + list(model_lines)
     lines += [f".include {ROOT}/spice/zcal.spice", "", f"vdd vdd 0 {vdd}", "vss vss 0 0"]
     lines += dcc_tb.strobe_lines(vdd)
@@ -157,7 +167,8 @@ def deck(model_lines, vdd, before, after, interval=INTERVAL):
                                     "xzcal")
 
     # pad_esd stays off zq, as in the calibration's operating points. Its 200 fF
-    # behind about 1 kohm is 0.2 ns against the comparator input's 17 ns
+    # behind the replica and the bench resistor, 125 ohm, is 25 ps against the
+    # comparator input's 17 ns
     lines += ["", "* bench precision resistor, synchroniser input",
               f"rzq zq 0 {zcal.RBENCH}", "xsync zcmp sync vdd vss bench_inv wn=0.42"]
 
@@ -167,7 +178,7 @@ def deck(model_lines, vdd, before, after, interval=INTERVAL):
               "op", "let cin_old = v(xzcal.cin)", "let ref_old = v(xzcal.ref)", "print cin_old ref_old"]
     lines += alters(after, vdd) + ["op", "let cin_new = v(xzcal.cin)", "print cin_new"]
     lines += alters(before, vdd) + ["run", "option numdgt=9",
-                                    "wrdata waves.txt v(xzcal.cin) v(xzcal.ref) v(strobe)",
+                                    "wrdata waves.txt v(xzcal.cin) v(xzcal.ref) v(strobe) v(zcmp)",
                                     "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -208,19 +219,57 @@ class NotSettled(ValueError):
         self.spread = spread
 
 
-def settled(samples, step, share=SETTLED_SHARE, count=SETTLED_STROBES):
-    """Settled value of the last samples, which must agree within share of the step."""
+def decisions(time, zcmp, strobes, vdd):
+    """The comparator's decision at each strobe, 1 for a high zcmp, read DECISION_DELAY after it."""
+    levels = value_at(time, zcmp, np.asarray(strobes, float) + DECISION_DELAY) / vdd
+    unresolved = np.flatnonzero((levels > DECISION_BAND[0]) & (levels < DECISION_BAND[1]))
+    if unresolved.size:
+        raise ValueError(f"zcmp at {levels[unresolved[0]] * vdd:.3f} V after strobe {unresolved[0]}, "
+                         f"the decision is unresolved")
+    return (levels >= DECISION_BAND[1]).astype(int)
+
+
+def pattern_period(bits, longest):
+    """Shortest period of at most longest with which the bits repeat, or None."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("decisions must be a vector of 0 and 1")
+    if longest < 1 or bits.size < 2 * longest:
+        raise ValueError(f"{bits.size} decisions cannot show a period of {longest}")
+    for period in range(1, longest + 1):
+        if np.array_equal(bits[period:], bits[:-period]):
+            return period
+    return None
+
+
+def settled_strobe(samples, bits, step, deciding, share=SETTLED_SHARE, window=SETTLED_WINDOW):
+    """Last strobe at the deciding strobe's place in the decision pattern, whose sample is
+    the settled value, and the pattern's period. The decisions over the last window strobes
+    must repeat, and the last strobes must agree within share of the step with those one
+    lag earlier."""
     samples = np.asarray(samples, float)
-    if samples.ndim != 1 or samples.size < count or not np.all(np.isfinite(samples)):
-        raise ValueError(f"need {count} finite samples to call a value settled")
+    bits = np.asarray(bits)
+    if samples.ndim != 1 or bits.shape != samples.shape or not np.all(np.isfinite(samples)):
+        raise ValueError("need one finite sample and one decision at each strobe")
+    if not 0 <= deciding < samples.size - window:
+        raise ValueError(f"{samples.size} strobes leave no window of {window} after strobe {deciding}, "
+                         f"so the run is too short to settle")
     if not (math.isfinite(step) and step != 0):
         raise ValueError(f"step of {step} V")
-    last = samples[-count:]
-    spread = float(last.max() - last.min())
+
+    period = pattern_period(bits[-window:], window // 2)
+    if period is None:
+        spread = float(np.ptp(samples[-window:]))
+        raise NotSettled(f"the decisions over the last {window} strobes repeat with no period of "
+                         f"{window // 2} or less", spread / abs(step))
+
+    lag = period * math.ceil(SHORTEST_LAG / period)
+    spread = float(np.max(np.abs(samples[-lag:] - samples[-2 * lag:-lag])))
     if spread > share * abs(step):
-        raise NotSettled(f"the last {count} strobes still differ by {100 * spread / abs(step):.3f}% "
-                         f"of the step, so the run is too short to settle", spread / abs(step))
-    return float(last[-1])
+        raise NotSettled(f"strobes {lag} apart still differ by {100 * spread / abs(step):.3f}% of the "
+                         f"step at a decision period of {period}, so the run is too short to settle",
+                         spread / abs(step))
+    return deciding + period * ((samples.size - 1 - deciding) // period), period
 
 
 def settle_error(value, final, step):
@@ -265,13 +314,15 @@ def step_figures(log, waves, vdd, interval=INTERVAL):
     strobes = np.array([strobe_edge(time, columns["strobe"], STROBE_SHARE * vdd, clock_edge(k))
                         for k in edges])
     samples = value_at(time, columns["cin"], strobes)
+    bits = decisions(time, columns["zcmp"], strobes, vdd)
     deciding = edges.index(deciding_edge(interval))
-    final = settled(samples[deciding::PATTERN], step)
-    ref = value_at(time, columns["ref"], strobes[deciding::PATTERN][-1:])[0]
+    last, period = settled_strobe(samples, bits, step, deciding)
+    final = samples[last]
+    ref = value_at(time, columns["ref"], strobes[last:last + 1])[0]
 
     changed = change_time()
     after = strobes > changed
-    return dict(step=step, final=final, strobe_time=strobes[deciding] - changed,
+    return dict(step=step, final=final, period=period, strobe_time=strobes[deciding] - changed,
                 error=settle_error(samples[deciding], final, step),
                 tau=fit_tau(strobes[after], samples[after], final, step),
                 kickback_cin=final - found["cin_new"], kickback_ref=ref - found["ref_old"])
@@ -305,6 +356,7 @@ def settle_corner(corner, interval):
             print(f"strobe_after_change_ns_{corner} = {1e9 * f['strobe_time']:.2f}")
         print(f"step_mv_{name}_{corner} = {1e3 * f['step']:.3f}")
         print(f"settle_error_pct_{name}_{corner} = {100 * f['error']:.3f}")
+        print(f"decision_period_{name}_{corner} = {f['period']}")
         print(f"tau_ns_{name}_{corner} = {1e9 * f['tau']:.2f}")
         print(f"kickback_mv_cin_{name}_{corner} = {1e3 * f['kickback_cin']:.3f}")
         print(f"kickback_mv_ref_{name}_{corner} = {1e3 * f['kickback_ref']:.3f}")

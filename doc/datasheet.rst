@@ -34,8 +34,9 @@ cancels at the differential crossing.
 
 A sequencer in the logic calibrates the duty at the final mux clock pins
 (dcc_det averages and a StrongARM comparator) and the slice impedance (ZCAL,
-slice_sst replicas against a 2.00 kohm bench resistor). The logic also holds a
-PRBS7 generator, the FFE preset table and the register block.
+replicas of eight slice_sst units against a 250 ohm bench resistor). The
+logic also holds a PRBS7 generator, the FFE preset table and the register
+block.
 
 Block diagram
 -------------
@@ -61,7 +62,7 @@ Block diagram
         slice_sel (sel, selb) --> slice_drv --> slice_sst (zpub, zpd) --> txp or txn
 
   zcal level and bench
-    replicas on zq (2 kohm to vss) and zint --> cal_sel (zsel) --> cmp against ref_div --> cmp_zcal
+    replicas on zq (250 ohm to vss) and zint --> cal_sel (zsel) --> cmp against ref_div --> cmp_zcal
     txp, txn --> twinax --> pad_esd --> 100 ohm
 
 Pins
@@ -139,8 +140,8 @@ output changes between its earliest and latest time after the reference
 edge. d counts from the rising edge of ck156 at the lane's pin, the edge that
 tree16 takes, and changes inside the window written in flow/d_window.tcl:
 between 0.3 and 2.5 ns after that edge. tree16's 16:8 latches take it while
-ck156 is high and need it 2.92 ns after the edge at ss (bench/tree_tb.py
---capture at ss, S). Every figure carries the clock uncertainty of the
+ck156 is high and need it by 2.956 ns after the edge at ss, on the
+schematic (doc/runs/tree.txt, capture test of ``make tree``). Every figure carries the clock uncertainty of the
 constraints (0.2 ns for setup, 0.05 ns for hold) and the 5% derate.
 
 ==========================================  ============  ============
@@ -189,10 +190,23 @@ TIMING    0xC      7:0    ZCAL interval, ck78 cycles                        10
 ========  =======  =====  ================================================  =====
 
 STATUS is read-only, and its reset column gives the values once reset is
-released, since the sequencer starts at once. rst_n is asserted at once and
-released through two flip-flops on each clock, so the logic leaves reset on
-the second rising edge of ck78 (and of ck156 for the 32:16 stage) after rst_n
-rises, and takes bus writes from then on. A write to CTRL sets every field,
+released, since the sequencer starts at once. Each loop's two bits read as
+follows:
+
+====  =========  =====================================================
+Done  Time-out   Meaning
+====  =========  =====================================================
+0     0          search running, or ended by an override (forced code)
+1     0          balance inside the range, found code in use
+1     1          balance on an end code, end code in use
+0     1          mid-scale in use, after no balance in the range or
+                 a search never seen busy
+====  =========  =====================================================
+
+rst_n is asserted at once and released through two flip-flops on each
+clock, so the logic leaves reset on the second rising edge of ck78 (and of
+ck156 for the 32:16 stage) after rst_n rises, and takes bus writes from then
+on. A write to CTRL sets every field,
 so a start must carry the enables, preset and overrides that should hold.
 CODES reads the codes in use (the forced code of a loop whose override bit is
 set, the found code otherwise), and a write sets the forced codes. A TIMING
@@ -250,7 +264,7 @@ Channel                    coupled twinax model, 1 m (5 ns), 80 lossless coupled
 Pads                       pad_esd (200 fF of kit diodes and MIM) on every pad at both ends,
                            80 fF of wire estimate on each near-end pad
 Termination                100 ohm differential bench receiver
-ZCAL reference             2.00 kohm bench resistor from zq to vss
+ZCAL reference             250 ohm bench resistor from zq to vss
 FFE preset                 14 (Npre 1, Npost 12) in the lane and model benches
 Logic corners              sky130hd libraries ss at 1.60 V and 100 °C, ff at 1.95 V and -40 °C,
                            5% derate, ck156 at 6.4 ns and ck78 at 12.8 ns
@@ -268,10 +282,14 @@ The figures do not cover the following:
 * The crossings of the supply and temperature ranges that the corners do not
   reach (ss_cold, ff_hot_low, ss_passives_low, ff_passives_high) run outside
   sign-off by ``make crossings`` on the schematic (doc/runs/crossings.txt,
-  doc/runs/crossings_final_mux.txt). No row of the specification and no
+  on 39909f4 with one-unit replicas in the zcal level). No row of the specification and no
   budget that the sweep judges was missed there. The driver's pad edges at
   ss_cold take 84.1 and 88.0 ps, over the plan's 80 ps, which the sweep
   prints without judging.
+* The kit's skewed corners sf and fs run outside sign-off, every block's
+  shortest bench by ``make crossings-skewed`` (doc/runs/crossings_skewed.txt)
+  and the whole lane at sf, with ff at 1.89 V and 105 C, by ``make
+  conditions`` (doc/runs/conditions.txt).
 * The supplies are ideal sources, and only final_mux is drawn. Every other
   block is schematic with estimated wire loads.
 * The channel is the project's own model, and no compliance with a standard is
@@ -283,9 +301,9 @@ Electrical characteristics
 Limits are the specification's (signoff/lane.limits.toml and
 signoff/final_mux.limits.toml). The figures come from the sign-off run of the
 clean-clone ``.ci/run`` of 0e4765e (``signoff run signoff/lane.toml``),
-printed by the bench named under Run. bit_balance was printed by ``signoff sim
-signoff/final_mux.toml final_mux`` at each corner on the same final mux. A row with one figure is judged at
-tt only, because the specification sets energy there, mismatch samples run at
+printed by the bench named under Run. bit_balance comes from ``signoff run
+signoff/final_mux.toml`` in the same ``.ci/run``. A row with one figure is
+judged at tt only, because the specification sets energy there, mismatch samples run at
 the typical corner, and no corner bears on the logic and flow rows. The views
 are T (transistors, every block schematic except the three final muxes, which
 are final_mux's extraction), M (the link model, from transistor block runs on
@@ -345,9 +363,11 @@ clock period while it is high, then low.
 
 The figures below are judged by no row of the specification. The lane,
 model and driver figures come from the same sign-off run, the driver's at the
-lane's preset with the calibrated codes, into 100 ohm, and the block figures
-from the make targets named, whose output is kept in doc/runs (tree figures at
-ss and ff from bench/tree_tb.py). The pads' common mode and P/N skew come from
+lane's preset with the calibrated codes, into 100 ohm. The block figures come
+from the records in doc/runs named under Run: trims-dcc.txt and
+trims-sst.txt (``make trims``, on 985fdb5), and tree.txt, tree_ss.txt and
+tree_ff.txt (``make tree`` and bench/tree_tb.py at ss and ff, on 866b4ce),
+whose block netlists are those of the sign-off run. The pads' common mode and P/N skew come from
 each stage's rise and fall difference, which the p and n pads see on opposite
 edges, and cancel at the differential crossing.
 
@@ -364,8 +384,8 @@ crossing skew at the pads                    0.0 ps          6.5 ps          -4.
 common mode at the pads, p-p                 231.5 mV        58.5 mV         228.3 mV        driver       S
 P/N skew, worst edge                         -39.0 ps        -10.6 ps        32.6 ps         driver       S
 dcc_adj duty at code 0 and 127               30.7, 68.4%     24.5, 71.2%     34.8, 66.0%     trims-dcc    S
-slice_sst pull-down range, of 2 kohm         0.786 to 1.297  0.944 to 1.535  0.653 to 1.083  trims-sst    S
-tree sampling margin, of a bit               0.354           0.368           0.261           make tree    S
+slice_sst pull-down range, of 2 kohm         0.786 to 1.296  0.944 to 1.535  0.653 to 1.083  trims-sst    S
+tree sampling margin, of a bit               0.354           0.368           0.261           tree         S
 ===========================================  ==============  ==============  ==============  ===========  ====
 
 Calibration
@@ -375,9 +395,12 @@ After reset the sequencer runs the DCC loop, then the ZCAL pull-up step, then
 the pull-down step, and then lets drv_en rise. Each loop has its own instance
 of one search module, which starts at mid-scale (64 for DCC, 32 for ZCAL) and
 moves one code a decision. It ends done on the first decision that reverses
-the one before, keeping the code it holds. After 128 decisions (DCC) or 64
-(ZCAL) without a reversal it times out, returns its code to mid-scale and sets
-its time-out bit, and the sequence goes on. A loop counts as finished only
+the one before, keeping the code it holds. A decision that would step past
+a range end times the search out at once: it returns its code to mid-scale
+and sets its time-out bit, and the sequence goes on. A reversal on an end
+code keeps that code and sets both done and time-out, so software can see
+that no range is left beyond it. The longest search is 65 DCC decisions or
+33 ZCAL decisions. A loop counts as finished only
 once its search has been seen busy. A search not seen busy within four ck78
 cycles of its launch (one that missed the launch edge) ends its loop with the
 time-out bit set and the code at mid-scale, so a reset released near a ck78
@@ -387,14 +410,21 @@ A decision comes once every DCC or ZCAL interval of TIMING. The comparator
 outputs pass two flip-flops, so a decision at ck78 edge k uses the strobe at
 edge k-3. The ZCAL interval of 10 leaves seven cycles (89.6 ns) between a code
 change and the deciding strobe, about five time constants of the comparator
-input at ss. ``make settle`` reads that input within 0.642% of the last step
-at ss, 0.449% at ss_cold, 0.084% at tt and 0.040% at ff (doc/runs/settle.txt,
-S). With the reset intervals and every loop timed out the sequence takes
-about 3,300 ck78 cycles (43 us), from 128 DCC decisions of 16 cycles and
-two times 64 ZCAL decisions of 10.
+input at ss. ``make settle`` reads that input within 0.460% of the last
+step at ss, 0.308% at ss_cold, 0.048% at tt and 0.032% at ff
+(doc/runs/settle.txt, S). With the reset intervals and both comparators stuck high, so that every
+loop runs to a range end and times out, the sequence takes 1,696 ck78
+cycles (21.7 us) in the logic's calibration testbench (R).
 
-The pull-up step weighs zq, where a unit pull-up replica meets the bench
-resistor, against vdd/2 from ref_div. The pull-down step (zsel high) weighs
+The pull-up step weighs zq, where a pull-up replica meets the bench
+resistor, against vdd/2 from ref_div. Each replica is eight slice_sst units
+in parallel, and the bench resistor is a unit's 2.00 kohm over eight, so
+the replica's mismatch is divided by about the square root of eight. Over
+30 fixed-seed mismatch samples the pull-down code, the one nearest its
+range ends, spreads with a sigma of 1.05 codes at ss and 1.13 at ff and
+keeps 7.70 and 6.13 sigma to code 63 and code 0. No sample timed out, no
+replica step reversed, and zout read 48.50 to 51.26 ohm
+(doc/runs/zcal-mismatch.txt, ``make zcal-mismatch``, S). The pull-down step (zsel high) weighs
 zint, between a second pull-up replica at the found code and a pull-down
 replica, because the bench resistor stays on zq. The DCC loop compares the
 averages of clk and clkb at the final mux clock pins.
@@ -407,9 +437,9 @@ whose override is later cleared runs on mid-scale until the next calibration.
 The logic accepts every forced DCC code, but codes near the ends of the range
 stop clk at ss when the bench clock is far from 50%. With a 40% clock codes 0
 to 11 give no clk, and with a 60% clock codes 122 to 127. At tt and ff, and
-at ss with a 50% clock, every code runs (``make trims-dcc``, schematic). The
-loop's own search never reaches these codes, since it balances at codes 100,
-71 and 41 at ss with 40, 50 and 60% clocks.
+at ss with a 50% clock, every code runs. The loop's own search never reaches
+these codes, since it balances at codes 100, 70 and 40 at ss with 40, 50
+and 60% clocks (doc/runs/trims-dcc.txt, ``make trims-dcc``, schematic).
 
 A start written to CTRL restarts the sequence, in operation or during a
 calibration. drv_en falls on the ck78 edge that takes the write, and the codes
@@ -417,7 +447,8 @@ stay for the next two edges while the last word leaves the 32:16 stage and the
 tree. The searches then start again from mid-scale with busy high.
 
 Every bench takes its codes from the logic, run in Icarus on the calibration
-model of its own corner and sample. In the sign-off run the lane bench found
+model of its own corner and sample. In the sign-off run of the clean-clone
+``.ci/run`` of 0e4765e the lane bench found
 these codes, and the transistor lane read these duties on them (T):
 
 ======  ===  =======  =========  ==========================
@@ -428,17 +459,21 @@ ss      71   51       55         50.22, 49.97%
 ff      60   9        6          49.43, 49.44%
 ======  ===  =======  =========  ==========================
 
-The logic bench runs 23 cases from block runs at tt: nominal, balances two
-codes from each range end, an open and a shorted zq resistor, both comparators
-stuck low and stuck high, preset writes, a recalibration, an override during
-each loop's search, rst_n released at eight phases a quarter ck156 period
-apart over a ck78 period, and each loop's search missing its launch edge.
+The logic bench runs 25 cases from block runs at tt: nominal, balances two
+codes from each range end, balances between each end code and its
+neighbour, an open and a shorted zq resistor, both comparators stuck low
+and stuck high, preset writes, a recalibration, an override during each
+loop's search, rst_n released at eight phases a quarter ck156 period apart
+over a ck78 period, and each loop's search missing its launch edge. The
+sign-off run of 0e4765e ran the first 23, before the end-code balances came
+in.
 
 Power
 -----
 
 The lane draws 47.9 mW at tt on PRBS7 at 2.5 Gb/s with preset 14, which is
-19.15 pJ/bit (lane bench of the sign-off run, T). The figure counts the
+19.15 pJ/bit (lane bench of the sign-off run of the clean-clone ``.ci/run``
+of 0e4765e, T). The figure counts the
 driver, the serialiser tree, the dividers, the clock buffers and the
 duty-cycle corrector, each on its own supply:
 
@@ -454,7 +489,10 @@ all     lane                                                             47.9 mW
 ======  ===============================================================  ===========
 
 The same run read 17.92 pJ/bit at ss and 20.74 pJ/bit at ff. The logic and
-the zcal level are not included.
+the zcal level are not included. The zcal level's replicas have no enable
+and carry 3.6 mA on the zq path and 3.6 mA through the zint pair whenever
+the lane is powered, about 13 mW at tt, of which 3.2 mW is dissipated in
+the bench resistor (schematic estimate).
 
 Layout
 ------
@@ -466,23 +504,32 @@ inverters, the a stack, the b stack mirrored about the mux node, and the
 output inverter. The select lines and the mux node run on three metal2 tracks
 between the rows. ``make layout`` writes build/layout/final_mux.gds, which is
 not committed. The figures come from ``signoff run signoff/final_mux.toml`` in
-the clean-clone run:
+the clean-clone ``.ci/run`` of 0e4765e (X):
 
-======================================  ===================================
-Figure                                  Value
-======================================  ===================================
-Cell size                               11.40 by 10.36 um, 118.1 um2
-Extracted wiring capacitance            23.3 fF
-DRC, KLayout deck and Magic full rules  clean
-LVS, Netgen                             clean, 14 devices and 7 ports match
-======================================  ===================================
+===========================================================  ====================================
+Figure                                                       Value
+===========================================================  ====================================
+Cell size                                                    11.40 by 10.36 um, 118.1 um2
+Extracted wiring capacitance                                 23.3 fF
+DRC, the kit's KLayout deck and Magic's full rules           no error
+LVS, Magic's extraction against the schematic in Netgen      match, 14 devices and 7 ports
+===========================================================  ====================================
+
+The DRC covers the kit's rules with antenna rules aside, which signoff does
+not check. signoff checks the density rules only on a cell marked as a
+finished tile, and final_mux is not marked so, because it sits inside the
+lane. Neither antenna nor density rules were checked on this layout.
 
 The lane, model and dcc benches simulate the extraction in all three
-instances. No wire estimate sat inside the cell, so none was dropped. Against
-the schematic lane of the previous release the extraction costs up to
-0.028 UI of eye width (11 ps at ss). The block's bit balance on both views
-(``signoff sim signoff/final_mux.toml final_mux``, with ``--schematic`` for
-the second line) is:
+instances. No wire estimate sat inside the cell, so none was dropped. When the
+extraction first replaced the schematic, on the netlists before this
+release's channel, driver and trim changes, it cost the lane up to 0.028 UI
+of eye width (11 ps at ss), read from clean-clone sign-off runs of the two
+netlists. The block's bit balance on both views is below. Both lines were
+printed by ``signoff sim signoff/final_mux.toml final_mux``, with
+``--schematic`` for the second, on 628217e. final_mux's devices and layout
+script have not changed since, and the extracted line equals the
+bit_balance row of the sign-off run.
 
 =============================  =============  =============  =============
 Even bit share, high then low  tt             ss             ff
@@ -503,9 +550,40 @@ The logic is placed and routed by the stock OpenROAD flow scripts on sky130hd
 (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries at once with a 5% derate.
 The routed logic holds 1,352 standard cells without fill and taps (231
 registers and 289 timing repair buffers) in 15,385 um² at 53% utilisation
-(the same run as the flow rows). The flow's own ``make lvs``
+(flow bench of the clean-clone ``.ci/run`` of 0e4765e). The flow's own ``make lvs``
 target fails as installed and is not run, so the routed logic has no LVS, and
 its only layout check is the router's own violation count.
+
+Release 1.0
+-----------
+
+Release 1.0 is commit [release commit]. It holds the transmitter lane in
+hand-written SPICE (spice/), with final_mux drawn in Magic (layout/) and
+extracted into the lane, the logic in SystemVerilog (rtl/) with its
+OpenROAD flow (flow/), the link and calibration models (model/), the
+benches (bench/), the short tests (tests/) and the two sign-off
+configurations, signoff/lane.toml of kind models and signoff/final_mux.toml
+of kind analog. Every locked limit of signoff/lane.limits.toml and
+signoff/final_mux.limits.toml is held as written, and none was eased. The
+release is signed off by the clean-clone ``.ci/run`` of that commit.
+
+The table below lists every locked row with its limit and the figures of
+that run at each corner. A cell with a range holds several runs of the
+corner: the bench clocks of 40, 50 and 60% for duty, the five mismatch
+samples for the mismatch rows, and both data polarities for bit_balance.
+The views are those of Electrical characteristics. The ber row is a stretch
+row and gates nothing.
+
+[table to be printed by python3 doc/release_table.py build/signoff/lane/report.json build/signoff/final_mux/report.json from the release's clean-clone run]
+
+One item is not met. It stands in signoff/pending as driver_pn_skew and is
+printed by tests/test_driver.py as a listed miss. It is the driver bench's
+own 5 ps bound on the single-ended P/N skew, not a row of the
+specification. The released driver reads -39.0, -10.6 and 32.6 ps at tt,
+ss and ff (driver bench of the clean-clone ``.ci/run`` of 0e4765e, S). The
+best figure of its three recorded attempts was -3.1, -4.9 and 4.3 ps, with
+gate keepers that were removed because they fought their drivers (Known
+limitations below, and Design failures, section Driver).
 
 Known limitations
 -----------------
@@ -515,17 +593,36 @@ figure of the driver, not a row of the specification.
 
 P/N skew (driver_pn_skew)
    The worst single-ended skew between the p and n pads at the lane's preset
-   is -39.0, -10.6 and 32.6 ps at tt, ss and ff against the driver bench's 5
-   ps (driver bench of the sign-off run, S). Each stage's rise and fall
-   differ, and the pads see opposite edges, so the skew is common mode: the
-   differential crossing's skew at the pads stays at 0.0, 6.5 and -4.4 ps, and
-   the pads' common mode swings 231.5, 58.5 and 228.3 mV peak to peak. Three
-   attempts are recorded in the design failures (section Driver): the first
-   sizes, a size search, and cross-coupled gate keepers, which met 5 ps but
-   fought their drivers and were removed.
+   is -39.0, -10.6 and 32.6 ps at tt, ss and ff against the driver bench's
+   5 ps (driver bench of the clean-clone ``.ci/run`` of 0e4765e, S), and
+   -59.7 ps at the kit's sf corner, with 365 mV of common mode at the pads
+   (doc/runs/crossings_skewed.txt, S). Each stage's rise and fall differ, and the pads see opposite edges, so the
+   skew is common mode. The differential crossing's skew at the pads stays
+   at 0.0, 6.5 and -4.4 ps, and the pads' common mode swings 231.5, 58.5 and
+   228.3 mV peak to peak. Three attempts are recorded in the design failures
+   (section Driver): the first sizes, a size search, and cross-coupled gate
+   keepers, which met 5 ps but fought their drivers and were removed.
 
 A comparator that reverses on every decision also ends its loop one code from
 mid-scale with the done bit set, which the logic cannot tell from a balance.
+
+Two faults of the link model are known and left for its next revision
+(design review, R36 and R37). The statistical eye sums the lone-bit response
+for every bit, so the tap lines' data-dependent edge delays do not fall
+where the waveform puts them, and its BER figure reads a Gaussian far beyond
+what its assumptions support. The model's PRBS7 waveform has run for three
+periods where the lane's window opens 28 UI after the first data, so the two
+eyes compared do not see the same history. The agreement rows hold the model
+and the lane within 20% as they are.
+
+At the kit's fs corner with a 40% bench clock the DCC search balances at
+code 114 of 127, which leaves about 10% of the range against the plan's
+20% margin, and the final mux's even bit reads 47.86% on one polarity
+(doc/runs/crossings_skewed.txt, S). Both still meet their rows.
+
+The zcal level's replicas have no enable, so they draw about 13 mW at tt
+whenever the lane is powered. An enable from the sequencer's busy would
+need a port on the zcal level and an output of the logic, and is not built.
 
 Plots
 -----
@@ -533,23 +630,29 @@ Plots
 .. image:: plots/channel_loss.png
 
 Insertion loss of the twinax model, the T-line cascade in ngspice ac against
-the RLGC equations, written by ``python3 bench/channel.py --plot``.
+the RLGC equations, written by ``python3 bench/channel.py --plot`` on
+0e37cb4, whose channel netlist this release keeps.
 
 .. image:: plots/eye_tt.png
 
 Far-end eye of the transistor lane at tt (T), drawn by ``make lane`` on
-d3dda65, whose netlists are those of the clean-clone run of
-0e4765e and whose tt figures equal that run's.
+d3dda65, whose netlists are those of the clean-clone ``.ci/run`` of 0e4765e
+and whose tt figures equal that run's.
 
 .. image:: plots/bathtub_tt.png
 
-Bathtub of the link model at tt (M), from the same ``make lane``.
+Bathtub of the link model at tt (M), drawn by the same ``make lane`` on
+d3dda65.
 
 .. image:: plots/training_tt.png
 
-Calibration codes at tt from the logic in Icarus on the calibration model,
-from the same ``make lane``.
+Calibration codes at tt from the logic in Icarus on the calibration model
+(R), by ``make lane``. The file was last changed in 866b4ce, and the commit
+of the eye and bathtub from d3dda65 left it unchanged, so it is taken as a
+plot of 866b4ce, whose netlists equal the sign-off run's but whose benches
+and calibration model are older.
 
 .. image:: plots/final_mux.png
 
-The drawn final_mux in the kit's KLayout colours, from ``make layout-plot``.
+The drawn final_mux in the kit's KLayout colours, from ``make layout-plot`` on
+628217e, whose layout script this release keeps.

@@ -13,13 +13,25 @@ R11 to R22 come from a review of the first cut's netlists, its driver bench
 and a short tree bench at tt, and of the revised plan with small decks. R23 to
 R31 come from a review of the calibrated lane and its link model, with a rerun
 of the lane bench at tt and small decks of the zcal level and the clock path.
-R39 to R42 come from a review of the release candidate's RTL, constraints,
-flow bench and tree netlist, with a reset-skew run of the logic in Icarus and
-short OpenSTA sessions on its routed database. R32 to R35, R38 and R43 to
-R45 come from the same review, with lane runs of its own. R36 and R37 change
-the model's statistics and its start, and go with the model's next revision.
-R45 stays open: CI took 35.9 minutes in the final clean-clone run, and 35.1
-and 39.3 in earlier ones of the same work, against its aim of 30.
+R32 to R45 come from a review of the release candidate's netlists, RTL,
+constraints, benches, records and documents, with a clean-clone CI run of
+its head, lane runs of its own, a reset-skew run of the logic in Icarus and
+short OpenSTA sessions on its routed database. R46 to R52 come from the
+review before the first release, of 344a066, with one clean-clone CI run,
+20 mismatch samples of the zcal bench at ss and ff, and lane runs at
+conditions that no bench of the project runs (a second channel, bench
+clocks of 40 and 60% duty, the kit's sf and fs corners, ss at 1.71 V and
+-40 C, ff at 1.89 V and 105 C). In that review the lane met every row on the
+second channel, at 40 and 60% bench duty, at fs and at ss and -40 C.
+
+R36 and R37 change the model's statistics and its start. They stay open for
+the model's next revision, after the first release, and until then the
+agreement rows hold the model and the lane within 20% as they are. R45
+stays open while CI runs past its aim of 30 minutes (35.9 minutes in the
+clean-clone ``.ci/run`` of 0e4765e). The covering column names the record or
+run that holds each figure, and its view: S for the schematic, T for the
+transistor lane with final_mux extracted, M for the link model, R for the
+logic in Icarus and F for the routed logic.
 
 .. list-table::
    :header-rows: 1
@@ -38,12 +50,12 @@ and 39.3 in earlier ones of the same work, against its aim of 30.
      - 7-bit code with uniform steps, at most 0.45% at ss and at least
        +/-14% at ff. The duty budget carries a full step. dcc_adj divides
        by two inside itself, so its lines see one timed edge a period
-       whatever the bench duty (doc/failures.rst, Duty-cycle loop).
+       whatever the bench duty (Design failures, section Duty-cycle loop).
      - ``make trims-dcc`` on the schematic, on the lane's clock_ffe level
        (doc/runs/trims-dcc.txt), 50% clock: range -19.4/+18.4% with a
        largest step of 0.313% at tt, -25.5/+21.2% and 0.447% at ss,
        -15.2/+16.0% and 0.266% at ff. The ss step meets the plan's 0.45%
-       with a fixed load unit on each delay node (doc/failures.rst,
+       with a fixed load unit on each delay node (Design failures, section
        Duty-cycle loop). At 40 and 60% the duty rises monotonically from
        code 64 to the balance at every corner. Rows duty (40, 50 and 60% at
        tt, ss and ff) and duty_mismatch (40 and 60% over five samples at
@@ -110,11 +122,16 @@ and 39.3 in earlier ones of the same work, against its aim of 30.
        error.
      - moderate
      - Ranges carry 20% margin, so a time-out means a fault, for which
-       mid-scale is the safer code.
-     - The logic bench (rows logic_failures and logic_cases): low_end and
-       high_end converge every loop within one code of a balance two codes
-       from each range end, and the stuck, zq_open and zq_short cases time
-       out to mid-scale with their status bits set.
+       mid-scale is the safer code. A search times out on the first decision
+       that would step past a range end, and a balance on an end code keeps
+       that code with both done and time-out set (R46).
+     - The logic bench (rows logic_failures and logic_cases, R): low_end and
+       high_end end every loop on the flip code of a balance two codes from
+       each range end, balance_at_code_0 and balance_at_top_code end it on
+       the end code with done and time-out, and the stuck, zq_open and
+       zq_short cases time out to mid-scale on the decision past the end.
+       tests/test_logic.py undoes each part of the end rule in the RTL and
+       finds the cases that must fail.
    * - R8
      - A compact loss ladder misses the 0.3 dB S21 check by up to 2.2 dB.
      - moderate
@@ -137,10 +154,12 @@ and 39.3 in earlier ones of the same work, against its aim of 30.
        may go.
      - tests/test_netlist.py keeps every leaf device-only and every cw_* in
        a level. final_mux is drawn (layout/final_mux.tcl) and its
-       extraction replaces the schematic in every bench of
-       signoff/lane.toml. The schematic had no wire estimate inside the
-       cell, so nothing was dropped. The lane rows on the extraction at tt,
-       ss and ff stand beside the schematic's in the README.
+       extraction replaces the schematic in the lane, model and dcc benches
+       of signoff/lane.toml. The schematic had no wire estimate inside the
+       cell, so nothing was dropped. When the extraction came in, the lane
+       lost at most 0.028 UI of eye width against the schematic, in
+       clean-clone sign-off runs of the two netlists before this release's
+       channel, driver and trim changes (README, Drawn final mux).
    * - R10
      - The preset table is not fixed, so a table with Npre = 0, 2, 4, 6
        against Npost = 0, 4, 8, 12 gives at most 7.96 dB in steps up to
@@ -206,7 +225,7 @@ and 39.3 in earlier ones of the same work, against its aim of 30.
      - tests/test_channel.py on the form spice/twinax.spice carries. A
        fitted form was cheaper but gave the lane a false operating point, and
        the ladder cost four to five times the lane's plain-load time, so the
-       lane carries the T-line cascade (doc/failures.rst, Channel).
+       lane carries the T-line cascade (Design failures, section Channel).
    * - R16
      - CI takes 79 minutes, 33 of them in the project's three-corner block
        sweeps.
@@ -214,11 +233,10 @@ and 39.3 in earlier ones of the same work, against its aim of 30.
      - CI holds the sign-off run and short tests. The sweeps are make
        targets (tree, clocks, driver, trims) with their output kept in
        doc/runs.
-     - The clean-clone ``.ci/run`` of 0e4765e took 35.9 minutes on 8 cores,
-       over the aim of 30: 26.0 in the sign-off benches, 9.6 in the planted
-       faults, with the project's own tests (8.3 minutes) running beside the
-       sign-off; those of 39909f4 and 9f48b46, the same work, 35.1 and 39.3
-       (README, R45).
+     - CI time in the README. The clean-clone ``.ci/run`` of 0e4765e took
+       35.9 minutes on 8 cores, over the aim of 30: 26.0 in the sign-off
+       benches and 9.6 in the planted faults, with the project's own tests
+       (8.3 minutes) beside the sign-off (R45).
    * - R17
      - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
        seed, and the cell list and corners are written more than once.
@@ -317,9 +335,9 @@ and 39.3 in earlier ones of the same work, against its aim of 30.
        ``.ci/run`` of 0e4765e (schematic with the extracted final mux): the
        pin further from 50% at the found code 49.49 to 50.39% over the nine
        corner runs, and in the lane clk and clkb 49.43 to 50.22% at every
-       corner (T). ``make clocks`` at code 68 on the real loads reads clk
-       50.68% and clkb 49.41% (doc/runs/clocks.txt, S), since the fixed load
-       of dcc_adj moved the tt balance to code 65.
+       corner (T). ``make clocks`` at the lane's tt code 65 on the real
+       loads reads clk 49.80% and clkb 50.30% (doc/runs/clocks.txt, S),
+       within 0.4 points of the lane's 49.70 and 49.91%.
    * - R25
      - A ZCAL decision at an interval of 4 uses a strobe about 12 ns after
        the code change, so the comparator input (about 17 ns at ss) has
@@ -331,10 +349,11 @@ and 39.3 in earlier ones of the same work, against its aim of 30.
        reached 146 kohm at ss_cold (slow, 1.71 V, -40 C), a time constant
        of about 175 ns.
      - ``make settle`` (doc/runs/settle.txt, schematic transient of the
-       zcal level strobed by ck78): the comparator input is within 0.642%
-       of the last code step at the deciding strobe at ss, 0.449% at
-       ss_cold, 0.084% at tt and 0.040% at ff, against 1%. The
-       logic bench reads the interval from the RTL.
+       zcal level with the eight-unit replicas of R46, strobed by ck78): the
+       comparator input is within 0.460% of the last code step at the
+       deciding strobe at ss, 0.308% at ss_cold, 0.048% at tt and 0.032% at
+       ff, against 1%, with time constants of 8.6 to 16.5 ns. The logic
+       bench reads the interval from the RTL.
    * - R26
      - Return loss was read with every slice on main and the pads at the
        rails, a state the lane never holds.
@@ -396,8 +415,9 @@ and 39.3 in earlier ones of the same work, against its aim of 30.
        the pads' common mode peak to peak and the P/N skew at every corner,
        and the lane prints its pads' common mode beside the far-end crossing
        skew. The single-ended P/N skew stays a listed miss with its three
-       attempts (signoff/pending, driver_pn_skew). No keeper is left, so
-       none runs at sf or fs.
+       attempts (signoff/pending, driver_pn_skew). No gate keeper is left in
+       the slices. The tap splitter keeps its weak cross-coupled pair, at
+       most about half of the stage it fights (R47).
      - Clean-clone ``.ci/run`` of 0e4765e, driver bench at tt, ss and ff (S):
        differential pad edges 64.0 and 64.5, 79.2 and 79.6, 51.7 and 49.1 ps;
        crossing skew at the pads 0.0, 6.5 and -4.4 ps; common mode 231.5, 58.5
@@ -407,10 +427,11 @@ and 39.3 in earlier ones of the same work, against its aim of 30.
        with the keepers, energy 19.15 pJ/bit at tt against 21.86, common mode
        at the lane's pads 168.9, 66.8 and 191.6 mV. The driver bench at tt on
        the release candidate's netlist (``signoff sim``, S) took 121 CPU s for
-       the same operating points and drew 51.4 mW at preset 14, against 43.1
-       mW now. 692 transistors in the driver against 720
+       the same operating points and drew 51.4 mW at preset 14, against
+       43.1 mW in the same bench on 985fdb5. 692 transistors in the driver
+       against 720
        (tests/test_netlist.py). At the ss_cold crossing the pad edges take
-       84.1 and 88.0 ps (doc/runs/crossings_driver_zcal.txt).
+       84.1 and 88.0 ps (doc/runs/crossings.txt, S).
    * - R33
      - The poly legs' own area, sidewall and heads (about 49 fF a unit at
        cap high) put the pad at about 1.19 pF at ss (return loss 12.84 dB),
@@ -426,12 +447,13 @@ and 39.3 in earlier ones of the same work, against its aim of 30.
        and 15.30 dB. On the release candidate's netlist the same bench read
        1.223 pF and 12.84 dB at ss (``signoff sim``). ``make driver`` at ss on
        the nearest codes (50 and 54, one below the calibrated ones) reads
-       1.145 pF (doc/runs/driver.txt), the smallest margin seen. ``make
-       trims-sst``: every corner covered with 20% margin, no code reversing.
-       Driver and zcal benches at the four crossings
-       (doc/runs/crossings_driver_zcal.txt): pad 0.94 to 1.10 pF, the
-       replica's largest step 1.00 to 1.14% and least 0.15 to 0.64%, zout
-       49.05 to 50.19 ohm.
+       1.145 pF (doc/runs/driver.txt), the smallest margin seen.
+       doc/runs/trims-sst.txt: every corner covered with 20% margin, no code
+       reversing.
+       Driver and zcal benches at the four crossings and at ff, 1.89 V and
+       105 C, with the eight-unit replicas (doc/runs/crossings_driver_zcal.txt):
+       pad 0.94 to 1.10 pF, the replica's largest step 1.00 to 1.16% and
+       least 0.10 to 0.64%, zout 49.05 to 50.23 ohm.
    * - R34
      - ngspice stops a failing transient ('Timestep too small', then
        'simulation(s) aborted'), exits 0 and still writes the vectors it has,
@@ -466,6 +488,36 @@ and 39.3 in earlier ones of the same work, against its aim of 30.
        out of a synthetic step in both signs, a step run without the still run
        keeps it, and a still run with a node beyond the rails, of another
        length or short of the span fails.
+   * - R36
+     - The statistical eye's ISI sum uses the lone-bit response for every
+       bit, so the tap lines' history delays (11.1 ps at tt, 17.6 ps at ss)
+       land in the wrong place: on a synthetic link the sum read 0.871 and
+       0.859 UI against 0.900 and 0.910 UI from the model's own waveform.
+       Its BER of 181.6 decades at tt reads a 5 mV Gaussian at about 29
+       sigma, beyond its assumptions.
+     - moderate
+     - Open, for the model's next revision after the first release. The ISI
+       sum will carry the last two bits as state, or the eye will be formed
+       from the model's waveform with the tails added, and the BER will be
+       printed up to a stated cap with the eye height and width at 1e-12
+       beside it. Until then ber stays a stretch row, which gates nothing.
+     - Model tests on a synthetic link with history delay, to be written
+       with the fix. None runs today.
+   * - R37
+     - The lane's window opens 28 UI after the first data while the
+       channel's slow tail holds the first tens of UI about 20 mV low, and
+       the model reads after three PRBS periods. The model sat below the
+       lane in all six figures of the review's run, so the lane's start hid
+       part of the model's error.
+     - moderate
+     - Open, for the model's next revision after the first release. The
+       model will form its waveform from the lane's own start, all zeros and
+       then the same words at the same times, so both eyes see the same
+       history. Until then the agreement rows hold the two within 20% as
+       they are.
+     - Rows model_height_agreement and model_width_agreement at every
+       corner, once the model starts as the lane does. Today they read
+       within 4.3% in the clean-clone ``.ci/run`` of 0e4765e (M, T).
    * - R38
      - The model fault edited spice/driver.spice, a generated file that a
        test holds equal to its generator, so it was a slip that no designer
@@ -479,21 +531,81 @@ and 39.3 in earlier ones of the same work, against its aim of 30.
        closed eye at tt, ss and ff (width 0.000 UI, height -29.3, -39.8 and
        -28.5 mV, pre step -525.5 mV at tt), so model_eye_width failed at every
        corner and the fault was caught (M).
-   * - R44
-     - Forced DCC codes 0 to 17 (40% clock) and 127 (60%) stopped clk at ss
-       with no warning, and the dcc rows judged clk alone where the
-       specification's pins are clk and clkb.
+   * - R39
+     - tree16's input latches take d while ck156 is high and close on its
+       falling edge, but the constraints required d only 1.9 ns before the
+       next rising edge, so a d settling 3.5 ns after the edge at slow passed
+       with 0.8 ns of slack while the latches had closed. The lane bench
+       changed d 0.8 ns after a nominal ck156 edge that nothing tied to the
+       logic or to the lane's own divider.
+     - serious
+     - d's window is written once, in flow/d_window.tcl: d changes between
+       0.3 and 2.5 ns after the rising edge of ck156 at its port. The
+       constraints time d against the falling edge with output delays from
+       that window, so the flow holds the logic to it. The lane, the model's
+       timing run and the tree bench measure the lane's own ck156 edge at
+       their corner in a short run of the clock path, and change d at the
+       latest arrival after it at tt and ss and at the earliest at ff. The
+       lane reads the delay back in its own transient and fails beyond
+       20 ps. The launch stays on the rising edge. The 25% sampling rule of
+       the data path binds the tree's own stage boundaries, which a slower
+       clock launches; d's margin is judged against the latch instead.
+     - Clean-clone ``.ci/run`` of 0e4765e: worst setup slack 0.29 ns at slow
+       on d[14] against the closing edge, d's latest arrival 2.01 ns at slow
+       and earliest 0.53 ns at fast (F); the lane at tt, ss and ff with 0
+       errors of 129 bits and d measured 2.511, 2.510 and 0.310 ns after its
+       own ck156 edge, eye 370.9, 326.3 and 394.8 mV and 0.845, 0.814 and
+       0.818 UI (T). ``make tree`` (doc/runs/tree.txt, S): the 16:8 latch at
+       ss takes d up to 2.956 ns after the rising edge (ck_rx 147.8 ps, setup
+       96.4 ps). Tree bench at ss and ff (tree_ss.txt, tree_ff.txt, S): 0
+       errors in 180 bits with d at 2.509 and 0.307 ns.
+   * - R40
+     - rst_n was released with no synchroniser. A release straddling the
+       first ck78 edge let the sequencer launch the DCC search while it was
+       still in reset, and one edge later the step counted as finished: DCC
+       done 0, time-out 0, code 64 and drv_en 1, with no status bit set.
+     - serious
+     - rst_n passes a two-flop synchroniser on each of ck78 and ck156,
+       asserted at once and released on the second edge, with the false
+       path limited to their first flops. A step ends only once its search
+       has been seen busy, and a search not seen busy within four ck78
+       cycles of its launch ends its loop with the time-out bit at
+       mid-scale.
+     - Logic bench cases reset_phase_0 to reset_phase_7 (rst_n released a
+       quarter ck156 period apart over a ck78 period) and held_dcc,
+       held_zpu and held_zpd (each search's start forced low over its launch
+       edge in the testbench). tests/test_logic.py runs the held cases on the
+       RTL with the seen-busy condition undone (the R40 case, done 0 time-out
+       0) and with the watchdog undone (the sequence never completes), and
+       both fail. Clean-clone ``.ci/run`` of 0e4765e: 23 cases, 0 failed
+       checks, 0 unknown outputs after reset (R).
+   * - R41
+     - Inputs counted from the block's mean ck78 arrival and outputs from the
+       port edge, which eased hold at the user's registers on bus_rdata by
+       about 0.9 ns, and the datasheet gave no timing window.
      - moderate
-     - The dcc bench prints duty_pct as whichever of clk and clkb lies
-       further from 50%, with both beside it. The datasheet states the
-       codes that stop clk.
-     - Dcc bench of the clean-clone ``.ci/run`` of 0e4765e (T): duty 49.49 to
-       50.39% over the nine corner runs, clkb the further from 50% in four of
-       them, and 49.63 to 50.32% over the mismatch samples. tests/test_dcc.py
-       and tests/test_measure.py pick the clock further from 50% in both
-       orders. The stopping codes are in the datasheet (Calibration) from
-       ``make trims-dcc``: codes 0 to 11 at ss with a 40% clock and 122 to 127
-       with a 60% clock.
+     - Outputs count from the same mean ck78 arrival as the inputs. The flow
+       bench prints the setup and hold of word, bus and rst_n, the change
+       window of bus_rdata and the static outputs and the ck78 insertion
+       delay at the slow and fast corners, and the datasheet publishes them.
+     - Clean-clone ``.ci/run`` of 0e4765e: worst hold slack 0.09 ns (fast,
+       bus_wdata[11] into TIMING), and the interface figures in the
+       datasheet's interface timing (F).
+   * - R42
+     - make flow reused build/flow, so after an edit of a header or a Tcl
+       hook it printed the old slacks, and it printed neither the worst
+       paths' corner and endpoints nor the unconstrained endpoints.
+     - moderate
+     - The flow bench empties its work folder before each run. A hook in the
+       flow's own final report session writes the worst setup and hold
+       paths at each corner, d's arrival, the unconstrained endpoints and
+       the interface figures, and the bench fails on an unconstrained
+       endpoint or on a report that is missing, garbled or disagrees with
+       the finish report.
+     - tests/test_flow.py (known-answer reports, missing and garbled items,
+       an unconstrained endpoint, and the hook run in OpenROAD on a small
+       generated design); the flow bench of the clean-clone ``.ci/run`` of
+       0e4765e, in an emptied folder, with 0 unconstrained endpoints (F).
    * - R43
      - The documents cited a run that failed and plots of earlier netlists:
        README and datasheet took their figures from a run that stopped at
@@ -518,15 +630,32 @@ and 39.3 in earlier ones of the same work, against its aim of 30.
      - The clean-clone ``.ci/run`` of 0e4765e (SIGNOFF PASS for both
        configurations) gives every sign-off figure in README, datasheet and
        this review; those of 39909f4 and 9f48b46, on the same netlists,
-       printed the same figures but for CPU times. ``make crossings CROSSING_JOBS=6`` on the same netlists
-       (doc/runs/crossings.txt) ran every block, the clock path included, at
-       the four crossings with no misses or crashes. ``make lane`` on
-       d3dda65, the same netlists and benches, drew the three plots and
-       printed the tt figures of the clean-clone run. The other figures
+       printed the same figures but for CPU times. ``make crossings
+       CROSSING_JOBS=6`` on the same netlists (doc/runs/crossings.txt, of
+       39909f4) ran every block, the clock path included, at the four
+       crossings with no misses or crashes. ``make lane`` on d3dda65, the
+       same netlists and benches, drew the eye and bathtub plots and printed
+       the tt figures of the clean-clone run. It left training_tt.png
+       unchanged, a plot of 866b4ce, which R51 records. The other figures
        name their make-target records (trims-dcc, trims-sst, driver, tree,
        clocks, settle, cmp); they were made on the same netlists, before the
        lane's node tolerance and the dcc bench's held final run came in,
        which none of them uses.
+   * - R44
+     - Forced DCC codes 0 to 17 (40% clock) and 127 (60%) stopped clk at ss
+       with no warning, and the dcc rows judged clk alone where the
+       specification's pins are clk and clkb.
+     - moderate
+     - The dcc bench prints duty_pct as whichever of clk and clkb lies
+       further from 50%, with both beside it. The datasheet states the
+       codes that stop clk.
+     - Dcc bench of the clean-clone ``.ci/run`` of 0e4765e (T): duty 49.49 to
+       50.39% over the nine corner runs, clkb the further from 50% in four of
+       them, and 49.63 to 50.32% over the mismatch samples. tests/test_dcc.py
+       and tests/test_measure.py pick the clock further from 50% in both
+       orders. The stopping codes are in the datasheet (Calibration) from
+       doc/runs/trims-dcc.txt (S): codes 0 to 11 at ss with a 40% clock and
+       122 to 127 with a 60% clock.
    * - R45
      - CI ran past its aim: the review's clean-clone run took 34.2 minutes
        and CI's own run of the same head 52, against 30; the lane at ff cost
@@ -587,78 +716,135 @@ and 39.3 in earlier ones of the same work, against its aim of 30.
        CPU of a 0.3 s burn at 0.55 s failed once beside the sign-off's load
        (0.557 s, from the interpreters' start), in the run of c19d921; its
        burn is now a second.
-   * - R39
-     - tree16's input latches take d while ck156 is high and close on its
-       falling edge, but the constraints required d only 1.9 ns before the
-       next rising edge, so a d settling 3.5 ns after the edge at slow passed
-       with 0.8 ns of slack while the latches had closed. The lane bench
-       changed d 0.8 ns after a nominal ck156 edge that nothing tied to the
-       logic or to the lane's own divider.
+   * - R46
+     - The impedance replica is one unit of the narrowed legs, and its
+       mismatch eats the code range. Over 20 mismatch samples zpd_code spans
+       50 to 59 at ss (sigma 2.83 codes, nominal 55, 2.8 sigma to the range
+       end of 63) and 2 to 11 at ff (sigma 2.80, nominal 6, 2.1 sigma to
+       code 0). A sample past either end leaves the impedance uncalibrated
+       with no status, and one ff sample had a pull-up least step of -0.007%
+       (not monotonic). zout_pd stayed 48.0 to 52.9 ohm in those samples.
      - serious
-     - d's window is written once, in flow/d_window.tcl: d changes between
-       0.3 and 2.5 ns after the rising edge of ck156 at its port. The
-       constraints time d against the falling edge with output delays from
-       that window, so the flow holds the logic to it. The lane, the model's
-       timing run and the tree bench measure the lane's own ck156 edge at
-       their corner in a short run of the clock path, and change d at the
-       latest arrival after it at tt and ss and at the earliest at ff. The
-       lane reads the delay back in its own transient and fails beyond
-       20 ps. The launch stays on the rising edge. The 25% sampling rule of
-       the data path binds the tree's own stage boundaries, which a slower
-       clock launches; d's margin is judged against the latch instead.
-     - Clean-clone ``.ci/run`` of 0e4765e: worst setup slack 0.29 ns at slow
-       on d[14] against the closing edge, d's latest arrival 2.01 ns at slow
-       and earliest 0.53 ns at fast (F); the lane at tt, ss and ff with 0
-       errors of 129 bits and d measured 2.511, 2.510 and 0.310 ns after its
-       own ck156 edge, eye 370.9, 326.3 and 394.8 mV and 0.845, 0.814 and
-       0.818 UI (T). ``make tree`` (doc/runs/tree.txt, S): the 16:8 latch at
-       ss takes d up to 2.96 ns after the rising edge (ck_rx 147.8 ps, setup
-       96.4 ps). Tree bench at ss and ff (tree_ss.txt, tree_ff.txt, S): 0
-       errors in 180 bits with d at 2.509 and 0.307 ns.
-   * - R40
-     - rst_n was released with no synchroniser. A release straddling the
-       first ck78 edge let the sequencer launch the DCC search while it was
-       still in reset, and one edge later the step counted as finished: DCC
-       done 0, time-out 0, code 64 and drv_en 1, with no status bit set.
+     - Every replica is eight unit slices in parallel (slice_sst n=8), and
+       the bench resistor is 250 ohm, a unit's 2.00 kohm over eight. The
+       nominal codes stay, since moving them would recut the driver's trim
+       legs. The replicas draw 7.2 mA (about 13 mW at tt) whenever the lane
+       is powered, against 0.9 mA. A search that reaches a range end sets
+       its loop's time-out bit: a balance on an end code keeps it with done
+       and time-out, and a decision past the end returns to mid-scale with
+       time-out alone.
+     - ``make zcal-mismatch``: 30 fixed-seed samples at ss and ff, codes
+       and zout with sigma and margin to each end
+       (doc/runs/zcal-mismatch.txt, S). The pull-down code keeps 7.70
+       sigma to code 63 at ss (sigma 1.05 codes) and 6.13 sigma to code 0
+       at ff (sigma 1.13), every other code end more, no step reverses, no
+       sample times out, and zout reads 48.50 to 51.26 ohm. The logic
+       bench's balance_at_code_0, balance_at_top_code, stuck_low and
+       stuck_high cases (R) for the end rule.
+   * - R47
+     - The cross-coupled pair in tap_split (xnk1, xpk1, xnk2, xpk2 at 0.6 and
+       1.2 um) is about 0.4 of the pass path that drives bt, against the
+       quarter that R32 allows, while this table said no keeper was left.
+       No crossings were run at the kit's sf and fs corners.
+     - moderate
+     - The pair stays at its sizes, and its ratio and reason are stated.
+       Taken as the current of the pair device still held on against the
+       current that the driving path delivers into the fought node at
+       vdd/2, the pair is 0.41 of the pass path raising bt at tt and 0.52 at
+       sf, 0.24 to 0.30 of the path lowering it, and 0.13 to 0.41 of the
+       complement's inverter, at tt, ss, ff, sf and fs. A pair cut to a
+       quarter (nmos 0.42/0.4, pmos 0.84/0.15) doubled the pads' P/N skew
+       at ss, from -10.6 to 22.3 ps, and raised the ss crossing skew from
+       6.5 to 9.1 ps and the common mode from 58 to 83 mV, and no resize of
+       the splitter tried won it back (Design failures, section Driver). The
+       pair costs 0.05 to 0.07 mW, and the driver always wins, where R32's
+       keepers were stronger than their drivers.
+     - ``make crossings-skewed``: every block's shortest bench at sf and fs
+       (doc/runs/crossings_skewed.txt, S), no miss or crash. Return loss
+       14.59 and 14.19 dB, pad edges 73.8 and 75.8 ps at sf, zout 49.06 to
+       50.60 ohm, duty 49.66 to 50.44%, final mux even bit 47.86 to 52.03%,
+       tree 0 errors. The P/N skew is -59.7 ps at sf (listed miss) and the
+       DCC code at fs with a 40% clock is 114 of 127, about 10% of the range
+       from its end against the plan's 20%. tests/test_driver.py holds the
+       pair's share at or under 0.55 at tt, ss, ff, sf and fs, from an
+       operating-point deck built from the device lines of
+       spice/tap_split.spice.
+   * - R48
+     - signoff starts benches in the lock's row order, so the flow bench
+       started at 1,401 s and ran alone to 1,669 s, and the model fault ran
+       its three corners in two rounds.
+     - moderate
+     - The lock lists the longest benches first (done in the lock). The
+       flow bench runs on four threads beside the lane and model benches.
+       The model fault is to be aimed at a shorter run.
+     - Clean-clone CI time in the README.
+   * - R49
+     - tests/test_flow.py waited at most 120 s of wall time, so a loaded
+       machine failed it with no fault, and a lane killed by the kernel for
+       memory printed 'see lane.log' with the log empty.
+     - minor
+     - tests/test_flow.py has no wall-clock limit: its OpenROAD session ends
+       by the script's own exit and fails on a non-zero exit or a missing
+       last line. The runners name the signal that killed their child
+       (ngspice in bench/kit.py, iverilog and vvp in bench/logic_run.py,
+       make in bench/flow_tb.py, a bench in bench/crossings.py).
+     - Short tests with a killed run: tests/test_kit.py and
+       tests/test_flow.py with stand-in tools that kill themselves.
+   * - R50
+     - make setup ran pip on the system python3, which refuses it as an
+       externally managed environment (PEP 668), so a newcomer on the
+       machine's own Python could not set up.
+     - moderate
+     - ``make setup`` builds build/venv from /usr/bin/python3 with every
+       package of requirements.txt pinned, and builds it anew when the pins
+       change. Make puts the venv and /usr/local/bin ahead of the caller's
+       PATH, so the benches that signoff starts get the venv's python3.
+       .ci/run installs python3-venv where it is missing.
+     - ``make setup`` and ``make test`` with a plain system PATH and an
+       empty HOME. tests/test_imports.py requires every line of
+       requirements.txt pinned and every imported package installed at its
+       pin.
+   * - R51
+     - Documents and records disagreed in 15 items, among them 2.92 against
+       2.956 ns for d's latest capture at ss, the ss DCC balance codes, a
+       trim range of 1.297 against 1.2965, 'twelve cases' against 23 logic
+       cases, a dcc walk of 35 against 50 to 56 CPU minutes, failure notes
+       with figures of earlier netlists, R36 and R37 missing from this
+       table, a training plot of an earlier commit, and a DRC claim that
+       omitted antenna and density.
+     - moderate
+     - Every figure is read from a record of the release's netlists or from
+       the release's clean-clone run, and names it. A figure of an earlier
+       netlist names its commit. R36 and R37 stand above as open. The final
+       mux's DRC is stated as signoff checks it: the kit's KLayout deck and
+       Magic's full rules with antenna rules aside, and no density rules,
+       since final_mux is not marked as a finished tile.
+     - The release's clean-clone run.
+   * - R52
+     - A slow step tail stops the lane bench inside the specification's
+       conditions. At ff, 1.89 V and 105 C bench/link_tb.py refused a step
+       that moved -0.65 then -1.05 mV over its last 8 ns, and at the kit's
+       sf corner model/link.py refused a tail of -1.37 then -1.69 mV. Both
+       extrapolate one exponential, and the channel's skin-effect tail is
+       not one. No row was measured.
      - serious
-     - rst_n passes a two-flop synchroniser on each of ck78 and ck156,
-       asserted at once and released on the second edge, with the false
-       path limited to their first flops. A step ends only once its search
-       has been seen busy, and a search not seen busy within four ck78
-       cycles of its launch ends its loop with the time-out bit at
-       mid-scale.
-     - Logic bench cases reset_phase_0 to reset_phase_7 (rst_n released a
-       quarter ck156 period apart over a ck78 period) and held_dcc,
-       held_zpu and held_zpd (each search's start forced low over its launch
-       edge in the testbench). tests/test_logic.py runs the held cases on the
-       RTL with the seen-busy condition undone (the R40 case, done 0 time-out
-       0) and with the watchdog undone (the sequence never completes), and
-       both fail. Clean-clone ``.ci/run`` of 0e4765e: 23 cases, 0 failed
-       checks, 0 unknown outputs after reset (R).
-   * - R41
-     - Inputs counted from the block's mean ck78 arrival and outputs from the
-       port edge, which eased hold at the user's registers on bus_rdata by
-       about 0.9 ns, and the datasheet gave no timing window.
-     - moderate
-     - Outputs count from the same mean ck78 arrival as the inputs. The flow
-       bench prints the setup and hold of word, bus and rst_n, the change
-       window of bus_rdata and the static outputs and the ck78 insertion
-       delay at the slow and fast corners, and the datasheet publishes them.
-     - Clean-clone ``.ci/run`` of 0e4765e: worst hold slack 0.09 ns (fast,
-       bus_wdata[11] into TIMING), and the interface figures in the
-       datasheet's interface timing (F).
-   * - R42
-     - make flow reused build/flow, so after an edit of a header or a Tcl
-       hook it printed the old slacks, and it printed neither the worst
-       paths' corner and endpoints nor the unconstrained endpoints.
-     - moderate
-     - The flow bench empties its work folder before each run. A hook in the
-       flow's own final report session writes the worst setup and hold
-       paths at each corner, d's arrival, the unconstrained endpoints and
-       the interface figures, and the bench fails on an unconstrained
-       endpoint or on a report that is missing, garbled or disagrees with
-       the finish report.
-     - tests/test_flow.py (known-answer reports, missing and garbled items,
-       an unconstrained endpoint, and the hook run in OpenROAD on a small
-       generated design); the flow bench of the clean-clone ``.ci/run`` of
-       0e4765e, in an emptied folder, with 0 unconstrained endpoints (F).
+     - The step runs are 55 ns long, and their tail from 25 ns after the
+       crossing is fitted by the settled value and one or two exponentials
+       (0.25 to 25 ns, a pair at least a factor of 2 apart). A fit whose
+       worst residual exceeds 1% of the step, or whose settled value lies
+       more than 1% of the step beyond the run's end, is refused. The lane
+       and model benches print each tap's remainder and residual. Runs of
+       the same decks to 81 ns showed the cause to be the short run (the
+       main step still 2% short at 25 ns), the near end's echoes and one
+       0.54 mV jump of ngspice read by a three-point extrapolation, not a
+       skin tail beyond a sum of exponentials (Design failures, section
+       Link model).
+     - ``make conditions``: the lane bench at ff, 1.89 V and 105 C, and at
+       sf, judged against the specification's rows
+       (doc/runs/conditions.txt, every block schematic): every row met, 0
+       errors in 129 bits, 402.3 and 365.7 mV, 0.869 and 0.855 UI, the
+       model within 0.6%, each tail fit's residual at most 0.25% of its
+       step. tests/test_tail.py: two-exponential tails, the channel's own
+       tail with its echoes, a stray last point and a small jump kept, and
+       a ramp, an 80 ns exponential, a 1/sqrt(t) term and a large jump
+       refused.

@@ -1,8 +1,11 @@
 Design failures
 ===============
 
-Each failure met during design, with its cause and the fix. Figures come from
-the schematic runs named in each entry.
+Each failure met during design, with its cause and the fix. Figures come
+from the schematic unless an entry names another view. A figure read on a
+netlist earlier than this release's names the commit with which it was
+written. A figure of this release's netlists names its record in doc/runs or
+the clean-clone ``.ci/run`` that printed it.
 
 Channel
 -------
@@ -18,8 +21,9 @@ S21 check missed with one cell a section
    below the per-unit-length line at 5 GHz, because a lumped cell loses more
    than the line as the frequency nears its cut-off. Two cells gave 0.27 dB,
    too close to the 0.3 dB bound. Four symmetric cells of 6.25 ps, with the
-   skin ladder in the middle of the section, give 0.022 dB
-   (tests/test_channel.py).
+   skin ladder in the middle of the section, gave 0.022 dB
+   (tests/test_channel.py on 791abf0). The lane no longer carries the
+   ladder (T lines off the lane's time grid).
 
 Timing run saved every node
    The first 100 ns transient of the ladder grew past 2.2 GB because every
@@ -39,7 +43,7 @@ Ladder too costly in the lane
    at the default abstol of 1 pA on elements that carry almost no current
    against a large conductance (the ladder's inductors, the far pads' diodes,
    the far pads' supply). With abstol at 1 uA, bypass and a load on that
-   supply the ladder, a cascade of 100 T-line sections and a fitted
+   supply (scratch decks of ab245f4) the ladder, a cascade of 100 T-line sections and a fitted
    method-of-characteristics model cost 6,060, 6,670 and 5,757 iterations
    against 4,906 for plain loads.
 
@@ -63,7 +67,8 @@ T lines off the lane's time grid
    cascade now has one line of 60.3 ps a section, three step limits, in 80
    sections, with the skin ladders between lines and half a dielectric
    branch at each end of a line. Its pulse is 1.5% off in peak and waveform
-   under Gear at 20 ps, and its S21 error 0.21 dB (tests/test_channel.py).
+   under Gear at 20 ps, and its S21 error 0.21 dB (tests/test_channel.py on
+   d94527c, with the channel netlist of 0e37cb4 that this release keeps).
    On the test's deck it takes 6.5% more Newton iterations.
 
 Serialiser tree and retimer
@@ -80,7 +85,7 @@ Data near a quarter bit from the sampling edge
    retimer saw data only 20% and 17% of a bit from the edge at tt, because
    divider and mux delay came to about a quarter bit. The 4:2 stage and the
    retimer now close on the rising edge, and long-channel stages in div2 put
-   the data near mid-bit (bench/tree_tb.py at tt: 28% and 39%).
+   the data near mid-bit (bench/tree_tb.py at tt on fd20f3b: 28% and 39%).
 
 Duty error on ck625
    Unequal rising and falling delays in div2 (180 against 229 ps) spread the
@@ -91,8 +96,8 @@ Deselected input glitching through a mux
    With two inverters after the latch pass gate, the latch clock-to-output
    delay equalled the mux select delay (-36 ps at the 16:8 stage). lat was
    then given three output stages, mux2 wider PMOS, and the last retimer
-   stage was kept small (bench/tree_tb.py at tt: 28 ps or more at every
-   stage). That padding left 12.4 ps at the 16:8 stage at ff, and it was
+   stage was kept small (bench/tree_tb.py at tt on fd20f3b: 28 ps or more at
+   every stage). That padding left 12.4 ps at the 16:8 stage at ff, and it was
    taken out again (next note).
 
 Latch padded against its mux select
@@ -110,14 +115,18 @@ Latch padded against its mux select
    ahead of the 4:2 selects gave 26.2% and 36.7%. A fifth 8:4 buffer raised
    the ff 4:2 figure to 29.2% but cut the 8:4 glitch margin to 21.6 ps,
    because each ck_rx rises 11 ps faster than it falls at ff, which builds
-   up as skew between a mux's two select lines.
+   up as skew between a mux's two select lines. These trials ran on the tree
+   bench of ff20141. On this release's netlists the smallest sampling margin
+   at the 8:4 and 4:2 stages and the retimer is 35.4, 36.8 and 26.1% of a
+   bit at tt, ss and ff (doc/runs/tree.txt, tree_ss.txt, tree_ff.txt).
 
 Final mux margin on the real tap buffer
    With the tree bench on the lane's levels, the final mux drives the real
    tap_split input and its wire instead of an inverter estimate, and its
    select-to-output delay grew 7 to 10 ps, so the latch-over-select margin
-   at the final stage fell to 50.2, 73.4 and 32.5 ps at tt, ss and ff. It
-   still meets 20 ps (``make tree``, doc/runs, schematic).
+   at the final stage fell to 49.8, 73.5 and 32.1 ps at tt, ss and ff on
+   this release's netlists. It still meets 20 ps (doc/runs/tree.txt,
+   tree_ss.txt and tree_ff.txt, from ``make tree`` and bench/tree_tb.py).
 
 Clock path
 ----------
@@ -134,11 +143,13 @@ Latch too weak for ck_split
 Uneven MSB step
    With bit 6 on the first nodes and lower bits on later ones, the step from
    63 to 64 was 1.38% at tt. Every bit is now spread evenly over the four
-   nodes (bench/trim_dcc.py at tt: largest step 0.32%).
+   nodes. The largest step at tt with a 50% clock is 0.313%
+   (doc/runs/trims-dcc.txt).
 
 Mid-code off 50%
    The set and reset paths are not symmetric, so code 64 missed 50%. The
-   replica line is tied at code 79.
+   replica line was tied at code 79 (fd20f3b). In this release the replica
+   lines sit at code 75 (spice/dcc_adj.spice).
 
 Driver
 ------
@@ -147,12 +158,12 @@ Slow tap lines
    With 40 select inputs and 100 fF of wire, the first tap_split gave about
    160 ps edges and 75 to 90 ps of true to complement skew. Larger output
    stages and smaller select data devices brought it to 42 to 53 ps and
-   under 3.5 ps on its own bench.
+   under 3.5 ps on its own bench (fd20f3b).
 
 Select output rise and fall mismatch
    Three series PMOS groups in seg_sel gave about 50 ps between rising and
-   falling delay. Wider static PMOS and a skewed output inverter bring it
-   within 5 ps.
+   falling delay. Wider static PMOS and a skewed output inverter brought it
+   within 5 ps (fd20f3b). seg_sel has since given way to slice_sel.
 
 Slow pad edges
    When a branch turned off, the node between its data switch and its poly
@@ -160,31 +171,38 @@ Slow pad edges
    and poly end capacitance behind 2 kohm, so the pad edges took 168 ps from
    20 to 80%. Every trim leg now has its own data switch at the rail, sized
    to its leg, and the long trim legs are xhigh_po, so an off branch leaves
-   only small nodes behind its poly. The pad edges take 56.4 and 56.9 ps at tt
-   (``make driver``, schematic).
+   only small nodes behind its poly. The pad edges then took 56.4 and
+   56.9 ps at tt (``make driver`` on 32b5670). In this release's driver they
+   take 64.1 and 64.6 ps at tt and 79.0 and 79.5 ps at ss
+   (doc/runs/driver.txt).
 
 Tap misalignment
    The three select inputs sat at different places in the seg_sel PMOS
    chain, so pre, main and post reached the segments 88 ps apart. Every
    slice now has one select cell with the same path for each tap, and every
    stream loads exactly 40 units of select input. The taps reach the main
-   switch gates within 0.9 ps at tt, 3.8 ps at ss and 5.1 ps at ff
-   (``make driver``, schematic).
+   switch gates within 1.30 ps at tt, 3.61 ps at ss and 4.58 ps at ff
+   (doc/runs/driver.txt).
 
 Select and main gate rise against fall
    The first slice select had its PMOS at twice the NMOS width and the main
    gate inverter likewise. At about four times weaker per width, the PMOS
    made the slice 75 to 87 ps slower on one edge than the other, and the
    p and n pads, which see opposite edges, switched that far apart. The
-   PMOS are now 3.8 and 4 times the NMOS.
+   PMOS went to 3.8 and 4 times the NMOS (ab245f4). In this release the
+   select's nmos is 1.25 um under 3.8 um pmos, about a third, because it
+   was widened for the pad edges at ss (Gate keepers fought their drivers).
 
 Tap splitter true against complement (partly open)
    The true output of tap_split crossed 14 ps after the complement at tt,
    and the p pad switched 20.7 ps before the n pad. A narrower middle
-   inverter on the complement side brings the mean P/N skew to 1.0 ps at
-   tt, but rising and falling edges still differ, so the worst edge is
+   inverter on the complement side brought the mean P/N skew to 1.0 ps at
+   tt, but rising and falling edges still differed, so the worst edge was
    11.5 ps at tt and 68 ps at ss against the bench's 5 ps, where each pad
-   rises early and falls late (``make driver``).
+   rises early and falls late (``make driver`` on 32b5670). In this
+   release's driver the splitters' true and complement outputs cross 13.4
+   to 13.8 ps apart at ss and 19.6 ps the other way at ff
+   (doc/runs/driver.txt).
 
 P/N skew from unequal edges in every stage
    The p and n pads run through identical cells driven by opposite edges, so
@@ -205,7 +223,7 @@ P/N skew from unequal edges in every stage
    contention costs about 9 mW of driver power and 67 ps of delay from the
    tap lines to the switch gates, and the de-emphasis operating points take
    about four times the CPU. The worst edge was then -3.1, -4.9 and 4.3 ps
-   at tt, ss and ff, at the lane's preset (``make driver``, schematic, with
+   at tt, ss and ff, at the lane's preset (``make driver`` on f4cc187, with
    an estimated 1.5 fF a unit for the keepers' runs between the pads'
    slices). The keepers were removed again (next note).
 
@@ -218,7 +236,7 @@ Gate keepers fought their drivers
    differential crossing is the mean of the two pad edges and each stage's
    rise and fall difference cancels there. The keepers are gone. With
    slice_drv back at its first 1.5 and 6 um the differential pad edges took
-   86.7 and 82.6 ps at ss, because the select's two-high nmos stack left a
+   86.7 and 82.6 ps at ss (probe runs before 985fdb5), because the select's two-high nmos stack left a
    P/N skew of 69 ps there that smears the differential edge, and the pads'
    common mode swung 331 mV peak to peak. The select's nmos went from 1.0 to
    1.25 um and slice_drv to 1.8 and 7.2 um, after probe runs of the driver
@@ -226,12 +244,42 @@ Gate keepers fought their drivers
    gate driver sizes. The differential pad edges at ss now take 79.2 and
    79.6 ps, and the worst P/N skew is spread over the corners instead of
    piled at ss: -39.0, -10.6 and 32.6 ps at tt, ss and ff, with a common
-   mode of 232, 59 and 228 mV peak to peak at the lane's preset. On the
-   driver bench at tt (``signoff sim``, schematic, calibrated codes) the
-   de-emphasis operating points took 36 CPU s against 121 s with the
-   keepers, the driver drew 43.1 mW against 51.4 mW at preset 14, and the
+   mode of 232, 59 and 228 mV peak to peak at the lane's preset (driver
+   bench of the clean-clone ``.ci/run`` of 0e4765e). On the driver bench at
+   tt (``signoff sim`` on 985fdb5, calibrated codes) the de-emphasis
+   operating points took 36 CPU s against 121 s with the keepers, the driver drew 43.1 mW against 51.4 mW at preset 14, and the
    crossing skew of the differential signal at the pads moved from 0.8 to
    0.0 ps. The single-ended P/N skew stays a listed miss (signoff/pending).
+
+Tap splitter pair cut to a quarter
+   tap_split's cross-coupled pair (xnk1 and xnk2 at 0.6 um, xpk1 and xpk2 at
+   1.2 um) is stronger than the quarter of its driver that a keeper may be
+   (design review, R47). Taken as the current of the pair device still held
+   on against what the driving path delivers into the fought node at vdd/2,
+   it is 0.41 of the pass path raising bt at tt and 0.52 at sf. A pair cut to
+   a quarter (nmos 0.42/0.4 um, pmos 0.84/0.15 um) left return loss,
+   de-emphasis and pad capacitance where they were, but doubled the pads'
+   P/N skew at ss, from -10.6 to 22.3 ps, with the ss crossing skew at 9.1
+   against 6.5 ps and the common mode at 83 against 58 mV (driver bench at
+   tt, ss and ff on a copy, nearest codes). Three resizes of the splitter
+   with the quarter pair, each a transient at ss, gave -25.4 ps (a wider
+   complement middle inverter), -28.5 ps with 81 ps pad edges (wider output
+   pmos) and 24.8 ps with 81 ps edges (narrower output nmos). They evened
+   the splitter's own rise and fall while the pads' skew grew, so at ss the
+   splitter's skew had been offsetting the slices'. The pair keeps its
+   sizes, and its comments give its share at each corner. It costs 0.05 to
+   0.07 mW, and the driver always wins against it.
+
+False operating point in the driver transient
+   With the quarter-size pair the driver bench's transient at tt started
+   with txp at -1.01 V and 1.2 A from vdrv while every tap line sat at its
+   rail, and the bench stopped on its energy check. Plain Newton under KLU
+   and bypass had found a false point, as it can on a driver with trim
+   legs. The transient deck now starts from gmin stepping like the bench's
+   operating-point decks, and the bench refuses a transient whose first
+   point has a saved node more than 0.5 V beyond a rail. On the unchanged
+   netlist the bench at tt then printed the figures of doc/runs/driver.txt.
+   The lane's own deck still starts from plain Newton.
 
 Pad capacitance over budget
    The poly legs carry about 49 fF a unit at cap high, area, sidewall and
@@ -241,11 +289,12 @@ Pad capacitance over budget
    poly, 1.41 um wide and 8.16 and 9.22 um long. They are now 0.69 um wide and
    3.46 and 3.97 um long at the same resistance, which takes about 4.8 fF a
    unit off each pad. The larger pad reads 1.131 pF at ss with 13.51 dB of
-   return loss (the other 1.118 pF), and the trim still covers every corner
-   with its margin (``make trims-sst``). The narrow legs match less well, and
-   the pull-down impedance over five mismatch samples at tt now spreads from
-   48.3 to 51.6 ohm against 49.5 to 50.8 ohm before (zcal bench, ``signoff
-   sim``).
+   return loss (the other 1.118 pF) in the driver bench of the clean-clone
+   ``.ci/run`` of 0e4765e, and the trim still covers every corner with its
+   margin (doc/runs/trims-sst.txt). The narrow legs match less well, and
+   the pull-down impedance over five mismatch samples at tt spreads from
+   48.3 to 51.6 ohm in the same run, against 49.5 to 50.8 ohm before (zcal
+   bench, ``signoff sim`` before 985fdb5).
 
 Trim gating loaded the select and the lane
    A NAND or NOR for every trim leg put twelve gates on the select output,
@@ -267,14 +316,15 @@ False operating point on the trim legs
    first step (timestep too small at the diode), and the transistor clamps
    doubled the Newton iterations at the default abstol of 1 pA, from their
    picoampere currents behind up to 250 kohm (30,685 against 15,074 without
-   clamps over 30 ns of the driver bench at tt). At 100 pA they took 14,441.
+   clamps over 30 ns of the driver bench at tt, on ab245f4). At 100 pA they
+   took 14,441.
 
 Simulator tolerances
    Every transient that holds the driver now runs at abstol of 1 uA with
    bypass (bench/kit.py). On the driver bench at tt the pad edges, tap
    arrival spread, P/N skew and power moved by at most 0.8 ps and 0.1%
    against abstol of 100 pA without bypass, and the transient took 61 CPU s
-   against 129. With bypass and abstol still at 100 pA, the same run had not
+   against 129 (driver bench of ab245f4). With bypass and abstol still at 100 pA, the same run had not
    finished after 3.5 CPU minutes.
 
 The first ck156 edge after reset at ff
@@ -326,18 +376,19 @@ Lane run too slow
 Lane profile
    The lane at tt against the first cut's 12 ns (schematic).
 
-   ============================ ========== ========== ===========
-   Run                          Simulated  Time       Newton
-                                time       points     iterations
-   ============================ ========== ========== ===========
-   first cut, ladder            12 ns      1,320      10,383
-   first cut, 50 ohm loads      12 ns      1,192      6,277
-   slices, cascade, tt          70.2 ns    4,749      26,811
-   one-inverter latches, tt     78.4 ns    5,391      32,241
-   ============================ ========== ========== ===========
+   =============================== ========== ========== ===========
+   Run                             Simulated  Time       Newton
+                                   time       points     iterations
+   =============================== ========== ========== ===========
+   first cut, ladder               12 ns      1,320      10,383
+   first cut, 50 ohm loads         12 ns      1,192      6,277
+   slices, cascade, cad5ebe        70.2 ns    4,749      26,811
+   one-inverter latches, d41faf2   78.4 ns    5,391      32,241
+   clean-clone run of 0e4765e      78.4 ns    5,464      26,773
+   =============================== ========== ========== ===========
 
    The first cut took 498 and 267 CPU s for its 12 ns. The present lane took
-   462 CPU s for 78.4 ns at tt in the clean-clone run of 0e4765e, 5.9 s a
+   462 CPU s for 78.4 ns at tt in the clean-clone ``.ci/run`` of 0e4765e, 5.9 s a
    simulated ns against 41.5 and 22.3. At ff it took 644 s, with 40,315
    iterations and 880 rejected points against 26,773 and 292 at tt. Its deck
    carries a node tolerance of 10 uV; without it the run of c8f660d took 558
@@ -353,7 +404,7 @@ Comparator kickback
    the trip point moved by 61 mV, since unequal source networks turn the
    common kick into a difference. A 1 pF MIM on each input inside cmp cuts
    the dip to 20 mV and the same setup to 0.05, 0.1 and 1.35 mV of offset at
-   tt, ss and ff (bench/cmp_tb.py scratch runs).
+   tt, ss and ff (bench/cmp_tb.py scratch runs on 8b8b3b2).
 
 Comparator output glitch near balance
    With a weak cross-coupled pmos pair both output nodes sagged to 0.73 V
@@ -374,7 +425,8 @@ Pad diode on zq shifted the replica node
    20 uA. That would have biased the pull-up by 2.5%, so the replica deck
    leaves the pad off zq and says why beside the bench resistor. The same
    effect moves the driver bench's pad impedance by up to 0.37 ohm (0.75%)
-   at tt against a copy without pad_esd; the driver bench keeps the pads.
+   at tt against a copy without pad_esd (driver bench of 8b8b3b2). The
+   driver bench keeps the pads.
 
 False operating points in the de-emphasis points
    Under plain Newton, 3 of the 64 de-emphasis operating points at ss settled
@@ -409,15 +461,36 @@ cal_sel too slow at the cold slow crossing
    met a source ten times stronger on ref than on cin (1.7 mV of offset).
    cal_sel now has lvt nmos switches of 8 um and one shared res_high_po of
    10.8 kohm in series, which tracks ref_div's poly, so cin's source stays
-   0.74 to 0.78 of ref's at every corner and crossing. ``make settle`` reads
-   tau of 9 to 18 ns and at most 0.635% of the step at the deciding strobe
-   (doc/runs/settle.txt, schematic).
+   0.74 to 0.78 of ref's at every corner and crossing (923ffda). ``make
+   settle`` reads tau of 8.6 to 16.5 ns and at most 0.460% of the step at
+   the deciding strobe, at ss, with the eight-unit replicas
+   (doc/runs/settle.txt).
 
 Settling read between strobes of both parities
    Near a balance the comparator alternates, which puts a ripple of about
    30 uV on both inputs, 0.8% of the tt pull-down step, so the settle bench
-   first read a settled input as still moving. It now compares only strobes
-   of the deciding strobe's parity and runs 16 cycles after the change.
+   first read a settled input as still moving. It then compared only strobes
+   of the deciding strobe's parity and ran 16 cycles after the change, until
+   the check of the next entry replaced it.
+
+Settling check misread a four-strobe pattern
+   With the eight-unit replicas the settle bench stopped at ss_cold on the
+   pull-up step from code 43 to 44, reading 0.957% of the step still moving
+   against its 0.1%. A run with the comparator's nodes written out showed
+   the input settled, cin less ref at 0.32 to 0.39 mV from the fourth strobe
+   after the change. At code 44 the node sits about a tenth of a code above
+   the reference, the comparator falls into a repeating pattern of 1, 1, 1,
+   0, and its decision-dependent kickback moves cin and ref by about 30 uV
+   with a period of four strobes. The check compared strobes two apart, so
+   it read that pattern as movement. zq's source is now 125 ohm against
+   about 1 kohm, which changed the kickback enough to bring the pattern at
+   this one step. The bench now reads the comparator's decision at each
+   strobe, finds the shortest period of 6 strobes or less over the last 12,
+   and compares every strobe of the last lag with the strobe one lag
+   earlier, the lag being a whole number of periods and at least two
+   strobes. The run goes on 22 cycles after the change. ``make settle``
+   then reads 0.178% on that step with a decision period of 4, and 0.308% at
+   worst at ss_cold (doc/runs/settle.txt).
 
 Restart sent a word on mid-scale codes
    A start written to CTRL returned the codes to mid-scale while drv_en
@@ -435,13 +508,49 @@ Override during a search
    with neither done nor time-out and returns its code to mid-scale (logic
    bench cases override_dcc, override_zpu and override_zpd).
 
+Replica mismatch near the ends of the code range
+   Each replica was one unit of the narrowed legs. Over 20 mismatch samples
+   the pull-down code spread with a sigma of 2.83 codes at ss, 2.8 sigma
+   from its nominal 55 to code 63, and 2.80 codes at ff, 2.1 sigma from its
+   nominal 6 to code 0. One ff sample had a pull-up step of -0.007%, not
+   monotonic (design review, R46). Part of the spread does not scale with
+   the replica (the comparator offset, the reference and the code step,
+   about half a code together), so four units would have held only about
+   4.1 sigma at ff. Three ff samples of the replica deck at eight units
+   moved the code 0.35 to 0.43 of its one-unit deviation. Every replica is
+   now eight unit slices in parallel on a 250 ohm bench resistor, and the
+   nominal codes stay. Over 30 samples the pull-down code keeps 7.70 sigma
+   to code 63 at ss and 6.13 sigma to code 0 at ff, and no step reverses
+   (doc/runs/zcal-mismatch.txt). The replicas draw 7.2 mA whenever the lane
+   is powered, about 13 mW at tt. A replica enable from the sequencer's
+   busy would remove that in operation but needs a port on the zcal level
+   and an output of the logic, and is not built.
+
+Search at a range end
+   A comparator that kept asking for a step past code 0 or the top code left
+   the code pinned at that end, and the search timed out only after 64
+   (ZCAL) or 128 (DCC) decisions. A stuck pull-up comparator sat on code 63
+   for 33 decisions before its time-out. A balance between an end code and
+   its neighbour ended done with no status, as the high_end case's pull-down
+   step did, while mismatch can put the replica's codes within about two
+   sigma of an end (design review, R46). The search now times out on the
+   decision that would step past an end and returns to mid-scale, and a
+   flip on an end code keeps that code with both done and time-out set. Its
+   decision limit and counter are gone, and the sequence with every loop
+   stuck takes 1,696 ck78 cycles against 3,334 (calibration testbench in
+   Icarus, R). The logic bench ran 25 cases with no failure, where the RTL of
+   344a066 failed 7 of them. The planted logic fault counted steps instead
+   of decisions, which the new search cannot tell apart, so it now drops the
+   time-out bit on the step past an end, and the logic bench then reports
+   710 failed checks in stuck_low, stuck_high, zq_open and zq_short.
+
 False operating point of the pad impedance deck
    With cal_sel rebuilt, one ss mismatch sample (seed 1) calibrated to
    codes at which the pad impedance deck settled under plain Newton with txn
    near 2.7 V, and the bench refused the point. That deck now starts from
-   gmin stepping, as the de-emphasis deck does, and the ss samples give
+   gmin stepping, as the de-emphasis deck does, and the ss samples gave
    48.5 to 50.3 ohm (``signoff sim`` of the zcal bench with five samples at
-   ss, schematic).
+   ss on 923ffda).
 
 Trim steps over mismatch and at the crossings
    The unit replica's 6-bit trim met the plan's 1.25% step at tt, ss and ff,
@@ -458,14 +567,14 @@ Trim steps over mismatch and at the crossings
    below weight 8), the legs of weight 8 and up sit 4.4% under binary so
    that each carry steps about 0.65 of a step at tt, and the weight-32 and
    weight-4 poly are wider against mismatch. The largest step is now 1.12%
-   over the five mismatch samples of the clean-clone run of 0e4765e and
-   1.14% at the four crossings (doc/runs/crossings.txt), both on the
-   schematic. The added poly cost about 75 fF a pad and 0.3 to 0.6 dB of
-   return loss (the driver bench's impedance part at the nearest codes on a
-   copy read 14.42 to 13.84 dB at tt; the sign-off run then read 13.72 dB at
-   tt and 12.84 dB at ss at the calibrated codes, and 14.39 and 13.51 dB in
-   the run of 0e4765e, after the main legs were narrowed), and about 2.5
-   codes of range.
+   over the five mismatch samples of the zcal bench in the clean-clone
+   ``.ci/run`` of 0e4765e and 1.14% at the four crossings
+   (doc/runs/crossings.txt). The added poly cost about 75 fF a pad and 0.3 to 0.6 dB of
+   return loss and about 2.5 codes of range. The driver bench's impedance
+   part at the nearest codes on a copy read 14.42 to 13.84 dB at tt
+   (c37ca7d), and the sign-off run then read 13.72 dB at tt and 12.84 dB at
+   ss at the calibrated codes. After the main legs were narrowed the
+   clean-clone ``.ci/run`` of 0e4765e read 14.39 and 13.51 dB.
 
 Duty-cycle loop
 ---------------
@@ -493,8 +602,8 @@ Divider latches too slow and metastable
    separate copy flip-flop missed the 320 ps phase. Stronger latches let the
    master itself change on falling edges, and the copy went. The symmetric
    latches then found a metastable operating point and resolved 2 to 3 ns
-   late, so one master transistor is 0.52 um against 0.42 um, which leaves
-   0.05% of duty between odd and even periods at tt. The walks measure over
+   late, so one master transistor is 0.52 um against 0.42 um, which left
+   0.05% of duty between odd and even periods at tt (8b8b3b2). The walks measure over
    two periods.
 
 Code on the rising edge and a short MSB step
@@ -510,21 +619,25 @@ Averager start-up kick
    4 mV off the model. The bench clock now rises at t = 0, the divider and
    the averagers start from .ic, each code is held four periods and read
    over the last two, and the fine walk runs from both ends toward the flip.
-   The transistor run at the found code then agrees with the model within
-   1.3 mV in all 19 dcc runs.
+   The transistor run at the found code then agreed with the model within
+   1.3 mV in all 19 dcc runs (8b8b3b2), and within 1.1 mV in those of the
+   clean-clone ``.ci/run`` of 0e4765e.
 
 DCC calibrated on a lighter clock path than the lane's
    The DCC model and the dcc bench hung one gate load on ckr and kept their
    own copies of the lane's wires, where the lane has ck_split, two latches
-   and div2 on ckr. On the lane's loads code 68 gives clk 49.10% and clkb
-   51.00% at tt (``make clocks``), and in the lane the calibrated code left
-   clk 1.5 points low. The duty path decks now instance the lane's clock_ffe
+   and div2 on ckr. On the lane's loads code 68 gave clk 49.10% and clkb
+   51.00% at tt (``make clocks`` on 5310dad), and in the lane the calibrated
+   code left clk 1.5 points low. The duty path decks now instance the lane's clock_ffe
    level with the driver's tap buffers on the tap lines and the real DCC
    comparator strobed by ck78. The tt code moved from 67 to 71, and the
    lane's clk and clkb read 49.30 to 50.29% at every corner (``signoff
-   run``, schematic). A dcc run costs 2.2 times the reduced deck's at the
-   same 3 ps step limit, 625 transistors against 320, and the walks now run
-   at 5 ps.
+   run`` on 5310dad). A dcc run then cost 2.2 times the reduced deck's at
+   the same 3 ps step limit, 625 transistors against 320, and the walks now
+   run at 5 ps. With the fixed load unit of the next entry the tt code is
+   65, and the lane's clk and clkb read 49.43 to 50.22% at every corner in
+   the clean-clone ``.ci/run`` of 0e4765e, on a dcc deck of 633
+   transistors.
 
 Averagers' start in the trim walk
    The trim walk starts the averagers at 0 V and vdd, and on the real loads
@@ -532,7 +645,7 @@ Averagers' start in the trim walk
    clock (0.603%), fading over about ten codes. The first code is now held
    81 periods. The step into code 1 at ss then reads 0.478%, still over the
    plan's 0.45%, because the heavier loads put code 0 at 21.9% where the
-   steps grow (make trims, schematic, before the fixed load below).
+   steps grow (``make trims`` on 5310dad, before the fixed load below).
 
    A fixed, always-on unit of the adjustable load on each of dcc_adj's four
    delay nodes (four minimum nmos switches and four minimum-width MOS
@@ -556,8 +669,8 @@ Lane eye read during the channel's settling
    eye read 332.9 mV against 370 mV from the model's steady PRBS7. The
    window now opens at 25.2 ns, after about 28 UI of data (the lane bench
    prints data_history_ui), and the lane sends 13 words. At tt the eye then
-   read 349 mV and the model's height error fell from 11% to 6% (lane bench,
-   schematic, before the tree's clocking was reworked).
+   read 349 mV and the model's height error fell from 11% to 6% (lane bench
+   on ff20141, before the tree's clocking was reworked).
 
 False operating point of the step runs
    At ff, with KLU and bypass, the operating point of the driver, channel and
@@ -581,8 +694,9 @@ Fall responses from a rise-and-fall run
    differed from fall to fall, the tails no longer cancelled, and the
    model's PRBS7 waveform drifted 70 mV below zero at ss. Against the lane's
    own tap line edges, the rise alone with its mirror as the fall predicted
-   the ss lane eye within 2.6% in height, so each run now steps up only,
-   and the settled value comes from Aitken's extrapolation of the last 8 ns.
+   the ss lane eye within 2.6% in height (ff20141), so each run now steps up
+   only, and the settled value comes from Aitken's extrapolation of the last
+   8 ns.
 
 Tap line edges that depend on the data
    At ss the model's eye height was 19.2% above the lane's (338 against
@@ -598,8 +712,8 @@ Tap line edges that depend on the data
    timing run now carries PRBS7 through the clock path, tree, retimer and
    final muxes, and keeps each edge's offset by slot, direction and that
    history. The ss model then read 325.7 mV and 0.818 UI against the lane's
-   301.9 mV and 0.794 UI, 7.9% and 3.0% (lane bench folder, schematic). The
-   timing run costs 131 CPU s at ss against 26 s with static inputs.
+   301.9 mV and 0.794 UI, 7.9% and 3.0%, and the timing run cost 131 CPU s
+   at ss against 26 s with static inputs (lane bench on ff20141).
 
 Stop time written twice
    ngspice wrote the last time point of a step run twice, with values 0.6 uV
@@ -624,8 +738,34 @@ Model faults that stopped the model bench
    about 0.24 mV/ns to the end of its run and stopped the bench too. A crash
    is no catch, so the fault is a slip that keeps the static levels: the
    8-unit slice's pre and post select lines swapped on both pads. The model
-   bench on a patched copy completes and reads 0.277, 0.249 and 0.243 UI at
-   tt, ss and ff (``signoff sim`` of the model bench, schematic).
+   bench on a patched copy completed and read 0.277, 0.249 and 0.243 UI at
+   tt, ss and ff (``signoff sim`` of the model bench on 923ffda). That patch
+   edited spice/driver.spice, which is generated, so the fault moved to the
+   select map of bench/gen_driver.py (design review, R38), where the model
+   bench on the patched copy read a closed eye at every corner in the fault
+   check of the clean-clone ``.ci/run`` of 0e4765e.
+
+A step tail read from the last 8 ns of a 25 ns run
+   The model bench stopped at ff, 1.89 V and 105 C, where the pre-cursor
+   step moved -0.65 then -1.05 mV over its last 8 ns, and at the kit's sf
+   corner, where a tail read -1.37 then -1.69 mV (design review, R52). The
+   same step decks run to 81 ns showed three causes. At 25 ns the main step
+   was still about 24 mV (2%) short of its settled value. The near end's
+   echoes reach the far end about 15 and 25 ns after the line's crossing and
+   bend the tail there. ngspice moved the ff pre step by 0.54 mV between two
+   time points at 24 ns with nothing driving it, which made the later of
+   Aitken's two differences the larger. Beyond about 36 ns the tail is one
+   exponential of 9.7 to 9.9 ns, the slowest skin section of the channel
+   model. The step runs are now 55 ns long, and the tail from 25 ns is
+   fitted by one or two exponentials, bounded and printed (README, Link
+   model). On the schematic final mux the model's eye moved by at most
+   0.85 mV and 0.015 UI against the old method on the same waveforms (model
+   bench runs outside sign-off, not kept as records). ``make conditions``
+   then ran the whole lane bench at ff, 1.89 V and 105 C and at sf, which
+   met every row: 402.3 and 365.7 mV, 0.869 and 0.855 UI, the model within
+   0.6%, the fit's remainder at most 0.36% of its step and its residual
+   0.25% (doc/runs/conditions.txt). A step run takes 65 to 108 CPU s against
+   about 32 s.
 
 Jitter cut at five sigma
    The statistical eye cut random jitter at five sigma and wrapped the phase
@@ -635,7 +775,7 @@ Jitter cut at five sigma
    (tests/test_link.py, a Gaussian case of known width).
 
 A stray last time point stopped the model at ff
-   In the first clean-clone run on the lane's levels the model and lane
+   In the first clean-clone run on the lane's levels (923ffda) the model and lane
    benches stopped at ff with every line at 0 and at 1 no longer mirror
    images (a swing of 0.516 V against 0.611 V). The pre tap's step, 58 mV,
    has a slow tail, and ngspice's last time point landed 0.3 mV off the
@@ -643,11 +783,16 @@ A stray last time point stopped the model at ff
    so the pre step extrapolated to 147 mV. The end of a step run is now read
    0.1 ns before its last point, and a tail that keeps more than 90% of its
    change from one 4 ns span to the next is refused rather than extrapolated.
-   On the same files the pre step then reads 58.3 mV and the swing 0.598 V.
+   On the same files the pre step then read 58.3 mV and the swing 0.598 V.
+   Aitken's extrapolation has since given way to a fitted tail (A step tail
+   read from the last 8 ns of a 25 ns run).
    A run of the same deck with no line moving shows that the far end also
    moves about 13 mV on its own within 25 ns at ff, since the step runs start
    from the all-zero point found without bypass, and every step carries that
-   drift. It stays within the mirror check's 5% and is not corrected.
+   drift. It was first left in, within the mirror check's 5%. A still run of
+   the same deck is now subtracted from every step (design review, R35), and
+   the still run's drift over the steps' span read -0.21, 0.00 and 0.01 mV
+   at tt, ss and ff in the clean-clone ``.ci/run`` of 0e4765e.
 
 Balancing the final mux's edges widened the lane's distortion
    The first run of the final mux bench read the even bit at 51.3% of the
@@ -657,7 +802,7 @@ Balancing the final mux's edges widened the lane's distortion
    of 3 um. Widening the output nmos from 2 to 2.8 um balanced the block
    (49.5 to 50.1% at every corner on the schematic), but the lane on the
    extracted mux then read an eye width of 0.730 UI at ss against 0.836 and
-   0.852 UI at tt against 0.870. At the far end the rising crossings came
+   0.852 UI at tt against 0.870 (lane bench on 628217e). At the far end the rising crossings came
    on average about 35 ps after the falling ones at ss, against 4.5 ps
    before, and about 11 ps against -9.2 ps at tt. The first two figures
    were read from those runs' far-end records with a later window start
@@ -666,7 +811,8 @@ Balancing the final mux's edges widened the lane's distortion
    runs' records. The tap splitters and the driver add a skew of their own,
    which the mux's unequal edges had offset. The
    output nmos went back to 2 um, and the block alone meets bit_balance with
-   47.5 and 52.4% at ss on its extraction. The driver's own distortion is
+   47.54 and 52.38% at ss on its extraction (final_mux sign-off run of the
+   clean-clone ``.ci/run`` of 0e4765e). The driver's own distortion is
    the P/N skew that stands in signoff/pending.
 
 A fixed rail left the output nmos source open
@@ -699,7 +845,7 @@ Hold repair on the user inputs
    count from this block's mean ck78 arrival, and the constraints are read
    again once the tree is built. The flow then inserted 273 repair buffers
    and the worst setup slack rose to 1.33 ns (both runs of the stock flow at
-   its slow and fast corners, 8 threads, outside sign-off).
+   its slow and fast corners, 8 threads, outside sign-off, on 0d6192f).
 
 The DCC decision and the zcal select stopped at the lane's edge
    The lane subcircuit kept the DCC comparator's output inside, on its wire
@@ -716,10 +862,11 @@ d's window at the tree's sampling rule
    routed logic reached d's pins 1.60 ns after the port at the slow corner
    (0.56 ns of clock tree, 0.81 ns in its dfrtp_1 flop and 0.24 ns in the
    output buffer) against 1.45 ns required with the setup uncertainty, a
-   slack of -0.15 ns. Larger flops are slower into the same load. The
-   window now ends at 2.5 ns, 0.42 ns ahead of the latch's capture limit at
-   ss, and the flow meets it with 0.29 ns (stock flow at its slow and fast
-   corners, outside sign-off).
+   slack of -0.15 ns (stock flow outside sign-off, 3f20df5). Larger flops
+   are slower into the same load. The window now ends at 2.5 ns, 0.46 ns
+   ahead of the 16:8 latch's capture limit of 2.956 ns at ss
+   (doc/runs/tree.txt), and the flow meets it with 0.29 ns of setup slack
+   (flow bench of the clean-clone ``.ci/run`` of 0e4765e).
 
 Synchroniser flops found by cell name
    The constraints first picked the reset synchronisers' first flops by the
@@ -741,3 +888,31 @@ Bus writes lost in the synchronisers' two edges
    and the override cases the reset codes (logic bench, 57 failed checks in
    four cases). The testbench harness waits for those two edges, as the
    datasheet tells a user to.
+
+Set-up and runners
+------------------
+
+The system's Python refused the packages
+   ``make setup`` ran pip on the system's python3, which refuses a plain
+   install as an externally managed environment (PEP 668), so the project
+   could not be set up on the machine's own Python. ``make setup`` now
+   builds a virtual environment in build/venv from /usr/bin/python3 with
+   every package of requirements.txt pinned, and builds it anew when the
+   pins change. In a clean clone with PATH=/usr/bin:/bin and an empty HOME,
+   ``make setup pytest`` built it from Python 3.13.5 and the short tests
+   passed (698 tests, 244 s).
+
+A short test copied too little of the project
+   The test of the planted logic fault copies rtl/, bench/ and tests/faults/
+   only. Once bench/logic_run.py imported its exit-status helper from
+   bench/kit.py, which reads signoff/lane.limits.toml as it is imported,
+   that copy could not import it. The helper lives alone in bench/child.py
+   now, which needs no project file.
+
+A wall-clock limit in a short test
+   tests/test_flow.py gave its small OpenROAD session at most 120 s of wall
+   time, so a loaded machine could fail it with no fault, and a lane killed
+   by the kernel for memory printed 'see lane.log' over an empty log. The
+   session now ends by the script's own exit, and the test fails on a
+   non-zero exit or a missing last line. The runners name the signal that
+   killed ngspice, iverilog, vvp, make or a crossing's bench.

@@ -1,12 +1,14 @@
 """Cases of the logic bench from the calibration model at the typical corner.
 
-python3 -m model.cases [--folder build/cases]
+python3 -m model.cases [--folder build/cases] [--without-blocks]
 
-Writes tests/cases/logic/<case>/ (pu.mem, pd.mem, dcc.mem, case.toml). Every curve
-comes from block runs made by this command: the zcal replicas and comparator, and
-the duty path at three bench duties. Nothing is read from an earlier run. Cases
+Writes tests/cases/logic/<case>/ (pu.mem, pd.mem, dcc.mem, case.toml). The model's
+curves come from block runs made by this command: the zcal replicas and comparator,
+and the duty path at three bench duties. Nothing is read from an earlier run. Made-up
+curves (stuck comparators, balances on the range ends) need no block run. Cases
 that only change what the bench writes on the bus hold a case.toml alone, naming
-the case whose curves they use.
+the case whose curves they use. --without-blocks rewrites the made-up and bus cases
+alone and leaves the others as they are.
 """
 
 import argparse
@@ -45,6 +47,19 @@ def constant(value):
             [value] * logic_run.CURVES["dcc"])
 
 
+def balance_at_end(top):
+    """Curves whose every loop balances between an end code and its neighbour, the top
+    code when top is set and code 0 otherwise. The pull-down curve is the same for every
+    pull-up code. A high pull-up or DCC decision steps the code down, a high pull-down
+    one up."""
+    def steps_down(size):
+        low = size - 2 if top else 0
+        return [int(code > low) for code in range(size)]
+
+    pd_row = [1 - down for down in steps_down(64)]
+    return steps_down(logic_run.CURVES["pu"]), pd_row * 64, steps_down(logic_run.CURVES["dcc"])
+
+
 def build(folder):
     """Block runs at tt and the case curves formed from them, by case name."""
     folder = Path(folder)
@@ -62,7 +77,8 @@ def build(folder):
     offsets = (f"comparator offsets {blocks_z.offset_mv:.2f} mV (zcal) and "
                f"{blocks_d[0.5].offset_mv:.2f} mV (dcc at 50%)")
     cases = {
-        "nominal": (f"tt, 2.00 kohm on zq, 50% bench clock, {offsets}", (pu, pd, curve_d[0.5]), {}),
+        "nominal": (f"tt, {blocks_z.rbench:.0f} ohm on zq, 50% bench clock, {offsets}",
+                    (pu, pd, curve_d[0.5]), {}),
         "low_end": (f"tt, {low_ohms:.0f} ohm on zq and a {100 * DUTY_LOW_CODE:.0f}% bench clock, "
                     "so every loop balances near code 0", (pu_low, pd_low, curve_d[DUTY_LOW_CODE]), {}),
         "high_end": (f"tt, {high_ohms:.0f} ohm on zq and a {100 * DUTY_HIGH_CODE:.0f}% bench clock, "
@@ -72,15 +88,31 @@ def build(folder):
                     (pu_open, pd_open, curve_d[0.5]), {}),
         "zq_short": ("tt, zq pad shorted to vss: the pull-up step times out",
                      (pu_short, pd_short, curve_d[0.5]), {}),
-        "stuck_low": ("both comparators stuck low: every loop times out to mid-scale",
-                      constant(0), {"timing": {"zcal": 6, "dcc": 16}}),
-        "stuck_high": ("both comparators stuck high: every loop times out to mid-scale",
-                       constant(1), {}),
         "preset_change": ("tt nominal curves, then preset writes after calibration",
                           (pu, pd, curve_d[0.5]), {"presets": PRESETS}),
     }
+    cases.update(synthetic_cases())
     cases.update(shared_cases())
     return cases
+
+
+def synthetic_cases():
+    """Cases on curves made up without block runs, for the ends of the code ranges."""
+    return {
+        "stuck_low": ("both comparators stuck low: the DCC and pull-up searches run up to their "
+                      "top codes and the pull-down search down to code 0, and each times out to "
+                      "mid-scale on the decision that would step past its end",
+                      constant(0), {"timing": {"zcal": 6, "dcc": 16}}),
+        "stuck_high": ("both comparators stuck high: the DCC and pull-up searches run down to code "
+                       "0 and the pull-down search up to its top code, and each times out to "
+                       "mid-scale on the decision that would step past its end", constant(1), {}),
+        "balance_at_code_0": ("every loop balances between codes 0 and 1: each search steps down "
+                              "to code 0, keeps it and ends with done and time-out",
+                              balance_at_end(top=False), {}),
+        "balance_at_top_code": ("every loop balances between its top code and the one below: each "
+                                "search steps up to the top code, keeps it and ends with done and "
+                                "time-out", balance_at_end(top=True), {}),
+    }
 
 
 def shared_cases():
@@ -136,11 +168,15 @@ def write_case(folder, about, curves, settings):
     (folder / "case.toml").write_text(case_text(about, settings))
 
 
-def write(cases, target=CASES):
+def write(cases, target=CASES, whole=True):
+    """Case folders in target, which whole clears first; otherwise only the folders of
+    the given cases are replaced."""
     target = Path(target)
-    if target.exists():
+    if whole and target.exists():
         shutil.rmtree(target)
     for name, (about, curves, settings) in cases.items():
+        if (target / name).exists():
+            shutil.rmtree(target / name)
         write_case(target / name, about, curves, settings)
 
 
@@ -148,9 +184,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--folder", default=str(ROOT / "build" / "cases"), help="block runs")
     parser.add_argument("--target", default=str(CASES))
+    parser.add_argument("--without-blocks", action="store_true",
+                        help="only the cases that need no block run, leaving the others as they are")
     args = parser.parse_args()
-    cases = build(args.folder)
-    write(cases, args.target)
+    if args.without_blocks:
+        cases = {**synthetic_cases(), **shared_cases()}
+    else:
+        cases = build(args.folder)
+    write(cases, args.target, whole=not args.without_blocks)
     for name, (about, curves, settings) in cases.items():
         if curves is None:
             print(f"{name}: {about} (curves of {settings['curves']})")

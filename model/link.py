@@ -5,6 +5,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import least_squares
 from scipy.special import log_ndtr, logsumexp, ndtr
 
 from bench import measure, prbs
@@ -17,11 +18,26 @@ EDGES = ("rise", "fall")
 HISTORIES = ("held", "changed")
 CLASSES = [(slot, edge, history) for slot in SLOTS for edge in EDGES for history in HISTORIES]
 
-# tail of a measured step: an exponential fitted over its last FIT_SPAN, out to
-# TAIL_CONSTANTS time constants, then the settled value
-FIT_SPAN = 4e-9
-TAIL_CONSTANTS = 6
-FLAT_TAIL = 0.005
+# tail of a measured step: one or two exponentials and the settled value, fitted on a
+# TAIL_GRID grid from TAIL_START after the line's crossing to TAIL_GUARD before the
+# run's end. The near end's echoes reach the far end about 10 and 20 ns after the first
+# arrival, and the channel's own slow term (near 10 ns) shows clean only after them
+TAIL_START = 25e-9
+TAIL_GUARD = 100e-12
+TAIL_SPAN = 10e-9
+TAIL_GRID = 20e-12
+# constants on a grid of 12% steps, refined within one step. None is longer than 25 ns,
+# near the fit's own 30 ns, since a longer one cannot be told from a drift. Two
+# constants lie at least TAIL_SEPARATION apart, since closer ones trade huge opposite
+# amplitudes for noise
+TAIL_CONSTANTS = np.geomspace(0.25e-9, 25e-9, 41)
+TAIL_SEPARATION = 2.0
+# bounds against the step's largest excursion: the fit's worst residual, and what the
+# fit adds beyond the run
+TAIL_RESIDUAL = 0.01
+TAIL_REMAINDER = 0.01
+# the fitted tail is carried on until it is this share of the settled value
+TAIL_END = 1e-4
 
 # statistical eye
 RJ_RMS = 2e-12
@@ -48,43 +64,137 @@ class Link:
     ui: float = UI
 
 
-def extended_step(tau, volts, final, dt=DT, fit_span=FIT_SPAN):
-    """A measured step on a uniform grid, carried on to its settled value.
+@dataclass
+class Tail:
+    """Fit of a step's tail from start to end: final less the sum of amplitudes times
+    exp(-(tau - start) / constants), the measured value at the end, the step's largest
+    excursion, and the fit's worst and rms residual."""
+    final: float
+    amplitudes: np.ndarray
+    constants: np.ndarray
+    start: float
+    end: float
+    last: float
+    scale: float
+    worst: float
+    rms: float
 
-    Beyond the run the deficit to the settled value decays as the exponential through
-    its values at the run's end and fit_span before it. A deficit under FLAT_TAIL of
-    the settled value is closed over fit_span instead; a larger one that does not
-    decay is refused.
-    """
+    def deficit(self, tau):
+        since = np.asarray(tau, dtype=float) - self.start
+        return np.exp(-np.multiply.outer(since, 1 / self.constants)) @ self.amplitudes
+
+    @property
+    def remainder(self):
+        """Settled value less the measured value at the fit's end."""
+        return self.final - self.last
+
+
+def step_checks(tau, volts):
     tau = np.asarray(tau, dtype=float)
     volts = np.asarray(volts, dtype=float)
     if tau.ndim != 1 or tau.shape != volts.shape or tau.size < 3:
         raise ValueError("a step needs matching time and value vectors")
-    if not (np.all(np.isfinite(tau)) and np.all(np.isfinite(volts)) and math.isfinite(final)):
+    if not (np.all(np.isfinite(tau)) and np.all(np.isfinite(volts))):
         raise ValueError("step data is not finite")
     if tau[0] != 0 or np.any(np.diff(tau) <= 0):
         raise ValueError("step time must start at 0 and increase")
-    if not final != 0:
-        raise ValueError("a step must settle away from its start")
-    end = tau[-1]
-    if end <= fit_span:
-        raise ValueError(f"step of {end * 1e9:.2f} ns is too short for the tail fit")
+    return tau, volts
 
-    grid = np.arange(0.0, end, dt)
+
+def _tail_terms(time, values, constants):
+    """Settled value and amplitudes of a least-squares fit at fixed constants, and its
+    residual."""
+    basis = np.column_stack([np.ones(time.size)] + [-np.exp(-time / c) for c in constants])
+    solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return solution[0], solution[1:], values - basis @ solution
+
+
+def fit_tail(tau, volts, start=TAIL_START, guard=TAIL_GUARD):
+    """The settled value of a step from a fit of its tail by one or two exponentials.
+
+    The best constant or pair on the TAIL_CONSTANTS grid is refined by least squares in
+    their logarithms, with the amplitudes and settled value solved at each trial. A pair
+    whose amplitudes differ in sign is not taken, since two such terms cancel to follow
+    noise. The end is read guard before the run's last point, which ngspice can place a
+    few tenths of a mV off the waveform. A fit whose worst residual exceeds TAIL_RESIDUAL
+    of the step's largest excursion, or that puts the settled value more than
+    TAIL_REMAINDER of that excursion beyond the run's end, is refused.
+    """
+    tau, volts = step_checks(tau, volts)
+    end = tau[-1] - guard
+    if end - start < TAIL_SPAN:
+        raise ValueError(f"a step of {tau[-1] * 1e9:.2f} ns is too short for a tail fit "
+                         f"from {start * 1e9:g} ns")
+    scale = float(np.max(np.abs(volts)))
+    if not scale > 0:
+        raise ValueError("a step must settle away from its start")
+    time = np.append(np.arange(start, end, TAIL_GRID), end)
+    # the fit works on the step as a share of its excursion, so that its tolerances
+    # hold for a 40 mV step as for a 1.2 V one
+    values = np.interp(time, tau, volts) / scale
+    time = time - start
+
+    def cost(logs):
+        return _tail_terms(time, values, np.exp(logs))[2]
+
+    def score(logs):
+        _, amplitudes, residual = _tail_terms(time, values, np.exp(logs))
+        if amplitudes.size > 1 and amplitudes[0] * amplitudes[1] < 0:
+            return math.inf
+        return float(residual @ residual)
+
+    # candidates: each constant alone, then each pair far enough apart
+    count = TAIL_CONSTANTS.size
+    candidates = [[i] for i in range(count)]
+    candidates += [[i, j] for i in range(count) for j in range(i + 1, count)
+                   if TAIL_CONSTANTS[j] >= TAIL_SEPARATION * TAIL_CONSTANTS[i]]
+    logs = min((np.log(TAIL_CONSTANTS[c]) for c in candidates), key=score)
+    step = np.log(TAIL_CONSTANTS[1] / TAIL_CONSTANTS[0])
+    refined = least_squares(cost, logs, bounds=(logs - step, logs + step)).x
+    if score(refined) > score(logs):
+        refined = logs
+    constants = np.exp(refined)
+    final, amplitudes, residual = _tail_terms(time, values, constants)
+    tail = Tail(final=float(final * scale), amplitudes=amplitudes * scale, constants=constants,
+                start=start, end=float(end), last=float(values[-1] * scale), scale=scale,
+                worst=float(np.max(np.abs(residual)) * scale),
+                rms=float(np.sqrt(np.mean(residual ** 2)) * scale))
+
+    if not abs(tail.final) > 0:
+        raise ValueError("a step must settle away from its start")
+    if tail.worst > TAIL_RESIDUAL * tail.scale:
+        raise ValueError(f"the tail fit misses the step by {tail.worst * 1e3:.2f} mV, over "
+                         f"{100 * TAIL_RESIDUAL:g}% of its {tail.scale * 1e3:.1f} mV")
+    if abs(tail.remainder) > TAIL_REMAINDER * tail.scale:
+        raise ValueError(f"a step that does not settle: the fit puts {tail.remainder * 1e3:.2f} mV "
+                         f"beyond the run's end, over {100 * TAIL_REMAINDER:g}% of its "
+                         f"{tail.scale * 1e3:.1f} mV")
+    return tail
+
+
+def extended_step(tau, volts, tail=None, dt=DT):
+    """A measured step on a uniform grid up to its tail fit's end, carried on by the fit
+    to its settled value.
+
+    The fit's own miss at the end is closed linearly over TAIL_SPAN, so the step keeps
+    its measured value there.
+    """
+    tau, volts = step_checks(tau, volts)
+    tail = fit_tail(tau, volts) if tail is None else tail
+    if not tail.start < tail.end <= tau[-1]:
+        raise ValueError("the tail fit ends outside the step")
+    grid = np.arange(0.0, tail.end, dt)
     measured = np.interp(grid, tau, volts)
-    late = final - volts[-1]
-    early = final - float(np.interp(end - fit_span, tau, volts))
-    if abs(late) <= FLAT_TAIL * abs(final):
-        tail_grid = np.arange(end, end + fit_span, dt)
-        tail = final - late * (1 - (tail_grid - end) / fit_span)
-    elif early * late > 0 and abs(early) > abs(late):
-        constant = fit_span / math.log(early / late)
-        tail_grid = np.arange(end, end + TAIL_CONSTANTS * constant, dt)
-        tail = final - late * np.exp(-(tail_grid - end) / constant)
-    else:
-        raise ValueError(f"step tail does not settle: {early * 1e3:.2f} mV short "
-                         f"{fit_span * 1e9:g} ns before the end, {late * 1e3:.2f} mV at it")
-    return np.concatenate((measured, tail, [final]))
+
+    # each term carried on until it is under its share of TAIL_END
+    left = np.abs(tail.amplitudes) * np.exp(-(tail.end - tail.start) / tail.constants)
+    floor = TAIL_END * abs(tail.final) / tail.constants.size
+    reach = float(np.max(tail.constants * np.log(np.maximum(left / floor, 1.0))))
+    after = np.arange(tail.end, tail.end + max(reach, TAIL_SPAN), dt)
+    miss = tail.last - (tail.final - tail.deficit(tail.end))
+    closing = np.clip(1 - (after - tail.end) / TAIL_SPAN, 0, 1)
+    carried = tail.final - tail.deficit(after) + miss * closing
+    return np.concatenate((measured, carried, [tail.final]))
 
 
 def tap_streams(bits):

@@ -12,7 +12,11 @@ ROOT = kit.ROOT
 BITS = gen_driver.BITS
 CODES = 2 ** BITS
 MID = CODES // 2
-RBENCH = 2000.0
+# the replicas are this many unit slices in parallel (spice/zcal.spice), and the bench
+# resistor on zq is a unit's 2 kohm over that count
+REPLICA_UNITS = 8
+UNIT_OHMS = 2000.0
+RBENCH = UNIT_OHMS / REPLICA_UNITS
 LEAVES = ("slice_sst", "cal_sel", "ref_div", "cmp")
 
 # the two sweeps of the internal node must agree where they share a code pair
@@ -90,12 +94,13 @@ def pull_down_ohms(blocks):
     return pull_up_ohms(b)[b.pu_fixed] * divider_ratio(b.node_pd, b.vdd)
 
 
-def zq_volts(blocks, rzq=RBENCH):
-    """zq at every pull-up code with rzq from the pad to vss: vdd rzq / (Rpu + rzq)."""
-    rzq = float(rzq)
+def zq_volts(blocks, rzq=None):
+    """zq at every pull-up code with rzq, by default the record's bench resistor, from the
+    pad to vss: vdd rzq / (Rpu + rzq)."""
+    b = check(blocks)
+    rzq = b.rbench if rzq is None else float(rzq)
     if not rzq >= 0:
         raise ValueError(f"rzq {rzq} ohm")
-    b = check(blocks)
     return b.vdd / (1 + pull_up_ohms(b) / rzq) if rzq > 0 else np.zeros(CODES)
 
 
@@ -114,13 +119,14 @@ def node_volts(blocks):
     return b.vdd * k / (1 + k)
 
 
-def decisions(blocks, rzq=RBENCH):
+def decisions(blocks, rzq=None):
     """Comparator outputs, pu (64, by pull-up code) and pd (4096, pull-up code * 64 +
     pull-down code), as lists of 0 and 1.
 
     A decision is 1 when the weighed node exceeds the reference by more than the
-    offset. rzq may be inf (pad open) or 0 (pad shorted); it moves the pull-up
-    step only, because the pull-down step weighs the internal node.
+    offset. rzq is the record's bench resistor unless given, and may be inf (pad
+    open) or 0 (pad shorted); it moves the pull-up step only, because the pull-down
+    step weighs the internal node.
     """
     b = check(blocks)
     offset = b.offset_mv / 1000
@@ -130,9 +136,10 @@ def decisions(blocks, rzq=RBENCH):
 
 
 def trim(blocks):
-    """Range and largest step of the replica's pull-up and pull-down against 2 kohm."""
-    return {"pu": trim_sst.trim_figures(pull_up_ohms(blocks)),
-            "pd": trim_sst.trim_figures(pull_down_ohms(blocks))}
+    """Range and largest step of the replica's pull-up and pull-down against the bench resistor."""
+    b = check(blocks)
+    return {"pu": trim_sst.trim_figures(pull_up_ohms(b), target=b.rbench),
+            "pd": trim_sst.trim_figures(pull_down_ohms(b), target=b.rbench)}
 
 
 # measurement

@@ -1,6 +1,5 @@
 module search #(
-    parameter int WIDTH = 6,
-    parameter int LIMIT = 64
+    parameter int WIDTH = 6
 ) (
     input  logic             ck,
     input  logic             rst_n,
@@ -18,9 +17,13 @@ module search #(
     localparam logic [WIDTH-1:0] MID = 1 << (WIDTH - 1);
     localparam logic [WIDTH-1:0] TOP = '1;
 
-    logic [$clog2(LIMIT + 1)-1:0] count;
-    logic                         stepped;
-    logic                         last_down;
+    logic stepped;
+    logic last_down;
+    logic at_end;
+    logic past_end;
+
+    assign at_end = code == '0 || code == TOP;
+    assign past_end = step_down ? code == '0 : code == TOP;
 
     always_ff @(posedge ck or negedge rst_n) begin
         if (!rst_n) begin
@@ -28,7 +31,6 @@ module search #(
             busy <= 1'b0;
             done <= 1'b0;
             timeout <= 1'b0;
-            count <= '0;
             stepped <= 1'b0;
             last_down <= 1'b0;
         end else if (clear || start) begin
@@ -36,27 +38,27 @@ module search #(
             busy <= !clear;
             done <= 1'b0;
             timeout <= 1'b0;
-            count <= '0;
             stepped <= 1'b0;
         end else if (busy && stop) begin
             busy <= 1'b0;
             code <= MID;
         end else if (busy && decide) begin
             if (stepped && step_down != last_down) begin
+                // a balance on an end code keeps it, flagged since no margin is left
                 busy <= 1'b0;
                 done <= 1'b1;
-            end else if (count == LIMIT - 1) begin
+                timeout <= at_end;
+            end else if (past_end) begin
+                // no balance in the range means a fault (zq open or shorted, a stuck
+                // comparator), so the code returns to mid-scale, near the tt balance
+                // and clear of the DCC codes that stop clk
                 busy <= 1'b0;
                 timeout <= 1'b1;
                 code <= MID;
             end else begin
-                count <= count + 1'b1;
                 stepped <= 1'b1;
                 last_down <= step_down;
-                if (step_down && code != '0)
-                    code <= code - 1'b1;
-                else if (!step_down && code != TOP)
-                    code <= code + 1'b1;
+                code <= step_down ? code - 1'b1 : code + 1'b1;
             end
         end
     end

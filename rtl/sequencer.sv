@@ -127,14 +127,14 @@ module sequencer (
     end
 
     // searches; an override set during a search ends it
-    search #(.WIDTH(7), .LIMIT(128)) dcc_search (
+    search #(.WIDTH(7)) dcc_search (
         .ck(ck), .rst_n(rst_n), .clear(restart || (missed && step == STEP_DCC)),
         .start(launch && step == STEP_DCC && !skip), .stop(!launch && skip && step == STEP_DCC),
         .decide(decide && step == STEP_DCC), .step_down(cmp_dcc),
         .code(dcc_found), .busy(dcc_busy), .done(dcc_done), .timeout(dcc_timeout)
     );
 
-    search #(.WIDTH(6), .LIMIT(64)) zpu_search (
+    search #(.WIDTH(6)) zpu_search (
         .ck(ck), .rst_n(rst_n), .clear(restart || (missed && step == STEP_ZPU)),
         .start(launch && step == STEP_ZPU && !skip), .stop(!launch && skip && step == STEP_ZPU),
         .decide(decide && step == STEP_ZPU), .step_down(cmp_zcal),
@@ -142,7 +142,7 @@ module sequencer (
     );
 
     // a high comparator in the pull-down step asks for a higher code
-    search #(.WIDTH(6), .LIMIT(64)) zpd_search (
+    search #(.WIDTH(6)) zpd_search (
         .ck(ck), .rst_n(rst_n), .clear(restart || (missed && step == STEP_ZPD)),
         .start(launch && step == STEP_ZPD && !skip), .stop(!launch && skip && step == STEP_ZPD),
         .decide(decide && step == STEP_ZPD), .step_down(!cmp_zcal),

@@ -17,8 +17,10 @@ xn3t yt bt vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 
 xp3t yt bt vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 40 select inputs and wire
 
 * weak cross-coupled pair pulls the two crossings together
-xnk1 bt bc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak against the drivers
-xpk1 bt bc vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weak against the drivers
-xnk2 bc bt vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak against the drivers
-xpk2 bc bt vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weak against the drivers
+* kept at up to half of the stage it fights, over a keeper's quarter, because a pair cut
+* to a quarter doubled the pads' P/N skew at ss
+xnk1 bt bc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.41 of the pass path raising bt at tt, 0.52 at sf
+xpk1 bt bc vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.24 of the pass path lowering bt at tt, 0.30 at ss
+xnk2 bc bt vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.32 of xp2c at tt, 0.41 at sf
+xpk2 bc bt vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.16 of xn2c at tt, 0.19 at fs
 .ends tap_split

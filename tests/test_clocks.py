@@ -5,7 +5,7 @@ import pytest
 
 from bench import clock_tb, kit, measure, prbs, sources, trim_dcc
 
-BUILD = kit.ROOT / "build" / "clk"
+BUILD = kit.ROOT / "build" / "clocks"
 PERIOD = clock_tb.PERIOD
 
 

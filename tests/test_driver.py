@@ -1,6 +1,9 @@
 import math
+import re
 import shutil
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -173,6 +176,30 @@ def test_pn_skew_refuses_a_flat_window():
     t = np.linspace(0, 10e-9, 1001)
     with pytest.raises(ValueError):
         driver_tb.pn_skew(t, np.full_like(t, 1.2), np.full_like(t, 0.6), (1e-9, 9e-9))
+
+
+def start_waves(**first):
+    waves = {"v(txp)": np.array([1.06, 1.2]), "v(txn)": np.array([0.74, 0.6]),
+             "i(vdrv)": np.array([-1.2, -0.02])}
+    for name, value in first.items():
+        waves[f"v({name})"] = np.array([value, 0.9])
+    return waves
+
+
+def test_a_transient_that_starts_on_the_rails_passes():
+    driver_tb.check_start(start_waves(), 1.8)
+    driver_tb.check_start(start_waves(main=-0.45, pre=2.25), 1.8)
+
+
+@pytest.mark.parametrize("first", [{"txp": -1.01}, {"txn": 2.4}, {"main": -0.6, "pre": 2.35}])
+def test_a_transient_that_starts_beyond_a_rail_fails(first):
+    with pytest.raises(RuntimeError, match="beyond the rails"):
+        driver_tb.check_start(start_waves(**first), 1.8)
+
+
+def test_a_transient_without_node_voltages_fails():
+    with pytest.raises(RuntimeError):
+        driver_tb.check_start({"i(vdrv)": np.array([-0.02])}, 1.8)
 
 
 def test_pad_figures_known_answer_and_refusals():
@@ -526,6 +553,44 @@ def test_entries_refuse_a_missing_point(tmp_path):
         driver_tb.deemphasis_entries(tmp_path, maps, 1.8)
 
 
+# signoff bench threads
+
+@pytest.mark.parametrize("threads", [1, 2, 3])
+def test_the_signoff_bench_runs_at_most_its_threads_at_once(tmp_path, monkeypatch, capsys, threads):
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(driver_tb, "ZPU_CODE", driver_tb.ZPU_CODE)
+    monkeypatch.setattr(driver_tb, "ZPD_CODE", driver_tb.ZPD_CODE)
+    monkeypatch.setattr(driver_tb.calibration, "find_codes",
+                        lambda *args, **kwargs: {"zpu": 31, "zpd": 27, "timeouts": 0})
+    monkeypatch.setattr(driver_tb.logic_run, "preset_selects",
+                        lambda folder: driver_tb.preset_maps())
+    lock = threading.Lock()
+    state = {"busy": 0, "most": 0}
+
+    def part(answer):
+        def run(*args, **kwargs):
+            with lock:
+                state["busy"] += 1
+                state["most"] = max(state["most"], state["busy"])
+            time.sleep(0.05)
+            with lock:
+                state["busy"] -= 1
+            return answer
+        return run
+
+    monkeypatch.setattr(driver_tb, "return_loss", part("states"))
+    monkeypatch.setattr(driver_tb, "deemphasis", part("entries"))
+    monkeypatch.setattr(driver_tb, "transient", part("edges"))
+    monkeypatch.setattr(driver_tb, "worst_return_loss", lambda states: (None, {"db": 14.0, "hz": 1.25e9}))
+    for name in ("print_return_loss", "print_deemphasis", "print_transient"):
+        monkeypatch.setattr(driver_tb, name, lambda *args: None)
+    assert driver_tb.signoff_bench(threads) == 0
+    assert state["most"] == threads
+    assert "zpu_code = 31" in capsys.readouterr().out
+
+
 # netlist
 
 def test_driver_netlist_is_generated_and_current():
@@ -546,6 +611,67 @@ def test_every_slice_device_scales_with_its_weight():
         for line in (ROOT / f"spice/{leaf}.spice").read_text().splitlines():
             if line.startswith("x"):
                 assert "m={n} mult={n}" in line, f"{leaf}: {line.split()[0]} does not scale"
+
+
+# tap splitter's cross-coupled pair against the stages it fights
+
+def tap_split_devices():
+    devices = {}
+    for line in kit.logical_lines(ROOT / "spice" / "tap_split.spice"):
+        words = line.split()
+        if words[0].startswith("x") and words[5].startswith("sky130_fd_pr__"):
+            devices[words[0]] = f"{words[5]} " + " ".join(w for w in words[6:] if "=" in w)
+    return devices
+
+
+# each case: the node, the driver path that moves it with its gates at their new levels,
+# and the pair device still held on by the other node's old level
+CONTENTION = {
+    "bt_rise": (["xp1t a{n} vss vdd vdd", "xnpass {n} vdd a{n} vss", "xppass {n} vss a{n} vdd"],
+                "xnk1 {n} vdd vss vss"),
+    "bt_fall": (["xn1t a{n} vdd vss vss", "xnpass {n} vdd a{n} vss", "xppass {n} vss a{n} vdd"],
+                "xpk1 {n} vss vdd vdd"),
+    "bc_rise": (["xp2c {n} vss vdd vdd"], "xnk2 {n} vdd vss vss"),
+    "bc_fall": (["xn2c {n} vdd vss vss"], "xpk2 {n} vss vdd vdd"),
+}
+
+
+def contention_currents(corner, folder):
+    """Current of each driver path and of the pair device against it, with the fought node
+    held at vdd/2, at a corner."""
+    devices = tap_split_devices()
+    header, c = kit.header(corner)
+    lines = [f"* tap_split pair against its drivers, {corner}", header,
+             f"vdd vdd 0 {c['vdd']}", "vss vss 0 0", f"vmid mid 0 {c['vdd'] / 2}"]
+
+    def device(text, node):
+        words = text.format(n=node).split()
+        return f"{words[0]}_{node} " + " ".join(words[1:]) + " " + devices[words[0]]
+
+    for case, (drivers, pair) in CONTENTION.items():
+        lines += [f"vd_{case} d_{case} mid 0", f"vk_{case} k_{case} mid 0"]
+        lines += [device(text, f"d_{case}") for text in drivers] + [device(pair, f"k_{case}")]
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"print i(vd_{case}) i(vk_{case})" for case in CONTENTION]
+    lines += [".endc", ".end"]
+    log = kit.run("\n".join(lines) + "\n", folder, "contention")
+    figures = dict(re.findall(r"^i\((\w+)\)\s*=\s*(\S+)\s*$", log, re.M))
+    return {case: (abs(float(figures[f"vd_{case}"])), abs(float(figures[f"vk_{case}"])))
+            for case in CONTENTION}
+
+
+# the pair reaches 0.52 of the pass path at sf, over a keeper's quarter, since a pair of a
+# quarter doubled the pads' P/N skew at ss. It must stay well short of a ratioed write
+PAIR_SHARE_LIMIT = 0.55
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs"])
+def test_tap_split_pair_stays_well_under_its_drivers(tmp_path, corner):
+    for case, (driver, pair) in contention_currents(corner, tmp_path).items():
+        print(f"{corner} {case}: driver {driver * 1e6:.0f} uA, pair {pair * 1e6:.0f} uA, "
+              f"share {pair / driver:.3f}")
+        assert driver > 300e-6 and pair > 20e-6, f"{case}: a device of the deck is off"
+        assert pair / driver <= PAIR_SHARE_LIMIT, case
 
 
 # short simulations at tt

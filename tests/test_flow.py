@@ -390,6 +390,29 @@ def test_run_flow_starts_from_an_empty_work_folder(tmp_path, monkeypatch):
     assert not (work / "reports").exists()
 
 
+def test_run_flow_names_the_signal_that_killed_make(tmp_path, monkeypatch):
+    flow_home = tmp_path / "orfs"
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text("all:\n\ttrue\n")
+    stand_ins = tmp_path / "bin"
+    stand_ins.mkdir()
+    (stand_ins / "make").write_text("#!/bin/sh\nkill -KILL $$\n")
+    (stand_ins / "make").chmod(0o755)
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    monkeypatch.setenv("PATH", f"{stand_ins}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(SystemExit, match=r"^flow: make was killed by signal 9 \(SIGKILL\), log in "):
+        flow_tb.run_flow(tmp_path / "work", 2)
+
+
+def test_run_flow_gives_the_exit_status_of_make(tmp_path, monkeypatch):
+    flow_home = tmp_path / "orfs"
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text("all:\n\texit 3\n")
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    with pytest.raises(SystemExit, match=r"^flow: make exited with 2, log in "):
+        flow_tb.run_flow(tmp_path / "work", 2)
+
+
 def test_bench_fails_without_a_flow(tmp_path):
     environment = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
     environment["SIGNOFF_DIR"] = str(tmp_path)
@@ -458,6 +481,7 @@ foreach {side corner} {max slow min fast} {
         puts "check d $side $corner [ns [$end slack]]"
     }
 }
+puts "checks done"
 """
 
 
@@ -498,19 +522,35 @@ set ::env(REPORTS_DIR) {folder}
 source {flow_tb.ROOT}/flow/report.tcl
 source {folder}/checks.tcl
 """)
+    # the script's -exit ends the run and no input is open, so no wall-clock limit is set
     return subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(folder / "run.tcl")],
-                          capture_output=True, text=True, timeout=120)
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
 
 
 def small_design_results(folder):
     result = run_small_design(folder)
     assert result.returncode == 0, result.stdout + result.stderr
+    assert "checks done" in result.stdout.splitlines(), "openroad stopped before its last check"
     checks = {}
     for line in result.stdout.splitlines():
         if line.startswith("check "):
             *key, value = line.split()[1:]
             checks.setdefault(tuple(key), []).append(float(value))
+    assert checks, "openroad printed no check"
     return (folder / "6_interface.rpt").read_text(), checks
+
+
+@pytest.mark.parametrize("script, message", [("exit 1", "assert 1 == 0"),
+                                             ("echo Warning: nothing read", "last check"),
+                                             ("echo checks done", "no check")])
+def test_small_design_fails_when_openroad_fails_or_prints_no_result(tmp_path, monkeypatch, script, message):
+    stand_ins = tmp_path / "bin"
+    stand_ins.mkdir()
+    (stand_ins / "openroad").write_text(f"#!/bin/sh\n{script}\n")
+    (stand_ins / "openroad").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stand_ins}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(AssertionError, match=message):
+        small_design_results(tmp_path)
 
 
 def test_report_tcl_known_answers_on_a_small_design(tmp_path):

@@ -1,3 +1,4 @@
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import kit  # noqa: E402
+from bench import child, kit, logic_run  # noqa: E402
 
 RUN = ROOT / "build" / "test_kit"
 
@@ -106,3 +107,65 @@ def test_run_fails_on_an_abort_line_in_the_log(run_folder):
     deck = rc_deck(["tran 10p 5n", "wrdata wave.txt v(b)", "echo doAnalyses: TRAN:  Timestep too small"])
     with pytest.raises(RuntimeError, match="Timestep too small"):
         kit.run(deck, run_folder, "rc")
+
+
+def test_exit_cause_names_the_status_or_the_signal():
+    assert child.exit_cause("ngspice", 0) == "ngspice exited with 0"
+    assert child.exit_cause("ngspice", 9) == "ngspice exited with 9"
+    assert child.exit_cause("ngspice", -9) == "ngspice was killed by signal 9 (SIGKILL)"
+    assert child.exit_cause("vvp", -15) == "vvp was killed by signal 15 (SIGTERM)"
+    assert child.exit_cause("make", -6) == "make was killed by signal 6 (SIGABRT)"
+    assert child.exit_cause("make", -200) == "make was killed by signal 200 (not a named signal)"
+    with pytest.raises(TypeError):
+        child.exit_cause("ngspice", None)
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """Put a shell script of a tool's name first on PATH, in place of the tool."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+    def write(program, body):
+        path = folder / program
+        path.write_text(f"#!/bin/sh\n{body}\n")
+        path.chmod(0o755)
+        return path
+
+    return write
+
+
+# a child that kills itself stands for one that the kernel kills for memory
+
+def test_run_names_the_signal_that_killed_ngspice(tmp_path, stand_in):
+    stand_in("ngspice", "kill -KILL $$")
+    with pytest.raises(RuntimeError, match=r"^ngspice was killed by signal 9 \(SIGKILL\) on .*rc\.spice: "
+                                           r"see .*rc\.log$"):
+        kit.run(rc_deck(["tran 10p 5n", "wrdata wave.txt v(b)"]), tmp_path / "rc", "rc")
+    assert (tmp_path / "rc" / "rc.log").read_text() == ""
+
+    stand_in("ngspice", "kill -TERM $$")
+    with pytest.raises(RuntimeError, match=r"signal 15 \(SIGTERM\)"):
+        kit.run(rc_deck(["tran 10p 5n"]), tmp_path / "rc", "rc")
+
+
+def test_run_gives_the_exit_status_of_ngspice(tmp_path, stand_in):
+    stand_in("ngspice", "echo 'note: no circuit'\nexit 3")
+    with pytest.raises(RuntimeError, match=r"^ngspice exited with 3 on "):
+        kit.run(rc_deck(["tran 10p 5n"]), tmp_path / "rc", "rc")
+
+
+def test_logic_runs_name_the_signal_that_killed_icarus(tmp_path, stand_in):
+    stand_in("iverilog", "kill -KILL $$")
+    with pytest.raises(RuntimeError, match=r"^iverilog was killed by signal 9 \(SIGKILL\) on calibrate_tb"):
+        logic_run.compile_bench(tmp_path / "compile", "calibrate_tb")
+
+    image = tmp_path / "bench.vvp"
+    image.write_text("")
+    stand_in("vvp", "kill -TERM $$")
+    with pytest.raises(RuntimeError, match=r"^vvp was killed by signal 15 \(SIGTERM\) on bench\.vvp"):
+        logic_run.simulate(image)
+    stand_in("vvp", "exit 2")
+    with pytest.raises(RuntimeError, match=r"^vvp exited with 2 on bench\.vvp"):
+        logic_run.simulate(image)

@@ -42,54 +42,6 @@ def slot_level(time, volts, n, phase=0.5):
     return float(np.interp(n * UI + 100 * PS + phase * UI, time, volts))
 
 
-# extended_step
-
-def test_extended_step_follows_an_exponential_tail():
-    constant, final = 3e-9, 0.8
-    tau = np.arange(0, 10e-9, 5 * PS)
-    volts = final * (1 - np.exp(-tau / constant))
-    step = link.extended_step(tau, volts, final)
-    grid = np.arange(step.size) * link.DT
-    for t in (12e-9, 15e-9, 20e-9):
-        expected = final * (1 - math.exp(-t / constant))
-        assert abs(np.interp(t, grid, step) - expected) < 1e-3 * final
-    assert step[-1] == final
-
-
-def test_extended_step_tail_scales_with_the_constant():
-    tau = np.arange(0, 10e-9, 5 * PS)
-    short = link.extended_step(tau, 1 - np.exp(-tau / 2e-9), 1.0)
-    long = link.extended_step(tau, 1 - np.exp(-tau / 4e-9), 1.0)
-    # six constants of tail after the 10 ns run
-    assert abs(short.size * link.DT - (10e-9 + 12e-9)) < 0.1e-9
-    assert abs(long.size * link.DT - (10e-9 + 24e-9)) < 0.1e-9
-
-
-def test_extended_step_negative_and_flat_tails():
-    tau = np.arange(0, 10e-9, 5 * PS)
-    volts = -0.3 * (1 - np.exp(-tau / 2e-9))
-    step = link.extended_step(tau, volts, -0.3)
-    assert step[-1] == -0.3 and np.all(np.diff(step[2000:]) <= 1e-15)
-    settled = np.where(tau > 1e-9, 0.5, 0.5 * tau / 1e-9)
-    flat = link.extended_step(tau, settled, 0.5)
-    assert abs(flat.size * link.DT - 14e-9) < 0.1e-9 and flat[-1] == 0.5
-
-
-def test_extended_step_refuses_bad_input():
-    tau = np.arange(0, 10e-9, 5 * PS)
-    growing = 1 - np.exp(-tau / 2e-9) - 0.2 * tau / 10e-9
-    with pytest.raises(ValueError):
-        link.extended_step(tau, growing, 1.0)
-    with pytest.raises(ValueError):
-        link.extended_step(tau[::-1], tau, 1.0)
-    with pytest.raises(ValueError):
-        link.extended_step(tau, np.full(tau.size, np.nan), 1.0)
-    with pytest.raises(ValueError):
-        link.extended_step(tau, tau, 0.0)
-    with pytest.raises(ValueError):
-        link.extended_step(tau[:100], tau[:100], 1.0)
-
-
 # waveform
 
 def test_tap_streams_lead_and_lag():
@@ -304,38 +256,12 @@ def test_error_pct_both_ways():
 def step_run(drift=0.0, constant=6e-9):
     """A synthetic step run: the line rises at 1 ns; the far end follows 5.5 ns later
     with a 1 ns rise and a slow tail."""
-    time = np.arange(0, 26e-9, 5 * PS)
+    time = np.arange(0, link_tb.STEP_START + link_tb.STEP_LENGTH + 10 * PS, 5 * PS)
     line = 1.8 * np.clip((time - 1e-9) / 100e-12, 0, 1)
     tau = np.maximum(time - 6.55e-9, 0)
     far = (-0.3 + drift * time / 1e-9
            + 0.9 * (0.8 * (1 - np.exp(-tau / 1e-9)) + 0.2 * (1 - np.exp(-tau / constant))))
     return time, far, line
-
-
-def test_settle_extrapolates_an_exponential():
-    tau = np.arange(0, 20e-9, 5 * PS)
-    volts = 0.7 * (1 - np.exp(-tau / 5e-9))
-    assert link_tb.settle(tau, volts) == pytest.approx(0.7, abs=1e-5)
-    assert link_tb.settle(tau, -volts) == pytest.approx(-0.7, abs=1e-5)
-    with pytest.raises(ValueError):
-        link_tb.settle(tau, 0.7 * tau / 20e-9)
-
-
-def test_settle_reads_the_end_before_a_stray_last_point():
-    # the ff pre step of a model bench run: a slow tail whose last time point lands
-    # 0.3 mV off the waveform, which made the two 4 ns differences equal
-    tau = np.append(np.arange(0, 25e-9, 20 * PS), 25e-9)
-    volts = -0.06 * (1 - np.exp(-tau / 6e-9))
-    clean = link_tb.settle(tau, volts)
-    assert clean == pytest.approx(-0.06, abs=2e-4)
-    stray = volts.copy()
-    stray[-1] -= 0.3e-3
-    assert link_tb.settle(tau, stray) == pytest.approx(clean, abs=1e-6)
-    stray[-1] += 0.6e-3
-    assert link_tb.settle(tau, stray) == pytest.approx(clean, abs=1e-6)
-    # a tail of 80 ns keeps 95% of its change from one 4 ns span to the next
-    with pytest.raises(ValueError):
-        link_tb.settle(tau, -0.06 * (1 - np.exp(-tau / 80e-9)))
 
 
 def test_step_response_from_the_line_crossing():
@@ -377,9 +303,14 @@ def test_step_response_takes_the_still_runs_drift_out(slope):
     assert corrected.baseline == pytest.approx(-0.3 + slope * 1.05, abs=1e-4)
     assert np.allclose(np.interp(clean.tau, corrected.tau, corrected.volts), clean.volts, atol=1e-4)
 
-    # without the still run the step carries the drift
-    carried = link_tb.step_response(time, far + drift, line, 1.8)
-    assert (carried.final - clean.final) * np.sign(slope) > 0.008
+    # without the still run the drift stays in the step: its tail is refused, or its
+    # settled value moves with the drift
+    try:
+        carried = link_tb.step_response(time, far + drift, line, 1.8)
+    except ValueError as error:
+        assert "does not settle" in str(error)
+    else:
+        assert (carried.final - clean.final) * np.sign(slope) > 0.008
 
 
 def test_step_response_refuses_a_still_run_of_another_length():
@@ -401,7 +332,7 @@ def still_columns(time, far, **nodes):
 
 
 def test_still_figures_prints_the_drift_and_refuses_a_node_beyond_the_rails():
-    time = np.arange(0, 26e-9, 5 * PS)
+    time = np.arange(0, link_tb.STEP_START + link_tb.STEP_LENGTH + 10 * PS, 5 * PS)
     far = -0.3 + 0.52e-3 * time / 1e-9
     got, drift = link_tb.still_figures(time, still_columns(time, far), 1.8)
     assert np.array_equal(got, far)

@@ -104,31 +104,41 @@ def test_calibrate_converges_on_step_curves():
     assert moves(trace, "zpu")[-1][0] < moves(trace, "zpd")[0][0]
 
 
-@pytest.mark.parametrize("flip, dcc, zpu, zpd", [(1, 0, 0, 0), (127, 127, 63, 63)])
-def test_calibrate_flip_near_each_end(flip, dcc, zpu, zpd):
-    near = min(flip, 63)
+# a balance on an end code keeps it with done and time-out, one beside it is plain done
+@pytest.mark.parametrize("flip, dcc, zpu, zpd, timeout", [
+    (1, 0, 0, 0, 1), (127, 127, 63, 63, 1), (2, 1, 1, 1, 0), (126, 126, 62, 62, 0)])
+def test_calibrate_balance_at_each_end(flip, dcc, zpu, zpd, timeout):
+    near = flip - 64 if flip > 63 else flip
     found = calibrate(f"cal_end_{flip}", pu=step(64, near), pd=pd_curve(lambda row: near),
                       dcc=step(128, flip))
     assert (found["dcc"], found["zpu"], found["zpd"]) == (dcc, zpu, zpd)
     assert found["dcc_done"] and found["zpu_done"] and found["zpd_done"]
+    assert (found["dcc_timeout"], found["zpu_timeout"], found["zpd_timeout"]) == (timeout,) * 3
+    assert found["drv_en"] and not found["busy"]
 
 
-STUCK = [(loop, level) for loop in logic_run.LOOPS for level in (0, 1)]
+# the range end that a stuck comparator drives each search to
+STUCK = [("dcc", 0, 127), ("dcc", 1, 0), ("zpu", 0, 63), ("zpu", 1, 0), ("zpd", 0, 0), ("zpd", 1, 63)]
 
 
-@pytest.mark.parametrize("loop, level", STUCK)
-def test_stuck_comparator_times_out_to_mid_scale(loop, level):
-    curves = {"pu": PU, "pd": PD, "dcc": DCC}
-    curves[{"dcc": "dcc", "zpu": "pu", "zpd": "pd"}[loop]] = [level] * logic_run.CURVES[
-        {"dcc": "dcc", "zpu": "pu", "zpd": "pd"}[loop]]
+@pytest.mark.parametrize("loop, level, end", STUCK)
+def test_stuck_comparator_times_out_to_mid_scale_past_the_end(loop, level, end):
+    curve = {"dcc": "dcc", "zpu": "pu", "zpd": "pd"}[loop]
+    curves = {"pu": PU, "pd": PD, "dcc": DCC, curve: [level] * logic_run.CURVES[curve]}
     found = calibrate(f"cal_stuck_{loop}_{level}", **curves)
     assert found[loop] == logic_run.MID[loop]
     assert found[f"{loop}_timeout"] == 1 and found[f"{loop}_done"] == 0
+
+    # one code a decision to the end, then back to mid-scale on the very next decision
     steps = moves(found["trace"], loop)
     interval = logic_run.INTERVALS["dcc" if loop == "dcc" else "zcal"]
-    assert steps[-1][0] - steps[0][0] == (logic_run.LIMITS[loop] - 1) * interval
+    mid = logic_run.MID[loop]
+    direction = 1 if end > mid else -1
+    assert [code for _, code in steps] == list(range(mid + direction, end + direction, direction)) + [mid]
+    assert [b[0] - a[0] for a, b in zip(steps, steps[1:])] == [interval] * abs(end - mid)
+
     others = [name for name in logic_run.LOOPS if name != loop]
-    assert all(found[f"{name}_done"] for name in others)
+    assert all(found[f"{name}_done"] and not found[f"{name}_timeout"] for name in others)
     assert found["drv_en"] and not found["busy"]
 
 
@@ -305,7 +315,7 @@ def shared_case(root, name, settings):
 def synthetic_cases(root, bus_cases=False):
     shutil.rmtree(root, ignore_errors=True)
     write_case(root, "nominal", PU, PD, DCC, "presets = [0, 6, 13, 14, 15]\n")
-    write_case(root, "near_ends", step(64, 1), pd_curve(lambda row: 63), step(128, 127),
+    write_case(root, "end_balances", step(64, 1), pd_curve(lambda row: 63), step(128, 127),
                "timing = {zcal = 6, dcc = 9}\n")
     write_case(root, "stuck_high", [1] * 64, [1] * 4096, [1] * 128)
     write_case(root, "stuck_low", [0] * 64, [0] * 4096, [0] * 128, "timing = {zcal = 2, dcc = 5}\n")
@@ -378,6 +388,27 @@ def test_logic_bench_sees_each_restart_and_override_fix_undone(name, source, cha
         assert any(re.search(reason, line) for line in failed[case]), failed[case]
 
 
+STUCK_CASES = {"stuck_high", "stuck_low"}
+
+
+# each change undoes one part of the rule for the range ends
+@pytest.mark.parametrize("name, changes, cases, reason", [
+    ("end_balance_unflagged", [("timeout <= at_end;", "timeout <= 1'b0;")], {"end_balances"},
+     r"flip at code (0|63|127), but done 1 time-out 0"),
+    ("end_code_held", [("timeout <= 1'b1;\n                code <= MID;", "timeout <= 1'b1;")],
+     STUCK_CASES, r"code (0|63|127) after a time-out, not mid-scale"),
+    ("end_unflagged", [("timeout <= 1'b1;\n                code <= MID;", "code <= MID;")],
+     STUCK_CASES, r"no flip up to code (0|63|127), but done 0 time-out 0|code moved at cycle \d+ before"),
+    ("wrapping", [("end else if (past_end) begin", "end else if (1'b0) begin")], STUCK_CASES,
+     r"sequence did not complete within \d+ cycles"),
+])
+def test_logic_bench_sees_each_end_rule_undone(name, changes, cases, reason):
+    failed = bench_on_changed_rtl(f"undone_{name}", "search.sv", changes)
+    assert set(failed) == cases
+    for case in cases:
+        assert any(re.search(reason, line) for line in failed[case]), failed[case]
+
+
 @pytest.mark.parametrize("settings, message", [
     ('curves = "restart"\n', "holds"),
     ('curves = "none"\n', "no curve file"),
@@ -406,6 +437,26 @@ def test_case_reader_checks_bus_settings(tmp_path, settings, message):
     (folder / "case.toml").write_text(f'about = "odd"\n{settings}')
     with pytest.raises(logic_tb.CaseError, match=message):
         logic_tb.read_case(folder)
+
+
+def test_synthetic_cases_are_as_model_cases_writes_them(tmp_path):
+    synthetic = model_cases.synthetic_cases()
+    assert {"stuck_low", "stuck_high", "balance_at_code_0", "balance_at_top_code"} <= set(synthetic)
+    model_cases.write(synthetic, tmp_path)
+    for name in synthetic:
+        written = sorted(path.name for path in (tmp_path / name).iterdir())
+        committed = sorted(path.name for path in (model_cases.CASES / name).iterdir())
+        assert written == committed == ["case.toml", "dcc.mem", "pd.mem", "pu.mem"], name
+        for file in written:
+            assert (tmp_path / name / file).read_text() == (model_cases.CASES / name / file).read_text()
+
+
+# a high pull-up or DCC decision steps down, a high pull-down one up
+def test_end_balance_curves():
+    pu, pd, dcc = model_cases.balance_at_end(top=False)
+    assert pu == [0] + [1] * 63 and dcc == [0] + [1] * 127 and pd == ([1] + [0] * 63) * 64
+    pu, pd, dcc = model_cases.balance_at_end(top=True)
+    assert pu == [0] * 63 + [1] and dcc == [0] * 127 + [1] and pd == ([1] * 63 + [0]) * 64
 
 
 def test_bus_cases_are_as_model_cases_writes_them():

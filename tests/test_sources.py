@@ -68,7 +68,7 @@ def test_arrival_follows_the_process():
         expected = window.earliest if process == "ff" else window.latest
         assert sources.arrival(process, window) == expected
     with pytest.raises(ValueError):
-        sources.arrival("sf", window)
+        sources.arrival("xx", window)
 
 
 # word lines

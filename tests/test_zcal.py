@@ -29,10 +29,11 @@ def divider(lower, upper, vdd=VDD):
     return vdd * lower / (lower + upper)
 
 
-def synthetic(pull_up=PULL_UP, pull_down=PULL_DOWN, pu_fixed=32, pd_fixed=32, offset_mv=0.0):
+def synthetic(pull_up=PULL_UP, pull_down=PULL_DOWN, pu_fixed=32, pd_fixed=32, offset_mv=0.0,
+              rbench=RBENCH):
     """The record that ideal resistors would give: both pull-up replicas equal to pull_up."""
-    return zcal.Blocks(vdd=VDD, rbench=RBENCH,
-                       zq=divider(RBENCH, pull_up), ref=np.full(CODES, VDD / 2),
+    return zcal.Blocks(vdd=VDD, rbench=rbench,
+                       zq=divider(rbench, pull_up), ref=np.full(CODES, VDD / 2),
                        node_pd=divider(pull_down, pull_up[pu_fixed]),
                        node_pu=divider(pull_down[pd_fixed], pull_up),
                        pu_fixed=pu_fixed, pd_fixed=pd_fixed, offset_mv=offset_mv)
@@ -128,6 +129,22 @@ def test_trim_figures_of_the_replica():
     assert trim["pu"]["step"] == pytest.approx(100 * (1 - PULL_UP[1] / PULL_UP[0]))
 
 
+def test_trim_figures_are_per_unit_against_the_bench_resistor():
+    units = zcal.REPLICA_UNITS
+    trim = zcal.trim(synthetic(pull_up=PULL_UP / units, pull_down=PULL_DOWN / units,
+                               rbench=RBENCH / units))
+    assert trim["pu"]["high"] == pytest.approx(PULL_UP[0] / 2000)
+    assert trim["pd"]["low"] == pytest.approx(PULL_DOWN[-1] / 2000)
+    assert trim["pu"]["nearest"] == pytest.approx(PULL_UP[trim["pu"]["code"]] / units)
+
+
+def test_decisions_weigh_the_record_s_own_bench_resistor():
+    units = zcal.REPLICA_UNITS
+    scaled = synthetic(pull_up=PULL_UP / units, pull_down=PULL_DOWN / units, rbench=RBENCH / units)
+    assert zcal.decisions(scaled) == zcal.decisions(synthetic())
+    assert zcal.decisions(scaled, rzq=RBENCH)[0] == [1] * CODES
+
+
 def garbled():
     blocks = synthetic()
     short = replace(blocks, zq=blocks.zq[:-1])
@@ -190,7 +207,7 @@ def test_deck_holds_three_sweeps_on_the_zcal_level():
         assert len(re.findall(rf"^print .*\b{prefix}_\d+\b", control, re.M)) == CODES
     circuit = text.split(".control")[0]
     assert f".include {ROOT}/spice/zcal.spice" in circuit
-    assert "rzq zq 0 2000.0" in circuit
+    assert "rzq zq 0 250.0" in circuit
     assert "pad_esd" not in circuit
     # zsel goes high before the node sweeps, and the first sweep weighs zq
     assert control.index("alter vzsel dc = 1.8") < control.index("npd_0")
@@ -250,6 +267,15 @@ def test_cal_sel_holds_sized_kit_devices_with_reasons():
         assert devices[first][5:] == devices[second][5:]
     sized = [line for line in path.read_text().splitlines() if line.startswith("x")]
     assert all(" $ " in line for line in sized)
+
+
+def test_every_replica_has_the_units_that_the_bench_resistor_assumes():
+    replicas = [words for words in elements(ROOT / "spice" / "zcal.spice", "zcal")
+                if "slice_sst" in words]
+    assert len(replicas) == 3
+    for words in replicas:
+        assert f"n={zcal.REPLICA_UNITS}" in words
+    assert zcal.RBENCH * zcal.REPLICA_UNITS == pytest.approx(2000.0)
 
 
 def test_zcal_level_holds_blocks_and_wire_loads_only():

@@ -31,16 +31,23 @@ def strobe_wave(time, vdd=VDD):
     return vdd * (rising - falling)
 
 
-def synthetic_run(folder, tau, step=STEP, interval=INTERVAL, ripple=0.0):
-    """Log and waves of a run whose input settles as one exponential after the change,
-    with ripple added on odd ck78 cycles as when the comparator alternates."""
-    stop = zcal_settle.clock_edge(zcal_settle.sampled_edges(interval)[-1]) + PERIOD / 4
+def synthetic_run(folder, tau, step=STEP, interval=INTERVAL, ripple=0.0, pattern=(1, 0), drift=0.0):
+    """Log and waves of a run whose input settles as one exponential after the change.
+    The comparator repeats pattern, one decision a ck78 cycle, and the input carries
+    ripple on cycles that follow a 1 and drift volts a cycle from the change on."""
+    stop = zcal_settle.clock_edge(zcal_settle.sampled_edges(interval)[-1]) + PERIOD / 2
     time = np.arange(0, stop, 10e-12) + 1e-12
     since = np.maximum(time - zcal_settle.change_time(), 0)
-    cycle = np.floor((time - zcal_settle.clock_edge(0)) / PERIOD)
-    cin = CIN_OLD + KICKBACK + step * (1 - np.exp(-since / tau)) + ripple * (cycle % 2)
+    cycle = np.floor((time - zcal_settle.clock_edge(0)) / PERIOD).astype(int)
+    bits = np.array(pattern)[cycle % len(pattern)]
+    cin = CIN_OLD + KICKBACK + step * (1 - np.exp(-since / tau)) + ripple * bits + drift * since / PERIOD
     ref = np.full_like(time, REF + KICKBACK / 2)
-    columns = [time, cin, time, ref, time, strobe_wave(time)]
+
+    # each decision shows 2 ns after its strobe and holds to the next one
+    decided = np.floor((time - zcal_settle.clock_edge(0) - STROBE_DELAY - 2e-9) / PERIOD).astype(int)
+    zcmp = VDD * np.array(pattern)[decided % len(pattern)]
+
+    columns = [time, cin, time, ref, time, strobe_wave(time), time, zcmp]
     waves = folder / "waves.txt"
     np.savetxt(waves, np.column_stack(columns), fmt="%.12e")
     log = (f"cin_old = {CIN_OLD:.9e}\nref_old = {REF:.9e}\n"
@@ -54,15 +61,16 @@ def remaining(edge, tau):
     return math.exp(-(strobe - zcal_settle.change_time()) / tau)
 
 
-def final_edge(interval=INTERVAL):
-    """Last sampled edge of the deciding strobe's parity, whose strobe gives the settled value."""
+def final_edge(interval=INTERVAL, period=1):
+    """Last sampled edge at the deciding strobe's place in a pattern of period, whose strobe
+    gives the settled value."""
     deciding = zcal_settle.deciding_edge(interval)
-    return max(k for k in zcal_settle.sampled_edges(interval) if (k - deciding) % 2 == 0)
+    return max(k for k in zcal_settle.sampled_edges(interval) if (k - deciding) % period == 0)
 
 
-def expected_error(tau, interval=INTERVAL):
+def expected_error(tau, interval=INTERVAL, period=1):
     """Remaining share at the deciding strobe against the settled value."""
-    return remaining(zcal_settle.deciding_edge(interval), tau) - remaining(final_edge(interval), tau)
+    return remaining(zcal_settle.deciding_edge(interval), tau) - remaining(final_edge(interval, period), tau)
 
 
 # error and time constant known answers
@@ -116,14 +124,104 @@ def test_tau_refuses_a_wrong_sign_or_no_settling():
         zcal_settle.fit_tau(times[:-1], values, STEP, STEP)
 
 
-def test_settled_value_needs_quiet_last_strobes():
-    assert zcal_settle.settled([0.0, 0.9e-3, 0.99e-3, 1.0e-3, 1.0005e-3], 1e-3) == pytest.approx(1.0005e-3)
+# settledness under a decision pattern
+
+def pattern_samples(pattern, ripple=30e-6, drift=0.0, count=24):
+    bits = np.array(pattern)[np.arange(count) % len(pattern)]
+    return 1e-3 + ripple * bits + drift * np.arange(count), bits
+
+
+@pytest.mark.parametrize("pattern, period", [((1,), 1), ((0,), 1), ((1, 0), 2), ((1, 1, 0), 3),
+                                             ((1, 0, 0), 3), ((1, 1, 1, 0), 4), ((1, 0, 1, 1, 0), 5)])
+def test_a_repeating_pattern_settles_at_its_period(pattern, period):
+    # 30 uV of kickback is 1% of the step, ten times the settled share
+    samples, bits = pattern_samples(pattern)
+    for deciding in (5, 6, 7, 8):
+        last, found = zcal_settle.settled_strobe(samples, bits, STEP, deciding)
+        assert found == period
+        assert (last - deciding) % period == 0 and last > samples.size - 1 - period
+        assert samples[last] == samples[deciding]
+
+
+def test_period_is_the_shortest_whatever_the_order():
+    for bits, period in [((1, 0) * 6, 2), ((1, 1, 1, 0) * 3, 4), ((1, 1, 0) * 4, 3), ((0,) * 12, 1)]:
+        assert zcal_settle.pattern_period(bits, 6) == period
+        assert zcal_settle.pattern_period(bits[::-1], 6) == period
+    assert zcal_settle.pattern_period((1, 1, 1, 1, 1, 1, 0) + (1,) * 5, 6) is None
+    assert zcal_settle.pattern_period((1, 0, 0, 0, 0, 0, 0) * 2, 7) == 7
+
+
+@pytest.mark.parametrize("pattern", [(1,), (1, 0), (1, 1, 0), (1, 1, 1, 0)])
+def test_a_drift_under_the_pattern_is_refused(pattern):
+    # 0.15% of the step over four strobes is refused and half of it passes, at every period
+    lag = max(len(pattern), 2)
+    for drift, moving in [(0.0015 * STEP / lag, True), (0.00075 * STEP / lag, False)]:
+        for sign in (1, -1):
+            samples, bits = pattern_samples(pattern, drift=sign * drift)
+            if moving:
+                with pytest.raises(zcal_settle.NotSettled, match="still differ") as refused:
+                    zcal_settle.settled_strobe(samples, bits, STEP, 8)
+                assert refused.value.spread == pytest.approx(0.0015, rel=1e-6)
+            else:
+                assert zcal_settle.settled_strobe(samples, bits, STEP, 8)[1] == len(pattern)
+
+
+def test_a_slow_drift_under_a_period_four_ripple_is_refused():
+    samples, bits = pattern_samples((1, 1, 1, 0), drift=1e-6)
+    with pytest.raises(zcal_settle.NotSettled, match="period of 4"):
+        zcal_settle.settled_strobe(samples, bits, STEP, 8)
+
+
+@pytest.mark.parametrize("where", [-1, -4])
+def test_the_largest_difference_is_taken_wherever_it_lies(where):
+    samples, bits = pattern_samples((1, 1, 1, 0))
+    samples[where] += 4e-6
+    with pytest.raises(zcal_settle.NotSettled) as refused:
+        zcal_settle.settled_strobe(samples, bits, STEP, 8)
+    assert refused.value.spread == pytest.approx(4e-6 / STEP, rel=1e-6)
+    samples[where] -= 2e-6
+    assert zcal_settle.settled_strobe(samples, bits, STEP, 8)[1] == 4
+
+
+def test_decisions_with_no_period_in_the_window_are_refused():
+    samples, _ = pattern_samples((1,))
+    bits = np.array([1, 1, 0, 1, 1, 1, 1, 1, 0, 1, 1, 0] * 2)
+    with pytest.raises(zcal_settle.NotSettled, match="no period"):
+        zcal_settle.settled_strobe(samples, bits, STEP, 8)
+
+
+def test_garbled_or_short_settling_input_fails():
+    samples, bits = pattern_samples((1, 0))
     with pytest.raises(ValueError, match="too short"):
-        zcal_settle.settled([0.0, 0.9e-3, 0.99e-3], 1e-3)
+        zcal_settle.settled_strobe(samples, bits, STEP, samples.size - 12)
+    with pytest.raises(ValueError, match="too short"):
+        zcal_settle.settled_strobe(samples[:12], bits[:12], STEP, 0)
     with pytest.raises(ValueError):
-        zcal_settle.settled([1e-3], 1e-3)
+        zcal_settle.settled_strobe(samples, bits[:-1], STEP, 8)
     with pytest.raises(ValueError):
-        zcal_settle.settled([1e-3, 1e-3], 0.0)
+        zcal_settle.settled_strobe(samples, bits, 0.0, 8)
+    broken = samples.copy()
+    broken[-3] = np.nan
+    with pytest.raises(ValueError):
+        zcal_settle.settled_strobe(broken, bits, STEP, 8)
+    garbled = bits.copy()
+    garbled[-2] = 2
+    with pytest.raises(ValueError, match="0 and 1"):
+        zcal_settle.settled_strobe(samples, garbled, STEP, 8)
+    with pytest.raises(ValueError, match="cannot show"):
+        zcal_settle.pattern_period((1, 0, 1), 2)
+
+
+def test_decisions_are_read_after_each_strobe():
+    time = np.arange(0, 40e-9, 10e-12)
+    strobes = np.array([1e-9, 1e-9 + PERIOD, 1e-9 + 2 * PERIOD])
+    zcmp = np.where((time > 3e-9) & (time < 3e-9 + PERIOD), VDD, 0.0)
+    assert list(zcal_settle.decisions(time, zcmp, strobes, VDD)) == [1, 0, 0]
+    assert list(zcal_settle.decisions(time, VDD - zcmp, strobes, VDD)) == [0, 1, 1]
+    with pytest.raises(ValueError, match="unresolved"):
+        zcal_settle.decisions(time, np.full_like(time, VDD / 2), strobes, VDD)
+    with pytest.raises(ValueError):
+        zcal_settle.decisions(time, zcmp, strobes + PERIOD, VDD)
 
 
 # waveform reading
@@ -164,26 +262,37 @@ def test_strobe_edge_is_the_rising_one_after_the_clock():
 def test_step_figures_of_a_known_run(tmp_path, tau, step):
     log, waves = synthetic_run(tmp_path, tau, step)
     f = zcal_settle.step_figures(log, waves, VDD, INTERVAL)
-    assert f["error"] == pytest.approx(expected_error(tau), abs=1e-6)
     assert f["tau"] == pytest.approx(tau, rel=0.01)
     assert f["step"] == pytest.approx(step, rel=1e-6)
     assert f["strobe_time"] == pytest.approx(7 * PERIOD - zcal_settle.CLOCK_TO_Q + STROBE_DELAY
                                              + 0.1 * STROBE_EDGE, abs=1e-12)
-    last = final_edge(INTERVAL)
+    last = final_edge(INTERVAL, 2)
+    assert f["period"] == 2
+    assert f["error"] == pytest.approx(expected_error(tau, period=2), abs=1e-6)
     assert f["kickback_cin"] == pytest.approx(KICKBACK - step * remaining(last, tau), abs=1e-9)
     assert f["kickback_ref"] == pytest.approx(KICKBACK / 2, abs=1e-9)
 
 
-def test_an_alternating_comparator_still_settles(tmp_path):
-    # 30 uV on every other strobe is 1% of the step, so neighbouring strobes never agree
+@pytest.mark.parametrize("pattern", [(1,), (1, 0), (0, 1, 1), (1, 1, 1, 0)])
+def test_a_comparator_pattern_still_settles(tmp_path, pattern):
+    # 30 uV after every 1 is 1% of the step, so strobes out of phase never agree
     ripple = 30e-6
-    f = zcal_settle.step_figures(*synthetic_run(tmp_path, 12e-9, ripple=ripple), VDD, INTERVAL)
-    odd = zcal_settle.deciding_edge(INTERVAL) % 2
-    assert f["error"] == pytest.approx(expected_error(12e-9), abs=1e-6)
-    assert f["kickback_cin"] == pytest.approx(KICKBACK + ripple * odd - STEP * remaining(final_edge(), 12e-9),
-                                              abs=1e-9)
-    # the fit takes both parities, so the ripple bends it a little
+    f = zcal_settle.step_figures(*synthetic_run(tmp_path, 12e-9, ripple=ripple, pattern=pattern),
+                                 VDD, INTERVAL)
+    period = len(pattern)
+    last = final_edge(INTERVAL, period)
+    assert f["period"] == period
+    assert f["error"] == pytest.approx(expected_error(12e-9, period=period), abs=1e-6)
+    assert f["kickback_cin"] == pytest.approx(KICKBACK + ripple * pattern[last % period]
+                                              - STEP * remaining(last, 12e-9), abs=1e-9)
+    # the fit takes every phase, so the ripple bends it a little
     assert f["tau"] == pytest.approx(12e-9, rel=0.2)
+
+
+def test_a_drifting_run_under_a_pattern_fails(tmp_path):
+    run = synthetic_run(tmp_path, 12e-9, ripple=30e-6, pattern=(1, 1, 1, 0), drift=1.5e-6)
+    with pytest.raises(zcal_settle.NotSettled, match="period of 4"):
+        zcal_settle.step_figures(*run, VDD, INTERVAL)
 
 
 def test_twice_the_time_constant_misses_the_limit(tmp_path):
@@ -193,13 +302,14 @@ def test_twice_the_time_constant_misses_the_limit(tmp_path):
 
 
 def test_a_run_too_short_to_settle_fails(tmp_path):
-    with pytest.raises(ValueError, match="too short"):
-        zcal_settle.step_figures(*synthetic_run(tmp_path, 34e-9), VDD, INTERVAL)
+    # 60 ns leaves 0.9% of the step at the last strobe, moving 0.5% over two strobes
+    with pytest.raises(zcal_settle.NotSettled, match="too short"):
+        zcal_settle.step_figures(*synthetic_run(tmp_path, 60e-9), VDD, INTERVAL)
 
 
 def test_a_shorter_interval_reads_an_earlier_strobe(tmp_path):
     f = zcal_settle.step_figures(*synthetic_run(tmp_path, 17e-9, interval=4), VDD, interval=4)
-    assert f["error"] == pytest.approx(expected_error(17e-9, interval=4), abs=1e-6)
+    assert f["error"] == pytest.approx(expected_error(17e-9, interval=4, period=2), abs=1e-6)
     assert f["error"] > 0.4
     with pytest.raises(ValueError):
         zcal_settle.deciding_edge(3)
@@ -218,7 +328,8 @@ def test_missing_or_garbled_runs_fail(tmp_path):
 
     text = waves.read_text().splitlines()
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text("\n".join(text[:100] + ["1.0e-9 0.85 1.0e-9 nan-ish 1.0e-9 0.0"] + text[100:]))
+    garbled.write_text("\n".join(text[:100] + ["1.0e-9 0.85 1.0e-9 nan-ish 1.0e-9 0.0 1.0e-9 0.0"]
+                                  + text[100:]))
     with pytest.raises(ValueError):
         zcal_settle.step_figures(log, garbled, VDD)
     short = tmp_path / "short.txt"
@@ -226,9 +337,13 @@ def test_missing_or_garbled_runs_fail(tmp_path):
     with pytest.raises(ValueError):
         zcal_settle.step_figures(log, short, VDD)
     columns = tmp_path / "columns.txt"
-    columns.write_text("\n".join(" ".join(line.split()[:4]) for line in text))
+    columns.write_text("\n".join(" ".join(line.split()[:6]) for line in text))
     with pytest.raises(ValueError):
         zcal_settle.step_figures(log, columns, VDD)
+    stuck = tmp_path / "stuck.txt"
+    stuck.write_text("\n".join(" ".join(line.split()[:7] + [f"{VDD / 2:.4f}"]) for line in text))
+    with pytest.raises(ValueError, match="unresolved"):
+        zcal_settle.step_figures(log, stuck, VDD)
 
 
 # codes of each step
@@ -291,7 +406,7 @@ def fake_figures(errors, unsettled=()):
         name = next(name for name, states in SS_STEPS.items() if states == (before, after))
         if name in unsettled:
             raise zcal_settle.NotSettled("still moving", 0.004)
-        return dict(step=STEP, strobe_time=89e-9, error=error / 100, tau=17e-9,
+        return dict(step=STEP, strobe_time=89e-9, error=error / 100, period=4, tau=17e-9,
                     kickback_cin=KICKBACK, kickback_ref=KICKBACK - 0.2e-3, time_points=5000,
                     iterations=17000)
     return run_step
@@ -313,6 +428,7 @@ def test_verdict_takes_the_worst_step(monkeypatch, capsys, ss_codes, errors, cod
     assert out.splitlines()[-1].startswith("PASS" if code == 0 else "FAIL")
     assert all(f"settle_error_pct_{name}_ss = " in out for name in ("pu", "switch", "pd"))
     assert "kickback_difference_mv_pu_ss = 0.200" in out
+    assert "decision_period_switch_ss = 4" in out
     assert "codes_pu_ss = 48 32 to 49 32" in out
 
 

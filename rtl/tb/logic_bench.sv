@@ -12,7 +12,6 @@ module logic_bench;
 
     // loops: 0 dcc, 1 zpu, 2 zpd
     int    size [0:2] = '{128, 64, 64};
-    int    limit [0:2] = '{128, 64, 64};
     string name [0:2] = '{"dcc", "zpu", "zpd"};
     int    mid [0:2] = '{64, 32, 32};
 
@@ -85,20 +84,17 @@ module logic_bench;
     endfunction
 
     // walk from mid-scale as a tracking search must, one code a decision; the flip is
-    // the first code whose decision differs from the one taken at mid-scale
+    // the first code whose decision differs from the one taken at mid-scale, and without
+    // one the walk stops on the range end that it reached
     task automatic walk(input int loop, input int pu_code, output bit flips, output int flip);
-        int  code;
         logic first;
-        code = size[loop] / 2;
-        first = steps_down(loop, code, pu_code);
+        flip = size[loop] / 2;
+        first = steps_down(loop, flip, pu_code);
         flips = 0;
-        flip = code;
-        for (int n = 1; n < limit[loop]; n++) begin
-            code = first ? code - 1 : code + 1;
-            if (code < 0 || code >= size[loop]) break;
-            if (steps_down(loop, code, pu_code) != first) begin
+        while (first ? flip > 0 : flip < size[loop] - 1) begin
+            flip = first ? flip - 1 : flip + 1;
+            if (steps_down(loop, flip, pu_code) != first) begin
                 flips = 1;
-                flip = code;
                 break;
             end
         end
@@ -246,25 +242,32 @@ module logic_bench;
                               input int code);
         bit flips;
         int flip;
+        int steps;
+        bit at_end;
         walk(loop, pu_code, flips, flip);
         if (changes[loop] == 0)
             fail($sformatf("%s search never moved its code", name[loop]));
+        // a flip on an end code keeps the code and sets the time-out bit beside done
         if (flips) begin
-            if (!status[1 + 2 * loop] || status[2 + 2 * loop])
+            at_end = flip == 0 || flip == size[loop] - 1;
+            if (!status[1 + 2 * loop] || status[2 + 2 * loop] != at_end)
                 fail($sformatf("%s: flip at code %0d, but done %b time-out %b", name[loop], flip,
                                status[1 + 2 * loop], status[2 + 2 * loop]));
-            if (code < flip - 1 || code > flip + 1)
+            if (code != flip)
                 fail($sformatf("%s code %0d, flip at code %0d", name[loop], code, flip));
         end else begin
+            // the decision that would step past the end times out to mid-scale
+            steps = flip > mid[loop] ? flip - mid[loop] : mid[loop] - flip;
             if (status[1 + 2 * loop] || !status[2 + 2 * loop])
-                fail($sformatf("%s: no flip within %0d decisions, but done %b time-out %b",
-                               name[loop], limit[loop], status[1 + 2 * loop], status[2 + 2 * loop]));
-            if (code != size[loop] / 2)
+                fail($sformatf("%s: no flip up to code %0d, but done %b time-out %b", name[loop],
+                               flip, status[1 + 2 * loop], status[2 + 2 * loop]));
+            if (code != mid[loop])
                 fail($sformatf("%s code %0d after a time-out, not mid-scale", name[loop], code));
-            if (last_change[loop] - first_change[loop] != (limit[loop] - 1) * interval[loop]
-                && changes[loop] > 1)
-                fail($sformatf("%s timed out %0d cycles after its first step, not %0d decisions",
-                               name[loop], last_change[loop] - first_change[loop], limit[loop]));
+            if (changes[loop] != steps + 1
+                || last_change[loop] - first_change[loop] != steps * interval[loop])
+                fail($sformatf("%s: %0d code changes in %0d cycles, not %0d steps to code %0d, then back",
+                               name[loop], changes[loop], last_change[loop] - first_change[loop],
+                               steps, flip));
         end
     endtask
 

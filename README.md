@@ -33,12 +33,14 @@ differential crossing, where the driver is judged.
 
 ## Results
 
-Every figure below comes from the schematic, except that the lane, model
-and dcc benches simulate final_mux's extracted layout, from the run named
-beside it. The specification's limits are in
-signoff/lane.limits.toml, and what is not met or not built yet is in
-signoff/pending. Every bench takes its codes from the logic, run in Icarus
-on the calibration model of its own corner and sample.
+The Results table comes from the sign-off run (`signoff run
+signoff/lane.toml`) of the clean-clone `.ci/run` of 0e4765e (empty HOME,
+8 cores), which ended SIGNOFF PASS for both configurations. The lane, model
+and dcc benches simulate final_mux's extracted layout and every other block
+on the schematic, and the zcal and driver benches hold no drawn block. The
+specification's limits are in signoff/lane.limits.toml, and what is not met
+or not built yet is in signoff/pending. Every bench takes its codes from the
+logic, run in Icarus on the calibration model of its own corner and sample.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -72,67 +74,90 @@ on the calibration model of its own corner and sample.
 | logic bench failures, cases, unknown outputs after reset | 0, 23, 0 | | | 0, at least 4, 0 |
 | logic through OpenROAD: worst setup and hold slack, routing violations | 0.29, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
 
-Every figure comes from the sign-off run (`signoff run signoff/lane.toml`)
-of the clean-clone `.ci/run` of 0e4765e (empty HOME, 8 cores), which ran
-the lane, model, zcal, driver, dcc, logic and flow benches side by side and
-ended SIGNOFF PASS for both configurations. The clean-clone runs of 39909f4
-and 9f48b46, on the same netlists, printed the same figures but for CPU
-times. Transistor figures are the
-transistor lane's and model figures the link model's, both from the lane
-bench at each corner. The driver rows come from the driver bench, which
-runs at the calibrated codes: the pad capacitance is Im(1/Z)/(2 pi f) of each
-pad at 1.25 GHz with an ac current between the pads, in both steady data
-states, and the pad edges, crossing skew and common mode come from a PRBS7
-transient of the driver alone into 100 ohm. The lane's word lines change at
-the edge of d's window (2.5 ns at tt and ss, 0.3 ns at ff) after the lane's
-own ck156 rising edge, which a short run of its clock path measures at the
-corner, and the lane reads the delay back in its own transient. The lane's deck
-carries a node tolerance of 10 uV against ngspice's 1 uV (R45 in
-doc/design_review.rst): on the same netlists it moved the eye by at most
-1 mV and 0.004 UI, the lane's duty by at most 0.04 points and the ff
-common mode at the pads from 177.6 to 191.6 mV, against the run of c8f660d.
-The lane's step cuts (an accepted step under 0.3 of the one before, as after
-a rejected point) gather in the 100 ps of each UI where the pads cross,
-whether or not the data changes. Of the 47.9 mW at tt,
-the driver with its selects and predrivers draws 41.2 mW, the tree and
-retimer 1.7, the clock buffers 1.1, the dividers 1.0 and dcc_adj with the
-duty detector's comparator 2.9. doc/plots/eye_tt.png (the far-end eye at
-tt), training_tt.png (the calibration codes on the model) and bathtub_tt.png
-(the model's bathtub) were drawn by `make lane` on d3dda65, whose netlists are
-those of 0e4765e, and which printed the same tt figures as the
-clean-clone run. The devices are noiseless in
-these transients, and 129 compared bits prove no low error rate. The BER
-figures are the model's estimate with 2 ps rms random jitter, 5 mV rms noise
-and 10 mV sensitivity, Gaussian tails taken far beyond anything a run could
-count.
+Transistor figures are the transistor lane's and model figures the link
+model's, both from the lane bench at each corner. The driver rows come from
+the driver bench at the calibrated codes. The pad capacitance is Im(1/Z)/(2
+pi f) of each pad at 1.25 GHz with an ac current between the pads, in both
+steady data states, and the pad edges, crossing skew and common mode come
+from a PRBS7 transient of the driver alone into 100 ohm. The lane's word
+lines change at the edge of d's window (2.5 ns at tt and ss, 0.3 ns at ff,
+and the latest edge at the kit's sf and fs) after the lane's own ck156
+rising edge, which a short run of its clock path measures at the corner, and
+the lane reads the delay back in its own transient. The lane's deck carries
+a node tolerance of 10 uV against ngspice's 1 uV (R45 in the design review).
+Against the clean-clone run of c8f660d, on the same netlists without it, the
+eye moved by at most 1 mV and 0.004 UI, the lane's duty by at most 0.04
+points and the ff common mode at the pads from 177.6 to 191.6 mV. The lane's
+step cuts (an accepted step under 0.3 of the one before, as after a rejected
+point) gather in the 100 ps of each UI where the pads cross, whether or not
+the data changes. Of the 47.9 mW at tt in the same run, the driver with its
+selects and predrivers draws 41.2 mW, the tree and retimer 1.7, the clock
+buffers 1.1, the dividers 1.0 and dcc_adj with the duty detector's
+comparator 2.9.
+
+The devices are noiseless in these transients, and 129 compared bits prove
+no low error rate. The BER figures are the model's estimate with 2 ps rms
+random jitter, 5 mV rms noise and 10 mV sensitivity, Gaussian tails taken
+far beyond anything a run could count.
+
+`make lane` runs the lane bench alone at tt and draws three plots:
+doc/plots/eye_tt.png (the far-end eye of the transistor lane),
+bathtub_tt.png (the link model's bathtub) and training_tt.png (the
+calibration codes that the logic finds on the calibration model). The eye
+and bathtub plots in the tree were drawn by `make lane` on d3dda65, whose
+netlists are those of 0e4765e. training_tt.png was last changed in 866b4ce,
+and the commit of the other two from d3dda65 left it unchanged, so it is
+taken as a plot of 866b4ce. Its netlists equal those of 0e4765e, but its
+benches and calibration model are older.
 
 The model agrees with the transistor lane within 4.3% in height and width at
 every corner, since its block runs include the lane's own levels. Part of what
 remains is the lane's start: the far end stands at the all-zero level until
 the first data, and the channel's slow tail still pulls the first tens of UI
 of the window about 20 mV low, where the model's PRBS7 has run for three
-periods. The planted
-fault tests/faults/driver_select_order.patch changes the select map of the
-driver's generator (bench/gen_driver.py) so that every slice's select lines
-run in the order post, main, pre on both pads, and its build writes
-spice/driver.spice again from the patched generator. At the lane's preset the
-pre-cursor then holds 12 units and the post-cursor 1. The model's block runs
-carry the driver level, and in the same clean-clone run the model bench on
-the patched copy read a closed eye (width 0.000 UI, height -29.3, -39.8 and
--28.5 mV, with 2, 3 and 1 errors at tt, ss and ff), which fails
-model_eye_width at every corner.
+periods. The model's next revision forms its waveform from the lane's own
+start (R37 in the design review, open).
+
+The planted fault tests/faults/driver_select_order.patch changes the select
+map of the driver's generator (bench/gen_driver.py) so that every slice's
+select lines run in the order post, main, pre on both pads, and its build
+writes spice/driver.spice again from the patched generator. At the lane's
+preset the pre-cursor then holds 12 units and the post-cursor 1. The model's
+block runs carry the driver level, and in the fault check of the same
+clean-clone run the model bench on the patched copy read a closed eye (width
+0.000 UI, height -29.3, -39.8 and -28.5 mV, with 2, 3 and 1 errors at tt, ss
+and ff), which fails model_eye_width at every corner.
+
+The four planted faults are patches applied to a copy of the project, each
+with its first lines saying that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/zcal_ref_segment.patch | one segment of ref_div drawn 80 um long against 130 um, so the pull-up calibrates about 24% high | zcal bench, row zout_pu |
+| tests/faults/driver_select_order.patch | every slice's select lines wired in the order post, main, pre by the driver's generator | model bench, row model_eye_width |
+| tests/faults/logic_timeout.patch | the search's step past a range end returns to mid-scale without its time-out bit | logic bench, row logic_failures |
+| tests/faults/final_mux_labels.patch | the a and b labels painted on each other's gate links | signoff/final_mux.toml, LVS |
+
+The fault check of the clean-clone run of 0e4765e caught every one of them.
+The logic fault was then a search that counted steps instead of decisions.
+It moved to the step past a range end when the search's end rule changed
+(Design failures, section Calibration).
 
 The dcc bench's duty is whichever of clk and clkb lies further from 50%, and
 the two differ by up to 0.6 points in the same runs, since the loop balances
-the averages of clk and clkb rather than setting either alone to 50%. The dcc bench and the DCC model drive the lane's
-clock_ffe level with the real loads on ckr, clk and clkb and the real
-comparator strobed by ck78, so the lane's own clk and clkb stay within 0.6
-points of 50% at every corner. At the found code the averagers' difference on
-transistors agrees with the model within 1.1 mV. The final run holds the
-averagers' sections at the model's levels until the clock path runs, the
-second ones 10 mV apart, so that the fit follows a known decay (R45). One dcc
-run took 173 to 208 s of CPU at a 5 ps step limit in the same clean-clone
-run, for a deck of 633 transistors.
+the averages of clk and clkb rather than setting either alone to 50%. The
+dcc bench and the DCC model drive the lane's clock_ffe level with the real
+loads on ckr, clk and clkb and the real comparator strobed by ck78, so the
+lane's own clk and clkb stay within 0.6 points of 50% at every corner. At
+the found code the averagers' difference on transistors agrees with the
+model within 1.1 mV. The final run holds the averagers' sections at the
+model's levels until the clock path runs, the second ones 10 mV apart, so
+that the fit follows a known decay (R45). One dcc run took 173 to 208 s of
+CPU at a 5 ps step limit in the same clean-clone run, for a deck of 633
+transistors.
+
+The transistor counts below are those that tests/test_netlist.py holds for
+the netlists of this release.
 
 | Block | Kit transistors |
 |---|---|
@@ -142,52 +167,67 @@ run, for a deck of 633 transistors.
 | driver (tap splitters, 14 slices) | 692 |
 | clock_ffe (clocks, ffe, duty detector and its comparator) | 585 |
 | lane (clock_ffe, tree16 and driver) | 1,901 |
-| zcal (three unit replicas, select, reference, comparator) | 125 |
+| zcal (three replicas of eight unit slices as m and mult, select, reference, comparator) | 125 |
 
 ### Block figures
 
 These come from the block benches on the schematic, at the corner named.
-Files in doc/runs hold the last output of each make target named.
+Each record in doc/runs holds the output of one make target or bench run,
+and its first line names the command. The records of trims-dcc and trims-sst
+were written on 985fdb5, that of tree on 866b4ce and that of cmp on 23f8a68.
+Those of driver, clocks (at the lane's tt code 65 in place of 68), settle,
+zcal-mismatch, crossings_driver_zcal, crossings_skewed and conditions were
+written for this release. From 985fdb5 to 344a066 spice/ did not change, and
+this release changes devices only in spice/zcal.spice (eight-unit replicas
+on a 250 ohm bench resistor), which none of the older records holds. cmp and
+ref_div are unchanged since 23f8a68. The twinax figures are printed by
+tests/test_channel.py (pytest -s) and kept in no record. The channel netlist
+is that of 0e37cb4.
 
 | Block | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| twinax | differential loss at 1.25 GHz | 14.02 dB | | | tests/test_channel.py |
-| twinax | largest S21 error against the RLGC equations to 5 GHz | 0.21 dB | | | tests/test_channel.py |
-| dcc_adj | duty at code 0 and 127 (50% clock) | 30.7 / 68.4% | 24.5 / 71.2% | 34.8 / 66.0% | `make trims-dcc` |
-| dcc_adj | largest step (50% clock) | 0.313% | 0.447% | 0.266% | `make trims-dcc` |
-| dcc_adj | balance code at 40, 50 and 60% bench duty | 100, 65, 31 | 100, 70, 40 | 103, 61, 21 | `make trims-dcc` |
-| dcc_adj | ckr rising to clk rising, code 64, 50% clock, modulo 800 ps | 30.6 ps | 281.6 ps | 643.9 ps | `make trims-dcc` |
-| cmp | input offset, nominal and worst of five mismatch samples | 0.00, -3.35 mV | 0.00, -3.45 mV | 0.00, -3.35 mV | `make cmp` |
-| ref_div | worst error of vdd/2 over five mismatch samples | 0.12% | 0.12% | 0.12% | `make cmp` |
-| slice_sst | pull-down range, share of 2 kohm | 0.786 to 1.297 | 0.944 to 1.535 | 0.653 to 1.083 | `make trims-sst` |
-| slice_sst | largest and least step, pull-down and pull-up | 1.06, 0.44; 1.06, 0.44% | 1.02, 0.46; 1.11, 0.40% | 1.09, 0.33; 1.11, 0.28% | `make trims-sst` |
-| slice_sst | code nearest 2 kohm, pull-up and pull-down | 29, 29 | 50, 54 | 10, 8 | `make trims-sst` |
-| clocks | ckr rising to clk rising, code 68 | 832 ps | | | `make clocks` |
-| clocks | duty at clk and clkb, code 68, 50% clock, the lane's loads | 50.68, 49.41% | | | `make clocks` |
-| tree16, ffe | errors over 180 PRBS7 bits, d at 2.5 ns (tt, ss) or 0.3 ns (ff) after ck156 | 0 | 0 | 0 | `make tree`, bench/tree_tb.py ss and ff (doc/runs) |
-| tree16, ffe | smallest sampling margin at the tree's own boundaries, share of a bit | 0.354 | 0.368 | 0.261 | `make tree`, bench/tree_tb.py |
-| tree16, ffe | d's margin to the 16:8 latches' closing edge, share of a word | 0.122 | 0.126 | 0.463 | `make tree`, bench/tree_tb.py |
-| tree16, ffe | smallest latch-over-select margin | 49.8 ps | 73.5 ps | 32.1 ps | `make tree`, bench/tree_tb.py |
-| tree16 | 16:8 latch at ss: ck_rx delay, setup, latest d it takes after ck156 rises | | 147.8 ps, 96.4 ps, 2.96 ns | | `make tree` (capture test) |
-| driver | pad impedance at the output levels, pull-up and pull-down, nearest codes | | 49.7, 49.5 ohm | 50.0, 49.8 ohm | `make driver` (ss, ff) |
-| driver | differential return loss, worst to 1.25 GHz, nearest codes | | 13.4 dB | 15.2 dB | `make driver` (ss, ff) |
-| driver | pad edges into 100 ohm, 20 to 80%, rise and fall | 64.1, 64.6 ps | 79.0, 79.5 ps | 51.7, 48.5 ps | `make driver` |
-| driver | tap arrival spread at the main switch gates | 1.30 ps | 3.61 ps | 4.58 ps | `make driver` |
-| driver | P/N skew, worst edge (mean at ss and ff) | -39.5 ps | -10.6, -4.2 ps | 34.4, 3.8 ps | `make driver` |
-| driver | power on PRBS7 at the lane's preset (Npre 1, Npost 12) | 43.5 mW | 40.4 mW | 46.8 mW | `make driver` |
+| twinax | differential loss at 1.25 GHz | 14.02 dB | | | tests/test_channel.py, not recorded |
+| twinax | largest S21 error against the RLGC equations to 5 GHz | 0.21 dB | | | tests/test_channel.py, not recorded |
+| dcc_adj | duty at code 0 and 127 (50% clock) | 30.7 / 68.4% | 24.5 / 71.2% | 34.8 / 66.0% | doc/runs/trims-dcc.txt |
+| dcc_adj | largest step (50% clock) | 0.313% | 0.447% | 0.266% | doc/runs/trims-dcc.txt |
+| dcc_adj | balance code at 40, 50 and 60% bench duty | 100, 65, 31 | 100, 70, 40 | 103, 61, 21 | doc/runs/trims-dcc.txt |
+| dcc_adj | ckr rising to clk rising, code 64, 50% clock, modulo 800 ps | 30.6 ps | 281.6 ps | 643.9 ps | doc/runs/trims-dcc.txt |
+| cmp | input offset, nominal and worst of five mismatch samples | 0.00, -3.35 mV | 0.00, -3.45 mV | 0.00, -3.35 mV | doc/runs/cmp.txt |
+| ref_div | worst error of vdd/2 over five mismatch samples | 0.12% | 0.12% | 0.12% | doc/runs/cmp.txt |
+| slice_sst | pull-down range, share of 2 kohm | 0.786 to 1.296 | 0.944 to 1.535 | 0.653 to 1.083 | doc/runs/trims-sst.txt |
+| slice_sst | largest and least step, pull-down and pull-up | 1.06, 0.44; 1.06, 0.44% | 1.02, 0.46; 1.11, 0.40% | 1.09, 0.33; 1.11, 0.28% | doc/runs/trims-sst.txt |
+| slice_sst | code nearest 2 kohm, pull-up and pull-down | 29, 29 | 50, 54 | 10, 8 | doc/runs/trims-sst.txt |
+| zcal, eight-unit replicas | pull-down code over 30 mismatch samples: least to most, sigma, sigmas to the nearer range end | | 53 to 57, 1.05, 7.70 | 5 to 9, 1.13, 6.13 | doc/runs/zcal-mismatch.txt |
+| zcal, eight-unit replicas | zout_pu and zout_pd over the same samples, least step of either replica | | 48.50 to 50.53 ohm, 0.284% | 49.12 to 51.26 ohm, 0.176% | doc/runs/zcal-mismatch.txt |
+| clocks | ckr rising to clk rising, code 65 | 832 ps | | | doc/runs/clocks.txt |
+| clocks | duty at clk and clkb, code 65 (the lane's tt code), 50% clock, the lane's loads | 49.80, 50.30% | | | doc/runs/clocks.txt |
+| tree16, ffe | errors over 180 PRBS7 bits, d at 2.5 ns (tt, ss) or 0.3 ns (ff) after ck156 | 0 | 0 | 0 | doc/runs/tree.txt, tree_ss.txt, tree_ff.txt |
+| tree16, ffe | smallest sampling margin at the tree's own boundaries, share of a bit | 0.354 | 0.368 | 0.261 | doc/runs/tree.txt, tree_ss.txt, tree_ff.txt |
+| tree16, ffe | d's margin to the 16:8 latches' closing edge, share of a word | 0.122 | 0.126 | 0.463 | doc/runs/tree.txt, tree_ss.txt, tree_ff.txt |
+| tree16, ffe | smallest latch-over-select margin | 49.8 ps | 73.5 ps | 32.1 ps | doc/runs/tree.txt, tree_ss.txt, tree_ff.txt |
+| tree16 | 16:8 latch at ss: ck_rx delay, setup, latest d it takes after ck156 rises | | 147.8 ps, 96.4 ps, 2.96 ns | | doc/runs/tree.txt (capture test) |
+| driver | pad impedance at the output levels, pull-up and pull-down, nearest codes | | 49.7, 49.5 ohm | 50.0, 49.8 ohm | doc/runs/driver.txt |
+| driver | differential return loss, worst to 1.25 GHz, nearest codes | | 13.4 dB | 15.2 dB | doc/runs/driver.txt |
+| driver | pad edges into 100 ohm, 20 to 80%, rise and fall | 64.1, 64.6 ps | 79.0, 79.5 ps | 51.7, 48.5 ps | doc/runs/driver.txt |
+| driver | tap arrival spread at the main switch gates | 1.30 ps | 3.61 ps | 4.58 ps | doc/runs/driver.txt |
+| driver | P/N skew, worst edge (mean at ss and ff) | -39.5 ps | -10.6, -4.2 ps | 34.4, 3.8 ps | doc/runs/driver.txt |
+| driver | power on PRBS7 at the lane's preset (Npre 1, Npost 12) | 43.5 mW | 40.4 mW | 46.8 mW | doc/runs/driver.txt |
 
 The driver bench's transient runs the lane's preset. Its P/N skew misses
 the bench's 5 ps at every corner and stands in signoff/pending
-(driver_pn_skew); it is common mode, and the differential crossing's skew at
-the pads is in the Results table. The
-tt impedance and return loss at the calibrated codes are the sign-off
-run's rows in the Results table. The tree, clock and trim
+(driver_pn_skew). It is common mode, and the differential crossing's skew
+at the pads is in the Results table. `make driver` runs the ss and ff
+benches at the codes nearest 2 kohm in doc/runs/trims-sst.txt rather than
+at calibrated codes. The tt impedance and return loss at the
+calibrated codes are the sign-off run's rows in the Results table. The tree,
+clock and trim
 benches run the lane's own clock_ffe level (and the tree bench tree16) from a
 50 ohm bench clock, with the driver's tap buffers as the tap lines' load, so
 the retimer and final muxes see the clk phase and loads of the lane. The
 dcc_adj step at ss with a 50% clock is at most 0.447% (into code 125), within
-the plan's 0.45%, since each delay node carries a fixed load unit
-(doc/failures.rst, Duty-cycle loop).
+the plan's 0.45%, since each delay node carries a fixed load unit (Design
+failures, section Duty-cycle loop). One walk of `make trims-dcc` took 3,030
+to 3,351 CPU s (50 to 56 minutes) in its record.
 
 ## Drawn final mux
 
@@ -202,11 +242,18 @@ the top cell. `make layout` writes build/layout/final_mux.gds, which is not
 committed, and `make layout-plot` draws doc/plots/final_mux.png from it with
 the kit's KLayout colours.
 
-| Figure | Value | Run |
-|---|---|---|
-| cell size | 11.40 by 10.36 um, 118.1 um² | `signoff run signoff/final_mux.toml` (area_um2) |
-| extracted wiring capacitance | 23.3 fF | the same run (wiring_fF) |
-| DRC (KLayout deck and Magic full rules), LVS (Netgen) | clean, 14 devices and 7 ports match | the same run |
+| Figure | Value |
+|---|---|
+| cell size (final_mux.area_um2) | 11.40 by 10.36 um, 118.1 um² |
+| extracted wiring capacitance (final_mux.wiring_fF) | 23.3 fF |
+| DRC, the kit's KLayout deck and Magic's full rules, antenna rules aside | no error |
+| LVS, Magic extraction against the schematic in Netgen | match, 14 devices and 7 ports |
+
+The figures come from `signoff run signoff/final_mux.toml` in the
+clean-clone `.ci/run` of 0e4765e. signoff's DRC leaves antenna rules out,
+and it checks the density rules only on a cell marked as a finished tile,
+which final_mux is not, so neither antenna nor density rules were checked on
+this layout.
 
 signoff/final_mux.toml holds the row bit_balance, the even bit's share of
 the clock period at y, on the extracted netlist at tt, ss and ff. Its bench,
@@ -223,17 +270,20 @@ are judged.
 | extracted | 51.30, 48.54% | 52.38, 47.54% | 50.48, 49.18% |
 | schematic | 51.31, 48.44% | 52.13, 47.72% | 50.67, 48.90% |
 
-Both lines come from `signoff sim signoff/final_mux.toml final_mux --corner
-X` (with `--schematic` for the second). The difference between the two
+Both lines were printed by `signoff sim signoff/final_mux.toml final_mux
+--corner X` (with `--schematic` for the second) on 628217e. final_mux's
+devices and layout script have not changed since, and the row's bench has
+changed only in its crossing finder (570cd12). The extracted line is the
+bit_balance row of the final_mux sign-off run in the datasheet. The difference between the two
 polarities is the mux's own pulse-width distortion: y falls 7 to 18 ps
 later after its clock edge than it rises, because the mux node rises
 through two series pmos. It is left in on purpose, since the tap splitters
 and the driver add a skew of their own that it offsets, most of all at ss.
 A mux balanced by a wider output nmos read 49.5 to 50.1% on the block, but
-cost the lane 0.02 UI of eye width at tt and 0.11 UI at ss
-(doc/failures.rst). At the four crossings of the
-supply and temperature ranges the schematic reads 47.7 to 52.1%
-(doc/runs/crossings_final_mux.txt).
+cost the lane 0.02 UI of eye width at tt and 0.11 UI at ss (Design
+failures, section Link model). At the four crossings of the supply and
+temperature ranges the schematic reads 47.7 to 52.1%
+(doc/runs/crossings.txt, of 39909f4).
 
 The planted layout fault tests/faults/final_mux_labels.patch paints the a
 and b labels on each other's gate links. signoff's LVS of the patched copy
@@ -277,8 +327,9 @@ reach their two-flop synchronisers within 2 ns of the ck78 edge that strobes
 them.
 
 bench/flow_tb.py runs the flow in an emptied work folder, with two threads
-unless told (`make flow`) and with eight in the sign-off, where it starts
-last as the other benches end, and reads its own reports: the worst setup slack from report_worst_slack and
+unless told (`make flow`) and with four in the sign-off, where its rows
+follow the lane's and the model's so that it starts beside them. It reads
+its own reports: the worst setup slack from report_worst_slack and
 the worst hold or removal slack from the min-delay paths of the finish
 report, and the violations left by the last detailed-routing iteration, which
 must equal the entries of its DRC report. flow/report.tcl, run in the flow's
@@ -298,7 +349,7 @@ bench of signoff/lane.toml and `make flow` runs it alone.
 | detailed-routing violations | 0 |
 | standard cells without fill and taps (of them registers, timing repair buffers) | 1,352 (231, 289) |
 | design area, utilisation | 15,385 um², 53% |
-| flow steps' time with eight threads, as the sign-off's last bench | 5.6 minutes |
+| flow steps' time in that run (eight threads, its last bench) | 5.6 minutes |
 
 The figures come from the flow bench of the clean-clone `.ci/run` of 0e4765e,
 and the cell counts from the same run's report_cell_usage. The run of c8f660d
@@ -310,12 +361,18 @@ run. Its routed GDS is checked only by the router's own DRC count above.
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the project's
-sign-off; only SIGNOFF PASS, its last line, is signed off), ngspice 45,
+sign-off, of which only SIGNOFF PASS, its last line, is signed off), ngspice 45,
 Icarus Verilog, Magic, Netgen, Yosys, OpenROAD with its flow scripts under
 `$FLOW_HOME` (the flow bench and `.ci/run` stop without them), the sky130A
-kit under `$PDK_ROOT`, and Python 3.11 with the packages in requirements.txt.
-`make layout-plot` also needs KLayout's Python module, in the Python that
-`$PYTHON_EXE` names.
+kit under `$PDK_ROOT`, and the system's own Python 3 (/usr/bin/python3) with
+its venv module. The system's Python refuses a plain pip install as an
+externally managed environment, so `make setup` builds a virtual
+environment in build/venv with the pinned packages of requirements.txt,
+and builds it anew whenever the pins change. Every make target puts
+build/venv/bin and then /usr/local/bin (DESIGN_TOOLS) at the head of PATH,
+so the benches that signoff starts as python3 run in the virtual
+environment. `make layout-plot` also needs KLayout's Python module, in the
+Python that `$PYTHON_EXE` names.
 
 On a fresh machine, from the project's root:
 
@@ -324,7 +381,7 @@ make test
 make lane
 ```
 
-`make test` installs the Python packages, draws the final mux, and runs
+`make test` builds the virtual environment, draws the final mux, and runs
 the short tests beside `signoff run signoff/final_mux.toml` and `signoff run
 signoff/lane.toml`, whose output (kept in build/signoff.log) follows the
 tests' and ends with the sign-off's verdict. Either one failing fails the
@@ -337,68 +394,104 @@ bathtub plots. The other targets run one block or a longer sweep:
 | `make layout` | runs layout/final_mux.tcl in Magic and writes build/layout/final_mux.gds |
 | `make layout-plot` | draws doc/plots/final_mux.png from that GDS with KLayout ($PYTHON_EXE) |
 | `make flow` | runs the logic through the stock OpenROAD flow on sky130hd (bench/flow_tb.py), work and reports in build/flow, and prints its slacks and routing violations |
+| `make sim BENCH=NAME CORNER=CORNER` | runs one bench of signoff/lane.toml (`signoff sim`), at one corner or at all three |
 | `make lane` | runs the lane bench at tt (block runs, calibration and link model, then the transistor lane with PRBS7 through pads and channel), prints its figures and writes doc/plots/eye_tt.png, training_tt.png and bathtub_tt.png |
 | `make tree` | the tree and retimer PRBS bench at tt and the capture of d by the 16:8 latch at ss, output in doc/runs/tree.txt |
 | `make clocks` | the clock-path code walk at ss with a 60% clock and the duty at tt, output in doc/runs/clocks.txt |
 | `make driver` | the driver transient at tt, then the whole driver bench at ss and ff, output in doc/runs/driver.txt |
 | `make trims` | runs `make trims-dcc` and `make trims-sst`, both even when the first fails |
-| `make trims-dcc` | walks every dcc_adj code at tt, ss and ff with 40, 50 and 60% bench clocks, three walks at once (TRIM_JOBS=3, about 35 CPU minutes a walk on an idle machine), output in doc/runs/trims-dcc.txt |
+| `make trims-dcc` | walks every dcc_adj code at tt, ss and ff with 40, 50 and 60% bench clocks, three walks at once (TRIM_JOBS=3, 50 to 56 CPU minutes a walk in its record), output in doc/runs/trims-dcc.txt |
 | `make trims-sst` | sweeps the slice_sst trim codes of a unit slice at tt, ss and ff, output in doc/runs/trims-sst.txt |
 | `make cmp` | the comparator's offset and the reference's error at tt, ss and ff, nominal and five mismatch samples, output in doc/runs/cmp.txt |
 | `make settle` | the zcal level's comparator input after a code step, strobed by ck78, at ss, ss_cold, tt and ff, output in doc/runs/settle.txt |
+| `make zcal-mismatch` | the zcal bench over 30 fixed-seed mismatch samples at ss and ff, with each code's margin to its range ends in standard deviations, ZCAL_JOBS runs at once (3 unless given), output in doc/runs/zcal-mismatch.txt |
 | `make cases` | writes the logic bench's cases in tests/cases/logic from block runs at tt (`python3 -m model.cases`) |
 | `make channel` | writes spice/twinax.spice again from bench/channel.py |
-| `make crossings` | each block's shortest bench at the four crossings of the supply and temperature ranges that the locked corners do not reach, CROSSING_JOBS benches at once (2 unless given), record in doc/runs/crossings.txt |
+| `make crossings` | each block's shortest bench at every crossing of bench/kit.py (the four of the supply and temperature ranges that the locked corners do not reach, ff at 1.89 V and 105 C, and the kit's sf and fs), CROSSING_JOBS ngspice runs at once (2 unless given), about 14,000 CPU s, record in doc/runs/crossings.txt |
+| `make crossings-skewed` | every block's shortest bench at the kit's skewed corners sf and fs, record in doc/runs/crossings_skewed.txt |
+| `make conditions` | the lane bench at ff, 1.89 V and 105 C and at the kit's sf corner, two benches side by side with one ngspice run each, judged against the specification's rows, record in doc/runs/conditions.txt |
 
-Each installs the Python packages it needs first. The long block benches are
-pytest cases marked `long`, which `make test` leaves out and the make targets
-above run. The clean-clone `.ci/run` of 0e4765e (8 cores, empty HOME, an
-otherwise idle machine) passed in 35.9 minutes (2,154 s), over the aim of
-30: set-up, the drawn final mux and its configuration 0.4 minutes, the lane
-configuration's sign-off benches 26.0 and its three faults 9.6, with the
-short tests (8.3 minutes beside the sign-off, 3.0 alone) inside that time.
-The same work took 35.1 minutes in the run of 39909f4 and 39.3 in that of
-9f48b46, in which every run took 10 to 14% more CPU; the run of c8f660d took
-48.9 minutes (tests 3.4, benches 31.7, faults 13.5). In the run of 0e4765e
-the sign-off benches used about 10,400 CPU s, 21.7 minutes of the 8 cores if
-they were always busy: the 19 dcc runs 3,580 s, the three lane runs 3,290
-(transients 1,510, and the model's block runs, calibration and edge runs that
-the lane bench repeats, since benches share no results), the three model runs
-1,790, the driver 630, zcal 330 and the flow about 810 on eight threads. The
-flow's rows come last, so it starts 20 minutes into the benches and runs
-alone for their last 4. The fault run gives the model bench two workers (8
-cores over three faults), so its three corners take two model-bench runs of
-4 to 5 minutes each. doc/design_review.rst (R45) holds the profile and what
-was and was not changed.
+Each builds the virtual environment first where it is missing or stale. The
+long block benches are pytest cases marked `long`, which `make test` leaves
+out and the make targets above run.
+
+CI's aim is 30 minutes. The clean-clone `.ci/run` of 0e4765e (8 cores, empty
+HOME, an otherwise idle machine) passed in 35.9 minutes (2,154 s), split as
+below. The short tests run beside the sign-off, so their time lies inside
+the sign-off's. Set-up then installed the packages with pip on the system's
+Python. It now builds a fresh virtual environment, which took about 52 s
+with the download in a clean clone of 344a066.
+
+| Part of the clean-clone run of 0e4765e | Minutes |
+|---|---|
+| set-up | 0.4, with the drawn final mux |
+| drawn final mux (`make layout`, `signoff run signoff/final_mux.toml`) | in the line above |
+| lane configuration, sign-off benches | 26.0 |
+| lane configuration, three planted faults | 9.6 |
+| short tests beside the sign-off (alone) | 8.3 (3.0) |
+| whole run | 35.9 |
+
+In the same run the sign-off benches used about 10,400 CPU s, 21.7 minutes
+of the 8 cores if they were always busy: the 19 dcc runs 3,580 s, the three
+lane runs 3,290 (transients 1,510, and the model's block runs, calibration
+and edge runs that the lane bench repeats, since benches share no results),
+the three model runs 1,790, the driver 630, zcal 330 and the flow about 810
+on eight threads. The flow's rows then came last, so it started 20 minutes
+into the benches and ran alone for their last 4. The fault run gives the
+model bench two workers (8 cores over three faults), so its three corners
+took two model-bench runs of 4 to 5 minutes each. The design review (R45 and
+R48) holds the profile, the earlier runs and what was and was not changed.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
 opposite corner from the transistors) are run outside CI by `make crossings`,
-and doc/runs/crossings.txt holds its record. The final mux bench ran at the
-same crossings on its schematic (record in doc/runs/crossings_final_mux.txt,
-from `python3 bench/crossings.py --block final_mux --jobs 1 --record
-doc/runs/crossings_final_mux.txt`), so `make crossings` now runs it too. After
-the driver's keepers were removed and its main legs narrowed, the driver and
-zcal benches ran again at the four crossings (doc/runs/crossings_driver_zcal.txt,
-from `python3 bench/crossings.py --jobs 1 --block zcal driver --record
-doc/runs/crossings_driver_zcal.txt`). Every row held there. The replica's
-largest trim step is 1.00 to 1.14% and its least 0.15 to 0.64%, zout 49.05
-to 50.19 ohm, and the pad 0.94 to 1.10 pF. At ss_cold the driver's pad edges
-take 84.1 and 88.0 ps, over the plan's 80 ps, with a P/N skew of 77.5 ps.
-The whole sweep then ran again on these netlists, the clock path's lines
-with it (doc/runs/crossings.txt, written by `python3 bench/crossings.py --jobs
-6`, which `make crossings CROSSING_JOBS=6` runs), and lists no misses or
-crashes. The tree ran without errors, with a sampling margin of 26.1% of a
-bit or more at the 8:4 and 4:2 stages and the retimer, 12.4% or more at the
-16:8 latches, whose d is judged against the latch (R39), and a
+which now also runs ff at 1.89 V and 105 C and the kit's sf and fs. Its
+record, doc/runs/crossings.txt, holds the first four only. It was written on
+39909f4 by `python3 bench/crossings.py --jobs 6`, when `--jobs` counted
+benches rather than ngspice runs, on the schematic, and lists no misses or
+crashes. Every block's shortest
+bench ran at the four crossings, the final mux and the clock path's lines
+with them. The tree ran without errors, with a sampling margin of 26.1% of
+a bit or more at the 8:4 and 4:2 stages and the retimer, 12.4% or more at
+the 16:8 latches, whose d is judged against the latch (R39), and a
 latch-over-select margin of 32.3 ps or more. The dcc bench held the duty at
-49.5 to 50.5% with a largest step of 0.42%, and its final runs agreed with the
-model's averagers within 1.1 mV. The comparator and reference stayed within
-their budgets, zout read 49.05 to 50.19 ohm with a least replica step of 0.15
-to 0.64%, the pad 0.94 to 1.10 pF and the return loss 13.8 dB or more, and
-the final mux's even bit read 47.7 to 52.1%. The clock path's dividers ran at
-every crossing. The driver's pad edges at ss_cold are again 84.1 and 88.0 ps,
-over the plan's 80 ps.
+49.5 to 50.5% with a largest step of 0.42%, and its final runs agreed with
+the model's averagers within 1.1 mV. The comparator and reference stayed
+within their budgets. With the one-unit replicas of that commit zout read
+49.05 to 50.19 ohm and the replica's largest trim step was 1.00 to 1.14%
+and its least 0.15 to 0.64%. The pad read 0.94 to 1.10 pF and the return
+loss 13.8 dB or more. The final mux's even bit read
+47.7 to 52.1%, and the clock path's dividers ran at every crossing. At
+ss_cold the driver's pad edges take 84.1 and 88.0 ps, over the plan's
+80 ps, with a P/N skew of 77.5 ps. doc/runs/crossings_final_mux.txt
+(628217e) holds the final mux's first run at the crossings and reads the
+same figures. The driver and zcal benches ran again for this release, with
+the eight-unit replicas, at the same crossings and at ff, 1.89 V and 105 C
+(doc/runs/crossings_driver_zcal.txt). They list no misses, and zout, the
+replica's steps and the driver's figures read as in crossings.txt, since
+eight equal units on an eighth of the resistance form the same divider
+without mismatch. At ff, 1.89 V and 105 C zout read 49.88 and 50.23 ohm,
+the return loss 14.9 dB and the pad edges 56.9 and 56.0 ps.
+
+`make crossings-skewed` ran every block's shortest bench at the kit's sf and
+fs corners (1.8 V, 25 C, nominal passives) on this release's netlists
+(doc/runs/crossings_skewed.txt, written by `python3 bench/crossings.py
+--crossing sf fs --jobs 2`), with no miss or crash. The driver's P/N skew at
+sf is -59.7 ps, with 365 mV of common mode at the pads, the largest of any
+record, while the differential crossing skew stays at -4.2 ps. At fs with a
+40% bench clock the DCC loop balances at code 114 of 127, where the range
+ends at 53.4%, so about 10% of the range is left against the plan's 20%.
+The final mux's even bit reads 47.86% at fs on one polarity, 0.86 points
+inside the row. The two corners took 1,975 and 1,977 CPU s.
+
+`make conditions` ran the whole lane bench, block runs, calibration, model
+and transistor lane, at ff, 1.89 V and 105 C and at the kit's sf corner,
+every block on the schematic (doc/runs/conditions.txt). Both met every row
+of the specification. At ff, 1.89 V and 105 C the lane read 0 errors in 129
+bits, 402.3 mV and 0.869 UI, 22.06 pJ/bit and a duty of 50.80%, with the
+model within 0.6%. At sf it read 0 errors, 365.7 mV and 0.855 UI,
+19.03 pJ/bit and 49.62%, with the model within 0.4%. The two benches took
+2,151 CPU s.
 
 ## Link model
 
@@ -407,11 +500,18 @@ at the bench's own corner, made in the same bench run (bench/link_tb.py). The
 block runs include the lane's own levels, so every wire estimate and load
 that the lane carries reaches the model too. Each tap line in turn steps from
 0 to 1 through the taps level (the three final muxes and their wires), with
-the driver
-at the codes and preset that the logic found, through the pads, the channel
-and the 100 ohm receiver. The far end's response is kept from the tap line's
-crossing of vdd/2, and its settled value is extrapolated from the last 8 ns of
-the 25 ns run. A falling line is taken as the mirror of its rise, since both
+the driver at the codes and preset that the logic found, through the pads,
+the channel and the 100 ohm receiver. The far end's response is kept from
+the tap line's crossing of vdd/2 over a 55 ns run. Its tail, from 25 ns
+after the crossing to 0.1 ns before the run's end, is fitted by the settled
+value and one or two exponentials, with time constants from 0.25 to 25 ns
+and a pair at least a factor of 2 apart. The fit is refused when its worst
+residual exceeds 1% of the step's largest excursion, or when it puts the
+settled value more than 1% of that excursion beyond the run's last value.
+The same fit carries the step on past the run. The benches print each
+tap's remainder beyond the run and the fit's worst residual
+(tail_TAP_remainder_mv, tail_TAP_residual_mv and tail_TAP_residual_pct). A
+falling line is taken as the mirror of its rise, since both
 pads carry the same slices with opposite data. A second run times the tap
 lines: PRBS7 words through the clock_ffe level (clock path at the found DCC
 code, retimer, final muxes and duty detector) and the tree, with the driver's
@@ -421,10 +521,10 @@ history, which carries the duty error and tap skew of the clock path and tree.
 Its PRBS7 starts from the state 0x4F, from which each of the eight classes of
 edge shows at least twice on every tap line inside the window from 10 ns by
 23.5 ns at tt and ss and by 25.7 ns at ff (clean-clone run of 0e4765e), so
-the run stops at 26 ns; from the lane's own start the last class showed twice
-only after 41 ns.
-An edge comes about 11 ps later at tt, 17 ps at ss, when the mux input that
-it passes has changed since the mux last passed it, two slots before.
+the run stops at 26 ns. From the lane's own start the last class showed
+twice only after 41 ns. In the same run an edge came 10.9 ps later at tt and
+17.3 ps at ss when the mux input that it passes had changed since the mux
+last passed it, two slots before.
 
 Every edge of every tap line then adds that tap's step at its own time. The
 PRBS7 eye of this waveform is measured by the lane's own eye measurement
@@ -433,21 +533,31 @@ statistical eye takes the response to a lone one in an even and in an odd
 slot, sums every other bit's half-response as equally likely and independent
 signs into an ISI distribution, and counts a one below +5 mV or a zero above
 -5 mV (10 mV sensitivity) under 5 mV rms Gaussian noise. Random jitter of 2 ps
-rms spreads the sampling phase, its Gaussian carried to eight sigma. The lowest rate over the phases gives
-model.ber_decades, and the span below 1e-12 gives width_1e12_ui. These are
-estimates under those assumptions. The transistor runs are noiseless and 129
-compared bits prove no low error rate. doc/plots/bathtub_tt.png is the tt
-bathtub.
+rms spreads the sampling phase, its Gaussian carried to eight sigma. The
+lowest rate over the phases gives model.ber_decades, and the span below
+1e-12 gives width_1e12_ui. These are estimates under those assumptions. The
+transistor runs are noiseless and 129 compared bits prove no low error
+rate. doc/plots/bathtub_tt.png is the tt bathtub from `make lane`.
+
+The statistical eye has two known faults, open for the model's next
+revision (R36 in the design review). Its ISI sum uses the lone-bit response
+for every bit, so the tap lines' history delays (10.9 ps at tt and 17.3 ps
+at ss) do not fall where the waveform puts them. Its BER figure of more than
+140 decades reads a 5 mV Gaussian far beyond anything the assumptions
+support. The ber row is a stretch row and gates nothing.
 
 The step runs start from the all-zero operating point, found once without
 bypass. A still run of the same deck, every line held at 0 from that point
 under the step runs' own options, is subtracted from each step, so the
 start's own drift leaves the steps, and the bench prints that drift
 (start_drift_mv). The end of each step run is read 0.1 ns before ngspice's
-last time point, which can land a few tenths of a mV off the waveform. The
-steps stay 25 ns long: cut to 19 ns, their extrapolated settled values fell
-2.4% and the model's eye at ss widened by 0.027 UI, since the channel's tail
-is no single exponential.
+last time point, which can land a few tenths of a mV off the waveform. At
+25 ns the main step is still about 2% short of its settled value, and the
+near end's echoes reach the far end about 15 and 25 ns after the crossing,
+so the fit starts after them. Beyond about 36 ns the tail is one
+exponential of 9.7 to 9.9 ns, the slowest skin section of the channel
+model, in runs of the step decks to 81 ns at ff, 1.89 V and 105 C and at
+sf (Design failures, section Link model).
 
 The model bench stops there. Its runs go side by side where they share
 nothing: the edge run beside the calibration, the impedance blocks beside
@@ -461,15 +571,21 @@ error against the lane's own eye, in percent of the lane's figure.
 
 The logic (rtl/, SystemVerilog on ck78, with the 32:16 stage on ck156) holds
 the PRBS7 generator, the 32:16 stage, the calibration sequencer with one
-tracking search module used three times, the FFE preset table and the register
-block. After reset the sequencer runs the DCC loop, then the ZCAL pull-up and
-pull-down steps, and then enables the driver. Each search starts at mid-scale
-and moves one code a decision. It ends done when the decision flips, or times
-out after 128 (DCC) or 64 (ZCAL) decisions, returns its code to mid-scale and
-sets its status bit. The comparator outputs pass two flip-flops before use, so
-a decision at ck78 edge k uses the strobe at edge k-3. The ZCAL interval of 10
-cycles therefore leaves seven cycles (89.6 ns), about five time constants of the
-comparator input at ss, between a code change and the strobe that decides.
+tracking search module used three times, the FFE preset table and the
+register block. After reset the sequencer runs the DCC loop, then the ZCAL
+pull-up and pull-down steps, and then enables the driver. Each search starts
+at mid-scale and moves one code a decision. It ends done when the decision
+flips and keeps that code. A decision that would step past a range end ends
+the search at once with its time-out bit set and the code back at mid-scale,
+since no balance in the range means a fault (an open or shorted zq resistor,
+a stuck comparator), and mid-scale is clear of the DCC codes that stop clk
+at ss. A flip on an end code is a true balance, so the search keeps the end
+code and sets the time-out bit beside done, to tell software that no margin
+is left. The longest search is 65 DCC decisions or 33 ZCAL decisions. The
+comparator outputs pass two flip-flops before use, so a decision at ck78
+edge k uses the strobe at edge k-3. The ZCAL interval of 10 cycles therefore
+leaves seven cycles (89.6 ns), about five time constants of the comparator
+input at ss, between a code change and the strobe that decides.
 
 A start written to CTRL drops drv_en on the same edge and holds the codes for
 two more cycles while the last word leaves the 32:16 stage and the tree, so
@@ -479,12 +595,17 @@ its code from CODES. A comparator that reverses on every decision ends its
 loop one code from mid-scale with the done bit set, which the logic cannot
 tell from a true balance.
 
-ZCAL weighs the zq pad, where a unit pull-up replica meets the 2.00 kohm bench
-resistor to vss, against vdd/2 from ref_div. The pull-down step weighs an
-internal node between a second pull-up replica at the found code and a
-pull-down replica, selected by cal_sel, whose lvt switches and series poly
-keep the comparator input's time constant between 9 and 18 ns from ff to ss
-and at ss_cold (`make settle`). DCC averages clk and clkb at the final
+ZCAL weighs the zq pad, where a pull-up replica meets the 250 ohm bench
+resistor to vss, against vdd/2 from ref_div. Each replica is eight unit
+slices in parallel (slice_sst with n=8, so m and mult are 8 on every kit
+device line), and 250 ohm is a unit's 2.00 kohm over eight. One unit's
+mismatch spread the pull-down code by about 2.8 codes, with only 6 codes
+between the ff code and the end of the range (Design failures, section
+Calibration). The pull-down step weighs an internal node between a second
+pull-up replica at the found code and a pull-down replica, selected by
+cal_sel, whose lvt switches and series poly keep the comparator input's time
+constant between 8.6 and 16.5 ns from ff to ss and at ss_cold
+(doc/runs/settle.txt, `make settle`). DCC averages clk and clkb at the final
 mux clock pins in dcc_det and compares the two averages. Each loop has its
 own StrongARM comparator (cmp), strobed by ck78.
 
@@ -492,16 +613,20 @@ The benches close these loops on the calibration model (model/zcal.py,
 model/dcc.py), which turns block runs at the bench's own corner and sample
 into the comparator's decision against code. Its replica deck leaves the
 pad's diodes off zq, because their tiny series resistance lets rounding move
-the node by about 20 mV (doc/failures.rst). The logic then runs in Icarus
-around those curves (bench/logic_run.py), and the codes it finds go back into
-the transistor benches. The lane, driver, zcal and dcc benches all take their
-codes this way. The logic bench closes the three loops around the curves of
-twelve cases in tests/cases/logic, written by `make cases` from block runs at
-tt: nominal, balances two codes from each range end, an open and a shorted zq
-resistor, both comparators stuck low and stuck high, preset writes after
-calibration, a recalibration, and an override written during each loop's
-search. It checks each outcome against the curve, then checks every
-output for unknown values after reset.
+the node by about 20 mV (Design failures, section Calibration). The logic
+then runs in Icarus around those curves (bench/logic_run.py), and the codes
+it finds go back into the transistor benches. The lane, driver, zcal and dcc
+benches all take their codes this way. The logic bench closes the three
+loops around the curves of the cases in tests/cases/logic, written by `make
+cases` from block runs at tt: nominal, balances two codes from each range
+end, balances between each end code and its neighbour, an open and a shorted
+zq resistor, both comparators stuck low and stuck high, preset writes after
+calibration, a recalibration, an override written during each loop's search,
+rst_n released at eight phases a quarter ck156 period apart, and each loop's
+search held over its launch edge. The clean-clone run of 0e4765e ran 23 of
+them, before the two end-code balances came in, and `python3
+bench/logic_tb.py` runs all 25. It checks each outcome against the curve,
+then checks every output for unknown values after reset.
 
 | Register | Address | Fields (bits) | Reset |
 |---|---|---|---|
@@ -525,12 +650,13 @@ driver, which puts slice 6 on pre and slices 1, 3 and 4 on post.
 
 ## Simulation
 
-Each ngspice run has its own folder and one thread, and the lane and model
-benches keep two runs going at once. Every run folder
+Each ngspice run has its own folder and one thread. The lane and model
+benches run up to six of their block runs at once, side by side where they
+share nothing, unless `--jobs` holds them to fewer. Every run folder
 gets the kit's ngspice init, because without its compatibility mode ngspice
 copies every binned transistor model for each instance. Transient decks that
 hold the driver use Gear integration, KLU, a 20 ps step limit, abstol of
-1 uA and bypass (bench/kit.py, doc/failures.rst). The bench clock comes from
+1 uA and bypass (bench/kit.py, Design failures). The bench clock comes from
 a 50 ohm source with 60 ps edges. The 16 tree inputs come from PWL PRBS7
 sources through 100 ohm with 60 ps edges, changing near each ck156 rising
 edge as the logic's output register would. The dividers' reset is released at
@@ -554,8 +680,8 @@ sections with two lines of 24.1 ps each was 2.3 and 3.2% off.
 | rtl/ | the SystemVerilog logic; rtl/tb holds its Icarus testbenches |
 | model/ | the calibration model, the link model and the logic bench's case generator |
 | bench/ | benches, the eye and PRBS measurement, the Icarus runner, the channel and preset generators |
-| tests/ | block tests run by `make test`; tests/cases holds the logic bench's cases and tests/faults the planted faults |
+| tests/ | block tests run by `make test`; tests/cases holds the logic bench's cases and a small sign-off report, and tests/faults the planted faults |
 | flow/ | the OpenROAD flow's design configuration and constraints for the logic |
 | layout/ | the Magic script of the drawn final mux and the script that plots it |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the datasheet (doc/datasheet.rst), the design review table, design failures, plots, and in doc/runs the recorded output of the long block benches |
+| doc/ | the datasheet (doc/datasheet.rst), the design review table, design failures, plots, doc/release_table.py, which prints the datasheet's table of locked rows from a sign-off report, and in doc/runs the recorded output of the long block benches |
