@@ -56,7 +56,7 @@ CONDITION_JOBS = 2
 # each ngspice run of the kit holds about 0.55 GB, the lane's own 1.55 GB. Under the
 # sign-off six lane and model benches run together, and with six block runs each
 # beside the lanes the kernel killed two lanes for memory; with four each the run of
-# eb1dc11 peaked at 21.8 of the machine's 24.1 GB, so each bench takes three
+# eb1dc11 peaked at 21.3 of the machine's 23.5 GB, so each bench takes three
 SIGNOFF_RUNS = 3
 # the lane prints where its step cuts gather: the PROFILE_WINDOW of each UI after a final
 # mux clock edge that holds the most of them, and the one that holds the most pad crossings

@@ -147,20 +147,20 @@ constraints (0.2 ns for setup, 0.05 ns for hold) and the 5% derate.
 ==========================================  ============  ============
 Figure (ns)                                 slow          fast
 ==========================================  ============  ============
-ck78 insertion delay                        1.39          0.73
-word setup, hold                            4.51, -1.19   1.87, -0.10
-bus_addr, bus_wdata, bus_we setup, hold     6.04, -1.14   2.38, -0.09
-rst_n setup, hold                           7.82, -0.24   7.41, -0.19
-bus_rdata earliest, latest                  0.95, 1.52    0.29, 0.63
-static outputs earliest, latest             0.95, 3.49    0.28, 1.29
-d after the ck156 pin, latest and earliest  2.01          0.53
+ck78 insertion delay                        1.19          0.66
+word setup, hold                            4.29, -1.20   1.79, -0.10
+bus_addr, bus_wdata, bus_we setup, hold     6.53, -1.17   2.52, -0.11
+rst_n setup, hold                           8.74, -1.09   7.74, -0.21
+bus_rdata earliest, latest                  0.95, 1.55    0.28, 0.64
+static outputs earliest, latest             0.97, 3.72    0.29, 1.34
+d after the ck156 pin, latest and earliest  1.94          0.52
 ==========================================  ============  ============
 
 The static outputs are zsel, zselb, zpub, zpd, dcc, sel, selb, drv_en and
 busy. rst_n may rise at any time, and the logic leaves reset on the second
 or third ck78 edge after it. Its figures are those of the synchronisers'
 second flops, whose release the flow times. The figures come from the flow
-bench of the clean-clone ``.ci/run`` of 0e4765e (F).
+bench of the clean-clone ``.ci/run`` of eb1dc11 (F).
 
 Registers
 ---------
@@ -300,7 +300,7 @@ Electrical characteristics
 
 Limits are the specification's (signoff/lane.limits.toml and
 signoff/final_mux.limits.toml). The figures come from the sign-off run of the
-clean-clone ``.ci/run`` of 0e4765e (``signoff run signoff/lane.toml``),
+clean-clone ``.ci/run`` of eb1dc11 (``signoff run signoff/lane.toml``),
 printed by the bench named under Run. bit_balance comes from ``signoff run
 signoff/final_mux.toml`` in the same ``.ci/run``. A row with one figure is
 judged at tt only, because the specification sets energy there, mismatch samples run at
@@ -322,16 +322,16 @@ prbs_bits               at least 127       129             129           129    
 eye_height              at least 80 mV     370.9           326.3         394.8         lane       T
 eye_width               at least 0.6 UI    0.845           0.814         0.818         lane       T
 energy                  at most 28 pJ/bit  19.15                                       lane       T
-model_height_agreement  at most 20%        0.7             0.1           0.1           lane       M, T
-model_width_agreement   at most 20%        0.1             4.2           4.3           lane       M, T
-model_eye_height        at least 80 mV     368.5           326.6         395.2         model      M
-model_eye_width         at least 0.6 UI    0.844           0.780         0.853         model      M
-ber (stretch)           at least 12        169.8           142.4         209.6         model      M
+model_height_agreement  at most 20%        0.5             0.2           0.1           lane       M, T
+model_width_agreement   at most 20%        1.7             3.6           3.9           lane       M, T
+model_eye_height        at least 80 mV     369.2           326.8         395.3         model      M
+model_eye_width         at least 0.6 UI    0.831           0.785         0.850         model      M
+ber (stretch)           at least 12        177.5           145.1         212.3         model      M
                         decades
 zout_pu                 45 to 55 ohm       49.34           49.40         50.47         zcal       S
 zout_pd                 45 to 55 ohm       50.72           49.19         50.57         zcal       S
-zout_pu_mismatch        45 to 55 ohm       48.68 to 49.96                              zcal       S
-zout_pd_mismatch        45 to 55 ohm       48.32 to 51.56                              zcal       S
+zout_pu_mismatch        45 to 55 ohm       48.68 to 50.34                              zcal       S
+zout_pd_mismatch        45 to 55 ohm       49.77 to 50.69                              zcal       S
 return_loss             at least 12 dB     14.39           13.51         15.30         driver     S
 deemphasis_range        at least 8 dB      9.10            9.07          9.10          driver     S
 deemphasis_zero         at most 0.2 dB     0.00            0.00          0.00          driver     S
@@ -343,9 +343,9 @@ duty_mismatch           47 to 53%          49.75 to 50.14                       
                                            49.63 to 50.32
 duty_lane               47 to 53%          49.70           50.22         49.43         lane       T
 logic_failures          at most 0          0                                           logic      R
-logic_cases             at least 4         23                                          logic      R
+logic_cases             at least 4         25                                          logic      R
 logic_reset_unknowns    at most 0          0                                           logic      R
-flow_setup_slack        at least 0 ns      0.29                                        flow       F
+flow_setup_slack        at least 0 ns      0.26                                        flow       F
 flow_hold_slack         at least 0 ns      0.09                                        flow       F
 flow_route_violations   at most 0          0                                           flow       F
 bit_balance             47 to 53%          51.30, 48.54    52.38, 47.54  50.48, 49.18  final_mux  X
@@ -376,7 +376,7 @@ Figure                                       tt              ss              ff 
 ===========================================  ==============  ==============  ==============  ===========  ====
 far-end crossing skew, rising less falling   -5.7 ps         1.0 ps          -14.0 ps        lane         T
 common mode at the lane's pads, p-p          168.9 mV        66.8 mV         191.6 mV        lane         T
-model width at 1e-12                         0.620 UI        0.615 UI        0.645 UI        lane         M
+model width at 1e-12                         0.630 UI        0.615 UI        0.645 UI        lane         M
 tap skew at the tap lines, model block runs  2.6 ps          4.2 ps          1.6 ps          lane         T
 pad capacitance at 1.25 GHz, larger pad      1.011 pF        1.131 pF        0.912 pF        driver       S
 pad edges 20 to 80%, rise and fall           64.0, 64.5 ps   79.2, 79.6 ps   51.7, 49.1 ps   driver       S
@@ -448,7 +448,7 @@ tree. The searches then start again from mid-scale with busy high.
 
 Every bench takes its codes from the logic, run in Icarus on the calibration
 model of its own corner and sample. In the sign-off run of the clean-clone
-``.ci/run`` of 0e4765e the lane bench found
+``.ci/run`` of eb1dc11 the lane bench found
 these codes, and the transistor lane read these duties on them (T):
 
 ======  ===  =======  =========  ==========================
@@ -465,15 +465,14 @@ neighbour, an open and a shorted zq resistor, both comparators stuck low
 and stuck high, preset writes, a recalibration, an override during each
 loop's search, rst_n released at eight phases a quarter ck156 period apart
 over a ck78 period, and each loop's search missing its launch edge. The
-sign-off run of 0e4765e ran the first 23, before the end-code balances came
-in.
+sign-off run of the clean-clone ``.ci/run`` of eb1dc11 ran all 25.
 
 Power
 -----
 
 The lane draws 47.9 mW at tt on PRBS7 at 2.5 Gb/s with preset 14, which is
 19.15 pJ/bit (lane bench of the sign-off run of the clean-clone ``.ci/run``
-of 0e4765e, T). The figure counts the
+of eb1dc11, T). The figure counts the
 driver, the serialiser tree, the dividers, the clock buffers and the
 duty-cycle corrector, each on its own supply:
 
@@ -504,7 +503,7 @@ inverters, the a stack, the b stack mirrored about the mux node, and the
 output inverter. The select lines and the mux node run on three metal2 tracks
 between the rows. ``make layout`` writes build/layout/final_mux.gds, which is
 not committed. The figures come from ``signoff run signoff/final_mux.toml`` in
-the clean-clone ``.ci/run`` of 0e4765e (X):
+the clean-clone ``.ci/run`` of eb1dc11 (X):
 
 ===========================================================  ====================================
 Figure                                                       Value
@@ -548,16 +547,18 @@ splitters and the driver. A mux balanced by a wider output nmos read 49.5 to
 The logic is placed and routed by the stock OpenROAD flow scripts on sky130hd
 (flow/config.mk, flow/constraint.sdc), timed and repaired at the slow
 (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries at once with a 5% derate.
-The routed logic holds 1,352 standard cells without fill and taps (231
-registers and 289 timing repair buffers) in 15,385 um² at 53% utilisation
-(flow bench of the clean-clone ``.ci/run`` of 0e4765e). The flow's own ``make lvs``
+The routed logic holds 1,219 standard cells without fill and taps (209
+registers and 274 timing repair buffers) in 13,952 um² at 54% utilisation
+(flow bench of the clean-clone ``.ci/run`` of eb1dc11). The searches lost
+their decision counters when a step past a range end became their time-out,
+which took 22 registers out of the logic. The flow's own ``make lvs``
 target fails as installed and is not run, so the routed logic has no LVS, and
 its only layout check is the router's own violation count.
 
 Release 1.0
 -----------
 
-Release 1.0 is commit [release commit]. It holds the transmitter lane in
+Release 1.0 is commit eb1dc11. It holds the transmitter lane in
 hand-written SPICE (spice/), with final_mux drawn in Magic (layout/) and
 extracted into the lane, the logic in SystemVerilog (rtl/) with its
 OpenROAD flow (flow/), the link and calibration models (model/), the
@@ -574,13 +575,47 @@ samples for the mismatch rows, and both data polarities for bit_balance.
 The views are those of Electrical characteristics. The ber row is a stretch
 row and gates nothing.
 
-[table to be printed by python3 doc/release_table.py build/signoff/lane/report.json build/signoff/final_mux/report.json from the release's clean-clone run]
+.. generated by python3 doc/release_table.py from build/signoff/lane/report.json (lane, verdict PASS); build/signoff/final_mux/report.json (final_mux, verdict PASS)
+
+======================  ===================  ================  ================  ================  =========  ====  =======
+Row                     Limit                tt                ss                ff                Bench      View  Result
+======================  ===================  ================  ================  ================  =========  ====  =======
+prbs_errors_tt          at most 0            0                                                     lane       T     met
+prbs_errors             at most 0            0                 0                 0                 lane       T     met
+prbs_bits               at least 127         129               129               129               lane       T     met
+eye_height              at least 80 mV       370.9             326.3             394.8             lane       T     met
+eye_width               at least 0.6 UI      0.845             0.814             0.818             lane       T     met
+energy                  at most 28 pJ/bit    19.15                                                 lane       T     met
+duty_lane               47 to 53 %           49.7              50.22             49.43             lane       T     met
+model_height_agreement  at most 20 %         0.5               0.2               0.1               lane       M, T  met
+model_width_agreement   at most 20 %         1.7               3.6               3.9               lane       M, T  met
+model_eye_height        at least 80 mV       369.2             326.8             395.3             model      M     met
+model_eye_width         at least 0.6 UI      0.831             0.785             0.85              model      M     met
+ber                     at least 12 decades  177.5             145.1             212.3             model      M     stretch
+flow_setup_slack        at least 0 ns        0.26                                                  flow       F     met
+flow_hold_slack         at least 0 ns        0.09                                                  flow       F     met
+flow_route_violations   at most 0            0                                                     flow       F     met
+return_loss             at least 12 dB       14.385            13.511            15.297            driver     S     met
+deemphasis_range        at least 8 dB        9.096             9.068             9.098             driver     S     met
+deemphasis_zero         at most 0.2 dB       0                 0                 0                 driver     S     met
+deemphasis_step         at most 1.5 dB       1.16              1.157             1.16              driver     S     met
+duty                    47 to 53 %           49.99 to 50.08    50.175 to 50.394  49.494 to 49.628  dcc        T     met
+duty_mismatch           47 to 53 %           49.625 to 50.323                                      dcc        T     met
+zout_pu                 45 to 55 ohm         49.335            49.403            50.466            zcal       S     met
+zout_pd                 45 to 55 ohm         50.718            49.187            50.565            zcal       S     met
+zout_pu_mismatch        45 to 55 ohm         48.676 to 50.34                                       zcal       S     met
+zout_pd_mismatch        45 to 55 ohm         49.767 to 50.688                                      zcal       S     met
+logic_failures          at most 0            0                                                     logic      R     met
+logic_cases             at least 4           25                                                    logic      R     met
+logic_reset_unknowns    at most 0            0                                                     logic      R     met
+bit_balance             47 to 53 %           48.536 to 51.296  47.537 to 52.375  49.182 to 50.476  final_mux  X     met
+======================  ===================  ================  ================  ================  =========  ====  =======
 
 One item is not met. It stands in signoff/pending as driver_pn_skew and is
 printed by tests/test_driver.py as a listed miss. It is the driver bench's
 own 5 ps bound on the single-ended P/N skew, not a row of the
 specification. The released driver reads -39.0, -10.6 and 32.6 ps at tt,
-ss and ff (driver bench of the clean-clone ``.ci/run`` of 0e4765e, S). The
+ss and ff (driver bench of the clean-clone ``.ci/run`` of eb1dc11, S). The
 best figure of its three recorded attempts was -3.1, -4.9 and 4.3 ps, with
 gate keepers that were removed because they fought their drivers (Known
 limitations below, and Design failures, section Driver).
@@ -594,7 +629,7 @@ figure of the driver, not a row of the specification.
 P/N skew (driver_pn_skew)
    The worst single-ended skew between the p and n pads at the lane's preset
    is -39.0, -10.6 and 32.6 ps at tt, ss and ff against the driver bench's
-   5 ps (driver bench of the clean-clone ``.ci/run`` of 0e4765e, S), and
+   5 ps (driver bench of the clean-clone ``.ci/run`` of eb1dc11, S), and
    -59.7 ps at the kit's sf corner, with 365 mV of common mode at the pads
    (doc/runs/crossings_skewed.txt, S). Each stage's rise and fall differ, and the pads see opposite edges, so the
    skew is common mode. The differential crossing's skew at the pads stays
@@ -635,22 +670,19 @@ the RLGC equations, written by ``python3 bench/channel.py --plot`` on
 
 .. image:: plots/eye_tt.png
 
-Far-end eye of the transistor lane at tt (T), drawn by ``make lane`` on
-d3dda65, whose netlists are those of the clean-clone ``.ci/run`` of 0e4765e
-and whose tt figures equal that run's.
+Far-end eye of the transistor lane at tt (T), drawn by the lane bench at tt
+in the sign-off run of the clean-clone ``.ci/run`` of eb1dc11.
 
 .. image:: plots/bathtub_tt.png
 
-Bathtub of the link model at tt (M), drawn by the same ``make lane`` on
-d3dda65.
+Bathtub of the link model at tt (M), drawn by the same lane bench run of
+the clean-clone ``.ci/run`` of eb1dc11.
 
 .. image:: plots/training_tt.png
 
 Calibration codes at tt from the logic in Icarus on the calibration model
-(R), by ``make lane``. The file was last changed in 866b4ce, and the commit
-of the eye and bathtub from d3dda65 left it unchanged, so it is taken as a
-plot of 866b4ce, whose netlists equal the sign-off run's but whose benches
-and calibration model are older.
+(R), drawn by the same lane bench run of the clean-clone ``.ci/run`` of
+eb1dc11.
 
 .. image:: plots/final_mux.png
 

@@ -26,9 +26,11 @@ second channel, at 40 and 60% bench duty, at fs and at ss and -40 C.
 
 R36 and R37 change the model's statistics and its start. They stay open for
 the model's next revision, after the first release, and until then the
-agreement rows hold the model and the lane within 20% as they are. R45
+agreement rows hold the model and the lane within 20% as they are. R53
+came out of the repair of R46 and stands open until its enable is weighed
+at the lane. R45
 stays open while CI runs past its aim of 30 minutes (35.9 minutes in the
-clean-clone ``.ci/run`` of 0e4765e). The covering column names the record or
+clean-clone ``.ci/run`` of eb1dc11). The covering column names the record or
 run that holds each figure, and its view: S for the schematic, T for the
 transistor lane with final_mux extracted, M for the link model, R for the
 logic in Icarus and F for the routed logic.
@@ -112,10 +114,10 @@ logic in Icarus and F for the routed logic.
      - moderate
      - Budget restated. The plain circuit fault goes on a short bench.
      - The lane bench prints the CPU time of its transient (lane_cpu_s) and
-       of the model's block runs: 462, 400 and 644 s and 351, 427 and 365 s
+       of the model's block runs: 463, 410 and 651 s and 442, 566 and 482 s
        at tt, ss and ff for 78.4 ns in the clean-clone ``.ci/run`` of
-       0e4765e. The sign-off benches of that run used about 10,400 CPU s,
-       174 CPU minutes, and its planted faults 9.6 minutes on 8 cores, the
+       eb1dc11. The sign-off benches of that run used about 11,500 CPU s,
+       192 CPU minutes, and its planted faults 9.3 minutes on 8 cores, the
        circuit faults rerunning the zcal and model benches (README, R45).
    * - R7
      - A time-out to mid-scale turns a near miss at a range end into a large
@@ -195,7 +197,7 @@ logic in Icarus and F for the routed logic.
      - Rail-end switches sized to their legs, xhigh_po in the long trim
        legs, a 1.15 pF pad budget.
      - Row return_loss of the driver bench in the clean-clone ``.ci/run`` of
-       0e4765e: 14.39, 13.51 and 15.30 dB at tt, ss and ff, the larger pad
+       eb1dc11: 14.39, 13.51 and 15.30 dB at tt, ss and ff, the larger pad
        1.011, 1.131 and 0.912 pF (S). ``make driver`` at ss and ff on each
        corner's nearest codes (doc/runs/driver.txt, S): 13.43 and 15.23 dB.
        tests/test_driver.py holds at least 12 dB at tt in every CI run.
@@ -213,8 +215,8 @@ logic in Icarus and F for the routed logic.
      - serious
      - Seven weighted slices a pad, with the weight on the kit device lines.
      - 1,901 transistors in the lane, 692 of them in the driver
-       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 462 s at tt
-       for 78.4 ns in the clean-clone ``.ci/run`` of 0e4765e, with its time
+       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 463 s at tt
+       for 78.4 ns in the clean-clone ``.ci/run`` of eb1dc11, with its time
        points, rejected points, Newton iterations and where its step cuts
        fall (README, R45).
    * - R15
@@ -233,10 +235,10 @@ logic in Icarus and F for the routed logic.
      - CI holds the sign-off run and short tests. The sweeps are make
        targets (tree, clocks, driver, trims) with their output kept in
        doc/runs.
-     - CI time in the README. The clean-clone ``.ci/run`` of 0e4765e took
-       35.9 minutes on 8 cores, over the aim of 30: 26.0 in the sign-off
-       benches and 9.6 in the planted faults, with the project's own tests
-       (8.3 minutes) beside the sign-off (R45).
+     - CI time in the README. The clean-clone ``.ci/run`` of eb1dc11 took
+       35.9 minutes on 8 cores, over the aim of 30: 25.7 in the sign-off
+       benches and 9.3 in the planted faults, with the project's own tests
+       (8.9 minutes) beside the sign-off (R45).
    * - R17
      - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
        seed, and the cell list and corners are written more than once.
@@ -268,7 +270,7 @@ logic in Icarus and F for the routed logic.
      - serious
      - Budgets restated from the measured rate, with the transistor count
        of each block in the README.
-     - lane_cpu_s (462 s at tt in the clean-clone ``.ci/run`` of 0e4765e)
+     - lane_cpu_s (463 s at tt in the clean-clone ``.ci/run`` of eb1dc11)
        and the CI time, both in the README.
    * - R21
      - A 1.3 pF pad budget leaves no return-loss margin at ss with cap high.
@@ -317,9 +319,9 @@ logic in Icarus and F for the routed logic.
        (levels found from the netlists). Fault
        tests/faults/driver_select_order.patch caught on model_eye_width by
        the model bench at every corner in ``signoff run``: on the patched
-       copy the model bench of the clean-clone ``.ci/run`` of 0e4765e read
+       copy the model bench of the clean-clone ``.ci/run`` of eb1dc11 read
        a closed eye at tt, ss and ff (R38). The agreement rows hold model
-       and lane within 4.3% at every corner in the same run (README, lane
+       and lane within 3.9% at every corner in the same run (README, lane
        benches on the extracted final mux).
    * - R24
      - The DCC model and the dcc bench hung one gate load on ckr where the
@@ -332,7 +334,7 @@ logic in Icarus and F for the routed logic.
        comparator strobed by the real ck78. The lane prints the duty at
        the final mux clock pins.
      - Rows duty, duty_mismatch and duty_lane in the clean-clone
-       ``.ci/run`` of 0e4765e (schematic with the extracted final mux): the
+       ``.ci/run`` of eb1dc11 (schematic with the extracted final mux): the
        pin further from 50% at the found code 49.49 to 50.39% over the nine
        corner runs, and in the lane clk and clkb 49.43 to 50.22% at every
        corner (T). ``make clocks`` at the lane's tt code 65 on the real
@@ -361,7 +363,7 @@ logic in Icarus and F for the routed logic.
      - The driver bench reads it at the lane's preset (Npre 1, Npost 12)
        in both steady data states and reports the worse.
      - Row return_loss of the driver bench in the clean-clone ``.ci/run`` of
-       0e4765e: 14.39, 13.51 and 15.30 dB at tt, ss and ff, the same in
+       eb1dc11: 14.39, 13.51 and 15.30 dB at tt, ss and ff, the same in
        either steady bit (S).
    * - R27
      - The statistical eye cut random jitter at five sigma while its width
@@ -418,11 +420,11 @@ logic in Icarus and F for the routed logic.
        attempts (signoff/pending, driver_pn_skew). No gate keeper is left in
        the slices. The tap splitter keeps its weak cross-coupled pair, at
        most about half of the stage it fights (R47).
-     - Clean-clone ``.ci/run`` of 0e4765e, driver bench at tt, ss and ff (S):
+     - Clean-clone ``.ci/run`` of eb1dc11, driver bench at tt, ss and ff (S):
        differential pad edges 64.0 and 64.5, 79.2 and 79.6, 51.7 and 49.1 ps;
        crossing skew at the pads 0.0, 6.5 and -4.4 ps; common mode 231.5, 58.5
        and 228.3 mV peak to peak; P/N skew -39.0, -10.6 and 32.6 ps (listed
-       miss); de-emphasis operating points 46, 40 and 114 CPU s. The lane (T):
+       miss); de-emphasis operating points 37, 37 and 98 CPU s. The lane (T):
        eye width 0.845, 0.814 and 0.818 UI against 0.840, 0.818 and 0.839 UI
        with the keepers, energy 19.15 pJ/bit at tt against 21.86, common mode
        at the lane's pads 168.9, 66.8 and 191.6 mV. The driver bench at tt on
@@ -442,7 +444,7 @@ logic in Icarus and F for the routed logic.
        keep their poly types, so no carry of the trim crosses two types.
        The driver bench prints each pad's capacitance at 1.25 GHz, Im(1/Z)
        with an ac current between the pads, in both steady data states.
-     - Clean-clone ``.ci/run`` of 0e4765e, driver bench (S): the larger pad
+     - Clean-clone ``.ci/run`` of eb1dc11, driver bench (S): the larger pad
        1.011, 1.131 and 0.912 pF at tt, ss and ff, return loss 14.39, 13.51
        and 15.30 dB. On the release candidate's netlist the same bench read
        1.223 pF and 12.84 dB at ss (``signoff sim``). ``make driver`` at ss on
@@ -479,12 +481,11 @@ logic in Icarus and F for the routed logic.
        pads and the tap lines) leaves the rails by more than 50 mV, and the
        model and lane benches print its drift over the step runs' span
        (start_drift_mv).
-     - Model bench of the clean-clone ``.ci/run`` of 0e4765e (M): the still
-       run's drift over the step runs' span is -0.21, 0.00 and 0.01 mV at tt,
+     - Model bench of the clean-clone ``.ci/run`` of eb1dc11 (M): the still
+       run's drift over the step runs' span is -0.22, 0.00 and 0.01 mV at tt,
        ss and ff on these netlists, where the review read 13 mV at ff with the
-       gate keepers in, and the steps moved by at most 0.2 mV (main 1170.1,
-       1124.9 and 1223.6 mV; pre -43.4, -41.5 and -45.4 mV). The agreement
-       rows hold within 4.3%. tests/test_link.py: a 13 mV drift in 25 ns comes
+       gate keepers in (main step 1170.2, 1120.3 and 1223.1 mV, pre step
+       -43.2, -41.4 and -45.3 mV). The agreement rows hold within 3.9%. tests/test_link.py: a 13 mV drift in 25 ns comes
        out of a synthetic step in both signs, a step run without the still run
        keeps it, and a still run with a node beyond the rails, of another
        length or short of the span fails.
@@ -517,7 +518,7 @@ logic in Icarus and F for the routed logic.
        they are.
      - Rows model_height_agreement and model_width_agreement at every
        corner, once the model starts as the lane does. Today they read
-       within 4.3% in the clean-clone ``.ci/run`` of 0e4765e (M, T).
+       within 3.9% in the clean-clone ``.ci/run`` of eb1dc11 (M, T).
    * - R38
      - The model fault edited spice/driver.spice, a generated file that a
        test holds equal to its generator, so it was a slip that no designer
@@ -526,10 +527,10 @@ logic in Icarus and F for the routed logic.
      - The fault edits the select map of bench/gen_driver.py (every slice's
        select lines in the order post, main, pre), and its build writes
        spice/driver.spice again on the patched copy.
-     - Clean-clone ``.ci/run`` of 0e4765e, faults check: the fault's build
+     - Clean-clone ``.ci/run`` of eb1dc11, faults check: the fault's build
        regenerated the driver on the patched copy, and the model bench read a
-       closed eye at tt, ss and ff (width 0.000 UI, height -29.3, -39.8 and
-       -28.5 mV, pre step -525.5 mV at tt), so model_eye_width failed at every
+       closed eye at tt, ss and ff (width 0.000 UI, height -29.0, -41.3 and
+       -28.9 mV, pre step -518.6 mV at tt), so model_eye_width failed at every
        corner and the fault was caught (M).
    * - R39
      - tree16's input latches take d while ck156 is high and close on its
@@ -550,9 +551,9 @@ logic in Icarus and F for the routed logic.
        20 ps. The launch stays on the rising edge. The 25% sampling rule of
        the data path binds the tree's own stage boundaries, which a slower
        clock launches; d's margin is judged against the latch instead.
-     - Clean-clone ``.ci/run`` of 0e4765e: worst setup slack 0.29 ns at slow
-       on d[14] against the closing edge, d's latest arrival 2.01 ns at slow
-       and earliest 0.53 ns at fast (F); the lane at tt, ss and ff with 0
+     - Clean-clone ``.ci/run`` of eb1dc11: worst setup slack 0.26 ns at slow
+       on rst_n into the ck156 reset synchroniser, d's latest arrival 1.94 ns
+       at slow and earliest 0.52 ns at fast (F); the lane at tt, ss and ff with 0
        errors of 129 bits and d measured 2.511, 2.510 and 0.310 ns after its
        own ck156 edge, eye 370.9, 326.3 and 394.8 mV and 0.845, 0.814 and
        0.818 UI (T). ``make tree`` (doc/runs/tree.txt, S): the 16:8 latch at
@@ -577,7 +578,7 @@ logic in Icarus and F for the routed logic.
        edge in the testbench). tests/test_logic.py runs the held cases on the
        RTL with the seen-busy condition undone (the R40 case, done 0 time-out
        0) and with the watchdog undone (the sequence never completes), and
-       both fail. Clean-clone ``.ci/run`` of 0e4765e: 23 cases, 0 failed
+       both fail. Clean-clone ``.ci/run`` of eb1dc11: 25 cases, 0 failed
        checks, 0 unknown outputs after reset (R).
    * - R41
      - Inputs counted from the block's mean ck78 arrival and outputs from the
@@ -588,8 +589,8 @@ logic in Icarus and F for the routed logic.
        bench prints the setup and hold of word, bus and rst_n, the change
        window of bus_rdata and the static outputs and the ck78 insertion
        delay at the slow and fast corners, and the datasheet publishes them.
-     - Clean-clone ``.ci/run`` of 0e4765e: worst hold slack 0.09 ns (fast,
-       bus_wdata[11] into TIMING), and the interface figures in the
+     - Clean-clone ``.ci/run`` of eb1dc11: worst hold slack 0.09 ns (fast,
+       the ck156 reset synchroniser into the reset of split.d[2]), and the interface figures in the
        datasheet's interface timing (F).
    * - R42
      - make flow reused build/flow, so after an edit of a header or a Tcl
@@ -605,7 +606,7 @@ logic in Icarus and F for the routed logic.
      - tests/test_flow.py (known-answer reports, missing and garbled items,
        an unconstrained endpoint, and the hook run in OpenROAD on a small
        generated design); the flow bench of the clean-clone ``.ci/run`` of
-       0e4765e, in an emptied folder, with 0 unconstrained endpoints (F).
+       eb1dc11, in an emptied folder, with 0 unconstrained endpoints (F).
    * - R43
      - The documents cited a run that failed and plots of earlier netlists:
        README and datasheet took their figures from a run that stopped at
@@ -627,7 +628,7 @@ logic in Icarus and F for the routed logic.
        R30, R32 to R35, R38, R39 to R42 and R44: the pad edges, tap arrival
        spread and branch linearity now read as in doc/runs/driver.txt and
        trims-sst.txt, and the CPU and CI times as in the README.
-     - The clean-clone ``.ci/run`` of 0e4765e (SIGNOFF PASS for both
+     - The clean-clone ``.ci/run`` of eb1dc11 (SIGNOFF PASS for both
        configurations) gives every sign-off figure in README, datasheet and
        this review; those of 39909f4 and 9f48b46, on the same netlists,
        printed the same figures but for CPU times. ``make crossings
@@ -649,7 +650,7 @@ logic in Icarus and F for the routed logic.
      - The dcc bench prints duty_pct as whichever of clk and clkb lies
        further from 50%, with both beside it. The datasheet states the
        codes that stop clk.
-     - Dcc bench of the clean-clone ``.ci/run`` of 0e4765e (T): duty 49.49 to
+     - Dcc bench of the clean-clone ``.ci/run`` of eb1dc11 (T): duty 49.49 to
        50.39% over the nine corner runs, clkb the further from 50% in four of
        them, and 49.63 to 50.32% over the mismatch samples. tests/test_dcc.py
        and tests/test_measure.py pick the clock further from 50% in both
@@ -688,23 +689,25 @@ logic in Icarus and F for the routed logic.
        ss model eye widened 0.027 UI) and the dcc decks' 5 ps step limit (at 10 ps,
        clk and clkb at the found code stood 0.52 points apart at tt against
        0.02).
-     - Clean-clone ``.ci/run`` of 0e4765e (8 cores, empty HOME, idle
-       machine): 35.9 minutes, over the aim of 30; sign-off benches 26.0
-       minutes, faults 9.6, the short tests beside them. The same work took
+     - Clean-clone ``.ci/run`` of eb1dc11 (8 cores, empty HOME): 35.9
+       minutes, over the aim of 30. Sign-off benches 25.7 minutes, faults
+       9.3, the short tests (8.9) beside them, and at most 21.3 GB of the
+       machine's 23 GB in use. In the run of 0e4765e, 35.9 minutes
+       (benches 26.0, faults 9.6). The same work took
        35.1 minutes in the run of 39909f4 and 39.3 in that of 9f48b46, in
        which every run took 10 to 14% more CPU; c8f660d took 48.9 (benches
-       31.7, faults 13.5). In the run of 0e4765e the benches used about
-       10,400 CPU s (dcc 3,580, lane 3,290, model 1,790, driver 630, zcal
-       330, flow about 810), 21.7 minutes of 8 busy cores, and the flow,
-       whose rows come last, ran alone for the last 4 minutes. Lane
-       transients 462, 400 and 644 CPU s with 292, 18 and 880 rejected
+       31.7, faults 13.5). In the run of eb1dc11 the benches used about
+       11,500 CPU s (dcc 4,010, lane 3,670, model 2,180, driver 630, zcal
+       310, flow about 730 on four threads beside the lane), 24.0 minutes of
+       8 busy cores, against 10,400 CPU s in the run of 0e4765e. Lane
+       transients 463, 410 and 651 CPU s with 292, 18 and 880 rejected
        points (558, 485 and 796 s and 334, 67 and 923 points in the run of
-       c8f660d), 87 to 94% of the step cuts in the busiest 100 ps of the UI;
-       model block runs 351, 427 and 365 CPU s (400, 482 and 481); the model
-       fault's three model-bench runs 253 to 315 s each, two at a time. The
-       model figures moved with the timing run's words by at most 1.4 mV and
-       0.009 UI (width at ss 0.780 against 0.789), the agreement rows stay
-       within 4.3%. The dcc bench's final runs agree with the model within
+       c8f660d), 87 to 94% of the step cuts in the busiest 100 ps of the UI.
+       Model block runs took 442, 566 and 482 CPU s in the lane bench (351,
+       427 and 365 in the run of 0e4765e, before the 55 ns step runs), and
+       the model fault's three model-bench runs 263 to 329 s of wall time
+       each, tt and ss together, then ff. The agreement rows stay within
+       3.9%. The dcc bench's final runs agree with the model within
        1.1 mV; against a fit of the same run to 80 ns, its fit to 30 ns came
        within 0.05 mV at ss and 40% and 0.46 mV at tt and 50%. A node
        tolerance of 10 uV in every deck was tried and not kept: it saved 3%
@@ -775,9 +778,20 @@ logic in Icarus and F for the routed logic.
        its three corners in two rounds.
      - moderate
      - The lock lists the longest benches first (done in the lock). The
-       flow bench runs on four threads beside the lane and model benches.
-       The model fault is to be aimed at a shorter run.
-     - Clean-clone CI time in the README.
+       flow bench runs on four threads beside the lane and model benches,
+       and the driver bench's return loss, de-emphasis and transient can run
+       side by side (--threads). The model fault stays on
+       model_eye_width. Aimed at the driver bench, where the swapped selects
+       leave every de-emphasis point flat, it was not caught: the bench's
+       transient found edges missing ("delays spread over 1219 ps") and the
+       bench exited 1 at tt, and a crash is no catch. Under the sign-off
+       the driver bench holds one ngspice run at once and the lane and model
+       benches three, since the first clean-clone run of 5632987 lost two
+       lanes to the kernel's memory killer and that of eb1dc11, with four,
+       peaked at 21.3 of 23.5 GB (Design failures, section Set-up and
+       runners).
+     - Clean-clone CI time in the README: the clean-clone ``.ci/run`` of
+       eb1dc11 took 35.9 minutes, so the aim of 30 minutes is not met.
    * - R49
      - tests/test_flow.py waited at most 120 s of wall time, so a loaded
        machine failed it with no fault, and a lane killed by the kernel for
@@ -789,7 +803,9 @@ logic in Icarus and F for the routed logic.
        (ngspice in bench/kit.py, iverilog and vvp in bench/logic_run.py,
        make in bench/flow_tb.py, a bench in bench/crossings.py).
      - Short tests with a killed run: tests/test_kit.py and
-       tests/test_flow.py with stand-in tools that kill themselves.
+       tests/test_flow.py with stand-in tools that kill themselves. The
+       first clean-clone run of 5632987 printed "ngspice was killed by
+       signal 9 (SIGKILL)" for the two lanes that the kernel killed.
    * - R50
      - make setup ran pip on the system python3, which refuses it as an
        externally managed environment (PEP 668), so a newcomer on the
@@ -819,7 +835,8 @@ logic in Icarus and F for the routed logic.
        mux's DRC is stated as signoff checks it: the kit's KLayout deck and
        Magic's full rules with antenna rules aside, and no density rules,
        since final_mux is not marked as a finished tile.
-     - The release's clean-clone run.
+     - The release's clean-clone ``.ci/run`` of eb1dc11, whose figures the
+       README, the datasheet and this table cite.
    * - R52
      - A slow step tail stops the lane bench inside the specification's
        conditions. At ff, 1.89 V and 105 C bench/link_tb.py refused a step
@@ -848,3 +865,18 @@ logic in Icarus and F for the routed logic.
        tail with its echoes, a stray last point and a small jump kept, and
        a ramp, an 80 ns exponential, a 1/sqrt(t) term and a large jump
        refused.
+   * - R53
+     - The eight-unit replicas of R46 draw 7.2 mA (about 13 mW at tt) from
+       the calibration supply whenever the lane is powered, against 0.9 mA
+       with one unit, since the replicas have no enable. The energy row does
+       not count that supply.
+     - moderate
+     - Open. An enable from the sequencer, high only while a ZCAL search
+       runs, would turn xrep_zq and xrep_pu to their pull-down half, so that
+       no current flows after calibration. It is a new interface between the
+       logic and the zcal level and is weighed at the lane first: a port on
+       tx_logic, its output timing in the flow, the zcal and lane decks, and
+       the settling of the replica after it is enabled before the first
+       strobe.
+     - None yet: a calibration-supply current figure in the zcal bench and a
+       logic case that checks the enable against each search's busy.

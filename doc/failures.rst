@@ -245,7 +245,7 @@ Gate keepers fought their drivers
    79.6 ps, and the worst P/N skew is spread over the corners instead of
    piled at ss: -39.0, -10.6 and 32.6 ps at tt, ss and ff, with a common
    mode of 232, 59 and 228 mV peak to peak at the lane's preset (driver
-   bench of the clean-clone ``.ci/run`` of 0e4765e). On the driver bench at
+   bench of the clean-clone ``.ci/run`` of eb1dc11). On the driver bench at
    tt (``signoff sim`` on 985fdb5, calibrated codes) the de-emphasis
    operating points took 36 CPU s against 121 s with the keepers, the driver drew 43.1 mW against 51.4 mW at preset 14, and the
    crossing skew of the differential signal at the pads moved from 0.8 to
@@ -290,11 +290,13 @@ Pad capacitance over budget
    3.46 and 3.97 um long at the same resistance, which takes about 4.8 fF a
    unit off each pad. The larger pad reads 1.131 pF at ss with 13.51 dB of
    return loss (the other 1.118 pF) in the driver bench of the clean-clone
-   ``.ci/run`` of 0e4765e, and the trim still covers every corner with its
+   ``.ci/run`` of eb1dc11, and the trim still covers every corner with its
    margin (doc/runs/trims-sst.txt). The narrow legs match less well, and
-   the pull-down impedance over five mismatch samples at tt spreads from
-   48.3 to 51.6 ohm in the same run, against 49.5 to 50.8 ohm before (zcal
-   bench, ``signoff sim`` before 985fdb5).
+   with one-unit replicas the pull-down impedance over five mismatch samples
+   at tt spread from 48.3 to 51.6 ohm (clean-clone ``.ci/run`` of 0e4765e),
+   against 49.5 to 50.8 ohm before (zcal bench, ``signoff sim`` before
+   985fdb5). With the eight-unit replicas it spreads from 49.8 to 50.7 ohm
+   (clean-clone ``.ci/run`` of eb1dc11).
 
 Trim gating loaded the select and the lane
    A NAND or NOR for every trim leg put twelve gates on the select output,
@@ -384,12 +386,12 @@ Lane profile
    first cut, 50 ohm loads         12 ns      1,192      6,277
    slices, cascade, cad5ebe        70.2 ns    4,749      26,811
    one-inverter latches, d41faf2   78.4 ns    5,391      32,241
-   clean-clone run of 0e4765e      78.4 ns    5,464      26,773
+   clean-clone run of eb1dc11      78.4 ns    5,464      26,773
    =============================== ========== ========== ===========
 
    The first cut took 498 and 267 CPU s for its 12 ns. The present lane took
-   462 CPU s for 78.4 ns at tt in the clean-clone ``.ci/run`` of 0e4765e, 5.9 s a
-   simulated ns against 41.5 and 22.3. At ff it took 644 s, with 40,315
+   463 CPU s for 78.4 ns at tt in the clean-clone ``.ci/run`` of eb1dc11, 5.9 s a
+   simulated ns against 41.5 and 22.3. At ff it took 651 s, with 40,315
    iterations and 880 rejected points against 26,773 and 292 at tt. Its deck
    carries a node tolerance of 10 uV; without it the run of c8f660d took 558
    and 796 s (design review, R45).
@@ -566,15 +568,15 @@ Trim steps over mismatch and at the crossings
    for pull-up and 16% for pull-down, from longer static code switches
    below weight 8), the legs of weight 8 and up sit 4.4% under binary so
    that each carry steps about 0.65 of a step at tt, and the weight-32 and
-   weight-4 poly are wider against mismatch. The largest step is now 1.12%
+   weight-4 poly are wider against mismatch. The largest step is now 1.09%
    over the five mismatch samples of the zcal bench in the clean-clone
-   ``.ci/run`` of 0e4765e and 1.14% at the four crossings
+   ``.ci/run`` of eb1dc11 (1.12% at ss and ff without mismatch) and 1.14% at the four crossings
    (doc/runs/crossings.txt). The added poly cost about 75 fF a pad and 0.3 to 0.6 dB of
    return loss and about 2.5 codes of range. The driver bench's impedance
    part at the nearest codes on a copy read 14.42 to 13.84 dB at tt
    (c37ca7d), and the sign-off run then read 13.72 dB at tt and 12.84 dB at
    ss at the calibrated codes. After the main legs were narrowed the
-   clean-clone ``.ci/run`` of 0e4765e read 14.39 and 13.51 dB.
+   clean-clone ``.ci/run`` of eb1dc11 read 14.39 and 13.51 dB.
 
 Duty-cycle loop
 ---------------
@@ -621,7 +623,7 @@ Averager start-up kick
    over the last two, and the fine walk runs from both ends toward the flip.
    The transistor run at the found code then agreed with the model within
    1.3 mV in all 19 dcc runs (8b8b3b2), and within 1.1 mV in those of the
-   clean-clone ``.ci/run`` of 0e4765e.
+   clean-clone ``.ci/run`` of eb1dc11.
 
 DCC calibrated on a lighter clock path than the lane's
    The DCC model and the dcc bench hung one gate load on ckr and kept their
@@ -636,7 +638,7 @@ DCC calibrated on a lighter clock path than the lane's
    the same 3 ps step limit, 625 transistors against 320, and the walks now
    run at 5 ps. With the fixed load unit of the next entry the tt code is
    65, and the lane's clk and clkb read 49.43 to 50.22% at every corner in
-   the clean-clone ``.ci/run`` of 0e4765e, on a dcc deck of 633
+   the clean-clone ``.ci/run`` of eb1dc11, on a dcc deck of 633
    transistors.
 
 Averagers' start in the trim walk
@@ -743,7 +745,7 @@ Model faults that stopped the model bench
    edited spice/driver.spice, which is generated, so the fault moved to the
    select map of bench/gen_driver.py (design review, R38), where the model
    bench on the patched copy read a closed eye at every corner in the fault
-   check of the clean-clone ``.ci/run`` of 0e4765e.
+   check of the clean-clone ``.ci/run`` of eb1dc11.
 
 A step tail read from the last 8 ns of a 25 ns run
    The model bench stopped at ff, 1.89 V and 105 C, where the pre-cursor
@@ -791,8 +793,8 @@ A stray last time point stopped the model at ff
    from the all-zero point found without bypass, and every step carries that
    drift. It was first left in, within the mirror check's 5%. A still run of
    the same deck is now subtracted from every step (design review, R35), and
-   the still run's drift over the steps' span read -0.21, 0.00 and 0.01 mV
-   at tt, ss and ff in the clean-clone ``.ci/run`` of 0e4765e.
+   the still run's drift over the steps' span read -0.22, 0.00 and 0.01 mV
+   at tt, ss and ff in the clean-clone ``.ci/run`` of eb1dc11.
 
 Balancing the final mux's edges widened the lane's distortion
    The first run of the final mux bench read the even bit at 51.3% of the
@@ -812,7 +814,7 @@ Balancing the final mux's edges widened the lane's distortion
    which the mux's unequal edges had offset. The
    output nmos went back to 2 um, and the block alone meets bit_balance with
    47.54 and 52.38% at ss on its extraction (final_mux sign-off run of the
-   clean-clone ``.ci/run`` of 0e4765e). The driver's own distortion is
+   clean-clone ``.ci/run`` of eb1dc11). The driver's own distortion is
    the P/N skew that stands in signoff/pending.
 
 A fixed rail left the output nmos source open
@@ -865,8 +867,9 @@ d's window at the tree's sampling rule
    slack of -0.15 ns (stock flow outside sign-off, 3f20df5). Larger flops
    are slower into the same load. The window now ends at 2.5 ns, 0.46 ns
    ahead of the 16:8 latch's capture limit of 2.956 ns at ss
-   (doc/runs/tree.txt), and the flow meets it with 0.29 ns of setup slack
-   (flow bench of the clean-clone ``.ci/run`` of 0e4765e).
+   (doc/runs/tree.txt). The flow meets it with d's latest arrival at
+   1.94 ns at slow, and its worst setup slack of 0.26 ns lies on the reset
+   synchroniser (flow bench of the clean-clone ``.ci/run`` of eb1dc11).
 
 Synchroniser flops found by cell name
    The constraints first picked the reset synchronisers' first flops by the
@@ -916,3 +919,17 @@ A wall-clock limit in a short test
    session now ends by the script's own exit, and the test fails on a
    non-zero exit or a missing last line. The runners name the signal that
    killed ngspice, iverilog, vvp, make or a crossing's bench.
+
+Lanes killed for memory under the sign-off
+   In the first clean-clone ``.ci/run`` of 5632987 the kernel killed the
+   lane's ngspice at tt and at one more corner (1.55 GB each), eight minutes
+   into the benches, and the runner reported "ngspice was killed by signal 9
+   (SIGKILL)". Each kit ngspice run holds about 0.55 GB. The lane and model
+   benches ran their timing run and five step runs side by side, the step
+   runs now 55 ns long and so alive twice as long, beside three lanes, the
+   flow and the driver bench's three side-by-side runs. Under the sign-off
+   the driver bench now holds one ngspice run at once (signoff/lane.toml)
+   and the lane and model benches three (bench/lane.py). With four, the
+   clean-clone run of eb1dc11 passed with a peak of 21.3 of the machine's
+   23.5 GB, too little margin, so the head after it takes three. Its decks
+   are those of eb1dc11, so only its CPU and time can differ.

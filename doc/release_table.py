@@ -18,6 +18,8 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 # view of each bench's figures, as the datasheet names them
 VIEWS = {"lane": "T", "model": "M", "driver": "S", "zcal": "S", "dcc": "T",
          "logic": "R", "flow": "F", "final_mux": "X"}
+# the agreement rows compare the model with the transistor lane
+ROW_VIEWS = {"model_height_agreement": "M, T", "model_width_agreement": "M, T"}
 
 
 class ReportError(Exception):
@@ -134,7 +136,7 @@ def table_rows(report_path, limits_path=None):
                 raise ReportError(f"{report_path}: row {row['name']} has status {status[row['name']]!r}")
         bench = row["figure"].split(".")[0]
         found.append([row["name"], limit_text(row), *(cell(measured.get(corner, [])) for corner in CORNERS),
-                      bench, VIEWS.get(bench, "?"), result])
+                      bench, ROW_VIEWS.get(row["name"], VIEWS.get(bench, "?")), result])
     return report, found
 
 

@@ -34,7 +34,7 @@ differential crossing, where the driver is judged.
 ## Results
 
 The Results table comes from the sign-off run (`signoff run
-signoff/lane.toml`) of the clean-clone `.ci/run` of 0e4765e (empty HOME,
+signoff/lane.toml`) of the clean-clone `.ci/run` of eb1dc11 (empty HOME,
 8 cores), which ended SIGNOFF PASS for both configurations. The lane, model
 and dcc benches simulate final_mux's extracted layout and every other block
 on the schematic, and the zcal and driver benches hold no drawn block. The
@@ -46,10 +46,10 @@ logic, run in Icarus on the calibration model of its own corner and sample.
 |---|---|---|---|---|
 | PRBS7 errors at the far end, transistors | 0 | 0 | 0 | 0 |
 | bits compared | 129 | 129 | 129 | at least 127 |
-| eye height, transistors and model | 370.9, 368.5 mV | 326.3, 326.6 mV | 394.8, 395.2 mV | at least 80 mV |
-| eye width, transistors and model | 0.845, 0.844 UI | 0.814, 0.780 UI | 0.818, 0.853 UI | at least 0.6 UI |
-| model error against the transistors, height and width | 0.7, 0.1% | 0.1, 4.2% | 0.1, 4.3% | at most 20% |
-| model BER estimate (decades below 1) and width at 1e-12 | 169.8, 0.620 UI | 142.4, 0.615 UI | 209.6, 0.645 UI | stretch: at least 12 decades |
+| eye height, transistors and model | 370.9, 369.2 mV | 326.3, 326.8 mV | 394.8, 395.3 mV | at least 80 mV |
+| eye width, transistors and model | 0.845, 0.831 UI | 0.814, 0.785 UI | 0.818, 0.850 UI | at least 0.6 UI |
+| model error against the transistors, height and width | 0.5, 1.7% | 0.2, 3.6% | 0.1, 3.9% | at most 20% |
+| model BER estimate (decades below 1) and width at 1e-12 | 177.5, 0.630 UI | 145.1, 0.615 UI | 212.3, 0.645 UI | stretch: at least 12 decades |
 | far-end crossing skew, rising less falling, transistors | -5.7 ps | 1.0 ps | -14.0 ps | |
 | common mode at the lane's pads, peak to peak, transistors | 168.9 mV | 66.8 mV | 191.6 mV | |
 | energy, transistors | 19.15 pJ/bit | 17.92 pJ/bit | 20.74 pJ/bit | at most 28 pJ/bit at tt |
@@ -57,11 +57,11 @@ logic, run in Icarus on the calibration model of its own corner and sample.
 | codes found (DCC, pull-up, pull-down) | 65, 28, 27 | 71, 51, 55 | 60, 9, 6 | |
 | d's change after the lane's own ck156 rising edge, window edge and measured worst | 2.5, 2.511 ns | 2.5, 2.510 ns | 0.3, 0.310 ns | |
 | even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 0.995 UI, 2.6 ps, 10.9 ps | 0.995 UI, 4.2 ps, 17.3 ps | 1.001 UI, 1.6 ps, 7.4 ps | |
-| lane CPU time, transient and model block runs | 462 s, 351 s | 400 s, 427 s | 644 s, 365 s | the plan's 600 s at tt |
+| lane CPU time, transient and model block runs | 463 s, 442 s | 410 s, 566 s | 651 s, 482 s | the plan's 600 s at tt |
 | lane transient: time points, rejected ones, Newton iterations | 5,464, 292, 26,773 | 5,218, 18, 22,696 | 6,443, 880, 40,315 | |
 | lane step cuts: count, share in the busiest 100 ps of the UI, its start and the pads' crossing after a clk edge | 407, 94%, 205 and 165 ps | 405, 94%, 325 and 0 ps | 437, 87%, 10 and 15 ps | |
 | output impedance after calibration, pull-up and pull-down | 49.34, 50.72 ohm | 49.40, 49.19 ohm | 50.47, 50.57 ohm | 45 to 55 ohm |
-| the same over five mismatch samples | 48.68 to 49.96, 48.32 to 51.56 ohm | | | 45 to 55 ohm |
+| the same over five mismatch samples | 48.68 to 50.34, 49.77 to 50.69 ohm | | | 45 to 55 ohm |
 | differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 14.39 dB | 13.51 dB | 15.30 dB | at least 12 dB |
 | pad capacitance at 1.25 GHz, the larger pad | 1.011 pF | 1.131 pF | 0.912 pF | the plan's 1.15 pF at ss |
 | de-emphasis at Npost 13, at Npost 0, largest step | 9.10, 0.00, 1.16 dB | 9.07, 0.00, 1.16 dB | 9.10, 0.00, 1.16 dB | at least 8, at most 0.2, at most 1.5 dB |
@@ -71,8 +71,8 @@ logic, run in Icarus on the calibration model of its own corner and sample.
 | P/N skew, worst edge (listed miss) | -39.0 ps | -10.6 ps | 32.6 ps | the bench's 5 ps |
 | duty after correction, clk or clkb further from 50%, 40, 50 and 60% bench clock | 50.08, 49.99, 50.03% | 50.19, 50.39, 50.18% | 49.54, 49.63, 49.49% | 47 to 53% |
 | the same over five mismatch samples, 40 and 60% | 49.75 to 50.14, 49.63 to 50.32% | | | 47 to 53% |
-| logic bench failures, cases, unknown outputs after reset | 0, 23, 0 | | | 0, at least 4, 0 |
-| logic through OpenROAD: worst setup and hold slack, routing violations | 0.29, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
+| logic bench failures, cases, unknown outputs after reset | 0, 25, 0 | | | 0, at least 4, 0 |
+| logic through OpenROAD: worst setup and hold slack, routing violations | 0.26, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
 
 Transistor figures are the transistor lane's and model figures the link
 model's, both from the lane bench at each corner. The driver rows come from
@@ -103,14 +103,12 @@ far beyond anything a run could count.
 `make lane` runs the lane bench alone at tt and draws three plots:
 doc/plots/eye_tt.png (the far-end eye of the transistor lane),
 bathtub_tt.png (the link model's bathtub) and training_tt.png (the
-calibration codes that the logic finds on the calibration model). The eye
-and bathtub plots in the tree were drawn by `make lane` on d3dda65, whose
-netlists are those of 0e4765e. training_tt.png was last changed in 866b4ce,
-and the commit of the other two from d3dda65 left it unchanged, so it is
-taken as a plot of 866b4ce. Its netlists equal those of 0e4765e, but its
-benches and calibration model are older.
+calibration codes that the logic finds on the calibration model). The
+three plots in the tree were drawn by the lane bench at tt in the sign-off
+run of the clean-clone `.ci/run` of eb1dc11, which writes the same files in
+its own folder.
 
-The model agrees with the transistor lane within 4.3% in height and width at
+The model agrees with the transistor lane within 3.9% in height and width at
 every corner, since its block runs include the lane's own levels. Part of what
 remains is the lane's start: the far end stands at the all-zero level until
 the first data, and the channel's slow tail still pulls the first tens of UI
@@ -123,9 +121,9 @@ map of the driver's generator (bench/gen_driver.py) so that every slice's
 select lines run in the order post, main, pre on both pads, and its build
 writes spice/driver.spice again from the patched generator. At the lane's
 preset the pre-cursor then holds 12 units and the post-cursor 1. The model's
-block runs carry the driver level, and in the fault check of the same
-clean-clone run the model bench on the patched copy read a closed eye (width
-0.000 UI, height -29.3, -39.8 and -28.5 mV, with 2, 3 and 1 errors at tt, ss
+block runs carry the driver level, and in the fault check of the
+clean-clone `.ci/run` of eb1dc11 the model bench on the patched copy read a closed eye (width
+0.000 UI, height -29.0, -41.3 and -28.9 mV, with 2, 4 and 1 errors at tt, ss
 and ff), which fails model_eye_width at every corner.
 
 The four planted faults are patches applied to a copy of the project, each
@@ -138,7 +136,7 @@ with its first lines saying that it is a deliberate test bug.
 | tests/faults/logic_timeout.patch | the search's step past a range end returns to mid-scale without its time-out bit | logic bench, row logic_failures |
 | tests/faults/final_mux_labels.patch | the a and b labels painted on each other's gate links | signoff/final_mux.toml, LVS |
 
-The fault check of the clean-clone run of 0e4765e caught every one of them.
+The fault check of the clean-clone `.ci/run` of eb1dc11 caught every one of them.
 The logic fault was then a search that counted steps instead of decisions.
 It moved to the step past a range end when the search's end rule changed
 (Design failures, section Calibration).
@@ -152,9 +150,9 @@ lane's own clk and clkb stay within 0.6 points of 50% at every corner. At
 the found code the averagers' difference on transistors agrees with the
 model within 1.1 mV. The final run holds the averagers' sections at the
 model's levels until the clock path runs, the second ones 10 mV apart, so
-that the fit follows a known decay (R45). One dcc run took 173 to 208 s of
-CPU at a 5 ps step limit in the same clean-clone run, for a deck of 633
-transistors.
+that the fit follows a known decay (R45). One dcc run took 191 to 235 s of
+CPU at a 5 ps step limit in the clean-clone `.ci/run` of eb1dc11, for a deck
+of 633 transistors.
 
 The transistor counts below are those that tests/test_netlist.py holds for
 the netlists of this release.
@@ -250,7 +248,7 @@ the kit's KLayout colours.
 | LVS, Magic extraction against the schematic in Netgen | match, 14 devices and 7 ports |
 
 The figures come from `signoff run signoff/final_mux.toml` in the
-clean-clone `.ci/run` of 0e4765e. signoff's DRC leaves antenna rules out,
+clean-clone `.ci/run` of eb1dc11. signoff's DRC leaves antenna rules out,
 and it checks the density rules only on a cell marked as a finished tile,
 which final_mux is not, so neither antenna nor density rules were checked on
 this layout.
@@ -342,18 +340,18 @@ bench of signoff/lane.toml and `make flow` runs it alone.
 
 | Figure | Value |
 |---|---|
-| worst setup slack, both corners (slow, d[14] against the latches' closing edge) | 0.29 ns |
-| worst hold slack, both corners (fast, bus_wdata[11] into TIMING) | 0.09 ns |
-| d's latest arrival at slow and earliest at fast, after the ck156 pin | 2.01, 0.53 ns |
+| worst setup slack, both corners (slow, rst_n into the first flop of the ck156 reset synchroniser) | 0.26 ns |
+| worst hold slack, both corners (fast, the ck156 reset synchroniser into the reset of split.d[2]) | 0.09 ns |
+| d's latest arrival at slow and earliest at fast, after the ck156 pin | 1.94, 0.52 ns |
 | unconstrained endpoints | 0 |
 | detailed-routing violations | 0 |
-| standard cells without fill and taps (of them registers, timing repair buffers) | 1,352 (231, 289) |
-| design area, utilisation | 15,385 um², 53% |
-| flow steps' time in that run (eight threads, its last bench) | 5.6 minutes |
+| standard cells without fill and taps (of them registers, timing repair buffers) | 1,219 (209, 274) |
+| design area, utilisation | 13,952 um², 54% |
+| flow steps' time in that run (four threads, beside the lane and model benches) | 13.1 minutes |
 
-The figures come from the flow bench of the clean-clone `.ci/run` of 0e4765e,
-and the cell counts from the same run's report_cell_usage. The run of c8f660d
-on two threads routed the same result in 9.0 minutes. The datasheet
+The figures come from the flow bench of the clean-clone `.ci/run` of eb1dc11,
+and the cell counts from the same run's report_cell_usage. The flow's run of
+c8f660d took 9.0 minutes on two threads. The datasheet
 lists the interface timing that the bench prints. The
 flow's `make lvs` target fails as installed, so no LVS of the routed logic is
 run. Its routed GDS is checked only by the router's own DRC count above.
@@ -415,31 +413,37 @@ Each builds the virtual environment first where it is missing or stale. The
 long block benches are pytest cases marked `long`, which `make test` leaves
 out and the make targets above run.
 
-CI's aim is 30 minutes. The clean-clone `.ci/run` of 0e4765e (8 cores, empty
-HOME, an otherwise idle machine) passed in 35.9 minutes (2,154 s), split as
+CI's aim is 30 minutes. The clean-clone `.ci/run` of eb1dc11 (8 cores, empty
+HOME) passed in 35.9 minutes (2,151 s), so the aim is not met. The split is
 below. The short tests run beside the sign-off, so their time lies inside
-the sign-off's. Set-up then installed the packages with pip on the system's
-Python. It now builds a fresh virtual environment, which took about 52 s
-with the download in a clean clone of 344a066.
+the sign-off's, and their time alone was not measured in this run. The
+set-up line and the drawn final mux's line are read from the times of their
+output files, and the sign-off lines from the seconds that signoff prints.
+The machine's used memory was sampled every 10 s during the run, and the
+benches used at most 21.3 GB of the machine's 23.5 GB, about eight minutes
+into the sign-off. For more margin the head after eb1dc11 (c56f446) holds
+the lane and model benches to three ngspice runs at once under the sign-off
+in place of four. Its decks are those of eb1dc11, so only the CPU and time
+of a run can differ from the figures here.
 
-| Part of the clean-clone run of 0e4765e | Minutes |
+| Part of the clean-clone run of eb1dc11 | Minutes |
 |---|---|
-| set-up | 0.4, with the drawn final mux |
-| drawn final mux (`make layout`, `signoff run signoff/final_mux.toml`) | in the line above |
-| lane configuration, sign-off benches | 26.0 |
-| lane configuration, three planted faults | 9.6 |
-| short tests beside the sign-off (alone) | 8.3 (3.0) |
+| set-up (virtual environment) and `make layout` | 0.6 |
+| drawn final mux (`signoff run signoff/final_mux.toml`) | 0.2 |
+| lane configuration, sign-off benches | 25.7 |
+| lane configuration, three planted faults | 9.3 |
+| short tests beside the sign-off | 8.9 |
 | whole run | 35.9 |
 
-In the same run the sign-off benches used about 10,400 CPU s, 21.7 minutes
-of the 8 cores if they were always busy: the 19 dcc runs 3,580 s, the three
-lane runs 3,290 (transients 1,510, and the model's block runs, calibration
+In the same run the sign-off benches used about 11,500 CPU s, 24.0 minutes
+of the 8 cores if they were always busy: the 19 dcc runs 4,010 s, the three
+lane runs 3,670 (transients 1,520, and the model's block runs, calibration
 and edge runs that the lane bench repeats, since benches share no results),
-the three model runs 1,790, the driver 630, zcal 330 and the flow about 810
-on eight threads. The flow's rows then came last, so it started 20 minutes
-into the benches and ran alone for their last 4. The fault run gives the
-model bench two workers (8 cores over three faults), so its three corners
-took two model-bench runs of 4 to 5 minutes each. The design review (R45 and
+the three model runs 2,180, the driver 630, zcal 310 and the flow about 730
+on four threads. The flow started with the benches and ended 14 minutes
+into them. The fault run gives the model bench two workers (8 cores over
+three faults), so its three corners took two rounds of model-bench runs,
+tt and ss in 4.8 and 5.5 minutes, then ff in 4.4 minutes. The design review (R45 and
 R48) holds the profile, the earlier runs and what was and was not changed.
 
 The crossings of the supply and temperature ranges that the locked corners do
@@ -520,9 +524,10 @@ each line's edge time after clk rising by slot parity, edge direction and
 history, which carries the duty error and tap skew of the clock path and tree.
 Its PRBS7 starts from the state 0x4F, from which each of the eight classes of
 edge shows at least twice on every tap line inside the window from 10 ns by
-23.5 ns at tt and ss and by 25.7 ns at ff (clean-clone run of 0e4765e), so
-the run stops at 26 ns. From the lane's own start the last class showed
-twice only after 41 ns. In the same run an edge came 10.9 ps later at tt and
+23.5 ns at tt and ss and by 25.7 ns at ff, so the run stops at 26 ns. From
+the lane's own start the last class showed twice only after 41 ns. These
+times are noted in bench/link_tb.py, and no bench prints them. In the
+clean-clone `.ci/run` of eb1dc11 an edge came 10.9 ps later at tt and
 17.3 ps at ss when the mux input that it passes had changed since the mux
 last passed it, two slots before.
 
@@ -623,9 +628,8 @@ end, balances between each end code and its neighbour, an open and a shorted
 zq resistor, both comparators stuck low and stuck high, preset writes after
 calibration, a recalibration, an override written during each loop's search,
 rst_n released at eight phases a quarter ck156 period apart, and each loop's
-search held over its launch edge. The clean-clone run of 0e4765e ran 23 of
-them, before the two end-code balances came in, and `python3
-bench/logic_tb.py` runs all 25. It checks each outcome against the curve,
+search held over its launch edge. The clean-clone `.ci/run` of eb1dc11 ran
+all 25 (`python3 bench/logic_tb.py`). It checks each outcome against the curve,
 then checks every output for unknown values after reset.
 
 | Register | Address | Fields (bits) | Reset |
