@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import kit  # noqa: E402
+from bench import child, kit  # noqa: E402
 from model import zcal  # noqa: E402
 
 ROOT = kit.ROOT
@@ -149,7 +149,7 @@ def run_sample(corner, seed, folder=BUILD, command=bench_command):
                               stderr=handle, text=True)
     (folder / f"{corner}_seed{seed}.txt").write_text(done.stdout)
     if done.returncode != 0:
-        return None, f"exit {done.returncode}, see {log}"
+        return None, f"{child.exit_cause('the zcal bench', done.returncode)}, see {log}"
     try:
         return sample_figures(done.stdout), None
     except ValueError as error:

@@ -147,7 +147,14 @@ def fake(code, text):
 
 def test_a_run_that_exits_non_zero_is_a_failure(tmp_path):
     found, reason = zcal_mismatch.run_sample("ss", 1, tmp_path, fake(1, output(figures())))
-    assert found is None and reason.startswith("exit 1")
+    assert found is None and reason.startswith("the zcal bench exited with 1")
+
+
+def test_a_killed_run_names_its_signal(tmp_path):
+    def killed(corner, seed):
+        return [sys.executable, "-c", "import os, signal; os.kill(os.getpid(), signal.SIGKILL)"]
+    found, reason = zcal_mismatch.run_sample("ff", 2, tmp_path, killed)
+    assert found is None and reason.startswith("the zcal bench was killed by signal 9 (SIGKILL)")
 
 
 def test_a_run_that_prints_too_little_is_a_failure(tmp_path):

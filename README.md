@@ -106,7 +106,8 @@ bathtub_tt.png (the link model's bathtub) and training_tt.png (the
 calibration codes that the logic finds on the calibration model). The
 three plots in the tree were drawn by the lane bench at tt in the sign-off
 run of the clean-clone `.ci/run` of eb1dc11, which writes the same files in
-its own folder.
+its own folder. eye_tt.png and training_tt.png came out equal byte for byte
+to the files drawn on earlier netlists, so git keeps their older commits.
 
 The model agrees with the transistor lane within 3.9% in height and width at
 every corner, since its block runs include the lane's own levels. Part of what
@@ -542,7 +543,8 @@ rms spreads the sampling phase, its Gaussian carried to eight sigma. The
 lowest rate over the phases gives model.ber_decades, and the span below
 1e-12 gives width_1e12_ui. These are estimates under those assumptions. The
 transistor runs are noiseless and 129 compared bits prove no low error
-rate. doc/plots/bathtub_tt.png is the tt bathtub from `make lane`.
+rate. doc/plots/bathtub_tt.png is the tt bathtub of the lane bench in the
+clean-clone `.ci/run` of eb1dc11.
 
 The statistical eye has two known faults, open for the model's next
 revision (R36 in the design review). Its ISI sum uses the lone-bit response
