@@ -933,3 +933,12 @@ Lanes killed for memory under the sign-off
    clean-clone run of eb1dc11 passed with a peak of 21.3 of the machine's
    23.5 GB, too little margin, so the head after it takes three. Its decks
    are those of eb1dc11, so only its CPU and time can differ.
+
+Model bench past its minutes at three runs
+   With the lane and model benches held to three ngspice runs at once, the
+   clean-clone ``.ci/run`` of b715b64 peaked at 17.8 GB, but the model bench
+   at ss had not finished after its 15 minutes and the sign-off stopped it,
+   so model_eye_height and model_eye_width had no value at ss. The model
+   bench now has 30 minutes, as the lane bench has. No full run was made
+   after this change.
+

@@ -424,8 +424,11 @@ The machine's used memory was sampled every 10 s during the run, and the
 benches used at most 21.3 GB of the machine's 23.5 GB, about eight minutes
 into the sign-off. For more margin the head after eb1dc11 (c56f446) holds
 the lane and model benches to three ngspice runs at once under the sign-off
-in place of four. Its decks are those of eb1dc11, so only the CPU and time
-of a run can differ from the figures here.
+in place of four, and the model bench has 30 minutes in place of 15, since
+at three runs a clean-clone run of b715b64 stopped the ss model bench at 15
+minutes (Design failures, section Set-up and runners). Its decks are those
+of eb1dc11, so only the CPU and time of a run can differ from the figures
+here.
 
 | Part of the clean-clone run of eb1dc11 | Minutes |
 |---|---|
