@@ -6,7 +6,6 @@ python3 bench/driver_tb.py --signoff [--threads N]      (as the signoff command 
 """
 
 import argparse
-import itertools
 import math
 import os
 import resource
@@ -47,19 +46,6 @@ RL_BAND = (10e6, 1.25e9)
 PADS = ("txp", "txn")
 
 
-def slice_map(npre, npost, weights=gen_driver.WEIGHTS):
-    """Tap of each slice for a preset: the first slice stays on main, and the side taps
-    take the first assignment, in a fixed search order, whose weights add up exactly."""
-    if npre < 0 or npost < 0 or npre + npost > UNITS - weights[0]:
-        raise ValueError(f"no slice map for Npre={npre}, Npost={npost}")
-    for choice in itertools.product(("main", "post", "pre"), repeat=len(weights) - 1):
-        taps = ("main",) + choice
-        if (sum(w for w, t in zip(weights, taps) if t == "pre") == npre
-                and sum(w for w, t in zip(weights, taps) if t == "post") == npost):
-            return list(taps)
-    raise ValueError(f"no slice map for Npre={npre}, Npost={npost}")
-
-
 def tap_weights(taps, weights=gen_driver.WEIGHTS):
     return {tap: sum(w for w, t in zip(weights, taps) if t == tap) for tap in TAPS}
 
@@ -70,7 +56,7 @@ PRESETS = [(0, npost) for npost in range(14)] + [(1, 12), (2, 10)]
 
 def lane_map():
     """Slice map of the preset that the lane runs."""
-    return slice_map(*PRESETS[gen_driver.LANE_PRESET])
+    return gen_driver.slice_map(*PRESETS[gen_driver.LANE_PRESET])
 
 
 def set_codes(zpu, zpd):
@@ -296,7 +282,7 @@ RAIL_MARGIN = 0.5
 
 def preset_maps(presets=PRESETS):
     """Slice maps of the preset table, formed by slice_map."""
-    return [slice_map(npre, npost) for npre, npost in presets]
+    return [gen_driver.slice_map(npre, npost) for npre, npost in presets]
 
 
 def map_weights(taps, weights=gen_driver.WEIGHTS):
@@ -522,7 +508,7 @@ def transient_deck(corner, npre, npost, stop, env=None):
     lines, vdd = models(corner, env)
     total = FFE_BITS + PLAIN_BITS + HOLD_BITS
     data, pre, post = streams(total)
-    taps = slice_map(npre, npost)
+    taps = gen_driver.slice_map(npre, npost)
     lines = ["* driver transient, PRBS into 100 ohm"] + lines
     lines += ["", f"vdrv vdrv 0 {vdd}", "vss vss 0 0", ""]
 
@@ -758,7 +744,7 @@ def analyze(folder, corner, npre, npost, cpu=None, env=None):
     result["split_skew"] = {tap: split_skew(time, waves[f"v(xdrv.{tap}_t)"],
                                             waves[f"v(xdrv.{tap}_c)"], vdd, ffe_window)
                             for tap in ("pre", "main", "post")}
-    taps = slice_map(npre, npost)
+    taps = gen_driver.slice_map(npre, npost)
     result["arrival"] = {f"{side}{s}": (tap, path_delay(time, waves[f"v({tap})"],
                                                         waves[f"v(xdrv.gm{side}{s})"], vdd, ffe_window))
                          for side in "pn" for s, tap in enumerate(taps)}

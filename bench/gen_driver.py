@@ -2,6 +2,7 @@
 """Write spice/tap_buffers.spice and spice/driver.spice: tap splitters, seven weighted slices
 a pad, pads and wire loads."""
 
+import itertools
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +24,19 @@ SLICE_WIRE = {"y": 0.6, "gm": 1.5}
 # and send main true with pre and post inverted; the n pad takes the opposite polarities
 SIDES = {"p": ("pre_t", "main_c", "post_t", "txp"),
          "n": ("pre_c", "main_t", "post_c", "txn")}
+
+
+def slice_map(npre, npost, weights=WEIGHTS):
+    """Tap of each slice for a preset: the first slice stays on main, and the side taps
+    take the first assignment, in a fixed search order, whose weights add up exactly."""
+    if npre < 0 or npost < 0 or npre + npost > sum(weights) - weights[0]:
+        raise ValueError(f"no slice map for Npre={npre}, Npost={npost}")
+    for choice in itertools.product(("main", "post", "pre"), repeat=len(weights) - 1):
+        taps = ("main",) + choice
+        if (sum(w for w, t in zip(weights, taps) if t == "pre") == npre
+                and sum(w for w, t in zip(weights, taps) if t == "post") == npost):
+            return list(taps)
+    raise ValueError(f"no slice map for Npre={npre}, Npost={npost}")
 
 
 def select_lines():

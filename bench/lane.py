@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bench import (clock_tb, crossings, gen_driver, kit, link_tb, logic_run, measure,  # noqa: E402
                    prbs, sources)
-from model import calibration, link  # noqa: E402
+from model import calibration, link, statistical  # noqa: E402
 
 ROOT = kit.ROOT
 UI = 400e-12
@@ -23,10 +23,11 @@ PRESET = gen_driver.LANE_PRESET
 
 PRBS_SEED = sources.PRBS_SEED
 WORDS = 13
-# the far end stands at the all-zero level until about 14 ns; the channel's step
-# is some 150 mV short of its settled value 8 UI after an edge and 30 mV short
-# after 28 UI, so the window opens after about 28 UI of data
-SETTLE = 25.2e-9
+# the logic sends zero words until the driver is enabled, so the lane's word 0 is zero
+# and its data follows from word 1. The far end stands at the all-zero level until
+# about 22 ns; the channel's step is some 150 mV short of its settled value 8 UI after
+# an edge and 30 mV short after 28 UI, so the window opens after about 28 UI of data
+SETTLE = 33.6e-9
 WINDOW_UI = 131
 FIRST_DATA_VOLTS = 0.05
 
@@ -133,13 +134,24 @@ def first_data_ui(time, diff, start):
     return (start - time[moved[0]]) / UI
 
 
+def lane_words():
+    return [0] + prbs.words16(prbs.prbs7(16 * WORDS, PRBS_SEED))
+
+
+def lane_window():
+    return SETTLE, SETTLE + WINDOW_UI * UI
+
+
 def link_model(folder, env, codes, taps, edge, arrival):
-    """Link model at the signoff run's corner: its PRBS7 eye and statistical eye."""
+    """Link model at the signoff run's corner: its PRBS7 eye over the lane's own bits from
+    the lane's own start, and its statistical eye."""
     lines, vdd = kit.model_lines(None, env=env)
-    blocks, cpu, drift, tails = link_tb.measure_link(folder / "link", lines, vdd, taps, codes,
-                                                     edge, arrival)
-    eye = link.prbs_eye(blocks, PRBS_SEED, WINDOW_UI)
-    phases, log_ber = link.statistical_eye(blocks)
+    blocks, cpu, drift, tails, start = link_tb.measure_link(folder / "link", lines, vdd, taps,
+                                                            codes, edge, arrival)
+    eye = link.start_eye(blocks, prbs.prbs7(16 * WORDS, PRBS_SEED), start, lane_window(),
+                         prbs.prbs7(prbs.PERIOD, PRBS_SEED))
+    phases, log_ber = statistical.statistical_eye(blocks)
+    height, _ = statistical.eye_height(blocks)
     corner = env.get("SIGNOFF_CORNER", "")
     link.plot_bathtub(phases, log_ber, folder / "bathtub.png",
                       title=f"model bathtub, {corner}, from transistor block runs\n"
@@ -151,9 +163,10 @@ def link_model(folder, env, codes, taps, edge, arrival):
     print(f"model_eye_width_ui = {eye.width_ui:.3f}")
     print(f"model_prbs_errors = {eye.errors}")
     # an estimate from Gaussian tails, with 2 ps rms random jitter, 5 mV rms noise and
-    # 10 mV sensitivity; no run of the lane can show a rate this low
-    print(f"ber_decades = {link.ber_decades(log_ber):.1f}")
+    # 10 mV sensitivity, printed up to its cap; no run of the lane can show a rate this low
+    print(f"ber_decades = {statistical.ber_decades(log_ber):.1f}")
     print(f"width_1e12_ui = {link.open_width(phases, log_ber):.3f}")
+    print(f"height_1e12_mv = {1e3 * height:.1f}")
     print(f"even_slot_ui = {timing['even_slot_ui']:.4f}")
     print(f"tap_skew_ps = {timing['tap_skew_ps']:.1f}")
     print(f"changed_input_ps = {timing['changed_input_ps']:.1f}")
@@ -234,6 +247,17 @@ def conditions(names, record=CONDITIONS_RECORD, build=CONDITIONS_BUILD):
     return 1 if any(r.misses for r in results) else 0
 
 
+def trained_selects(folder, npre, npost):
+    """Slice taps that the logic sends for Npre and Npost, reached from preset 0 by one
+    update request a unit."""
+    requests = [{"preset": 0}] + [{"pre": "increment"}] * npre + [{"post": "increment"}] * npost
+    state = logic_run.train(folder, requests)[-1]
+    if (state["npre"], state["npost"]) != (npre, npost):
+        raise RuntimeError(f"the logic took Npre {npre} and Npost {npost} as "
+                           f"{state['npre']} and {state['npost']}")
+    return state["taps"]
+
+
 def kit_environment(corner, folder):
     """The variables that a sign-off run gives the lane bench, at a locked corner or a
     crossing of the kit, with the bench's leaf cells as schematics."""
@@ -251,7 +275,12 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, help="run folder at a corner")
     parser.add_argument("--conditions", nargs="+", choices=list(kit.CROSSINGS),
                         help="the lane bench at each crossing, recorded in doc/runs")
+    parser.add_argument("--taps", nargs=2, type=int, metavar=("NPRE", "NPOST"),
+                        help="at a corner, the FFE set through the logic's update register "
+                             "instead of the lane's preset")
     args = parser.parse_args(argv)
+    if args.taps and not args.corner:
+        parser.error("--taps needs a corner")
     if args.conditions:
         if args.corner or args.model or args.folder or args.jobs:
             parser.error("--conditions takes no other option")
@@ -277,8 +306,8 @@ def main(argv=None):
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
 
-    words = prbs.words16(prbs.prbs7(16 * WORDS, PRBS_SEED))
-    window = (SETTLE, SETTLE + WINDOW_UI * UI)
+    words = lane_words()
+    window = lane_window()
     stop = window[1] + 2 * UI
     arrival = sources.arrival(env["SIGNOFF_PROCESS"])
 
@@ -288,13 +317,20 @@ def main(argv=None):
         edge_job = pool.submit(clock_tb.ck156_edge, folder / "edge", env=env)
         codes = calibration.find_codes(folder / "calibration", env=env)
         edge = edge_job.result()
-    taps = logic_run.preset_selects(folder / "presets")[PRESET]
+    if args.taps:
+        taps = trained_selects(folder / "taps", *args.taps)
+    else:
+        taps = logic_run.preset_selects(folder / "presets")[PRESET]
     print(f"dcc_code = {codes['dcc']}")
     print(f"zpu_code = {codes['zpu']}")
     print(f"zpd_code = {codes['zpd']}")
     print(f"calibration_cycles = {codes['cycles']}")
     print(f"calibration_timeouts = {codes['timeouts']}")
-    print("preset = " + str(PRESET))
+    if args.taps:
+        print(f"npre = {args.taps[0]}")
+        print(f"npost = {args.taps[1]}")
+    else:
+        print(f"preset = {PRESET}")
     print(f"ck156_edge_ns = {edge * 1e9:.4f}")
     if args.model:
         link_model(folder, env, codes, taps, edge, arrival)

@@ -30,7 +30,8 @@ STILL_NODES = ("txp", "txn", "pre", "main", "post")
 STILL_MARGIN = 0.05
 IC_PREFIXES = ("xdrv.", "xtaps.")
 IC_NODES = ("pre", "main", "post", "txp", "txn")
-BENCH_PARTS = ["twinax", "rx_term"]
+CHANNEL = ROOT / "spice" / "twinax.spice"
+RX_TERM = ROOT / "spice" / "rx_term.spice"
 SYMMETRY = 0.05
 END_GUARD = link.TAIL_GUARD
 
@@ -85,7 +86,7 @@ def static_lines(taps, zpu, zpd):
     return rails
 
 
-def step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial=None):
+def step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial=None, channel=CHANNEL):
     """One tap line rises through its final mux; the others stay at 0. With no tap the
     lines stay at 0: without initial conditions the deck finds the operating point, whose
     node voltages (initial, .ic lines) then start each step run, and with them it is the
@@ -94,7 +95,7 @@ def step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial=None):
     title = f"steps of the {tap} tap" if tap else "every tap line at 0"
     lines = [f"* {title} through pads and channel"] + list(model_lines)
     lines += kit.level_includes("taps", "driver")
-    lines += [f".include {ROOT}/spice/{part}.spice" for part in BENCH_PARTS]
+    lines += [f".include {channel}", f".include {RX_TERM}"]
     lines += [""] + supplies(vdd)
 
     # a clock held high makes each final mux pass its a input; both inputs of a mux
@@ -216,18 +217,20 @@ def step_response(time, far, line, vdd, tap="main", still=None):
     return Step(tap=tap, tau=tau, volts=volts, baseline=baseline, tail=tail)
 
 
-def steps(folder, model_lines, vdd, taps, zpu, zpd):
-    """Step responses of each tap at the slice map and codes, each less the still run,
-    the still run's drift in volts, and the CPU seconds of the runs."""
+def steps(folder, model_lines, vdd, taps, zpu, zpd, channel=CHANNEL):
+    """Step responses of each tap at the slice map and codes through a channel netlist,
+    each less the still run, the still run's drift in volts, and the CPU seconds of the
+    runs."""
     folder = Path(folder)
-    _, cpu = kit.counted_run(step_deck(model_lines, vdd, None, taps, zpu, zpd), folder / "zero",
-                             "zero")
+    _, cpu = kit.counted_run(step_deck(model_lines, vdd, None, taps, zpu, zpd, channel=channel),
+                             folder / "zero", "zero")
     initial = initial_conditions(folder / "zero" / "nodes.txt", vdd)
 
     # every line held at 0 from the same point and under the same options as the steps;
     # the four runs share only that point, so they run side by side
-    runs = {"still": (step_deck(model_lines, vdd, None, taps, zpu, zpd, initial), "still")}
-    runs |= {tap: (step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial), "step")
+    runs = {"still": (step_deck(model_lines, vdd, None, taps, zpu, zpd, initial, channel),
+                      "still")}
+    runs |= {tap: (step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial, channel), "step")
              for tap in TAPS}
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         jobs = {key: pool.submit(kit.counted_run, text, folder / key, name)
@@ -331,13 +334,49 @@ def edge_offsets(time, clk, lines, vdd, windows=TIMING_WINDOWS, spread=EDGE_SPRE
     return out
 
 
+def slot_levels(time, clk, line, vdd, offsets):
+    """Level of a tap line in each slot from the first clk rising edge, read half a UI
+    after the line's mean edge offset for the slot's parity, and the clk rising edges."""
+    rises = measure.crossings(time, clk, vdd / 2, True)
+    if rises.size < 2:
+        raise ValueError("clk rises fewer than twice")
+    mean = {slot: np.mean([value for (parity, _, _), value in offsets.items() if parity == slot])
+            for slot in ("even", "odd")}
+    reads = np.column_stack((rises + mean["even"], rises + mean["odd"])).ravel() + UI / 2
+    reads = reads[reads <= time[-1]]
+    return rises, (np.interp(reads, time, line) > vdd / 2).astype(int)
+
+
+def data_start(time, clk, line, vdd, offsets, words, least=16):
+    """Slot and clk rising edge at which word 1 starts on the main line of a timing run,
+    whose word 0 stood from the start.
+
+    The slots are read from the first clk rising edge, slot 2k even after rise k. Word 1
+    must match at exactly one slot over at least `least` bits, up to the run's end or the
+    words' end. Returns (slot, edge time).
+    """
+    rises, levels = slot_levels(time, clk, line, vdd, offsets)
+    sent = np.array([(word >> bit) & 1 for word in words[1:] for bit in range(16)])
+    found = []
+    for slot in range(levels.size - least + 1):
+        count = min(sent.size, levels.size - slot)
+        if np.array_equal(levels[slot:slot + count], sent[:count]):
+            found.append(slot)
+    if len(found) != 1:
+        raise ValueError(f"word 1 found on the main line at {len(found)} slots, not one: {found}")
+    return found[0], float(rises[found[0] // 2])
+
+
 def timing(folder, model_lines, vdd, dcc, edge, arrival):
-    """Edge offsets of the three tap lines at a DCC code, and the run's CPU seconds."""
+    """Edge offsets of the three tap lines at a DCC code, where the lane's data starts
+    (data_start) and the run's CPU seconds."""
     folder = Path(folder)
     _, cpu = kit.counted_run(timing_deck(model_lines, vdd, dcc, edge, arrival), folder, "timing")
     time, columns = measure.read_wrdata(folder / "timing.txt", ["clk"] + list(TAPS))
     offsets = edge_offsets(time, columns["clk"], {tap: columns[tap] for tap in TAPS}, vdd)
-    return offsets, cpu
+    words = prbs.words16(prbs.prbs7(16 * TIMING_WORDS, TIMING_SEED))
+    start = data_start(time, columns["clk"], columns["main"], vdd, offsets["main"], words)
+    return offsets, start, cpu
 
 
 def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
@@ -349,8 +388,8 @@ def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
     same slices with opposite data, so the differential rise and fall differ only
     through the pads' P/N skew: in a rise-and-fall run of the main tap at ss the
     mirrored fall was within 8.6 mV of the rise. Returns the model.link.Link, the CPU
-    seconds of the block runs, which run side by side, the still run's drift and each
-    tap's tail fit.
+    seconds of the block runs, which run side by side, the still run's drift, each
+    tap's tail fit and the start of the lane's data (data_start).
     """
     folder = Path(folder)
 
@@ -360,7 +399,7 @@ def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
                             arrival)
         responses, drift, steps_cpu = steps(folder / "steps", model_lines, vdd, taps,
                                             codes["zpu"], codes["zpd"])
-        offsets, timing_cpu = timed.result()
+        offsets, start, timing_cpu = timed.result()
     baselines = [responses[tap].baseline for tap in TAPS]
     if np.ptp(baselines) > 1e-3:
         raise RuntimeError(f"the all-zero level differs between the step runs: {baselines}")
@@ -376,7 +415,7 @@ def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
         raise RuntimeError(f"every line at 0 gives {np.mean(baselines):.4f} V and a swing of "
                            f"{swing:.4f} V to every line at 1, not its mirror image")
     return (link.Link(steps=shapes, baseline=float(np.mean(baselines)), offsets=offsets),
-            timing_cpu + steps_cpu, drift, {tap: responses[tap].tail for tap in TAPS})
+            timing_cpu + steps_cpu, drift, {tap: responses[tap].tail for tap in TAPS}, start)
 
 
 def timing_figures(offsets, ui=UI):

@@ -1,10 +1,11 @@
-"""Icarus runs of the lane logic: calibration around transfer curves, preset selects."""
+"""Icarus runs of the lane logic: calibration around transfer curves, preset selects, FFE training."""
 
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+from bench import gen_driver
 from bench.child import exit_cause
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +22,8 @@ SLICES = 7
 PRESETS = 16
 # reset releases of the logic bench, a quarter ck156 period apart over one ck78 period
 RELEASE_PHASES = 8
+# training scenarios of the logic bench
+TRAINING = ("limits", "calibration", "reset")
 
 STATUS_BITS = ("busy", "dcc_done", "dcc_timeout", "zpu_done", "zpu_timeout",
                "zpd_done", "zpd_timeout", "drv_en")
@@ -288,3 +291,139 @@ def preset_selects(folder):
     Returns 16 lists of 7 taps ('pre', 'main', 'post'), slice 0 first."""
     image = compile_bench(folder, "presets_tb")
     return parse_selects(simulate(image))
+
+
+# training through UPDATE: request codes of the coefficient update field, status codes
+# of the status report field
+REQUEST_CODES = {"hold": 0, "increment": 1, "decrement": 2, "reserved": 3}
+STATUS_NAMES = ("not_updated", "updated", "minimum", "maximum")
+REQUEST_SHIFT = {"pre": 0, "main": 2, "post": 4}
+PRESET_BIT = 13
+UNITS = sum(gen_driver.WEIGHTS)
+PAIR_LIMIT = 32
+
+STEP_LINE = re.compile(r"step (\d+) npre=(\d+) npost=(\d+) nmain=(\d+) status=([01]{6}) "
+                       r"sel=([01]{21}) selb=([01]{21})")
+PAIR_LINE = re.compile(r"pair (\d+) (\d+) formable=([01]) sel=([01]{21})")
+
+
+def taps_of(sel, what):
+    """The 7 slice taps of a select word, slice 0 first; a group that is not one-hot raises."""
+    taps = []
+    for s in range(SLICES):
+        group = (sel >> (3 * s)) & 7
+        if group not in (1, 2, 4):
+            raise RuntimeError(f"{what}: slice {s} select {group:03b} is not one-hot")
+        taps.append(TAPS[group.bit_length() - 1])
+    return taps
+
+
+def request_word(request):
+    """UPDATE word and CTRL preset index of one training step, from a dict such as
+    {"pre": "increment", "post": "hold"} or {"preset": 14}."""
+    if not isinstance(request, dict) or not request:
+        raise ValueError(f"request {request!r} is not a dict of taps and a preset")
+    unknown = set(request) - set(REQUEST_SHIFT) - {"preset"}
+    if unknown:
+        raise ValueError(f"request {request!r}: unknown keys {sorted(unknown)}")
+    word = 0
+    for tap, shift in REQUEST_SHIFT.items():
+        code = request.get(tap, "hold")
+        if code not in REQUEST_CODES:
+            raise ValueError(f"request {request!r}: {tap} {code!r} is not one of {', '.join(REQUEST_CODES)}")
+        word |= REQUEST_CODES[code] << shift
+    index = request.get("preset")
+    if index is None:
+        return word, 0
+    if isinstance(index, bool) or not isinstance(index, int) or not 0 <= index < PRESETS:
+        raise ValueError(f"request {request!r}: preset {index!r} is not 0 to {PRESETS - 1}")
+    return word | 1 << PRESET_BIT, index
+
+
+def write_requests(path, requests):
+    lines = [request_word(request) for request in requests]
+    if not lines:
+        raise ValueError("no training requests")
+    Path(path).write_text("".join(f"{word:08x} {index:x}\n" for word, index in lines))
+    return len(lines)
+
+
+def parse_training(lines, steps):
+    """One dict a step from the printed lines of train_tb. A garbled, missing, extra or
+    out-of-order line raises, as do selects other than the slice map of the printed
+    Npre and Npost."""
+    found = []
+    for line in lines:
+        match = STEP_LINE.fullmatch(line.strip())
+        if not match:
+            raise RuntimeError(f"unexpected line {line!r}")
+        step = int(match[1])
+        if step != len(found):
+            raise RuntimeError(f"step {step} printed where step {len(found)} was due")
+        npre, npost, nmain = int(match[2]), int(match[3]), int(match[4])
+        if nmain != UNITS - npre - npost:
+            raise RuntimeError(f"step {step}: Nmain {nmain} with Npre {npre} and Npost {npost}")
+        sel = int(match[6], 2)
+        if sel ^ int(match[7], 2) != 2 ** (3 * SLICES) - 1:
+            raise RuntimeError(f"step {step}: selb is not the complement of sel")
+        taps = taps_of(sel, f"step {step}")
+        try:
+            expected = gen_driver.slice_map(npre, npost)
+        except ValueError as error:
+            raise RuntimeError(f"step {step}: {error}") from error
+        if taps != expected:
+            raise RuntimeError(f"step {step}: taps {taps} for Npre {npre} and Npost {npost}, "
+                               f"not the slice map {expected}")
+        status = int(match[5], 2)
+        found.append({"npre": npre, "npost": npost, "nmain": nmain,
+                      "status": {tap: STATUS_NAMES[(status >> shift) & 3]
+                                 for tap, shift in REQUEST_SHIFT.items()},
+                      "taps": taps})
+    if len(found) != steps:
+        raise RuntimeError(f"{len(found)} steps printed, not {steps}")
+    return found
+
+
+def train(folder, requests):
+    """Apply training requests through UPDATE in Icarus, one write a step, with train and
+    driver enable set in CTRL once the sequence (every loop overridden) has ended.
+
+    requests is a list of dicts. {"pre": code, "main": code, "post": code}, each code one
+    of "hold", "increment", "decrement" or "reserved" and "hold" when left out, is one
+    coefficient update. {"preset": index} writes index into CTRL.preset first, then an
+    update with the preset bit, which loads that entry's Npre and Npost; tap codes given
+    beside it go into the same write. Returns one dict a step: npre, npost, nmain, status
+    ({"pre", "main", "post"} each "not_updated", "updated", "minimum" or "maximum") and
+    taps (the 7 slice taps, slice 0 first).
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "requests.txt"
+    steps = write_requests(path, requests)
+    image = compile_bench(folder, "train_tb")
+    return parse_training(simulate(image, [f"+requests={path}", f"+steps={steps}"]), steps)
+
+
+def parse_pairs(lines):
+    """{(Npre, Npost): taps} for every pair that formable() accepts, from taps_tb."""
+    table = {}
+    seen = set()
+    for line in lines:
+        match = PAIR_LINE.fullmatch(line.strip())
+        if not match:
+            raise RuntimeError(f"unexpected line {line!r}")
+        pair = (int(match[1]), int(match[2]))
+        if pair in seen or max(pair) >= PAIR_LIMIT:
+            raise RuntimeError(f"pair {pair} printed twice or out of range")
+        seen.add(pair)
+        if match[3] == "1":
+            table[pair] = taps_of(int(match[4], 2), f"pair {pair}")
+    if len(seen) != PAIR_LIMIT ** 2:
+        raise RuntimeError(f"{len(seen)} pairs printed, not {PAIR_LIMIT ** 2}")
+    return table
+
+
+def tap_table(folder):
+    """formable() and tap_selects() of the generated header for every Npre and Npost, in Icarus."""
+    image = compile_bench(folder, "taps_tb")
+    return parse_pairs(simulate(image))

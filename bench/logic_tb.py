@@ -23,7 +23,8 @@ CASES = ROOT / "tests" / "cases" / "logic"
 
 REASONS_PRINTED = 20
 MAX_PRESETS = 64
-CASE_KEYS = {"about", "presets", "timing", "curves", "restart", "override", "release_phase", "held"}
+CASE_KEYS = {"about", "presets", "timing", "curves", "restart", "override", "release_phase", "held",
+             "training"}
 CASE_LINE = re.compile(r"case_(cycles|failures) = (\d+)")
 FAIL_LINE = re.compile(r"fail \S+: .+")
 RESET_LINE = re.compile(r"reset_(outputs|unknowns) = (\d+)")
@@ -68,6 +69,9 @@ def read_case(folder):
         raise CaseError(f"{folder.name}: held {held!r} is not one of {', '.join(logic_run.LOOPS)}")
     if held is not None and override is not None:
         raise CaseError(f"{folder.name}: held and override together")
+    training = settings.get("training")
+    if training is not None and training not in logic_run.TRAINING:
+        raise CaseError(f"{folder.name}: training {training!r} is not one of {', '.join(logic_run.TRAINING)}")
     curve_folder = read_curve_folder(folder, settings.get("curves"))
     try:
         timing = logic_run.check_intervals(settings.get("timing", {}))
@@ -76,7 +80,7 @@ def read_case(folder):
         raise CaseError(f"{folder.name}: {error}") from error
     return {"name": folder.name, "folder": curve_folder.resolve(), "about": about,
             "presets": presets, "timing": timing, "curves": curves, "restart": restart,
-            "override": override, "release_phase": release_phase, "held": held}
+            "override": override, "release_phase": release_phase, "held": held, "training": training}
 
 
 def read_override(name, override):
@@ -150,6 +154,8 @@ def run_case(image, case, folder):
         arguments.append(f"+release_phase={case['release_phase']}")
     if case["held"]:
         arguments.append(f"+held={logic_run.LOOPS.index(case['held'])}")
+    if case["training"]:
+        arguments.append(f"+training={case['training']}")
     if case["presets"]:
         presets = folder / "presets.mem"
         presets.write_text("".join(f"{index:x}\n" for index in case["presets"]))

@@ -134,6 +134,19 @@ def shared_cases():
             f"tt nominal curves, the {loop} search misses its launch edge: its loop times out "
             "to mid-scale within a few cycles and the sequence goes on",
             None, {"curves": "nominal", "held": loop})
+    cases["training_limits"] = (
+        "tt nominal curves, then training through UPDATE: each coefficient step at 0, at 18, "
+        "at the sum limit and into a pair the slices cannot form, both increments at sum 17, "
+        "reserved and c(0) requests, preset loads, and train cleared and set again",
+        None, {"curves": "nominal", "training": "limits"})
+    cases["training_calibration"] = (
+        "tt nominal curves, updates and preset loads written during the sequence that reset "
+        "began and during a restart: each is refused as not updated and the coefficients keep "
+        "their values", None, {"curves": "nominal", "training": "calibration"})
+    cases["training_reset"] = (
+        "tt nominal curves, rst_n asserted in the middle of training: coefficients, train, "
+        "status and selects return to their reset values (preset 0) and calibration runs again",
+        None, {"curves": "nominal", "training": "reset"})
     return cases
 
 

@@ -1,12 +1,14 @@
 """Link model: the far-end waveform by superposition of transistor tap steps, its PRBS7
-eye, and the statistical eye with random jitter, noise and receiver sensitivity."""
+eye, and the parts of the statistical eye (model.statistical) that do not depend on bit
+history: the ISI density of independent bits, the jitter kernel and the readings of a
+bathtub."""
 
 import math
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import least_squares
-from scipy.special import log_ndtr, logsumexp, ndtr
+from scipy.special import ndtr
 
 from bench import measure, prbs
 
@@ -289,49 +291,64 @@ def prbs_eye(link, seed=0x7F, window_ui=131, history_periods=3):
     return measure.measure_eye(time, volts, link.ui, window, prbs.prbs7(period, seed))
 
 
-def bit_pulses(link, lead=8, span=None):
-    """Response to a lone 1 in an even and in an odd slot, less the all-zero level, each
-    from its nominal slot start. Returns (time from slot start, even pulse, odd pulse)."""
-    check(link)
-    length = max(np.asarray(link.steps[tap][edge]).size for tap in TAPS for edge in EDGES)
-    span = span or int(math.ceil(length * link.dt / link.ui)) + 4
-    pulses = []
-    for first in (lead, lead + 1):
-        bits = np.zeros(lead + 2 + span, dtype=int)
-        bits[first] = 1
-        time, volts = waveform(link, bits)
-        start = first * link.ui
-        pulses.append((time - start, volts - link.baseline))
-    time = pulses[0][0]
-    odd = np.interp(time, pulses[1][0], pulses[1][1], left=0.0, right=pulses[1][1][-1])
-    return time, pulses[0][1], odd
+def start_eye(link, bits, start, window, sent, lead=4):
+    """PRBS eye of the model over the lane's own data from the lane's own start.
+
+    The lane holds every tap line at 0 until its data, bits, begins in slot
+    start[0] of the lane's clock, whose rising edge start[1] leads that slot's
+    clock period (data_start of a timing run). The model places the data after lead
+    slots of zeros, or one more to keep the slot's parity, and reads its eye over the
+    lane's window (seconds of the lane's time) against the sent sequence.
+    """
+    slot, edge = start
+    first = lead + (lead + slot) % 2
+    time, volts = waveform(link, np.concatenate((np.zeros(first, dtype=int), bits)))
+    lane_time = time + edge - (first // 2) * 2 * link.ui
+    if window[0] < lane_time[0] or window[1] > lane_time[-1]:
+        raise ValueError("the lane's window lies outside the model's waveform")
+    return measure.measure_eye(lane_time, volts, link.ui, window, sent)
+
+
+UNITS = 40
+
+
+def unit_link(link, units):
+    """The link of one slice unit on each tap line, from a link measured at a slice map
+    with units[tap] units on each tap. The pre and post responses stay negative, since
+    those taps send inverted data."""
+    steps = {}
+    for tap in TAPS:
+        count = units.get(tap, 0)
+        if count <= 0:
+            raise ValueError(f"the {tap} tap has no units to divide its response by")
+        steps[tap] = {edge: np.asarray(link.steps[tap][edge], dtype=float) / count
+                      for edge in EDGES}
+    return Link(steps=steps, baseline=0.0, offsets=link.offsets, dt=link.dt, ui=link.ui)
+
+
+def tap_units(npre, npost, units=UNITS):
+    """Units on each tap line for Npre and Npost; main takes the rest."""
+    if not (isinstance(npre, (int, np.integer)) and isinstance(npost, (int, np.integer))
+            and npre >= 0 and npost >= 0 and npre + npost < units):
+        raise ValueError(f"Npre {npre!r} and Npost {npost!r} are not a setting of {units} units")
+    return {"pre": int(npre), "main": units - int(npre) - int(npost), "post": int(npost)}
+
+
+def weighted_link(unit, npre, npost):
+    """The link at Npre and Npost from a per-unit link (unit_link): each tap's responses
+    times its units. Every line at 1 mirrors every line at 0, so the all-zero level is
+    half the settled sum, negated."""
+    weights = tap_units(npre, npost)
+    steps = {tap: {edge: weights[tap] * np.asarray(unit.steps[tap][edge], dtype=float)
+                   for edge in EDGES} for tap in TAPS}
+    baseline = -sum(steps[tap]["rise"][-1] for tap in TAPS) / 2
+    return Link(steps=steps, baseline=float(baseline), offsets=unit.offsets, dt=unit.dt,
+                ui=unit.ui)
 
 
 def settled_swing(link):
     """Far-end level with every line at 1, less the all-zero level."""
     return float(sum(np.asarray(link.steps[tap]["rise"])[-1] for tap in TAPS))
-
-
-def cursors(time, even, odd, phase, ui=UI, parity=0):
-    """Half of the target bit's response and of every other bit's, at the target's sample.
-
-    The target sits in slot 0 (parity 0) or slot 1 (parity 1) and is sampled phase UI
-    after its nominal slot start; the bit k slots later answers with the pulse of its
-    own parity delayed by k UI. Bits whose pulse is not yet there or is past the
-    pulse's end are left out.
-    """
-    span = time[-1] / ui
-    first = -int(math.floor(span - phase))
-    last = int(math.ceil(phase - time[0] / ui))
-    values = []
-    for k in range(first, last + 1):
-        if k == 0:
-            continue
-        pulse = even if (parity + k) % 2 == 0 else odd
-        values.append(np.interp((phase - k) * ui, time, pulse, left=0.0, right=0.0) / 2)
-    pulse = even if parity == 0 else odd
-    main = float(np.interp(phase * ui, time, pulse)) / 2
-    return main, np.array(values)
 
 
 def isi_density(values, bin_volts=BIN):
@@ -348,18 +365,6 @@ def isi_density(values, bin_volts=BIN):
     return (np.arange(density.size) - reach) * bin_volts, density
 
 
-def log_error(main, isi, mid, noise=NOISE_RMS, sensitivity=SENSITIVITY):
-    """Natural log of the error probability of a 1 and of a 0 with cursor `main`, the ISI
-    density `isi` (volts, probabilities) and the midlevel `mid`. A 1 is missed below
-    +sensitivity/2 and a 0 above -sensitivity/2, with Gaussian noise of rms `noise`."""
-    volts, probability = isi
-    keep = probability > 0
-    volts, logp = volts[keep], np.log(probability[keep])
-    one = logsumexp(logp + log_ndtr((sensitivity / 2 - (mid + main + volts)) / noise))
-    zero = logsumexp(logp + log_ndtr(((mid - main + volts) + sensitivity / 2) / noise))
-    return one, zero
-
-
 def jitter_weights(rj, step, span=None):
     """Natural log of the Gaussian jitter's probability in each phase bin of width step,
     the bins centred on whole steps out to span sigma (RJ_SPAN unless given). Returns
@@ -373,38 +378,6 @@ def jitter_weights(rj, step, span=None):
     far = (np.abs(shifts) + 0.5) * step / rj
     mass = np.where(shifts == 0, 1 - 2 * ndtr(-far), ndtr(-near) - ndtr(-far))
     return shifts, np.log(mass / mass.sum())
-
-
-def statistical_eye(link, rj=RJ_RMS, noise=NOISE_RMS, sensitivity=SENSITIVITY,
-                    phases_per_ui=PHASES_PER_UI):
-    """log10 of the bit error rate over one UI of sampling phase centred on the pulses'
-    peak (equally likely random bits, half of them in each slot parity), with Gaussian
-    random jitter of rms rj on the sampling phase. Returns (phase in UI from the
-    peak, log10 BER)."""
-    time, even, odd = bit_pulses(link)
-    mid = link.baseline + settled_swing(link) / 2
-    centre = time[int(np.argmax(np.abs(even + odd)))] / link.ui
-
-    # jitter carries a sample past the UI's ends into the neighbouring bits, so the rate
-    # is worked out there as well rather than wrapped round; a sharp crossing then keeps
-    # its whole tail
-    step = link.ui / phases_per_ui
-    shifts, log_weights = np.zeros(1, dtype=int), np.zeros(1)
-    if rj != 0:
-        shifts, log_weights = jitter_weights(rj, step)
-    reach = int(shifts[-1])
-    phases = np.arange(-reach, phases_per_ui + reach) / phases_per_ui - 0.5
-    log_ber = np.empty(phases.size)
-    for j, phase in enumerate(phases):
-        parts = []
-        for parity in (0, 1):
-            main, others = cursors(time, even, odd, centre + phase, link.ui, parity)
-            parts += list(log_error(main, isi_density(others), mid, noise, sensitivity))
-        log_ber[j] = logsumexp(parts) - math.log(4)
-
-    spread = np.array([log_ber[reach + shift:reach + shift + phases_per_ui] for shift in shifts])
-    log_ber = logsumexp(spread + log_weights[:, None], axis=0)
-    return phases[reach:reach + phases_per_ui], log_ber / math.log(10)
 
 
 def ber_decades(log10_ber):

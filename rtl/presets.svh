@@ -20,3 +20,25 @@ function automatic logic [20:0] preset_selects(input logic [3:0] index);
         4'd15: return 21'b001_001_100_010_010_100_010;  // Npre 2, Npost 10: main post main main post pre pre
     endcase
 endfunction
+
+// {Npre, Npost} of each entry, for a preset load in training
+function automatic logic [9:0] preset_coefficients(input logic [3:0] index);
+    case (index)
+        4'd0: return {5'd0, 5'd0};
+        4'd1: return {5'd0, 5'd1};
+        4'd2: return {5'd0, 5'd2};
+        4'd3: return {5'd0, 5'd3};
+        4'd4: return {5'd0, 5'd4};
+        4'd5: return {5'd0, 5'd5};
+        4'd6: return {5'd0, 5'd6};
+        4'd7: return {5'd0, 5'd7};
+        4'd8: return {5'd0, 5'd8};
+        4'd9: return {5'd0, 5'd9};
+        4'd10: return {5'd0, 5'd10};
+        4'd11: return {5'd0, 5'd11};
+        4'd12: return {5'd0, 5'd12};
+        4'd13: return {5'd0, 5'd13};
+        4'd14: return {5'd1, 5'd12};
+        4'd15: return {5'd2, 5'd10};
+    endcase
+endfunction

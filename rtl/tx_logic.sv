@@ -2,7 +2,7 @@ module tx_logic (
     input  logic        ck78,
     input  logic        ck156,
     input  logic        rst_n,
-    input  logic [3:0]  bus_addr,
+    input  logic [4:0]  bus_addr,
     input  logic [31:0] bus_wdata,
     input  logic        bus_we,
     output logic [31:0] bus_rdata,
@@ -23,8 +23,10 @@ module tx_logic (
 
     logic        start;
     logic        start_write;
+    logic        update_write;
     logic        drv_enable;
     logic        prbs_enable;
+    logic        train;
     logic [3:0]  preset;
     logic [2:0]  override;
     logic [6:0]  dcc_forced;
@@ -39,6 +41,10 @@ module tx_logic (
     logic        zcal_decision;
     logic        dcc_decision;
     logic [31:0] prbs_word;
+    logic [4:0]  npre;
+    logic [4:0]  npost;
+    logic [5:0]  nmain;
+    logic [5:0]  update_status;
     logic        rst78_n;
     logic        rst156_n;
 
@@ -49,12 +55,14 @@ module tx_logic (
     registers regs (
         .ck(ck78), .rst_n(rst78_n),
         .addr(bus_addr), .wdata(bus_wdata), .we(bus_we), .rdata(bus_rdata),
-        .start(start), .start_write(start_write),
-        .drv_enable(drv_enable), .prbs_enable(prbs_enable), .preset(preset), .override(override),
+        .start(start), .start_write(start_write), .update_write(update_write),
+        .drv_enable(drv_enable), .prbs_enable(prbs_enable), .train(train), .preset(preset),
+        .override(override),
         .dcc_forced(dcc_forced), .zpu_forced(zpu_forced), .zpd_forced(zpd_forced),
         .zcal_interval(zcal_interval), .dcc_interval(dcc_interval),
         .status({drv_en, loop_status, busy}),
-        .dcc_code(dcc_code), .zpu_code(zpu_code), .zpd_code(zpd_code)
+        .dcc_code(dcc_code), .zpu_code(zpu_code), .zpd_code(zpd_code),
+        .update_status(update_status), .npre(npre), .npost(npost), .nmain(nmain)
     );
 
     // comparator outputs
@@ -92,6 +100,15 @@ module tx_logic (
         .d(d)
     );
 
-    ffe_presets presets (.ck(ck78), .rst_n(rst78_n), .index(preset), .sel(sel), .selb(selb));
+    // equaliser taps
+    ffe_update coefficients (
+        .ck(ck78), .rst_n(rst78_n), .write(update_write), .request(bus_wdata), .busy(busy),
+        .preset(preset), .npre(npre), .npost(npost), .nmain(nmain), .status(update_status)
+    );
+
+    ffe_presets presets (
+        .ck(ck78), .rst_n(rst78_n), .index(preset), .train(train), .npre(npre), .npost(npost),
+        .sel(sel), .selb(selb)
+    );
 
 endmodule

@@ -219,10 +219,10 @@ def test_pad_figures_known_answer_and_refusals():
 def test_slice_map_offers_every_preset_of_the_table():
     weights = gen_driver.WEIGHTS
     for npost in range(14):
-        taps = driver_tb.slice_map(0, npost)
+        taps = gen_driver.slice_map(0, npost)
         assert taps[0] == "main"
         assert driver_tb.tap_weights(taps) == {"pre": 0, "main": 40 - npost, "post": npost}
-    taps = driver_tb.slice_map(2, 6)
+    taps = gen_driver.slice_map(2, 6)
     assert driver_tb.tap_weights(taps) == {"pre": 2, "main": 32, "post": 6}
     assert sum(weights) == 40
 
@@ -230,7 +230,7 @@ def test_slice_map_offers_every_preset_of_the_table():
 @pytest.mark.parametrize("npre, npost", [(0, 19), (12, 12), (-1, 0), (0, 40)])
 def test_slice_map_refuses_what_the_slices_cannot_form(npre, npost):
     with pytest.raises(ValueError):
-        driver_tb.slice_map(npre, npost)
+        gen_driver.slice_map(npre, npost)
 
 
 def test_return_loss_known_answer():
@@ -533,7 +533,7 @@ def test_point_level_refuses_missing_and_garbled_files(tmp_path):
 
 
 def test_entries_known_answer_and_swapped_levels(tmp_path):
-    maps = [driver_tb.slice_map(0, 0), driver_tb.slice_map(0, 10), driver_tb.slice_map(0, 6)]
+    maps = [gen_driver.slice_map(0, 0), gen_driver.slice_map(0, 10), gen_driver.slice_map(0, 6)]
     for index, (transition, steady) in enumerate([(0.9, 0.9), (0.9, 0.45), (0.45, 0.9)]):
         write_point(tmp_path, index, "transition", 0.9 + transition / 2, 0.9 - transition / 2)
         write_point(tmp_path, index, "steady", 0.9 + steady / 2, 0.9 - steady / 2)
@@ -544,7 +544,7 @@ def test_entries_known_answer_and_swapped_levels(tmp_path):
 
 
 def test_entries_refuse_a_missing_point(tmp_path):
-    maps = [driver_tb.slice_map(0, 0), driver_tb.slice_map(0, 6)]
+    maps = [gen_driver.slice_map(0, 0), gen_driver.slice_map(0, 6)]
     for index in range(2):
         write_point(tmp_path, index, "transition", 1.35, 0.45)
         write_point(tmp_path, index, "steady", 1.2, 0.6)
@@ -735,7 +735,7 @@ def test_tt_return_loss_at_the_lane_levels():
 # de-emphasis on transistors
 
 def test_tt_deemphasis_near_the_weights():
-    maps = [driver_tb.slice_map(0, npost) for npost in (0, 6, 13)]
+    maps = [gen_driver.slice_map(0, npost) for npost in (0, 6, 13)]
     entries = driver_tb.deemphasis("tt", maps, folder=driver_tb.BUILD / "deemph_tt_short")
     for e in entries:
         print(f"Npost {e['npost']}: {e['transition']:.4f} V, {e['steady']:.4f} V, {e['db']:.3f} dB")

@@ -36,7 +36,7 @@ def test_code_levels_polarity():
 
 
 def test_static_lines_select_one_tap_a_slice():
-    taps = driver_tb.slice_map(1, 12)
+    taps = gen_driver.slice_map(1, 12)
     rails = link_tb.static_lines(taps, 28, 28)
     assert set(gen_driver.select_lines() + gen_driver.code_lines()) <= set(rails)
     for s, tap in enumerate(taps):
@@ -73,7 +73,7 @@ def circuit_lines(text):
 
 def model_decks():
     lines = [".include header.spice", ".include cells.spice"]
-    taps = driver_tb.slice_map(1, 12)
+    taps = gen_driver.slice_map(1, 12)
     return {"zero": link_tb.step_deck(lines, 1.8, None, taps, 28, 28),
             "step": link_tb.step_deck(lines, 1.8, "main", taps, 28, 28, [".ic v(txp)=0.9"]),
             "timing": link_tb.timing_deck(lines, 1.8, 64, EDGE, ARRIVAL)}
@@ -107,7 +107,7 @@ def test_model_block_runs_include_the_lane_levels():
 
 
 def test_lane_deck_saves_the_final_mux_clock_pins():
-    text = lane.deck(ENV, [0] * 15, 60e-9, CODES, driver_tb.slice_map(1, 12), EDGE, ARRIVAL)
+    text = lane.deck(ENV, [0] * 15, 60e-9, CODES, gen_driver.slice_map(1, 12), EDGE, ARRIVAL)
     control = text.split(".control")[1]
     for node in lane.CLOCK_PINS.values():
         assert f"v({node})" in control
@@ -123,7 +123,7 @@ def test_lane_deck_saves_the_final_mux_clock_pins():
 def test_lane_and_timing_decks_place_the_words_at_the_edge():
     words = [0x1234, 0xFFFF, 0x0000, 0xA5A5]
     expected = "\n".join(sources.word_lines(1.8, words, EDGE, ARRIVAL))
-    assert expected in lane.deck(ENV, words, 60e-9, CODES, driver_tb.slice_map(1, 12), EDGE, ARRIVAL)
+    assert expected in lane.deck(ENV, words, 60e-9, CODES, gen_driver.slice_map(1, 12), EDGE, ARRIVAL)
     timing_words = prbs.words16(prbs.prbs7(16 * link_tb.TIMING_WORDS, link_tb.TIMING_SEED))
     timing = model_decks()["timing"]
     assert "\n".join(sources.word_lines(1.8, timing_words, EDGE, ARRIVAL)) in timing
@@ -131,7 +131,7 @@ def test_lane_and_timing_decks_place_the_words_at_the_edge():
 
 
 def test_lane_deck_writes_ck156_and_the_measured_word_lines():
-    text = lane.deck(ENV, [0] * 15, 60e-9, CODES, driver_tb.slice_map(1, 12), EDGE, ARRIVAL)
+    text = lane.deck(ENV, [0] * 15, 60e-9, CODES, gen_driver.slice_map(1, 12), EDGE, ARRIVAL)
     control = text.split(".control")[1]
     assert lane.WORD_PROBES == ["ck156", "d0", "d8"]
     save = next(line for line in control.splitlines() if line.startswith("save "))
@@ -167,7 +167,7 @@ def test_timing_words_show_every_edge_class_twice_before_the_stop():
 
 
 def test_only_the_lane_deck_relaxes_the_node_tolerance():
-    text = lane.deck(ENV, [0] * 15, 60e-9, CODES, driver_tb.slice_map(1, 12), EDGE, ARRIVAL)
+    text = lane.deck(ENV, [0] * 15, 60e-9, CODES, gen_driver.slice_map(1, 12), EDGE, ARRIVAL)
     assert kit.TRAN_OPTIONS + " vntol=1e-5" in text.splitlines()
     assert "vntol" not in kit.TRAN_OPTIONS
     for name, deck in model_decks().items():

@@ -5,7 +5,7 @@ import pytest
 from scipy.stats import norm
 
 from bench import link_tb, prbs
-from model import link
+from model import link, statistical
 
 UI = link.UI
 PS = 1e-12
@@ -126,45 +126,15 @@ def test_prbs_eye_narrows_with_duty_error():
 
 # statistical eye
 
-def test_log_error_known_answer():
-    isi = (np.array([0.0]), np.array([1.0]))
-    one, zero = link.log_error(0.05, isi, 0.0, noise=5 * MV, sensitivity=10 * MV)
-    expected = math.log(norm.cdf((5 * MV - 50 * MV) / (5 * MV)))
-    assert abs(one - expected) < 1e-6 and abs(zero - expected) < 1e-6
-
-
-def test_log_error_midlevel_sign():
-    isi = (np.array([0.0]), np.array([1.0]))
-    one, zero = link.log_error(0.05, isi, 0.01)
-    assert one < zero
-    one, zero = link.log_error(0.05, isi, -0.01)
-    assert one > zero
-
-
 def test_isi_density_known_answer():
     volts, probability = link.isi_density([0.01, -0.02], bin_volts=1e-3)
     nonzero = {round(v * 1e3): p for v, p in zip(volts, probability) if p > 0}
     assert nonzero == {-30: 0.25, -10: 0.25, 10: 0.25, 30: 0.25}
 
 
-def test_cursors_pick_each_parity_and_delay():
-    time = np.arange(-4, 12, 0.01) * UI
-    even = np.where((time >= 2 * UI) & (time < 3 * UI), 0.4, 0.0)
-    odd = np.where((time >= 2 * UI) & (time < 3 * UI), 0.2, 0.0)
-    even[(time >= 3 * UI) & (time < 4 * UI)] = 0.1
-    odd[(time >= 3 * UI) & (time < 4 * UI)] = 0.05
-    main, others = link.cursors(time, even, odd, 2.5, UI, parity=0)
-    assert main == pytest.approx(0.2)
-    # the bit one slot earlier is odd and its second UI reads 0.05
-    assert sorted(np.round(others[others != 0], 6)) == [0.025]
-    main, others = link.cursors(time, even, odd, 2.5, UI, parity=1)
-    assert main == pytest.approx(0.1)
-    assert sorted(np.round(others[others != 0], 6)) == [0.05]
-
-
 def test_statistical_eye_of_a_clean_link():
     model = ideal_link(main=0.1, baseline=-0.05)
-    phases, log_ber = link.statistical_eye(model, rj=0.0, phases_per_ui=40)
+    phases, log_ber = statistical.statistical_eye(model, rj=0.0, phases_per_ui=40)
     # 50 mV a side, 5 mV of noise and 5 mV of half sensitivity: Q(9)
     expected = norm.logcdf(-9) / math.log(10)
     assert abs(link.ber_decades(log_ber) + expected) < 0.05
@@ -210,16 +180,16 @@ def test_statistical_eye_jitter_tail_is_gaussian(rj):
     neighbours differ), the edge known to half a step. The width at 1e-12 is then the
     UI less twice the distance where that tail is 1e-12, 6.93 sigma."""
     model = sharp_link()
-    phases, log_ber = link.statistical_eye(model, rj=0.0)
+    phases, log_ber = statistical.statistical_eye(model, rj=0.0)
     assert phases[0] == -0.5 and log_ber[0] > -1 and np.all(log_ber[1:] < -18)
 
-    phases, log_ber = link.statistical_eye(model, rj=rj)
+    phases, log_ber = statistical.statistical_eye(model, rj=rj)
     step = UI / phases.size
     for n in range(2, int(7.5 * rj / step) + 1):
         high = math.log10(0.5 * norm.sf((n - 0.5) * step / rj))
         low = math.log10(0.5 * norm.sf((n + 0.5) * step / rj))
         for side in (log_ber[n], log_ber[-n]):
-            assert low <= side <= high, (n, side, low, high)
+            assert low - 1e-9 <= side <= high + 1e-9, (n, side, low, high)
 
     expected = 1 - 2 * norm.isf(2e-12) * rj / UI
     assert abs(link.open_width(phases, log_ber) - expected) <= 1.5 * step / UI

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from bench import driver_tb, gen_presets, logic_run, logic_tb, prbs
+from bench import driver_tb, gen_driver, gen_presets, logic_run, logic_tb, prbs
 from model import cases as model_cases
 
 ROOT = logic_run.ROOT
@@ -247,7 +247,7 @@ def test_preset_selects_follow_slice_map():
     table = logic_run.preset_selects(BUILD / "presets")
     assert len(table) == 16
     for index, (npre, npost) in enumerate(gen_presets.PRESETS):
-        assert table[index] == driver_tb.slice_map(npre, npost), index
+        assert table[index] == gen_driver.slice_map(npre, npost), index
     weights = [driver_tb.tap_weights(taps) for taps in table]
     assert [w["post"] for w in weights] == list(range(14)) + [12, 10]
     assert [w["pre"] for w in weights] == [0] * 14 + [1, 2]
@@ -462,7 +462,8 @@ def test_end_balance_curves():
 def test_bus_cases_are_as_model_cases_writes_them():
     shared = model_cases.shared_cases()
     phases = {f"reset_phase_{phase}" for phase in range(logic_run.RELEASE_PHASES)}
-    assert set(shared) == {"recalibration", "override_dcc", "override_zpu", "override_zpd"} | phases | HELD
+    training = {"training_limits", "training_calibration", "training_reset"}
+    assert set(shared) == {"recalibration", "override_dcc", "override_zpu", "override_zpd"} | phases | HELD | training
     for name, (about, curves, settings) in shared.items():
         folder = model_cases.CASES / name
         assert curves is None and not list(folder.glob("*.mem")), name

@@ -89,11 +89,11 @@ def test_every_library_cell_is_used():
 
 
 def test_lane_deck_has_no_behavioural_element(tmp_path):
-    from bench import driver_tb, lane
+    from bench import gen_driver, lane
     env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "header.spice",
            "SIGNOFF_NETLIST": "cells.spice"}
     text = lane.deck(env, [0] * 15, 60e-9, {"dcc": 64, "zpu": 28, "zpd": 28},
-                     driver_tb.slice_map(1, 12), 4.5e-9, 2.5e-9)
+                     gen_driver.slice_map(1, 12), 4.5e-9, 2.5e-9)
     circuit = text.split(".control")[0]
     for line in circuit.splitlines():
         word = line.split()[0].lower() if line.split() else ""

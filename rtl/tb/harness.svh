@@ -1,7 +1,7 @@
 logic        ck156 = 1'b0;
 logic        ck78 = 1'b0;
 logic        rst_n = 1'b1;
-logic [3:0]  bus_addr = 4'h4;
+logic [4:0]  bus_addr = 5'h04;
 logic [31:0] bus_wdata = '0;
 logic        bus_we = 1'b0;
 logic [31:0] bus_rdata;
@@ -20,10 +20,11 @@ logic        drv_en;
 logic        busy;
 int          cycle = 0;
 
-localparam logic [3:0] CTRL = 4'h0;
-localparam logic [3:0] STATUS = 4'h4;
-localparam logic [3:0] CODES = 4'h8;
-localparam logic [3:0] TIMING = 4'hC;
+localparam logic [4:0] CTRL = 5'h00;
+localparam logic [4:0] STATUS = 5'h04;
+localparam logic [4:0] CODES = 5'h08;
+localparam logic [4:0] TIMING = 5'h0C;
+localparam logic [4:0] UPDATE = 5'h10;
 
 // ck78 follows ck156 by a divider's clock-to-output delay
 always #3.2 ck156 = !ck156;
@@ -41,7 +42,7 @@ task automatic reset_logic();
     repeat (2) @(negedge ck78);
 endtask
 
-task automatic bus_write(input logic [3:0] addr, input logic [31:0] data);
+task automatic bus_write(input logic [4:0] addr, input logic [31:0] data);
     @(negedge ck78);
     bus_addr = addr;
     bus_wdata = data;
@@ -51,7 +52,7 @@ task automatic bus_write(input logic [3:0] addr, input logic [31:0] data);
     bus_addr = STATUS;
 endtask
 
-task automatic bus_read(input logic [3:0] addr, output logic [31:0] data);
+task automatic bus_read(input logic [4:0] addr, output logic [31:0] data);
     @(negedge ck78);
     bus_addr = addr;
     @(negedge ck78);

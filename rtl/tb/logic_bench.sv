@@ -38,6 +38,7 @@ module logic_bench;
     int    forced = 0;
     int    release_phase = -1;
     int    held_loop = -1;
+    string training = "";
 
     // events seen by the monitors, cycle numbers, -1 until seen
     int    ended [0:2] = '{-1, -1, -1};
@@ -57,7 +58,7 @@ module logic_bench;
     bit    clearing = 0;
     bit    moved;
     real   data_until = 0.0;
-    logic [3:0] read_addr = '0;
+    logic [4:0] read_addr = '0;
     logic [5:0] zpu_code;
     real   last_edge = 0.0;
 
@@ -401,6 +402,317 @@ module logic_bench;
         end
     endtask
 
+    // training through UPDATE, against a model of the update rules typed in here
+
+    localparam logic [1:0] HOLD = 2'b00;
+    localparam logic [1:0] UP = 2'b01;
+    localparam logic [1:0] DOWN = 2'b10;
+    localparam logic [1:0] RESERVED = 2'b11;
+    localparam logic [20:0] ALL_MAIN = 21'b010_010_010_010_010_010_010;
+
+    typedef enum {
+        PRE_AT_SUM, PRE_AT_OWN, POST_AT_SUM, POST_AT_OWN, PRE_AT_ZERO, POST_AT_ZERO,
+        BOTH_AT_17, NOT_TOGETHER, UNFORMABLE, RESERVED_CODE, MAIN_REQUEST, PRESET_LOAD,
+        PRESET_BESIDE, MAIN_FLOOR, MAIN_CEILING, REFUSED_BUSY, EVENTS
+    } event_t;
+
+    string event_name [0:EVENTS-1] = '{
+        "pre increment refused at the sum limit", "pre increment refused at 18",
+        "post increment refused at the sum limit", "post increment refused at 18",
+        "pre decrement refused at 0", "post decrement refused at 0",
+        "both increments at sum 17", "two steps refused together", "step into an unformable pair",
+        "reserved code", "c(0) request", "preset load", "preset load beside tap requests",
+        "Nmain at 22", "Nmain at 40", "update during calibration"};
+    int    events [0:EVENTS-1];
+    int    model_pre = 0;
+    int    model_post = 0;
+    int    train_steps = 0;
+    logic [5:0] model_status = '0;
+    logic [31:0] train_control = '0;
+
+    // pairs the slices can form, found by trying every assignment of slices 1 to 6
+    function automatic bit formed(input int pre, input int post);
+        int a;
+        int b;
+        int code;
+        if (pre < 0 || post < 0) return 0;
+        for (int k = 0; k < 729; k++) begin
+            a = 0;
+            b = 0;
+            code = k;
+            for (int s = 1; s < 7; s++) begin
+                if (code % 3 == 1) b += weight[s];
+                if (code % 3 == 2) a += weight[s];
+                code /= 3;
+            end
+            if (a == pre && b == post) return 1;
+        end
+        return 0;
+    endfunction
+
+    function automatic int step_of(input logic [1:0] code);
+        return code == UP ? 1 : code == DOWN ? -1 : 0;
+    endfunction
+
+    function automatic logic [31:0] ask(input logic [1:0] pre, input logic [1:0] post,
+                                        input logic [1:0] main);
+        return {26'd0, post, main, pre};
+    endfunction
+
+    function automatic logic [1:0] refusal(input int step);
+        return step > 0 ? 2'b11 : step < 0 ? 2'b10 : 2'b00;
+    endfunction
+
+    // expected status of one UPDATE write, with the model's coefficients moved
+    task automatic model_update(input logic [31:0] request, input int index, input bit during,
+                                output logic [5:0] status);
+        int         pre_step;
+        int         post_step;
+        bit         pre_ok;
+        bit         post_ok;
+        logic [1:0] pre_status;
+        logic [1:0] post_status;
+        logic [1:0] main_status;
+
+        if (during) begin
+            events[REFUSED_BUSY]++;
+            status = '0;
+            model_status = status;
+            return;
+        end
+        if (request[13]) begin
+            events[request[5:0] != '0 ? PRESET_BESIDE : PRESET_LOAD]++;
+            pre_status = npre_table[index] != model_pre ? 2'b01 : 2'b00;
+            post_status = npost_table[index] != model_post ? 2'b01 : 2'b00;
+            model_pre = npre_table[index];
+            model_post = npost_table[index];
+        end else begin
+            pre_step = step_of(request[1:0]);
+            post_step = step_of(request[5:4]);
+            if (request[1:0] == RESERVED || request[5:4] == RESERVED) events[RESERVED_CODE]++;
+            if (request[3:2] != HOLD) events[MAIN_REQUEST]++;
+            pre_ok = pre_step != 0 && formed(model_pre + pre_step, model_post);
+            post_ok = post_step != 0 && formed(model_pre, model_post + post_step);
+
+            if (pre_step != 0 && !pre_ok)
+                events[pre_step < 0 ? (model_pre == 0 ? PRE_AT_ZERO : UNFORMABLE)
+                       : model_pre == 18 ? PRE_AT_OWN
+                       : model_pre + model_post == 18 ? PRE_AT_SUM : UNFORMABLE]++;
+            if (post_step != 0 && !post_ok)
+                events[post_step < 0 ? (model_post == 0 ? POST_AT_ZERO : UNFORMABLE)
+                       : model_post == 18 ? POST_AT_OWN
+                       : model_pre + model_post == 18 ? POST_AT_SUM : UNFORMABLE]++;
+
+            // both legal alone but not together: post is taken
+            if (pre_ok && post_ok && !formed(model_pre + pre_step, model_post + post_step)) begin
+                events[pre_step > 0 && post_step > 0 && model_pre + model_post == 17
+                       ? BOTH_AT_17 : NOT_TOGETHER]++;
+                pre_ok = 0;
+            end
+            pre_status = pre_ok ? 2'b01 : refusal(pre_step);
+            post_status = post_ok ? 2'b01 : refusal(post_step);
+            if (pre_ok) model_pre += pre_step;
+            if (post_ok) model_post += post_step;
+        end
+        main_status = 2'b00;
+        if (model_pre + model_post == 18) begin
+            main_status = 2'b10;
+            events[MAIN_FLOOR]++;
+        end else if (model_pre + model_post == 0) begin
+            main_status = 2'b11;
+            events[MAIN_CEILING]++;
+        end
+        status = {post_status, main_status, pre_status};
+        model_status = status;
+    endtask
+
+    // selects in use: one-hot, slice 0 on main, and the side taps' units
+    task automatic check_selects(input string what, input int pre, input int post);
+        int on_pre;
+        int on_post;
+        on_pre = 0;
+        on_post = 0;
+        if (selb !== ~sel)
+            fail($sformatf("%s: selb %b is not the complement of sel %b", what, selb, sel));
+        if (sel[2:0] !== 3'b010)
+            fail($sformatf("%s: slice 0 is not on main", what));
+        for (int s = 0; s < 7; s++)
+            case (sel[3 * s +: 3])
+                3'b001: on_pre += weight[s];
+                3'b010: ;
+                3'b100: on_post += weight[s];
+                default: fail($sformatf("%s: slice %0d select %b is not one-hot", what, s, sel[3 * s +: 3]));
+            endcase
+        if (on_pre != pre || on_post != post)
+            fail($sformatf("%s: selects give Npre %0d Npost %0d, not %0d %0d", what, on_pre, on_post,
+                           pre, post));
+    endtask
+
+    task automatic check_coefficients(input string what, input logic [5:0] status);
+        logic [31:0] report;
+        bus_read(UPDATE, report);
+        if (report !== {2'd0, 6'(40 - model_pre - model_post), 3'd0, 5'(model_post), 3'd0,
+                        5'(model_pre), 2'd0, status})
+            fail($sformatf("%s: UPDATE reads Npre %0d Npost %0d Nmain %0d status %b, not %0d %0d %0d %b",
+                           what, report[12:8], report[20:16], report[29:24], report[5:0], model_pre,
+                           model_post, 40 - model_pre - model_post, status));
+    endtask
+
+    // one UPDATE write, a preset load naming its entry in CTRL first; expect_busy
+    // says whether the write must fall inside a calibration sequence
+    task automatic train_step(input logic [31:0] request, input int index, input bit expect_busy);
+        bit          during;
+        logic [5:0]  status;
+        string       what;
+        train_steps++;
+        what = $sformatf("training step %0d (%h)", train_steps, request);
+        if (request[13]) begin
+            train_control[7:4] = 4'(index);
+            bus_write(CTRL, train_control);
+        end
+        @(negedge ck78);
+        bus_addr = UPDATE;
+        bus_wdata = request;
+        bus_we = 1'b1;
+        during = busy;
+        @(negedge ck78);
+        bus_we = 1'b0;
+        bus_addr = STATUS;
+        if (during != expect_busy)
+            fail($sformatf("%s written with busy %b", what, during));
+        model_update(request, index, during, status);
+        check_coefficients(what, status);
+        if (train_control[3])
+            check_selects(what, model_pre, model_post);
+    endtask
+
+    task automatic repeat_step(input logic [31:0] request, input int count);
+        repeat (count) train_step(request, 0, 0);
+    endtask
+
+    task automatic start_training();
+        logic [31:0] control;
+        train_control = 32'b1010;
+        bus_write(CTRL, train_control);
+        bus_read(CTRL, control);
+        if (control[3] !== 1'b1)
+            fail($sformatf("CTRL reads %h after train was set", control));
+    endtask
+
+    task automatic require(input event_t first, input event_t last);
+        for (int k = int'(first); k <= int'(last); k++)
+            if (events[k] == 0)
+                fail($sformatf("training never reached: %s", event_name[k]));
+    endtask
+
+    // every rule at every limit, from Npre = Npost = 0
+    task automatic train_limits();
+        start_training();
+        check_coefficients("training start", '0);
+        train_step(ask(DOWN, DOWN, DOWN), 0, 0);
+        train_step(ask(RESERVED, RESERVED, HOLD), 0, 0);
+        repeat_step(ask(HOLD, UP, HOLD), 18);
+        train_step(ask(UP, UP, UP), 0, 0);
+        repeat_step(ask(HOLD, DOWN, HOLD), 10);
+        repeat_step(ask(UP, HOLD, HOLD), 10);
+        train_step(ask(UP, HOLD, HOLD), 0, 0);
+        train_step(ask(HOLD, UP, HOLD), 0, 0);
+        train_step(ask(HOLD, DOWN, HOLD), 0, 0);
+        train_step(ask(UP, UP, HOLD), 0, 0);
+        repeat_step(ask(DOWN, HOLD, HOLD), 2);
+        train_step(ask(DOWN, DOWN, HOLD), 0, 0);
+        repeat_step(ask(HOLD, DOWN, HOLD), 2);
+        train_step(ask(DOWN, HOLD, HOLD), 0, 0);
+        repeat_step(ask(HOLD, DOWN, HOLD), 5);
+        repeat_step(ask(DOWN, HOLD, HOLD), 5);
+        repeat_step(ask(HOLD, UP, HOLD), 7);
+        train_step(ask(UP, HOLD, HOLD), 0, 0);
+        train_step(ask(HOLD, UP, HOLD), 0, 0);
+        repeat_step(ask(HOLD, DOWN, HOLD), 3);
+        train_step(ask(UP, HOLD, HOLD), 0, 0);
+        train_step(ask(UP, UP, HOLD), 0, 0);
+        train_step(32'h2000, 14, 0);
+        train_step(32'h2000, 14, 0);
+        train_step(32'h2000 | ask(UP, UP, UP), 15, 0);
+        train_step(32'h2000, 0, 0);
+        repeat_step(ask(UP, HOLD, HOLD), 18);
+        train_step(ask(UP, HOLD, HOLD), 0, 0);
+        require(PRE_AT_SUM, MAIN_CEILING);
+
+        // preset table and coefficients swap as train changes, the coefficients kept
+        train_control = 32'h0000_0062;
+        bus_write(CTRL, train_control);
+        repeat (2) @(negedge ck78);
+        check_selects("train cleared, preset 6", npre_table[6], npost_table[6]);
+        check_coefficients("train cleared", model_status);
+        train_control = 32'h0000_006A;
+        bus_write(CTRL, train_control);
+        repeat (2) @(negedge ck78);
+        check_selects("train set again", model_pre, model_post);
+    endtask
+
+    // updates written during calibration are refused and change nothing
+    task automatic train_during_calibration(input bit complete);
+        logic [31:0] control;
+        if (!complete) return;
+        train_step(32'h2000, 15, 0);
+        train_step(ask(HOLD, DOWN, HOLD), 0, 0);
+        write_marked(train_control | 32'b1, RESTART);
+        train_step(ask(UP, UP, HOLD), 0, 1);
+        train_step(ask(DOWN, DOWN, HOLD), 0, 1);
+        train_step(32'h2000, 14, 1);
+        @(negedge ck78);
+        check_sequence(restart_cycle, complete);
+        if (clearing)
+            fail("codes never returned to mid-scale after the restart");
+        bus_read(CTRL, control);
+        if (control[3] !== 1'b1)
+            fail($sformatf("CTRL reads %h after the restart, train lost", control));
+        train_step(ask(DOWN, HOLD, HOLD), 0, 0);
+        require(REFUSED_BUSY, REFUSED_BUSY);
+    endtask
+
+    // reset in the middle of training: coefficients, train, status and selects return
+    // to their reset values, and calibration runs again
+    task automatic reset_during_training();
+        logic [31:0] report;
+        bit          complete;
+        start_training();
+        train_step(32'h2000, 14, 0);
+        train_step(ask(HOLD, DOWN, HOLD), 0, 0);
+        #1 rst_n = 1'b0;
+        repeat (3) @(negedge ck78);
+        if (sel !== ALL_MAIN || selb !== ~ALL_MAIN)
+            fail($sformatf("sel %b during reset, not preset 0", sel));
+        if (bus_rdata !== '0)
+            fail($sformatf("bus_rdata %h during reset", bus_rdata));
+
+        // the monitors start over with the codes that reset left
+        ended = '{-1, -1, -1};
+        first_change = '{-1, -1, -1};
+        last_change = '{-1, -1, -1};
+        changes = '{0, 0, 0};
+        idle_at = -1;
+        enabled_at = -1;
+        restarted_at = cycle;
+        code_before = '{int'(dcc), int'(zpu_code), int'(zpd)};
+        rst_n = 1'b1;
+        repeat (2) @(negedge ck78);
+
+        model_pre = 0;
+        model_post = 0;
+        train_control = '0;
+        check_coefficients("after reset", '0);
+        bus_read(CTRL, report);
+        if (report !== 32'b0010)
+            fail($sformatf("CTRL reads %h after reset, not 2", report));
+        if (sel !== ALL_MAIN)
+            fail($sformatf("sel %b after reset, not preset 0", sel));
+        check_sequence(cycle, complete);
+        if (sel !== ALL_MAIN || selb !== ~ALL_MAIN)
+            fail($sformatf("sel %b after the recalibration, not preset 0", sel));
+    endtask
+
     initial begin
         bit          complete;
         int          found [0:2];
@@ -422,6 +734,9 @@ module logic_bench;
             $fatal(1, "+release_phase is not 0 to 7");
         if ($value$plusargs("held=%d", held_loop) && (held_loop < 0 || held_loop > 2))
             $fatal(1, "+held is not a loop");
+        if ($value$plusargs("training=%s", training)
+            && training != "limits" && training != "calibration" && training != "reset")
+            $fatal(1, "+training is not limits, calibration or reset");
         if ($value$plusargs("presets=%s", preset_file)) begin
             if (!$value$plusargs("preset_count=%d", preset_count)) $fatal(1, "no +preset_count");
             $readmemh(preset_file, presets, 0, preset_count - 1);
@@ -457,6 +772,14 @@ module logic_bench;
             write_marked({21'd0, 3'(1 << override_loop), 4'd0, 4'b0010}, OVERRIDE);
         end
 
+        // updates during the sequence that reset began
+        if (training == "calibration") begin
+            start_training();
+            train_step(ask(UP, UP, HOLD), 0, 1);
+            train_step(ask(DOWN, DOWN, HOLD), 0, 1);
+            train_step(32'h2000, 14, 1);
+        end
+
         check_sequence(0, complete);
 
         // clearing the override starts no search
@@ -487,6 +810,12 @@ module logic_bench;
         if (complete)
             for (int k = 0; k < preset_count; k++)
                 check_preset(presets[k]);
+        if (complete && training == "limits")
+            train_limits();
+        if (training == "calibration")
+            train_during_calibration(complete);
+        if (complete && training == "reset")
+            reset_during_training();
         if (stalls != 0)
             fail($sformatf("ck78 stalled %0d times", stalls));
         $display("case_cycles = %0d", cycle);
