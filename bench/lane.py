@@ -172,8 +172,7 @@ def link_model(folder, env, codes, taps, edge, arrival):
     print(f"changed_input_ps = {timing['changed_input_ps']:.1f}")
     # each tap's settled step, what its tail fit adds beyond the run, and the fit's
     # worst miss in mV and in percent of the step's largest excursion
-    for tap in link.TAPS:
-        tail = tails[tap]
+    for tap, tail in tails.items():
         print(f"step_{tap}_mv = {1e3 * blocks.steps[tap]['rise'][-1]:.1f}")
         print(f"tail_{tap}_remainder_mv = {1e3 * tail.remainder:.2f}")
         print(f"tail_{tap}_residual_mv = {1e3 * tail.worst:.3f}")

@@ -217,10 +217,16 @@ def step_response(time, far, line, vdd, tap="main", still=None):
     return Step(tap=tap, tau=tau, volts=volts, baseline=baseline, tail=tail)
 
 
+def driven_taps(taps):
+    """The taps that hold a slice in the slice map taps."""
+    return [tap for tap in TAPS if tap in taps]
+
+
 def steps(folder, model_lines, vdd, taps, zpu, zpd, channel=CHANNEL):
-    """Step responses of each tap at the slice map and codes through a channel netlist,
-    each less the still run, the still run's drift in volts, and the CPU seconds of the
-    runs."""
+    """Step responses of each tap that holds a slice at the slice map and codes through a
+    channel netlist, each less the still run, the still run's drift in volts, and the CPU
+    seconds of the runs. A tap line with no slice reaches the far end only through
+    coupling (0.4 mV at tt), too small for a tail fit, so it is not run."""
     folder = Path(folder)
     _, cpu = kit.counted_run(step_deck(model_lines, vdd, None, taps, zpu, zpd, channel=channel),
                              folder / "zero", "zero")
@@ -231,7 +237,7 @@ def steps(folder, model_lines, vdd, taps, zpu, zpd, channel=CHANNEL):
     runs = {"still": (step_deck(model_lines, vdd, None, taps, zpu, zpd, initial, channel),
                       "still")}
     runs |= {tap: (step_deck(model_lines, vdd, tap, taps, zpu, zpd, initial, channel), "step")
-             for tap in TAPS}
+             for tap in driven_taps(taps)}
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         jobs = {key: pool.submit(kit.counted_run, text, folder / key, name)
                 for key, (text, name) in runs.items()}
@@ -241,7 +247,7 @@ def steps(folder, model_lines, vdd, taps, zpu, zpd, channel=CHANNEL):
     still_far, drift = still_figures(still_time, still_columns, vdd)
 
     out = {}
-    for tap in TAPS:
+    for tap in driven_taps(taps):
         time, columns = measure.read_wrdata(folder / tap / "step.txt", ["far", "line"])
         still = np.interp(time, still_time, still_far)
         out[tap] = step_response(time, columns["far"], columns["line"], vdd, tap, still)
@@ -389,7 +395,8 @@ def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
     through the pads' P/N skew: in a rise-and-fall run of the main tap at ss the
     mirrored fall was within 8.6 mV of the rise. Returns the model.link.Link, the CPU
     seconds of the block runs, which run side by side, the still run's drift, each
-    tap's tail fit and the start of the lane's data (data_start).
+    tap's tail fit and the start of the lane's data (data_start). A tap with no slice
+    answers with nothing and has no tail fit.
     """
     folder = Path(folder)
 
@@ -400,22 +407,24 @@ def measure_link(folder, model_lines, vdd, taps, codes, edge, arrival):
         responses, drift, steps_cpu = steps(folder / "steps", model_lines, vdd, taps,
                                             codes["zpu"], codes["zpd"])
         offsets, start, timing_cpu = timed.result()
-    baselines = [responses[tap].baseline for tap in TAPS]
+    baselines = [step.baseline for step in responses.values()]
     if np.ptp(baselines) > 1e-3:
         raise RuntimeError(f"the all-zero level differs between the step runs: {baselines}")
-    shapes = {}
+    shapes = {tap: {"rise": link.extended_step(step.tau, step.volts, step.tail)}
+              for tap, step in responses.items()}
+    length = max(shape["rise"].size for shape in shapes.values())
     for tap in TAPS:
-        step = responses[tap]
-        rise = link.extended_step(step.tau, step.volts, step.tail)
-        shapes[tap] = {"rise": rise, "fall": -rise}
+        rise = shapes.setdefault(tap, {"rise": np.zeros(length)})["rise"]
+        shapes[tap]["fall"] = -rise
 
     # every line at 1 mirrors every line at 0
-    swing = sum(responses[tap].final for tap in TAPS)
+    swing = sum(step.final for step in responses.values())
     if abs(swing + 2 * np.mean(baselines)) > SYMMETRY * abs(swing):
         raise RuntimeError(f"every line at 0 gives {np.mean(baselines):.4f} V and a swing of "
                            f"{swing:.4f} V to every line at 1, not its mirror image")
     return (link.Link(steps=shapes, baseline=float(np.mean(baselines)), offsets=offsets),
-            timing_cpu + steps_cpu, drift, {tap: responses[tap].tail for tap in TAPS}, start)
+            timing_cpu + steps_cpu, drift, {tap: step.tail for tap, step in responses.items()},
+            start)
 
 
 def timing_figures(offsets, ui=UI):

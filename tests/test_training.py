@@ -192,3 +192,8 @@ def test_a_scaled_cable_keeps_its_sections(tmp_path):
     assert channel.write_scaled(tmp_path / "one.spice", 1.0).read_text() == channel.netlist()
     with pytest.raises(ValueError, match="whole number"):
         channel.write_scaled(tmp_path / "odd.spice", 0.333)
+
+
+def test_only_taps_that_hold_a_slice_are_stepped():
+    assert link_tb.driven_taps(["main"] * 7) == ["main"]
+    assert link_tb.driven_taps(["main", "post", "main", "pre"]) == ["pre", "main", "post"]
