@@ -35,8 +35,9 @@ cancels at the differential crossing.
 A sequencer in the logic calibrates the duty at the final mux clock pins
 (dcc_det averages and a StrongARM comparator) and the slice impedance (ZCAL,
 replicas of eight slice_sst units against a 250 ohm bench resistor). The
-logic also holds a PRBS7 generator, the FFE preset table and the register
-block.
+logic also holds a PRBS7 generator, the FFE preset table, a coefficient
+update register through which the far end can train the FFE, and the
+register block.
 
 Block diagram
 -------------
@@ -110,7 +111,7 @@ Port       Direction  Width  Clock         Function
 ck78       input      1                    word clock, from the lane's ck78
 ck156      input      1                    clock of the 32:16 stage, from the lane's ck156
 rst_n      input      1      asynchronous  reset, active low, synchronised inside on ck78 and ck156
-bus_addr   input      4      ck78          byte address, bits 3:2 pick the register
+bus_addr   input      5      ck78          byte address, bits 4:2 pick the register
 bus_wdata  input      32     ck78          write data
 bus_we     input      1      ck78          write enable
 bus_rdata  output     32     ck78          read data, registered
@@ -123,7 +124,7 @@ zselb      output     1      ck78          complement of zsel, for the zcal leve
 zpub       output     6      ck78          pull-up code in use, inverted for the lane
 zpd        output     6      ck78          pull-down code in use
 dcc        output     7      ck78          DCC code in use
-sel, selb  output     21     ck78          slice selects of the preset, sel[3s+t] to sel{s}_{t}
+sel, selb  output     21     ck78          slice selects, sel[3s+t] to sel{s}_{t}
 drv_en     output     1      ck78          data enabled, low during calibration
 busy       output     1      ck78          calibration running or about to restart
 =========  =========  =====  ============  ========================================================
@@ -167,7 +168,7 @@ Registers
 
 The bus is synchronous on ck78. A write is taken on the rising edge with
 bus_we high, and bus_rdata holds the register addressed at the previous edge.
-Address bits 3:2 pick the register.
+Address bits 4:2 pick the register, and addresses 0x14 to 0x1C read 0.
 
 ========  =======  =====  ================================================  =====
 Register  Address  Bits   Field                                             Reset
@@ -175,6 +176,7 @@ Register  Address  Bits   Field                                             Rese
 CTRL      0x0      0      start, a one starts calibration, reads 0          0
                    1      driver enable                                     1
                    2      PRBS7 enable, replaces word                       0
+                   3      train, selects from UPDATE's Npre and Npost       0
                    7:4    FFE preset index                                  0
                    10:8   override of the DCC, pull-up and pull-down loops  0
 STATUS    0x4      0      busy                                              1
@@ -187,6 +189,13 @@ CODES     0x8      5:0    pull-up code                                      32
                    22:16  DCC code                                          64
 TIMING    0xC      7:0    ZCAL interval, ck78 cycles                        10
                    15:8   DCC interval, ck78 cycles                         16
+UPDATE    0x10     1:0    write: c(-1) request, read: c(-1) status          0
+                   3:2    write: c(0) request, read: c(0) status            0
+                   5:4    write: c(+1) request, read: c(+1) status          0
+                   13     write: preset, load the entry of CTRL bits 7:4
+                   12:8   read: Npre                                        0
+                   20:16  read: Npost                                       0
+                   29:24  read: Nmain                                       40
 ========  =======  =====  ================================================  =====
 
 STATUS is read-only, and its reset column gives the values once reset is
@@ -236,6 +245,83 @@ Index  Npre, Npost  On pre  On post     Index  Npre, Npost  On pre  On post
 6      0, 6         none    3, 4, 5, 6  14     1, 12        6       1, 3, 4
 7      0, 7         none    2, 4, 6     15     2, 10        5, 6    1, 4
 =====  ===========  ======  ==========  =====  ===========  ======  =============
+
+FFE training
+------------
+
+With train set in CTRL, the slice selects follow two coefficient registers,
+Npre and Npost, instead of the preset table, so that a receiver can set the
+FFE from the far end. Each write of UPDATE is one step of one unit (1/40 of
+the pad's conductance). The fields follow the coefficient update and status
+report fields of IEEE Std 802.3, Clause 72 (10GBASE-KR PMD control
+function), with c(-1) the pre-cursor, c(0) the main cursor and c(+1) the
+post-cursor. Main is never set on its own. It holds 40 - Npre - Npost
+units, so the pad's impedance does not depend on the setting.
+
+====  ===========  ===========
+Code  Request      Status
+====  ===========  ===========
+00    hold         not_updated
+01    increment    updated
+10    decrement    minimum
+11    reserved     maximum
+====  ===========  ===========
+
+A setting must be one that the side slices (8, 4, 2, 2, 1 and 1 units)
+form exactly, each slice on one tap, while the 22-unit slice stays on main.
+That holds 180 settings: Npre and Npost from 0 to 18 with a sum of at most
+18, less the ten from (4, 7) to (7, 7), where both counts lie under 8 and
+only 10 units remain below the 8-unit slice. A step that would leave these
+settings is refused and never wraps. A refused increment reads maximum and
+a refused decrement minimum, a step taken reads updated, and hold, the
+reserved code and any c(0) request read not_updated. Each request is judged
+on the values before the write. When the pre and post requests of one write
+are each allowed but not together, post is taken and pre refused. The c(0)
+status reads minimum when main is down to 22 units and maximum at 40.
+
+A write with bit 13 set loads Npre and Npost of the preset table entry in
+CTRL bits 7:4 and ignores the requests of that write. A tap then reads
+updated when its count changed. While busy is high every write is refused,
+preset loads too, all three status fields read 00 and the counts keep their
+values. Reset clears Npre, Npost, train and the status. The selects follow a
+write on the next ck78 edge, with the slice map that the preset table uses
+(rtl/taps.svh, generated by bench/gen_presets.py with rtl/presets.svh).
+
+The lane's own training runs on the link model. After each request the far
+end's statistical eye height at 1e-12 is read, and the search starts from a
+preset load of entry 0 (no equalisation). It raises Npost while the eye
+grows, takes back a request that closes it, then tries Npost down and Npre
+up and down in turn, and asks for no setting that it has already seen to be
+no better. It has converged when a pass over the four directions moves
+nothing, and it stops after 64 requests in any case. The training bench
+(bench/training.py) runs it at tt through the channel at 0.5, 1 and 1.5
+times its length, each from per-unit tap responses of transistor block runs
+(each tap's step at the lane's preset divided by its units). The exhaustive
+search reads every formable setting at the same length. The figures come
+from ``make training`` (doc/runs/training.txt, every block schematic, M).
+
+==========  =============  ========  ===================  ===========  ================  =====
+Length      Start, preset  Requests  Trained Npre, Npost  Height (mV)  Best Npre, Npost  Lost
+            0 (mV)                                                   and height (mV)
+==========  =============  ========  ===================  ===========  ================  =====
+0.5x        486.2          12        0, 7                 690.9        0, 7: 690.9       0%
+1x          -370.6         19        0, 14                271.3        0, 14: 271.3      0%
+1.5x        -834.7         22        0, 17                75.7         1, 16: 77.4       2.16%
+==========  =============  ========  ===================  ===========  ================  =====
+
+Heights are the statistical eye's at 1e-12 with 2 ps rms jitter, 5 mV rms
+noise and 10 mV sensitivity. At 1.5x the search stops at (0, 17), because
+each single step from there closes the eye and the best setting lies one
+step away on both taps. doc/plots/training.png shows the height after each
+request.
+
+The same record holds one run of the lane bench at tt with the setting
+trained at 1x (Npre 0, Npost 14), loaded through the update register, every
+block schematic (T). It met every row of the lane: 0 errors in 129 bits,
+375.0 mV and 0.889 UI of eye, 19.10 pJ/bit and 49.79% duty, with the model
+within 0.8% in height and 0.2% in width. At the lane's preset 14 (Npre 1,
+Npost 12) the statistical eye height at 1e-12 reads 234.7 mV against 271.3 mV
+at the trained setting.
 
 Operating conditions
 --------------------
@@ -641,14 +727,11 @@ P/N skew (driver_pn_skew)
 A comparator that reverses on every decision also ends its loop one code from
 mid-scale with the done bit set, which the logic cannot tell from a balance.
 
-Two faults of the link model are known and left for its next revision
-(design review, R36 and R37). The statistical eye sums the lone-bit response
-for every bit, so the tap lines' data-dependent edge delays do not fall
-where the waveform puts them, and its BER figure reads a Gaussian far beyond
-what its assumptions support. The model's PRBS7 waveform has run for three
-periods where the lane's window opens 28 UI after the first data, so the two
-eyes compared do not see the same history. The agreement rows hold the model
-and the lane within 20% as they are.
+FFE training runs on the link model. The logic holds the update register
+but no receiver, so a lane in a system needs the far end to read its eye and
+send the requests. The search moves one tap at a time, so it can stop one
+diagonal step from the best setting: at 1.5 times the channel's length it
+ends at (0, 17), 2.16% below (1, 16).
 
 At the kit's fs corner with a 40% bench clock the DCC search balances at
 code 114 of 127, which leaves about 10% of the range against the plan's
@@ -683,6 +766,12 @@ the clean-clone ``.ci/run`` of eb1dc11.
 Calibration codes at tt from the logic in Icarus on the calibration model
 (R), drawn by the same lane bench run of the clean-clone ``.ci/run`` of
 eb1dc11.
+
+.. image:: plots/training.png
+
+Eye height at 1e-12 after each update request of the FFE training at 0.5, 1
+and 1.5 times the channel's length, with each length's best setting dashed
+(M), drawn by ``make training`` (doc/runs/training.txt).
 
 .. image:: plots/final_mux.png
 

@@ -24,9 +24,10 @@ clocks of 40 and 60% duty, the kit's sf and fs corners, ss at 1.71 V and
 -40 C, ff at 1.89 V and 105 C). In that review the lane met every row on the
 second channel, at 40 and 60% bench duty, at fs and at ss and -40 C.
 
-R36 and R37 change the model's statistics and its start. They stay open for
-the model's next revision, after the first release, and until then the
-agreement rows hold the model and the lane within 20% as they are. R53
+R36 and R37 were repaired with the FFE training, which needs a statistical
+eye that it can trust at 1e-12. R54 to R56 come from the training mode, a
+coefficient-update register in the logic and a far-end search on the link
+model, weighed as a change of the plan. R53
 came out of the repair of R46 and stands open until its enable is weighed
 at the lane. R45
 stays open while CI runs past its aim of 30 minutes (35.9 minutes in the
@@ -497,13 +498,20 @@ logic in Icarus and F for the routed logic.
        Its BER of 181.6 decades at tt reads a 5 mV Gaussian at about 29
        sigma, beyond its assumptions.
      - moderate
-     - Open, for the model's next revision after the first release. The ISI
-       sum will carry the last two bits as state, or the eye will be formed
-       from the model's waveform with the tails added, and the BER will be
-       printed up to a stated cap with the eye height and width at 1e-12
-       beside it. Until then ber stays a stretch row, which gates nothing.
-     - Model tests on a synthetic link with history delay, to be written
-       with the fix. None runs today.
+     - Repaired. model/statistical.py takes every edge within four slots
+       before the target and two after at the offset that its slot, edge
+       and history give, over all 2,048 patterns of the 11 bits that set
+       those edges. Edges farther out take their parity's mean offset, which
+       makes them linear in the bits, so their bits add as an independent
+       density. The BER is printed up to 20 decades, with the eye height and
+       width at 1e-12 beside it (height_1e12_mv, width_1e12_ui). On the tt
+       block runs the width at 1e-12 reads 0.585 UI, where the lone-bit sum
+       read 0.630 UI, because falls land about 9 ps after rises.
+     - tests/test_statistical.py: on a synthetic link with 17 ps of history
+       delay the extremes equal those of the model's own PRBS9 waveform to
+       within one density bin at every phase, where the lone-bit sum misses
+       by more than 50 bins; equal to the lone-bit sum where offsets do not
+       depend on history; known-answer heights; the cap.
    * - R37
      - The lane's window opens 28 UI after the first data while the
        channel's slow tail holds the first tens of UI about 20 mV low, and
@@ -511,14 +519,17 @@ logic in Icarus and F for the routed logic.
        lane in all six figures of the review's run, so the lane's start hid
        part of the model's error.
      - moderate
-     - Open, for the model's next revision after the first release. The
-       model will form its waveform from the lane's own start, all zeros and
-       then the same words at the same times, so both eyes see the same
-       history. Until then the agreement rows hold the two within 20% as
-       they are.
+     - Repaired. The lane bench sends a zero word first, as the logic does
+       until drv_en rises, so every tap line starts at 0, and its window
+       opens at 33.6 ns, about 28 UI after the first data. The timing run of
+       the model's block runs reads in which slot and on which clock edge
+       word 1 starts on the main line (link_tb.data_start), and the model
+       forms its waveform from all zeros with the lane's bits from that slot
+       on, and reads its eye over the lane's own window.
      - Rows model_height_agreement and model_width_agreement at every
-       corner, once the model starts as the lane does. Today they read
-       within 3.9% in the clean-clone ``.ci/run`` of eb1dc11 (M, T).
+       corner, with both eyes from the same start (M, T). tests/test_training.py:
+       data_start finds word 1 in either slot parity and refuses no match
+       or two, and start_eye keeps the lane's time.
    * - R38
      - The model fault edited spice/driver.spice, a generated file that a
        test holds equal to its generator, so it was a slip that no designer

@@ -674,6 +674,15 @@ Lane eye read during the channel's settling
    read 349 mV and the model's height error fell from 11% to 6% (lane bench
    on ff20141, before the tree's clocking was reworked).
 
+First word held from time zero
+   The lane bench held its first PRBS word on d from time zero, so the tree
+   sent the upper half of that word once before the first whole word, and
+   the far end first moved 25.7 UI before the window at tt and 49.7 UI at
+   ff (clean-clone run of b715b64). The model read its eye after three
+   PRBS periods and could not see either start. The lane now sends a zero
+   word first, as the logic does until drv_en rises, its window opens at
+   33.6 ns, and the model forms its waveform from the same start.
+
 False operating point of the step runs
    At ff, with KLU and bypass, the operating point of the driver, channel and
    tap lines settled with each final mux's local select inverters at 1.08 and
@@ -833,6 +842,39 @@ A bench clock driver moved the bit balance
    block. Each pin now gets its own source duty, corrected by secant steps
    in at most four passes, and the final run must hold both pins within
    0.05 points of 50%.
+
+FFE training
+------------
+
+Sign-sign LMS dithered off the best setting
+   A sign-sign LMS of the pre and post taps on the model's far-end PRBS7
+   at tt, with the error taken against the mean level over 254 bits a step,
+   raised Npost past the best setting and then dithered between (1, 12) and
+   (1, 13). Their PRBS7 eye heights were 363 and 361 mV, against 385 mV at
+   (0, 13), 5.7% lower (a script on the block runs of the clean-clone run of
+   b715b64, not kept). The sign of the error follows all the ISI that the
+   three taps leave, which through 14 dB is far from zero at the best eye.
+   The training now searches on the statistical eye height at 1e-12
+   itself, one unit a request, and keeps a move only while the eye grows.
+
+Tap selects as a rule failed setup
+   The first tap_selects worked the slice map out as a rule of six stages,
+   one a slice. It was small (12,390 um2 of tx_logic at tt in a yosys and
+   abc trial, against 9,150 um2 before training), but the routed logic had
+   -6.36 ns of setup slack at the slow corner from the coefficient
+   registers to sel, and the bus setup grew to 12.92 ns because the update
+   rules hung off bus_wdata. tap_selects is now a table of the
+   180 formable settings, generated from the slice map, and ffe_update
+   works out every outcome from the registered counts, so the bus data
+   only selects among them. The setup slack is 0.39 ns and the area
+   13,900 um2.
+
+Ten settings within the limits had no slice map
+   Each side tap from 0 to 18 with a sum of at most 18 gives 190 settings,
+   but ten of them, (4, 7) to (7, 7), have no slice map: with both counts
+   under 8 the 8-unit slice stays on main, and the other side slices hold
+   only 10 units. A step into one of them is refused as a step past a limit
+   (maximum on an increment, minimum on a decrement).
 
 Logic flow
 ----------

@@ -409,6 +409,7 @@ bathtub plots. The other targets run one block or a longer sweep:
 | `make crossings` | each block's shortest bench at every crossing of bench/kit.py (the four of the supply and temperature ranges that the locked corners do not reach, ff at 1.89 V and 105 C, and the kit's sf and fs), CROSSING_JOBS ngspice runs at once (2 unless given), about 14,000 CPU s, record in doc/runs/crossings.txt |
 | `make crossings-skewed` | every block's shortest bench at the kit's skewed corners sf and fs, record in doc/runs/crossings_skewed.txt |
 | `make conditions` | the lane bench at ff, 1.89 V and 105 C and at the kit's sf corner, two benches side by side with one ngspice run each, judged against the specification's rows, record in doc/runs/conditions.txt |
+| `make training` | the training bench at tt (TRAINING_JOBS ngspice runs at once, 3 unless given), then the transistor lane at tt with the taps trained at 1x, both judged, record in doc/runs/training.txt and plot in doc/plots/training.png |
 
 Each builds the virtual environment first where it is missing or stale. The
 long block benches are pytest cases marked `long`, which `make test` leaves
@@ -536,25 +537,26 @@ clean-clone `.ci/run` of eb1dc11 an edge came 10.9 ps later at tt and
 last passed it, two slots before.
 
 Every edge of every tap line then adds that tap's step at its own time. The
-PRBS7 eye of this waveform is measured by the lane's own eye measurement
-(bench/measure.py) over 131 UI after three periods of the sequence. The
-statistical eye takes the response to a lone one in an even and in an odd
-slot, sums every other bit's half-response as equally likely and independent
-signs into an ISI distribution, and counts a one below +5 mV or a zero above
--5 mV (10 mV sensitivity) under 5 mV rms Gaussian noise. Random jitter of 2 ps
-rms spreads the sampling phase, its Gaussian carried to eight sigma. The
-lowest rate over the phases gives model.ber_decades, and the span below
-1e-12 gives width_1e12_ui. These are estimates under those assumptions. The
-transistor runs are noiseless and 129 compared bits prove no low error
-rate. doc/plots/bathtub_tt.png is the tt bathtub of the lane bench in the
-clean-clone `.ci/run` of eb1dc11.
+lane bench sends a zero word first, as the logic does until drv_en rises,
+so every tap line starts at 0. The timing run reads in which slot and on
+which clock edge its word 1 starts on the main line, and the model forms its
+waveform from all zeros with the lane's bits from that slot on, so that its
+PRBS7 eye, read by the lane's own eye measurement (bench/measure.py) over
+the lane's own window, sees the same history as the lane's.
 
-The statistical eye has two known faults, open for the model's next
-revision (R36 in the design review). Its ISI sum uses the lone-bit response
-for every bit, so the tap lines' history delays (10.9 ps at tt and 17.3 ps
-at ss) do not fall where the waveform puts them. Its BER figure of more than
-140 decades reads a 5 mV Gaussian far beyond anything the assumptions
-support. The ber row is a stretch row and gates nothing.
+The statistical eye (model/statistical.py) takes every edge within four
+slots before the sampled bit and two after at the time that its slot, edge
+and history give, over all 2,048 patterns of the 11 bits that set those
+edges. Edges farther out take their parity's mean time, so their bits add
+as independent signs into an ISI distribution. A one below +5 mV or a zero
+above -5 mV (10 mV sensitivity) counts as an error under 5 mV rms Gaussian
+noise, and random jitter of 2 ps rms spreads the sampling phase, its
+Gaussian carried to eight sigma. The lowest rate over the phases gives
+model.ber_decades, printed up to 20 decades, since beyond that it reads the
+noise's Gaussian past 9 sigma. The span below 1e-12 gives width_1e12_ui, and
+the vertical opening at 1e-12 at the best phase, less the sensitivity,
+gives height_1e12_mv. These are estimates under those assumptions. The
+transistor runs are noiseless and 129 compared bits prove no low error rate.
 
 The step runs start from the all-zero operating point, found once without
 bypass. A still run of the same deck, every line held at 0 from that point
@@ -576,6 +578,31 @@ the three steps beside each other once their operating point is found. The
 lane bench runs the transistor lane beside the model's block runs, since the
 lane needs only the codes. It then prints the model's eye height and width
 error against the lane's own eye, in percent of the lane's figure.
+
+## FFE training
+
+Beside the preset table the logic holds an update register (UPDATE, with
+train in CTRL), through which a receiver at the far end can move Npre and
+Npost one unit a write. Its request and status fields follow the coefficient
+update and status report fields of IEEE Std 802.3, Clause 72. A step that
+would leave the 180 settings that the slices form is refused with a maximum
+or minimum status and never wraps, and every write is refused while
+calibration runs. The datasheet's section FFE training gives the rules.
+
+The training bench (bench/training.py, a command bench of signoff/lane.toml
+at tt) measures each tap's step at the lane's preset through the channel at
+0.5, 1 and 1.5 times its length, divides it by the tap's units, and so has
+the far-end response of any setting. At each length the far end reads the
+statistical eye height at 1e-12 after every request and searches from preset
+0: it follows a direction while the eye grows and takes back a request that
+closes it. Every request goes through the update register in Icarus
+(bench/logic_run.py). The bench prints, once a length, the trained setting
+(train_npre, train_npost), the requests taken (train_steps) and the height
+lost against the best of the 180 settings (train_loss_pct). The project's
+own rows training_steps (at most 40) and training_loss (at most 5%) judge
+every length. `make training` runs the bench at tt, then the transistor lane
+at tt with the taps trained at 1x, and writes doc/runs/training.txt and
+doc/plots/training.png.
 
 ## Calibration and logic
 
