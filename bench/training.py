@@ -21,8 +21,12 @@ PRESET = gen_driver.LANE_PRESET
 # the search starts from preset 0, no equalisation
 START_PRESET = 0
 
-# ngspice runs at once under the sign-off, beside the lane and model benches
-SIGNOFF_RUNS = 2
+# ngspice runs at once under the sign-off. Its rows follow the specification's, so the
+# bench starts once the lane and model benches have ended (after 21 minutes in the
+# clean-clone run of 795f5a4, at two runs, which then took 12 of its 13 minutes alone
+# on the machine); four runs beside all six lane and model benches would add 2.2 GB
+# to their peak of 17.8
+SIGNOFF_RUNS = 4
 
 RECORD = ROOT / "doc" / "runs" / "training.txt"
 PLOT = ROOT / "doc" / "plots" / "training.png"

@@ -47,7 +47,7 @@ Block diagram
   logic (ck78, ck156)
     word[31:0] or PRBS7 --> 32:16 stage -----------------------------> d[15:0] on ck156
     sequencer, three searches <-- cmp_zcal, cmp_dcc (two flip-flops each)
-    registers, preset table --> dcc[6:0], zpub[5:0], zpd[5:0], sel/selb[20:0], zsel
+    registers, preset table, update --> dcc[6:0], zpub[5:0], zpd[5:0], sel/selb[20:0], zsel
 
   clocks
     ck_in --> ck_rx --+--> dcc_adj (dcc) --> ck_split --> clk, clkb --> dcc_det --> cmp --> cmp_dcc
@@ -545,13 +545,16 @@ ss      71   51       55         50.22, 49.97%
 ff      60   9        6          49.43, 49.44%
 ======  ===  =======  =========  ==========================
 
-The logic bench runs 25 cases from block runs at tt: nominal, balances two
+The logic bench runs 28 cases from block runs at tt: nominal, balances two
 codes from each range end, balances between each end code and its
 neighbour, an open and a shorted zq resistor, both comparators stuck low
 and stuck high, preset writes, a recalibration, an override during each
 loop's search, rst_n released at eight phases a quarter ck156 period apart
-over a ck78 period, and each loop's search missing its launch edge. The
-sign-off run of the clean-clone ``.ci/run`` of eb1dc11 ran all 25.
+over a ck78 period, each loop's search missing its launch edge, and three
+training cases. These check every update at every limit against a model of
+the rules typed into the testbench, updates and preset loads written during
+calibration and during a restart, and a reset in the middle of training.
+The sign-off run of the clean-clone ``.ci/run`` of CIHEAD ran all 28.
 
 Power
 -----

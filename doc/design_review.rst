@@ -842,7 +842,7 @@ logic in Icarus and F for the routed logic.
      - moderate
      - Every figure is read from a record of the release's netlists or from
        the release's clean-clone run, and names it. A figure of an earlier
-       netlist names its commit. R36 and R37 stand above as open. The final
+       netlist names its commit. R36 and R37 were entered above. The final
        mux's DRC is stated as signoff checks it: the kit's KLayout deck and
        Magic's full rules with antenna rules aside, and no density rules,
        since final_mux is not marked as a finished tile.
@@ -891,3 +891,51 @@ logic in Icarus and F for the routed logic.
        strobe.
      - None yet: a calibration-supply current figure in the zcal bench and a
        logic case that checks the enable against each search's busy.
+   * - R54
+     - The limits first written for the update register (each side tap 0 to
+       18, their sum at most 18) admit 190 settings, but ten of them, (4, 7)
+       to (7, 7), have no slice map: with both counts under 8 the 8-unit
+       slice stays on main and only 10 units remain. A register that took
+       such a step would drive selects that no preset table entry checks.
+     - serious
+     - A step into a setting that the slices cannot form is refused like a
+       step past a limit (maximum on an increment, minimum on a decrement).
+       rtl/taps.svh holds formable() and tap_selects() as tables generated
+       from the slice map, and the generator refuses to write a rule that
+       differs from the map for any pair of 5-bit counts. The training's
+       exhaustive search reads the same 180 settings.
+     - Logic bench case training_limits (every limit, both requests in one
+       write, steps into unformable settings, preset loads);
+       tests/test_training_logic.py runs tap_selects and formable() in
+       Icarus for all 32 by 32 counts against the slice map.
+   * - R55
+     - A sign-sign LMS of the pre and post taps at the far end, the common
+       choice, moved Npost past the best setting at tt and then dithered
+       between (1, 12) and (1, 13), 5.7% below the best PRBS7 eye height at
+       (0, 13), because the sign of its error follows all the ISI that three
+       taps leave through 14 dB.
+     - moderate
+     - The far end reads the statistical eye height at 1e-12 after each
+       request and keeps a move only while it grows, taking back one that
+       closes it. The search stops after 64 requests whether or not it
+       converged, so a miss shows as a count over the 40 of the row.
+     - Rows training_steps and training_loss of the training bench at 0.5,
+       1 and 1.5 times the channel's length (M); doc/runs/training.txt
+       (``make training``): 12, 19 and 22 requests, 0, 0 and 2.16% lost;
+       tests/test_training.py.
+   * - R56
+     - The training's cost at the lane. The tap selects of any setting
+       make the logic larger and slower than a 16-entry table, a rule-based
+       map of the first cut failed setup by 6.36 ns, and the training bench
+       adds three sets of step runs to CI at tt.
+     - moderate
+     - The selects are a generated table and the update outcomes are worked
+       out from the registered counts, so the bus data only selects among
+       them: the routed logic meets setup and hold at both corners, with
+       about 52% more cell area in a yosys trial. No energy is added to the
+       lane, since the selects are static once trained. The transistor lane
+       at tt with the setting trained at 1x met every row (375.0 mV,
+       0.889 UI, 19.10 pJ/bit, doc/runs/training.txt). The training bench
+       runs two ngspice runs at once beside the lane and model benches.
+     - Flow rows (F); lane rows at the trained setting in
+       doc/runs/training.txt (T); CI time in the clean-clone ``.ci/run``.

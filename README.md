@@ -608,8 +608,8 @@ doc/plots/training.png.
 
 The logic (rtl/, SystemVerilog on ck78, with the 32:16 stage on ck156) holds
 the PRBS7 generator, the 32:16 stage, the calibration sequencer with one
-tracking search module used three times, the FFE preset table and the
-register block. After reset the sequencer runs the DCC loop, then the ZCAL
+tracking search module used three times, the FFE preset table, the FFE
+update register and the register block. After reset the sequencer runs the DCC loop, then the ZCAL
 pull-up and pull-down steps, and then enables the driver. Each search starts
 at mid-scale and moves one code a decision. It ends done when the decision
 flips and keeps that code. A decision that would step past a range end ends
@@ -660,16 +660,19 @@ end, balances between each end code and its neighbour, an open and a shorted
 zq resistor, both comparators stuck low and stuck high, preset writes after
 calibration, a recalibration, an override written during each loop's search,
 rst_n released at eight phases a quarter ck156 period apart, and each loop's
-search held over its launch edge. The clean-clone `.ci/run` of eb1dc11 ran
-all 25 (`python3 bench/logic_tb.py`). It checks each outcome against the curve,
+search held over its launch edge, and three training cases: every update at
+every limit, updates during calibration, and a reset in the middle of
+training. The clean-clone `.ci/run` of CIHEAD ran all 28 (`python3
+bench/logic_tb.py`). It checks each outcome against the curve,
 then checks every output for unknown values after reset.
 
 | Register | Address | Fields (bits) | Reset |
 |---|---|---|---|
-| CTRL | 0x0 | start (0, reads 0), driver enable (1), PRBS enable (2), preset index (7:4), override of dcc, zpu, zpd (10:8) | driver enable 1, others 0 |
+| CTRL | 0x0 | start (0, reads 0), driver enable (1), PRBS enable (2), train (3), preset index (7:4), override of dcc, zpu, zpd (10:8) | driver enable 1, others 0 |
 | STATUS | 0x4 | busy (0), DCC done and time-out (1, 2), pull-up done and time-out (3, 4), pull-down done and time-out (5, 6), drv_en (7) | busy 1 |
 | CODES | 0x8 | pull-up code (5:0), pull-down code (13:8), DCC code (22:16); reads give the codes in use, writes the forced codes | forced 32, 32, 64 |
 | TIMING | 0xC | ZCAL interval (7:0), DCC interval (15:8), in ck78 cycles, at least 4 | 10, 16 (rtl/calibration.svh) |
+| UPDATE | 0x10 | write: c(-1), c(0), c(+1) requests (1:0, 3:2, 5:4), preset load (13); read: their status (1:0, 3:2, 5:4), Npre (12:8), Npost (20:16), Nmain (29:24) | status 0, Npre 0, Npost 0, Nmain 40 |
 
 The bus is synchronous on ck78, and read data is registered. A loop whose
 override bit is set is skipped and takes its code from CODES. The preset
