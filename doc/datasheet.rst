@@ -148,20 +148,22 @@ constraints (0.2 ns for setup, 0.05 ns for hold) and the 5% derate.
 ==========================================  ============  ============
 Figure (ns)                                 slow          fast
 ==========================================  ============  ============
-ck78 insertion delay                        1.19          0.66
-word setup, hold                            4.29, -1.20   1.79, -0.10
-bus_addr, bus_wdata, bus_we setup, hold     6.53, -1.17   2.52, -0.11
-rst_n setup, hold                           8.74, -1.09   7.74, -0.21
-bus_rdata earliest, latest                  0.95, 1.55    0.28, 0.64
-static outputs earliest, latest             0.97, 3.72    0.29, 1.34
-d after the ck156 pin, latest and earliest  1.94          0.52
+ck78 insertion delay                        1.45          0.76
+word setup, hold                            4.30, -1.17   1.80, -0.09
+bus_addr, bus_wdata, bus_we setup, hold     8.11, -1.15   2.95, -0.10
+rst_n setup, hold                           7.95, -0.35   7.47, -0.23
+bus_rdata earliest, latest                  0.94, 1.58    0.28, 0.64
+static outputs earliest, latest             0.91, 4.25    0.27, 1.45
+d after the ck156 pin, latest and earliest  1.91          0.52
 ==========================================  ============  ============
 
 The static outputs are zsel, zselb, zpub, zpd, dcc, sel, selb, drv_en and
 busy. rst_n may rise at any time, and the logic leaves reset on the second
 or third ck78 edge after it. Its figures are those of the synchronisers'
 second flops, whose release the flow times. The figures come from the flow
-bench of the clean-clone ``.ci/run`` of eb1dc11 (F).
+bench of the clean-clone ``.ci/run`` of 795f5a4 (F). The bus setup at slow
+grew from 6.53 to 8.11 ns with the update register, against 9.0 ns left
+after its 3.8 ns input delay in the 12.8 ns cycle.
 
 Registers
 ---------
@@ -319,9 +321,15 @@ The same record holds one run of the lane bench at tt with the setting
 trained at 1x (Npre 0, Npost 14), loaded through the update register, every
 block schematic (T). It met every row of the lane: 0 errors in 129 bits,
 375.0 mV and 0.889 UI of eye, 19.10 pJ/bit and 49.79% duty, with the model
-within 0.8% in height and 0.2% in width. At the lane's preset 14 (Npre 1,
-Npost 12) the statistical eye height at 1e-12 reads 234.7 mV against 271.3 mV
-at the trained setting.
+within 0.8% in height and 0.2% in width. The lane bench read 67.8 UI of
+data history there (data_history_ui). Its far end started at -866 mV, the
+level of the post-cursor line at 1 with the other lines at 0, and moved to
+the all-zero level between 6 and 15 ns, long before the data, as the
+retimer began to be clocked. In the clean-clone ``.ci/run``
+of 795f5a4, with final_mux extracted, the statistical eye height at 1e-12
+read 234.7 mV at the lane's preset 14 (Npre 1, Npost 12, model bench at tt)
+and 270.7 mV at the trained setting (training bench at 1x), and the
+training bench gave 12, 19 and 22 requests with 0, 0 and 1.79% lost.
 
 Operating conditions
 --------------------
@@ -386,7 +394,7 @@ Electrical characteristics
 
 Limits are the specification's (signoff/lane.limits.toml and
 signoff/final_mux.limits.toml). The figures come from the sign-off run of the
-clean-clone ``.ci/run`` of eb1dc11 (``signoff run signoff/lane.toml``),
+clean-clone ``.ci/run`` of 795f5a4 (``signoff run signoff/lane.toml``),
 printed by the bench named under Run. bit_balance comes from ``signoff run
 signoff/final_mux.toml`` in the same ``.ci/run``. A row with one figure is
 judged at tt only, because the specification sets energy there, mismatch samples run at
@@ -405,14 +413,14 @@ Row                     Specification      tt              ss            ff     
 prbs_errors_tt          at most 0          0                                           lane       T
 prbs_errors             at most 0          0               0             0             lane       T
 prbs_bits               at least 127       129             129           129           lane       T
-eye_height              at least 80 mV     370.9           326.3         394.8         lane       T
-eye_width               at least 0.6 UI    0.845           0.814         0.818         lane       T
-energy                  at most 28 pJ/bit  19.15                                       lane       T
-model_height_agreement  at most 20%        0.5             0.2           0.1           lane       M, T
-model_width_agreement   at most 20%        1.7             3.6           3.9           lane       M, T
-model_eye_height        at least 80 mV     369.2           326.8         395.3         model      M
-model_eye_width         at least 0.6 UI    0.831           0.785         0.850         model      M
-ber (stretch)           at least 12        177.5           145.1         212.3         model      M
+eye_height              at least 80 mV     372.8           327.7         397.5         lane       T
+eye_width               at least 0.6 UI    0.847           0.814         0.825         lane       T
+energy                  at most 28 pJ/bit  19.08                                       lane       T
+model_height_agreement  at most 20%        2.8             1.3           0.3           lane       M, T
+model_width_agreement   at most 20%        2.1             3.3           4.3           lane       M, T
+model_eye_height        at least 80 mV     362.4           323.3         396.1         model      M
+model_eye_width         at least 0.6 UI    0.829           0.788         0.860         model      M
+ber (stretch)           at least 12        20.0            20.0          20.0          model      M
                         decades
 zout_pu                 45 to 55 ohm       49.34           49.40         50.47         zcal       S
 zout_pd                 45 to 55 ohm       50.72           49.19         50.57         zcal       S
@@ -427,19 +435,23 @@ duty                    47 to 53%          50.08           50.19         49.54  
                                            50.03           50.18         49.49
 duty_mismatch           47 to 53%          49.75 to 50.14                              dcc        T
                                            49.63 to 50.32
-duty_lane               47 to 53%          49.70           50.22         49.43         lane       T
+duty_lane               47 to 53%          49.71           50.27         49.39         lane       T
 logic_failures          at most 0          0                                           logic      R
-logic_cases             at least 4         25                                          logic      R
+logic_cases             at least 4         28                                          logic      R
 logic_reset_unknowns    at most 0          0                                           logic      R
-flow_setup_slack        at least 0 ns      0.26                                        flow       F
+flow_setup_slack        at least 0 ns      0.39                                        flow       F
 flow_hold_slack         at least 0 ns      0.09                                        flow       F
 flow_route_violations   at most 0          0                                           flow       F
+training_steps          at most 40 (P)     12, 19, 22                                  training   M
+training_loss           at most 5% (P)     0, 0, 1.79                                  training   M
 bit_balance             47 to 53%          51.30, 48.54    52.38, 47.54  50.48, 49.18  final_mux  X
 ======================  =================  ==============  ============  ============  =========  ====
 
 Eye height and
 width are read at the far-end pads across the 100 ohm receiver. The agreement rows give the model's error in percent of the
-transistor figure, and ber gives decades below 1. duty gives whichever of clk and clkb lies
+transistor figure, and ber gives decades below 1, printed up to 20. The
+training rows are the project's own (P, in signoff/lane.toml), judged at tt
+at 0.5, 1 and 1.5 times the channel's length in that order. duty gives whichever of clk and clkb lies
 further from 50%, for bench clocks of 40, 50 and 60%, and the two differ by
 up to 0.6 points in the same runs, since the loop balances the averages of
 clk and clkb. duty_mismatch gives the
@@ -460,9 +472,10 @@ edges, and cancel at the differential crossing.
 ===========================================  ==============  ==============  ==============  ===========  ====
 Figure                                       tt              ss              ff              Run          View
 ===========================================  ==============  ==============  ==============  ===========  ====
-far-end crossing skew, rising less falling   -5.7 ps         1.0 ps          -14.0 ps        lane         T
-common mode at the lane's pads, p-p          168.9 mV        66.8 mV         191.6 mV        lane         T
-model width at 1e-12                         0.630 UI        0.615 UI        0.645 UI        lane         M
+far-end crossing skew, rising less falling   -6.0 ps         -0.5 ps         -13.0 ps        lane         T
+common mode at the lane's pads, p-p          169.4 mV        66.6 mV         185.4 mV        lane         T
+model width at 1e-12                         0.585 UI        0.525 UI        0.620 UI        lane         M
+model height at 1e-12                        234.7 mV        193.5 mV        268.4 mV        lane         M
 tap skew at the tap lines, model block runs  2.6 ps          4.2 ps          1.6 ps          lane         T
 pad capacitance at 1.25 GHz, larger pad      1.011 pF        1.131 pF        0.912 pF        driver       S
 pad edges 20 to 80%, rise and fall           64.0, 64.5 ps   79.2, 79.6 ps   51.7, 49.1 ps   driver       S
@@ -534,15 +547,15 @@ tree. The searches then start again from mid-scale with busy high.
 
 Every bench takes its codes from the logic, run in Icarus on the calibration
 model of its own corner and sample. In the sign-off run of the clean-clone
-``.ci/run`` of eb1dc11 the lane bench found
+``.ci/run`` of 795f5a4 the lane bench found
 these codes, and the transistor lane read these duties on them (T):
 
 ======  ===  =======  =========  ==========================
 Corner  DCC  Pull-up  Pull-down  clk, clkb duty in the lane
 ======  ===  =======  =========  ==========================
-tt      65   28       27         49.70, 49.91%
-ss      71   51       55         50.22, 49.97%
-ff      60   9        6          49.43, 49.44%
+tt      65   28       27         49.71, 49.90%
+ss      71   51       55         50.27, 49.92%
+ff      60   9        6          49.48, 49.39%
 ======  ===  =======  =========  ==========================
 
 The logic bench runs 28 cases from block runs at tt: nominal, balances two
@@ -554,29 +567,29 @@ over a ck78 period, each loop's search missing its launch edge, and three
 training cases. These check every update at every limit against a model of
 the rules typed into the testbench, updates and preset loads written during
 calibration and during a restart, and a reset in the middle of training.
-The sign-off run of the clean-clone ``.ci/run`` of CIHEAD ran all 28.
+The sign-off run of the clean-clone ``.ci/run`` of 795f5a4 ran all 28.
 
 Power
 -----
 
-The lane draws 47.9 mW at tt on PRBS7 at 2.5 Gb/s with preset 14, which is
-19.15 pJ/bit (lane bench of the sign-off run of the clean-clone ``.ci/run``
-of eb1dc11, T). The figure counts the
+The lane draws 47.7 mW at tt on PRBS7 at 2.5 Gb/s with preset 14, which is
+19.08 pJ/bit (lane bench of the sign-off run of the clean-clone ``.ci/run``
+of 795f5a4, T). The figure counts the
 driver, the serialiser tree, the dividers, the clock buffers and the
 duty-cycle corrector, each on its own supply:
 
 ======  ===============================================================  ===========
 Supply  Blocks                                                           Power at tt
 ======  ===============================================================  ===========
-vdrv    tap splitters and slices                                         41.2 mW
+vdrv    tap splitters and slices                                         41.1 mW
 vtree   tree16, retimer and final muxes                                  1.7 mW
 vclk    clock receiver and ck_split                                      1.1 mW
 vdiv    dividers                                                         1.0 mW
 vdcc    dcc_adj and the duty detector's comparator                       2.9 mW
-all     lane                                                             47.9 mW
+all     lane                                                             47.7 mW
 ======  ===============================================================  ===========
 
-The same run read 17.92 pJ/bit at ss and 20.74 pJ/bit at ff. The logic and
+The same run read 17.83 pJ/bit at ss and 20.85 pJ/bit at ff. The logic and
 the zcal level are not included. The zcal level's replicas have no enable
 and carry 3.6 mA on the zq path and 3.6 mA through the zint pair whenever
 the lane is powered, about 13 mW at tt, of which 3.2 mW is dissipated in
@@ -592,7 +605,7 @@ inverters, the a stack, the b stack mirrored about the mux node, and the
 output inverter. The select lines and the mux node run on three metal2 tracks
 between the rows. ``make layout`` writes build/layout/final_mux.gds, which is
 not committed. The figures come from ``signoff run signoff/final_mux.toml`` in
-the clean-clone ``.ci/run`` of eb1dc11 (X):
+the clean-clone ``.ci/run`` of 795f5a4 (X):
 
 ===========================================================  ====================================
 Figure                                                       Value
@@ -636,11 +649,11 @@ splitters and the driver. A mux balanced by a wider output nmos read 49.5 to
 The logic is placed and routed by the stock OpenROAD flow scripts on sky130hd
 (flow/config.mk, flow/constraint.sdc), timed and repaired at the slow
 (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries at once with a 5% derate.
-The routed logic holds 1,219 standard cells without fill and taps (209
-registers and 274 timing repair buffers) in 13,952 um² at 54% utilisation
-(flow bench of the clean-clone ``.ci/run`` of eb1dc11). The searches lost
-their decision counters when a step past a range end became their time-out,
-which took 22 registers out of the logic. The flow's own ``make lvs``
+The routed logic holds 1,965 standard cells without fill and taps (247
+registers and 344 timing repair buffers) in 19,710 um² at 52% utilisation
+(flow bench of the clean-clone ``.ci/run`` of 795f5a4). The update register
+and the table of tap selects for every formable setting added 746 cells and
+5,758 um² to the 1,219 cells in 13,952 um² of the first release. The flow's own ``make lvs``
 target fails as installed and is not run, so the routed logic has no LVS, and
 its only layout check is the router's own violation count.
 
@@ -704,7 +717,7 @@ One item is not met. It stands in signoff/pending as driver_pn_skew and is
 printed by tests/test_driver.py as a listed miss. It is the driver bench's
 own 5 ps bound on the single-ended P/N skew, not a row of the
 specification. The released driver reads -39.0, -10.6 and 32.6 ps at tt,
-ss and ff (driver bench of the clean-clone ``.ci/run`` of eb1dc11, S). The
+ss and ff (driver bench of the clean-clone ``.ci/run`` of 795f5a4, S). The
 best figure of its three recorded attempts was -3.1, -4.9 and 4.3 ps, with
 gate keepers that were removed because they fought their drivers (Known
 limitations below, and Design failures, section Driver).
@@ -718,7 +731,7 @@ figure of the driver, not a row of the specification.
 P/N skew (driver_pn_skew)
    The worst single-ended skew between the p and n pads at the lane's preset
    is -39.0, -10.6 and 32.6 ps at tt, ss and ff against the driver bench's
-   5 ps (driver bench of the clean-clone ``.ci/run`` of eb1dc11, S), and
+   5 ps (driver bench of the clean-clone ``.ci/run`` of 795f5a4, S), and
    -59.7 ps at the kit's sf corner, with 365 mV of common mode at the pads
    (doc/runs/crossings_skewed.txt, S). Each stage's rise and fall differ, and the pads see opposite edges, so the
    skew is common mode. The differential crossing's skew at the pads stays
@@ -757,18 +770,20 @@ the RLGC equations, written by ``python3 bench/channel.py --plot`` on
 .. image:: plots/eye_tt.png
 
 Far-end eye of the transistor lane at tt (T), drawn by the lane bench at tt
-in the sign-off run of the clean-clone ``.ci/run`` of eb1dc11.
+in the sign-off run of the clean-clone ``.ci/run`` of 795f5a4.
 
 .. image:: plots/bathtub_tt.png
 
-Bathtub of the link model at tt (M), drawn by the same lane bench run of
-the clean-clone ``.ci/run`` of eb1dc11.
+Bathtub of the link model at tt (M), from the statistical eye with bit
+history, drawn by the same lane bench run of the clean-clone ``.ci/run`` of
+795f5a4.
 
 .. image:: plots/training_tt.png
 
 Calibration codes at tt from the logic in Icarus on the calibration model
-(R), drawn by the same lane bench run of the clean-clone ``.ci/run`` of
-eb1dc11.
+(R), drawn by the lane bench at tt in the clean-clone ``.ci/run`` of
+eb1dc11. The run of 795f5a4 drew the same file byte for byte, so git keeps
+the older commit.
 
 .. image:: plots/training.png
 

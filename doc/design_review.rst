@@ -27,11 +27,13 @@ second channel, at 40 and 60% bench duty, at fs and at ss and -40 C.
 R36 and R37 were repaired with the FFE training, which needs a statistical
 eye that it can trust at 1e-12. R54 to R56 come from the training mode, a
 coefficient-update register in the logic and a far-end search on the link
-model, weighed as a change of the plan. R53
+model, weighed as a change of the plan, and R57 from the clean-clone run of
+its head, which showed that the lane's operating point does not always start
+every tap line at 0. R53
 came out of the repair of R46 and stands open until its enable is weighed
 at the lane. R45
-stays open while CI runs past its aim of 30 minutes (35.9 minutes in the
-clean-clone ``.ci/run`` of eb1dc11). The covering column names the record or
+stays open while CI runs past its aim of 30 minutes (42.8 minutes in the
+clean-clone ``.ci/run`` of 795f5a4). The covering column names the record or
 run that holds each figure, and its view: S for the schematic, T for the
 transistor lane with final_mux extracted, M for the link model, R for the
 logic in Icarus and F for the routed logic.
@@ -115,10 +117,9 @@ logic in Icarus and F for the routed logic.
      - moderate
      - Budget restated. The plain circuit fault goes on a short bench.
      - The lane bench prints the CPU time of its transient (lane_cpu_s) and
-       of the model's block runs: 463, 410 and 651 s and 442, 566 and 482 s
-       at tt, ss and ff for 78.4 ns in the clean-clone ``.ci/run`` of
-       eb1dc11. The sign-off benches of that run used about 11,500 CPU s,
-       192 CPU minutes, and its planted faults 9.3 minutes on 8 cores, the
+       of the model's block runs: 457, 403 and 684 s and 395, 514 and 441 s
+       at tt, ss and ff for 86.8 ns in the clean-clone ``.ci/run`` of
+       795f5a4, whose planted faults took 8.9 minutes on 8 cores, the
        circuit faults rerunning the zcal and model benches (README, R45).
    * - R7
      - A time-out to mid-scale turns a near miss at a range end into a large
@@ -216,8 +217,8 @@ logic in Icarus and F for the routed logic.
      - serious
      - Seven weighted slices a pad, with the weight on the kit device lines.
      - 1,901 transistors in the lane, 692 of them in the driver
-       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 463 s at tt
-       for 78.4 ns in the clean-clone ``.ci/run`` of eb1dc11, with its time
+       (tests/test_netlist.py). The lane bench prints lane_cpu_s, 457 s at tt
+       for 86.8 ns in the clean-clone ``.ci/run`` of 795f5a4, with its time
        points, rejected points, Newton iterations and where its step cuts
        fall (README, R45).
    * - R15
@@ -236,10 +237,10 @@ logic in Icarus and F for the routed logic.
      - CI holds the sign-off run and short tests. The sweeps are make
        targets (tree, clocks, driver, trims) with their output kept in
        doc/runs.
-     - CI time in the README. The clean-clone ``.ci/run`` of eb1dc11 took
-       35.9 minutes on 8 cores, over the aim of 30: 25.7 in the sign-off
-       benches and 9.3 in the planted faults, with the project's own tests
-       (8.9 minutes) beside the sign-off (R45).
+     - CI time in the README. The clean-clone ``.ci/run`` of 795f5a4 took
+       42.8 minutes on 8 cores, over the aim of 30: 33.2 in the sign-off
+       benches and 8.9 in the planted faults, with the project's own tests
+       (7.8 minutes) beside the sign-off (R45, R56).
    * - R17
      - The tree bench's PRBS7 runs 7 bits behind the lane's from the same
        seed, and the cell list and corners are written more than once.
@@ -271,7 +272,7 @@ logic in Icarus and F for the routed logic.
      - serious
      - Budgets restated from the measured rate, with the transistor count
        of each block in the README.
-     - lane_cpu_s (463 s at tt in the clean-clone ``.ci/run`` of eb1dc11)
+     - lane_cpu_s (457 s at tt in the clean-clone ``.ci/run`` of 795f5a4)
        and the CI time, both in the README.
    * - R21
      - A 1.3 pF pad budget leaves no return-loss margin at ss with cap high.
@@ -320,9 +321,9 @@ logic in Icarus and F for the routed logic.
        (levels found from the netlists). Fault
        tests/faults/driver_select_order.patch caught on model_eye_width by
        the model bench at every corner in ``signoff run``: on the patched
-       copy the model bench of the clean-clone ``.ci/run`` of eb1dc11 read
+       copy the model bench of the clean-clone ``.ci/run`` of 795f5a4 read
        a closed eye at tt, ss and ff (R38). The agreement rows hold model
-       and lane within 3.9% at every corner in the same run (README, lane
+       and lane within 4.3% at every corner in the same run (README, lane
        benches on the extracted final mux).
    * - R24
      - The DCC model and the dcc bench hung one gate load on ckr where the
@@ -335,12 +336,12 @@ logic in Icarus and F for the routed logic.
        comparator strobed by the real ck78. The lane prints the duty at
        the final mux clock pins.
      - Rows duty, duty_mismatch and duty_lane in the clean-clone
-       ``.ci/run`` of eb1dc11 (schematic with the extracted final mux): the
+       ``.ci/run`` of 795f5a4 (schematic with the extracted final mux): the
        pin further from 50% at the found code 49.49 to 50.39% over the nine
-       corner runs, and in the lane clk and clkb 49.43 to 50.22% at every
+       corner runs, and in the lane clk and clkb 49.39 to 50.27% at every
        corner (T). ``make clocks`` at the lane's tt code 65 on the real
        loads reads clk 49.80% and clkb 50.30% (doc/runs/clocks.txt, S),
-       within 0.4 points of the lane's 49.70 and 49.91%.
+       within 0.4 points of the lane's 49.71 and 49.90%.
    * - R25
      - A ZCAL decision at an interval of 4 uses a strobe about 12 ns after
        the code change, so the comparator input (about 17 ns at ss) has
@@ -482,11 +483,11 @@ logic in Icarus and F for the routed logic.
        pads and the tap lines) leaves the rails by more than 50 mV, and the
        model and lane benches print its drift over the step runs' span
        (start_drift_mv).
-     - Model bench of the clean-clone ``.ci/run`` of eb1dc11 (M): the still
+     - Model bench of the clean-clone ``.ci/run`` of 795f5a4 (M): the still
        run's drift over the step runs' span is -0.22, 0.00 and 0.01 mV at tt,
        ss and ff on these netlists, where the review read 13 mV at ff with the
        gate keepers in (main step 1170.2, 1120.3 and 1223.1 mV, pre step
-       -43.2, -41.4 and -45.3 mV). The agreement rows hold within 3.9%. tests/test_link.py: a 13 mV drift in 25 ns comes
+       -43.2, -41.4 and -45.3 mV). The agreement rows hold within 4.3%. tests/test_link.py: a 13 mV drift in 25 ns comes
        out of a synthetic step in both signs, a step run without the still run
        keeps it, and a still run with a node beyond the rails, of another
        length or short of the span fails.
@@ -527,7 +528,12 @@ logic in Icarus and F for the routed logic.
        forms its waveform from all zeros with the lane's bits from that slot
        on, and reads its eye over the lane's own window.
      - Rows model_height_agreement and model_width_agreement at every
-       corner, with both eyes from the same start (M, T). tests/test_training.py:
+       corner, with both eyes from the same start (M, T): 2.8, 1.3 and 0.3%
+       in height and 2.1, 3.3 and 4.3% in width at tt, ss and ff in the
+       clean-clone ``.ci/run`` of 795f5a4, where the first release read 0.5,
+       0.2 and 0.1% and 1.7, 3.6 and 3.9%. The model now sits 10.4 and
+       4.4 mV below the lane at tt and ss, its own error. At ff the lane's
+       start still differs (R57). tests/test_training.py:
        data_start finds word 1 in either slot parity and refuses no match
        or two, and start_eye keeps the lane's time.
    * - R38
@@ -538,10 +544,10 @@ logic in Icarus and F for the routed logic.
      - The fault edits the select map of bench/gen_driver.py (every slice's
        select lines in the order post, main, pre), and its build writes
        spice/driver.spice again on the patched copy.
-     - Clean-clone ``.ci/run`` of eb1dc11, faults check: the fault's build
+     - Clean-clone ``.ci/run`` of 795f5a4, faults check: the fault's build
        regenerated the driver on the patched copy, and the model bench read a
-       closed eye at tt, ss and ff (width 0.000 UI, height -29.0, -41.3 and
-       -28.9 mV, pre step -518.6 mV at tt), so model_eye_width failed at every
+       closed eye at tt, ss and ff (width 0.000 UI, height -34.5, -45.7 and
+       -26.8 mV), so model_eye_width failed at every
        corner and the fault was caught (M).
    * - R39
      - tree16's input latches take d while ck156 is high and close on its
@@ -562,12 +568,12 @@ logic in Icarus and F for the routed logic.
        20 ps. The launch stays on the rising edge. The 25% sampling rule of
        the data path binds the tree's own stage boundaries, which a slower
        clock launches; d's margin is judged against the latch instead.
-     - Clean-clone ``.ci/run`` of eb1dc11: worst setup slack 0.26 ns at slow
-       on rst_n into the ck156 reset synchroniser, d's latest arrival 1.94 ns
+     - Clean-clone ``.ci/run`` of 795f5a4: worst setup slack 0.39 ns at slow
+       from split.d[7] to the output d[7], d's latest arrival 1.91 ns
        at slow and earliest 0.52 ns at fast (F); the lane at tt, ss and ff with 0
-       errors of 129 bits and d measured 2.511, 2.510 and 0.310 ns after its
-       own ck156 edge, eye 370.9, 326.3 and 394.8 mV and 0.845, 0.814 and
-       0.818 UI (T). ``make tree`` (doc/runs/tree.txt, S): the 16:8 latch at
+       errors of 129 bits and d measured 2.512, 2.510 and 0.311 ns after its
+       own ck156 edge, eye 372.8, 327.7 and 397.5 mV and 0.847, 0.814 and
+       0.825 UI (T). ``make tree`` (doc/runs/tree.txt, S): the 16:8 latch at
        ss takes d up to 2.956 ns after the rising edge (ck_rx 147.8 ps, setup
        96.4 ps). Tree bench at ss and ff (tree_ss.txt, tree_ff.txt, S): 0
        errors in 180 bits with d at 2.509 and 0.307 ns.
@@ -589,7 +595,7 @@ logic in Icarus and F for the routed logic.
        edge in the testbench). tests/test_logic.py runs the held cases on the
        RTL with the seen-busy condition undone (the R40 case, done 0 time-out
        0) and with the watchdog undone (the sequence never completes), and
-       both fail. Clean-clone ``.ci/run`` of eb1dc11: 25 cases, 0 failed
+       both fail. Clean-clone ``.ci/run`` of 795f5a4: 28 cases, 0 failed
        checks, 0 unknown outputs after reset (R).
    * - R41
      - Inputs counted from the block's mean ck78 arrival and outputs from the
@@ -600,8 +606,8 @@ logic in Icarus and F for the routed logic.
        bench prints the setup and hold of word, bus and rst_n, the change
        window of bus_rdata and the static outputs and the ck78 insertion
        delay at the slow and fast corners, and the datasheet publishes them.
-     - Clean-clone ``.ci/run`` of eb1dc11: worst hold slack 0.09 ns (fast,
-       the ck156 reset synchroniser into the reset of split.d[2]), and the interface figures in the
+     - Clean-clone ``.ci/run`` of 795f5a4: worst hold slack 0.09 ns (fast,
+       the input word[4] into split.held[4]), and the interface figures in the
        datasheet's interface timing (F).
    * - R42
      - make flow reused build/flow, so after an edit of a header or a Tcl
@@ -617,7 +623,7 @@ logic in Icarus and F for the routed logic.
      - tests/test_flow.py (known-answer reports, missing and garbled items,
        an unconstrained endpoint, and the hook run in OpenROAD on a small
        generated design); the flow bench of the clean-clone ``.ci/run`` of
-       eb1dc11, in an emptied folder, with 0 unconstrained endpoints (F).
+       795f5a4, in an emptied folder, with 0 unconstrained endpoints (F).
    * - R43
      - The documents cited a run that failed and plots of earlier netlists:
        README and datasheet took their figures from a run that stopped at
@@ -700,8 +706,15 @@ logic in Icarus and F for the routed logic.
        ss model eye widened 0.027 UI) and the dcc decks' 5 ps step limit (at 10 ps,
        clk and clkb at the found code stood 0.52 points apart at tt against
        0.02).
-     - Clean-clone ``.ci/run`` of eb1dc11 (8 cores, empty HOME): 35.9
-       minutes, over the aim of 30. Sign-off benches 25.7 minutes, faults
+     - Clean-clone ``.ci/run`` of 795f5a4 (8 cores, empty HOME), with the
+       training bench, the longer lane window and the three lane and model
+       benches at three ngspice runs each: 42.8 minutes, over the aim of
+       30. Sign-off benches 33.2 minutes, of which the training bench ran
+       almost alone for the last 11.4, faults 8.9, the short tests (7.8)
+       beside them, and at most 17.8 GB in use. Lane transients 457, 403
+       and 684 CPU s for 86.8 ns with 313, 23 and 895 rejected points.
+       Clean-clone ``.ci/run`` of eb1dc11: 35.9
+       minutes. Sign-off benches 25.7 minutes, faults
        9.3, the short tests (8.9) beside them, and at most 21.3 GB of the
        machine's 23 GB in use. In the run of 0e4765e, 35.9 minutes
        (benches 26.0, faults 9.6). The same work took
@@ -802,7 +815,8 @@ logic in Icarus and F for the routed logic.
        peaked at 21.3 of 23.5 GB (Design failures, section Set-up and
        runners).
      - Clean-clone CI time in the README: the clean-clone ``.ci/run`` of
-       eb1dc11 took 35.9 minutes, so the aim of 30 minutes is not met.
+       795f5a4 took 42.8 minutes (eb1dc11 35.9), so the aim of 30 minutes is
+       not met.
    * - R49
      - tests/test_flow.py waited at most 120 s of wall time, so a loaded
        machine failed it with no fault, and a lane killed by the kernel for
@@ -936,6 +950,26 @@ logic in Icarus and F for the routed logic.
        lane, since the selects are static once trained. The transistor lane
        at tt with the setting trained at 1x met every row (375.0 mV,
        0.889 UI, 19.10 pJ/bit, doc/runs/training.txt). The training bench
-       runs two ngspice runs at once beside the lane and model benches.
+       starts once the lane and model benches end, since its rows follow the
+       specification's, and added 7 minutes to the sign-off's spec phase in
+       the clean-clone ``.ci/run`` of 795f5a4 at two ngspice runs at once;
+       it now holds four.
      - Flow rows (F); lane rows at the trained setting in
        doc/runs/training.txt (T); CI time in the clean-clone ``.ci/run``.
+   * - R57
+     - The lane's operating point does not always hold every tap line at 0.
+       At ff with preset 14 the far end starts at -5 mV against the all-zero
+       level of -325 mV, and at tt with the trained setting (0, 14) at
+       -866 mV, the level of the post-cursor line at 1. Each settles once the
+       retimer is clocked, between 6 and 15 ns, but the channel's slow tail
+       of that move still reaches the window, while the model starts from
+       every line at 0, so at those two the repair of R37 is not whole.
+     - minor
+     - Open. The timing run would take the lane's zero first word, read each
+       tap line's level in every slot from its first clock edge, and the
+       model would start from those levels. The agreement rows read 0.3%
+       in height and 4.3% in width at ff, and 0.8% and 0.2% at the trained
+       setting.
+     - Rows model_height_agreement and model_width_agreement at ff (M, T),
+       lane bench's data_history_ui (70.7 UI at ff against 20.7 at tt in
+       the clean-clone ``.ci/run`` of 795f5a4).

@@ -910,8 +910,8 @@ d's window at the tree's sampling rule
    are slower into the same load. The window now ends at 2.5 ns, 0.46 ns
    ahead of the 16:8 latch's capture limit of 2.956 ns at ss
    (doc/runs/tree.txt). The flow meets it with d's latest arrival at
-   1.94 ns at slow, and its worst setup slack of 0.26 ns lies on the reset
-   synchroniser (flow bench of the clean-clone ``.ci/run`` of eb1dc11).
+   1.91 ns at slow, and its worst setup slack of 0.39 ns lies on d[7]
+   itself (flow bench of the clean-clone ``.ci/run`` of 795f5a4).
 
 Synchroniser flops found by cell name
    The constraints first picked the reset synchronisers' first flops by the

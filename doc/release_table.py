@@ -17,7 +17,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # view of each bench's figures, as the datasheet names them
 VIEWS = {"lane": "T", "model": "M", "driver": "S", "zcal": "S", "dcc": "T",
-         "logic": "R", "flow": "F", "final_mux": "X"}
+         "logic": "R", "flow": "F", "final_mux": "X", "training": "M"}
 # the agreement rows compare the model with the transistor lane
 ROW_VIEWS = {"model_height_agreement": "M, T", "model_width_agreement": "M, T"}
 
@@ -109,33 +109,51 @@ def cell(numbers):
     return f"{low:.6g}" if low == high else f"{low:.6g} to {high:.6g}"
 
 
-def table_rows(report_path, limits_path=None):
+def project_rows(path, required):
+    """The configuration's own [[spec]] rows, which the locked limits do not hold; none
+    when the default configuration is missing."""
+    path = Path(path)
+    if not path.is_file():
+        if required:
+            raise ReportError(f"{path}: no configuration")
+        return []
+    try:
+        with open(path, "rb") as stream:
+            rows = tomllib.load(stream).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{path}: {error}") from None
+    return [dict(row, project=True) for row in rows]
+
+
+def table_rows(report_path, limits_path=None, config_path=None):
     report_path = Path(report_path)
     report, status = load_report(report_path)
     name = report.get("name")
     if not name:
         raise ReportError(f"{report_path}: no configuration name")
     rows = load_limits(limits_path or ROOT / "signoff" / f"{name}.limits.toml")
+    rows += project_rows(config_path or ROOT / "signoff" / f"{name}.toml", config_path is not None)
     values = load_values(report_path.parent / "spec" / "values.csv")
     known = {row["name"] for row in rows}
     if strays := sorted(set(values) - known):
-        raise ReportError(f"{report_path}: rows not in the locked limits: {', '.join(strays)}")
+        raise ReportError(f"{report_path}: rows neither locked nor the project's: {', '.join(strays)}")
 
     found = []
     for row in rows:
         measured = values.get(row["name"])
         if not measured:
-            raise ReportError(f"{report_path}: locked row {row['name']} has no value")
+            raise ReportError(f"{report_path}: row {row['name']} has no value")
         if row.get("stretch"):
             result = "stretch"
         elif row["name"] not in status:
-            raise ReportError(f"{report_path}: locked row {row['name']} was not judged")
+            raise ReportError(f"{report_path}: row {row['name']} was not judged")
         else:
             result = {"pass": "met", "fail": "missed", "error": "error"}.get(status[row["name"]])
             if result is None:
                 raise ReportError(f"{report_path}: row {row['name']} has status {status[row['name']]!r}")
         bench = row["figure"].split(".")[0]
-        found.append([row["name"], limit_text(row), *(cell(measured.get(corner, [])) for corner in CORNERS),
+        limit = limit_text(row) + (" (project)" if row.get("project") else "")
+        found.append([row["name"], limit, *(cell(measured.get(corner, [])) for corner in CORNERS),
                       bench, ROW_VIEWS.get(row["name"], VIEWS.get(bench, "?")), result])
     return report, found
 

@@ -112,3 +112,20 @@ def test_locked_limits_read():
     assert {"eye_height", "duty_mismatch", "ber"} <= {row["name"] for row in rows}
     assert release_table.limit_text(next(row for row in rows if row["name"] == "eye_height")) == "at least 80 mV"
     assert release_table.limit_text(next(row for row in rows if row["name"] == "energy")) == "at most 28 pJ/bit"
+
+
+def test_project_rows_follow_the_locked_ones(case):
+    (case / "small.toml").write_text('[[spec]]\nname = "training_steps"\nfigure = "training.train_steps"\n'
+                                     'max = 40\ncorners = ["tt"]\nreason = "typical only"\n')
+    values = case / "spec" / "values.csv"
+    values.write_text(values.read_text() + "training_steps,tt,12,,configured\n"
+                      "training_steps,tt,22,,configured\n")
+    report = json.loads((case / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "training_steps", "status": "pass"})
+    (case / "report.json").write_text(json.dumps(report))
+    _, rows = release_table.table_rows(case / "report.json", case / "small.limits.toml", case / "small.toml")
+    assert rows[-1] == ["training_steps", "at most 40 (project)", "12 to 22", "", "", "training", "M", "met"]
+    with pytest.raises(release_table.ReportError, match="no configuration"):
+        release_table.table_rows(case / "report.json", case / "small.limits.toml", case / "none.toml")
+    with pytest.raises(release_table.ReportError, match="neither locked nor"):
+        release_table.table_rows(case / "report.json", case / "small.limits.toml")

@@ -18,7 +18,9 @@ its weight: a static 3:1 tap select, the main gate inverter, and the SST
 branches with a 6-bit poly trim whose legs each have their own data switch at
 the rail. The p and n pads run the same cells on opposite edges, so a stage's
 rise and fall difference shows as common mode and cancels at the
-differential crossing, where the driver is judged.
+differential crossing, where the driver is judged. The FFE is set from a
+preset table or trained from the far end through an update register in the
+logic (FFE training below).
 
 ```
  d[15:0] (ck156) ─► tree16: 16:8 ─► 8:4 ─► 4:2 ─► ffe: retimer ─► pre/main/post final_mux
@@ -34,7 +36,7 @@ differential crossing, where the driver is judged.
 ## Results
 
 The Results table comes from the sign-off run (`signoff run
-signoff/lane.toml`) of the clean-clone `.ci/run` of eb1dc11 (empty HOME,
+signoff/lane.toml`) of the clean-clone `.ci/run` of 795f5a4 (empty HOME,
 8 cores), which ended SIGNOFF PASS for both configurations. The lane, model
 and dcc benches simulate final_mux's extracted layout and every other block
 on the schematic, and the zcal and driver benches hold no drawn block. The
@@ -46,20 +48,20 @@ logic, run in Icarus on the calibration model of its own corner and sample.
 |---|---|---|---|---|
 | PRBS7 errors at the far end, transistors | 0 | 0 | 0 | 0 |
 | bits compared | 129 | 129 | 129 | at least 127 |
-| eye height, transistors and model | 370.9, 369.2 mV | 326.3, 326.8 mV | 394.8, 395.3 mV | at least 80 mV |
-| eye width, transistors and model | 0.845, 0.831 UI | 0.814, 0.785 UI | 0.818, 0.850 UI | at least 0.6 UI |
-| model error against the transistors, height and width | 0.5, 1.7% | 0.2, 3.6% | 0.1, 3.9% | at most 20% |
-| model BER estimate (decades below 1) and width at 1e-12 | 177.5, 0.630 UI | 145.1, 0.615 UI | 212.3, 0.645 UI | stretch: at least 12 decades |
-| far-end crossing skew, rising less falling, transistors | -5.7 ps | 1.0 ps | -14.0 ps | |
-| common mode at the lane's pads, peak to peak, transistors | 168.9 mV | 66.8 mV | 191.6 mV | |
-| energy, transistors | 19.15 pJ/bit | 17.92 pJ/bit | 20.74 pJ/bit | at most 28 pJ/bit at tt |
-| duty at the final mux clock pins in the lane, clk and clkb | 49.70, 49.91% | 50.22, 49.97% | 49.43, 49.44% | 47 to 53% (the one further from 50%) |
+| eye height, transistors and model | 372.8, 362.4 mV | 327.7, 323.3 mV | 397.5, 396.1 mV | at least 80 mV |
+| eye width, transistors and model | 0.847, 0.829 UI | 0.814, 0.788 UI | 0.825, 0.860 UI | at least 0.6 UI |
+| model error against the transistors, height and width | 2.8, 2.1% | 1.3, 3.3% | 0.3, 4.3% | at most 20% |
+| model BER estimate (decades below 1, capped at 20), height and width at 1e-12 | 20, 234.7 mV, 0.585 UI | 20, 193.5 mV, 0.525 UI | 20, 268.4 mV, 0.620 UI | stretch: at least 12 decades |
+| far-end crossing skew, rising less falling, transistors | -6.0 ps | -0.5 ps | -13.0 ps | |
+| common mode at the lane's pads, peak to peak, transistors | 169.4 mV | 66.6 mV | 185.4 mV | |
+| energy, transistors | 19.08 pJ/bit | 17.83 pJ/bit | 20.85 pJ/bit | at most 28 pJ/bit at tt |
+| duty at the final mux clock pins in the lane, clk and clkb | 49.71, 49.90% | 50.27, 49.92% | 49.48, 49.39% | 47 to 53% (the one further from 50%) |
 | codes found (DCC, pull-up, pull-down) | 65, 28, 27 | 71, 51, 55 | 60, 9, 6 | |
-| d's change after the lane's own ck156 rising edge, window edge and measured worst | 2.5, 2.511 ns | 2.5, 2.510 ns | 0.3, 0.310 ns | |
+| d's change after the lane's own ck156 rising edge, window edge and measured worst | 2.5, 2.512 ns | 2.5, 2.510 ns | 0.3, 0.311 ns | |
 | even slot at the tap lines, tap skew, delay of a changed mux input (model block runs) | 0.995 UI, 2.6 ps, 10.9 ps | 0.995 UI, 4.2 ps, 17.3 ps | 1.001 UI, 1.6 ps, 7.4 ps | |
-| lane CPU time, transient and model block runs | 463 s, 442 s | 410 s, 566 s | 651 s, 482 s | the plan's 600 s at tt |
-| lane transient: time points, rejected ones, Newton iterations | 5,464, 292, 26,773 | 5,218, 18, 22,696 | 6,443, 880, 40,315 | |
-| lane step cuts: count, share in the busiest 100 ps of the UI, its start and the pads' crossing after a clk edge | 407, 94%, 205 and 165 ps | 405, 94%, 325 and 0 ps | 437, 87%, 10 and 15 ps | |
+| lane CPU time, transient and model block runs | 457 s, 395 s | 403 s, 514 s | 684 s, 441 s | the plan's 600 s at tt |
+| lane transient: time points, rejected ones, Newton iterations | 6,052, 313, 29,654 | 5,775, 23, 25,266 | 7,016, 895, 43,793 | |
+| lane step cuts: count, share in the busiest 100 ps of the UI, its start and the pads' crossing after a clk edge | 453, 94%, 205 and 165 ps | 446, 94%, 325 and 0 ps | 482, 87%, 10 and 15 ps | |
 | output impedance after calibration, pull-up and pull-down | 49.34, 50.72 ohm | 49.40, 49.19 ohm | 50.47, 50.57 ohm | 45 to 55 ohm |
 | the same over five mismatch samples | 48.68 to 50.34, 49.77 to 50.69 ohm | | | 45 to 55 ohm |
 | differential return loss, worst to 1.25 GHz, lane's preset, either steady bit | 14.39 dB | 13.51 dB | 15.30 dB | at least 12 dB |
@@ -71,8 +73,9 @@ logic, run in Icarus on the calibration model of its own corner and sample.
 | P/N skew, worst edge (listed miss) | -39.0 ps | -10.6 ps | 32.6 ps | the bench's 5 ps |
 | duty after correction, clk or clkb further from 50%, 40, 50 and 60% bench clock | 50.08, 49.99, 50.03% | 50.19, 50.39, 50.18% | 49.54, 49.63, 49.49% | 47 to 53% |
 | the same over five mismatch samples, 40 and 60% | 49.75 to 50.14, 49.63 to 50.32% | | | 47 to 53% |
-| logic bench failures, cases, unknown outputs after reset | 0, 25, 0 | | | 0, at least 4, 0 |
-| logic through OpenROAD: worst setup and hold slack, routing violations | 0.26, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
+| logic bench failures, cases, unknown outputs after reset | 0, 28, 0 | | | 0, at least 4, 0 |
+| logic through OpenROAD: worst setup and hold slack, routing violations | 0.39, 0.09 ns, 0 | | | at least 0, at least 0 ns, 0 |
+| FFE training on the model at 0.5, 1 and 1.5 times the channel's length: requests, trained (Npre, Npost), height lost against the best | 12, 19, 22; (0, 7), (0, 14), (0, 17); 0, 0, 1.79% | | | project rows: at most 40 requests, at most 5% |
 
 Transistor figures are the transistor lane's and model figures the link
 model's, both from the lane bench at each corner. The driver rows come from
@@ -90,8 +93,8 @@ eye moved by at most 1 mV and 0.004 UI, the lane's duty by at most 0.04
 points and the ff common mode at the pads from 177.6 to 191.6 mV. The lane's
 step cuts (an accepted step under 0.3 of the one before, as after a rejected
 point) gather in the 100 ps of each UI where the pads cross, whether or not
-the data changes. Of the 47.9 mW at tt in the same run, the driver with its
-selects and predrivers draws 41.2 mW, the tree and retimer 1.7, the clock
+the data changes. Of the 47.7 mW at tt in the same run, the driver with its
+selects and predrivers draws 41.1 mW, the tree and retimer 1.7, the clock
 buffers 1.1, the dividers 1.0 and dcc_adj with the duty detector's
 comparator 2.9.
 
@@ -103,19 +106,20 @@ far beyond anything a run could count.
 `make lane` runs the lane bench alone at tt and draws three plots:
 doc/plots/eye_tt.png (the far-end eye of the transistor lane),
 bathtub_tt.png (the link model's bathtub) and training_tt.png (the
-calibration codes that the logic finds on the calibration model). The
-three plots in the tree were drawn by the lane bench at tt in the sign-off
-run of the clean-clone `.ci/run` of eb1dc11, which writes the same files in
-its own folder. eye_tt.png and training_tt.png came out equal byte for byte
-to the files drawn on earlier netlists, so git keeps their older commits.
+calibration codes that the logic finds on the calibration model). eye_tt.png
+and bathtub_tt.png in the tree were drawn by the lane bench at tt in the
+sign-off run of the clean-clone `.ci/run` of 795f5a4, which writes the same
+files in its own folder. Its training_tt.png came out equal byte for byte to
+the file drawn on earlier netlists, so git keeps its older commit.
 
-The model agrees with the transistor lane within 3.9% in height and width at
-every corner, since its block runs include the lane's own levels. Part of what
-remains is the lane's start: the far end stands at the all-zero level until
-the first data, and the channel's slow tail still pulls the first tens of UI
-of the window about 20 mV low, where the model's PRBS7 has run for three
-periods. The model's next revision forms its waveform from the lane's own
-start (R37 in the design review, open).
+The model agrees with the transistor lane within 4.3% in height and width at
+every corner, since its block runs include the lane's own levels and its
+waveform starts as the lane's does: every tap line at 0, then the lane's
+bits from the slot and clock edge where the timing run shows its data
+beginning. The model sits 10.4 mV below the lane at tt and 4.4 mV at ss.
+At ff the lane's operating point holds tap lines at 1 until the retimer is
+first clocked (the far end starts at -5 mV against -325 mV), which the
+model's start does not follow (R57 in the design review, open).
 
 The planted fault tests/faults/driver_select_order.patch changes the select
 map of the driver's generator (bench/gen_driver.py) so that every slice's
@@ -123,8 +127,8 @@ select lines run in the order post, main, pre on both pads, and its build
 writes spice/driver.spice again from the patched generator. At the lane's
 preset the pre-cursor then holds 12 units and the post-cursor 1. The model's
 block runs carry the driver level, and in the fault check of the
-clean-clone `.ci/run` of eb1dc11 the model bench on the patched copy read a closed eye (width
-0.000 UI, height -29.0, -41.3 and -28.9 mV, with 2, 4 and 1 errors at tt, ss
+clean-clone `.ci/run` of 795f5a4 the model bench on the patched copy read a closed eye (width
+0.000 UI, height -34.5, -45.7 and -26.8 mV, with 4, 5 and 2 errors at tt, ss
 and ff), which fails model_eye_width at every corner.
 
 The four planted faults are patches applied to a copy of the project, each
@@ -137,7 +141,7 @@ with its first lines saying that it is a deliberate test bug.
 | tests/faults/logic_timeout.patch | the search's step past a range end returns to mid-scale without its time-out bit | logic bench, row logic_failures |
 | tests/faults/final_mux_labels.patch | the a and b labels painted on each other's gate links | signoff/final_mux.toml, LVS |
 
-The fault check of the clean-clone `.ci/run` of eb1dc11 caught every one of them.
+The fault check of the clean-clone `.ci/run` of 795f5a4 caught every one of them.
 The logic fault was then a search that counted steps instead of decisions.
 It moved to the step past a range end when the search's end rule changed
 (Design failures, section Calibration).
@@ -151,8 +155,8 @@ lane's own clk and clkb stay within 0.6 points of 50% at every corner. At
 the found code the averagers' difference on transistors agrees with the
 model within 1.1 mV. The final run holds the averagers' sections at the
 model's levels until the clock path runs, the second ones 10 mV apart, so
-that the fit follows a known decay (R45). One dcc run took 191 to 235 s of
-CPU at a 5 ps step limit in the clean-clone `.ci/run` of eb1dc11, for a deck
+that the fit follows a known decay (R45). One dcc run took 181 to 252 s of
+CPU at a 5 ps step limit in the clean-clone `.ci/run` of 795f5a4, for a deck
 of 633 transistors.
 
 The transistor counts below are those that tests/test_netlist.py holds for
@@ -249,7 +253,7 @@ the kit's KLayout colours.
 | LVS, Magic extraction against the schematic in Netgen | match, 14 devices and 7 ports |
 
 The figures come from `signoff run signoff/final_mux.toml` in the
-clean-clone `.ci/run` of eb1dc11. signoff's DRC leaves antenna rules out,
+clean-clone `.ci/run` of 795f5a4. signoff's DRC leaves antenna rules out,
 and it checks the density rules only on a cell marked as a finished tile,
 which final_mux is not, so neither antenna nor density rules were checked on
 this layout.
@@ -341,18 +345,19 @@ bench of signoff/lane.toml and `make flow` runs it alone.
 
 | Figure | Value |
 |---|---|
-| worst setup slack, both corners (slow, rst_n into the first flop of the ck156 reset synchroniser) | 0.26 ns |
-| worst hold slack, both corners (fast, the ck156 reset synchroniser into the reset of split.d[2]) | 0.09 ns |
-| d's latest arrival at slow and earliest at fast, after the ck156 pin | 1.94, 0.52 ns |
+| worst setup slack, both corners (slow, split.d[7] to the output d[7]) | 0.39 ns |
+| worst hold slack, both corners (fast, the input word[4] into split.held[4]) | 0.09 ns |
+| d's latest arrival at slow and earliest at fast, after the ck156 pin | 1.91, 0.52 ns |
 | unconstrained endpoints | 0 |
 | detailed-routing violations | 0 |
-| standard cells without fill and taps (of them registers, timing repair buffers) | 1,219 (209, 274) |
-| design area, utilisation | 13,952 um², 54% |
-| flow steps' time in that run (four threads, beside the lane and model benches) | 13.1 minutes |
+| standard cells without fill and taps (of them registers, timing repair buffers) | 1,965 (247, 344) |
+| design area, utilisation | 19,710 um², 52% |
+| flow bench's time in that run (four threads, beside the lane and model benches) | 16.2 minutes |
 
-The figures come from the flow bench of the clean-clone `.ci/run` of eb1dc11,
-and the cell counts from the same run's report_cell_usage. The flow's run of
-c8f660d took 9.0 minutes on two threads. The datasheet
+The figures come from the flow bench of the clean-clone `.ci/run` of 795f5a4,
+and the cell counts from the same run's report_cell_usage. The update
+register and the table of tap selects for every formable setting added 746
+cells and 5,758 um² to the first release's 1,219 cells in 13,952 um². The datasheet
 lists the interface timing that the bench prints. The
 flow's `make lvs` target fails as installed, so no LVS of the routed logic is
 run. Its routed GDS is checked only by the router's own DRC count above.
@@ -415,41 +420,31 @@ Each builds the virtual environment first where it is missing or stale. The
 long block benches are pytest cases marked `long`, which `make test` leaves
 out and the make targets above run.
 
-CI's aim is 30 minutes. The clean-clone `.ci/run` of eb1dc11 (8 cores, empty
-HOME) passed in 35.9 minutes (2,151 s), so the aim is not met. The split is
+CI's aim is 30 minutes. The clean-clone `.ci/run` of 795f5a4 (8 cores, empty
+HOME) passed in 42.8 minutes (2,566 s), so the aim is not met. The split is
 below. The short tests run beside the sign-off, so their time lies inside
-the sign-off's, and their time alone was not measured in this run. The
-set-up line and the drawn final mux's line are read from the times of their
-output files, and the sign-off lines from the seconds that signoff prints.
-The machine's used memory was sampled every 10 s during the run, and the
-benches used at most 21.3 GB of the machine's 23.5 GB, about eight minutes
-into the sign-off. For more margin the head after eb1dc11 (c56f446) holds
-the lane and model benches to three ngspice runs at once under the sign-off
-in place of four, and the model bench has 30 minutes in place of 15, since
-at three runs a clean-clone run of b715b64 stopped the ss model bench at 15
-minutes (Design failures, section Set-up and runners). Its decks are those
-of eb1dc11, so only the CPU and time of a run can differ from the figures
-here.
+the sign-off's. The set-up line and the drawn final mux's line are read from
+the times of their output files, and the sign-off lines from the seconds
+that signoff prints. The machine's used memory was sampled every 10 s during
+the run, and the benches used at most 17.8 GB of the machine's 23.5 GB.
 
-| Part of the clean-clone run of eb1dc11 | Minutes |
+| Part of the clean-clone run of 795f5a4 | Minutes |
 |---|---|
-| set-up (virtual environment) and `make layout` | 0.6 |
+| set-up (virtual environment) and `make layout` | 0.5 |
 | drawn final mux (`signoff run signoff/final_mux.toml`) | 0.2 |
-| lane configuration, sign-off benches | 25.7 |
-| lane configuration, three planted faults | 9.3 |
-| short tests beside the sign-off | 8.9 |
-| whole run | 35.9 |
+| lane configuration, sign-off benches | 33.2 |
+| lane configuration, three planted faults | 8.9 |
+| short tests beside the sign-off | 7.8 |
+| whole run | 42.8 |
 
-In the same run the sign-off benches used about 11,500 CPU s, 24.0 minutes
-of the 8 cores if they were always busy: the 19 dcc runs 4,010 s, the three
-lane runs 3,670 (transients 1,520, and the model's block runs, calibration
-and edge runs that the lane bench repeats, since benches share no results),
-the three model runs 2,180, the driver 630, zcal 310 and the flow about 730
-on four threads. The flow started with the benches and ended 14 minutes
-into them. The fault run gives the model bench two workers (8 cores over
-three faults), so its three corners took two rounds of model-bench runs,
-tt and ss in 4.8 and 5.5 minutes, then ff in 4.4 minutes. The design review (R45 and
-R48) holds the profile, the earlier runs and what was and was not changed.
+The training bench's rows follow the specification's, and signoff started
+the bench 21.8 minutes into the sign-off benches, once the lane and model
+benches had ended (the last, the ff lane, at 21.2 minutes), so it ran
+almost alone for its 11.4 minutes with two ngspice runs at once. The head
+after 795f5a4 gives it four, which only its CPU and time can follow. The
+flow ran beside the lane and model benches on four threads and ended 16.2
+minutes in. The design review (R45, R48 and R56) holds the profile, the
+earlier runs and what was and was not changed.
 
 The crossings of the supply and temperature ranges that the locked corners do
 not reach (slow and cold, fast and hot at 1.71 V, and the passives at the
@@ -532,7 +527,7 @@ edge shows at least twice on every tap line inside the window from 10 ns by
 23.5 ns at tt and ss and by 25.7 ns at ff, so the run stops at 26 ns. From
 the lane's own start the last class showed twice only after 41 ns. These
 times are noted in bench/link_tb.py, and no bench prints them. In the
-clean-clone `.ci/run` of eb1dc11 an edge came 10.9 ps later at tt and
+clean-clone `.ci/run` of 795f5a4 an edge came 10.9 ps later at tt and
 17.3 ps at ss when the mux input that it passes had changed since the mux
 last passed it, two slots before.
 
@@ -662,7 +657,7 @@ calibration, a recalibration, an override written during each loop's search,
 rst_n released at eight phases a quarter ck156 period apart, and each loop's
 search held over its launch edge, and three training cases: every update at
 every limit, updates during calibration, and a reset in the middle of
-training. The clean-clone `.ci/run` of CIHEAD ran all 28 (`python3
+training. The clean-clone `.ci/run` of 795f5a4 ran all 28 (`python3
 bench/logic_tb.py`). It checks each outcome against the curve,
 then checks every output for unknown values after reset.
 
