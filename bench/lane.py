@@ -24,8 +24,8 @@ PRESET = gen_driver.LANE_PRESET
 PRBS_SEED = sources.PRBS_SEED
 WORDS = 13
 # the logic sends zero words until the driver is enabled, so the lane's word 0 is zero
-# and its data follows from word 1. The far end stands at the all-zero level until
-# about 22 ns; the channel's step is some 150 mV short of its settled value 8 UI after
+# and its data follows from word 1. At tt the far end stands at the all-zero level
+# until about 22 ns; the channel's step is some 150 mV short of its settled value 8 UI after
 # an edge and 30 mV short after 28 UI, so the window opens after about 28 UI of data
 SETTLE = 33.6e-9
 WINDOW_UI = 131

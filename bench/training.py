@@ -12,7 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bench import channel, clock_tb, crossings, gen_driver, kit, link_tb, logic_run, sources  # noqa: E402
+from bench import (channel, clock_tb, crossings, driver_tb, gen_driver, kit, link_tb,  # noqa: E402
+                   logic_run, sources)
 from model import calibration, link, statistical, training  # noqa: E402
 
 ROOT = kit.ROOT
@@ -44,7 +45,7 @@ def unit_responses(folder, lines, vdd, taps, codes, scale):
     netlist = channel.write_scaled(folder / "twinax.spice", scale)
     responses, drift, cpu = link_tb.steps(folder / "steps", lines, vdd, taps, codes["zpu"],
                                           codes["zpd"], channel=netlist)
-    units = {tap: sum(w for w, t in zip(gen_driver.WEIGHTS, taps) if t == tap) for tap in link.TAPS}
+    units = driver_tb.tap_weights(taps)
     steps = {}
     for tap in link.TAPS:
         rise = link.extended_step(responses[tap].tau, responses[tap].volts, responses[tap].tail)

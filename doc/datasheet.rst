@@ -743,6 +743,12 @@ P/N skew (driver_pn_skew)
 A comparator that reverses on every decision also ends its loop one code from
 mid-scale with the done bit set, which the logic cannot tell from a balance.
 
+The lane's operating point can hold a tap line at 1 until the retimer is
+first clocked (at ff with preset 14, and at tt with the trained setting),
+while the model starts from every line at 0, so at those two the model and
+the lane do not see quite the same start (design review, R57). The
+agreement rows read 0.3 and 4.3% at ff.
+
 FFE training runs on the link model. The logic holds the update register
 but no receiver, so a lane in a system needs the far end to read its eye and
 send the requests. The search moves one tap at a time, so it can stop one

@@ -387,12 +387,14 @@ Lane profile
    slices, cascade, cad5ebe        70.2 ns    4,749      26,811
    one-inverter latches, d41faf2   78.4 ns    5,391      32,241
    clean-clone run of eb1dc11      78.4 ns    5,464      26,773
+   clean-clone run of 795f5a4      86.8 ns    6,052      29,654
    =============================== ========== ========== ===========
 
-   The first cut took 498 and 267 CPU s for its 12 ns. The present lane took
-   463 CPU s for 78.4 ns at tt in the clean-clone ``.ci/run`` of eb1dc11, 5.9 s a
-   simulated ns against 41.5 and 22.3. At ff it took 651 s, with 40,315
-   iterations and 880 rejected points against 26,773 and 292 at tt. Its deck
+   The first cut took 498 and 267 CPU s for its 12 ns. The present lane,
+   whose window opens a word later behind its zero first word, took 457 CPU
+   s for 86.8 ns at tt in the clean-clone ``.ci/run`` of 795f5a4, 5.3 s a
+   simulated ns against 41.5 and 22.3. At ff it took 684 s, with 43,793
+   iterations and 895 rejected points against 29,654 and 313 at tt. Its deck
    carries a node tolerance of 10 uV; without it the run of c8f660d took 558
    and 796 s (design review, R45).
 

@@ -197,3 +197,9 @@ def test_a_scaled_cable_keeps_its_sections(tmp_path):
 def test_only_taps_that_hold_a_slice_are_stepped():
     assert link_tb.driven_taps(["main"] * 7) == ["main"]
     assert link_tb.driven_taps(["main", "post", "main", "pre"]) == ["pre", "main", "post"]
+
+
+def test_the_lane_takes_a_trained_setting_through_the_logic(tmp_path):
+    from bench import gen_driver, lane
+    assert lane.trained_selects(tmp_path / "taps", 0, 14) == gen_driver.slice_map(0, 14)
+    assert lane.trained_selects(tmp_path / "other", 2, 10) == gen_driver.slice_map(2, 10)
