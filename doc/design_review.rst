@@ -709,7 +709,7 @@ logic in Icarus and F for the routed logic.
      - Clean-clone ``.ci/run`` of 795f5a4 (8 cores, empty HOME), with the
        training bench, the longer lane window and the three lane and model
        benches at three ngspice runs each: 42.8 minutes, over the aim of
-       30. Sign-off benches 33.2 minutes, of which the training bench ran
+       30, and 41.3 minutes for 2792486 with the training bench at four. Sign-off benches 33.2 minutes, of which the training bench ran
        almost alone for the last 11.4, faults 8.9, the short tests (7.8)
        beside them, and at most 17.8 GB in use. Lane transients 457, 403
        and 684 CPU s for 86.8 ns with 313, 23 and 895 rejected points.
@@ -951,9 +951,11 @@ logic in Icarus and F for the routed logic.
        at tt with the setting trained at 1x met every row (375.0 mV,
        0.889 UI, 19.10 pJ/bit, doc/runs/training.txt). The training bench
        starts once the lane and model benches end, since its rows follow the
-       specification's, and added 7 minutes to the sign-off's spec phase in
-       the clean-clone ``.ci/run`` of 795f5a4 at two ngspice runs at once;
-       it now holds four.
+       specification's, and ran almost alone for the last 11.4 minutes of
+       the sign-off benches in the clean-clone ``.ci/run`` of 795f5a4 at two
+       ngspice runs at once. At four, in the run of 2792486, it took 7.0
+       minutes but started later, after the slower lanes of that run, and
+       the benches took 33.0 minutes against 33.2.
      - Flow rows (F); lane rows at the trained setting in
        doc/runs/training.txt (T); CI time in the clean-clone ``.ci/run``.
    * - R57

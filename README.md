@@ -440,8 +440,13 @@ the run, and the benches used at most 17.8 GB of the machine's 23.5 GB.
 The training bench's rows follow the specification's, and signoff started
 the bench 21.8 minutes into the sign-off benches, once the lane and model
 benches had ended (the last, the ff lane, at 21.2 minutes), so it ran
-almost alone for its 11.4 minutes with two ngspice runs at once. The head
-after 795f5a4 gives it four, which only its CPU and time can follow. The
+almost alone for its 11.4 minutes with two ngspice runs at once. The
+clean-clone `.ci/run` of 2792486, whose only change to the benches gives
+the training bench four ngspice runs in place of two, passed in 41.3
+minutes (2,479 s: sign-off benches 33.0, faults 7.6, short tests 8.8 beside
+them, at most 17.8 GB), with the same figures. Its training bench took 7.0
+minutes, but signoff started it 26.0 minutes into the sign-off benches,
+after the last lane at 22.5, so the benches took as long as before. The
 flow ran beside the lane and model benches on four threads and ended 16.2
 minutes in. The design review (R45, R48 and R56) holds the profile, the
 earlier runs and what was and was not changed.
