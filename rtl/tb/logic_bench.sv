@@ -62,6 +62,15 @@ module logic_bench;
     logic [5:0] zpu_code;
     real   last_edge = 0.0;
 
+    task automatic restart_monitors();
+        ended = '{-1, -1, -1};
+        first_change = '{-1, -1, -1};
+        last_change = '{-1, -1, -1};
+        changes = '{0, 0, 0};
+        idle_at = -1;
+        enabled_at = -1;
+    endtask
+
     // a monitor may fail on every cycle, so only the first reasons are printed
     task automatic fail(input string what);
         failures++;
@@ -157,12 +166,7 @@ module logic_bench;
                 fail($sformatf("drv_en high at cycle %0d, as start was written", cycle));
             if (moved)
                 fail($sformatf("codes moved at cycle %0d, as start was written", cycle));
-            ended = '{-1, -1, -1};
-            first_change = '{-1, -1, -1};
-            last_change = '{-1, -1, -1};
-            changes = '{0, 0, 0};
-            idle_at = -1;
-            enabled_at = -1;
+            restart_monitors();
             clearing = 1;
         end
         if (clearing && moved) begin
@@ -688,12 +692,7 @@ module logic_bench;
             fail($sformatf("bus_rdata %h during reset", bus_rdata));
 
         // the monitors start over with the codes that reset left
-        ended = '{-1, -1, -1};
-        first_change = '{-1, -1, -1};
-        last_change = '{-1, -1, -1};
-        changes = '{0, 0, 0};
-        idle_at = -1;
-        enabled_at = -1;
+        restart_monitors();
         restarted_at = cycle;
         code_before = '{int'(dcc), int'(zpu_code), int'(zpd)};
         rst_n = 1'b1;
