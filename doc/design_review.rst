@@ -709,7 +709,8 @@ logic in Icarus and F for the routed logic.
      - Clean-clone ``.ci/run`` of 795f5a4 (8 cores, empty HOME), with the
        training bench, the longer lane window and the three lane and model
        benches at three ngspice runs each: 42.8 minutes, over the aim of
-       30, and 41.3 minutes for 2792486 with the training bench at four. Sign-off benches 33.2 minutes, of which the training bench ran
+       30, and 41.3 minutes for 2792486 with the training bench at four
+       and 39.8 for 0836219. Sign-off benches 33.2 minutes, of which the training bench ran
        almost alone for the last 11.4, faults 8.9, the short tests (7.8)
        beside them, and at most 17.8 GB in use. Lane transients 457, 403
        and 684 CPU s for 86.8 ns with 313, 23 and 895 rejected points.

@@ -447,6 +447,9 @@ minutes (2,479 s: sign-off benches 33.0, faults 7.6, short tests 8.8 beside
 them, at most 17.8 GB), with the same figures. Its training bench took 7.0
 minutes, but signoff started it 26.0 minutes into the sign-off benches,
 after the last lane at 22.5, so the benches took as long as before. The
+clean-clone `.ci/run` of 0836219 passed in 39.8 minutes (2,388 s: sign-off
+benches 30.8, faults 8.2, short tests 8.6 beside them, at most 17.8 GB),
+again with the same figures. The
 flow ran beside the lane and model benches on four threads and ended 16.2
 minutes in. The design review (R45, R48 and R56) holds the profile, the
 earlier runs and what was and was not changed.
