@@ -39,18 +39,17 @@ def label(scale):
 
 
 def unit_responses(folder, lines, vdd, taps, codes, scale):
-    """Per-unit far-end steps of each tap through the channel at scale times its length,
-    measured at the slice map taps, with the still run's drift and each tap's tail fit."""
+    """Far-end steps of each tap through the channel at scale times its length, measured
+    at the slice map taps, with the CPU seconds of the runs."""
     folder = Path(folder)
     netlist = channel.write_scaled(folder / "twinax.spice", scale)
-    responses, drift, cpu = link_tb.steps(folder / "steps", lines, vdd, taps, codes["zpu"],
-                                          codes["zpd"], channel=netlist)
-    units = driver_tb.tap_weights(taps)
+    responses, _, cpu = link_tb.steps(folder / "steps", lines, vdd, taps, codes["zpu"],
+                                      codes["zpd"], channel=netlist)
     steps = {}
-    for tap in link.TAPS:
-        rise = link.extended_step(responses[tap].tau, responses[tap].volts, responses[tap].tail)
-        steps[tap] = {"rise": rise / units[tap], "fall": -rise / units[tap]}
-    return steps, drift, {tap: responses[tap].tail for tap in link.TAPS}, cpu
+    for tap, step in responses.items():
+        rise = link.extended_step(step.tau, step.volts, step.tail)
+        steps[tap] = {"rise": rise, "fall": -rise}
+    return steps, cpu
 
 
 def logic_driver(folder):
@@ -204,9 +203,10 @@ def main(argv=None):
         offsets, _, cpu = timed.result()
         units = {}
         for scale, job in measured.items():
-            steps, drift, tails, step_cpu = job.result()
+            steps, step_cpu = job.result()
             cpu += step_cpu
-            units[scale] = link.Link(steps=steps, baseline=0.0, offsets=offsets)
+            measured_link = link.Link(steps=steps, baseline=0.0, offsets=offsets)
+            units[scale] = link.unit_link(measured_link, driver_tb.tap_weights(taps))
 
     print(f"dcc_code = {codes['dcc']}")
     print(f"zpu_code = {codes['zpu']}")

@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import least_squares
 from scipy.special import ndtr
 
-from bench import measure, prbs
+from bench import gen_driver, measure, prbs
 
 UI = 400e-12
 DT = 1e-12
@@ -309,7 +309,7 @@ def start_eye(link, bits, start, window, sent, lead=4):
     return measure.measure_eye(lane_time, volts, link.ui, window, sent)
 
 
-UNITS = 40
+UNITS = sum(gen_driver.WEIGHTS)
 
 
 def unit_link(link, units):
@@ -332,18 +332,6 @@ def tap_units(npre, npost, units=UNITS):
             and npre >= 0 and npost >= 0 and npre + npost < units):
         raise ValueError(f"Npre {npre!r} and Npost {npost!r} are not a setting of {units} units")
     return {"pre": int(npre), "main": units - int(npre) - int(npost), "post": int(npost)}
-
-
-def weighted_link(unit, npre, npost):
-    """The link at Npre and Npost from a per-unit link (unit_link): each tap's responses
-    times its units. Every line at 1 mirrors every line at 0, so the all-zero level is
-    half the settled sum, negated."""
-    weights = tap_units(npre, npost)
-    steps = {tap: {edge: weights[tap] * np.asarray(unit.steps[tap][edge], dtype=float)
-                   for edge in EDGES} for tap in TAPS}
-    baseline = -sum(steps[tap]["rise"][-1] for tap in TAPS) / 2
-    return Link(steps=steps, baseline=float(baseline), offsets=unit.offsets, dt=unit.dt,
-                ui=unit.ui)
 
 
 def settled_swing(link):

@@ -6,6 +6,7 @@ from scipy.stats import norm
 from model import link
 from model import statistical as stat
 from tests import lone_bit
+from tests.test_link import offsets
 
 UI = link.UI
 DT = link.DT
@@ -15,13 +16,7 @@ MV = 1e-3
 
 def timing(even_rise=100 * PS, even_fall=112 * PS, odd_rise=505 * PS, odd_fall=515 * PS,
            changed=0.0):
-    one = {}
-    for history, late in (("held", 0.0), ("changed", changed)):
-        one.update({("even", "rise", history): even_rise + late,
-                    ("even", "fall", history): even_fall + late,
-                    ("odd", "rise", history): odd_rise + late,
-                    ("odd", "fall", history): odd_fall + late})
-    return {tap: dict(one) for tap in link.TAPS}
+    return offsets(even_rise, even_fall, odd_rise, odd_fall, changed)
 
 
 def shaped(volts, length=1000, rise=250 * PS, overshoot=0.08, settle=150 * PS, tail=0.0,

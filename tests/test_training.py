@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench import channel, link_tb, measure
-from model import link, training
+from model import link, statistical, training
 
 # a bowl with its top at (2, 9): 300 mV there, 10 mV less a unit of Npost and 25 a unit of Npre
 TOP = (2, 9)
@@ -115,9 +115,9 @@ def unit_like():
     return link.Link(steps=steps, baseline=0.0, offsets={tap: dict(offsets) for tap in link.TAPS})
 
 
-def test_weighted_link_scales_each_tap_and_mirrors_the_zero_level():
+def test_unit_link_undoes_the_scaling_of_each_tap():
     unit = unit_like()
-    weighted = link.weighted_link(unit, 2, 5)
+    weighted = statistical.scaled_link(unit, (2, 33, 5))
     assert weighted.steps["main"]["rise"][-1] == pytest.approx(33 * 0.03)
     assert weighted.steps["post"]["rise"][-1] == pytest.approx(-5 * 0.03)
     assert weighted.steps["pre"]["fall"][-1] == pytest.approx(2 * 0.03)
@@ -173,7 +173,7 @@ def test_data_start_needs_exactly_one_match():
 
 def test_start_eye_keeps_the_slot_parity_and_the_lane_time():
     unit = unit_like()
-    weighted = link.weighted_link(unit, 0, 0)
+    weighted = statistical.scaled_link(unit, (0, 40, 0))
     bits = np.tile([1, 0, 0, 1, 1, 1, 0, 1, 0, 0], 30)
     sent = list(bits[:10])
     for slot in (40, 41):
