@@ -304,7 +304,7 @@ from ``make training`` (doc/runs/training.txt, every block schematic, M).
 
 ==========  =============  ========  ===================  ===========  ================  =====
 Length      Start, preset  Requests  Trained Npre, Npost  Height (mV)  Best Npre, Npost  Lost
-            0 (mV)                                                   and height (mV)
+            0 (mV)                                                     and height (mV)
 ==========  =============  ========  ===================  ===========  ================  =====
 0.5x        486.2          12        0, 7                 690.9        0, 7: 690.9       0%
 1x          -370.6         19        0, 14                271.3        0, 14: 271.3      0%
@@ -544,6 +544,12 @@ A start written to CTRL restarts the sequence, in operation or during a
 calibration. drv_en falls on the ck78 edge that takes the write, and the codes
 stay for the next two edges while the last word leaves the 32:16 stage and the
 tree. The searches then start again from mid-scale with busy high.
+
+The loops track neither temperature nor supply, so the codes hold at the
+conditions in which they were found. Codes found at one end of the
+temperature range put the output impedance and the duty at the final mux
+clock pins outside their limits at the other end, so a start is written to
+CTRL again once the temperature, the supply or the clock's duty has moved.
 
 Every bench takes its codes from the logic, run in Icarus on the calibration
 model of its own corner and sample. In the sign-off run of the clean-clone

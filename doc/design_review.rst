@@ -976,3 +976,9 @@ logic in Icarus and F for the routed logic.
      - Rows model_height_agreement and model_width_agreement at ff (M, T),
        lane bench's data_history_ui (70.7 UI at ff against 20.7 at tt in
        the clean-clone ``.ci/run`` of 795f5a4).
+   * - R58
+     - Codes found at one temperature extreme and held at the other put the
+       pull-down impedance and duty outside their limits.
+     - minor
+     - Documents only: the datasheet (Calibration) asks for a new start.
+     - None; each bench calibrates at its own corner.

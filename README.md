@@ -629,7 +629,8 @@ input at ss, between a code change and the strobe that decides.
 
 A start written to CTRL drops drv_en on the same edge and holds the codes for
 two more cycles while the last word leaves the 32:16 stage and the tree, so
-no word leaves on mid-scale codes. An override bit set during its loop's
+no word leaves on mid-scale codes. The datasheet's section Calibration says
+when a start is written again. An override bit set during its loop's
 search ends that search with neither done nor time-out, and the loop takes
 its code from CODES. A comparator that reverses on every decision ends its
 loop one code from mid-scale with the done bit set, which the logic cannot
