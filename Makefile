@@ -47,7 +47,7 @@ lane: setup layout
 	signoff sim $(CONFIG) lane --corner tt
 	@mkdir -p doc/plots
 	cp $(LANE_TT)/eye.png doc/plots/eye_tt.png
-	cp $(LANE_TT)/training.png doc/plots/training_tt.png
+	cp $(LANE_TT)/calibration.png doc/plots/calibration_tt.png
 	cp $(LANE_TT)/bathtub.png doc/plots/bathtub_tt.png
 
 # one bench of the lane's configuration, as in make sim BENCH=zcal CORNER=ss

@@ -352,7 +352,7 @@ def main(argv=None):
     clock_time, clock_waves = measure.read_wrdata(folder / "clocks.txt", list(CLOCK_PINS), window)
     duties, worst = measure.clock_duties(clock_time, clock_waves, vdd / 2, window[0], PERIOD,
                                          int((window[1] - window[0]) / PERIOD))
-    calibration.plot_trace(codes, folder / "training.png",
+    calibration.plot_trace(codes, folder / "calibration.png",
                            title=f"calibration on the model, {env.get('SIGNOFF_CORNER', '')}")
     measure.plot_eye(eye, folder / "eye.png",
                      title=f"far-end eye, {env.get('SIGNOFF_CORNER', '')}, transistor lane")

@@ -790,12 +790,12 @@ Bathtub of the link model at tt (M), from the statistical eye with bit
 history, drawn by the same lane bench run of the clean-clone ``.ci/run`` of
 795f5a4.
 
-.. image:: plots/training_tt.png
+.. image:: plots/calibration_tt.png
 
 Calibration codes at tt from the logic in Icarus on the calibration model
 (R), drawn by the lane bench at tt in the clean-clone ``.ci/run`` of
-eb1dc11. The run of 795f5a4 drew the same file byte for byte, so git keeps
-the older commit.
+2e733dc, on the netlists of 795f5a4. The runs of 795f5a4 and 2e733dc drew
+the eye and the bathtub above byte for byte alike.
 
 .. image:: plots/training.png
 

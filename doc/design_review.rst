@@ -653,7 +653,7 @@ logic in Icarus and F for the routed logic.
        39909f4) ran every block, the clock path included, at the four
        crossings with no misses or crashes. ``make lane`` on d3dda65, the
        same netlists and benches, drew the eye and bathtub plots and printed
-       the tt figures of the clean-clone run. It left training_tt.png
+       the tt figures of the clean-clone run. It left the calibration plot
        unchanged, a plot of 866b4ce, which R51 records. The other figures
        name their make-target records (trims-dcc, trims-sst, driver, tree,
        clocks, settle, cmp); they were made on the same netlists, before the

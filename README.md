@@ -105,12 +105,11 @@ far beyond anything a run could count.
 
 `make lane` runs the lane bench alone at tt and draws three plots:
 doc/plots/eye_tt.png (the far-end eye of the transistor lane),
-bathtub_tt.png (the link model's bathtub) and training_tt.png (the
-calibration codes that the logic finds on the calibration model). eye_tt.png
-and bathtub_tt.png in the tree were drawn by the lane bench at tt in the
-sign-off run of the clean-clone `.ci/run` of 795f5a4, which writes the same
-files in its own folder. Its training_tt.png came out equal byte for byte to
-the file drawn on earlier netlists, so git keeps its older commit.
+bathtub_tt.png (the link model's bathtub) and calibration_tt.png (the
+calibration codes that the logic finds on the calibration model). The three
+in the tree are those that the lane bench at tt drew in the sign-off run of
+the clean-clone `.ci/run` of 2e733dc, byte for byte, on the netlists of
+795f5a4.
 
 The model agrees with the transistor lane within 4.3% in height and width at
 every corner, since its block runs include the lane's own levels and its
@@ -399,7 +398,7 @@ bathtub plots. The other targets run one block or a longer sweep:
 | `make layout-plot` | draws doc/plots/final_mux.png from that GDS with KLayout ($PYTHON_EXE) |
 | `make flow` | runs the logic through the stock OpenROAD flow on sky130hd (bench/flow_tb.py), work and reports in build/flow, and prints its slacks and routing violations |
 | `make sim BENCH=NAME CORNER=CORNER` | runs one bench of signoff/lane.toml (`signoff sim`), at one corner or at all three |
-| `make lane` | runs the lane bench at tt (block runs, calibration and link model, then the transistor lane with PRBS7 through pads and channel), prints its figures and writes doc/plots/eye_tt.png, training_tt.png and bathtub_tt.png |
+| `make lane` | runs the lane bench at tt (block runs, calibration and link model, then the transistor lane with PRBS7 through pads and channel), prints its figures and writes doc/plots/eye_tt.png, calibration_tt.png and bathtub_tt.png |
 | `make tree` | the tree and retimer PRBS bench at tt and the capture of d by the 16:8 latch at ss, output in doc/runs/tree.txt |
 | `make clocks` | the clock-path code walk at ss with a 60% clock and the duty at tt, output in doc/runs/clocks.txt |
 | `make driver` | the driver transient at tt, then the whole driver bench at ss and ff, output in doc/runs/driver.txt |
